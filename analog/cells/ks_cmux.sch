@@ -11,17 +11,17 @@ C {ipin.sym} -300 -110 0 0 {name=p4 lab=selb}
 C {opin.sym} -300 -80 0 0 {name=p5 lab=y}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=vss}
-C {pfet.sym} 0 -60 0 0 {name=NA1 model=pmos_slvt nfin=8}
+C {pfet.sym} 0 -60 0 0 {name=NA1 model=pmos_slvt nfin=11}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pa}
 C {lab_pin.sym} -20 -60 0 1 {name=l2 lab=a}
 C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdd}
-C {nfet.sym} 0 60 0 0 {name=NA2 model=nmos_slvt nfin=8}
+C {nfet.sym} 0 60 0 0 {name=NA2 model=nmos_slvt nfin=9}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=na}
 C {lab_pin.sym} -20 60 0 1 {name=l6 lab=a}
 C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {pfet.sym} 200 -60 0 0 {name=NA3 model=pmos_slvt nfin=10}
+C {pfet.sym} 200 -60 0 0 {name=NA3 model=pmos_slvt nfin=12}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -60 0 1 {name=l10 lab=sel}
 C {lab_pin.sym} 220 -90 0 1 {name=l11 lab=pa}
@@ -31,17 +31,17 @@ C {lab_pin.sym} 220 30 0 1 {name=l13 lab=y}
 C {lab_pin.sym} 180 60 0 1 {name=l14 lab=selb}
 C {lab_pin.sym} 220 90 0 1 {name=l15 lab=na}
 C {lab_pin.sym} 220 60 0 1 {name=l16 lab=vss}
-C {pfet.sym} 400 -60 0 0 {name=NB1 model=pmos_slvt nfin=8}
+C {pfet.sym} 400 -60 0 0 {name=NB1 model=pmos_slvt nfin=11}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=pb}
 C {lab_pin.sym} 380 -60 0 1 {name=l18 lab=b}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 400 60 0 0 {name=NB2 model=nmos_slvt nfin=8}
+C {nfet.sym} 400 60 0 0 {name=NB2 model=nmos_slvt nfin=9}
 C {lab_pin.sym} 420 30 0 1 {name=l21 lab=nb}
 C {lab_pin.sym} 380 60 0 1 {name=l22 lab=b}
 C {lab_pin.sym} 420 90 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l24 lab=vss}
-C {pfet.sym} 600 -60 0 0 {name=NB3 model=pmos_slvt nfin=10}
+C {pfet.sym} 600 -60 0 0 {name=NB3 model=pmos_slvt nfin=12}
 C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=y}
 C {lab_pin.sym} 580 -60 0 1 {name=l26 lab=selb}
 C {lab_pin.sym} 620 -90 0 1 {name=l27 lab=pb}
@@ -53,3 +53,4 @@ C {lab_pin.sym} 620 90 0 1 {name=l31 lab=nb}
 C {lab_pin.sym} 620 60 0 1 {name=l32 lab=vss}
 T {both sides identical, so a coarse cell of 2^N units adds 2^N units} -40 -360 0 0 0.2 0.2 {}
 T {enable devices next to y keep the idle input off the output} -40 -340 0 0 0.2 0.2 {}
+T {pmos stack 11/12 against nmos 9/10: equal rise and fall at y} -40 -320 0 0 0.2 0.2 {}

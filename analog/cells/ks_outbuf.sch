@@ -8,12 +8,12 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=y}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {pfet.sym} 0 -400 0 0 {name=N1p model=pmos_slvt nfin=4}
+C {pfet.sym} 0 -400 0 0 {name=N1p model=pmos_slvt nfin=8}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=m1}
 C {lab_pin.sym} -20 -400 0 1 {name=l2 lab=a}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-C {nfet.sym} 200 -400 0 0 {name=N1n model=nmos_slvt nfin=4}
+C {nfet.sym} 200 -400 0 0 {name=N1n model=nmos_slvt nfin=7}
 C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=m1}
 C {lab_pin.sym} 180 -400 0 1 {name=l6 lab=a}
 C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=vss}
@@ -57,5 +57,5 @@ C {lab_pin.sym} 820 -230 0 1 {name=l35 lab=y}
 C {lab_pin.sym} 780 -200 0 1 {name=l36 lab=m3}
 C {lab_pin.sym} 820 -170 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 820 -200 0 1 {name=l38 lab=vss}
-T {same devices as ks_instage, so the slave sees a segment load} -20 -350 0 0 0.2 0.2 {}
+T {first stage p8/n7 as in ks_instage, so the slave sees a segment load} -20 -350 0 0 0.2 0.2 {}
 T {taper by 4 into 40 fF} -20 -150 0 0 0.2 0.2 {}

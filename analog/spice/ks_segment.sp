@@ -88,6 +88,7 @@ xf fn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 h
 + f0b f1b f2b f3b f4b f5b f6b f7b f8b f9b f10b f11b f12b f13b f14b f15b hb vdd vss ks_fine
 
 * output driver, inverting: the muxes and the tap select make five inversions
+* n9 against p12: equal rise and fall into the next input stage at code 0
 Nop out fn vdd vdd pmos_slvt l=20n nfin=12
-Non out fn vss vss nmos_slvt l=20n nfin=8
+Non out fn vss vss nmos_slvt l=20n nfin=9
 .ends ks_segment
