@@ -66,12 +66,12 @@ C {lab_pin.sym} 820 -170 0 1 {name=l41 lab=xp}
 C {lab_pin.sym} 780 -200 0 1 {name=l42 lab=clk}
 C {lab_pin.sym} 820 -230 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 -200 0 1 {name=l44 lab=vdd}
-C {pfet.sym} 1000 -200 0 0 {name=N12 model=pmos_lvt nfin=16}
+C {pfet.sym} 1000 -200 0 0 {name=N12 model=pmos_lvt nfin=64}
 C {lab_pin.sym} 1020 -170 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 980 -200 0 1 {name=l46 lab=inp}
 C {lab_pin.sym} 1020 -230 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vdd}
-C {nfet.sym} 0 0 0 0 {name=N13 model=nmos_lvt nfin=16}
+C {nfet.sym} 0 0 0 0 {name=N13 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 20 -30 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} -20 0 0 1 {name=l50 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l51 lab=vss}
@@ -80,7 +80,7 @@ T {lvt, nfin 20 tail: short aperture} -20 -350 0 0 0.2 0.2 {}
 T {nfin 16: input pair, mirror images} 180 -350 0 0 0.2 0.2 {}
 T {nfin 4: cross-coupled pair} 580 -350 0 0 0.2 0.2 {}
 T {nfin 1: precharge while clk is low} 180 -150 0 0 0.2 0.2 {}
-T {trim on inp only: delays inp by the sampling aperture, so the decision flips at zero line error} 980 -150 0 0 0.2 0.2 {}
+T {trim on inp only, p64/n64: delays inp by the sampling aperture, so the decision flips at zero line error.} 980 -150 0 0 0.2 0.2 {}
 C {cap.sym} 1200 200 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
 C {lab_pin.sym} 1200 170 0 1 {name=lw1a lab=xn}
 C {lab_pin.sym} 1200 230 0 1 {name=lw1b lab=vss}
