@@ -11,7 +11,7 @@ mkdir -p "$work"
 passed=0
 failed=0
 
-loop_cases="preset acq_3g2 acq_1g6 acq_1g6_alias acq_fallback cal_fail standby_near
+loop_cases="preset acq_3g2 acq_1g6 acq_1g6_alias acq_fallback acq_x1_zero cal_fail standby_near
 standby_far standby_reacquire slew limit registers"
 
 # run NAME VVP ARGS...: counts the PASS and FAIL lines of one simulation

@@ -310,6 +310,17 @@ module tb_ks_loop;
     check_clean(name);
   endtask
 
+  // the edge lies between x = 0 and x = 1 at C1 - 1, so x1 = 0 is a valid result
+  task automatic case_x1_zero();
+    int c1, x1, x2;
+    bit fail;
+    set_period(304.5);
+    expected_acq(c1, x1, x2, fail);
+    verdict("x1_zero_plant", c1 == 4 && x1 == 0 && !fail,
+            $sformatf("model C1=%0d x1=%0d x2=%0d for T 304.5 ps", c1, x1, x2));
+    case_acquire("acq_x1_zero", 304.5, 1'b0);
+  endtask
+
   task automatic case_cal_fail();
     int   cycles;
     bit   ok;
@@ -494,6 +505,7 @@ module tb_ks_loop;
     else if (which == "acq_1g6_alias") case_acquire("acq_1g6_alias", 625.0, 1'b1);
     else if (which == "cal_fail")      case_cal_fail();
     else if (which == "acq_fallback")  case_acquire("acq_fallback", 900.0, 1'b0);
+    else if (which == "acq_x1_zero")   case_x1_zero();
     else if (which == "standby_near")  case_standby("standby_near", 313.5, 1'b0, 1'b0);
     else if (which == "standby_far")   case_standby("standby_far", 400.0, 1'b0, 1'b1);
     else if (which == "standby_reacquire")
