@@ -23,15 +23,15 @@ abridge [ck late] [dck dlate] to_logic
 actl [dck dlate]
 + [dc3 dc2 dc1 dc0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 +  df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
-+  dh dlock dlost dfail] null ctl
++  dh dlock dlost dheld] null ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["./ks_loop.vvp"] delay=5p
 
 adac [dc3 dc2 dc1 dc0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 +     df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
-+     dh dlock dlost dfail]
++     dh dlock dlost dheld]
 +    [c3 c2 c1 c0 s7 s6 s5 s4 s3 s2 s1 s0
 +     f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-+     h lock lost fail] to_analog
++     h lock lost held] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
 
 * linear code read back from the code nets, L = C*U + 32*s + 2*f + h

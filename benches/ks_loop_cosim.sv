@@ -16,7 +16,7 @@
 
 module ks_loop_cosim (
   input  logic [1:0]  ctl_in,   // {ck_div, pd_late}
-  output logic [31:0] ctl_out   // {coarse, step_sel, fine_th, half, locked, lock_lost, cal_fail}
+  output logic [31:0] ctl_out   // {coarse, step_sel, fine_th, half, locked, lock_lost, held}
 );
 
   localparam logic [2:0] STATE_TRACK = 3'd5;
@@ -30,12 +30,14 @@ module ks_loop_cosim (
   logic [15:0] fine_th;
   logic        half;
   logic        tracking;
+  logic [2:0]  held_count;
+  logic        held;
 
   assign {ck_div, pd_late} = ctl_in;
 
   // the line holds the preset code from time 0 until the loop tracks from it
   assign ctl_out = {tracking ? {coarse, step_sel, fine_th, half} : 29'(`KS_PRESET_CODE),
-                    locked, lock_lost, cal_fail};
+                    locked, lock_lost, held};
 
   // boots into tracking from the preset, with the register port reading STATUS
   ks_ctrl #(
@@ -60,5 +62,15 @@ module ks_loop_cosim (
 
   always @(posedge ck_div)
     if (reg_rdata[6:4] == STATE_TRACK) tracking <= 1'b1;
+
+  // The bench stops on held: locked has stayed up through the whole window after
+  // the one in which it rose, so that window's decision kept it.
+  initial held_count = 3'd0;
+
+  always @(posedge ck_div)
+    if (!locked)                 held_count <= 3'd0;
+    else if (held_count != 3'd5) held_count <= held_count + 3'd1;
+
+  assign held = held_count == 3'd5;
 
 endmodule

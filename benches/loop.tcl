@@ -15,7 +15,9 @@ cd $dir
 set period 312.5e-12
 set preset_line 316.5e-12
 set table_period 1000e-12
-set loop_stop 46e-9
+# The loop stops one window after locked rises (held) or at lock_lost, and at
+# loop_stop at the latest.
+set loop_stop 60e-9
 set max_step 1.5e-12
 
 # The operating point of idle tri-states and held latches rests on leakage alone and
@@ -69,11 +71,11 @@ proc table_run {name codes} {
 
 # first pass: raw codes for Tmin, the unit, the step and the fine load
 set raw_codes {}
-foreach raw {{0 0 0 0} {1 0 0 0} {2 0 0 0} {4 0 0 0} {0 1 0 0} {0 0 16 0}} {
+foreach raw {{0 0 0 0} {4 0 0 0} {0 1 0 0} {0 0 16 0}} {
     lappend raw_codes [code::raw {*}$raw]
 }
 set delays [table_run table_raw $raw_codes]
-lassign $delays tmin c1 c2 c4 step1 fine16
+lassign $delays tmin c4 step1 fine16
 set unit [expr {($c4 - $tmin) / 4.0}]
 set step [expr {$step1 - $tmin}]
 set fine [expr {($fine16 - $tmin) / 16.0}]
@@ -138,9 +140,9 @@ lappend deck "cdiv ck_div 0 {2f*cfac*wire}"
 lappend deck "cpd pd_late 0 {2f*cfac*wire}"
 lappend deck "abridge \[ck_div pd_late\] \[d_ck_div d_pd_late\] to_logic"
 lappend deck ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p"
-lappend deck "actl \[d_ck_div d_pd_late\] \[[join $digital] d_locked d_lost d_fail\] null ctl"
+lappend deck "actl \[d_ck_div d_pd_late\] \[[join $digital] d_locked d_lost d_held\] null ctl"
 lappend deck ".model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"./ks_loop.vvp\"\] delay=5p"
-lappend deck "adac \[[join $digital] d_locked d_lost d_fail\] \[[join $logic_order] locked lost fail\] to_analog"
+lappend deck "adac \[[join $digital] d_locked d_lost d_held\] \[[join $logic_order] locked lost held\] to_analog"
 lappend deck ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p"
 lappend deck "* monitor of L on the code nets, outside the IP"
 set terms {}
@@ -156,14 +158,17 @@ for {set i 0} {$i < 16} {incr i} {
 lappend terms "v(h)"
 lappend deck "bcode lcode 0 v=([join $terms +])/{vdd}"
 lappend deck ".tran 1p $loop_stop 0 $max_step uic"
-lappend deck ".control" "option method=trap" "run" \
-    "wrdata loop.wave v(xtop.ck_buf) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(lcode) i(vsup)" ".endc" ".end"
+lappend deck ".control" "option method=trap" \
+    "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
+    "wrdata loop.wave v(xtop.ck_buf) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(held) v(lcode) i(vsup)" ".endc" ".end"
 set loop_start [spice::cpu_seconds]
 spice::run loop $deck
 set loop_cpu [expr {[spice::cpu_seconds] - $loop_start}]
+puts [format "table_cpu_s = %.0f" $table_cpu]
+puts [format "loop_cpu_s = %.0f" $loop_cpu]
 
 # figures
-set wave [measure::read_wrdata loop.wave {ck_buf ck_line slave_out locked lost lcode supply}]
+set wave [measure::read_wrdata loop.wave {ck_buf ck_line slave_out locked lost held lcode supply}]
 set time [dict get $wave time]
 set level [expr {$vdd / 2}]
 set input_edges [measure::crossings $time [dict get $wave ck_buf] $level rise]
@@ -172,6 +177,21 @@ set slave_edges [measure::crossings $time [dict get $wave slave_out] $level rise
 set locked_since [measure::held_high_since $time [dict get $wave locked] $level]
 set end [lindex $time end]
 set window [expr {16 * $period}]
+set held [expr {[lindex [dict get $wave held] end] > $level}]
+puts [format "loop: the run ended at %.3f ns%s" [expr {$end * 1e9}] \
+          [expr {$held ? ", one window after locked rose" : ([lindex [dict get $wave lost] end] > $level ? ", stopped by lock_lost" : "")}]]
+puts [format "loop_cpu_s_per_ns = %.1f" [expr {$loop_cpu / ($end * 1e9)}]]
+
+# A stopped line or a lost pulse fails the bench before any figure is taken.
+# Line and slave edges are counted between points half a period after the input's
+# rising edges, away from the lock point.
+set settled [expr {$clock_start + 4 * $period}]
+set cycles [measure::one_edge_per_cycle ck_line $input_edges $line_edges [expr {$period / 2}] $settled $end]
+measure::one_edge_per_cycle slave_out $input_edges $slave_edges [expr {$period / 2}] $settled $end
+set line_low [measure::min_low_pulse [measure::crossings $time [dict get $wave ck_line] $level fall] \
+                  $line_edges $settled $end]
+puts [format "loop: %d input cycles each with one line edge and one slave edge" $cycles]
+puts [format "line_low_pulse_min_ps = %.2f" [expr {$line_low * 1e12}]]
 
 # per window: code, line less period, lock
 set line_pairs [measure::nearest_delays $input_edges $line_edges $period]
@@ -191,12 +211,16 @@ set handle [open corner.txt w]
 puts $handle $corner
 close $handle
 
-# static error and power are figures of the held windows, so a run without lock prints neither
+# static error and power are figures of the held window, so a run without lock prints neither
+if {!$held} {
+    set locked_since -1
+}
 puts "locked = [expr {$locked_since >= 0}]"
 if {$locked_since < 0} {
     puts "loop: locked did not rise and stay up, so no window was held and static_error_ps and analog_power_mw are not printed"
 } else {
     puts [format "loop: locked from %.2f ns to the end at %.2f ns" [expr {$locked_since * 1e9}] [expr {$end * 1e9}]]
+    puts [format "lock_time_ns = %.2f" [expr {$locked_since * 1e9}]]
     set slave_pairs [measure::delays $input_edges $slave_edges]
     set static_error [expr {[measure::mean_delay $slave_pairs $locked_since $end] - $period / 4}]
     set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $locked_since $end]}]
@@ -207,6 +231,4 @@ set cpu [expr {[spice::cpu_seconds] - $cpu_start}]
 
 puts [format "preset_code = %d" $preset]
 puts [format "radix = %d" $radix]
-puts [format "table_cpu_s = %.0f" $table_cpu]
-puts [format "loop_cpu_s = %.0f" $loop_cpu]
 puts [format "cpu_s = %.0f" $cpu]

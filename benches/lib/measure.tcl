@@ -166,3 +166,61 @@ proc measure::nearest_delays {reference later expected} {
     }
     return $result
 }
+
+# one edge in every cycle of the reference that lies in [from, to], each cycle taken
+# from offset after a reference edge to offset after the next; a stop, a lost pulse or
+# an extra one fails and names the cycle. Returns the number of cycles checked.
+proc measure::one_edge_per_cycle {name reference edges offset from to} {
+    set cycles 0
+    set index 0
+    set count [llength $edges]
+    for {set i 0} {$i + 1 < [llength $reference]} {incr i} {
+        set start [expr {[lindex $reference $i] + $offset}]
+        set stop [expr {[lindex $reference [expr {$i + 1}]] + $offset}]
+        if {[lindex $reference $i] < $from || $stop > $to} {
+            continue
+        }
+        while {$index < $count && [lindex $edges $index] < $start} {
+            incr index
+        }
+        set found 0
+        while {$index + $found < $count && [lindex $edges [expr {$index + $found}]] < $stop} {
+            incr found
+        }
+        if {$found != 1} {
+            set last [expr {$count > 0 ? [format "%.3f ns" [expr {[lindex $edges end] * 1e9}]] : "none"}]
+            error [format "measure: %s has %d edges in the cycle from %.3f to %.3f ns, not one (its last edge: %s)" \
+                       $name $found [expr {$start * 1e9}] [expr {$stop * 1e9}] $last]
+        }
+        incr cycles
+    }
+    if {$cycles == 0} {
+        error [format "measure: %s: no whole reference cycle from %.3f to %.3f ns" $name [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    return $cycles
+}
+
+# narrowest low pulse, a fall to the next rise, with both edges in [from, to]
+proc measure::min_low_pulse {falls rises from to} {
+    set narrowest {}
+    set index 0
+    foreach fall $falls {
+        if {$fall < $from} {
+            continue
+        }
+        while {$index < [llength $rises] && [lindex $rises $index] <= $fall} {
+            incr index
+        }
+        if {$index >= [llength $rises] || [lindex $rises $index] > $to} {
+            break
+        }
+        set width [expr {[lindex $rises $index] - $fall}]
+        if {$narrowest eq "" || $width < $narrowest} {
+            set narrowest $width
+        }
+    }
+    if {$narrowest eq ""} {
+        error "measure: no low pulse between $from and $to"
+    }
+    return $narrowest
+}

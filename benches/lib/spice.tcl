@@ -116,7 +116,9 @@ proc spice::attempt {name lines} {
             error "spice: $name: ngspice failed ($line); see $name.log"
         }
     }
-    if {![regexp {No. of Data Rows : [1-9]} $log]} {
+    # a run ended by a stop condition prints no row count
+    if {![regexp {No. of Data Rows : [1-9]} $log] &&
+        !([regexp {condition met: stop} $log] && [regexp {run simulation interrupted} $log])} {
         error "spice: $name: ngspice ran no analysis: $message; see $name.log"
     }
     return ""

@@ -130,4 +130,77 @@ test nearest-none "no reference edge fails" -body {
     measure::nearest_delays {} {1e-9} 312.5e-12
 } -returnCodes error -match glob -result "*no reference*"
 
+test one-edge-known "a line one period long has one edge in every input cycle" -body {
+    set reference {}
+    set line {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend reference [expr {$i * 312.5e-12}]
+        lappend line [expr {($i + 1) * 312.5e-12 + 0.4e-12}]
+    }
+    measure::one_edge_per_cycle line $reference $line 156e-12 0 1e-8
+} -result 19
+
+test one-edge-from "cycles before from are not checked" -body {
+    set reference {}
+    set line {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend reference [expr {$i * 312.5e-12}]
+        if {$i >= 5} {
+            lappend line [expr {$i * 312.5e-12 + 78e-12}]
+        }
+    }
+    measure::one_edge_per_cycle slave $reference $line 156e-12 [expr {5 * 312.5e-12}] 1e-8
+} -result 14
+
+test one-edge-stopped "a line that stops mid-run fails and says where" -body {
+    set reference {}
+    set line {}
+    for {set i 0} {$i < 20} {incr i} {
+        lappend reference [expr {$i * 312.5e-12}]
+        if {$i < 12} {
+            lappend line [expr {($i + 1) * 312.5e-12 - 2e-12}]
+        }
+    }
+    measure::one_edge_per_cycle line $reference $line 156e-12 0 1e-8
+} -returnCodes error -match glob -result "*line has 0 edges in the cycle from 3.906 to 4.218 ns*last edge: 3.748 ns*"
+
+test one-edge-extra "an extra pulse fails" -body {
+    set reference {0 312.5e-12 625e-12 937.5e-12}
+    set line {310e-12 622e-12 700e-12 935e-12}
+    measure::one_edge_per_cycle line $reference $line 156e-12 0 1e-8
+} -returnCodes error -match glob -result "*line has 2 edges*"
+
+test one-edge-empty "no reference cycle fails" -body {
+    measure::one_edge_per_cycle line {1e-9} {1.3e-9} 156e-12 0 1e-8
+} -returnCodes error -match glob -result "*no whole reference cycle*"
+
+test low-pulse-known "a clock of 312.5 ps at half duty has a low pulse of 156.25 ps" -body {
+    lassign [clock_wave 312.5e-12 0 2e-9] time values
+    set falls [measure::crossings $time $values 0.35 fall]
+    set rises [measure::crossings $time $values 0.35 rise]
+    format %.2f [expr {[measure::min_low_pulse $falls $rises 0 2e-9] * 1e12}]
+} -result 156.25
+
+test low-pulse-narrowest-first "the narrowest pulse is found when it comes first" -body {
+    format %.1f [expr {1e12 * [measure::min_low_pulse {100e-12 500e-12} {200e-12 620e-12} 0 1e-9]}]
+} -result 100.0
+
+test low-pulse-narrowest-last "the narrowest pulse is found when it comes last" -body {
+    format %.1f [expr {1e12 * [measure::min_low_pulse {100e-12 500e-12} {220e-12 600e-12} 0 1e-9]}]
+} -result 100.0
+
+test low-pulse-none "no low pulse in the window fails" -body {
+    measure::min_low_pulse {100e-12} {200e-12} 1e-9 2e-9
+} -returnCodes error -match glob -result "*no low pulse*"
+
+test one-edge-to "a cycle that ends after to is not checked, so the run's last cycle is left out" -body {
+    set reference {}
+    set line {}
+    for {set i 0} {$i < 10} {incr i} {
+        lappend reference [expr {$i * 312.5e-12}]
+        lappend line [expr {$i * 312.5e-12 + 78e-12}]
+    }
+    measure::one_edge_per_cycle slave $reference $line 156e-12 0 [expr {9 * 312.5e-12 + 100e-12}]
+} -result 8
+
 cleanupTests
