@@ -44,6 +44,12 @@ proc table_run {name codes} {
     lappend deck "xseg seg_in seg_out $ports vdd 0 ks_segment"
     lappend deck "cout seg_out 0 {1f*cfac*wire}"
     lappend deck "xload seg_out load_out vdd 0 ks_instage"
+    # The load stage drives the next segment's first unit and mux, as n0 does inside a
+    # segment. Left bare, its output ran away under trap at ff_cold and stopped the run.
+    lappend deck "cload load_out 0 {0.15f*cfac*wire}"
+    lappend deck "xload_unit load_out load_unit vdd 0 ks_unit"
+    lappend deck "xload_mux load_out load_unit c3 c3b load_mux vdd 0 ks_cmux"
+    lappend deck "cload_mux load_mux 0 {0.15f*cfac*wire}"
     lappend deck {*}[spice::code_sources [linsert $codes 0 [lindex $codes 0]] $table_period [expr {$clock_start + 900e-12}] $vdd]
     lappend deck ".tran 1p [expr {$stop + $clock_start}] 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" "wrdata $name.wave v(seg_in) v(seg_out)" ".endc" ".end"

@@ -34,13 +34,20 @@ Coarse cells longer than 2^N units
    A mux output edge is slower than a unit's, so the first unit of each chain ran about 2 ps slow. Each unit now has a strong input inverter (p8/n10), a weak output inverter (4/4) and an 11-fin gate load on its output, which slows its edge to match a mux output. Units in the 1- and 4-unit cells carry falling edges and those in the 2- and 8-unit cells rising ones, and at ss_hot and ff_cold these differ by 6% and 4%, so code 15 is 9 ps (ss_hot) and −4.7 ps (ff_cold) off 15 units. At tt the cells are binary within 0.35 ps.
 
 Rising and falling edges
-   The input stage, tap tri-state and output driver are skewed for the rising edge, so a falling edge is 13 to 26 ps slower through a segment at code 0, and the high pulse at the line's output widens by four times that. At ss_hot in the first CI run of bench ``loop`` (trap with ``xmu`` 0.2, the line 9 ps short of the period at the start, so the code rose) the line's low pulse was swallowed after 11.5 ns, ``ck_line`` stopped, the detector held its last decision and the code ran up to the end of the run. Not fixed yet. The segment needs balanced edges, or an even number of inverting segments in the line so that the skew cancels.
+   The input stage, tap tri-state and output driver were skewed for the rising edge, so a falling edge was 13 to 26 ps slower through a segment at code 0, and the high pulse at the line's output widened by four times that. At ss_hot in the first CI run of bench ``loop`` the line's low pulse was swallowed after 11.5 ns, ``ck_line`` stopped, the detector held its last decision and the code ran up to the end of the run.
+
+   The tri-state inverter that enters the step chain did most of it. Its pull-up was two p4 devices in series against n6 and n7, so the fine node rose 8 ps slower than it fell at code 0. The fine loads made it worse, because their capacitors charge only to vdd less a threshold while the node is high, so a rising fine node moves much more of their charge than a falling one. At 3.2 GHz and tt (schematic, one segment between input stages) the falling edge was 14 ps late at code 0 and 34 ps late at C = 2, tap 0 with fifteen loads and the half load. A 70 ns run of the transistor loop at tt (``signoff sim``, before the fix) walked down one code a window from the preset L = 136 to L = 130, 0.08 ps from the crossing, while the line's narrowest low pulse grew from 79 to 96 ps. The next code, L = 129, is that tap-0 carry neighbour: the low pulse fell to 64 ps, then vanished at 43 ns. The line stopped for 14 ns and then ran with low pulses of 4 to 12 ps, while the code ran down to the end of the run.
+
+   Every stage of the segment is now balanced on its own load: the input stage (p8/n7, p14/n12), the muxes (p11 and p12 in series against n9 and n10), the step cells (p5/n4, p9/n7), the units (p8/n8, p10/n9 with 2.2 fF) and the output driver (p12/n9). The step entry's pull-up is p13 and p8 in series, stronger than its pull-down, which splits the fine loads' share between code 0 and the top code. ``benches/segment_edges.sp`` (schematic, by hand) gives a falling edge less rising edge of −2.15, −1.91 and +3.60 ps at tt for code 0, C = 5 tap 3 with eight loads and the top code, −2.00, +1.17 and +1.92 ps at ss_hot and −2.31, −2.86 and +3.08 ps at ff_cold. At the step carry where the line stopped, the segment now passes a 155.4 ps low pulse at 3.2 GHz as 153.2 ps. The balance costs 1.4 ps of Tmin at tt (46.9 ps), the 2-, 4- and 8-unit cells now come to 11.31, 11.41 and 10.90 ps a unit against 12.05 ps for the 1-unit cell, and sixteen loads moved further from a step at ss_hot and ff_cold (+4.4 and −3.2 fine steps). Those belong to the fine-load and coarse-weight repairs that follow.
 
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Sampler offset
    The first rvt StrongARM flipped at −20 ps, because a full-swing input arriving late still overpowers the mid-supply reference. It now has lvt devices, a tail of nfin 20, an input pair of nfin 16 and a 16-fin gate load on ``inp`` alone that delays it by the aperture. ``benches/detector.sp`` (schematic, with a stand-in input stage) gave an offset of −0.53 ps at tt, −0.21 ps at ss_hot and −0.29 ps at ff_cold.
+
+Sampler offset after the edge balance
+   The sampler's trim, a gate load on ``inp`` alone, was sized against the first input stage. The balanced input stage drives ``inp`` harder, so the same 16-fin trim delayed it less and the decision flipped at a line 3.5 ps short of the period (``benches/detector.sp`` at tt, bisection). In the transistor loop at tt (``signoff sim``, 60 ns) the code walked down from L = 124 to L = 116, where the line measured 3.4 ps short, before its first reversal at 52 ns, so ``locked`` could not rise within the run. The trim is now p64/n64, and the same bench gives an offset of +0.02 ps at tt, +0.25 ps at ss_hot and +0.33 ps at ff_cold, with no hysteresis on slow ramps either way.
 
 Sampler without wire on its inner nets
    The sampler's inner nets (``xn``, ``xp``, ``tail``) had no local wire load, against the 0.15 fF that every local net carries. Near lock the line's edge meets the clock's at the sampler every cycle, and the regeneration on those bare nets collapsed ngspice's time step: the loop at tt stopped at 0.61, 0.92, 1.23 and 2.48 ns, always at the sampling instant, whether the logic ran in d_cosim or the code came from fixed sources, and not at all with the detector taken out. With 0.15 fF on each inner net the same deck ran past 3 ns. Rvt sampler devices, or larger loads on its nodes, also ran through.
@@ -64,7 +71,14 @@ CPU time of the transistor loop
    The first closed loop had 1,514 transistors and took about 58 ms a time point (1.5 ps steps, one thread), against the 24 us a transistor that the tool notes give for a plain inverter chain. A run of 64 ns with its table runs went past the 45-minute limit of the bench. The unit's load of two 11-fin gates became a 0.95 fF capacitor of the same delay (11.2 ps a unit, within 0.1 ps at tt), which removed 150 transistors, the table runs use a 1 ns period and six raw codes, and the loop stops at 46 ns. That was too short: at ss_hot the second CI run tracked from +3.8 ps to the crossing at 35 ns and ended before four windows without net movement, because the first move came only at 15 ns. About 60 ns is needed. The figure of the run that followed is in the README. The plan's 25 minutes a corner is not met.
 
 Collapsed time steps
-   Several loop and table runs stopped with a time step of 1e-24 s, most with no node named. The first transistor loop stopped at 0.6 ns, where the line's first edge met the clock's second edge at the detector. Damping trap with ``xmu`` 0.4 or 0.2 moved the failures elsewhere: a table run at ff_cold stopped at a mux output, and the loop at tt stopped at 16.85 ns, at a code move, with gear and with ``xmu`` 0.2 alike. Part of them went away when the fine loads lost their source and drain on a driven net (above), and the rest at tt came from the sampler's bare inner nets (below the detector heading). With those loads, the tt deck ran past 16.85 ns with plain trap and with gear, and failed there with ``xmu`` 0.2, with slower bridge edges and with shorter bridge delays. Every deck now uses plain trap. A run that stops on a collapsed time step is run once more with a maximum step of 1 ps, and the bench says so in its log; a run that collapses at 1 ps too fails the bench. The loop at ff_cold still stops at about 0.6 ns at 1.5 ps and at 1 ps (it ran through with 0.5 ps, at three times the CPU time), and stays open.
+   Several loop and table runs stopped with a time step of 1e-24 s, most with no node named. The first transistor loop stopped at 0.6 ns, where the line's first edge met the clock's second edge at the detector. Damping trap with ``xmu`` 0.4 or 0.2 moved the failures elsewhere: a table run at ff_cold stopped at a mux output, and the loop at tt stopped at 16.85 ns, at a code move, with gear and with ``xmu`` 0.2 alike. Part of them went away when the fine loads lost their source and drain on a driven net (above), and the rest at tt came from the sampler's bare inner nets (below the detector heading). With those loads, the tt deck ran past 16.85 ns with plain trap and with gear, and failed there with ``xmu`` 0.2, with slower bridge edges and with shorter bridge delays. Every deck now uses plain trap. A run that stops on a collapsed time step is run once more with a maximum step of 1 ps, and the bench says so in its log; a run that collapses at 1 ps too fails the bench. The loop at ff_cold stopped at about 0.6 ns at 1.5 ps and at 1 ps, and ran through with 0.5 ps at three times the CPU time (next entry).
+
+Collapsed time steps at ff_cold
+   The table run at ff_cold stopped at 0.956 ns and named ``xdrive.xm0.na``, a mux stack node that sat at 0.1 mV throughout. The run had gone wrong one step earlier in the bench's load stage. As ``seg_out`` fell, the load stage's output, which carried nothing but its own drains, went from 0.46 V to 8.6 V in one accepted 1.5 ps step (``xload.m`` to 3.7 V), and Newton failed from there. ngspice names the first node in its list that fails the convergence test, which need not be the node that ran away. The charges on these nets are far below ``chgtol`` (1e-14 C), so the truncation error never shortens the step and trap always runs at the maximum step. On a net whose only capacitance is the devices' own, trap then rings from point to point (13 mV alternating on that output after one edge) and can run away. That happens at ff_cold first, where the devices are fastest and cfac is 0.8.
+
+   The load stage now drives the next segment's first unit and mux and 0.15 fF of wire, as ``n0`` does inside a segment. Every inner net that lacked its 0.15 fF of local wire now carries it: the stack nodes of the mux, the tri-state inverter and the code latch, the SR latch, the retime flop, the TSPC stages and the latch window, the dummy outputs of master and slave, the divider's complements and the detector's latch outputs. The table runs through at 1.5 ps at ff_cold, tt and ss_hot. The wire on the mux and tri-state stacks is on the minimum path and costs Tmin: at tt 49.3 ps against 46.9 ps in ``benches/segment.sp`` (unit 12.10, step 8.49, sixteen loads 8.31 ps), and in the table runs 47.4 to 49.8 ps at tt, 61.8 to 65.8 ps at ss_hot and 38.2 to 39.7 ps at ff_cold. ``benches/segment_edges.sp`` stays within 3.7 ps at every corner.
+
+   The loop at ff_cold still stops at the sampling instant, as the tt loop did before the sampler had its wire: at 1.23 ns instead of 0.60 ns, and at 0.92 ns with the code from fixed sources, where ngspice names ``ck_in`` for the reason above. At each stop ``clk`` is rising at the sampler with ``inp`` already high, and ``xn`` has been pushed 0.14 V above the supply by the ``inp`` edge. At 1 ps the loop runs past 3 ns. With three times the wire on ``xn`` and ``xp`` (0.45 fF before cfac) it runs past 6 ns at 1.5 ps, and with twice the wire it stops at 1.86 ns. More wire on ``tail``, on ``outp`` and ``outn``, precharge devices of nfin 2, rvt sampler devices and removing the ``inp`` trim did not help. More than the specified wire on ``xn`` and ``xp`` is a change to the sampler: three times the wire moves the offset at tt from −3.50 to −5.14 ps (``benches/detector.sp``, which gives −3.50 ps with and without the wire added here). It stays open.
 
 Edges of the supply ramp
    Since every run starts from zero, a node can cross half supply while the supply ramps. The table run at ff_cold counted one edge too many. Edges before the clock starts are no longer counted.

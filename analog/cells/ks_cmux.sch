@@ -54,3 +54,16 @@ C {lab_pin.sym} 620 60 0 1 {name=l32 lab=vss}
 T {both sides identical, so a coarse cell of 2^N units adds 2^N units} -40 -360 0 0 0.2 0.2 {}
 T {enable devices next to y keep the idle input off the output} -40 -340 0 0 0.2 0.2 {}
 T {pmos stack 11/12 against nmos 9/10: equal rise and fall at y} -40 -320 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=pa}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=na}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+C {cap.sym} 1600 700 0 0 {name=C3 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1600 670 0 1 {name=lw3a lab=pb}
+C {lab_pin.sym} 1600 730 0 1 {name=lw3b lab=vss}
+C {cap.sym} 1700 700 0 0 {name=C4 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1700 670 0 1 {name=lw4a lab=nb}
+C {lab_pin.sym} 1700 730 0 1 {name=lw4b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

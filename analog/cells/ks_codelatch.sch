@@ -63,3 +63,16 @@ C {lab_pin.sym} 620 -170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=vss}
 T {nfin 4: d to q inside the window} -20 -350 0 0 0.2 0.2 {}
 T {nfin 1 keeper, off while transparent} -20 -150 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=p1}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=n1}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+C {cap.sym} 1600 700 0 0 {name=C3 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1600 670 0 1 {name=lw3a lab=p2}
+C {lab_pin.sym} 1600 730 0 1 {name=lw3b lab=vss}
+C {cap.sym} 1700 700 0 0 {name=C4 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1700 670 0 1 {name=lw4a lab=n2}
+C {lab_pin.sym} 1700 730 0 1 {name=lw4b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

@@ -146,3 +146,16 @@ T {nand: in and out after two units} 180 50 0 0 0.2 0.2 {}
 T {nor, nfin 12 pmos for the series pair} 980 50 0 0 0.2 0.2 {}
 T {nfin 24: 29 latches and 2 fF of wire} 980 250 0 0 0.2 0.2 {}
 T {wire along the 29 latches, carried here} 580 450 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C8 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw8a lab=o4}
+C {lab_pin.sym} 1400 730 0 1 {name=lw8b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C9 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw9a lab=inb}
+C {lab_pin.sym} 1500 730 0 1 {name=lw9b lab=vss}
+C {cap.sym} 1600 700 0 0 {name=C10 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1600 670 0 1 {name=lw10a lab=x1}
+C {lab_pin.sym} 1600 730 0 1 {name=lw10b lab=vss}
+C {cap.sym} 1700 700 0 0 {name=C11 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1700 670 0 1 {name=lw11a lab=y1}
+C {lab_pin.sym} 1700 730 0 1 {name=lw11b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

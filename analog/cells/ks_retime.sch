@@ -124,3 +124,34 @@ T {master passes while clk is high} 780 -350 0 0 0.2 0.2 {}
 T {keepers hold while closed} 380 -150 0 0 0.2 0.2 {}
 T {slave passes while clk is low} -20 50 0 0 0.2 0.2 {}
 T {nfin 4: drives the logic} 380 250 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=ckb}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=ck}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+C {cap.sym} 1600 700 0 0 {name=C3 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1600 670 0 1 {name=lw3a lab=m1}
+C {lab_pin.sym} 1600 730 0 1 {name=lw3b lab=vss}
+C {cap.sym} 1700 700 0 0 {name=C4 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1700 670 0 1 {name=lw4a lab=m2}
+C {lab_pin.sym} 1700 730 0 1 {name=lw4b lab=vss}
+C {cap.sym} 1800 700 0 0 {name=C5 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1800 670 0 1 {name=lw5a lab=f1}
+C {lab_pin.sym} 1800 730 0 1 {name=lw5b lab=vss}
+C {cap.sym} 1900 700 0 0 {name=C6 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1900 670 0 1 {name=lw6a lab=f2}
+C {lab_pin.sym} 1900 730 0 1 {name=lw6b lab=vss}
+C {cap.sym} 2000 700 0 0 {name=C7 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 2000 670 0 1 {name=lw7a lab=f3}
+C {lab_pin.sym} 2000 730 0 1 {name=lw7b lab=vss}
+C {cap.sym} 2100 700 0 0 {name=C8 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 2100 670 0 1 {name=lw8a lab=f4}
+C {lab_pin.sym} 2100 730 0 1 {name=lw8b lab=vss}
+C {cap.sym} 2200 700 0 0 {name=C9 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 2200 670 0 1 {name=lw9a lab=s1}
+C {lab_pin.sym} 2200 730 0 1 {name=lw9b lab=vss}
+C {cap.sym} 2300 700 0 0 {name=C10 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 2300 670 0 1 {name=lw10a lab=s2}
+C {lab_pin.sym} 2300 730 0 1 {name=lw10b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

@@ -52,3 +52,10 @@ C {lab_pin.sym} 220 -170 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l32 lab=vss}
 T {nfin 2: light, equal load on both sampler outputs} -20 -350 0 0 0.2 0.2 {}
 T {set and reset on the nmos next to vss, on in either state, so the sampler sees no memory} 580 -350 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=s1}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=s2}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

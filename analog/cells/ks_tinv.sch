@@ -33,3 +33,10 @@ C {lab_pin.sym} 220 60 0 1 {name=l16 lab=vss}
 T {slvt: tap 0 is on the minimum path and all eight taps must match} -40 -360 0 0 0.2 0.2 {}
 T {N4 nfin 7: sets sixteen loads to one step} -40 -340 0 0 0.2 0.2 {}
 T {pmos 13/8, stronger than the pull-down: the fine loads hold vdd less a threshold while fn is high, so a rising fn moves more of their charge. The skew is split between code 0 and the top code.} -40 -320 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=pm}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=nm}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

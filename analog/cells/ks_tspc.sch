@@ -96,3 +96,22 @@ C {lab_pin.sym} 820 30 0 1 {name=l67 lab=x2}
 C {lab_pin.sym} 820 0 0 1 {name=l68 lab=vss}
 T {nfin 4: toggles at 3.2 GHz at ss_hot} -20 -350 0 0 0.2 0.2 {}
 T {nfin 1 keepers on fb, and on b while clk is high: static levels for the operating point at ff_cold} 180 50 0 0 0.2 0.2 {}
+C {cap.sym} 1400 700 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1400 670 0 1 {name=lw1a lab=x1}
+C {lab_pin.sym} 1400 730 0 1 {name=lw1b lab=vss}
+C {cap.sym} 1500 700 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1500 670 0 1 {name=lw2a lab=a}
+C {lab_pin.sym} 1500 730 0 1 {name=lw2b lab=vss}
+C {cap.sym} 1600 700 0 0 {name=C3 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1600 670 0 1 {name=lw3a lab=b}
+C {lab_pin.sym} 1600 730 0 1 {name=lw3b lab=vss}
+C {cap.sym} 1700 700 0 0 {name=C4 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1700 670 0 1 {name=lw4a lab=x2}
+C {lab_pin.sym} 1700 730 0 1 {name=lw4b lab=vss}
+C {cap.sym} 1800 700 0 0 {name=C5 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1800 670 0 1 {name=lw5a lab=fb}
+C {lab_pin.sym} 1800 730 0 1 {name=lw5b lab=vss}
+C {cap.sym} 1900 700 0 0 {name=C6 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 1900 670 0 1 {name=lw6a lab=x3}
+C {lab_pin.sym} 1900 730 0 1 {name=lw6b lab=vss}
+T {local wire on the inner nets} 1400 620 0 0 0.2 0.2 {}

@@ -22,5 +22,8 @@ Xsampler inp ref clk outp outn vdd vss ks_sa
 C7 outp vss {0.15f*cfac*wire}
 C8 outn vss {0.15f*cfac*wire}
 Xhold outn outp late early vdd vss ks_srlatch
+* local wire on the latch outputs
+C9 late vss {0.15f*cfac*wire}
+C10 early vss {0.15f*cfac*wire}
 Xretime late clk pd_late vdd vss ks_retime
 .ends

@@ -6,6 +6,10 @@ C1 ck2 vss {0.15f*cfac*wire}
 Xquarter ck2 ck4 ck4b vdd vss ks_tspc
 C2 ck4 vss {0.15f*cfac*wire}
 
+* local wire on the unused complements
+C3 ck2b vss {0.15f*cfac*wire}
+C4 ck4b vss {0.15f*cfac*wire}
+
 * output buffer to the logic
 Xbuf ck4 ck_div vdd vss ks_inbuf
 .ends

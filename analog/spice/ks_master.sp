@@ -26,6 +26,10 @@ xseg4 tap3 out c0 c1 c2 c3 c0b c1b c2b c3b s0 s1 s2 s3 s4 s5 s6 s7 s0b s1b s2b s
 xdummy2 tap2 dummy2 vdd vss ks_inv
 xdummy3 tap3 dummy3 vdd vss ks_inv
 xdummy4 out dummy4 vdd vss ks_inv
+* local wire on the dummy outputs
+cdummy2 dummy2 vss {0.15f*cfac*wire}
+cdummy3 dummy3 vss {0.15f*cfac*wire}
+cdummy4 dummy4 vss {0.15f*cfac*wire}
 
 * wire between segments; the detector carries its own branch
 cwire1 tap1 vss {1f*cfac*wire}

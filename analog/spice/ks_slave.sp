@@ -40,6 +40,8 @@ xlatch_h h en enb lh lhb vdd vss ks_codelatch
 xseg in out lc0 lc1 lc2 lc3 lc0b lc1b lc2b lc3b ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls0b ls1b ls2b ls3b ls4b ls5b ls6b ls7b lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 lf12 lf13 lf14 lf15 lf0b lf1b lf2b lf3b lf4b lf5b lf6b lf7b lf8b lf9b lf10b lf11b lf12b lf13b lf14b lf15b lh lhb vdd vss ks_segment
 cwire out vss {1f*cfac*wire}
 xdummy out dummy vdd vss ks_inv
+* local wire on the dummy output
+cdummy dummy vss {0.15f*cfac*wire}
 
 * strobe buffer and tree
 xout out strobe vdd vss ks_outbuf
