@@ -22,7 +22,7 @@ signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
 plots:
-	python3 doc/plots/lock_transient.py build/signoff/kiel_strobe.sim.loop/spec doc/img/lock_transient_tt.png
+	python3 doc/plots/lock_transient.py build/signoff/kiel_strobe.sim.loop/spec/loop/tt doc/img/lock_transient_tt.png
 
 clean:
 	rm -rf build

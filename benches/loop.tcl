@@ -16,8 +16,10 @@ set period 312.5e-12
 set preset_line 316.5e-12
 set table_period 1000e-12
 # The loop stops one window after locked rises (held) or at lock_lost, and at
-# loop_stop at the latest.
+# loop_stop at the latest. A loop that has to be run again at 1 ps stops at
+# loop_retry_stop, so the bench ends inside its 45 minutes.
 set loop_stop 60e-9
+set loop_retry_stop 40e-9
 set max_step 1.5e-12
 
 # The operating point of idle tri-states and held latches rests on leakage alone and
@@ -168,7 +170,7 @@ lappend deck ".control" "option method=trap" \
     "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
     "wrdata loop.wave v(xtop.ck_buf) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(held) v(lcode) i(vsup)" ".endc" ".end"
 set loop_start [spice::cpu_seconds]
-spice::run loop $deck
+spice::run loop $deck $loop_retry_stop
 set loop_cpu [expr {[spice::cpu_seconds] - $loop_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 puts [format "loop_cpu_s = %.0f" $loop_cpu]
@@ -211,6 +213,20 @@ for {set from 0.0} {$from + $window <= $end} {set from [expr {$from + $window}]}
     set code_now [measure::average $time [dict get $wave lcode] [expr {$to - 0.2 * $window}] $to]
     set locked_now [expr {[measure::average $time [dict get $wave locked] [expr {$to - 0.2 * $window}] $to] > $level}]
     puts $handle [format "%.3f,%.2f,%.3f,%d" [expr {$to * 1e9}] $code_now [expr {($line_delay - $period) * 1e12}] $locked_now]
+}
+close $handle
+
+# per input cycle, for the lock-transient plot
+set handle [open cycles.csv w]
+puts $handle "time_ns,code,phase_error_ps,locked"
+foreach pair $line_pairs {
+    lassign $pair start delay
+    set at [expr {$start + $delay}]
+    if {$start < $settled} {
+        continue
+    }
+    puts $handle [format "%.4f,%.2f,%.3f,%d" [expr {$at * 1e9}] [measure::value_at $time [dict get $wave lcode] $at] \
+                      [expr {($delay - $period) * 1e12}] [expr {[measure::value_at $time [dict get $wave locked] $at] > $level}]]
 }
 close $handle
 set handle [open corner.txt w]

@@ -10,7 +10,7 @@ The loop was closed in three steps, each on more transistors than the last.
 
 1. Logic with a behavioural plant in Icarus (``tests/logic``, case ``preset``). The line was a linear table of 40 ps Tmin, 12 ps unit, 8.5 ps step and 0.53 ps fine step, with pd_late valid 1 ns after a code change. From L = 147 (316.7 ps) with T = 312.5 ps, ``locked`` rose after 35 ``ck_div`` cycles and held for 16 windows, dithering between L = 143 and 144 (312.48 and 313.54 ps).
 2. Transistor input buffer, detector and divider in ngspice, with the master line as a transport delay in Verilog inside the same Icarus run (``benches/behavioural/ks_line_behav.sv``). From the same preset the line fell by one code (1.06 ps) every window and ``locked`` rose at 101.7 ns and held. The detector's path through the bridges added about 10 ps to the line, so the crossing came later than in step 1. The run of 110 ns took 3 minutes of CPU.
-3. Every analog block on transistors (bench ``loop``). With the fixes below, the run at tt (``signoff sim``, 46 ns, 33 minutes of CPU) went through, but ended before ``locked`` rose, so no lock is shown yet. See the README for its figures.
+3. Every analog block on transistors (bench ``loop``). The first runs went through but did not lock: a 46 ns run ended first, and a 70 ns run at tt lost its line at a step carry (Rising and falling edges, below), then walked past the crossing on the sampler's offset (Sampler offset after the edge balance). With both mended, the run at tt (``signoff sim``) locked at 45.98 ns from the preset L = 113, held to its stop one window later, and gave a static error of +1.56 ps and 1.28 mW. ss_hot locked at 26.32 ns. See the README for the figures.
 
 Failures
 --------
@@ -68,7 +68,7 @@ Simulation
 ~~~~~~~~~~
 
 CPU time of the transistor loop
-   The first closed loop had 1,514 transistors and took about 58 ms a time point (1.5 ps steps, one thread), against the 24 us a transistor that the tool notes give for a plain inverter chain. A run of 64 ns with its table runs went past the 45-minute limit of the bench. The unit's load of two 11-fin gates became a 0.95 fF capacitor of the same delay (11.2 ps a unit, within 0.1 ps at tt), which removed 150 transistors, the table runs use a 1 ns period and six raw codes, and the loop stops at 46 ns. That was too short: at ss_hot the second CI run tracked from +3.8 ps to the crossing at 35 ns and ended before four windows without net movement, because the first move came only at 15 ns. About 60 ns is needed. The figure of the run that followed is in the README. The plan's 25 minutes a corner is not met.
+   The first closed loop had 1,514 transistors and took about 58 ms a time point (1.5 ps steps, one thread), against the 24 us a transistor that the tool notes give for a plain inverter chain. A run of 64 ns with its table runs went past the 45-minute limit of the bench. The unit's load of two 11-fin gates became a capacitor of the same delay, which removed 150 transistors, and the table runs use a 1 ns period. A fixed run length did not serve: 46 ns ended before lock at ss_hot, and a length that lets every corner lock costs the fast ones for nothing. The bench now stops ngspice one window after ``locked`` rises (a ``stop when`` on a flag from the co-simulation wrapper) or at ``lock_lost``, with 60 ns as the limit. The run at tt took 28.4 CPU seconds a simulated nanosecond and 25.8 minutes in all, 0.8 minutes over the 25 that the loop was given.
 
 Collapsed time steps
    Several loop and table runs stopped with a time step of 1e-24 s, most with no node named. The first transistor loop stopped at 0.6 ns, where the line's first edge met the clock's second edge at the detector. Damping trap with ``xmu`` 0.4 or 0.2 moved the failures elsewhere: a table run at ff_cold stopped at a mux output, and the loop at tt stopped at 16.85 ns, at a code move, with gear and with ``xmu`` 0.2 alike. Part of them went away when the fine loads lost their source and drain on a driven net (above), and the rest at tt came from the sampler's bare inner nets (below the detector heading). With those loads, the tt deck ran past 16.85 ns with plain trap and with gear, and failed there with ``xmu`` 0.2, with slower bridge edges and with shorter bridge delays. Every deck now uses plain trap. A run that stops on a collapsed time step is run once more with a maximum step of 1 ps, and the bench says so in its log; a run that collapses at 1 ps too fails the bench. The loop at ff_cold stopped at about 0.6 ns at 1.5 ps and at 1 ps, and ran through with 0.5 ps at three times the CPU time (next entry).

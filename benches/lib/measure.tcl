@@ -224,3 +224,28 @@ proc measure::min_low_pulse {falls rises from to} {
     }
     return $narrowest
 }
+
+# value at time t, linear between samples; t must lie inside the run
+proc measure::value_at {time values t} {
+    if {[llength $time] < 2 || [llength $time] != [llength $values]} {
+        error "measure: fewer than two samples, or time and values differ in length"
+    }
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "measure: time $t lies outside the run"
+    }
+    set low 0
+    set high [expr {[llength $time] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $time $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $time $low]
+    set t1 [lindex $time $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    return [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}

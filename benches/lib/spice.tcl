@@ -73,27 +73,37 @@ proc spice::code_sources {codes period change vdd} {
 }
 
 # write and run a deck; any ngspice error fails the bench. A run that stops on a
-# time step too small is run once more with a maximum step of 1 ps.
-proc spice::run {name lines} {
+# time step too small is run once more with a maximum step of 1 ps, and no further
+# than retry_stop when one is given, since the finer run costs half as much again.
+proc spice::run {name lines {retry_stop ""}} {
     set result [spice::attempt $name $lines]
     if {$result eq "step"} {
-        set finer {}
-        foreach line $lines {
-            if {[regexp {^\.tran (\S+) (\S+) 0 (\S+) uic$} $line -> print stop step] && $step > 1e-12} {
-                set line ".tran $print $stop 0 1e-12 uic"
-            }
-            lappend finer $line
-        }
+        set finer [spice::finer $lines $retry_stop]
         if {$finer eq $lines} {
             error "spice: $name: time step too small; see $name.log"
         }
-        puts "spice: $name: time step too small, run again with a maximum step of 1 ps"
+        puts "spice: $name: time step too small, run again with a maximum step of 1 ps[expr {$retry_stop eq "" ? "" : " to $retry_stop s"}]"
         file rename -force $name.log $name.coarse.log
         set result [spice::attempt $name $finer]
         if {$result eq "step"} {
             error "spice: $name: time step too small at 1 ps too; see $name.log"
         }
     }
+}
+
+# the deck's .tran with a maximum step of 1 ps, cut at stop when stop is given
+proc spice::finer {lines stop} {
+    set finer {}
+    foreach line $lines {
+        if {[regexp {^\.tran (\S+) (\S+) 0 (\S+) uic$} $line -> print end step] && $step > 1e-12} {
+            if {$stop ne "" && $stop < $end} {
+                set end $stop
+            }
+            set line ".tran $print $end 0 1e-12 uic"
+        }
+        lappend finer $line
+    }
+    return $finer
 }
 
 # one run: "" when it ran through, "step" when the time step collapsed

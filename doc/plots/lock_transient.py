@@ -1,6 +1,6 @@
 """Lock transient of the transistor loop: code and phase error against time.
 
-Reads windows.csv, which bench loop writes into its run folder, and writes a PNG.
+Reads cycles.csv, which bench loop writes into its run folder (one row per input cycle), and writes a PNG.
 """
 import csv
 import sys
@@ -25,7 +25,7 @@ def read(path):
 
 
 def main(run, image):
-    data = read(Path(run) / "windows.csv")
+    data = read(Path(run) / "cycles.csv")
     corner = (Path(run) / "corner.txt").read_text().strip() if (Path(run) / "corner.txt").exists() else "tt"
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     top.step(data["time_ns"], data["code"], where="post", color="tab:blue")
@@ -35,7 +35,7 @@ def main(run, image):
         if locked:
             axis.axvspan(locked[0], data["time_ns"][-1], color="tab:green", alpha=0.12, lw=0)
         axis.grid(alpha=0.3)
-    bottom.plot(data["time_ns"], data["phase_error_ps"], ".-", color="tab:red", ms=3)
+    bottom.plot(data["time_ns"], data["phase_error_ps"], ".", color="tab:red", ms=2)
     bottom.axhline(0, color="black", lw=0.6)
     bottom.set_ylabel("line - period (ps)")
     bottom.set_xlabel("time (ns)")

@@ -203,4 +203,20 @@ test one-edge-to "a cycle that ends after to is not checked, so the run's last c
     measure::one_edge_per_cycle slave $reference $line 156e-12 0 [expr {9 * 312.5e-12 + 100e-12}]
 } -result 8
 
+test value-at-known "a ramp from 0 to 2 V over 2 ns reads 1.5 V at 1.5 ns" -body {
+    format %.3f [measure::value_at {0 1e-9 2e-9} {0 1 2} 1.5e-9]
+} -result 1.500
+
+test value-at-sample "a time on a sample gives that sample, not its neighbour" -body {
+    format %.3f [measure::value_at {0 1e-9 2e-9 3e-9} {5 7 11 13} 2e-9]
+} -result 11.000
+
+test value-at-outside "a time past the run fails" -body {
+    measure::value_at {0 1e-9} {0 1} 2e-9
+} -returnCodes error -match glob -result "*outside the run*"
+
+test value-at-short "one sample fails" -body {
+    measure::value_at {0} {1} 0
+} -returnCodes error -match glob -result "*fewer than two*"
+
 cleanupTests

@@ -18,22 +18,30 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone) or a behavioural stand-in. The closed loop on transistors runs through at tt and ss_hot but does not yet show a held lock: the 46 ns run, cut for CPU time, ends before lock is declared (doc/design_notes.rst). Static error and power are printed only for held windows. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone) or a behavioural stand-in. The closed loop on transistors locks and holds at tt and at ss_hot after a 4 ps step of the period at 3.2 GHz. The bench stops one window after `locked` rises, and it fails if any input cycle lacks its line edge or slave edge. The open items are listed in signoff/pending, which CI prints.
+
+![Lock transient at tt](doc/img/lock_transient_tt.png)
+
+The lock transient above is that of the tt run in the first row (transistors, code L and line less period for every input cycle, shaded while `locked` is high). It is drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed loop at tt, locked and held | 0: the 46 ns run ended before lock was declared; off lock, the last two windows gave a static error of 0.02 ps and 0.88 mW | 1 | `loop` by `signoff sim` at tt, with the sampler's wire loads | transistors |
-| Closed loop at ss_hot, locked and held | 0: tracked from +3.8 ps to the crossing at 35 ns, and the 46 ns run ended before lock was declared; static error 4.45 ps off lock | 1 | `loop`, second CI run | transistors |
-| Closed loop at ff_cold | stops at about 0.6 ns on a collapsed time step | runs | `loop`, CI run | transistors |
-| Segment Tmin, unit, step at tt | 45.8, 11.79, 8.14 ps; U 49 | Tmin ≤ 70 ps | `loop` table runs, tt | schematic |
-| Segment Tmin, unit, step at ss_hot | 59.6, 17.16, 11.09 ps; U 42 | Tmin ≤ 70 ps | `loop` table runs, ss_hot | schematic |
-| Segment Tmin, unit, step at ff_cold | 36.8, 8.21, 6.21 ps; U 52 | Tmin ≤ 70 ps | `loop` table runs, ff_cold | schematic |
-| Segment at tt, sixteen loads against a step | −0.23 fine steps | ±0.5 | `benches/segment.sp`, tt | schematic |
-| Detector offset | −0.53 ps (tt), −0.21 ps (ss_hot), −0.29 ps (ff_cold) | | `benches/detector.sp`, with a stand-in input stage | schematic |
-| Divider | 800 MHz at 3.2 GHz and 400 MHz at 1.6 GHz, every corner | | `benches/divider.sp` | schematic |
+| Closed loop at tt, locked and held | 1: from the preset L = 113 (line 4.6 ps long) the code fell one step a window to L = 108, dithered between 108 and 109, and `locked` rose at 45.98 ns and held to the stop at 52.23 ns | 1 | `loop` by `signoff sim` at tt | transistors |
+| Static error at tt, slave output less a quarter period | +1.56 ps | ±4 ps | same run, held window | transistors |
+| Analog power at tt, 3.2 GHz | 1.28 mW | 2 mW | same run, held window | transistors |
+| Narrowest low pulse of the line at tt | 151.4 ps of 156.25 ps | one line edge and one slave edge in every input cycle | same run, 161 cycles checked | transistors |
+| Closed loop at ss_hot, locked and held | 1: preset L = 29 at C = 0 (line 2.7 ps long), `locked` rose at 26.32 ns | 1 | `loop` by `signoff sim` at ss_hot | transistors |
+| Static error at ss_hot | +4.91 ps, outside the limit | ±4 ps | same run | transistors |
+| Closed loop at ff_cold | the time step collapsed at 11.85 ns with a maximum step of 1.5 ps; the run again at 1 ps had not finished after the bench's 45 minutes, so the retry now stops at 40 ns | 1 | `loop` by `signoff sim` at ff_cold | transistors |
+| Segment Tmin, unit, step at tt | 49.8, 11.51, 8.64 ps; U 44 | Tmin ≤ 70 ps | `loop` table runs, tt | schematic |
+| Segment Tmin, unit, step at ss_hot | 65.8, 16.98, 11.29 ps; U 38 | Tmin ≤ 70 ps | `loop` table runs, ss_hot | schematic |
+| Segment Tmin, unit, step at ff_cold | 39.7, 7.94, 6.96 ps; U 46 | Tmin ≤ 70 ps | `loop` table runs, ff_cold | schematic |
+| Segment, falling less rising edge | within 3.7 ps at code 0, C = 5 tap 3 with eight loads, and the top code, every corner | 4 ps | `benches/segment_edges.sp` by hand | schematic |
+| Detector offset | +0.02 ps (tt), +0.25 ps (ss_hot), +0.33 ps (ff_cold), no hysteresis | | `benches/detector.sp` by hand, both inputs through like buffers | schematic |
+| Divider | 800 MHz at 3.2 GHz and 400 MHz at 1.6 GHz, duty 50.2 to 51.1%, every corner | | `benches/divider.sp` by hand | schematic |
 | Logic, behavioural plant: lock from the 316.7 ps preset at T = 312.5 ps | locked after 35 `ck_div` cycles, held 16 windows | | `tests/logic`, case `preset` | behavioural |
 | Loop with a behavioural line and transistor buffer, detector and divider | locked at 101.7 ns and held | | step 2 of the loop, doc/design_notes.rst | behavioural line |
-| Logic tests | 35 passed, 0 failed | | `make test` | Icarus |
+| Tests | 87 passed, 0 failed (measurements, 38 logic cases, d_cosim smoke deck) | | `make test` | Tcl, Icarus, ngspice |
 
 ## Tools
 
@@ -53,34 +61,34 @@ Run the tests (measurement procedures, logic benches in Icarus and the d_cosim s
 
 ## Typical segment
 
-One segment was measured at tt, 0.70 V, 25 °C by `benches/segment.sp` (schematic, one segment between input stages, 1 fF wires, rising edges at half supply). These figures replace the starting values of the delay plan.
+One segment was measured at tt, 0.70 V, 25 °C by `benches/segment.sp` (schematic, one segment between input stages, 1 fF wires, rising edges at half supply), with its edges balanced and local wire on every inner net. These figures replace the starting values of the delay plan.
 
 | Figure, per segment | tt |
 |---|---|
-| Tmin (all codes 0), rising edges | 45.5 ps |
-| Tmin, falling edges | 59.7 ps |
-| Unit (c0), and per unit in the 2, 4 and 8 unit cells | 11.80 ps; 11.91, 11.75, 11.83 ps |
-| Step (s1 less s0), and mean of the seven steps | 8.05 ps; 7.91 ps |
-| Fine step (the first load) | 0.457 ps |
-| Sixteen loads | 7.94 ps (−0.23 fine steps against s1, +0.06 against the mean step) |
-| Half load | 0.214 ps |
-| Tmin + 15 units | 222.8 ps |
-| Tmax (all codes at the top) | 286.1 ps |
-| U, half fine steps in one unit | 47 |
+| Tmin (all codes 0), rising edges | 49.3 ps |
+| Tmin, falling edges | 47.0 ps |
+| Unit (c0), and per unit in the 2, 4 and 8 unit cells | 12.10 ps; 11.33, 11.42, 10.90 ps |
+| Step (s1 less s0), and mean of the seven steps | 8.49 ps; 8.11 ps |
+| Fine step (the first load) | 0.503 ps |
+| Sixteen loads | 8.31 ps (−0.33 fine steps against s1, +0.41 against the mean step) |
+| Half load | 0.242 ps |
+| Tmin + 15 units | 216.9 ps |
+| Tmax (all codes at the top), rising and falling | 281.9 ps, 284.6 ps |
+| U, half fine steps in one unit | 46 |
 
-The same bench, run by hand at ss_hot and ff_cold with the corner's model, supply, temperature and cfac, gave a Tmin of 59.4 and 36.7 ps, a unit of 17.08 and 8.36 ps and a step of 11.05 and 6.17 ps. Sixteen loads came to 13.34 and 5.12 ps, 3.3 fine steps over a step at ss_hot and 2.7 under at ff_cold, against ±0.5 in the plan, so those corners are not worked yet (doc/design_notes.rst). A segment has 177 transistors, and the analog top about 1,330.
+The same bench, run by hand at ss_hot and ff_cold with the corner's model, supply, temperature and cfac, gave a Tmin of 65.1 and 39.3 ps, a unit of 17.53 and 8.60 ps, a step of 11.16 and 6.75 ps and a Tmax of 409.1 and 202.7 ps. Sixteen loads came to 14.17 and 5.37 ps, 4.3 fine steps over a step at ss_hot and 3.3 under at ff_cold, against ±0.5 in the plan. At ss_hot Tmin and one unit leave no coarse code below the 3.2 GHz lock point, and at ff_cold Tmin + 15 units is 152.5 ps against the 157 ps that the ramp needs at 1.6 GHz. Those corners are not worked yet (signoff/pending). A segment has 177 transistors, and the analog top about 1,330.
 
 ## CPU time
 
-The loop bench runs its table runs and then the closed loop, one ngspice thread each, with a maximum step of 1.5 ps. The CPU times below are those printed by the bench (`table_cpu_s`, `loop_cpu_s`) in the CI run named with them.
+The loop bench runs its table runs and then the closed loop, one ngspice thread each, with a maximum step of 1.5 ps. The closed loop stops one window after `locked` rises, so its length follows the lock. The CPU times below are those printed by the bench (`table_cpu_s`, `loop_cpu_s`, `loop_cpu_s_per_ns`) in the runs named with them, made three at a time on this 8-core machine.
 
-| Corner | Tables | Loop (46 ns) | Total | Run |
-|---|---|---|---|---|
-| tt | not printed, since the bench stopped before its figures | did not finish: stopped at 16.9 ns in the first CI run, and at 2.5 ns in the second, which was then run again at 1 ps | | CI runs |
-| ss_hot | 112 s | 1,664 s | 1,776 s (30 min) | second CI run, plain trap |
-| ff_cold | not printed; the table runs went again at 1 ps | stops at about 0.6 ns | | CI runs |
+| Corner | Tables | Loop | CPU a simulated ns | Total | Run |
+|---|---|---|---|---|---|
+| tt | 63 s | 1,484 s (52.2 ns) | 28.4 s | 1,548 s (25.8 min) | `signoff sim` at tt |
+| ss_hot | 63 s | 835 s (32.6 ns) | 25.6 s | 898 s (15.0 min) | `signoff sim` at ss_hot |
+| ff_cold | about 120 s | collapsed at 11.85 ns at 1.5 ps (about 330 s), then ran at 1 ps until the bench's 45 minutes ran out | | over 45 min | `signoff sim` at ff_cold |
 
-The plan gives 25 minutes of CPU a corner; the loop misses it (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests: 40 minutes for the first CI run of these benches.
+The tt run is 0.8 minutes over the 25 minutes a corner that the loop was given, and under the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests.
 
 ## Layout
 
