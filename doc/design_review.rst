@@ -141,7 +141,7 @@ Review of the first transistor loop
      - Every input cycle must hold one line edge and one slave edge, or the bench fails and names the cycle and the last edge.
      - Tests ``one-edge-*`` in ``tests/bench/measure.test``, with a line that stops mid-run and one with an extra pulse.
 
-A second reading of the plan raised six cases. The slave latch shut out at a rate change (case 1) is handled in the built latch, whose window is timed by the master's first segment, and leaves one bad strobe edge while ``locked`` is low, so it stays a ``glitch`` case. A valid edge at x1 = 0 (case 3) does not set ``cal_fail`` in the logic as built, which fails only at the upper limit of the search or at C1 below 2. Cases 2, 4, 5 and 6 hold and are R19, R14, R15 and R16.
+A second reading of the plan raised six cases. The slave latch shut out at a rate change (case 1) is handled in the built latch, whose window is timed by the master's first segment, and leaves one bad strobe edge while ``locked`` is low, so it stays a ``glitch`` case. A valid edge at x1 = 0 (case 3) does not set ``cal_fail`` in the logic as built, which fails only at the upper limit of the search or at C1 below 2, and logic case ``acq_x1_zero`` (edge between x = 0 and x = 1 at C1 − 1) calibrates with x1 = 0 and locks. Cases 2, 4, 5 and 6 hold and are R19, R14, R15 and R16.
 
 Review of the revised plan
 --------------------------
