@@ -170,7 +170,7 @@ lappend deck ".control" "option method=trap" \
     "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
     "wrdata loop.wave v(xtop.ck_buf) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(held) v(lcode) i(vsup)" ".endc" ".end"
 set loop_start [spice::cpu_seconds]
-spice::run loop $deck $loop_retry_stop
+set last_cpu [spice::run loop $deck $loop_retry_stop]
 set loop_cpu [expr {[spice::cpu_seconds] - $loop_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 puts [format "loop_cpu_s = %.0f" $loop_cpu]
@@ -188,7 +188,8 @@ set window [expr {16 * $period}]
 set held [expr {[lindex [dict get $wave held] end] > $level}]
 puts [format "loop: the run ended at %.3f ns%s" [expr {$end * 1e9}] \
           [expr {$held ? ", one window after locked rose" : ([lindex [dict get $wave lost] end] > $level ? ", stopped by lock_lost" : "")}]]
-puts [format "loop_cpu_s_per_ns = %.1f" [expr {$loop_cpu / ($end * 1e9)}]]
+# of the attempt that ran through, so a collapsed first attempt does not count
+puts [format "loop_cpu_s_per_ns = %.1f" [expr {$last_cpu / ($end * 1e9)}]]
 
 # A stopped line or a lost pulse fails the bench before any figure is taken.
 # Line and slave edges are counted between points half a period after the input's

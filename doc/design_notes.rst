@@ -68,7 +68,7 @@ Simulation
 ~~~~~~~~~~
 
 CPU time of the transistor loop
-   The first closed loop had 1,514 transistors and took about 58 ms a time point (1.5 ps steps, one thread), against the 24 us a transistor that the tool notes give for a plain inverter chain. A run of 64 ns with its table runs went past the 45-minute limit of the bench. The unit's load of two 11-fin gates became a capacitor of the same delay, which removed 150 transistors, and the table runs use a 1 ns period. A fixed run length did not serve: 46 ns ended before lock at ss_hot, and a length that lets every corner lock costs the fast ones for nothing. The bench now stops ngspice one window after ``locked`` rises (a ``stop when`` on a flag from the co-simulation wrapper) or at ``lock_lost``, with 60 ns as the limit. The run at tt took 28.4 CPU seconds a simulated nanosecond and 25.8 minutes in all, 0.8 minutes over the 25 that the loop was given.
+   The first closed loop had 1,514 transistors and took about 58 ms a time point (1.5 ps steps, one thread), against the 24 us a transistor that the tool notes give for a plain inverter chain. A run of 64 ns with its table runs went past the 45-minute limit of the bench. The unit's load of two 11-fin gates became a capacitor of the same delay, which removed 150 transistors, and the table runs use a 1 ns period. A fixed run length did not serve: 46 ns ended before lock at ss_hot, and a length that lets every corner lock costs the fast ones for nothing. The bench now stops ngspice one window after ``locked`` rises (a ``stop when`` on a flag from the co-simulation wrapper) or at ``lock_lost``, with 60 ns as the limit. The run at tt took 28.4 CPU seconds a simulated nanosecond and 25.8 minutes in all by ``signoff sim``, and 28.1 minutes in a clean-clone run of ``.ci/run`` with the three corners at once, over the 25 that the loop was given. At ff_cold a collapsed first attempt is followed by a run at 1 ps, which is cut at 40 ns so the bench ends inside its 45 minutes.
 
 Collapsed time steps
    Several loop and table runs stopped with a time step of 1e-24 s, most with no node named. The first transistor loop stopped at 0.6 ns, where the line's first edge met the clock's second edge at the detector. Damping trap with ``xmu`` 0.4 or 0.2 moved the failures elsewhere: a table run at ff_cold stopped at a mux output, and the loop at tt stopped at 16.85 ns, at a code move, with gear and with ``xmu`` 0.2 alike. Part of them went away when the fine loads lost their source and drain on a driven net (above), and the rest at tt came from the sampler's bare inner nets (below the detector heading). With those loads, the tt deck ran past 16.85 ns with plain trap and with gear, and failed there with ``xmu`` 0.2, with slower bridge edges and with shorter bridge delays. Every deck now uses plain trap. A run that stops on a collapsed time step is run once more with a maximum step of 1 ps, and the bench says so in its log; a run that collapses at 1 ps too fails the bench. The loop at ff_cold stopped at about 0.6 ns at 1.5 ps and at 1 ps, and ran through with 0.5 ps at three times the CPU time (next entry).

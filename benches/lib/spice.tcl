@@ -75,9 +75,12 @@ proc spice::code_sources {codes period change vdd} {
 # write and run a deck; any ngspice error fails the bench. A run that stops on a
 # time step too small is run once more with a maximum step of 1 ps, and no further
 # than retry_stop when one is given, since the finer run costs half as much again.
+# Returns the CPU seconds of the attempt that ran through.
 proc spice::run {name lines {retry_stop ""}} {
+    set start [spice::cpu_seconds]
     set result [spice::attempt $name $lines]
     if {$result eq "step"} {
+        set start [spice::cpu_seconds]
         set finer [spice::finer $lines $retry_stop]
         if {$finer eq $lines} {
             error "spice: $name: time step too small; see $name.log"
@@ -89,6 +92,7 @@ proc spice::run {name lines {retry_stop ""}} {
             error "spice: $name: time step too small at 1 ps too; see $name.log"
         }
     }
+    return [expr {[spice::cpu_seconds] - $start}]
 }
 
 # the deck's .tran with a maximum step of 1 ps, cut at stop when stop is given

@@ -26,13 +26,13 @@ The lock transient above is that of the tt run in the first row (transistors, co
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed loop at tt, locked and held | 1: from the preset L = 113 (line 4.6 ps long) the code fell one step a window to L = 108, dithered between 108 and 109, and `locked` rose at 45.98 ns and held to the stop at 52.23 ns | 1 | `loop` by `signoff sim` at tt | transistors |
+| Closed loop at tt, locked and held | 1: from the preset L = 113 (line 4.6 ps long) the code fell one step a window to L = 108, dithered between 108 and 109, and `locked` rose at 45.98 ns and held to the stop at 52.23 ns | 1 | `loop` by `signoff sim` at tt, and the same figures in the clean-clone run of `.ci/run` | transistors |
 | Static error at tt, slave output less a quarter period | +1.56 ps | ±4 ps | same run, held window | transistors |
 | Analog power at tt, 3.2 GHz | 1.28 mW | 2 mW | same run, held window | transistors |
 | Narrowest low pulse of the line at tt | 151.4 ps of 156.25 ps | one line edge and one slave edge in every input cycle | same run, 161 cycles checked | transistors |
-| Closed loop at ss_hot, locked and held | 1: preset L = 29 at C = 0 (line 2.7 ps long), `locked` rose at 26.32 ns | 1 | `loop` by `signoff sim` at ss_hot | transistors |
+| Closed loop at ss_hot, locked and held | 1: preset L = 29 at C = 0 (line 2.7 ps long), `locked` rose at 26.32 ns | 1 | `loop` by `signoff sim` at ss_hot, and the same figures in the clean-clone run of `.ci/run` | transistors |
 | Static error at ss_hot | +4.91 ps, outside the limit | ±4 ps | same run | transistors |
-| Closed loop at ff_cold | the time step collapsed at 11.85 ns with a maximum step of 1.5 ps; the run again at 1 ps had not finished after the bench's 45 minutes, so the retry now stops at 40 ns | 1 | `loop` by `signoff sim` at ff_cold | transistors |
+| Closed loop at ff_cold | 0: the time step collapsed at 11.85 ns with a maximum step of 1.5 ps, and the run again at 1 ps stopped at its 40 ns limit with the line 1.0 ps long, before lock | 1 | `loop` in the clean-clone run of `.ci/run` | transistors |
 | Segment Tmin, unit, step at tt | 49.8, 11.51, 8.64 ps; U 44 | Tmin ≤ 70 ps | `loop` table runs, tt | schematic |
 | Segment Tmin, unit, step at ss_hot | 65.8, 16.98, 11.29 ps; U 38 | Tmin ≤ 70 ps | `loop` table runs, ss_hot | schematic |
 | Segment Tmin, unit, step at ff_cold | 39.7, 7.94, 6.96 ps; U 46 | Tmin ≤ 70 ps | `loop` table runs, ff_cold | schematic |
@@ -80,15 +80,15 @@ The same bench, run by hand at ss_hot and ff_cold with the corner's model, suppl
 
 ## CPU time
 
-The loop bench runs its table runs and then the closed loop, one ngspice thread each, with a maximum step of 1.5 ps. The closed loop stops one window after `locked` rises, so its length follows the lock. The CPU times below are those printed by the bench (`table_cpu_s`, `loop_cpu_s`, `loop_cpu_s_per_ns`) in the runs named with them, made three at a time on this 8-core machine.
+The loop bench runs its table runs and then the closed loop, one ngspice thread each, with a maximum step of 1.5 ps. The closed loop stops one window after `locked` rises, so its length follows the lock. The CPU times below are those printed by the bench (`table_cpu_s`, `loop_cpu_s`) in a clean-clone run of `.ci/run` on this 8-core machine, with the three corners running at once. The same tt run by `signoff sim`, with less else running, took 63 s and 1,484 s (25.8 minutes).
 
-| Corner | Tables | Loop | CPU a simulated ns | Total | Run |
-|---|---|---|---|---|---|
-| tt | 63 s | 1,484 s (52.2 ns) | 28.4 s | 1,548 s (25.8 min) | `signoff sim` at tt |
-| ss_hot | 63 s | 835 s (32.6 ns) | 25.6 s | 898 s (15.0 min) | `signoff sim` at ss_hot |
-| ff_cold | about 120 s | collapsed at 11.85 ns at 1.5 ps (about 330 s), then ran at 1 ps until the bench's 45 minutes ran out | | over 45 min | `signoff sim` at ff_cold |
+| Corner | Tables | Loop | Simulated | Total |
+|---|---|---|---|---|
+| tt | 82 s | 1,604 s, 30.7 s a simulated ns | 52.2 ns, stopped one window after lock | 1,687 s (28.1 min) |
+| ss_hot | 84 s | 987 s, 30.3 s a simulated ns | 32.6 ns, stopped one window after lock | 1,072 s (17.9 min) |
+| ff_cold | 73 s | 2,176 s: the first attempt collapsed at 11.85 ns at 1.5 ps, and the run again at 1 ps stopped at its 40 ns limit | 40 ns without lock | 2,249 s (37.5 min) |
 
-The tt run is 0.8 minutes over the 25 minutes a corner that the loop was given, and under the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests.
+The tt corner misses the 25 minutes a corner that the loop was given, and ff_cold misses the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests: 37 minutes 51 seconds for the clean-clone run above.
 
 ## Layout
 
