@@ -88,7 +88,7 @@ The loop bench runs its table runs and then the closed loop, one ngspice thread 
 | ss_hot | 84 s | 987 s, 30.3 s a simulated ns | 32.6 ns, stopped one window after lock | 1,072 s (17.9 min) |
 | ff_cold | 73 s | 2,176 s: the first attempt collapsed at 11.85 ns at 1.5 ps, and the run again at 1 ps stopped at its 40 ns limit | 40 ns without lock | 2,249 s (37.5 min) |
 
-The tt corner misses the 25 minutes a corner that the loop was given, and ff_cold misses the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests: 37 minutes 51 seconds for the clean-clone run above.
+The tt corner misses the 25 minutes a corner that the loop was given, and ff_cold misses the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests: 37 minutes 51 seconds for the clean-clone run above. A second clean-clone run, of the revision that adds only the CPU figure of the attempt that ran through, took 35 minutes 4 seconds, with 1,522 s at tt, 967 s at ss_hot and 2,081 s at ff_cold, and the same lock figures.
 
 ## Layout
 
