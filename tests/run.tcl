@@ -44,6 +44,46 @@ if {$status && $failed == 0} {
     incr failed
 }
 
+# the model in Python
+set status [catch {exec python3 -m unittest discover -s [file join model tests] -t model 2>@1} output]
+puts $output
+if {[regexp {(?n)^Ran (\d+) tests?} $output -> ran] && [regexp {(?n)^(OK|FAILED)(.*)$} $output -> verdict detail]} {
+    set fail 0
+    foreach kind {failures errors} {
+        if {[regexp "$kind=(\\d+)" $detail -> count]} {
+            incr fail $count
+        }
+    }
+    if {[regexp {skipped=(\d+)} $detail -> count]} {
+        puts "tests: the model's tests skipped $count"
+        incr fail $count
+    }
+    incr passed [expr {$ran - $fail}]
+    incr failed $fail
+    if {$status && $fail == 0} {
+        puts "tests: the model's tests exited with an error"
+        incr failed
+    }
+} else {
+    puts "tests: the model's tests printed no totals"
+    incr failed
+}
+
+# the logic bench's own measurements
+set status [catch {exec tclsh [file join benches logic.tcl] --selftest 2>@1} output]
+puts $output
+if {[regexp {(?n)^logic selftest: (\d+) passed, (\d+) failed} $output -> pass fail]} {
+    incr passed $pass
+    incr failed $fail
+    if {$status && $fail == 0} {
+        puts "tests: the logic self-test exited with an error"
+        incr failed
+    }
+} else {
+    puts "tests: the logic self-test printed no totals"
+    incr failed
+}
+
 # the controller in ngspice through d_cosim
 set smoke [file join $scratch cosim]
 file mkdir $smoke
