@@ -18,6 +18,8 @@ module ks_ctrl #(
   output logic        locked,
   output logic        cal_fail,
   output logic        lock_lost,
+  output logic        slave_hold,
+  output logic        latch_open,
   output logic [3:0]  coarse,
   output logic [7:0]  step_sel,
   output logic [15:0] fine_th,
@@ -31,7 +33,6 @@ module ks_ctrl #(
   localparam logic [3:0] ADDR_MODE     = 4'h0;
   localparam logic [3:0] ADDR_PRESET_L = 4'h1;
   localparam logic [3:0] ADDR_PRESET_U = 4'h2;
-  localparam logic [3:0] ADDR_L        = 4'h3;
   localparam logic [3:0] ADDR_COARSE   = 4'h4;
   localparam logic [3:0] ADDR_X        = 4'h5;
   localparam logic [3:0] ADDR_U        = 4'h6;
@@ -47,6 +48,19 @@ module ks_ctrl #(
   localparam logic [2:0] S_LOAD     = 3'd4;
   localparam logic [2:0] S_TRACK    = 3'd5;
   localparam logic [2:0] S_RESEARCH = 3'd6;
+  localparam logic [2:0] S_REFINE   = 3'd7;
+
+  localparam logic [2:0] R_ENTER   = 3'd0;
+  localparam logic [2:0] R_EDGE1   = 3'd1;
+  localparam logic [2:0] R_EDGE2   = 3'd2;
+  localparam logic [2:0] R_CHECK   = 3'd3;
+  localparam logic [2:0] R_UPDATE  = 3'd4;
+  localparam logic [2:0] R_RETURN  = 3'd5;
+  localparam logic [2:0] R_RELEASE = 3'd6;
+
+  // samples per refinement decision, a whole number of 100 MHz ripple periods
+  // at 1.6 and 3.2 GHz
+  localparam logic [5:0] REFINE_SAMPLES = 6'd32;
 
   // code arithmetic on (C, x), L = C*U + x
 
@@ -71,40 +85,26 @@ module ks_ctrl #(
       code_down = {1'b1, c, x};
   endfunction
 
-  // code at L + offset - 16; a single carry or borrow is enough because U > 16
+  // code at L + 2*offset - 32 for U > 16, clamped at both ends of the line
   function automatic logic [12:0] code_offset(input logic [3:0] c, input logic [8:0] x,
                                               input logic [6:0] u, input logic [4:0] offset);
-    logic [9:0] sum;
-    logic [9:0] shifted;
-    sum = {1'b0, x} + {5'd0, offset};
-    if (sum < 10'd16) begin
-      if (c == 4'd0)
-        code_offset = {4'd0, 9'd0};
+    logic signed [11:0] sum, u1, u2;
+    sum = $signed({3'd0, x}) + $signed({6'd0, offset, 1'b0}) - 12'sd32;
+    u1  = $signed({5'd0, u});
+    u2  = $signed({4'd0, u, 1'b0});
+    if (sum < 0) begin
+      if (sum + u1 >= 0)
+        code_offset = (c >= 4'd1) ? {c - 4'd1, 9'(sum + u1)} : {4'd0, 9'd0};
       else
-        code_offset = {c - 4'd1, 9'(sum + {3'd0, u} - 10'd16)};
-    end else begin
-      shifted = sum - 10'd16;
-      if (c != 4'd15 && shifted >= {3'd0, u})
-        code_offset = {c + 4'd1, 9'(shifted - {3'd0, u})};
-      else if (shifted > {1'b0, X_TOP})
-        code_offset = {c, X_TOP};
-      else
-        code_offset = {c, shifted[8:0]};
-    end
-  endfunction
-
-  // (C, x) of L by restoring division, C at most 15
-  function automatic logic [12:0] code_split(input logic [11:0] l, input logic [6:0] u);
-    logic [11:0] rest;
-    logic [3:0]  c;
-    rest = l;
-    c = 4'd0;
-    for (int bit_index = 3; bit_index >= 0; bit_index--)
-      if (rest >= (12'(u) << bit_index)) begin
-        rest = rest - (12'(u) << bit_index);
-        c[bit_index] = 1'b1;
-      end
-    code_split = (rest > 12'(X_TOP)) ? {c, X_TOP} : {c, rest[8:0]};
+        code_offset = (c >= 4'd2) ? {c - 4'd2, 9'(sum + u2)} : {4'd0, 9'd0};
+    end else if (c == 4'd15)
+      code_offset = (sum > $signed({3'd0, X_TOP})) ? {c, X_TOP} : {c, 9'(sum)};
+    else if (sum < u1)
+      code_offset = {c, 9'(sum)};
+    else if (c == 4'd14 || sum < u2)
+      code_offset = {c + 4'd1, 9'(sum - u1)};
+    else
+      code_offset = {c + 4'd2, 9'(sum - u2)};
   endfunction
 
   // segment code {coarse, step_sel, fine_th, half}; x = 256 is s = 7, f = 16
@@ -205,6 +205,8 @@ module ks_ctrl #(
   logic [11:0] load_rem_q, load_rem_d;
   logic [3:0]  base_c_q, base_c_d;
   logic [8:0]  base_x_q, base_x_d;
+  logic [13:0] next_late_q, next_late_d;
+  logic [13:0] next_early_q, next_early_d;
   logic [1:0]  window_q, window_d;
   logic [1:0]  tally_q, tally_d;
   logic [3:0]  history_q, history_d;
@@ -214,6 +216,13 @@ module ks_ctrl #(
   logic        restart_q, restart_d;
   logic        tracked_q, tracked_d;
   logic        calibrated_q, calibrated_d;
+  logic        refined_q, refined_d;
+  logic        refine_fail_q, refine_fail_d;
+  logic [2:0]  refine_step_q, refine_step_d;
+  logic [5:0]  sample_count_q, sample_count_d;
+  logic [4:0]  late_count_q, late_count_d;
+  logic [6:0]  u_refined_q, u_refined_d;
+  logic        refine_ok_q, refine_ok_d;
   logic        locked_d, lock_lost_d, cal_fail_d;
 
   // marks the edges whose pd_late sample is used; probed by the testbench
@@ -224,12 +233,17 @@ module ks_ctrl #(
   logic [3:0]  start_load_c;
   logic [11:0] start_load_rem;
   logic [7:0]  sar_next, sar_trial, sar_full;
+  logic        average_late;
+  logic [7:0]  average_next, average_trial;
   logic [13:0] move;
-  logic [12:0] offset_code;
   logic [1:0]  votes;
   logic        vote_late;
   logic [7:0]  x2_minus_x1;
   logic [2:0]  ups;
+  logic [3:0]  refine_c1, refine_c2;
+  logic [8:0]  refine_x_start;
+  logic [7:0]  refine_mask_start;
+  logic [8:0]  return_x;
 
   // always @* because Icarus warns about every constant select inside always_comb
   always @* begin
@@ -249,6 +263,8 @@ module ks_ctrl #(
     load_rem_d      = load_rem_q;
     base_c_d        = base_c_q;
     base_x_d        = base_x_q;
+    next_late_d     = next_late_q;
+    next_early_d    = next_early_q;
     window_d        = window_q;
     tally_d         = tally_q;
     history_d       = history_q;
@@ -258,6 +274,13 @@ module ks_ctrl #(
     restart_d       = restart_q;
     tracked_d       = tracked_q;
     calibrated_d    = calibrated_q;
+    refined_d       = refined_q;
+    refine_fail_d   = refine_fail_q;
+    refine_step_d   = refine_step_q;
+    sample_count_d  = sample_count_q;
+    late_count_d    = late_count_q;
+    u_refined_d     = u_refined_q;
+    refine_ok_d     = refine_ok_q;
     locked_d        = locked;
     lock_lost_d     = lock_lost;
     cal_fail_d      = cal_fail;
@@ -273,18 +296,34 @@ module ks_ctrl #(
     sar_next    = late ? sar_result_q : (sar_result_q | sar_mask_q);
     sar_trial   = sar_next | (sar_mask_q >> 1);
     sar_full    = (state == S_RESEARCH) ? 8'h1F : (wide_q ? 8'hFF : 8'h7F);
-    x2_minus_x1 = sar_next - x1_q;
-    move        = 14'd0;
-    offset_code = 13'd0;
-    votes       = 2'd0;
-    vote_late   = 1'b0;
-    ups         = 3'd0;
+    x2_minus_x1 = x2_q - x1_q;
+
+    // refinement decision: more than half of the samples late, a tie reads early
+    average_late  = late_count_q >= 5'd17 || (late_count_q == 5'd16 && late);
+    average_next  = average_late ? sar_result_q : (sar_result_q | sar_mask_q);
+    average_trial = average_next | (sar_mask_q >> 1);
+
+    refine_c1         = wide_q ? 4'd15 : 4'(c1_q - 5'd1);
+    refine_c2         = wide_q ? 4'd14 : 4'(c1_q - 5'd2);
+    refine_x_start    = wide_q ? 9'h080 : 9'h040;
+    refine_mask_start = wide_q ? 8'h80 : 8'h40;
+    return_x          = base_x_q - {2'b00, u_refined_q};
+
+    move      = 14'd0;
+    votes     = 2'd0;
+    vote_late = 1'b0;
+    ups       = 3'd0;
 
     if (standby_sync || mode_write) begin
       state_d = S_HOLD;
       locked_d = 1'b0;
       phase_d = 1'b0;
       if (mode_write) restart_d = 1'b1;
+      // an interrupted refinement leaves the master off the lock code
+      if (state == S_REFINE) begin
+        c_d = base_c_q;
+        x_d = base_x_q;
+      end
     end else begin
       case (state)
         // restart: preset load, full acquisition or re-search around L
@@ -295,18 +334,20 @@ module ks_ctrl #(
             u_d = (preset_u == 7'd0) ? U_RESET : preset_u;
             calibrated_d = 1'b0;
             cal_fail_d = 1'b0;
-            {c_d, x_d} = code_split(preset_l, u_d);
-            start_track = 1'b1;
+            refined_d = 1'b0;
+            refine_fail_d = 1'b0;
+            start_load = 1'b1;
+            start_load_c = 4'd0;
+            start_load_rem = preset_l;
           end else if (restart_q || mode_reacquire || !calibrated_q || !tracked_q
                        || u_q <= 7'd16) begin
             start_full = 1'b1;
           end else begin
+            // the first trial is L itself, so the code stays
             base_c_d = c_q;
             base_x_d = x_q;
             sar_mask_d = 8'h10;
             sar_result_d = 8'h00;
-            offset_code = code_offset(c_q, x_q, u_q, 5'h10);
-            {c_d, x_d} = offset_code;
             state_d = S_RESEARCH;
           end
         end
@@ -376,23 +417,26 @@ module ks_ctrl #(
               x_d = {1'b0, sar_trial};
             end else begin
               x2_d = sar_next;
-              if (sar_next != 8'h00 && sar_next != sar_full && sar_next > x1_q
-                  && !x2_minus_x1[7]) begin
-                u_d = x2_minus_x1[6:0];
-                calibrated_d = 1'b1;
-              end else begin
-                cal_fail_d = 1'b1;
-              end
-              start_load = 1'b1;
-              start_load_c = c_q + 4'd1;
-              start_load_rem = {4'd0, x1_q};
+              state_d = S_LOAD;
+              load_c_d = c_q + 4'd1;
+              load_rem_d = {4'd0, x1_q};
+              phase_d = 1'b0;
             end
           end
         end
 
-        // L to (C, x) by repeated subtraction of U
+        // U from the two edges first where a calibration ends here, then L to
+        // (C, x) by repeated subtraction
         S_LOAD: begin
-          if (load_c_q != 4'd15 && load_rem_q >= {5'd0, u_q}) begin
+          if (!phase_q) begin
+            phase_d = 1'b1;
+            if (x2_q != sar_full && x2_q > x1_q && !x2_minus_x1[7]) begin
+              u_d = x2_minus_x1[6:0];
+              calibrated_d = 1'b1;
+            end else begin
+              cal_fail_d = 1'b1;
+            end
+          end else if (load_c_q != 4'd15 && load_rem_q >= {5'd0, u_q}) begin
             load_c_d = load_c_q + 4'd1;
             load_rem_d = load_rem_q - {5'd0, u_q};
           end else begin
@@ -408,7 +452,17 @@ module ks_ctrl #(
           // three samples taken under the window's own code decide by majority,
           // so a tie cannot occur.
           case (window_q)
-            2'd0: window_d = 2'd1;
+            2'd0: begin
+              window_d = 2'd1;
+              next_late_d = code_down(c_q, x_q, u_q);
+              next_early_d = code_up(c_q, x_q, u_q);
+              if (locked && calibrated_q && !refined_q) begin
+                state_d = S_REFINE;
+                refine_step_d = R_ENTER;
+                base_c_d = c_q;
+                base_x_d = x_q;
+              end
+            end
             2'd1: begin
               sample_take = 1'b1;
               tally_d = {1'b0, late};
@@ -424,7 +478,7 @@ module ks_ctrl #(
               votes = tally_q + {1'b0, late};
               vote_late = votes >= 2'd2;
               window_d = 2'd0;
-              move = vote_late ? code_down(c_q, x_q, u_q) : code_up(c_q, x_q, u_q);
+              move = vote_late ? next_late_q : next_early_q;
               if (!move[13]) {c_d, x_d} = move[12:0];
 
               history_d = {history_q[2:0], !vote_late};
@@ -447,23 +501,103 @@ module ks_ctrl #(
           endcase
         end
 
+        // five decisions over L - 32 .. L + 30 in steps of two codes; the two
+        // possible next trials are prepared on the cycle between decisions
         S_RESEARCH: begin
           phase_d = !phase_q;
-          if (phase_q) begin
+          if (!phase_q) begin
+            next_late_d = {1'b0, code_offset(base_c_q, base_x_q, u_q,
+                                             sar_result_q[4:0] | sar_mask_q[5:1])};
+            next_early_d = {1'b0, code_offset(base_c_q, base_x_q, u_q,
+                                              sar_result_q[4:0] | sar_mask_q[4:0]
+                                              | sar_mask_q[5:1])};
+          end else begin
             sample_take = 1'b1;
+            {c_d, x_d} = late ? next_late_q[12:0] : next_early_q[12:0];
             if (!sar_mask_q[0]) begin
               sar_result_d = sar_next;
               sar_mask_d = sar_mask_q >> 1;
-              offset_code = code_offset(base_c_q, base_x_q, u_q, sar_trial[4:0]);
-              {c_d, x_d} = offset_code;
             end else if (sar_next[4:0] == 5'd0 || sar_next[4:0] == 5'd31) begin
               start_full = 1'b1;
             end else begin
-              offset_code = code_offset(base_c_q, base_x_q, u_q, sar_next[4:0]);
-              {c_d, x_d} = offset_code;
               start_track = 1'b1;
             end
           end
+        end
+
+        // U again from both edges, each decision taken over REFINE_SAMPLES samples,
+        // while the slave keeps the lock code
+        S_REFINE: begin
+          case (refine_step_q)
+            R_ENTER: begin
+              c_d = refine_c1;
+              x_d = refine_x_start;
+              sar_mask_d = refine_mask_start;
+              sar_result_d = 8'h00;
+              sample_count_d = 6'd0;
+              late_count_d = 5'd0;
+              refine_step_d = R_EDGE1;
+            end
+            R_EDGE1, R_EDGE2: begin
+              if (sample_count_q == 6'd0) begin
+                sample_count_d = 6'd1;
+              end else if (sample_count_q != REFINE_SAMPLES) begin
+                sample_take = 1'b1;
+                sample_count_d = sample_count_q + 6'd1;
+                late_count_d = late_count_q + {4'd0, late};
+              end else begin
+                sample_take = 1'b1;
+                sample_count_d = 6'd0;
+                late_count_d = 5'd0;
+                if (!sar_mask_q[0]) begin
+                  sar_result_d = average_next;
+                  sar_mask_d = sar_mask_q >> 1;
+                  x_d = {1'b0, average_trial};
+                end else if (refine_step_q == R_EDGE1) begin
+                  x1_d = average_next;
+                  c_d = refine_c2;
+                  x_d = refine_x_start;
+                  sar_mask_d = refine_mask_start;
+                  sar_result_d = 8'h00;
+                  refine_step_d = R_EDGE2;
+                end else begin
+                  x2_d = average_next;
+                  c_d = base_c_q;
+                  x_d = base_x_q;
+                  refine_step_d = R_CHECK;
+                end
+              end
+            end
+            R_CHECK: begin
+              u_refined_d = x2_minus_x1[6:0];
+              refine_ok_d = x1_q != sar_full && x2_q != sar_full && x2_q > x1_q
+                            && !x2_minus_x1[7];
+              refine_step_d = R_UPDATE;
+            end
+            R_UPDATE: begin
+              refined_d = 1'b1;
+              refine_fail_d = !refine_ok_q;
+              if (refine_ok_q) begin
+                u_d = u_refined_q;
+                if (base_c_q != 4'd15 && base_x_q >= {2'b00, u_refined_q}) begin
+                  base_c_d = base_c_q + 4'd1;
+                  base_x_d = (base_c_q != 4'd14 && return_x >= {2'b00, u_refined_q})
+                             ? {2'b00, u_refined_q} - 9'd1 : return_x;
+                end
+              end
+              refine_step_d = R_RETURN;
+            end
+            R_RETURN: begin
+              c_d = base_c_q;
+              x_d = base_x_q;
+              refine_step_d = R_RELEASE;
+            end
+            default: begin
+              state_d = S_TRACK;
+              window_d = 2'd0;
+              tally_d = 2'd0;
+            end
+          endcase
         end
 
         default: state_d = S_HOLD;
@@ -482,12 +616,15 @@ module ks_ctrl #(
       x2_d = 8'd0;
       calibrated_d = 1'b0;
       cal_fail_d = 1'b0;
+      refined_d = 1'b0;
+      refine_fail_d = 1'b0;
     end
 
     if (start_load) begin
       state_d = S_LOAD;
       load_c_d = start_load_c;
       load_rem_d = start_load_rem;
+      phase_d = 1'b1;
     end
 
     if (start_track) begin
@@ -502,7 +639,7 @@ module ks_ctrl #(
 
     if (state_d == S_TRACK)
       tracked_d = 1'b1;
-    else if (state_d != S_HOLD)
+    else if (state_d != S_HOLD && state_d != S_REFINE)
       tracked_d = 1'b0;
   end
 
@@ -524,6 +661,8 @@ module ks_ctrl #(
       load_rem_q      <= 12'd0;
       base_c_q        <= 4'd0;
       base_x_q        <= 9'd0;
+      next_late_q     <= 14'd0;
+      next_early_q    <= 14'd0;
       window_q        <= 2'd0;
       tally_q         <= 2'd0;
       history_q       <= 4'd0;
@@ -533,6 +672,13 @@ module ks_ctrl #(
       restart_q       <= 1'b1;
       tracked_q       <= 1'b0;
       calibrated_q    <= 1'b0;
+      refined_q       <= 1'b0;
+      refine_fail_q   <= 1'b0;
+      refine_step_q   <= R_ENTER;
+      sample_count_q  <= 6'd0;
+      late_count_q    <= 5'd0;
+      u_refined_q     <= 7'd0;
+      refine_ok_q     <= 1'b0;
       locked          <= 1'b0;
       lock_lost       <= 1'b0;
       cal_fail        <= 1'b0;
@@ -553,6 +699,8 @@ module ks_ctrl #(
       load_rem_q      <= load_rem_d;
       base_c_q        <= base_c_d;
       base_x_q        <= base_x_d;
+      next_late_q     <= next_late_d;
+      next_early_q    <= next_early_d;
       window_q        <= window_d;
       tally_q         <= tally_d;
       history_q       <= history_d;
@@ -562,34 +710,51 @@ module ks_ctrl #(
       restart_q       <= restart_d;
       tracked_q       <= tracked_d;
       calibrated_q    <= calibrated_d;
+      refined_q       <= refined_d;
+      refine_fail_q   <= refine_fail_d;
+      refine_step_q   <= refine_step_d;
+      sample_count_q  <= sample_count_d;
+      late_count_q    <= late_count_d;
+      u_refined_q     <= u_refined_d;
+      refine_ok_q     <= refine_ok_d;
       locked          <= locked_d;
       lock_lost       <= lock_lost_d;
       cal_fail        <= cal_fail_d;
     end
 
-  // segment code, registered from the next state so every bit comes from a flop
+  // slave latch controls and segment code, registered from the next state so
+  // every bit comes from a flop
+
+  logic code_load;
+
+  assign code_load = {c_d, x_d} != {c_q, x_q};
 
   always_ff @(posedge ck_div or negedge rst_sync_n)
-    if (!rst_sync_n) {coarse, step_sel, fine_th, half} <= segment_code(4'd0, 9'd0);
-    else             {coarse, step_sel, fine_th, half} <= segment_code(c_d, x_d);
+    if (!rst_sync_n) begin
+      slave_hold <= 1'b0;
+      latch_open <= 1'b1;
+    end else begin
+      slave_hold <= state_d == S_REFINE;
+      latch_open <= state_d != S_TRACK && state_d != S_REFINE;
+    end
+
+  always_ff @(posedge ck_div or negedge rst_sync_n)
+    if (!rst_sync_n)    {coarse, step_sel, fine_th, half} <= segment_code(4'd0, 9'd0);
+    else if (code_load) {coarse, step_sel, fine_th, half} <= segment_code(c_d, x_d);
 
   // read-back
-
-  logic [11:0] l_value;
-
-  assign l_value = 12'(c_q) * 12'(u_q) + 12'(x_q);
 
   always_comb begin
     case (reg_addr)
       ADDR_MODE:     reg_rdata = {14'd0, mode_reacquire, mode_preset};
       ADDR_PRESET_L: reg_rdata = {4'd0, preset_l};
       ADDR_PRESET_U: reg_rdata = {9'd0, preset_u};
-      ADDR_L:        reg_rdata = {4'd0, l_value};
       ADDR_COARSE:   reg_rdata = {12'd0, c_q};
       ADDR_X:        reg_rdata = {7'd0, x_q};
       ADDR_U:        reg_rdata = {9'd0, u_q};
-      ADDR_STATUS:   reg_rdata = {8'd0, standby_sync, state, calibrated_q, lock_lost,
-                                  cal_fail, locked};
+      ADDR_STATUS:   reg_rdata = {5'd0, latch_open, refine_fail_q, refined_q, slave_hold,
+                                  standby_sync, state, calibrated_q, lock_lost, cal_fail,
+                                  locked};
       ADDR_C1:       reg_rdata = {11'd0, c1_q};
       ADDR_X1:       reg_rdata = {8'd0, x1_q};
       ADDR_X2:       reg_rdata = {8'd0, x2_q};
