@@ -122,7 +122,8 @@ module ks_ctrl #(
       f = {1'b0, x[4:1]};
       h = x[0];
     end
-    therm = f[4] ? 16'hFFFF : (16'd1 << f[3:0]) - 16'd1;
+    for (int i = 0; i < 16; i++)
+      therm[i] = f > 5'(i);
     segment_code = {c, 8'd1 << s, therm, h};
   endfunction
 
@@ -189,125 +190,107 @@ module ks_ctrl #(
 
   // loop state
 
-  logic [2:0]  state, state_d;
-  logic [3:0]  c_q, c_d;
-  logic [8:0]  x_q, x_d;
-  logic [6:0]  u_q, u_d;
-  logic        phase_q, phase_d;
-  logic        seen_low_q, seen_low_d;
-  logic        wide_q, wide_d;
-  logic [4:0]  c1_q, c1_d;
-  logic [7:0]  x1_q, x1_d;
-  logic [7:0]  x2_q, x2_d;
-  logic [7:0]  sar_mask_q, sar_mask_d;
-  logic [7:0]  sar_result_q, sar_result_d;
-  logic [3:0]  load_c_q, load_c_d;
-  logic [11:0] load_rem_q, load_rem_d;
-  logic [3:0]  base_c_q, base_c_d;
-  logic [8:0]  base_x_q, base_x_d;
-  logic [13:0] next_late_q, next_late_d;
-  logic [13:0] next_early_q, next_early_d;
-  logic [1:0]  window_q, window_d;
-  logic [1:0]  tally_q, tally_d;
-  logic [3:0]  history_q, history_d;
-  logic [2:0]  history_count_q, history_count_d;
-  logic        run_up_q, run_up_d;
-  logic [4:0]  run_count_q, run_count_d;
-  logic        restart_q, restart_d;
-  logic        tracked_q, tracked_d;
-  logic        calibrated_q, calibrated_d;
-  logic        refined_q, refined_d;
-  logic        refine_fail_q, refine_fail_d;
-  logic [2:0]  refine_step_q, refine_step_d;
-  logic [5:0]  sample_count_q, sample_count_d;
-  logic [4:0]  late_count_q, late_count_d;
-  logic [6:0]  u_refined_q, u_refined_d;
-  logic        refine_ok_q, refine_ok_d;
-  logic        locked_d, lock_lost_d, cal_fail_d;
+  typedef struct packed {
+    logic [2:0]  state;
+    logic [3:0]  c;
+    logic [8:0]  x;
+    logic [6:0]  u;
+    logic        phase;
+    logic        seen_low;
+    logic        wide;
+    logic [4:0]  c1;
+    logic [7:0]  x1;
+    logic [7:0]  x2;
+    logic [7:0]  sar_mask;
+    logic [7:0]  sar_result;
+    logic [3:0]  load_c;
+    logic [11:0] load_rem;
+    logic [3:0]  base_c;
+    logic [8:0]  base_x;
+    logic [13:0] next_late;
+    logic [13:0] next_early;
+    logic [1:0]  window;
+    logic [1:0]  tally;
+    logic [3:0]  history;
+    logic [2:0]  history_count;
+    logic        run_up;
+    logic [4:0]  run_count;
+    logic        restart;
+    logic        tracked;
+    logic        calibrated;
+    logic        refined;
+    logic        refine_fail;
+    logic [2:0]  refine_step;
+    logic [5:0]  sample_count;
+    logic [4:0]  late_count;
+    logic [6:0]  u_refined;
+    logic        refine_ok;
+    logic        locked;
+    logic        lock_lost;
+    logic        cal_fail;
+  } loop_t;
 
-  // marks the edges whose pd_late sample is used; probed by the testbench
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic        sample_take;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic        start_full, start_track, start_load;
-  logic [3:0]  start_load_c;
-  logic [11:0] start_load_rem;
-  logic [7:0]  sar_next, sar_trial, sar_full;
-  logic        average_late;
-  logic [7:0]  average_next, average_trial;
-  logic [13:0] move;
-  logic [1:0]  votes;
-  logic        vote_late;
-  logic [7:0]  x2_minus_x1;
-  logic [2:0]  ups;
-  logic [3:0]  refine_c1, refine_c2;
-  logic [8:0]  refine_x_start;
-  logic [7:0]  refine_mask_start;
-  logic [8:0]  return_x;
+  typedef struct packed {
+    loop_t d;
+    logic  sample_take;
+  } step_t;
 
-  // always @* because Icarus warns about every constant select inside always_comb
-  always @* begin
-    state_d         = state;
-    c_d             = c_q;
-    x_d             = x_q;
-    u_d             = u_q;
-    phase_d         = phase_q;
-    seen_low_d      = seen_low_q;
-    wide_d          = wide_q;
-    c1_d            = c1_q;
-    x1_d            = x1_q;
-    x2_d            = x2_q;
-    sar_mask_d      = sar_mask_q;
-    sar_result_d    = sar_result_q;
-    load_c_d        = load_c_q;
-    load_rem_d      = load_rem_q;
-    base_c_d        = base_c_q;
-    base_x_d        = base_x_q;
-    next_late_d     = next_late_q;
-    next_early_d    = next_early_q;
-    window_d        = window_q;
-    tally_d         = tally_q;
-    history_d       = history_q;
-    history_count_d = history_count_q;
-    run_up_d        = run_up_q;
-    run_count_d     = run_count_q;
-    restart_d       = restart_q;
-    tracked_d       = tracked_q;
-    calibrated_d    = calibrated_q;
-    refined_d       = refined_q;
-    refine_fail_d   = refine_fail_q;
-    refine_step_d   = refine_step_q;
-    sample_count_d  = sample_count_q;
-    late_count_d    = late_count_q;
-    u_refined_d     = u_refined_q;
-    refine_ok_d     = refine_ok_q;
-    locked_d        = locked;
-    lock_lost_d     = lock_lost;
-    cal_fail_d      = cal_fail;
+  function automatic loop_t loop_reset();
+    loop_reset = '0;
+    loop_reset.state = S_HOLD;
+    loop_reset.u = U_RESET;
+    loop_reset.restart = 1'b1;
+    loop_reset.refine_step = R_ENTER;
+  endfunction
 
-    sample_take    = 1'b0;
-    start_full     = 1'b0;
-    start_track    = 1'b0;
-    start_load     = 1'b0;
-    start_load_c   = 4'd0;
-    start_load_rem = 12'd0;
+  // next state for one value of the synchronised detector bit
+  function automatic step_t step(input loop_t q, input logic late, input logic standby_sync,
+                                 input logic mode_write, input logic mode_preset,
+                                 input logic mode_reacquire, input logic [11:0] preset_l,
+                                 input logic [6:0] preset_u);
+    loop_t       d;
+    step_t       result;
+    logic        start_full, start_track, start_load;
+    logic [3:0]  start_load_c;
+    logic [11:0] start_load_rem;
+    logic [7:0]  sar_next, sar_trial, sar_full;
+    logic        average_late;
+    logic [7:0]  average_next, average_trial;
+    logic [13:0] move;
+    logic [1:0]  votes;
+    logic        vote_late;
+    logic [7:0]  x2_minus_x1;
+    logic [2:0]  ups;
+    logic [3:0]  refine_c1, refine_c2;
+    logic [8:0]  refine_x_start;
+    logic [7:0]  refine_mask_start;
+    logic [8:0]  return_x;
+
+    d = q;
+
+    result.sample_take = 1'b0;
+    start_full         = 1'b0;
+    start_track        = 1'b0;
+    start_load         = 1'b0;
+    start_load_c       = 4'd0;
+    start_load_rem     = 12'd0;
 
     // successive approximation: a trial that reads early stays in the result
-    sar_next    = late ? sar_result_q : (sar_result_q | sar_mask_q);
-    sar_trial   = sar_next | (sar_mask_q >> 1);
-    sar_full    = (state == S_RESEARCH) ? 8'h1F : (wide_q ? 8'hFF : 8'h7F);
-    x2_minus_x1 = x2_q - x1_q;
+    sar_next    = late ? q.sar_result : (q.sar_result | q.sar_mask);
+    sar_trial   = sar_next | (q.sar_mask >> 1);
+    sar_full    = (q.state == S_RESEARCH) ? 8'h1F : (q.wide ? 8'hFF : 8'h7F);
+    x2_minus_x1 = q.x2 - q.x1;
 
     // refinement decision: more than half of the samples late, a tie reads early
-    average_late  = late_count_q >= 5'd17 || (late_count_q == 5'd16 && late);
-    average_next  = average_late ? sar_result_q : (sar_result_q | sar_mask_q);
-    average_trial = average_next | (sar_mask_q >> 1);
+    average_late  = q.late_count >= 5'd17 || (q.late_count == 5'd16 && late);
+    average_next  = average_late ? q.sar_result : (q.sar_result | q.sar_mask);
+    average_trial = average_next | (q.sar_mask >> 1);
 
-    refine_c1         = wide_q ? 4'd15 : 4'(c1_q - 5'd1);
-    refine_c2         = wide_q ? 4'd14 : 4'(c1_q - 5'd2);
-    refine_x_start    = wide_q ? 9'h080 : 9'h040;
-    refine_mask_start = wide_q ? 8'h80 : 8'h40;
-    return_x          = base_x_q - {2'b00, u_refined_q};
+    refine_c1         = q.wide ? 4'd15 : 4'(q.c1 - 5'd1);
+    refine_c2         = q.wide ? 4'd14 : 4'(q.c1 - 5'd2);
+    refine_x_start    = q.wide ? 9'h080 : 9'h040;
+    refine_mask_start = q.wide ? 8'h80 : 8'h40;
+    return_x          = q.base_x - {2'b00, q.u_refined};
 
     move      = 14'd0;
     votes     = 2'd0;
@@ -315,92 +298,92 @@ module ks_ctrl #(
     ups       = 3'd0;
 
     if (standby_sync || mode_write) begin
-      state_d = S_HOLD;
-      locked_d = 1'b0;
-      phase_d = 1'b0;
-      if (mode_write) restart_d = 1'b1;
+      d.state = S_HOLD;
+      d.locked = 1'b0;
+      d.phase = 1'b0;
+      if (mode_write) d.restart = 1'b1;
       // an interrupted refinement leaves the master off the lock code
-      if (state == S_REFINE) begin
-        c_d = base_c_q;
-        x_d = base_x_q;
+      if (q.state == S_REFINE) begin
+        d.c = q.base_c;
+        d.x = q.base_x;
       end
     end else begin
-      case (state)
+      case (q.state)
         // restart: preset load, full acquisition or re-search around L
         S_HOLD: begin
-          restart_d = 1'b0;
-          lock_lost_d = 1'b0;
+          d.restart = 1'b0;
+          d.lock_lost = 1'b0;
           if (mode_preset) begin
-            u_d = (preset_u == 7'd0) ? U_RESET : preset_u;
-            calibrated_d = 1'b0;
-            cal_fail_d = 1'b0;
-            refined_d = 1'b0;
-            refine_fail_d = 1'b0;
+            d.u = (preset_u == 7'd0) ? U_RESET : preset_u;
+            d.calibrated = 1'b0;
+            d.cal_fail = 1'b0;
+            d.refined = 1'b0;
+            d.refine_fail = 1'b0;
             start_load = 1'b1;
             start_load_c = 4'd0;
             start_load_rem = preset_l;
-          end else if (restart_q || mode_reacquire || !calibrated_q || !tracked_q
-                       || u_q <= 7'd16) begin
+          end else if (q.restart || mode_reacquire || !q.calibrated || !q.tracked
+                       || q.u <= 7'd16) begin
             start_full = 1'b1;
           end else begin
             // the first trial is L itself, so the code stays
-            base_c_d = c_q;
-            base_x_d = x_q;
-            sar_mask_d = 8'h10;
-            sar_result_d = 8'h00;
-            state_d = S_RESEARCH;
+            d.base_c = q.c;
+            d.base_x = q.x;
+            d.sar_mask = 8'h10;
+            d.sar_result = 8'h00;
+            d.state = S_RESEARCH;
           end
         end
 
         S_RAMP: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            sample_take = 1'b1;
-            if (late && seen_low_q) begin
-              c1_d = {1'b0, c_q};
-              wide_d = 1'b0;
-              c_d = c_q - 4'd1;
-              x_d = 9'h040;
-              sar_mask_d = 8'h40;
-              sar_result_d = 8'h00;
-              state_d = S_SEARCH1;
-            end else if (c_q == 4'd15) begin
+          d.phase = !q.phase;
+          if (q.phase) begin
+            result.sample_take = 1'b1;
+            if (late && q.seen_low) begin
+              d.c1 = {1'b0, q.c};
+              d.wide = 1'b0;
+              d.c = q.c - 4'd1;
+              d.x = 9'h040;
+              d.sar_mask = 8'h40;
+              d.sar_result = 8'h00;
+              d.state = S_SEARCH1;
+            end else if (q.c == 4'd15) begin
               // no edge below the top: search the whole of x at C = 15
-              c1_d = 5'd16;
-              wide_d = 1'b1;
-              x_d = 9'h080;
-              sar_mask_d = 8'h80;
-              sar_result_d = 8'h00;
-              state_d = S_SEARCH1;
+              d.c1 = 5'd16;
+              d.wide = 1'b1;
+              d.x = 9'h080;
+              d.sar_mask = 8'h80;
+              d.sar_result = 8'h00;
+              d.state = S_SEARCH1;
             end else begin
-              c_d = c_q + 4'd1;
-              if (!late) seen_low_d = 1'b1;
+              d.c = q.c + 4'd1;
+              if (!late) d.seen_low = 1'b1;
             end
           end
         end
 
         // x1 at C1 - 1
         S_SEARCH1: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            sample_take = 1'b1;
-            if (!sar_mask_q[0]) begin
-              sar_result_d = sar_next;
-              sar_mask_d = sar_mask_q >> 1;
-              x_d = {1'b0, sar_trial};
+          d.phase = !q.phase;
+          if (q.phase) begin
+            result.sample_take = 1'b1;
+            if (!q.sar_mask[0]) begin
+              d.sar_result = sar_next;
+              d.sar_mask = q.sar_mask >> 1;
+              d.x = {1'b0, sar_trial};
             end else begin
-              x1_d = sar_next;
-              if (sar_next == sar_full || (!wide_q && c1_q < 5'd2)) begin
-                cal_fail_d = 1'b1;
+              d.x1 = sar_next;
+              if (sar_next == sar_full || (!q.wide && q.c1 < 5'd2)) begin
+                d.cal_fail = 1'b1;
                 start_load = 1'b1;
-                start_load_c = c_q;
+                start_load_c = q.c;
                 start_load_rem = {4'd0, sar_next};
               end else begin
-                c_d = c_q - 4'd1;
-                x_d = wide_q ? 9'h080 : 9'h040;
-                sar_mask_d = wide_q ? 8'h80 : 8'h40;
-                sar_result_d = 8'h00;
-                state_d = S_SEARCH2;
+                d.c = q.c - 4'd1;
+                d.x = q.wide ? 9'h080 : 9'h040;
+                d.sar_mask = q.wide ? 8'h80 : 8'h40;
+                d.sar_result = 8'h00;
+                d.state = S_SEARCH2;
               end
             end
           end
@@ -408,19 +391,19 @@ module ks_ctrl #(
 
         // x2 at C1 - 2, U = x2 - x1
         S_SEARCH2: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            sample_take = 1'b1;
-            if (!sar_mask_q[0]) begin
-              sar_result_d = sar_next;
-              sar_mask_d = sar_mask_q >> 1;
-              x_d = {1'b0, sar_trial};
+          d.phase = !q.phase;
+          if (q.phase) begin
+            result.sample_take = 1'b1;
+            if (!q.sar_mask[0]) begin
+              d.sar_result = sar_next;
+              d.sar_mask = q.sar_mask >> 1;
+              d.x = {1'b0, sar_trial};
             end else begin
-              x2_d = sar_next;
-              state_d = S_LOAD;
-              load_c_d = c_q + 4'd1;
-              load_rem_d = {4'd0, x1_q};
-              phase_d = 1'b0;
+              d.x2 = sar_next;
+              d.state = S_LOAD;
+              d.load_c = q.c + 4'd1;
+              d.load_rem = {4'd0, q.x1};
+              d.phase = 1'b0;
             end
           end
         end
@@ -428,20 +411,20 @@ module ks_ctrl #(
         // U from the two edges first where a calibration ends here, then L to
         // (C, x) by repeated subtraction
         S_LOAD: begin
-          if (!phase_q) begin
-            phase_d = 1'b1;
-            if (x2_q != sar_full && x2_q > x1_q && !x2_minus_x1[7]) begin
-              u_d = x2_minus_x1[6:0];
-              calibrated_d = 1'b1;
+          if (!q.phase) begin
+            d.phase = 1'b1;
+            if (q.x2 != sar_full && q.x2 > q.x1 && !x2_minus_x1[7]) begin
+              d.u = x2_minus_x1[6:0];
+              d.calibrated = 1'b1;
             end else begin
-              cal_fail_d = 1'b1;
+              d.cal_fail = 1'b1;
             end
-          end else if (load_c_q != 4'd15 && load_rem_q >= {5'd0, u_q}) begin
-            load_c_d = load_c_q + 4'd1;
-            load_rem_d = load_rem_q - {5'd0, u_q};
+          end else if (q.load_c != 4'd15 && q.load_rem >= {5'd0, q.u}) begin
+            d.load_c = q.load_c + 4'd1;
+            d.load_rem = q.load_rem - {5'd0, q.u};
           end else begin
-            c_d = load_c_q;
-            x_d = (load_rem_q > {3'd0, X_TOP}) ? X_TOP : load_rem_q[8:0];
+            d.c = q.load_c;
+            d.x = (q.load_rem > {3'd0, X_TOP}) ? X_TOP : q.load_rem[8:0];
             start_track = 1'b1;
           end
         end
@@ -451,51 +434,51 @@ module ks_ctrl #(
           // the next edge was taken under the old code: it is dropped and the
           // three samples taken under the window's own code decide by majority,
           // so a tie cannot occur.
-          case (window_q)
+          case (q.window)
             2'd0: begin
-              window_d = 2'd1;
-              next_late_d = code_down(c_q, x_q, u_q);
-              next_early_d = code_up(c_q, x_q, u_q);
-              if (locked && calibrated_q && !refined_q) begin
-                state_d = S_REFINE;
-                refine_step_d = R_ENTER;
-                base_c_d = c_q;
-                base_x_d = x_q;
+              d.window = 2'd1;
+              d.next_late = code_down(q.c, q.x, q.u);
+              d.next_early = code_up(q.c, q.x, q.u);
+              if (q.locked && q.calibrated && !q.refined) begin
+                d.state = S_REFINE;
+                d.refine_step = R_ENTER;
+                d.base_c = q.c;
+                d.base_x = q.x;
               end
             end
             2'd1: begin
-              sample_take = 1'b1;
-              tally_d = {1'b0, late};
-              window_d = 2'd2;
+              result.sample_take = 1'b1;
+              d.tally = {1'b0, late};
+              d.window = 2'd2;
             end
             2'd2: begin
-              sample_take = 1'b1;
-              tally_d = tally_q + {1'b0, late};
-              window_d = 2'd3;
+              result.sample_take = 1'b1;
+              d.tally = q.tally + {1'b0, late};
+              d.window = 2'd3;
             end
             default: begin
-              sample_take = 1'b1;
-              votes = tally_q + {1'b0, late};
+              result.sample_take = 1'b1;
+              votes = q.tally + {1'b0, late};
               vote_late = votes >= 2'd2;
-              window_d = 2'd0;
-              move = vote_late ? next_late_q : next_early_q;
-              if (!move[13]) {c_d, x_d} = move[12:0];
+              d.window = 2'd0;
+              move = vote_late ? q.next_late : q.next_early;
+              if (!move[13]) {d.c, d.x} = move[12:0];
 
-              history_d = {history_q[2:0], !vote_late};
-              if (history_count_q != 3'd4) history_count_d = history_count_q + 3'd1;
-              if (run_count_q != 5'd0 && run_up_q == !vote_late)
-                run_count_d = (run_count_q == 5'd16) ? 5'd16 : run_count_q + 5'd1;
+              d.history = {q.history[2:0], !vote_late};
+              if (q.history_count != 3'd4) d.history_count = q.history_count + 3'd1;
+              if (q.run_count != 5'd0 && q.run_up == !vote_late)
+                d.run_count = (q.run_count == 5'd16) ? 5'd16 : q.run_count + 5'd1;
               else
-                run_count_d = 5'd1;
-              run_up_d = !vote_late;
+                d.run_count = 5'd1;
+              d.run_up = !vote_late;
 
-              ups = {2'd0, history_d[0]} + {2'd0, history_d[1]}
-                  + {2'd0, history_d[2]} + {2'd0, history_d[3]};
-              if (move[13] || run_count_d == 5'd16) begin
-                lock_lost_d = 1'b1;
-                locked_d = 1'b0;
-              end else if (history_count_d == 3'd4 && ups == 3'd2) begin
-                locked_d = 1'b1;
+              ups = {2'd0, d.history[0]} + {2'd0, d.history[1]}
+                  + {2'd0, d.history[2]} + {2'd0, d.history[3]};
+              if (move[13] || d.run_count == 5'd16) begin
+                d.lock_lost = 1'b1;
+                d.locked = 1'b0;
+              end else if (d.history_count == 3'd4 && ups == 3'd2) begin
+                d.locked = 1'b1;
               end
             end
           endcase
@@ -504,19 +487,19 @@ module ks_ctrl #(
         // five decisions over L - 32 .. L + 30 in steps of two codes; the two
         // possible next trials are prepared on the cycle between decisions
         S_RESEARCH: begin
-          phase_d = !phase_q;
-          if (!phase_q) begin
-            next_late_d = {1'b0, code_offset(base_c_q, base_x_q, u_q,
-                                             sar_result_q[4:0] | sar_mask_q[5:1])};
-            next_early_d = {1'b0, code_offset(base_c_q, base_x_q, u_q,
-                                              sar_result_q[4:0] | sar_mask_q[4:0]
-                                              | sar_mask_q[5:1])};
+          d.phase = !q.phase;
+          if (!q.phase) begin
+            d.next_late = {1'b0, code_offset(q.base_c, q.base_x, q.u,
+                                             q.sar_result[4:0] | q.sar_mask[5:1])};
+            d.next_early = {1'b0, code_offset(q.base_c, q.base_x, q.u,
+                                              q.sar_result[4:0] | q.sar_mask[4:0]
+                                              | q.sar_mask[5:1])};
           end else begin
-            sample_take = 1'b1;
-            {c_d, x_d} = late ? next_late_q[12:0] : next_early_q[12:0];
-            if (!sar_mask_q[0]) begin
-              sar_result_d = sar_next;
-              sar_mask_d = sar_mask_q >> 1;
+            result.sample_take = 1'b1;
+            {d.c, d.x} = late ? q.next_late[12:0] : q.next_early[12:0];
+            if (!q.sar_mask[0]) begin
+              d.sar_result = sar_next;
+              d.sar_mask = q.sar_mask >> 1;
             end else if (sar_next[4:0] == 5'd0 || sar_next[4:0] == 5'd31) begin
               start_full = 1'b1;
             end else begin
@@ -528,238 +511,285 @@ module ks_ctrl #(
         // U again from both edges, each decision taken over REFINE_SAMPLES samples,
         // while the slave keeps the lock code
         S_REFINE: begin
-          case (refine_step_q)
+          case (q.refine_step)
             R_ENTER: begin
-              c_d = refine_c1;
-              x_d = refine_x_start;
-              sar_mask_d = refine_mask_start;
-              sar_result_d = 8'h00;
-              sample_count_d = 6'd0;
-              late_count_d = 5'd0;
-              refine_step_d = R_EDGE1;
+              d.c = refine_c1;
+              d.x = refine_x_start;
+              d.sar_mask = refine_mask_start;
+              d.sar_result = 8'h00;
+              d.sample_count = 6'd0;
+              d.late_count = 5'd0;
+              d.refine_step = R_EDGE1;
             end
             R_EDGE1, R_EDGE2: begin
-              if (sample_count_q == 6'd0) begin
-                sample_count_d = 6'd1;
-              end else if (sample_count_q != REFINE_SAMPLES) begin
-                sample_take = 1'b1;
-                sample_count_d = sample_count_q + 6'd1;
-                late_count_d = late_count_q + {4'd0, late};
+              if (q.sample_count == 6'd0) begin
+                d.sample_count = 6'd1;
+              end else if (q.sample_count != REFINE_SAMPLES) begin
+                result.sample_take = 1'b1;
+                d.sample_count = q.sample_count + 6'd1;
+                d.late_count = q.late_count + {4'd0, late};
               end else begin
-                sample_take = 1'b1;
-                sample_count_d = 6'd0;
-                late_count_d = 5'd0;
-                if (!sar_mask_q[0]) begin
-                  sar_result_d = average_next;
-                  sar_mask_d = sar_mask_q >> 1;
-                  x_d = {1'b0, average_trial};
-                end else if (refine_step_q == R_EDGE1) begin
-                  x1_d = average_next;
-                  c_d = refine_c2;
-                  x_d = refine_x_start;
-                  sar_mask_d = refine_mask_start;
-                  sar_result_d = 8'h00;
-                  refine_step_d = R_EDGE2;
+                result.sample_take = 1'b1;
+                d.sample_count = 6'd0;
+                d.late_count = 5'd0;
+                if (!q.sar_mask[0]) begin
+                  d.sar_result = average_next;
+                  d.sar_mask = q.sar_mask >> 1;
+                  d.x = {1'b0, average_trial};
+                end else if (q.refine_step == R_EDGE1) begin
+                  d.x1 = average_next;
+                  d.c = refine_c2;
+                  d.x = refine_x_start;
+                  d.sar_mask = refine_mask_start;
+                  d.sar_result = 8'h00;
+                  d.refine_step = R_EDGE2;
                 end else begin
-                  x2_d = average_next;
-                  c_d = base_c_q;
-                  x_d = base_x_q;
-                  refine_step_d = R_CHECK;
+                  d.x2 = average_next;
+                  d.c = q.base_c;
+                  d.x = q.base_x;
+                  d.refine_step = R_CHECK;
                 end
               end
             end
             R_CHECK: begin
-              u_refined_d = x2_minus_x1[6:0];
-              refine_ok_d = x1_q != sar_full && x2_q != sar_full && x2_q > x1_q
+              d.u_refined = x2_minus_x1[6:0];
+              d.refine_ok = q.x1 != sar_full && q.x2 != sar_full && q.x2 > q.x1
                             && !x2_minus_x1[7];
-              refine_step_d = R_UPDATE;
+              d.refine_step = R_UPDATE;
             end
             R_UPDATE: begin
-              refined_d = 1'b1;
-              refine_fail_d = !refine_ok_q;
-              if (refine_ok_q) begin
-                u_d = u_refined_q;
-                if (base_c_q != 4'd15 && base_x_q >= {2'b00, u_refined_q}) begin
-                  base_c_d = base_c_q + 4'd1;
-                  base_x_d = (base_c_q != 4'd14 && return_x >= {2'b00, u_refined_q})
-                             ? {2'b00, u_refined_q} - 9'd1 : return_x;
+              d.refined = 1'b1;
+              d.refine_fail = !q.refine_ok;
+              if (q.refine_ok) begin
+                d.u = q.u_refined;
+                if (q.base_c != 4'd15 && q.base_x >= {2'b00, q.u_refined}) begin
+                  d.base_c = q.base_c + 4'd1;
+                  d.base_x = (q.base_c != 4'd14 && return_x >= {2'b00, q.u_refined})
+                             ? {2'b00, q.u_refined} - 9'd1 : return_x;
                 end
               end
-              refine_step_d = R_RETURN;
+              d.refine_step = R_RETURN;
             end
             R_RETURN: begin
-              c_d = base_c_q;
-              x_d = base_x_q;
-              refine_step_d = R_RELEASE;
+              d.c = q.base_c;
+              d.x = q.base_x;
+              d.refine_step = R_RELEASE;
             end
             default: begin
-              state_d = S_TRACK;
-              window_d = 2'd0;
-              tally_d = 2'd0;
+              d.state = S_TRACK;
+              d.window = 2'd0;
+              d.tally = 2'd0;
             end
           endcase
         end
 
-        default: state_d = S_HOLD;
+        default: d.state = S_HOLD;
       endcase
     end
 
     if (start_full) begin
-      state_d = S_RAMP;
-      c_d = 4'd0;
-      x_d = 9'd0;
-      u_d = U_RESET;
-      phase_d = 1'b0;
-      seen_low_d = 1'b0;
-      c1_d = 5'd0;
-      x1_d = 8'd0;
-      x2_d = 8'd0;
-      calibrated_d = 1'b0;
-      cal_fail_d = 1'b0;
-      refined_d = 1'b0;
-      refine_fail_d = 1'b0;
+      d.state = S_RAMP;
+      d.c = 4'd0;
+      d.x = 9'd0;
+      d.u = U_RESET;
+      d.phase = 1'b0;
+      d.seen_low = 1'b0;
+      d.c1 = 5'd0;
+      d.x1 = 8'd0;
+      d.x2 = 8'd0;
+      d.calibrated = 1'b0;
+      d.cal_fail = 1'b0;
+      d.refined = 1'b0;
+      d.refine_fail = 1'b0;
     end
 
     if (start_load) begin
-      state_d = S_LOAD;
-      load_c_d = start_load_c;
-      load_rem_d = start_load_rem;
-      phase_d = 1'b1;
+      d.state = S_LOAD;
+      d.load_c = start_load_c;
+      d.load_rem = start_load_rem;
+      d.phase = 1'b1;
     end
 
     if (start_track) begin
-      state_d = S_TRACK;
-      window_d = 2'd0;
-      tally_d = 2'd0;
-      history_d = 4'd0;
-      history_count_d = 3'd0;
-      run_count_d = 5'd0;
-      locked_d = 1'b0;
+      d.state = S_TRACK;
+      d.window = 2'd0;
+      d.tally = 2'd0;
+      d.history = 4'd0;
+      d.history_count = 3'd0;
+      d.run_count = 5'd0;
+      d.locked = 1'b0;
     end
 
-    if (state_d == S_TRACK)
-      tracked_d = 1'b1;
-    else if (state_d != S_HOLD && state_d != S_REFINE)
-      tracked_d = 1'b0;
-  end
+    if (d.state == S_TRACK)
+      d.tracked = 1'b1;
+    else if (d.state != S_HOLD && d.state != S_REFINE)
+      d.tracked = 1'b0;
+
+    result.d = d;
+    step = result;
+  endfunction
+
+  // The second synchroniser flop leaves pd_late only half a cycle before the
+  // next rising edge. The next state is therefore worked out for both values of
+  // the bit, and the bit only picks one of them in ks_ctrl_pick, whose hierarchy
+  // is kept so that synthesis cannot merge the pick back into the logic.
+
+  localparam int PICK_WIDTH = $bits(loop_t) + 29 + 2;
+
+  loop_t q;
+  step_t if_late, if_early;
+  loop_t d;
+  logic  sample_take;
+  logic  slave_hold_d, latch_open_d;
+  logic [28:0] code_d;
+
+  assign if_late  = step(q, 1'b1, standby_sync, mode_write, mode_preset, mode_reacquire,
+                         preset_l, preset_u);
+  assign if_early = step(q, 1'b0, standby_sync, mode_write, mode_preset, mode_reacquire,
+                         preset_l, preset_u);
+
+  logic [PICK_WIDTH-1:0] pick_if_late, pick_if_early;
+
+  assign pick_if_late  = {if_late.d, segment_code(if_late.d.c, if_late.d.x),
+                          if_late.d.state == S_REFINE,
+                          if_late.d.state != S_TRACK && if_late.d.state != S_REFINE};
+  assign pick_if_early = {if_early.d, segment_code(if_early.d.c, if_early.d.x),
+                          if_early.d.state == S_REFINE,
+                          if_early.d.state != S_TRACK && if_early.d.state != S_REFINE};
+
+  ks_ctrl_pick #(.WIDTH(PICK_WIDTH)) pick (
+    .pick_late(late),
+    .if_late(pick_if_late),
+    .if_early(pick_if_early),
+    .picked({d, code_d, slave_hold_d, latch_open_d})
+  );
+
+  // marks the edges whose pd_late sample is used; probed by the testbench
+  assign sample_take = if_early.sample_take;
+
+  // register enables, from the state alone so that they never wait for pd_late
+
+  logic step_edge, enable_base, enable_next, enable_refine;
+
+  assign step_edge = standby_sync || mode_write || q.state == S_HOLD || q.state == S_LOAD
+                     || (q.phase && (q.state == S_RAMP || q.state == S_SEARCH1
+                                     || q.state == S_SEARCH2 || q.state == S_RESEARCH))
+                     || (q.state == S_TRACK && q.window == 2'd3)
+                     || (q.state == S_REFINE && ((q.refine_step != R_EDGE1
+                                                  && q.refine_step != R_EDGE2)
+                                                 || q.sample_count == REFINE_SAMPLES));
+  assign enable_base   = step_edge || (q.state == S_TRACK && q.window == 2'd0);
+  assign enable_next   = (q.state == S_TRACK && q.window == 2'd0)
+                         || (q.state == S_RESEARCH && !q.phase);
+  assign enable_refine = q.state == S_REFINE || (q.state == S_TRACK && q.window == 2'd0);
 
   always_ff @(posedge ck_div or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      state           <= S_HOLD;
-      c_q             <= 4'd0;
-      x_q             <= 9'd0;
-      u_q             <= U_RESET;
-      phase_q         <= 1'b0;
-      seen_low_q      <= 1'b0;
-      wide_q          <= 1'b0;
-      c1_q            <= 5'd0;
-      x1_q            <= 8'd0;
-      x2_q            <= 8'd0;
-      sar_mask_q      <= 8'd0;
-      sar_result_q    <= 8'd0;
-      load_c_q        <= 4'd0;
-      load_rem_q      <= 12'd0;
-      base_c_q        <= 4'd0;
-      base_x_q        <= 9'd0;
-      next_late_q     <= 14'd0;
-      next_early_q    <= 14'd0;
-      window_q        <= 2'd0;
-      tally_q         <= 2'd0;
-      history_q       <= 4'd0;
-      history_count_q <= 3'd0;
-      run_up_q        <= 1'b0;
-      run_count_q     <= 5'd0;
-      restart_q       <= 1'b1;
-      tracked_q       <= 1'b0;
-      calibrated_q    <= 1'b0;
-      refined_q       <= 1'b0;
-      refine_fail_q   <= 1'b0;
-      refine_step_q   <= R_ENTER;
-      sample_count_q  <= 6'd0;
-      late_count_q    <= 5'd0;
-      u_refined_q     <= 7'd0;
-      refine_ok_q     <= 1'b0;
-      locked          <= 1'b0;
-      lock_lost       <= 1'b0;
-      cal_fail        <= 1'b0;
+      q <= loop_reset();
     end else begin
-      state           <= state_d;
-      c_q             <= c_d;
-      x_q             <= x_d;
-      u_q             <= u_d;
-      phase_q         <= phase_d;
-      seen_low_q      <= seen_low_d;
-      wide_q          <= wide_d;
-      c1_q            <= c1_d;
-      x1_q            <= x1_d;
-      x2_q            <= x2_d;
-      sar_mask_q      <= sar_mask_d;
-      sar_result_q    <= sar_result_d;
-      load_c_q        <= load_c_d;
-      load_rem_q      <= load_rem_d;
-      base_c_q        <= base_c_d;
-      base_x_q        <= base_x_d;
-      next_late_q     <= next_late_d;
-      next_early_q    <= next_early_d;
-      window_q        <= window_d;
-      tally_q         <= tally_d;
-      history_q       <= history_d;
-      history_count_q <= history_count_d;
-      run_up_q        <= run_up_d;
-      run_count_q     <= run_count_d;
-      restart_q       <= restart_d;
-      tracked_q       <= tracked_d;
-      calibrated_q    <= calibrated_d;
-      refined_q       <= refined_d;
-      refine_fail_q   <= refine_fail_d;
-      refine_step_q   <= refine_step_d;
-      sample_count_q  <= sample_count_d;
-      late_count_q    <= late_count_d;
-      u_refined_q     <= u_refined_d;
-      refine_ok_q     <= refine_ok_d;
-      locked          <= locked_d;
-      lock_lost       <= lock_lost_d;
-      cal_fail        <= cal_fail_d;
+      q.state       <= d.state;
+      q.phase       <= d.phase;
+      q.window      <= d.window;
+      q.tally       <= d.tally;
+      q.restart     <= d.restart;
+      q.tracked     <= d.tracked;
+      q.calibrated  <= d.calibrated;
+      q.refined     <= d.refined;
+      q.refine_fail <= d.refine_fail;
+      q.locked      <= d.locked;
+      q.lock_lost   <= d.lock_lost;
+      q.cal_fail    <= d.cal_fail;
+
+      if (step_edge) begin
+        q.c             <= d.c;
+        q.x             <= d.x;
+        q.u             <= d.u;
+        q.seen_low      <= d.seen_low;
+        q.wide          <= d.wide;
+        q.c1            <= d.c1;
+        q.x1            <= d.x1;
+        q.x2            <= d.x2;
+        q.sar_mask      <= d.sar_mask;
+        q.sar_result    <= d.sar_result;
+        q.load_c        <= d.load_c;
+        q.load_rem      <= d.load_rem;
+        q.history       <= d.history;
+        q.history_count <= d.history_count;
+        q.run_up        <= d.run_up;
+        q.run_count     <= d.run_count;
+      end
+
+      if (enable_base) begin
+        q.base_c <= d.base_c;
+        q.base_x <= d.base_x;
+      end
+
+      if (enable_next) begin
+        q.next_late  <= d.next_late;
+        q.next_early <= d.next_early;
+      end
+
+      if (enable_refine) begin
+        q.refine_step  <= d.refine_step;
+        q.sample_count <= d.sample_count;
+        q.late_count   <= d.late_count;
+        q.u_refined    <= d.u_refined;
+        q.refine_ok    <= d.refine_ok;
+      end
     end
+
+  assign locked    = q.locked;
+  assign lock_lost = q.lock_lost;
+  assign cal_fail  = q.cal_fail;
 
   // slave latch controls and segment code, registered from the next state so
   // every bit comes from a flop
-
-  logic code_load;
-
-  assign code_load = {c_d, x_d} != {c_q, x_q};
 
   always_ff @(posedge ck_div or negedge rst_sync_n)
     if (!rst_sync_n) begin
       slave_hold <= 1'b0;
       latch_open <= 1'b1;
     end else begin
-      slave_hold <= state_d == S_REFINE;
-      latch_open <= state_d != S_TRACK && state_d != S_REFINE;
+      slave_hold <= slave_hold_d;
+      latch_open <= latch_open_d;
     end
 
   always_ff @(posedge ck_div or negedge rst_sync_n)
     if (!rst_sync_n)    {coarse, step_sel, fine_th, half} <= segment_code(4'd0, 9'd0);
-    else if (code_load) {coarse, step_sel, fine_th, half} <= segment_code(c_d, x_d);
+    else if (step_edge) {coarse, step_sel, fine_th, half} <= code_d;
 
-  // read-back
+  // read-back, always @* because Icarus warns about every constant select inside always_comb
 
-  always_comb begin
+  always @* begin
     case (reg_addr)
       ADDR_MODE:     reg_rdata = {14'd0, mode_reacquire, mode_preset};
       ADDR_PRESET_L: reg_rdata = {4'd0, preset_l};
       ADDR_PRESET_U: reg_rdata = {9'd0, preset_u};
-      ADDR_COARSE:   reg_rdata = {12'd0, c_q};
-      ADDR_X:        reg_rdata = {7'd0, x_q};
-      ADDR_U:        reg_rdata = {9'd0, u_q};
-      ADDR_STATUS:   reg_rdata = {5'd0, latch_open, refine_fail_q, refined_q, slave_hold,
-                                  standby_sync, state, calibrated_q, lock_lost, cal_fail,
-                                  locked};
-      ADDR_C1:       reg_rdata = {11'd0, c1_q};
-      ADDR_X1:       reg_rdata = {8'd0, x1_q};
-      ADDR_X2:       reg_rdata = {8'd0, x2_q};
+      ADDR_COARSE:   reg_rdata = {12'd0, q.c};
+      ADDR_X:        reg_rdata = {7'd0, q.x};
+      ADDR_U:        reg_rdata = {9'd0, q.u};
+      ADDR_STATUS:   reg_rdata = {4'd0, latch_open, q.refine_fail, q.refined, slave_hold,
+                                  standby_sync, q.state, q.calibrated, q.lock_lost, q.cal_fail,
+                                  q.locked};
+      ADDR_C1:       reg_rdata = {11'd0, q.c1};
+      ADDR_X1:       reg_rdata = {8'd0, q.x1};
+      ADDR_X2:       reg_rdata = {8'd0, q.x2};
       default:       reg_rdata = 16'd0;
     endcase
   end
+
+endmodule
+
+(* keep_hierarchy *)
+module ks_ctrl_pick #(
+  parameter int WIDTH = 1
+) (
+  input  logic             pick_late,
+  input  logic [WIDTH-1:0] if_late,
+  input  logic [WIDTH-1:0] if_early,
+  output logic [WIDTH-1:0] picked
+);
+
+  assign picked = pick_late ? if_late : if_early;
 
 endmodule

@@ -20,7 +20,13 @@ module ks_line_model (
   real period_ps = 312.5;
   bit  alias_half = 1'b0;
 
+  // supply ripple on the whole line, ps peak and its phase in turns at time 0
+  real ripple_ps = 0.0;
+  real ripple_period_ps = 10000.0;
+  real ripple_phase = 0.0;
+
   int  code_gen = 0;
+  int  settled_gen = -1;
   real t_code = 0.0;
   int  bad_code = 0;
   int  env_rev = 0;
@@ -62,7 +68,8 @@ module ks_line_model (
   endfunction
 
   function automatic real line_delay();
-    return 4.0 * segment_delay(coarse, step_sel, fine_th, half);
+    return 4.0 * segment_delay(coarse, step_sel, fine_th, half)
+           + ripple_ps * $sin(6.283185307 * ($realtime / ripple_period_ps + ripple_phase));
   endfunction
 
   task automatic set_period(input real t);
@@ -72,7 +79,10 @@ module ks_line_model (
 
   task automatic settle(input int gen);
     #(settle_ps);
-    if (gen == code_gen) pd_late = late_for(line_delay());
+    if (gen == code_gen) begin
+      pd_late = late_for(line_delay());
+      settled_gen = gen;
+    end
   endtask
 
   logic [28:0] code;
@@ -87,6 +97,12 @@ module ks_line_model (
     fork
       settle(code_gen);
     join_none
+  end
+
+  // under ripple the detector takes a new decision every input cycle
+  always begin
+    #(period_ps);
+    if (ripple_ps != 0.0 && settled_gen == code_gen) pd_late = late_for(line_delay());
   end
 
   // a new period leaves the old sample in place until the new one has settled

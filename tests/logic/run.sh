@@ -11,8 +11,9 @@ mkdir -p "$work"
 passed=0
 failed=0
 
-loop_cases="preset acq_3g2 acq_1g6 acq_1g6_alias acq_fallback acq_x1_zero cal_fail standby_near
-standby_far standby_reacquire slew limit registers"
+loop_cases="preset acq_3g2 acq_1g6 acq_1g6_alias acq_fallback acq_c15 acq_x1_zero cal_fail c1_one
+standby_near standby_far standby_reacquire drift_up drift_down drift_outside standby_search
+standby_calibration rate_change rate_change_reacquire refine slew limit registers"
 
 # run NAME VVP ARGS...: counts the PASS and FAIL lines of one simulation
 run() {
@@ -57,6 +58,33 @@ fi
 if build "$work/reset.vvp" tb_ks_reset "$root"/rtl/*.sv "$here/tb_ks_reset.sv"; then
   run reset_seed1 "$work/reset.vvp" +seed=1
   run reset_seed2 "$work/reset.vvp" +seed=2
+fi
+
+# conformance: the Python mirror and the RTL on the same sample files, edge by edge
+if build "$work/trace.vvp" tb_ks_trace "$root"/rtl/*.sv "$here/tb_ks_trace.sv"; then
+  for kind in closed random; do
+    samples="$work/samples_$kind.txt"
+    if ! python3 "$here/make_samples.py" "$kind" 7 "$samples" >"$work/samples_$kind.log" 2>&1; then
+      echo "FAIL conformance_$kind: no sample file (see $work/samples_$kind.log)"
+      failed=$((failed + 1))
+      continue
+    fi
+    run "trace_$kind" "$work/trace.vvp" "+samples=$samples" "+trace=$work/rtl_$kind.trace"
+    if ! (cd "$root/model" && python3 -m ks_model.control --trace "$samples") \
+        >"$work/model_$kind.trace" 2>"$work/model_$kind.log"; then
+      echo "FAIL conformance_$kind: the model trace did not run (see $work/model_$kind.log)"
+      failed=$((failed + 1))
+    elif [ ! -s "$work/rtl_$kind.trace" ] || [ ! -s "$work/model_$kind.trace" ]; then
+      echo "FAIL conformance_$kind: an empty trace"
+      failed=$((failed + 1))
+    elif diff "$work/model_$kind.trace" "$work/rtl_$kind.trace" >"$work/conformance_$kind.diff"; then
+      echo "PASS conformance_$kind: $(wc -l <"$samples") edges, model and RTL agree"
+      passed=$((passed + 1))
+    else
+      echo "FAIL conformance_$kind: first difference: $(sed -n 2p "$work/conformance_$kind.diff")"
+      failed=$((failed + 1))
+    fi
+  done
 fi
 
 echo "logic: $passed passed, $failed failed"

@@ -5,7 +5,6 @@ module tb_ks_loop;
   localparam logic [3:0] ADDR_MODE     = 4'h0;
   localparam logic [3:0] ADDR_PRESET_L = 4'h1;
   localparam logic [3:0] ADDR_PRESET_U = 4'h2;
-  localparam logic [3:0] ADDR_L        = 4'h3;
   localparam logic [3:0] ADDR_COARSE   = 4'h4;
   localparam logic [3:0] ADDR_X        = 4'h5;
   localparam logic [3:0] ADDR_U        = 4'h6;
@@ -15,8 +14,11 @@ module tb_ks_loop;
   localparam logic [3:0] ADDR_X2       = 4'hA;
 
   localparam logic [2:0] S_RAMP     = 3'd1;
+  localparam logic [2:0] S_SEARCH1  = 3'd2;
+  localparam logic [2:0] S_SEARCH2  = 3'd3;
   localparam logic [2:0] S_TRACK    = 3'd5;
   localparam logic [2:0] S_RESEARCH = 3'd6;
+  localparam logic [2:0] S_REFINE   = 3'd7;
 
   logic        ck_div = 1'b0;
   logic        rst_n = 1'b0;
@@ -25,7 +27,7 @@ module tb_ks_loop;
   logic [15:0] reg_wdata = 16'h0;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
-  logic        locked, cal_fail, lock_lost;
+  logic        locked, cal_fail, lock_lost, slave_hold, latch_open;
   logic [3:0]  coarse;
   logic [7:0]  step_sel;
   logic [15:0] fine_th;
@@ -36,7 +38,8 @@ module tb_ks_loop;
 
   ks_ctrl dut (
     .ck_div, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th,
+    .half, .pd_late
   );
 
   ks_line_model plant (
@@ -94,17 +97,18 @@ module tb_ks_loop;
   // unknown outputs and decode check on both clock edges once reset has been applied
 
   bit          checking = 1'b0;
-  logic [47:0] outputs;
+  logic [49:0] outputs;
 
   // the outputs are copied first: $isunknown on the bare concatenation gave false hits
   always @(ck_div) begin
     if (checking) begin
-      outputs = {reg_rdata, locked, cal_fail, lock_lost, coarse, step_sel, fine_th, half};
+      outputs = {reg_rdata, locked, cal_fail, lock_lost, slave_hold, latch_open, coarse,
+                 step_sel, fine_th, half};
       if ($isunknown(outputs))
         x_errors++;
       if (!$isunknown(outputs[28:0]) && ck_div
           && $abs(plant.segment_delay(coarse, step_sel, fine_th, half) * 4.0
-                  - code_delay(dut.c_q, dut.x_q)) > 1.0e-6)
+                  - code_delay(dut.q.c, dut.q.x)) > 1.0e-6)
         decode_errors++;
     end
   end
@@ -121,12 +125,12 @@ module tb_ks_loop;
   always @(posedge ck_div) begin
     if (checking && dut.sample_take) begin
       r2_checks++;
-      if (dut.state == S_TRACK) r2_track_checks++;
+      if (dut.q.state == S_TRACK) r2_track_checks++;
       if (tag_late_gen != plant.code_gen || tag_late_time - plant.t_code < plant.settle_ps)
         r2_errors++;
     end
-    if (dut.state == S_TRACK && dut.window_q == 2'd3) windows++;
-    if (dut.state == S_RAMP) seen_ramp = 1'b1;
+    if (dut.q.state == S_TRACK && dut.q.window == 2'd3) windows++;
+    if (dut.q.state == S_RAMP) seen_ramp = 1'b1;
     tag_meta_gen = plant.code_gen;
     tag_meta_time = $realtime;
     tag_meta_value = pd_late;
@@ -140,6 +144,35 @@ module tb_ks_loop;
     tag_late_valid = tag_meta_valid;
     #1;
     if (checking && tag_late_valid && dut.late !== tag_late_value) r2_errors++;
+  end
+
+  // Every code change that a refinement makes must fall inside slave_hold, high
+  // before and after the edge. A standby exit restores the lock code as the lines
+  // stop, so a change into the hold state is not counted.
+
+  int          hold_errors = 0;
+  int          hold_cycles = 0;
+  int          hold_rises = 0;
+  logic [28:0] slave_code;
+  logic [28:0] code_before;
+  logic        hold_before;
+  logic [2:0]  state_before;
+
+  always @(posedge ck_div) begin
+    code_before = {coarse, step_sel, fine_th, half};
+    hold_before = slave_hold;
+    state_before = dut.q.state;
+    #1;
+    if (checking) begin
+      if ({coarse, step_sel, fine_th, half} != code_before && dut.q.state != 3'd0
+          && (state_before == S_REFINE || dut.q.state == S_REFINE)
+          && !(hold_before && slave_hold))
+        hold_errors++;
+      if (slave_hold) hold_cycles++;
+      if (slave_hold && !hold_before) hold_rises++;
+      if (!slave_hold) slave_code = {coarse, step_sel, fine_th, half};
+      if (latch_open == (dut.q.state == S_TRACK || dut.q.state == S_REFINE)) hold_errors++;
+    end
   end
 
   // register port, driven on the falling edge
@@ -198,11 +231,20 @@ module tb_ks_loop;
     end
   endtask
 
+  // L = C*U + x from the three registers
+  task automatic read_l(output logic [15:0] l);
+    logic [15:0] c, x, u;
+    reg_read(ADDR_COARSE, c);
+    reg_read(ADDR_X, x);
+    reg_read(ADDR_U, u);
+    l = c * u + x;
+  endtask
+
   task automatic final_code(output bit ok, output string detail);
     logic [15:0] l_reg, u_reg;
     int  l, u;
     real below, above;
-    reg_read(ADDR_L, l_reg);
+    read_l(l_reg);
     reg_read(ADDR_U, u_reg);
     l = l_reg;
     u = u_reg;
@@ -245,10 +287,10 @@ module tb_ks_loop;
 
   task automatic check_clean(input string name);
     string d;
-    $sformat(d, "%0d unknown outputs, %0d decode errors, %0d illegal codes, %0d of %0d samples stale",
-             x_errors, decode_errors, plant.bad_code, r2_errors, r2_checks);
+    $sformat(d, "%0d unknown outputs, %0d decode errors, %0d illegal codes, %0d of %0d samples stale, %0d hold or latch errors",
+             x_errors, decode_errors, plant.bad_code, r2_errors, r2_checks, hold_errors);
     verdict({name, "_clean"}, x_errors == 0 && decode_errors == 0 && plant.bad_code == 0
-            && r2_errors == 0, d);
+            && r2_errors == 0 && hold_errors == 0, d);
   endtask
 
   // cases
@@ -331,7 +373,7 @@ module tb_ks_loop;
     ok = 1'b0;
     for (cycles = 0; cycles < 4000 && !ok; cycles++) begin
       @(posedge ck_div);
-      ok = cal_fail && dut.state == S_TRACK;
+      ok = cal_fail && dut.q.state == S_TRACK;
     end
     repeat (200) @(posedge ck_div);
     reg_read(ADDR_U, r_u);
@@ -343,7 +385,7 @@ module tb_ks_loop;
   endtask
 
   task automatic case_standby(input string name, input real new_period, input bit reacquire,
-                              input bit expect_full);
+                              input bit expect_full, input int budget = 4000);
     int   cycles, c1, x1, x2;
     bit   ok, held, near, fail, saw_research, saw_ramp;
     logic [15:0] l_before, r_c1;
@@ -355,11 +397,11 @@ module tb_ks_loop;
       // the write itself restarts a full acquisition
       reg_write(ADDR_MODE, 16'h0002);
       repeat (2) @(posedge ck_div);
-      if (locked || dut.state != S_RAMP) ok = 1'b0;
+      if (locked || dut.q.state != S_RAMP) ok = 1'b0;
       wait_locked(4000, ok, cycles);
     end
     hold_lock(8, held);
-    reg_read(ADDR_L, l_before);
+    read_l(l_before);
     @(negedge ck_div);
     standby = 1'b1;
     repeat (40) @(posedge ck_div);
@@ -373,8 +415,8 @@ module tb_ks_loop;
     saw_ramp = 1'b0;
     for (cycles = 0; cycles < 4000; cycles++) begin
       @(posedge ck_div);
-      if (dut.state == S_RESEARCH) saw_research = 1'b1;
-      if (dut.state == S_RAMP) saw_ramp = 1'b1;
+      if (dut.q.state == S_RESEARCH) saw_research = 1'b1;
+      if (dut.q.state == S_RAMP) saw_ramp = 1'b1;
       if (locked) break;
     end
     hold_lock(16, held);
@@ -382,10 +424,168 @@ module tb_ks_loop;
     reg_read(ADDR_C1, r_c1);
     verdict(name, ok && locked && held && near && saw_research == !reacquire
             && saw_ramp == expect_full
-            && (!expect_full || r_c1 == c1),
-            $sformatf("L before %0d, re-search=%0d full=%0d, relocked after %0d cycles, %s",
-                      l_before, saw_research, saw_ramp, cycles, d));
+            && (!expect_full || r_c1 == c1) && cycles <= budget,
+            $sformatf("L before %0d, re-search=%0d full=%0d, relocked after %0d cycles (at most %0d), %s",
+                      l_before, saw_research, saw_ramp, cycles, budget, d));
     check_clean(name);
+  endtask
+
+
+  // U refined under the specified supply ripple, at four ripple phases
+  task automatic case_refine();
+    int   c1, x1, x2, cycles, u_quiet, worst, worst_shot, shot, error, cost;
+    bit   fail, ok, all_ok, held, near;
+    logic [15:0] r_u, r_status;
+    string d, runs;
+    set_period(312.5);
+    expected_acq(c1, x1, x2, fail);
+    u_quiet = x2 - x1;
+    worst = 0;
+    worst_shot = 0;
+    all_ok = !fail;
+    runs = "";
+    plant.ripple_ps = 6.6;
+    for (int phase = 0; phase < 4; phase++) begin
+      plant.ripple_phase = 0.25 * phase;
+      hold_cycles = 0;
+      hold_rises = 0;
+      reset_loop(1'b0);
+      wait_locked(4000, ok, cycles);
+      // U as the one-shot calibration left it, read as the refinement starts
+      while (!slave_hold && ok) @(posedge ck_div);
+      reg_read(ADDR_U, r_u);
+      shot = r_u;
+      while (slave_hold) @(posedge ck_div);
+      cost = hold_cycles;
+      hold_lock(4, held);
+      reg_read(ADDR_U, r_u);
+      reg_read(ADDR_STATUS, r_status);
+      error = (r_u > u_quiet) ? r_u - u_quiet : u_quiet - r_u;
+      if (error > worst) worst = error;
+      error = (shot > u_quiet) ? shot - u_quiet : u_quiet - shot;
+      if (error > worst_shot) worst_shot = error;
+      all_ok = all_ok && ok && held && hold_rises == 1 && r_status[9] && !r_status[10]
+               && !r_status[8] && locked;
+      runs = {runs, $sformatf(" phase %0d: one-shot U=%0d refined U=%0d hold %0d cycles;",
+                              phase, shot, r_u, cost)};
+    end
+    plant.ripple_ps = 0.0;
+    verdict("refine_ripple", all_ok && worst <= 2,
+            $sformatf("quiet U=%0d, worst refined error %0d codes, worst one-shot error %0d codes,%s",
+                      u_quiet, worst, worst_shot, runs));
+    check_clean("refine");
+  endtask
+
+  // a rate change in standby, with and without the reacquire bit
+  task automatic case_rate_change(input string name, input bit reacquire);
+    int   cycles;
+    bit   ok, held, saw_research, saw_ramp;
+    real  line;
+    logic [15:0] l;
+    set_period(625.0);
+    plant.alias_half = 1'b1;
+    reset_loop(1'b0);
+    wait_locked(4000, ok, cycles);
+    hold_lock(8, held);
+    @(negedge ck_div);
+    standby = 1'b1;
+    repeat (10) @(posedge ck_div);
+    set_period(312.5);
+    if (reacquire) reg_write(ADDR_MODE, 16'h0002);
+    repeat (10) @(posedge ck_div);
+    @(negedge ck_div);
+    standby = 1'b0;
+    saw_research = 1'b0;
+    saw_ramp = 1'b0;
+    for (cycles = 0; cycles < 4000; cycles++) begin
+      @(posedge ck_div);
+      if (dut.q.state == S_RESEARCH) saw_research = 1'b1;
+      if (dut.q.state == S_RAMP) saw_ramp = 1'b1;
+      if (locked) break;
+    end
+    hold_lock(8, held);
+    read_l(l);
+    line = plant.line_delay();
+    // without reacquire the re-search finds the crossing at two periods, as
+    // documented; with it the loop locks at one period
+    verdict(name, ok && held && locked
+            && (reacquire ? (saw_ramp && !saw_research && line < 1.1 * 312.5)
+                          : (saw_research && !saw_ramp && line > 1.9 * 312.5)),
+            $sformatf("reacquire=%0d re-search=%0d full=%0d, locked with the line at %.1f ps for T 312.5 ps",
+                      reacquire, saw_research, saw_ramp, line));
+    check_clean(name);
+  endtask
+
+  // standby in the middle of a search or of the calibration search, after an
+  // earlier lock had set calibrated; the exit must run full acquisition
+  task automatic case_standby_acquiring(input string name, input logic [2:0] where);
+    int   cycles, c1, x1, x2;
+    bit   ok, held, near, fail, saw_research, saw_ramp, was_calibrated;
+    logic [15:0] r_status, r_c1;
+    string d;
+    set_period(312.5);
+    expected_acq(c1, x1, x2, fail);
+    reset_loop(1'b0);
+    wait_locked(4000, ok, cycles);
+    hold_lock(4, held);
+    reg_read(ADDR_STATUS, r_status);
+    was_calibrated = r_status[3];
+    reg_write(ADDR_MODE, 16'h0000);
+    while (dut.q.state != where) @(posedge ck_div);
+    repeat (5) @(posedge ck_div);
+    @(negedge ck_div);
+    standby = 1'b1;
+    repeat (20) @(posedge ck_div);
+    reg_read(ADDR_STATUS, r_status);
+    @(negedge ck_div);
+    standby = 1'b0;
+    saw_research = 1'b0;
+    saw_ramp = 1'b0;
+    for (cycles = 0; cycles < 4000; cycles++) begin
+      @(posedge ck_div);
+      if (dut.q.state == S_RESEARCH) saw_research = 1'b1;
+      if (dut.q.state == S_RAMP) saw_ramp = 1'b1;
+      if (locked) break;
+    end
+    hold_lock(8, held);
+    final_code(near, d);
+    reg_read(ADDR_C1, r_c1);
+    verdict(name, ok && was_calibrated && !r_status[3] && saw_ramp && !saw_research && held
+            && near && r_c1 == c1,
+            $sformatf("calibrated before %0d, in standby %0d, re-search=%0d full=%0d, relocked after %0d cycles, C1=%0d (%0d), %s",
+                      was_calibrated, r_status[3], saw_research, saw_ramp, cycles, r_c1, c1, d));
+    check_clean(name);
+  endtask
+
+  // C1 = 1 leaves no coarse code for calibration: cal_fail, U kept, no wrap to C = 15
+  task automatic case_c1_one();
+    int   cycles, c1, x1, x2, top;
+    bit   fail, ok, held, near;
+    logic [15:0] r_c1, r_u, r_status;
+    string d;
+    // a slow segment puts the 3.2 GHz edge between C = 0 and C = 1
+    plant.t_min_ps = 72.0;
+    set_period(312.5);
+    expected_acq(c1, x1, x2, fail);
+    reset_loop(1'b0);
+    top = 0;
+    hold_rises = 0;
+    ok = 1'b0;
+    for (cycles = 0; cycles < 4000 && !ok; cycles++) begin
+      @(posedge ck_div);
+      if (dut.q.c > top) top = dut.q.c;
+      ok = locked;
+    end
+    hold_lock(8, held);
+    final_code(near, d);
+    reg_read(ADDR_C1, r_c1);
+    reg_read(ADDR_U, r_u);
+    reg_read(ADDR_STATUS, r_status);
+    verdict("c1_one", c1 == 1 && fail && ok && held && near && cal_fail && r_c1 == 1
+            && r_u == 48 && !r_status[3] && top <= 1 && hold_rises == 0,
+            $sformatf("model C1=%0d, C1=%0d cal_fail=%0d U=%0d calibrated=%0d, highest C %0d, refinements %0d, locked after %0d cycles, %s",
+                      c1, r_c1, cal_fail, r_u, r_status[3], top, hold_rises, cycles, d));
+    check_clean("c1_one");
   endtask
 
   task automatic case_slew();
@@ -426,7 +626,7 @@ module tb_ks_loop;
     @(negedge ck_div);
     standby = 1'b0;
     repeat (200) @(posedge ck_div);
-    reg_read(ADDR_L, l);
+    read_l(l);
     top_ok = lock_lost && !locked && l == lmax && coarse == 4'hF && step_sel == 8'h80
              && fine_th == 16'hFFFF && !half;
     verdict("limit_top", top_ok, $sformatf("L=%0d (max %0d) lock_lost=%0d code %h/%h/%h/%b",
@@ -441,7 +641,7 @@ module tb_ks_loop;
     @(negedge ck_div);
     standby = 1'b0;
     repeat (200) @(posedge ck_div);
-    reg_read(ADDR_L, l);
+    read_l(l);
     bottom_ok = lock_lost && !locked && l == 0 && coarse == 4'h0 && step_sel == 8'h01
                 && fine_th == 16'h0000 && !half;
     verdict("limit_bottom", bottom_ok, $sformatf("L=%0d lock_lost=%0d", l, lock_lost));
@@ -460,7 +660,12 @@ module tb_ks_loop;
     if (v != 16'd48) ok = 1'b0;
     reg_read(ADDR_U, v);
     if (v != 16'd48) ok = 1'b0;
-    reg_read(ADDR_L, v);
+    reg_read(ADDR_COARSE, v);
+    if (v != 16'd0) ok = 1'b0;
+    reg_read(ADDR_X, v);
+    if (v != 16'd0) ok = 1'b0;
+    // the L read-back was dropped, so its address reads 0
+    reg_read(4'h3, v);
     if (v != 16'd0) ok = 1'b0;
     reg_write(ADDR_PRESET_L, 16'hFFFF);
     reg_read(ADDR_PRESET_L, v);
@@ -481,10 +686,11 @@ module tb_ks_loop;
     reg_write(ADDR_MODE, 16'h0001);
     @(negedge ck_div);
     standby = 1'b0;
-    repeat (8) @(posedge ck_div);
+    // the split of L runs one subtraction a cycle, up to fifteen
+    repeat (24) @(posedge ck_div);
     standby = 1'b1;
     repeat (4) @(posedge ck_div);
-    reg_read(ADDR_L, l);
+    read_l(l);
     reg_read(ADDR_COARSE, c);
     reg_read(ADDR_X, x);
     reg_read(ADDR_U, u);
@@ -510,6 +716,22 @@ module tb_ks_loop;
     else if (which == "standby_far")   case_standby("standby_far", 400.0, 1'b0, 1'b1);
     else if (which == "standby_reacquire")
       case_standby("standby_reacquire", 312.5, 1'b1, 1'b1);
+    else if (which == "drift_up")
+      case_standby("drift_up", 312.5 + 8 * 4 * plant.fine_ps, 1'b0, 1'b0, 40);
+    else if (which == "drift_down")
+      case_standby("drift_down", 312.5 - 8 * 4 * plant.fine_ps, 1'b0, 1'b0, 40);
+    else if (which == "drift_outside")
+      case_standby("drift_outside", 312.5 + 20 * 4 * plant.fine_ps, 1'b0, 1'b1);
+    else if (which == "refine")        case_refine();
+    else if (which == "rate_change")   case_rate_change("rate_change", 1'b0);
+    else if (which == "rate_change_reacquire")
+      case_rate_change("rate_change_reacquire", 1'b1);
+    else if (which == "standby_search")
+      case_standby_acquiring("standby_search", S_SEARCH1);
+    else if (which == "standby_calibration")
+      case_standby_acquiring("standby_calibration", S_SEARCH2);
+    else if (which == "c1_one")        case_c1_one();
+    else if (which == "acq_c15")       case_acquire("acq_c15", 860.0, 1'b0);
     else if (which == "slew")          case_slew();
     else if (which == "limit")         case_limit();
     else if (which == "registers")     case_registers();

@@ -10,7 +10,7 @@ module tb_ks_reset;
   logic        reg_we = 1'b0;
   logic        pd_late = 1'b0;
   logic [15:0] reg_rdata;
-  logic        locked, cal_fail, lock_lost;
+  logic        locked, cal_fail, lock_lost, slave_hold, latch_open;
   logic [3:0]  coarse;
   logic [7:0]  step_sel;
   logic [15:0] fine_th;
@@ -18,7 +18,8 @@ module tb_ks_reset;
 
   ks_ctrl dut (
     .ck_div, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th,
+    .half, .pd_late
   );
 
   always #625 ck_div = !ck_div;
@@ -28,7 +29,7 @@ module tb_ks_reset;
   int          unknown = 0;
   int          wrong_reset = 0;
   bit          checking = 1'b0;
-  logic [47:0] outputs;
+  logic [49:0] outputs;
   logic [28:0] code;
 
   task automatic verdict(input string name, input bit ok, input string detail);
@@ -42,7 +43,8 @@ module tb_ks_reset;
   endtask
 
   task automatic sample_outputs();
-    outputs = {reg_rdata, locked, cal_fail, lock_lost, coarse, step_sel, fine_th, half};
+    outputs = {reg_rdata, locked, cal_fail, lock_lost, slave_hold, latch_open, coarse,
+               step_sel, fine_th, half};
     if (checking && $isunknown(outputs)) unknown++;
   endtask
 
@@ -50,7 +52,7 @@ module tb_ks_reset;
   task automatic check_reset_values();
     code = {coarse, step_sel, fine_th, half};
     if (code !== {4'h0, 8'h01, 16'h0000, 1'b0} || locked !== 1'b0 || cal_fail !== 1'b0
-        || lock_lost !== 1'b0)
+        || lock_lost !== 1'b0 || slave_hold !== 1'b0 || latch_open !== 1'b1)
       wrong_reset++;
   endtask
 
@@ -58,7 +60,7 @@ module tb_ks_reset;
 
   int state_cycles [8];
 
-  always @(posedge ck_div) if (checking) state_cycles[dut.state]++;
+  always @(posedge ck_div) if (checking) state_cycles[dut.q.state]++;
 
   // standby and writes are rare so that the loop gets through its states
   task automatic random_inputs(input bit with_unknowns);
@@ -120,10 +122,10 @@ module tb_ks_reset;
       end
     end
     verdict("reset_random", unknown == 0 && wrong_reset == 0 && pulses > 0,
-            $sformatf("%0d unknown outputs over 20000 random cycles, %0d reset pulses, %0d wrong reset values, cycles per state %0d/%0d/%0d/%0d/%0d/%0d/%0d",
+            $sformatf("%0d unknown outputs over 20000 random cycles, %0d reset pulses, %0d wrong reset values, cycles per state %0d/%0d/%0d/%0d/%0d/%0d/%0d/%0d",
                       unknown, pulses, wrong_reset, state_cycles[0], state_cycles[1],
                       state_cycles[2], state_cycles[3], state_cycles[4], state_cycles[5],
-                      state_cycles[6]));
+                      state_cycles[6], state_cycles[7]));
     $display("cases: %0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -21,6 +21,32 @@ module tb_ks_trace;
 
   always #625 ck_div = !ck_div;
 
+  // a register left without its enable must not have been due to change
+  int enable_errors = 0;
+
+  always @(posedge ck_div)
+    if (rst_n && dut.rst_sync_n) begin
+      if (!dut.step_edge
+          && {dut.d.c, dut.d.x, dut.d.u, dut.d.seen_low, dut.d.wide, dut.d.c1, dut.d.x1, dut.d.x2,
+              dut.d.sar_mask, dut.d.sar_result, dut.d.load_c, dut.d.load_rem, dut.d.history,
+              dut.d.history_count, dut.d.run_up, dut.d.run_count}
+             != {dut.q.c, dut.q.x, dut.q.u, dut.q.seen_low, dut.q.wide, dut.q.c1, dut.q.x1,
+                 dut.q.x2, dut.q.sar_mask, dut.q.sar_result, dut.q.load_c, dut.q.load_rem,
+                 dut.q.history, dut.q.history_count, dut.q.run_up, dut.q.run_count})
+        enable_errors++;
+      if (!dut.enable_base && {dut.d.base_c, dut.d.base_x} != {dut.q.base_c, dut.q.base_x})
+        enable_errors++;
+      if (!dut.enable_next
+          && {dut.d.next_late, dut.d.next_early} != {dut.q.next_late, dut.q.next_early})
+        enable_errors++;
+      if (!dut.enable_refine
+          && {dut.d.refine_step, dut.d.sample_count, dut.d.late_count, dut.d.u_refined,
+              dut.d.refine_ok}
+             != {dut.q.refine_step, dut.q.sample_count, dut.q.late_count, dut.q.u_refined,
+                 dut.q.refine_ok})
+        enable_errors++;
+    end
+
   string state_names [8] = '{"hold", "ramp", "search1", "search2", "load", "track", "research",
                              "refine"};
   string samples_path, trace_path, line;
@@ -57,14 +83,20 @@ module tb_ks_trace;
       standby = standby_bit[0];
       @(posedge ck_div);
       #1;
-      $fwrite(trace, "%0d %0d %0d %0d %s %0d\n", edge_count, dut.c_q, dut.x_q, dut.u_q,
-              state_names[dut.state], locked);
+      $fwrite(trace, "%0d %0d %0d %0d %s %0d\n", edge_count, dut.q.c, dut.q.x, dut.q.u,
+              state_names[dut.q.state], locked);
       edge_count++;
       @(negedge ck_div);
     end
     $fclose(trace);
     $display("trace: %0d edges", edge_count);
-    $display("cases: 0 passed, 0 failed");
+    if (enable_errors == 0)
+      $display("PASS enables: no register held while its next value differed, %0d edges",
+               edge_count);
+    else
+      $display("FAIL enables: %0d edges held a register whose next value differed",
+               enable_errors);
+    $display("cases: %0d passed, %0d failed", enable_errors == 0, enable_errors != 0);
     $finish;
   end
 
