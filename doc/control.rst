@@ -1,7 +1,60 @@
 Control logic
 =============
 
-``ks_ctrl`` runs every decision on ``ck_div``, the input clock divided by four. The detector bit ``pd_late`` passes a synchroniser whose first flop takes the rising edge and whose second takes the falling edge of ``ck_div``, so a decision two cycles after a code change reads a sample taken one full cycle after it.
+``ks_ctrl`` (rtl/ks_ctrl.sv) runs every decision on ``ck_div``, the input clock divided by four. The detector bit ``pd_late`` passes a synchroniser whose first flop takes the rising edge and whose second takes the falling edge of ``ck_div``. A sample taken at one rising edge is therefore used at the next one, and a decision two cycles after a code change reads a sample taken one full cycle after it. ``rst_n`` is asserted asynchronously and released through two flops, and ``standby`` passes two flops of its own.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - ``ck_div``
+     - in
+     - 1
+     - logic clock, 400 to 800 MHz
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``standby``
+     - in
+     - 1
+     - freezes the loop and keeps L and U
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - in
+     - 4, 16, 1
+     - register port, written on the rising edge
+   * - ``reg_rdata``
+     - out
+     - 16
+     - register read-back, combinational from ``reg_addr``
+   * - ``locked``, ``cal_fail``, ``lock_lost``
+     - out
+     - 1 each
+     - status
+   * - ``slave_hold``
+     - out
+     - 1
+     - closes the slave code latch while refinement moves the master
+   * - ``latch_open``
+     - out
+     - 1
+     - makes the slave code latch transparent in reset and acquisition
+   * - ``coarse``, ``step_sel``, ``fine_th``, ``half``
+     - out
+     - 4, 8, 16, 1
+     - segment code of the master segments and the slave
+   * - ``pd_late``
+     - in
+     - 1
+     - retimed detector bit, 1 when the line is longer than one period
+
+Every output comes from a flop. The segment code and the two latch controls are registered from the next state, so they change on the same edge as the state.
 
 Segment code
 ------------
@@ -27,15 +80,45 @@ The linear code is L = C·U + x, where x counts half fine steps (32 a step) and 
      - 1
      - x mod 2, the half-size load
 
+Acquisition
+-----------
+
+Reset holds C = 0 and x = 0 with U = 48. The coarse code then ramps by one per decision, one decision every two cycles, until ``pd_late`` reads high after at least one low sample. A start in the high region must first pass a low sample, so the half-period crossing is skipped. The first coarse code past the edge is C1.
+
+At C1 − 1 a successive approximation over x in [0, 128) finds x1, the last early code, in seven decisions. x1 = 0 is a valid result. Calibration repeats the search at C1 − 2 and gives x2, and U = x2 − x1 to half a fine step. With no transition by C = 15, C1 reads 16, the first search covers all of x at C = 15 in eight decisions and calibration runs at C = 14.
+
+``cal_fail`` is set and U stays at 48 when C1 is below 2, when either search ends at its upper limit (127, or 255 after the fallback), or when x2 is not above x1. Tracking then starts from the uncorrected code. No code arithmetic wraps, so C1 = 1 never leads to a search at C = 15. ``calibrated`` is set when a calibration succeeds and is cleared whenever full acquisition starts.
+
+The split of a starting point into (C, x) runs one subtraction of U a cycle in the load state, up to fifteen cycles, for the end of a calibration and for a preset alike.
+
 Tracking
 --------
 
-A window is four ``ck_div`` cycles and the code moves on the edge that closes it. The sample read on the next edge was taken under the old code and is dropped, so the three samples taken under the window's own code decide by majority and a tie cannot occur. Each window moves L by one code, down when late. ``locked`` rises when the moves of the last four windows sum to zero and falls only on ``lock_lost``, standby or a restart. ``lock_lost`` is set after sixteen moves in one direction without a reversal, or when a move would pass L = 0 or the top of the line, and stays set until reset, a MODE write or a standby exit.
+A window is four ``ck_div`` cycles and the code moves on the edge that closes it. The sample read on the next edge was taken under the old code and is dropped, so the three samples taken under the window's own code decide by majority and a tie cannot occur. Each window moves L by one code, down when late. The two possible moves are worked out on the first edge of the window. ``locked`` rises when the moves of the last four windows sum to zero and falls only on ``lock_lost``, standby or a restart. ``lock_lost`` is set after sixteen moves in one direction without a reversal, or when a move would pass L = 0 or the top of the line, and stays set until reset, a MODE write or a standby exit.
+
+Refinement
+----------
+
+The one-shot searches take one sample a decision, so supply ripple at 100 MHz can leave U several codes off. On the first window after ``locked`` rises, and only when ``calibrated`` is set and U has not been refined since, the loop refines U. ``slave_hold`` rises on that edge, one cycle before the master code first moves, so the slave keeps the lock code throughout. The two searches of acquisition are repeated at the same coarse codes, but every decision takes the majority of 32 samples, read on 32 consecutive cycles after the one sample that follows each code change is dropped. A tie reads early. The new edges are written to X1 and X2, and U becomes x2 − x1 when neither search ends at its upper limit and x2 is above x1. Otherwise U is kept and ``refine_fail`` is set in STATUS. The master then returns to the lock code, carried into the next coarse code where x is no longer below the new U, and ``slave_hold`` falls one cycle after the code is back. ``locked`` stays high throughout, because the slave holds the locked code, and tracking resumes with its history.
+
+The 32 samples span 128 input cycles, which is four ripple periods at 3.2 GHz and eight at 1.6 GHz. At rates in between they end at most half a ripple period away from a whole number of periods. Refinement takes 467 ``ck_div`` cycles (533 after the fallback at C = 15), 0.58 µs at 3.2 GHz.
+
+Standby
+-------
+
+In standby the code is frozen and ``locked`` clears. A refinement cut short restores the lock code and runs again after the next lock. On exit a five-decision search over L − 32 to L + 30 in steps of two codes (±16 fine steps) restores lock, and tracking resolves the last step. Its first trial is L itself, and the two possible next trials are worked out on the cycle between decisions. Full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, MODE was written, the loop was not tracking when standby came, U is 16 or less, or the re-search ends at either limit. A standby during the searches or calibration therefore leaves ``calibrated`` clear and the exit runs full acquisition.
+
+The re-search assumes the period of the last lock. Every change of rate must set ``reacquire``, because a re-search after a change from 1.6 to 3.2 GHz finds the crossing at two periods and locks the strobe at half a period.
+
+Slave latch
+-----------
+
+``latch_open`` is high in reset and in every state but tracking and refinement, so the slave code latch is transparent through acquisition, re-search and standby. In tracking the latch window is timed by the analog side. ``slave_hold`` is high only during refinement and overrides that window.
 
 Registers
 ---------
 
-The register port is in the ``ck_div`` domain, is read combinationally, and accepts writes from the third rising edge after ``rst_n`` rises. Unmapped addresses read 0. The reset values of MODE[0], PRESET_L and PRESET_U are parameters of ``ks_ctrl`` (0, 0 and 48 by default), so a PHY can boot into a stored code.
+The register port is in the ``ck_div`` domain and accepts writes from the third rising edge after ``rst_n`` rises. Unmapped addresses read 0. The reset values of MODE[0], PRESET_L and PRESET_U are parameters of ``ks_ctrl`` (0, 0 and 48 by default), so a PHY can boot into a stored code.
 
 .. list-table::
    :header-rows: 1
@@ -56,10 +139,6 @@ The register port is in the ``ck_div`` domain, is read combinationally, and acce
      - PRESET_U
      - rw
      - [6:0]; a written 0 is taken as 48
-   * - 0x3
-     - L
-     - ro
-     - [11:0] = C·U + x
    * - 0x4
      - COARSE
      - ro
@@ -75,7 +154,7 @@ The register port is in the ``ck_div`` domain, is read combinationally, and acce
    * - 0x7
      - STATUS
      - ro
-     - [0] locked, [1] cal_fail, [2] lock_lost, [3] calibrated, [6:4] state (0 hold, 1 ramp, 2 search 1, 3 search 2, 4 load, 5 track, 6 re-search), [7] standby as synchronised
+     - see below
    * - 0x8
      - C1
      - ro
@@ -83,13 +162,87 @@ The register port is in the ``ck_div`` domain, is read combinationally, and acce
    * - 0x9
      - X1
      - ro
-     - [7:0]
+     - [7:0], from the last calibration or refinement
    * - 0xA
      - X2
      - ro
-     - [7:0]
+     - [7:0], from the last calibration or refinement
 
-Acquisition
------------
+L is not read back. It is C·U + x from COARSE, X and U.
 
-The acquisition below is a first version. From reset the coarse code ramps by one per decision until ``pd_late`` goes from low to high after at least one low sample, which skips the half-period crossing. A seven-decision successive approximation over x in [0, 128) at C1 − 1 finds x1, and a second one at C1 − 2 finds x2, giving U = x2 − x1. With no edge by C = 15, both searches run over all of x at C = 15 and 14. ``cal_fail`` is set, U stays at 48 and tracking goes on when the first search never reads late, the second ends at a limit, x2 is not above x1, or C1 is below 2. Tracking then starts at (C1 − 1, x1). In standby the code is frozen and ``locked`` clears. On exit a five-decision re-search over L − 16 to L + 15 restores lock, and full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, the loop was not tracking when standby came, or the re-search ends at either limit.
+.. list-table::
+   :header-rows: 1
+
+   * - STATUS bits
+     - Meaning
+   * - [0]
+     - ``locked``
+   * - [1]
+     - ``cal_fail``
+   * - [2]
+     - ``lock_lost``
+   * - [3]
+     - ``calibrated``
+   * - [6:4]
+     - state: 0 hold, 1 ramp, 2 search, 3 calibration search, 4 load, 5 track, 6 re-search, 7 refinement
+   * - [7]
+     - ``standby`` as synchronised
+   * - [8]
+     - ``slave_hold``
+   * - [9]
+     - refined, U refined since the last calibration
+   * - [10]
+     - refine_fail, the last refinement kept U
+   * - [11]
+     - ``latch_open``
+
+Timing
+------
+
+The second synchroniser flop leaves ``pd_late`` half a cycle before the next rising edge. The next state is therefore computed for both values of the bit, and the bit only selects between the two results in ``ks_ctrl_pick``. That module carries ``keep_hierarchy`` so that synthesis cannot fold the selection back into the logic, and synthesis must read the RTL with ``read_slang --keep-hierarchy`` for the attribute to reach it. Every other path starts at a rising-edge flop and has the full cycle. No path divides or multiplies: the split of L into (C, x) runs over several cycles, the tracking moves and re-search trials are prepared a cycle ahead, and the code flops see only the segment decode and the selection.
+
+Each register group loads only when its step can change it (decision edges for the code and search registers, the first edge of a window for the prepared moves, the refinement for its counters), so idle registers are held and suit clock gating.
+
+Results
+-------
+
+The figures below come from the Icarus cases in tests/logic and the same cases on the Python mirror (behavioural line of 40 ps Tmin, 12 ps unit, 8.5 ps step and 0.53 ps fine step, noiseless unless stated). They count ``ck_div`` cycles from the release of ``rst_n`` or ``standby`` to the edge on which ``locked`` rises. One ``ck_div`` cycle is four input cycles, and the specification allows 384 input cycles for lock from reset and 160 for relock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - ``ck_div`` cycles
+     - Input cycles
+   * - ``acq_3g2``, 3.2 GHz, C1 = 4
+     - lock from reset
+     - 61
+     - 244
+   * - ``acq_1g6``, 1.6 GHz, C1 = 10
+     - lock from reset
+     - 73
+     - 292
+   * - ``acq_c15``, edge at C1 = 15
+     - lock from reset
+     - 83
+     - 332
+   * - ``acq_fallback``, no edge by C = 15
+     - lock from reset
+     - 87
+     - 348
+   * - ``drift_up``, ``drift_down``, eight fine steps
+     - relock after standby
+     - 29 to 33
+     - 116 to 132
+   * - ``refine``, ±6.6 ps ripple on the line at four phases
+     - refinement, U within 1 code of its quiet value (one-shot U off by up to 5)
+     - 467
+     - 1868
+
+Lock from reset is made of the reset and standby synchronisers (4 cycles), the ramp (2 a coarse code, C1 + 1 codes), two searches of 14 cycles each (16 after the fallback), the load (2) and at least four tracking windows (16). Relock is made of the standby synchroniser and exit (3), the re-search (10) and at least four tracking windows. Noise and ripple add tracking windows, which the phase-domain model counts.
+
+Python mirror
+-------------
+
+``ks_model.control.Controller`` (model/) repeats the registers and next-state logic edge by edge, for the phase-domain model and for conformance. ``python3 -m ks_model.control --trace SAMPLES`` reads one ``pd_late`` bit a line, each optionally followed by a ``standby`` bit, and prints ``edge c x u state locked`` after every edge, starting at the first edge after reset release. The Icarus bench tests/logic/tb_ks_trace.sv prints the same lines, and the logic tests compare the two on a closed-loop sequence with ripple and three standby spells and on a random sequence.

@@ -244,10 +244,10 @@ module ks_ctrl #(
   endfunction
 
   // next state for one value of the synchronised detector bit
-  function automatic step_t step(input loop_t q, input logic late, input logic standby_sync,
-                                 input logic mode_write, input logic mode_preset,
-                                 input logic mode_reacquire, input logic [11:0] preset_l,
-                                 input logic [6:0] preset_u);
+  function automatic step_t step(input loop_t q, input logic late_value,
+                                 input logic standby_now, input logic mode_written,
+                                 input logic use_preset, input logic reacquire,
+                                 input logic [11:0] preset_code, input logic [6:0] preset_radix);
     loop_t       d;
     step_t       result;
     logic        start_full, start_track, start_load;
@@ -276,13 +276,13 @@ module ks_ctrl #(
     start_load_rem     = 12'd0;
 
     // successive approximation: a trial that reads early stays in the result
-    sar_next    = late ? q.sar_result : (q.sar_result | q.sar_mask);
+    sar_next    = late_value ? q.sar_result : (q.sar_result | q.sar_mask);
     sar_trial   = sar_next | (q.sar_mask >> 1);
     sar_full    = (q.state == S_RESEARCH) ? 8'h1F : (q.wide ? 8'hFF : 8'h7F);
     x2_minus_x1 = q.x2 - q.x1;
 
-    // refinement decision: more than half of the samples late, a tie reads early
-    average_late  = q.late_count >= 5'd17 || (q.late_count == 5'd16 && late);
+    // refinement decision: more than half of the samples late_value, a tie reads early
+    average_late  = q.late_count >= 5'd17 || (q.late_count == 5'd16 && late_value);
     average_next  = average_late ? q.sar_result : (q.sar_result | q.sar_mask);
     average_trial = average_next | (q.sar_mask >> 1);
 
@@ -297,11 +297,11 @@ module ks_ctrl #(
     vote_late = 1'b0;
     ups       = 3'd0;
 
-    if (standby_sync || mode_write) begin
+    if (standby_now || mode_written) begin
       d.state = S_HOLD;
       d.locked = 1'b0;
       d.phase = 1'b0;
-      if (mode_write) d.restart = 1'b1;
+      if (mode_written) d.restart = 1'b1;
       // an interrupted refinement leaves the master off the lock code
       if (q.state == S_REFINE) begin
         d.c = q.base_c;
@@ -313,16 +313,16 @@ module ks_ctrl #(
         S_HOLD: begin
           d.restart = 1'b0;
           d.lock_lost = 1'b0;
-          if (mode_preset) begin
-            d.u = (preset_u == 7'd0) ? U_RESET : preset_u;
+          if (use_preset) begin
+            d.u = (preset_radix == 7'd0) ? U_RESET : preset_radix;
             d.calibrated = 1'b0;
             d.cal_fail = 1'b0;
             d.refined = 1'b0;
             d.refine_fail = 1'b0;
             start_load = 1'b1;
             start_load_c = 4'd0;
-            start_load_rem = preset_l;
-          end else if (q.restart || mode_reacquire || !q.calibrated || !q.tracked
+            start_load_rem = preset_code;
+          end else if (q.restart || reacquire || !q.calibrated || !q.tracked
                        || q.u <= 7'd16) begin
             start_full = 1'b1;
           end else begin
@@ -339,7 +339,7 @@ module ks_ctrl #(
           d.phase = !q.phase;
           if (q.phase) begin
             result.sample_take = 1'b1;
-            if (late && q.seen_low) begin
+            if (late_value && q.seen_low) begin
               d.c1 = {1'b0, q.c};
               d.wide = 1'b0;
               d.c = q.c - 4'd1;
@@ -357,7 +357,7 @@ module ks_ctrl #(
               d.state = S_SEARCH1;
             end else begin
               d.c = q.c + 4'd1;
-              if (!late) d.seen_low = 1'b1;
+              if (!late_value) d.seen_low = 1'b1;
             end
           end
         end
@@ -448,17 +448,17 @@ module ks_ctrl #(
             end
             2'd1: begin
               result.sample_take = 1'b1;
-              d.tally = {1'b0, late};
+              d.tally = {1'b0, late_value};
               d.window = 2'd2;
             end
             2'd2: begin
               result.sample_take = 1'b1;
-              d.tally = q.tally + {1'b0, late};
+              d.tally = q.tally + {1'b0, late_value};
               d.window = 2'd3;
             end
             default: begin
               result.sample_take = 1'b1;
-              votes = q.tally + {1'b0, late};
+              votes = q.tally + {1'b0, late_value};
               vote_late = votes >= 2'd2;
               d.window = 2'd0;
               move = vote_late ? q.next_late : q.next_early;
@@ -496,7 +496,7 @@ module ks_ctrl #(
                                               | q.sar_mask[5:1])};
           end else begin
             result.sample_take = 1'b1;
-            {d.c, d.x} = late ? q.next_late[12:0] : q.next_early[12:0];
+            {d.c, d.x} = late_value ? q.next_late[12:0] : q.next_early[12:0];
             if (!q.sar_mask[0]) begin
               d.sar_result = sar_next;
               d.sar_mask = q.sar_mask >> 1;
@@ -527,7 +527,7 @@ module ks_ctrl #(
               end else if (q.sample_count != REFINE_SAMPLES) begin
                 result.sample_take = 1'b1;
                 d.sample_count = q.sample_count + 6'd1;
-                d.late_count = q.late_count + {4'd0, late};
+                d.late_count = q.late_count + {4'd0, late_value};
               end else begin
                 result.sample_take = 1'b1;
                 d.sample_count = 6'd0;
@@ -639,7 +639,9 @@ module ks_ctrl #(
   loop_t q;
   step_t if_late, if_early;
   loop_t d;
+  /* verilator lint_off UNUSEDSIGNAL */
   logic  sample_take;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic  slave_hold_d, latch_open_d;
   logic [28:0] code_d;
 
@@ -665,7 +667,7 @@ module ks_ctrl #(
   );
 
   // marks the edges whose pd_late sample is used; probed by the testbench
-  assign sample_take = if_early.sample_take;
+  assign sample_take = late ? if_late.sample_take : if_early.sample_take;
 
   // register enables, from the state alone so that they never wait for pd_late
 
@@ -780,6 +782,7 @@ module ks_ctrl #(
 
 endmodule
 
+/* verilator lint_off DECLFILENAME */
 (* keep_hierarchy *)
 module ks_ctrl_pick #(
   parameter int WIDTH = 1
@@ -793,3 +796,4 @@ module ks_ctrl_pick #(
   assign picked = pick_late ? if_late : if_early;
 
 endmodule
+/* verilator lint_on DECLFILENAME */

@@ -1,9 +1,4 @@
-"""Cycle-exact mirror of the control logic in rtl/ks_ctrl.sv.
-
-One call of Controller.clock() is one rising edge of ck_div. The pd_late value
-given at edge n is the one the first synchroniser flop takes at edge n, so the
-logic uses it at edge n + 1, as the falling-edge second flop does in the RTL.
-"""
+"""Cycle-exact mirror of the control logic in rtl/ks_ctrl.sv."""
 
 import argparse
 import sys
@@ -152,6 +147,11 @@ class Controller:
     # one rising edge of ck_div
 
     def clock(self, pd_late, standby=0):
+        """One rising edge of ck_div.
+
+        pd_late is the bit that the first synchroniser flop takes at this edge. The
+        logic uses it at the next edge, as the falling-edge second flop passes it on.
+        """
         pd_late = int(bool(pd_late))
         standby = int(bool(standby))
         write, self.pending_write = self.pending_write, None
