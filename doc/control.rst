@@ -87,9 +87,9 @@ Reset holds C = 0 and x = 0 with U = 48. The coarse code then ramps by one per d
 
 At C1 − 1 a successive approximation over x in [0, 128) finds x1, the last early code, in seven decisions. x1 = 0 is a valid result. Calibration repeats the search at C1 − 2 and gives x2, and U = x2 − x1 to half a fine step. With no transition by C = 15, C1 reads 16, the first search covers all of x at C = 15 in eight decisions and calibration runs at C = 14.
 
-``cal_fail`` is set and U stays at 48 when C1 is below 2, when either search ends at its upper limit (127, or 255 after the fallback), or when x2 is not above x1. Tracking then starts from the uncorrected code. No code arithmetic wraps, so C1 = 1 never leads to a search at C = 15. ``calibrated`` is set when a calibration succeeds and is cleared whenever full acquisition starts.
+``cal_fail`` is set and U stays at 48 when C1 is below 2, when either search ends at its upper limit (127, or 255 after the fallback), or when x2 is not above x1. Tracking then starts from (C1 − 1, x1), where the first search ended, with the uncorrected U. No code arithmetic wraps, so C1 = 1 never leads to a search at C = 15. ``calibrated`` is set when a calibration succeeds and is cleared whenever full acquisition starts.
 
-The split of a starting point into (C, x) runs one subtraction of U a cycle in the load state, up to fifteen cycles, for the end of a calibration and for a preset alike.
+After a successful calibration, and for a preset, the load state splits the starting point into (C, x) by one subtraction of U a cycle, up to fifteen cycles.
 
 Tracking
 --------
@@ -106,7 +106,7 @@ The 32 samples span 128 input cycles, which is four ripple periods at 3.2 GHz an
 Standby
 -------
 
-In standby the code is frozen and ``locked`` clears. A refinement cut short restores the lock code and runs again after the next lock. On exit a five-decision search over L − 32 to L + 30 in steps of two codes (±16 fine steps) restores lock, and tracking resolves the last step. Its first trial is L itself, and the two possible next trials are worked out on the cycle between decisions. Full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, MODE was written, the loop was not tracking when standby came, U is 16 or less, or the re-search ends at either limit. A standby during the searches or calibration therefore leaves ``calibrated`` clear and the exit runs full acquisition.
+In standby the code is frozen and ``locked`` clears. A refinement cut short restores the lock code and runs again after the next lock. On exit a five-decision search over L − 32 to L + 30 in steps of two codes (±16 fine steps) restores lock, and tracking resolves the last step. Its first trial is L itself, and the two possible next trials are worked out on the cycle between decisions. Full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, MODE was written, the loop was not tracking when standby came, U is 16 or less, or the re-search ends at either limit. A standby during the searches or calibration therefore leaves ``calibrated`` clear and the exit runs full acquisition. With MODE[0] set, every exit loads the preset instead.
 
 The re-search assumes the period of the last lock. Every change of rate must set ``reacquire``, because a re-search after a change from 1.6 to 3.2 GHz finds the crossing at two periods and locks the strobe at half a period.
 

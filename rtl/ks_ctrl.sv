@@ -250,9 +250,7 @@ module ks_ctrl #(
                                  input logic [11:0] preset_code, input logic [6:0] preset_radix);
     loop_t       d;
     step_t       result;
-    logic        start_full, start_track, start_load;
-    logic [3:0]  start_load_c;
-    logic [11:0] start_load_rem;
+    logic        start_full, start_track;
     logic [7:0]  sar_next, sar_trial, sar_full;
     logic        average_late;
     logic [7:0]  average_next, average_trial;
@@ -271,9 +269,6 @@ module ks_ctrl #(
     result.sample_take = 1'b0;
     start_full         = 1'b0;
     start_track        = 1'b0;
-    start_load         = 1'b0;
-    start_load_c       = 4'd0;
-    start_load_rem     = 12'd0;
 
     // successive approximation: a trial that reads early stays in the result
     sar_next    = late_value ? q.sar_result : (q.sar_result | q.sar_mask);
@@ -281,7 +276,7 @@ module ks_ctrl #(
     sar_full    = (q.state == S_RESEARCH) ? 8'h1F : (q.wide ? 8'hFF : 8'h7F);
     x2_minus_x1 = q.x2 - q.x1;
 
-    // refinement decision: more than half of the samples late_value, a tie reads early
+    // refinement decision: more than half of the samples late, a tie reads early
     average_late  = q.late_count >= 5'd17 || (q.late_count == 5'd16 && late_value);
     average_next  = average_late ? q.sar_result : (q.sar_result | q.sar_mask);
     average_trial = average_next | (q.sar_mask >> 1);
@@ -319,9 +314,10 @@ module ks_ctrl #(
             d.cal_fail = 1'b0;
             d.refined = 1'b0;
             d.refine_fail = 1'b0;
-            start_load = 1'b1;
-            start_load_c = 4'd0;
-            start_load_rem = preset_code;
+            d.state = S_LOAD;
+            d.load_c = 4'd0;
+            d.load_rem = preset_code;
+            d.phase = 1'b1;
           end else if (q.restart || reacquire || !q.calibrated || !q.tracked
                        || q.u <= 7'd16) begin
             start_full = 1'b1;
@@ -374,10 +370,10 @@ module ks_ctrl #(
             end else begin
               d.x1 = sar_next;
               if (sar_next == sar_full || (!q.wide && q.c1 < 5'd2)) begin
+                // tracking starts where the search ended, with U left at 48
                 d.cal_fail = 1'b1;
-                start_load = 1'b1;
-                start_load_c = q.c;
-                start_load_rem = {4'd0, sar_next};
+                d.x = {1'b0, sar_next};
+                start_track = 1'b1;
               end else begin
                 d.c = q.c - 4'd1;
                 d.x = q.wide ? 9'h080 : 9'h040;
@@ -408,8 +404,8 @@ module ks_ctrl #(
           end
         end
 
-        // U from the two edges first where a calibration ends here, then L to
-        // (C, x) by repeated subtraction
+        // U = x2 - x1 on the first cycle after a calibration, then (C, x) of L
+        // by repeated subtraction; a failed calibration tracks from (C1 - 1, x1)
         S_LOAD: begin
           if (!q.phase) begin
             d.phase = 1'b1;
@@ -418,6 +414,9 @@ module ks_ctrl #(
               d.calibrated = 1'b1;
             end else begin
               d.cal_fail = 1'b1;
+              d.c = q.load_c;
+              d.x = q.load_rem[8:0];
+              start_track = 1'b1;
             end
           end else if (q.load_c != 4'd15 && q.load_rem >= {5'd0, q.u}) begin
             d.load_c = q.load_c + 4'd1;
@@ -601,13 +600,6 @@ module ks_ctrl #(
       d.cal_fail = 1'b0;
       d.refined = 1'b0;
       d.refine_fail = 1'b0;
-    end
-
-    if (start_load) begin
-      d.state = S_LOAD;
-      d.load_c = start_load_c;
-      d.load_rem = start_load_rem;
-      d.phase = 1'b1;
     end
 
     if (start_track) begin

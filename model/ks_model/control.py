@@ -183,8 +183,7 @@ class Controller:
         d = dict(q)
         state = q["state"]
         sample_take = False
-        start_full = start_track = start_load = False
-        start_load_c = start_load_rem = 0
+        start_full = start_track = False
 
         sar_next = q["sar_result"] if late else q["sar_result"] | q["sar_mask"]
         sar_trial = sar_next | (q["sar_mask"] >> 1)
@@ -222,7 +221,7 @@ class Controller:
                 d["cal_fail"] = 0
                 d["refined"] = 0
                 d["refine_fail"] = 0
-                start_load, start_load_c, start_load_rem = True, 0, self.preset_l
+                d.update(state=S_LOAD, load_c=0, load_rem=self.preset_l, phase=1)
             elif (q["restart"] or self.mode_reacquire or not q["calibrated"] or not q["tracked"]
                   or q["u"] <= 16):
                 start_full = True
@@ -268,7 +267,8 @@ class Controller:
                     d["x1"] = sar_next
                     if sar_next == sar_full or (not q["wide"] and q["c1"] < 2):
                         d["cal_fail"] = 1
-                        start_load, start_load_c, start_load_rem = True, q["c"], sar_next
+                        d["x"] = sar_next
+                        start_track = True
                     else:
                         d["c"] = q["c"] - 1
                         d["x"] = 0x80 if q["wide"] else 0x40
@@ -299,6 +299,8 @@ class Controller:
                     d["calibrated"] = 1
                 else:
                     d["cal_fail"] = 1
+                    d["c"], d["x"] = q["load_c"], q["load_rem"] & 0x1FF
+                    start_track = True
             elif q["load_c"] != 15 and q["load_rem"] >= q["u"]:
                 d["load_c"] = q["load_c"] + 1
                 d["load_rem"] = q["load_rem"] - q["u"]
@@ -432,8 +434,6 @@ class Controller:
         if start_full:
             d.update(state=S_RAMP, c=0, x=0, u=U_RESET, phase=0, seen_low=0, c1=0, x1=0, x2=0,
                      calibrated=0, cal_fail=0, refined=0, refine_fail=0)
-        if start_load:
-            d.update(state=S_LOAD, load_c=start_load_c, load_rem=start_load_rem, phase=1)
         if start_track:
             d.update(state=S_TRACK, window=0, tally=0, history=0, history_count=0, run_count=0,
                      locked=0)
