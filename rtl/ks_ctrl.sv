@@ -58,9 +58,12 @@ module ks_ctrl #(
   localparam logic [2:0] R_RETURN  = 3'd5;
   localparam logic [2:0] R_RELEASE = 3'd6;
 
-  // samples per refinement decision, a whole number of 100 MHz ripple periods
-  // at 1.6 and 3.2 GHz
-  localparam logic [5:0] REFINE_SAMPLES = 6'd32;
+  // Samples per refinement decision. At 1.6, 2.0, 2.4, 2.8 and 3.2 GHz the ck_div
+  // edges fall on only four to eight phases of a 100 MHz ripple, so a count that
+  // is not a whole number of ripple periods biases each edge differently. 840 is
+  // the least common multiple of 4 to 8.
+  localparam logic [9:0] REFINE_SAMPLES = 10'd840;
+  localparam logic [9:0] REFINE_HALF    = 10'd420;
 
   // code arithmetic on (C, x), L = C*U + x
 
@@ -221,8 +224,8 @@ module ks_ctrl #(
     logic        refined;
     logic        refine_fail;
     logic [2:0]  refine_step;
-    logic [5:0]  sample_count;
-    logic [4:0]  late_count;
+    logic [9:0]  sample_count;
+    logic [9:0]  late_count;
     logic [6:0]  u_refined;
     logic        refine_ok;
     logic        locked;
@@ -259,6 +262,7 @@ module ks_ctrl #(
     logic        vote_late;
     logic [7:0]  x2_minus_x1;
     logic [2:0]  ups;
+    logic        refine_wide;
     logic [3:0]  refine_c1, refine_c2;
     logic [8:0]  refine_x_start;
     logic [7:0]  refine_mask_start;
@@ -273,18 +277,27 @@ module ks_ctrl #(
     // successive approximation: a trial that reads early stays in the result
     sar_next    = late_value ? q.sar_result : (q.sar_result | q.sar_mask);
     sar_trial   = sar_next | (q.sar_mask >> 1);
-    sar_full    = (q.state == S_RESEARCH) ? 8'h1F : (q.wide ? 8'hFF : 8'h7F);
+    refine_wide = q.base_c == 4'd15;
+    if (q.state == S_RESEARCH)
+      sar_full = 8'h1F;
+    else if (q.state == S_REFINE ? refine_wide : q.wide)
+      sar_full = 8'hFF;
+    else
+      sar_full = 8'h7F;
     x2_minus_x1 = q.x2 - q.x1;
 
     // refinement decision: more than half of the samples late, a tie reads early
-    average_late  = q.late_count >= 5'd17 || (q.late_count == 5'd16 && late_value);
+    average_late  = q.late_count > REFINE_HALF
+                    || (q.late_count == REFINE_HALF && late_value);
     average_next  = average_late ? q.sar_result : (q.sar_result | q.sar_mask);
     average_trial = average_next | (q.sar_mask >> 1);
 
-    refine_c1         = q.wide ? 4'd15 : 4'(q.c1 - 5'd1);
-    refine_c2         = q.wide ? 4'd14 : 4'(q.c1 - 5'd2);
-    refine_x_start    = q.wide ? 9'h080 : 9'h040;
-    refine_mask_start = q.wide ? 8'h80 : 8'h40;
+    // the edges at the lock code's coarse code and the one below, or one lower
+    // where x sits within eight fine steps of the carry
+    refine_c1         = (refine_wide || q.base_x[8:4] != 5'd0) ? q.base_c : q.base_c - 4'd1;
+    refine_c2         = refine_c1 - 4'd1;
+    refine_x_start    = refine_wide ? 9'h080 : 9'h040;
+    refine_mask_start = refine_wide ? 8'h80 : 8'h40;
     return_x          = q.base_x - {2'b00, q.u_refined};
 
     move      = 14'd0;
@@ -507,30 +520,35 @@ module ks_ctrl #(
           end
         end
 
-        // U again from both edges, each decision taken over REFINE_SAMPLES samples,
-        // while the slave keeps the lock code
+        // U again from two edges next to the lock code, each decision taken over
+        // REFINE_SAMPLES samples, while the slave keeps the lock code
         S_REFINE: begin
           case (q.refine_step)
             R_ENTER: begin
-              d.c = refine_c1;
-              d.x = refine_x_start;
-              d.sar_mask = refine_mask_start;
-              d.sar_result = 8'h00;
-              d.sample_count = 6'd0;
-              d.late_count = 5'd0;
-              d.refine_step = R_EDGE1;
+              if (refine_c1 == 4'd0) begin
+                d.refine_ok = 1'b0;
+                d.refine_step = R_UPDATE;
+              end else begin
+                d.c = refine_c1;
+                d.x = refine_x_start;
+                d.sar_mask = refine_mask_start;
+                d.sar_result = 8'h00;
+                d.sample_count = 10'd0;
+                d.late_count = 10'd0;
+                d.refine_step = R_EDGE1;
+              end
             end
             R_EDGE1, R_EDGE2: begin
-              if (q.sample_count == 6'd0) begin
-                d.sample_count = 6'd1;
+              if (q.sample_count == 10'd0) begin
+                d.sample_count = 10'd1;
               end else if (q.sample_count != REFINE_SAMPLES) begin
                 result.sample_take = 1'b1;
-                d.sample_count = q.sample_count + 6'd1;
-                d.late_count = q.late_count + {4'd0, late_value};
+                d.sample_count = q.sample_count + 10'd1;
+                d.late_count = q.late_count + {9'd0, late_value};
               end else begin
                 result.sample_take = 1'b1;
-                d.sample_count = 6'd0;
-                d.late_count = 5'd0;
+                d.sample_count = 10'd0;
+                d.late_count = 10'd0;
                 if (!q.sar_mask[0]) begin
                   d.sar_result = average_next;
                   d.sar_mask = q.sar_mask >> 1;

@@ -5,7 +5,8 @@ import sys
 
 U_RESET = 48
 X_TOP = 256
-REFINE_SAMPLES = 32
+REFINE_SAMPLES = 840
+REFINE_HALF = 420
 
 ADDR_MODE = 0x0
 ADDR_PRESET_L = 0x1
@@ -187,20 +188,26 @@ class Controller:
 
         sar_next = q["sar_result"] if late else q["sar_result"] | q["sar_mask"]
         sar_trial = sar_next | (q["sar_mask"] >> 1)
+        refine_wide = q["base_c"] == 15
         if state == S_RESEARCH:
             sar_full = 0x1F
+        elif (refine_wide if state == S_REFINE else q["wide"]):
+            sar_full = 0xFF
         else:
-            sar_full = 0xFF if q["wide"] else 0x7F
+            sar_full = 0x7F
         x2_minus_x1 = (q["x2"] - q["x1"]) & 0xFF
 
         late_count = q["late_count"]
-        average_late = late_count >= 17 or (late_count == 16 and late)
+        average_late = late_count > REFINE_HALF or (late_count == REFINE_HALF and late)
         average_next = q["sar_result"] if average_late else q["sar_result"] | q["sar_mask"]
         average_trial = average_next | (q["sar_mask"] >> 1)
 
-        refine_c1 = 15 if q["wide"] else (q["c1"] - 1) & 0xF
-        refine_c2 = 14 if q["wide"] else (q["c1"] - 2) & 0xF
-        refine_x_start = 0x80 if q["wide"] else 0x40
+        if refine_wide or q["base_x"] >> 4:
+            refine_c1 = q["base_c"]
+        else:
+            refine_c1 = (q["base_c"] - 1) & 0xF
+        refine_c2 = (refine_c1 - 1) & 0xF
+        refine_x_start = 0x80 if refine_wide else 0x40
         return_x = (q["base_x"] - q["u_refined"]) & 0x1FF
 
         if standby_sync or mode_write:
@@ -372,13 +379,17 @@ class Controller:
         elif state == S_REFINE:
             step = q["refine_step"]
             if step == R_ENTER:
-                d["c"] = refine_c1
-                d["x"] = refine_x_start
-                d["sar_mask"] = refine_x_start
-                d["sar_result"] = 0
-                d["sample_count"] = 0
-                d["late_count"] = 0
-                d["refine_step"] = R_EDGE1
+                if refine_c1 == 0:
+                    d["refine_ok"] = 0
+                    d["refine_step"] = R_UPDATE
+                else:
+                    d["c"] = refine_c1
+                    d["x"] = refine_x_start
+                    d["sar_mask"] = refine_x_start
+                    d["sar_result"] = 0
+                    d["sample_count"] = 0
+                    d["late_count"] = 0
+                    d["refine_step"] = R_EDGE1
             elif step in (R_EDGE1, R_EDGE2):
                 if q["sample_count"] == 0:
                     d["sample_count"] = 1

@@ -154,9 +154,12 @@ class Acquisition(unittest.TestCase):
 class Refinement(unittest.TestCase):
 
     def test_ripple_refined_within_one_fine_step(self):
-        for quarter in range(4):
+        for period, quarter in [(period, quarter) for period in (312.5, 1250.0 / 3.0)
+                                for quarter in range(4)]:
+            quiet = Controller()
+            run(quiet, Line(period), 13000)
             controller = Controller()
-            line = Line(312.5, ripple=6.6, ripple_phase=0.25 * quarter)
+            line = Line(period, ripple=6.6, ripple_phase=0.25 * quarter)
             holds = []
             codes = []
 
@@ -164,14 +167,15 @@ class Refinement(unittest.TestCase):
                 holds.append(ctl.slave_hold)
                 codes.append((ctl.c, ctl.x))
 
-            run(controller, line, 700, watch=watch)
+            run(controller, line, 13000, watch=watch)
             rise = holds.index(True)
             fall = rise + holds[rise:].index(False)
-            self.assertEqual(fall - rise, 467)
+            self.assertEqual(fall - rise, 1 + 2 * 7 * 841 + 4)
             self.assertNotIn(True, holds[fall:])
             self.assertEqual(codes[rise], codes[rise - 1])
             self.assertNotEqual(codes[rise + 1], codes[rise])
-            self.assertLessEqual(abs(controller.u - 45), 2, f"ripple phase {quarter}")
+            self.assertTrue(quiet.refined)
+            self.assertLessEqual(abs(controller.u - quiet.u), 2, f"T {period} ps, phase {quarter}")
             self.assertTrue(controller.refined)
             self.assertTrue(controller.locked)
 
@@ -194,7 +198,7 @@ class Standby(unittest.TestCase):
     def relock(self, drift_codes):
         controller = Controller()
         line = Line(312.5)
-        run(controller, line, 800)
+        run(controller, line, 12500)
         self.assertTrue(controller.refined)
         run(controller, line, 10, standby=lambda edge: 1)
         line.period += drift_codes / 2.0 * 4.0 * line.fine

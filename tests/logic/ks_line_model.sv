@@ -67,8 +67,11 @@ module ks_line_model (
     return phase < period_ps / 2.0;
   endfunction
 
+  // segment delay of the code now applied, worked out once per code change
+  real applied_ps = 0.0;
+
   function automatic real line_delay();
-    return 4.0 * segment_delay(coarse, step_sel, fine_th, half)
+    return 4.0 * applied_ps
            + ripple_ps * $sin(6.283185307 * ($realtime / ripple_period_ps + ripple_phase));
   endfunction
 
@@ -92,6 +95,7 @@ module ks_line_model (
     t_code = $realtime;
     pd_late = 1'bx;
     code = {coarse, step_sel, fine_th, half};
+    applied_ps = segment_delay(coarse, step_sel, fine_th, half);
     if (!$isunknown(code) && !code_legal(step_sel, fine_th))
       bad_code++;
     fork
@@ -101,6 +105,7 @@ module ks_line_model (
 
   // under ripple the detector takes a new decision every input cycle
   always begin
+    wait (ripple_ps != 0.0);
     #(period_ps);
     if (ripple_ps != 0.0 && settled_gen == code_gen) pd_late = late_for(line_delay());
   end

@@ -27,7 +27,7 @@ def closed_loop(seed):
     period = 312.5
     ripple_phase = generator.uniform(0.0, 2.0 * math.pi)
     samples = []
-    schedule = [(700, 0, 0.0), (30, 1, 16 * FINE * 4 / 2), (260, 0, 0.0),
+    schedule = [(12500, 0, 0.0), (30, 1, 16 * FINE * 4 / 2), (260, 0, 0.0),
                 (30, 1, -16 * FINE * 4 / 2), (260, 0, 0.0), (30, 1, 60.0), (900, 0, 0.0)]
     edge = 0
     for length, standby, drift in schedule:

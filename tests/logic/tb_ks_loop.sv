@@ -98,6 +98,7 @@ module tb_ks_loop;
 
   bit          checking = 1'b0;
   logic [49:0] outputs;
+  logic [41:0] decoded = 'x;
 
   // the outputs are copied first: $isunknown on the bare concatenation gave false hits
   always @(ck_div) begin
@@ -106,10 +107,14 @@ module tb_ks_loop;
                  step_sel, fine_th, half};
       if ($isunknown(outputs))
         x_errors++;
+      // the decode is checked wherever the code or (C, x) has changed
       if (!$isunknown(outputs[28:0]) && ck_div
-          && $abs(plant.segment_delay(coarse, step_sel, fine_th, half) * 4.0
-                  - code_delay(dut.q.c, dut.q.x)) > 1.0e-6)
-        decode_errors++;
+          && {outputs[28:0], dut.q.c, dut.q.x} !== decoded) begin
+        decoded = {outputs[28:0], dut.q.c, dut.q.x};
+        if ($abs(plant.segment_delay(coarse, step_sel, fine_th, half) * 4.0
+                 - code_delay(dut.q.c, dut.q.x)) > 1.0e-6)
+          decode_errors++;
+      end
     end
   end
 
@@ -331,24 +336,31 @@ module tb_ks_loop;
   task automatic case_acquire(input string name, input real period, input bit alias_half);
     int   c1, x1, x2, cycles;
     bit   fail, ok, held, near;
-    logic [15:0] r_c1, r_x1, r_x2, r_u, r_status;
+    logic [15:0] r_c1, r_x1, r_x2, r_u, r_status, refined_x1, refined_x2, refined_u;
     string d;
     set_period(period);
     plant.alias_half = alias_half;
     expected_acq(c1, x1, x2, fail);
     reset_loop(1'b0);
     wait_locked(4000, ok, cycles);
-    hold_lock(16, held);
-    final_code(near, d);
+    // the calibration's edges, read before refinement overwrites them
     reg_read(ADDR_C1, r_c1);
     reg_read(ADDR_X1, r_x1);
     reg_read(ADDR_X2, r_x2);
     reg_read(ADDR_U, r_u);
+    hold_lock(16, held);
+    final_code(near, d);
+    reg_read(ADDR_X1, refined_x1);
+    reg_read(ADDR_X2, refined_x2);
+    reg_read(ADDR_U, refined_u);
     reg_read(ADDR_STATUS, r_status);
     verdict(name, ok && held && near && !fail && !cal_fail && r_status[3]
-            && r_c1 == c1 && r_x1 == x1 && r_x2 == x2 && r_u == x2 - x1,
-            $sformatf("C1=%0d (model %0d) x1=%0d (%0d) x2=%0d (%0d) U=%0d cal_fail=%0d, locked after %0d cycles, held=%0d, %s",
-                      r_c1, c1, r_x1, x1, r_x2, x2, r_u, cal_fail, cycles, held, d));
+            && r_c1 == c1 && r_x1 == x1 && r_x2 == x2 && r_u == x2 - x1
+            && r_status[9] && !r_status[10] && refined_u == refined_x2 - refined_x1
+            && refined_u + 1 >= r_u && refined_u <= r_u + 1,
+            $sformatf("C1=%0d (model %0d) x1=%0d (%0d) x2=%0d (%0d) U=%0d, refined x1=%0d x2=%0d U=%0d, cal_fail=%0d, locked after %0d cycles, held=%0d, %s",
+                      r_c1, c1, r_x1, x1, r_x2, x2, r_u, refined_x1, refined_x2, refined_u,
+                      cal_fail, cycles, held, d));
     check_clean(name);
   endtask
 
@@ -431,22 +443,25 @@ module tb_ks_loop;
   endtask
 
 
-  // U refined under the specified supply ripple, at four ripple phases
+  // U refined under the specified supply ripple, at four ripple phases and at
+  // two rates whose ck_div edges see eight and six ripple phases
   task automatic case_refine();
     int   c1, x1, x2, cycles, u_quiet, worst, worst_shot, shot, error, cost;
     bit   fail, ok, all_ok, held, near;
     logic [15:0] r_u, r_status;
     string d, runs;
-    set_period(312.5);
-    expected_acq(c1, x1, x2, fail);
-    u_quiet = x2 - x1;
     worst = 0;
     worst_shot = 0;
-    all_ok = !fail;
+    all_ok = 1'b1;
     runs = "";
-    plant.ripple_ps = 6.6;
-    for (int phase = 0; phase < 4; phase++) begin
-      plant.ripple_phase = 0.25 * phase;
+    for (int run = 0; run < 8; run++) begin
+      plant.ripple_ps = 0.0;
+      set_period(run < 4 ? 312.5 : 1250.0 / 3.0);
+      expected_acq(c1, x1, x2, fail);
+      u_quiet = x2 - x1;
+      all_ok = all_ok && !fail;
+      plant.ripple_ps = 6.6;
+      plant.ripple_phase = 0.25 * (run % 4);
       hold_cycles = 0;
       hold_rises = 0;
       reset_loop(1'b0);
@@ -466,13 +481,13 @@ module tb_ks_loop;
       if (error > worst_shot) worst_shot = error;
       all_ok = all_ok && ok && held && hold_rises == 1 && r_status[9] && !r_status[10]
                && !r_status[8] && locked;
-      runs = {runs, $sformatf(" phase %0d: one-shot U=%0d refined U=%0d hold %0d cycles;",
-                              phase, shot, r_u, cost)};
+      runs = {runs, $sformatf(" T %.1f ps phase %0d: quiet U=%0d one-shot U=%0d refined U=%0d hold %0d cycles;",
+                              plant.period_ps, run % 4, u_quiet, shot, r_u, cost)};
     end
     plant.ripple_ps = 0.0;
     verdict("refine_ripple", all_ok && worst <= 2,
-            $sformatf("quiet U=%0d, worst refined error %0d codes, worst one-shot error %0d codes,%s",
-                      u_quiet, worst, worst_shot, runs));
+            $sformatf("worst refined error %0d codes, worst one-shot error %0d codes,%s",
+                      worst, worst_shot, runs));
     check_clean("refine");
   endtask
 
@@ -595,6 +610,8 @@ module tb_ks_loop;
     set_period(312.5);
     reset_loop(1'b0);
     wait_locked(4000, ok, cycles);
+    // the step comes once refinement has handed the code back to tracking
+    hold_lock(4, ok);
     set_period(352.5);
     lost = 1'b0;
     relocked = 1'b0;
@@ -741,7 +758,7 @@ module tb_ks_loop;
   end
 
   initial begin
-    #200_000_000;
+    #600_000_000;
     verdict(which, 1'b0, "timeout");
     $finish;
   end
