@@ -20,7 +20,13 @@ module ks_line_model (
   real period_ps = 312.5;
   bit  alias_half = 1'b0;
 
+  // supply ripple on the whole line, ps peak and its phase in turns at time 0
+  real ripple_ps = 0.0;
+  real ripple_period_ps = 10000.0;
+  real ripple_phase = 0.0;
+
   int  code_gen = 0;
+  int  settled_gen = -1;
   real t_code = 0.0;
   int  bad_code = 0;
   int  env_rev = 0;
@@ -61,8 +67,12 @@ module ks_line_model (
     return phase < period_ps / 2.0;
   endfunction
 
+  // segment delay of the code now applied, worked out once per code change
+  real applied_ps = 0.0;
+
   function automatic real line_delay();
-    return 4.0 * segment_delay(coarse, step_sel, fine_th, half);
+    return 4.0 * applied_ps
+           + ripple_ps * $sin(6.283185307 * ($realtime / ripple_period_ps + ripple_phase));
   endfunction
 
   task automatic set_period(input real t);
@@ -72,7 +82,10 @@ module ks_line_model (
 
   task automatic settle(input int gen);
     #(settle_ps);
-    if (gen == code_gen) pd_late = late_for(line_delay());
+    if (gen == code_gen) begin
+      pd_late = late_for(line_delay());
+      settled_gen = gen;
+    end
   endtask
 
   logic [28:0] code;
@@ -82,11 +95,19 @@ module ks_line_model (
     t_code = $realtime;
     pd_late = 1'bx;
     code = {coarse, step_sel, fine_th, half};
+    applied_ps = segment_delay(coarse, step_sel, fine_th, half);
     if (!$isunknown(code) && !code_legal(step_sel, fine_th))
       bad_code++;
     fork
       settle(code_gen);
     join_none
+  end
+
+  // under ripple the detector takes a new decision every input cycle
+  always begin
+    wait (ripple_ps != 0.0);
+    #(period_ps);
+    if (ripple_ps != 0.0 && settled_gen == code_gen) pd_late = late_for(line_delay());
   end
 
   // a new period leaves the old sample in place until the new one has settled
