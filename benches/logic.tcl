@@ -4,8 +4,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set here [file join $root benches logic]
 cd $root
 
+set selftest [expr {$argv eq "--selftest"}]
+if {!$selftest && [llength $argv] > 0} {
+    puts stderr "usage: tclsh benches/logic.tcl ?--selftest?"
+    exit 1
+}
+
 if {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
+} elseif {[info exists env(KS_LOGIC_WORK)]} {
+    set work $env(KS_LOGIC_WORK)
 } else {
     set work [exec mktemp -d /tmp/ks_logic_bench.XXXXXX]
 }
@@ -39,7 +47,7 @@ if {[llength $cases] == 0} {
 # plant memories
 
 # A corner's table measured by the table runs replaces the hand-typed one once it
-# is committed, and the model's writer replaces the bench's own once it exists.
+# is committed.
 proc table_source {table} {
     global root
     set measured [file join $root model tables $table.csv]
@@ -49,7 +57,16 @@ proc table_source {table} {
     return [file join $root tests cases logic_table_$table.csv]
 }
 
-set model_writer [file exists [file join $root model ks_model tables.py]]
+proc write_memory {source memory} {
+    global root
+    file delete $memory
+    set status [catch {exec env PYTHONPATH=[file join $root model] \
+        python3 -m ks_model mem --table $source --out $memory 2>@1} output]
+    if {$status || ![file exists $memory]} {
+        return -code error "cannot write the plant memory from $source: $output"
+    }
+}
+
 set tables {}
 foreach case $cases {
     set table [lindex $case 1]
@@ -58,19 +75,10 @@ foreach case $cases {
     }
     lappend tables $table
     set source [table_source $table]
-    set memory [file join $work $table.mem]
-    if {$model_writer} {
-        set status [catch {exec env PYTHONPATH=[file join $root model] \
-            python3 -m ks_model mem --table $source --out $memory 2>@1} output]
-        set writer "ks_model mem"
-    } else {
-        set status [catch {exec python3 [file join $here mem.py] $source $memory 2>@1} output]
-        set writer "benches/logic/mem.py"
+    if {[catch {write_memory $source [file join $work $table.mem]} message]} {
+        fail_run $message
     }
-    if {$status || ![file exists $memory]} {
-        fail_run "cannot write the plant memory of $table from $source: $output"
-    }
-    puts "logic: table $table from [string map [list $root/ {}] $source] by $writer"
+    puts "logic: table $table from [string map [list $root/ {}] $source]"
 }
 
 # builds
@@ -113,6 +121,17 @@ proc tally {name output closing} {
     return 1
 }
 
+# The self-test feeds the comparison a changed trace on purpose, so its verdicts
+# are shown there as what the test saw rather than as results.
+proc say {line} {
+    global selftest
+    if {$selftest} {
+        puts "  seen: $line"
+    } else {
+        puts $line
+    }
+}
+
 # model's decisions on the same samples, compared edge by edge
 proc conformance {name samples output} {
     global root failures checks
@@ -126,7 +145,7 @@ proc conformance {name samples output} {
     if {[catch {exec env PYTHONPATH=[file join $root model] \
             python3 -m ks_model.control --trace $samples 2>@1} model_output]} {
         set lines [lsearch -all -inline -not -regexp [split $model_output \n] {^\s*$|child process exited}]
-        puts "FAIL $name model: the model's Controller does not run: [lindex $lines end]"
+        say "FAIL $name model: the model's Controller does not run: [lindex $lines end]"
         incr failures
         return
     }
@@ -137,7 +156,7 @@ proc conformance {name samples output} {
             continue
         }
         if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 1]]} {
-            puts "FAIL $name model: cannot read the trace line '$line'"
+            say "FAIL $name model: cannot read the trace line '$line'"
             incr failures
             return
         }
@@ -145,18 +164,81 @@ proc conformance {name samples output} {
         lappend model_trace [list {*}[lrange $fields 1 3] $locked]
     }
     if {[llength $rtl_trace] == 0 || [llength $rtl_trace] != [llength $model_trace]} {
-        puts "FAIL $name model: [llength $rtl_trace] edges from the RTL, [llength $model_trace] from the model"
+        say "FAIL $name model: [llength $rtl_trace] edges from the RTL, [llength $model_trace] from the model"
         incr failures
         return
     }
     for {set i 0} {$i < [llength $rtl_trace]} {incr i} {
         if {[lindex $rtl_trace $i] ne [lindex $model_trace $i]} {
-            puts "FAIL $name model: edge $i differs, C x U locked [lindex $rtl_trace $i] in the RTL and [lindex $model_trace $i] in the model"
+            say "FAIL $name model: edge $i differs, C x U locked [lindex $rtl_trace $i] in the RTL and [lindex $model_trace $i] in the model"
             incr failures
             return
         }
     }
-    puts "PASS $name model: the RTL and the model agree on C, x, U and locked at all [llength $rtl_trace] edges"
+    say "PASS $name model: the RTL and the model agree on C, x, U and locked at all [llength $rtl_trace] edges"
+}
+
+# The bench must catch a plant it knows to be wrong, and give the hand-worked answer
+# of the tt table at 3.2 GHz: C1 = 3, then x1 = 23 at C = 2 (5.95 ps of loads and half
+# load against 6.17 ps) and x2 = 64 at C = 1 (16.54 ps against 16.73 ps), so U = 41.
+if {$selftest} {
+    set passed 0
+    set missed 0
+    proc expect {what ok} {
+        global passed missed
+        if {$ok} {
+            puts "PASS selftest $what"
+            incr passed
+        } else {
+            puts "FAIL selftest $what"
+            incr missed
+        }
+    }
+    proc run_case {name arguments} {
+        global bench work
+        catch {exec vvp -n $bench +name=$name +mem=[file join $work tt.mem] {*}$arguments 2>@1} output
+        return $output
+    }
+
+    set output [run_case known {+case=lock +period=312.5 +must_calibrate}]
+    expect "known answer on the tt table" [expr {[regexp {ramp stopped at C1=3, plant 3} $output]
+        && [regexp {U=41, plant x1=23 x2=64 U=41} $output] && ![regexp -line {^FAIL } $output]
+        && [regexp -line {^done known: } $output]}]
+
+    set output [run_case inverted {+case=lock +period=312.5 +inverted_detector}]
+    expect "an inverted detector fails the lock case" [regexp -line {^FAIL inverted } $output]
+
+    set output [run_case slow {+case=lock +period=312.5 +code_delay=700}]
+    expect "a code that settles in 1.5 ns fails the lock case" \
+        [regexp -line {^FAIL slow (lock|clean|acquisition_c1)} $output]
+
+    set output [run_case double {+case=lock +period=625 +must_calibrate}]
+    expect "the 1.6 GHz edge is not the 3.2 GHz one" [expr {![regexp {plant x1=23 x2=64 U=41} $output]
+        && [regexp -line {^done double: .* 0 failed} $output]}]
+
+    set output [run_case missing [list +case=replay +samples=[file join $work missing.txt]]]
+    expect "a missing sample file fails" [regexp -line {^FAIL missing samples} $output]
+
+    set output [run_case garbled [list +case=replay +samples=[file join $root tests cases logic_table_tt.csv]]]
+    expect "a garbled sample file fails" [regexp -line {^FAIL garbled samples} $output]
+
+    set samples [file join $root tests cases logic_samples_conformance.txt]
+    set output [run_case agree [list +case=replay +samples=$samples]]
+    conformance agree $samples $output
+    set agreed $failures
+    regsub -line {^trace 100 (\d+) (\d+)} $output {trace 100 \1 999} output
+    conformance differ $samples $output
+    expect "the model comparison finds one changed edge" [expr {$agreed == 0 && $failures == 1}]
+
+    set garbled [file join $root tests cases logic_table_garbled.csv]
+    expect "a table with a missing row is refused" \
+        [catch {write_memory $garbled [file join $work garbled.mem]}]
+
+    set output [run_case unknown {+case=no_such_case}]
+    expect "an unknown scenario fails" [regexp -line {^FAIL unknown scenario} $output]
+
+    puts "logic selftest: $passed passed, $missed failed"
+    exit [expr {$missed > 0}]
 }
 
 # cases
@@ -175,8 +257,8 @@ foreach case $cases {
         }
         lappend options $option
     }
-    set status [catch {exec vvp -n $bench +name=$name +case=$scenario \
-        +mem=[file join $work $table.mem] {*}$options 2>@1} output]
+    catch {exec vvp -n $bench +name=$name +case=$scenario \
+        +mem=[file join $work $table.mem] {*}$options 2>@1} output
     set log [open [file join $work $name.log] w]
     puts $log $output
     close $log
@@ -187,7 +269,7 @@ foreach case $cases {
 
 # reset test, unchanged from the unit tests
 foreach seed {1 2} {
-    set status [catch {exec vvp -n $reset_bench +seed=$seed 2>@1} output]
+    catch {exec vvp -n $reset_bench +seed=$seed 2>@1} output
     set output [regsub -all -line {^(PASS|FAIL) } $output "\\1 reset_seed$seed "]
     tally reset_seed$seed $output {^cases: }
 }

@@ -6,6 +6,7 @@ module ks_plant (
   input  logic [15:0] fine_th,
   input  logic        half,
   input  logic        slave_hold,
+  input  logic        latch_open,
   input  logic        standby,
   output logic        ck_in,
   output logic        ck_div,
@@ -25,6 +26,7 @@ module ks_plant (
 
   // unsettled decisions are unknown, or a seeded coin where the bench expects them
   bit  random_unsettled = 1'b0;
+  bit  inverted = 1'b0;
 
   longint cycles = 0;
   int     code_changes = 0;
@@ -109,12 +111,12 @@ module ks_plant (
     applied <= #(code_ps) code_out;
   end
 
-  always @(applied) begin
-    code_changes++;
-    if (!slave_hold) slave_code = applied;
+  // slave code latch, shut while the slave is held outside acquisition
+  always @(applied or slave_hold or latch_open) begin
+    if (latch_open || !slave_hold) slave_code = applied;
   end
 
-  always @(negedge slave_hold) slave_code = applied;
+  always @(applied) code_changes++;
 
   always @(slave_code) if (legal(slave_code)) slave_ps = segment_ps(slave_code);
 
@@ -159,7 +161,7 @@ module ks_plant (
     settled = legal(applied);
     line = settled ? 4.0 * segment_ps(applied) + offset_ps : period_ps;
     #(line);
-    decision = ck_in;
+    decision = ck_in ^ inverted;
     settled = settled && changes == code_changes;
     #(half_period + retime_ps);
     if (stops != stops_at_launch) return;

@@ -20,7 +20,7 @@ module tb_ks_logic;
   logic [7:0]  step_sel;
   logic [15:0] fine_th;
   logic        half;
-  logic        slave_hold;
+  logic        slave_hold, latch_open;
   logic        ck_in, ck_div;
   logic        pd_plant;
   logic        pd_replay = 1'b0;
@@ -28,15 +28,15 @@ module tb_ks_logic;
   logic        pd_late;
 
   assign pd_late = replay ? pd_replay : pd_plant;
-  assign slave_hold = 1'b0;
 
   ks_ctrl dut (
     .ck_div, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th,
+    .half, .pd_late
   );
 
   ks_plant plant (
-    .coarse, .step_sel, .fine_th, .half, .slave_hold, .standby, .ck_in, .ck_div,
+    .coarse, .step_sel, .fine_th, .half, .slave_hold, .latch_open, .standby, .ck_in, .ck_div,
     .pd_late(pd_plant)
   );
 
@@ -91,19 +91,22 @@ module tb_ks_logic;
     return at_crossing(c * u + x, u, periods);
   endfunction
 
-  // monitors: unknown outputs, illegal codes, the ramp's top code and the phase of acquisition
+  // unknown outputs
 
   bit          watching = 1'b0;
   int          unknowns = 0;
-  logic [47:0] outputs;
+  logic [49:0] outputs;
 
   always @(reg_rdata or locked or cal_fail or lock_lost or coarse or step_sel or fine_th
-           or half or slave_hold or ck_div) begin
-    outputs = {reg_rdata, locked, cal_fail, lock_lost, coarse, step_sel, fine_th, half};
-    if (watching && ($isunknown(outputs) || $isunknown(slave_hold))) unknowns++;
+           or half or slave_hold or latch_open or ck_div) begin
+    // copied first, because $isunknown on a bare concatenation gives false hits in Icarus
+    outputs = {reg_rdata, locked, cal_fail, lock_lost, slave_hold, latch_open, coarse, step_sel,
+               fine_th, half};
+    if (watching && $isunknown(outputs)) unknowns++;
   end
 
-  // phase: 0 ramp, 1 first search, 2 calibration search, 3 after acquisition
+  // acquisition seen on the ports
+  // phase: 0 ramp, 1 first search, 2 calibration search, 3 after acquisition or cal_fail
   int phase = 3;
   int ramp_top = 0;
   int seen_c1 = -1;
@@ -128,6 +131,8 @@ module tb_ks_logic;
         top_coarse_after = coarse;
       end else if (phase == 1 && coarse == search_c - 1) begin
         phase = 2;
+      end else if ((phase == 1 || phase == 2) && cal_fail === 1'b1) begin
+        phase = 3;
       end else if (phase == 2 && coarse >= search_c) begin
         phase = 3;
       end
@@ -135,6 +140,15 @@ module tb_ks_logic;
       last_c = coarse;
       last_x = port_x();
     end
+  end
+
+  // the slave latch must be transparent in reset and through acquisition
+  int latch_shut = 0;
+
+  always @(posedge ck_div) begin
+    #2;
+    if (watching && (!rst_n || phase == 0 || phase == 1 || phase == 2) && latch_open !== 1'b1)
+      latch_shut++;
   end
 
   // the slave's code must bracket the edge while locked
@@ -146,7 +160,7 @@ module tb_ks_logic;
 
   always @(posedge ck_div) begin
     #2;
-    if (locked === 1'b1 && rst_n && strobe_checking) begin
+    if ((locked === 1'b1 || slave_hold === 1'b1) && rst_n && strobe_checking) begin
       real error;
       error = plant.slave_ps - lock_periods * plant.period_ps / 4.0
               + plant.offset_ps / 4.0;
@@ -237,6 +251,8 @@ module tb_ks_logic;
   endtask
 
   // after lock: refinement and the slave hold must end, and the lock must stay
+  bit lost_allowed = 1'b0;
+
   task automatic hold_lock(input int windows, output bit ok, output string detail);
     int lost, refining, u;
     lost = 0;
@@ -250,14 +266,14 @@ module tb_ks_logic;
     repeat (4 * windows) begin
       @(posedge ck_div);
       #1;
-      if (lock_lost !== 1'b0 || locked !== 1'b1
+      if ((lock_lost !== 1'b0 && !lost_allowed) || locked !== 1'b1 || latch_open !== 1'b0
           || (slave_hold === 1'b0 && !brackets(coarse, port_x(), u_now(), lock_periods)))
         lost++;
     end
     u = u_now();
     ok = lost == 0 && slave_hold === 1'b0;
-    $sformat(detail, "%0d ck_div cycles to the end of refinement, %0d cycles of %0d off lock, C=%0d x=%0d U=%0d line %.2f ps for %0d x %.3f ps",
-             refining, lost, 4 * windows, coarse, port_x(), u,
+    $sformat(detail, "%0d ck_div cycles to the end of refinement, %0d of %0d cycles unlocked, lost, with the latch open or off the edge, lock_lost=%b, C=%0d x=%0d U=%0d line %.2f ps for %0d x %.3f ps",
+             refining, lost, 4 * windows, lock_lost, coarse, port_x(), u,
              line_of(coarse * u + port_x(), u), lock_periods, plant.period_ps);
   endtask
 
@@ -451,7 +467,10 @@ module tb_ks_logic;
       check_acquisition("acquisition");
       lock_periods = 1;
     end else begin
-      // without reacquire the re-search stays near the old line, a whole number of new periods
+      // Without reacquire the re-search stays near the old line, a whole number of new
+      // periods. Its first decisions read the detector before a line of two periods has
+      // settled, so a tracking walk that raises lock_lost is allowed on the way.
+      lost_allowed = 1'b1;
       check("relock", ok && acquisitions == acquisitions_before,
             $sformatf("re-search only (full acquisitions %0d), locked after %0d input cycles at %0d periods",
                       acquisitions - acquisitions_before, cycles, lock_periods));
@@ -551,20 +570,30 @@ module tb_ks_logic;
     check("hold", held, detail);
   endtask
 
-  // the same pd_late samples as the model's Controller, one a ck_div edge, and a trace
+  // replay of a sample file, with a trace to compare with the model's Controller
+
   // module level, because Icarus crashes on a queue inside an automatic task
   logic samples [$];
+  logic standby_samples [$];
 
+  // Each line holds a pd_late bit and an optional standby bit, and lines that
+  // begin with # are comments, as the model's trace reads them.
   task automatic case_replay(input string path);
-    int    handle, count, bad;
+    int    handle, count, bad, fields, late_bit, standby_bit;
     string line;
     handle = $fopen(path, "r");
     bad = 0;
     if (handle != 0) begin
       while ($fgets(line, handle) > 0) begin
-        if (line == "0\n" || line == "0") samples.push_back(1'b0);
-        else if (line == "1\n" || line == "1") samples.push_back(1'b1);
-        else bad++;
+        if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+        standby_bit = 0;
+        fields = $sscanf(line, "%d %d", late_bit, standby_bit);
+        if (fields < 1 || late_bit < 0 || late_bit > 1 || standby_bit < 0 || standby_bit > 1)
+          bad++;
+        else begin
+          samples.push_back(late_bit[0]);
+          standby_samples.push_back(standby_bit[0]);
+        end
       end
       $fclose(handle);
     end
@@ -574,12 +603,16 @@ module tb_ks_logic;
     if (count == 0) return;
     replay = 1'b1;
     pd_replay = samples[0];
+    standby = standby_samples[0];
     release_reset();
     for (int edge_index = 0; edge_index < count; edge_index++) begin
       @(posedge ck_div);
       #1;
       $display("trace %0d %0d %0d %0d %0d", edge_index, coarse, port_x(), u_now(), locked);
-      if (edge_index + 1 < count) pd_replay = samples[edge_index + 1];
+      if (edge_index + 1 < count) begin
+        pd_replay = samples[edge_index + 1];
+        standby = standby_samples[edge_index + 1];
+      end
     end
   endtask
 
@@ -590,7 +623,7 @@ module tb_ks_logic;
     release_reset();
     for (int edge_index = 0; edge_index < edges; edge_index++) begin
       @(posedge ck_div);
-      $fdisplay(handle, "%0d", pd_late === 1'b1);
+      $fdisplay(handle, "%0d %0d", pd_late === 1'b1, standby);
       #1;
     end
     $fclose(handle);
@@ -602,10 +635,13 @@ module tb_ks_logic;
     check("clean", unknowns == 0 && plant.illegal_codes == 0,
           $sformatf("%0d unknown outputs after reset release, %0d illegal codes, %0d unsettled decisions",
                     unknowns, plant.illegal_codes, plant.unsettled));
-    if (!replay)
+    if (!replay) begin
+      check("latch", latch_shut == 0,
+            $sformatf("%0d ck_div cycles of reset or acquisition with latch_open low", latch_shut));
       check("strobe", slave_misses == 0,
-            $sformatf("%0d locked cycles with the slave off the edge, worst strobe error %.2f ps",
+            $sformatf("%0d locked or held cycles with the slave off the edge, worst strobe error %.2f ps",
                       slave_misses, strobe_error_ps));
+    end
   endtask
 
   string scenario, mem, path;
@@ -621,6 +657,7 @@ module tb_ks_logic;
     if ($value$plusargs("offset=%f", value)) plant.offset_ps = value;
     if ($value$plusargs("code_delay=%f", value)) plant.code_ps = value;
     if ($test$plusargs("random_unsettled")) plant.random_unsettled = 1'b1;
+    if ($test$plusargs("inverted_detector")) plant.inverted = 1'b1;
     if ($test$plusargs("must_calibrate")) must_calibrate = 1'b1;
     if ($value$plusargs("seed=%d", count)) void'($urandom(count));
 
