@@ -275,6 +275,9 @@ foreach seed {1 2} {
 }
 
 puts "logic: [llength $cases] cases and 2 reset runs in [expr {([clock milliseconds] - $wall_start) / 1000.0}] s of wall time"
+if {$ran == 0} {
+    fail_run "no case ran"
+}
 puts "checks = $checks"
 puts "cases = $ran"
 puts "failures = $failures"

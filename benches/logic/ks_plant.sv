@@ -21,7 +21,7 @@ module ks_plant (
   real retime_ps = 25.0;
   // The code reaches the line 290 ps after the ck_div edge, just past the input edge
   // that follows it at 3.2 GHz, so the first settled decision comes 1.09 ns after the
-  // edge. That is the plan's worst case of 1.06 ns at ss_hot with a little to spare.
+  // edge. That covers the slowest settling at ss_hot (1.06 ns) with a little to spare.
   real code_ps = 290.0;
 
   // unsettled decisions are unknown, or a seeded coin where the bench expects them
