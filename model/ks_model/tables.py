@@ -1,0 +1,190 @@
+import csv
+import math
+
+PARTS = {"coarse": 16, "step": 8, "fine": 17, "half": 2}
+FALLING = {"fall_" + part: count for part, count in PARTS.items()}
+
+# half has no row at index 0; that code is coarse,0
+FIRST_INDEX = {"half": 1, "fall_half": 1}
+
+STEP_CODES = 32
+X_TOP = 256
+MEM_LINES = 16 * 8 * 17 * 2
+MEM_LIMIT = (1 << 20) - 1
+
+
+class TableError(ValueError):
+    pass
+
+
+class SegmentTable:
+    """Delays of one segment in ps, rising edges, from a corner's table run."""
+
+    def __init__(self, rows, corner="", source=""):
+        self.corner = corner
+        self.source = source
+        for part, count in PARTS.items():
+            first = FIRST_INDEX.get(part, 0)
+            for index in range(first, count):
+                if (part, index) not in rows:
+                    raise TableError(f"{source}: no row {part},{index}")
+        self.coarse = [rows["coarse", c] for c in range(16)]
+        self.step = [rows["step", k] for k in range(8)]
+        self.fine = [rows["fine", f] for f in range(17)]
+        self.half = rows["half", 1]
+        self.falling = {key: value for key, value in rows.items() if key[0] in FALLING}
+
+    @property
+    def tmin(self):
+        return self.coarse[0]
+
+    def raw(self, coarse, step, loads, half):
+        """t_seg of a raw code by the additive model."""
+        base = self.coarse[0]
+        return (self.coarse[coarse] + (self.step[step] - base) + (self.fine[loads] - base)
+                + half * (self.half - base))
+
+    def delay(self, linear, radix):
+        return self.raw(*raw_code(linear, radix))
+
+    def rows(self):
+        yield from (("coarse", c, value) for c, value in enumerate(self.coarse))
+        yield from (("step", k, value) for k, value in enumerate(self.step))
+        yield from (("fine", f, value) for f, value in enumerate(self.fine))
+        yield ("half", 1, self.half)
+        yield from ((part, index, value) for (part, index), value in sorted(self.falling.items()))
+
+
+def split(linear, radix):
+    """(C, x) of L = C*U + x as the logic maps it."""
+    if linear < 0 or radix < 1:
+        raise ValueError(f"L = {linear} and U = {radix} must be at least 0 and 1")
+    coarse = min(linear // radix, 15)
+    x = linear - coarse * radix
+    if x > X_TOP:
+        raise ValueError(f"L = {linear} lies past the top of the line with U = {radix}")
+    return coarse, x
+
+
+def segment_code(coarse, x):
+    """(C, k, f, h) on the segment ports for (C, x)."""
+    if not 0 <= coarse <= 15 or not 0 <= x <= X_TOP:
+        raise ValueError(f"C = {coarse}, x = {x} lies outside 0..15, 0..{X_TOP}")
+    if x == X_TOP:
+        return coarse, 7, 16, 0
+    return coarse, x // STEP_CODES, (x % STEP_CODES) // 2, x % 2
+
+
+def raw_code(linear, radix):
+    return segment_code(*split(linear, radix))
+
+
+def top_code(radix):
+    return 15 * radix + X_TOP
+
+
+def read(path):
+    corner = ""
+    rows = {}
+    header = None
+    with open(path, newline="") as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            if text.startswith("#"):
+                if text.startswith("# kiel-strobe segment table, corner "):
+                    corner = text.split("corner ", 1)[1].split(",")[0].strip()
+                continue
+            fields = [field.strip() for field in next(csv.reader([text]))]
+            if header is None:
+                if fields != ["part", "index", "delay_ps"]:
+                    raise TableError(f"{path}:{number}: header part,index,delay_ps expected, not {text}")
+                header = fields
+                continue
+            if len(fields) != 3:
+                raise TableError(f"{path}:{number}: three fields expected: {text}")
+            part, index_text, value_text = fields
+            count = PARTS.get(part) or FALLING.get(part)
+            if count is None:
+                raise TableError(f"{path}:{number}: unknown part {part}")
+            try:
+                index = int(index_text)
+                value = float(value_text)
+            except ValueError:
+                raise TableError(f"{path}:{number}: unparsed row: {text}") from None
+            if not FIRST_INDEX.get(part, 0) <= index < count:
+                raise TableError(f"{path}:{number}: index {index} outside the part {part}")
+            if not math.isfinite(value) or value <= 0:
+                raise TableError(f"{path}:{number}: delay {value_text} is not a positive number")
+            if (part, index) in rows:
+                raise TableError(f"{path}:{number}: duplicate row {part},{index}")
+            rows[part, index] = value
+    if header is None:
+        raise TableError(f"{path}: no header line")
+    return SegmentTable(rows, corner, str(path))
+
+
+def write(table, path, comment=None):
+    with open(path, "w") as handle:
+        handle.write(f"# kiel-strobe segment table, corner {table.corner or 'none'}, "
+                     f"{comment or 'written by ks_model'}\n")
+        handle.write("part,index,delay_ps\n")
+        for part, index, value in table.rows():
+            handle.write(f"{part},{index},{value:.3f}\n")
+
+
+def write_mem(table, path):
+    """$readmemh plant memory: one segment's delay in fs at ((C*8 + k)*17 + f)*2 + h."""
+    lines = []
+    for coarse in range(16):
+        for step in range(8):
+            for loads in range(17):
+                for half in range(2):
+                    femto = round(table.raw(coarse, step, loads, half) * 1000)
+                    if not 0 < femto <= MEM_LIMIT:
+                        raise TableError(f"delay {femto} fs at code {coarse} {step} {loads} {half} "
+                                         "does not fit 20 bits")
+                    lines.append(f"{femto:05x}\n")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return len(lines)
+
+
+def read_mem(path):
+    with open(path) as handle:
+        words = [line.strip() for line in handle if line.strip()]
+    if len(words) != MEM_LINES:
+        raise TableError(f"{path}: {MEM_LINES} lines expected, not {len(words)}")
+    return [int(word, 16) for word in words]
+
+
+def synth(tmin, unit, step, fine, half=None, cell_errors=(0, 0, 0, 0), coarse_errors=None,
+          step_errors=None, corner="synthetic"):
+    """A table from ideal parameters in ps, with errors on coarse cells, codes and steps."""
+    half = fine / 2 if half is None else half
+    if len(cell_errors) != 4:
+        raise ValueError("four cell errors expected, for the 1, 2, 4 and 8 unit cells")
+    coarse_errors = coarse_errors or [0.0] * 16
+    if len(coarse_errors) != 16:
+        raise ValueError("sixteen coarse errors expected, one for each code")
+    step_errors = step_errors or [0.0] * 7
+    if len(step_errors) != 7:
+        raise ValueError("seven step errors expected, one for each step cell")
+    rows = {}
+    for c in range(16):
+        cells = sum(((1 << bit) * unit + cell_errors[bit]) for bit in range(4) if c >> bit & 1)
+        rows["coarse", c] = tmin + cells + coarse_errors[c]
+    base = rows["coarse", 0]
+    total = 0.0
+    rows["step", 0] = base
+    for k in range(1, 8):
+        total += step + step_errors[k - 1]
+        rows["step", k] = base + total
+    for f in range(17):
+        rows["fine", f] = base + f * fine
+    rows["half", 1] = base + half
+    for key, value in rows.items():
+        if value <= 0:
+            raise ValueError(f"synthetic delay {value} ps at {key} is not positive")
+    return SegmentTable(rows, corner, "synth")
