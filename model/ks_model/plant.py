@@ -1,0 +1,113 @@
+import math
+
+import numpy as np
+
+CYCLES_PER_DECISION = 4
+RIPPLE_MV = 20.0
+RIPPLE_HZ = 100e6
+
+
+class Sensitivity:
+    """Delay change of one segment per mV of supply, from the table run at vdd +- 10 mV."""
+
+    def __init__(self, delays, slopes, corner="", source=""):
+        order = np.argsort(delays)
+        self.delays = np.asarray(delays, float)[order]
+        self.slopes = np.asarray(slopes, float)[order]
+        self.corner = corner
+        self.source = source
+
+    def slope(self, delay):
+        # ps per mV, linear in the segment's delay between the codes measured
+        return float(np.interp(delay, self.delays, self.slopes))
+
+
+class Ripple:
+    """Sine on the supply, peak-to-peak in mV, read as a delay change of every segment."""
+
+    def __init__(self, sensitivity, phase=0.0, peak_to_peak_mv=RIPPLE_MV, frequency=RIPPLE_HZ):
+        self.sensitivity = sensitivity
+        self.phase = phase
+        self.amplitude = peak_to_peak_mv / 2
+        self.frequency = frequency
+
+    def supply_mv(self, time_ps):
+        return self.amplitude * math.sin(2 * math.pi * self.frequency * time_ps * 1e-12 + self.phase)
+
+    def shift(self, segment_ps, time_ps):
+        return self.sensitivity.slope(segment_ps) * self.supply_mv(time_ps)
+
+
+class Plant:
+    """Master line, slave and detector in the phase domain.
+
+    The line of launch n is 4 t_seg(code) + e_pd, plus Gaussian noise and the ripple's
+    delay change. The detector reads late when the line's edge lands in the high half
+    of the input clock, so a line shorter than half a period reads late as well.
+    """
+
+    def __init__(self, table, period_ps, offset_ps=0.0, noise_ps=0.0, ripple=None, seed=1):
+        self.table = table
+        self.period_ps = period_ps
+        self.offset_ps = offset_ps
+        self.noise_ps = noise_ps
+        self.ripple = ripple
+        self.drift_ps = 0.0
+        self.random = np.random.default_rng(seed)
+
+    def segment(self, code, time_ps=0.0):
+        delay = self.table.raw(*code) + self.drift_ps
+        if self.ripple is not None:
+            delay += self.ripple.shift(delay, time_ps)
+        return delay
+
+    def line(self, code, cycle):
+        time_ps = cycle * self.period_ps
+        delay = 4 * self.segment(code, time_ps) + self.offset_ps
+        if self.noise_ps > 0:
+            delay += self.random.normal(0.0, self.noise_ps)
+        return delay
+
+    def late(self, code, cycle):
+        return int(math.fmod(self.line(code, cycle), self.period_ps) < self.period_ps / 2)
+
+
+class Loop:
+    """The controller clocked by ck_div against the plant, one call a ck_div edge.
+
+    The code set at a ck_div edge reaches the line within that input cycle. The
+    retimed decision that the next edge takes is the one of the launch two input
+    cycles after the change, so every decision reads a sample of the code then set.
+    """
+
+    def __init__(self, plant, controller, start_phase=0):
+        self.plant = plant
+        self.controller = controller
+        self.cycle = start_phase
+        self.edges = 0
+        self.slave_code = controller.segment_code()
+        self.sample = plant.late(self.slave_code, self.cycle)
+
+    def edge(self, standby=0):
+        controller = self.controller
+        controller.clock(self.sample, standby)
+        self.edges += 1
+        self.cycle += CYCLES_PER_DECISION
+        code = controller.segment_code()
+        if not getattr(controller, "slave_hold", False):
+            self.slave_code = code
+
+        # the detector is stopped in standby, so its retimed bit holds
+        if not standby:
+            self.sample = self.plant.late(code, self.cycle - 2)
+        return code
+
+    def slave_ps(self):
+        return self.plant.table.raw(*self.slave_code) + self.plant.drift_ps
+
+    def run_until(self, condition, limit_edges, standby=0):
+        for _ in range(limit_edges):
+            self.edge(standby)
+            if condition(self.controller):
+                return True
+        return False

@@ -1,0 +1,345 @@
+import importlib
+import math
+import time
+
+import numpy as np
+
+from . import noise, tables
+from .plant import CYCLES_PER_DECISION, Loop, Plant, Ripple
+
+RATES_HZ = np.linspace(1.6e9, 3.2e9, 9)
+FAST_HZ = 3.2e9
+OFFSETS_PS = (-6.0, 6.0)
+START_PHASES = (0, 1, 2, 3)
+RIPPLE_PHASES = 8
+STEP_PRESET_PS = 316.5
+STEP_PERIOD_PS = 312.5
+
+LOCK_LIMIT_EDGES = 2000
+HOLD_WINDOWS = 16
+STANDBY_EDGES = 16
+DRIFT_FINE_STEPS = 8
+REFINE_LIMIT_EDGES = 4000
+
+
+def default_controller():
+    return importlib.import_module("ks_model.control").Controller
+
+
+def period_ps(rate_hz):
+    return 1e12 / rate_hz
+
+
+def fine_step(table):
+    return (table.fine[16] - table.fine[0]) / 16
+
+
+def table_radix(table):
+    unit = (table.coarse[4] - table.coarse[0]) / 4
+    return int(round(unit / (fine_step(table) / 2)))
+
+
+def preset_code(table, radix, line_ps):
+    """L whose line of four segments lies nearest to line_ps."""
+    best = None
+    for linear in range(tables.top_code(radix) + 1):
+        error = abs(4 * table.delay(linear, radix) - line_ps)
+        if best is None or error < best[1]:
+            best = (linear, error)
+    return best[0]
+
+
+def worst(results, key):
+    """The result with the largest key; the first one wins a tie."""
+    chosen = None
+    for result in results:
+        if chosen is None or result[key] > chosen[key]:
+            chosen = result
+    if chosen is None:
+        raise ValueError("worst of no results")
+    return chosen
+
+
+class Case:
+    """One model run: a plant at one rate and offset, and a fresh controller."""
+
+    def __init__(self, table, rate_hz, controller_class, offset_ps=0.0, noise_ps=0.0,
+                 ripple=None, seed=1, start_phase=0, **controller_options):
+        self.rate_hz = rate_hz
+        self.period = period_ps(rate_hz)
+        self.plant = Plant(table, self.period, offset_ps, noise_ps, ripple, seed)
+        self.controller = controller_class(**controller_options)
+        self.controller.reset()
+        self.loop = Loop(self.plant, self.controller, start_phase)
+        self.start_phase = start_phase
+
+    def line_error(self):
+        """Line less period at the present code, without noise, for a wrong-lock check."""
+        code = self.controller.segment_code()
+        return 4 * self.plant.table.raw(*code) + self.plant.drift_ps * 4 + self.plant.offset_ps - self.period
+
+    def held(self, windows):
+        """False if lock_lost rises or locked falls within the windows that follow."""
+        for _ in range(windows * 4):
+            self.loop.edge()
+            if self.controller.lock_lost or not self.controller.locked:
+                return False
+        return True
+
+    def lock(self, limit_edges=LOCK_LIMIT_EDGES):
+        found = self.loop.run_until(lambda c: c.locked, limit_edges)
+        cycles = self.loop.edges * CYCLES_PER_DECISION + self.start_phase
+        error = self.line_error()
+        result = {"rate_hz": self.rate_hz, "offset_ps": self.plant.offset_ps, "phase": self.start_phase,
+                  "locked": found, "cycles": cycles, "line_error_ps": error,
+                  "cal_fail": bool(self.controller.cal_fail), "u": self.controller.u}
+        result["right"] = found and abs(error) < self.period / 4
+        return result
+
+
+def failed(result, limit_cycles):
+    """A case that never locks, locks to a wrong period or loses lock counts as the limit."""
+    if not (result["locked"] and result["right"] and result.get("held", True)):
+        return dict(result, cycles=limit_cycles, failed=True)
+    return dict(result, failed=False)
+
+
+def lock_case(table, controller_class, rate_hz, offset_ps, phase, noise_ps, ripple, seed):
+    case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, ripple, seed, phase)
+    result = case.lock()
+    if result["locked"]:
+        result["held"] = case.held(HOLD_WINDOWS)
+    return failed(result, LOCK_LIMIT_EDGES * CYCLES_PER_DECISION)
+
+
+def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_ps, ripple, seed):
+    case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, ripple, seed)
+    first = case.lock()
+    if not (first["locked"] and first["right"] and case.held(HOLD_WINDOWS)):
+        return dict(first, relock_cycles=LOCK_LIMIT_EDGES * CYCLES_PER_DECISION, failed=True,
+                    drift=drift_sign, why="no lock before standby")
+
+    for _ in range(STANDBY_EDGES):
+        case.loop.edge(standby=1)
+    case.plant.drift_ps = drift_sign * DRIFT_FINE_STEPS * fine_step(table)
+    start = case.loop.edges
+    found = case.loop.run_until(lambda c: c.locked, LOCK_LIMIT_EDGES)
+    cycles = (case.loop.edges - start) * CYCLES_PER_DECISION
+    result = {"rate_hz": rate_hz, "offset_ps": offset_ps, "drift": drift_sign, "locked": found,
+              "relock_cycles": cycles, "line_error_ps": case.line_error()}
+    result["right"] = found and abs(result["line_error_ps"]) < case.period / 4
+    if found:
+        result["held"] = case.held(HOLD_WINDOWS)
+    if not (result["right"] and result.get("held", False)):
+        return dict(result, relock_cycles=LOCK_LIMIT_EDGES * CYCLES_PER_DECISION, failed=True)
+    return dict(result, failed=False)
+
+
+def lock_sweep(table, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
+               phases=START_PHASES, ripple_phases=0):
+    results = []
+    ripples = ripple_set(sensitivity, ripple_phases)
+    for rate in rates:
+        for offset in OFFSETS_PS:
+            for phase in phases:
+                for ripple in ripples:
+                    for seed in seeds:
+                        results.append(lock_case(table, controller_class, rate, offset, phase,
+                                                 noise_ps, ripple, seed))
+    return results
+
+
+def relock_sweep(table, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
+                 ripple_phases=0):
+    results = []
+    ripples = ripple_set(sensitivity, ripple_phases)
+    for rate in rates:
+        for offset in OFFSETS_PS:
+            for drift in (-1, 1):
+                for ripple in ripples:
+                    for seed in seeds:
+                        results.append(relock_case(table, controller_class, rate, offset, drift,
+                                                   noise_ps, ripple, seed))
+    return results
+
+
+def ripple_set(sensitivity, count):
+    if not count:
+        return [None]
+    if sensitivity is None:
+        raise ValueError("ripple cases need the supply sensitivity")
+    return [Ripple(sensitivity, 2 * math.pi * k / count) for k in range(count)]
+
+
+def in_lock(table, controller_class, rate_hz, offset_ps, noise_ps, seed, windows=256):
+    """Slave delay of every ck_div edge over a run in lock."""
+    case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, None, seed)
+    result = case.lock()
+    if not (result["locked"] and result["right"]):
+        raise RuntimeError(f"no lock at {rate_hz / 1e9:.2f} GHz, offset {offset_ps} ps, "
+                           "so no dither can be taken")
+    slave = []
+    for _ in range(windows * 4):
+        case.loop.edge()
+        if case.controller.lock_lost:
+            raise RuntimeError(f"lock lost in the dither run at {rate_hz / 1e9:.2f} GHz")
+        slave.append(case.loop.slave_ps())
+    return np.array(slave)
+
+
+def dither(table, controller_class, rate_hz, noise_ps, seeds=(1, 2)):
+    runs = []
+    for offset in (0.0,) + OFFSETS_PS:
+        for seed in seeds:
+            slave = in_lock(table, controller_class, rate_hz, offset, noise_ps, seed)
+            runs.append({"offset_ps": offset, "seed": seed, "pp": float(np.ptp(slave)),
+                         "rms": float(np.std(slave))})
+    return runs
+
+
+def relock_after_step(table, controller_class, trace=None):
+    """Tracking from the preset nearest 316.5 ps at 312.5 ps, noise off, as the transistor loop."""
+    radix = table_radix(table)
+    preset = preset_code(table, radix, STEP_PRESET_PS)
+    rate = 1e12 / STEP_PERIOD_PS
+    case = Case(table, rate, controller_class, mode_preset=True, preset_l=preset, preset_u=radix)
+    rows = []
+
+    def note(controller):
+        rows.append((case.loop.edges * CYCLES_PER_DECISION * STEP_PERIOD_PS / 1000,
+                     controller.c * controller.u + controller.x, int(controller.locked)))
+        return controller.locked
+
+    found = case.loop.run_until(note, LOCK_LIMIT_EDGES)
+    if trace:
+        with open(trace, "w") as handle:
+            handle.write("time_ns,code,locked\n")
+            handle.writelines(f"{t:.4f},{code},{locked}\n" for t, code, locked in rows)
+    if not found:
+        raise RuntimeError("the model did not lock after the 4 ps step")
+    return {"preset": preset, "radix": radix, "ns": rows[-1][0],
+            "preset_line_ps": 4 * table.delay(preset, radix)}
+
+
+def refined_radix(table, controller_class, rate_hz, ripple):
+    """U at the end of refinement; the run stops once slave_hold has risen and fallen."""
+    case = Case(table, rate_hz, controller_class, ripple=ripple)
+    result = case.lock()
+    if not result["locked"]:
+        return None
+    seen_hold = False
+    for _ in range(REFINE_LIMIT_EDGES):
+        case.loop.edge()
+        hold = bool(getattr(case.controller, "slave_hold", False))
+        if seen_hold and not hold:
+            break
+        seen_hold = seen_hold or hold
+    return case.controller.u
+
+
+def ripple_calibration(table, controller_class, sensitivity, rates=(1.6e9, 2.4e9, 3.2e9),
+                       phases=RIPPLE_PHASES):
+    errors = []
+    for rate in rates:
+        quiet = refined_radix(table, controller_class, rate, None)
+        if quiet is None:
+            raise RuntimeError(f"no lock on a quiet supply at {rate / 1e9:.2f} GHz")
+        for ripple in ripple_set(sensitivity, phases):
+            radix = refined_radix(table, controller_class, rate, ripple)
+            error = math.inf if radix is None else abs(radix - quiet) / 2
+            errors.append({"rate_hz": rate, "phase": ripple.phase, "error": error,
+                           "quiet": quiet, "u": radix})
+    return errors
+
+
+def report(name, value, digits=2):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def explain_failures(label, results, key):
+    for result in results:
+        if result.get("failed"):
+            print(f"model: {label} failed at {result['rate_hz'] / 1e9:.2f} GHz, offset "
+                  f"{result['offset_ps']:+.0f} ps: locked {result['locked']}, held {result.get('held', False)}, "
+                  f"line less period {result['line_error_ps']:+.1f} ps, {key} counted as {result[key]}")
+
+
+def main(arguments, controller_class=None):
+    controller_class = controller_class or default_controller()
+    started = time.process_time()
+    table = tables.read(arguments.table)
+    estimate = noise.read(arguments.noise) if arguments.noise else None
+    sensitivity = noise.read_sensitivity(arguments.sensitivity) if arguments.sensitivity else None
+    if estimate is None or sensitivity is None:
+        raise ValueError("run needs --noise and --sensitivity from benches/lib/noise.tcl")
+    line_noise = estimate.decision_rms()
+    seeds = (arguments.seed,) if arguments.quick else (arguments.seed, arguments.seed + 1)
+    phases = (0,) if arguments.quick else START_PHASES
+    failures = 0
+    print(f"model: table {arguments.table} (corner {table.corner}), decision noise "
+          f"{line_noise:.3f} ps rms from the noise estimate")
+
+    locks = lock_sweep(table, controller_class, line_noise, seeds=seeds, phases=phases)
+    explain_failures("lock", locks, "cycles")
+    failures += sum(result["failed"] for result in locks)
+    slowest = worst(locks, "cycles")
+    print(f"model: slowest lock at {slowest['rate_hz'] / 1e9:.2f} GHz, offset {slowest['offset_ps']:+.0f} ps")
+    report("lock_cycles", slowest["cycles"], 0)
+
+    relocks = relock_sweep(table, controller_class, line_noise, seeds=seeds)
+    explain_failures("relock", relocks, "relock_cycles")
+    failures += sum(result["failed"] for result in relocks)
+    report("relock_cycles", worst(relocks, "relock_cycles")["relock_cycles"], 0)
+
+    runs = dither(table, controller_class, FAST_HZ, line_noise, seeds)
+    report("dither_pp_ps", worst(runs, "pp")["pp"], 3)
+    wander = worst(runs, "rms")["rms"]
+    jitter = estimate.jitter(wander)
+    print("model: random jitter is an estimate from simulated sensitivities and device noise")
+    for block, value in estimate.block_rms().items():
+        report(f"rj_{block}_ps", value, 3)
+    report("rj_wander_ps", wander, 3)
+    report("rj_ps", jitter, 3)
+
+    step = relock_after_step(table, controller_class, arguments.trace)
+    print(f"model: step run from preset L {step['preset']} with U {step['radix']}, line "
+          f"{step['preset_line_ps']:.2f} ps against {STEP_PERIOD_PS} ps")
+    report("relock_step_ns", step["ns"], 2)
+
+    errors = ripple_calibration(table, controller_class, sensitivity)
+    report("cal_ripple_error_lsb", worst(errors, "error")["error"], 1)
+    ripple_seeds = (arguments.seed,)
+    ripple_locks = lock_sweep(table, controller_class, line_noise, sensitivity, ripple_seeds,
+                              phases=(0,), ripple_phases=RIPPLE_PHASES)
+    explain_failures("lock under ripple", ripple_locks, "cycles")
+    report("lock_cycles_ripple", worst(ripple_locks, "cycles")["cycles"], 0)
+    report("lock_ripple_failures", sum(result["failed"] for result in ripple_locks), 0)
+    ripple_relocks = relock_sweep(table, controller_class, line_noise, sensitivity, ripple_seeds,
+                                  ripple_phases=RIPPLE_PHASES)
+    explain_failures("relock under ripple", ripple_relocks, "relock_cycles")
+    report("relock_cycles_ripple", worst(ripple_relocks, "relock_cycles")["relock_cycles"], 0)
+    report("relock_ripple_failures", sum(result["failed"] for result in ripple_relocks), 0)
+
+    report("model_failures", failures, 0)
+    report("model_cpu_s", time.process_time() - started, 1)
+    return 0
+
+
+def rate_report(arguments, controller_class=None):
+    controller_class = controller_class or default_controller()
+    table = tables.read(arguments.table)
+    estimate = noise.read(arguments.noise) if arguments.noise else None
+    line_noise = estimate.decision_rms() if estimate else 0.0
+    seeds = (arguments.seed,)
+    locks = lock_sweep(table, controller_class, line_noise, seeds=seeds, rates=(arguments.rate,))
+    explain_failures("lock", locks, "cycles")
+    report("lock_cycles", worst(locks, "cycles")["cycles"], 0)
+    report("lock_ns", worst(locks, "cycles")["cycles"] * period_ps(arguments.rate) / 1000, 1)
+    runs = dither(table, controller_class, arguments.rate, line_noise, seeds)
+    report("dither_pp_ps", worst(runs, "pp")["pp"], 3)
+    if estimate is None:
+        print("model: no --noise, so the loop ran without noise and no jitter is given")
+        return 0
+    print("model: random jitter is an estimate from simulated sensitivities and device noise")
+    report("rj_ps", estimate.jitter(worst(runs, "rms")["rms"]), 3)
+    return 0
