@@ -6,7 +6,6 @@ import numpy as np
 from .plant import Sensitivity
 
 BAND_HZ = (10e3, 1.6e9)
-WHITE_FROM_HZ = 200e6
 BLOCKS = ("inbuf", "segment", "outbuf")
 
 
@@ -150,18 +149,21 @@ def isf_integrals(offsets_ps, shifts_fs, charge_ac):
     return float(np.trapezoid(gamma, tau)), float(np.trapezoid(gamma ** 2, tau))
 
 
-def band_split(frequencies, psd, band=BAND_HZ, white_from=WHITE_FROM_HZ):
-    """White level and the band integral of the excess over it, of a one-sided PSD in A^2/Hz."""
+def band_split(frequencies, psd, band=BAND_HZ):
+    """White level and flicker power in the band, by a fit of a + b/f to a one-sided PSD in A^2/Hz."""
     frequencies = np.asarray(frequencies, float)
     psd = np.asarray(psd, float)
     if frequencies[0] > band[0] or frequencies[-1] < band[1]:
         raise NoiseError(f"the noise spectrum does not cover {band[0]:g} to {band[1]:g} Hz")
-    white = float(np.median(psd[frequencies >= white_from]))
-    inside = (frequencies >= band[0]) & (frequencies <= band[1])
-    excess = np.clip(psd[inside] - white, 0, None)
-    # flicker falls as 1/f, so it is integrated on a log axis
-    logf = np.log(frequencies[inside])
-    return white, float(np.trapezoid(excess * frequencies[inside], logf))
+    if np.any(psd <= 0):
+        raise NoiseError("the noise spectrum has a point at or below zero")
+
+    # relative error, so the white floor and the flicker end weigh alike
+    basis = np.column_stack([1 / psd, 1 / (frequencies * psd)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(psd), rcond=None)
+    if white <= 0:
+        raise NoiseError("the noise spectrum has no white floor")
+    return float(white), float(max(flicker, 0.0) * math.log(band[1] / band[0]))
 
 
 def node_jitter(isf, isf_squared, white, flicker_power):

@@ -23,7 +23,10 @@ REFINE_LIMIT_EDGES = 4000
 
 
 def default_controller():
-    return importlib.import_module("ks_model.control").Controller
+    try:
+        return importlib.import_module("ks_model.control").Controller
+    except ModuleNotFoundError as error:
+        raise ValueError(f"the controller model cannot be imported: {error}") from None
 
 
 def period_ps(rate_hz):

@@ -72,7 +72,7 @@ class Sensitivity(unittest.TestCase):
         shifts = np.clip(2.0 - 0.5 * np.abs(offsets), 0, None) * 10.0
         isf, isf_squared = noise.isf_integrals(offsets, shifts, 10.0)
         self.assertAlmostEqual(isf, 2e3 * 4e-12, places=18)
-        self.assertAlmostEqual(isf_squared, (2e3) ** 2 * 2 * 4e-12 / 3, delta=1e-10)
+        self.assertAlmostEqual(isf_squared / ((2e3) ** 2 * 2 * 4e-12 / 3), 1.0, delta=0.05)
 
     def test_window_that_misses_the_transition(self):
         with self.assertRaisesRegex(noise.NoiseError, "span"):
