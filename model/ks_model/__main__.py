@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from . import tables
+from . import noise, tables
+
+NODE_HEADER = ["node", "block", "file", "subckt", "cell_node", "controls"]
 
 
 def numbers(text, count, name):
@@ -29,6 +31,94 @@ def synth_command(arguments):
     tables.write(table, arguments.out, f"written by ks_model synth ({settings})")
     if arguments.mem:
         tables.write_mem(table, arguments.mem)
+
+
+def noise_plan_command(arguments):
+    nodes = noise.data_rows(arguments.nodes, NODE_HEADER)
+    names = [node["node"] for node in nodes]
+    time, columns = noise.read_wrdata(arguments.probe, 2 + len(names))
+    source_edges = noise.crossings(time, columns[0], arguments.vdd / 2, True)
+    if source_edges.size < arguments.probe_cycle + 1:
+        raise noise.NoiseError(f"{arguments.probe}: {source_edges.size} input edges, "
+                               f"fewer than {arguments.probe_cycle + 1}")
+    first = source_edges[0]
+    edge = source_edges[arguments.probe_cycle]
+    plan = noise.plan_kicks(time, columns[2:], names, arguments.vdd, arguments.period, edge,
+                            arguments.first_cycle, arguments.charge)
+
+    def edge_of(cycle):
+        return first + cycle * arguments.period
+
+    with open(arguments.include, "w") as handle:
+        handle.write("\n".join(noise.kick_lines(plan, edge_of)) + "\n")
+    with open(arguments.plan, "w") as handle:
+        handle.write("cycle,edge_s,node,offset_ps,time_s,charge_ac\n")
+        for kick in plan:
+            handle.write(f"{kick['cycle']},{edge_of(kick['cycle']):.6e},{kick['node']},"
+                         f"{kick['offset_ps']:.4f},{kick['time']:.6e},{kick['charge_ac']}\n")
+    print(f"noise: {len(plan)} cycles planned, last {plan[-1]['cycle']}")
+
+
+def noise_combine_command(arguments):
+    nodes = noise.data_rows(arguments.nodes, NODE_HEADER)
+    plan = []
+    for row in noise.data_rows(arguments.plan, ["cycle", "edge_s", "node", "offset_ps", "time_s", "charge_ac"]):
+        plan.append({"cycle": int(row["cycle"]), "edge": float(row["edge_s"]), "node": row["node"],
+                     "offset_ps": float(row["offset_ps"]), "time": float(row["time_s"]),
+                     "charge_ac": float(row["charge_ac"])})
+    edges = {kick["cycle"]: kick["edge"] for kick in plan}
+    time, (source, output, reference) = noise.read_wrdata(arguments.kicks, 3)
+    shifts, baseline = noise.kick_shifts(time, source, output, reference, arguments.vdd, plan,
+                                         edges.__getitem__, arguments.period)
+    print(f"noise: the copies differ by {baseline:.2f} fs without a kick")
+    device_psd = {}
+    for item in arguments.device:
+        model, path = item.split("=", 1)
+        frequency, (psd,) = noise.read_wrdata(path, 1)
+        device_psd[model] = noise.band_split(frequency, psd ** 2)
+    texts = {}
+    for node in nodes:
+        if node["file"] not in texts:
+            with open(node["file"]) as handle:
+                texts[node["file"]] = handle.read()
+    with open(arguments.shifts, "w") as handle:
+        handle.write("node,offset_ps,shift_fs\n")
+        handle.writelines(f"{kick['node']},{kick['offset_ps']:.4f},{kick['shift_fs']:.3f}\n" for kick in shifts)
+    rows = noise.combine(shifts, nodes, device_psd, texts)
+    noise.write(rows, arguments.out, arguments.corner)
+    estimate = noise.read(arguments.out)
+    for block, value in estimate.block_rms().items():
+        print(f"noise_{block}_ps = {value:.4f}")
+    print(f"noise_path_ps = {estimate.jitter():.4f}")
+
+
+def sensitivity_command(arguments):
+    codes = [tuple(int(value) for value in code.split(",")) for code in arguments.codes]
+    time, columns = noise.read_wrdata(arguments.wave, 6)
+    delays = []
+    for copy in range(3):
+        starts = noise.crossings(time, columns[2 * copy], arguments.vdd / 2, True)
+        ends = noise.crossings(time, columns[2 * copy + 1], arguments.vdd / 2, True)
+        starts = starts[starts > arguments.after]
+        if starts.size < len(codes) + 1:
+            raise noise.NoiseError(f"copy {copy}: {starts.size} input edges, not {len(codes) + 1}")
+        found = []
+        for start in starts[1:len(codes) + 1]:
+            out = ends[(ends > start) & (ends < start + arguments.period)]
+            if out.size != 1:
+                raise noise.NoiseError(f"copy {copy}: {out.size} output edges after {start * 1e9:.3f} ns")
+            found.append((out[0] - start) * 1e12)
+        delays.append(found)
+    with open(arguments.out, "w") as handle:
+        handle.write(f"# kiel-strobe supply sensitivity, corner {arguments.corner}, one segment at "
+                     f"vdd -{arguments.step} mV, vdd and +{arguments.step} mV (schematic)\n")
+        handle.write(",".join(noise.SENSITIVITY_HEADER) + "\n")
+        for code, low, nominal, high in zip(codes, *delays):
+            handle.write(",".join(str(value) for value in code) +
+                         f",{low:.3f},{nominal:.3f},{high:.3f},{arguments.step}\n")
+    sensitivity = noise.read_sensitivity(arguments.out)
+    for delay, slope in zip(sensitivity.delays, sensitivity.slopes):
+        print(f"noise: segment {delay:.2f} ps moves {slope * 1000:.1f} fs a mV")
 
 
 def run_command(arguments):
@@ -73,6 +163,41 @@ def parser():
     run.add_argument("--quick", action="store_true", help="fewer start phases and seeds")
     run.add_argument("--trace", help="write the agreement run's code against time here")
     run.set_defaults(handler=run_command)
+
+    plan = commands.add_parser("noise-plan", help="kick times from the probe run")
+    plan.add_argument("--probe", required=True)
+    plan.add_argument("--nodes", required=True)
+    plan.add_argument("--vdd", type=float, required=True)
+    plan.add_argument("--period", type=float, required=True)
+    plan.add_argument("--probe-cycle", type=int, required=True)
+    plan.add_argument("--first-cycle", type=int, required=True)
+    plan.add_argument("--charge", type=float, required=True, help="aC a kick")
+    plan.add_argument("--include", required=True)
+    plan.add_argument("--plan", required=True)
+    plan.set_defaults(handler=noise_plan_command)
+
+    combine = commands.add_parser("noise-combine", help="per-node jitter from kicks and device noise")
+    combine.add_argument("--nodes", required=True)
+    combine.add_argument("--plan", required=True)
+    combine.add_argument("--kicks", required=True)
+    combine.add_argument("--vdd", type=float, required=True)
+    combine.add_argument("--period", type=float, required=True)
+    combine.add_argument("--device", action="append", default=[], help="MODEL=PATH of its noise spectrum")
+    combine.add_argument("--corner", required=True)
+    combine.add_argument("--shifts", required=True)
+    combine.add_argument("--out", required=True)
+    combine.set_defaults(handler=noise_combine_command)
+
+    supply = commands.add_parser("sensitivity", help="segment delay against supply")
+    supply.add_argument("--wave", required=True)
+    supply.add_argument("--codes", nargs="+", required=True, help="C,k,f,h of each cycle")
+    supply.add_argument("--vdd", type=float, required=True)
+    supply.add_argument("--period", type=float, required=True)
+    supply.add_argument("--after", type=float, required=True, help="first input edge of the codes follows this time")
+    supply.add_argument("--step", type=float, required=True, help="supply step in mV")
+    supply.add_argument("--corner", required=True)
+    supply.add_argument("--out", required=True)
+    supply.set_defaults(handler=sensitivity_command)
 
     rate = commands.add_parser("rate", help="lock time, dither and jitter at one rate")
     add_rate_arguments(rate)

@@ -171,3 +171,206 @@ def node_jitter(isf, isf_squared, white, flicker_power):
     thermal = math.sqrt(white / 2 * isf_squared)
     flicker = abs(isf) * math.sqrt(flicker_power)
     return thermal * 1e12, flicker * 1e12
+
+
+def read_wrdata(path, count):
+    """ngspice wrdata with one scale column before each of count vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"{path}: unparsed waveform: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise NoiseError(f"{path}: {2 * count} columns expected, found {data.shape[1]} in {data.shape[0]} rows")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def read_spectra(path, count):
+    """Spectra that wrdata wrote one after another, each with its own frequency column."""
+    frequency, columns = read_wrdata(path, count)
+    return frequency, columns
+
+
+def edge_times(time, values, vdd, after, before, rising=None):
+    """First crossing of half supply in (after, before), with its 20 to 80% time."""
+    chosen = None
+    for direction in ((True, False) if rising is None else (rising,)):
+        found = crossings(time, values, vdd / 2, direction)
+        found = found[(found > after) & (found < before)]
+        if found.size and (chosen is None or found[0] < chosen[0]):
+            chosen = (found[0], direction)
+    if chosen is None:
+        return None
+    middle, direction = chosen
+    low = crossings(time, values, 0.2 * vdd, direction)
+    high = crossings(time, values, 0.8 * vdd, direction)
+    window = (middle - 50e-12, middle + 50e-12)
+    low = low[(low > window[0]) & (low < window[1])]
+    high = high[(high > window[0]) & (high < window[1])]
+    if not (low.size and high.size):
+        return None
+    start, end = (low, high) if direction else (high, low)
+    return middle, float(np.min(np.abs(end[:, None] - start[None, :]))), direction
+
+
+KICK_OFFSETS = (-2.0, -1.0, 0.0, 1.0, 2.0)
+KICK_WIDTH = 1e-12
+REFERENCE_CYCLES = 2
+
+
+def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac):
+    """Kick times for every node at several offsets from its transition, one kick a cycle.
+
+    The probe's input edge at time edge gives each node's delay, and the kick run has
+    the same clock. The first cycles carry no kick and give the two copies' baseline.
+    """
+    plan = [{"cycle": first_cycle + k, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
+            for k in range(REFERENCE_CYCLES)]
+    cycle = first_cycle + REFERENCE_CYCLES
+    for name, values in zip(names, probe_columns):
+        found = edge_times(probe_time, values, vdd, edge, edge + 0.75 * period)
+        if found is None:
+            raise NoiseError(f"node {name} does not switch after the input edge at {edge * 1e9:.3f} ns")
+        middle, transition, _ = found
+        for offset in KICK_OFFSETS:
+            plan.append({"cycle": cycle, "node": name, "offset_ps": offset * transition * 1e12,
+                         "time": middle - edge + offset * transition, "charge_ac": charge_ac})
+            cycle += 1
+    return plan
+
+
+def kick_lines(plan, edge_of_cycle):
+    """pwl current sources, one a kick, each a triangle of KICK_WIDTH."""
+    lines = []
+    for index, kick in enumerate(plan):
+        if not kick["node"]:
+            continue
+        peak = 2 * kick["charge_ac"] * 1e-18 / KICK_WIDTH
+        start = edge_of_cycle(kick["cycle"]) + kick["time"] - KICK_WIDTH / 2
+
+        # ngspice sets a pwl corner as a breakpoint only once the corner before it was hit,
+        # so one source with many kicks lost some of them; a source a kick keeps each
+        points = [(0.0, 0.0), (start, 0.0), (start + KICK_WIDTH / 2, peak), (start + KICK_WIDTH, 0.0)]
+        text = " ".join(f"{t:.9e} {value:.6e}" for t, value in points)
+        lines.append(f"ikick{index} 0 {kick['node']} pwl({text})")
+    return lines
+
+
+def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, period):
+    """Output edge shift of every kick in fs, against the copy without kicks.
+
+    Both copies share every time point, so the integration error of a cycle whose
+    steps a kick has moved cancels between them.
+    """
+    source_edges = crossings(time, source, vdd / 2, True)
+    output_edges = crossings(time, output, vdd / 2, True)
+    reference_edges = crossings(time, reference, vdd / 2, True)
+
+    def difference(cycle):
+        edge = edge_of_cycle(cycle)
+        near = source_edges[np.abs(source_edges - edge) < 0.25 * period]
+        if near.size != 1:
+            raise NoiseError(f"cycle {cycle}: {near.size} input edges near {edge * 1e9:.3f} ns")
+        found = []
+        for edges in (output_edges, reference_edges):
+            out = edges[(edges > near[0]) & (edges < near[0] + period)]
+            if out.size != 1:
+                raise NoiseError(f"cycle {cycle}: {out.size} output edges in one period")
+            found.append(out[0])
+        return found[0] - found[1]
+
+    for kick in plan:
+        if kick["node"]:
+            peak = edge_of_cycle(kick["cycle"]) + kick["time"]
+            if np.min(np.abs(time - peak)) > 0.05 * KICK_WIDTH:
+                raise NoiseError(f"the kick on {kick['node']} at {peak * 1e9:.4f} ns has no time point "
+                                 "at its peak, so its charge is unknown")
+
+    baselines = np.array([difference(kick["cycle"]) for kick in plan if not kick["node"]])
+    if baselines.size < 2:
+        raise NoiseError("fewer than two cycles without a kick")
+    baseline = float(np.mean(baselines))
+    shifts = [dict(kick, shift_fs=(difference(kick["cycle"]) - baseline) * 1e15)
+              for kick in plan if kick["node"]]
+    return shifts, baseline * 1e15
+
+
+def subckt_devices(text, name):
+    """Devices of one subcircuit: name, drain, gate, source, model, fins."""
+    devices = []
+    inside = False
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            if inside:
+                return devices, ports
+            continue
+        if inside and words[0][0] in "Nn" and len(words) >= 6:
+            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
+            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
+                            "model": words[5], "fins": int(fins[0]) if fins else 1})
+    raise NoiseError(f"no subcircuit {name}")
+
+
+def conducting(device, controls):
+    level = controls[device["gate"]]
+    return level == (0 if device["model"].startswith("pmos") else 1)
+
+
+def drivers(devices, node, controls):
+    """Devices whose drain noise reaches node: data-gated devices on it, and through on switches."""
+    found = []
+    for device in devices:
+        if device["drain"] != node and device["source"] != node:
+            continue
+        other = device["source"] if device["drain"] == node else device["drain"]
+        if other in ("vdd", "vss"):
+            if device["gate"] in controls:
+                continue
+            found.append(device)
+        elif device["gate"] in controls and conducting(device, controls):
+            found.extend(inner for inner in devices
+                         if inner is not device and inner["gate"] not in controls
+                         and other in (inner["drain"], inner["source"]))
+    return found
+
+
+def combine(shifts, nodes, device_psd, texts):
+    """Per-node thermal and flicker jitter from the kicks and the drivers' noise."""
+    rows = []
+    for node in nodes:
+        kicks = [kick for kick in shifts if kick["node"] == node["node"]]
+        if not kicks:
+            raise NoiseError(f"no kicks on node {node['node']}")
+        isf, isf_squared = isf_integrals([kick["offset_ps"] for kick in kicks],
+                                         [kick["shift_fs"] for kick in kicks], kicks[0]["charge_ac"])
+        devices, _ = subckt_devices(texts[node["file"]], node["subckt"])
+        controls = {}
+        for pair in node["controls"].split():
+            key, value = pair.split("=")
+            controls[key] = int(value)
+        found = drivers(devices, node["cell_node"], controls)
+        if not found:
+            raise NoiseError(f"node {node['node']}: no device drives {node['cell_node']} in {node['subckt']}")
+        white, flicker = 0.0, 0.0
+        for device in found:
+            if device["model"] not in device_psd:
+                raise NoiseError(f"no noise spectrum of {device['model']}")
+            level, power = device_psd[device["model"]]
+            white += level * device["fins"]
+            flicker += power * device["fins"]
+        thermal_ps, flicker_ps = node_jitter(isf, isf_squared, white, flicker)
+        rows.append({"block": node["block"], "node": node["node"], "thermal_ps": thermal_ps,
+                     "flicker_ps": flicker_ps})
+    return rows

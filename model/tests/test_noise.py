@@ -101,3 +101,120 @@ class Sensitivity(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+NETLIST = """* cells
+.subckt ks_inv a y vdd vss
+N1 y a vdd vdd pmos_rvt l=20n nfin=4
+N2 y a vss vss nmos_rvt l=20n nfin=3
+.ends
+.subckt ks_cmux a b sel selb y vdd vss
+NA1 pa a vdd vdd pmos_slvt l=20n nfin=11
+NA2 na a vss vss nmos_slvt l=20n nfin=9
+NA3 y sel pa vdd pmos_slvt l=20n nfin=12
+NA4 y selb na vss nmos_slvt l=20n nfin=10
+NB1 pb b vdd vdd pmos_slvt l=20n
++ nfin=5
+NB2 nb b vss vss nmos_slvt l=20n nfin=4
+NB3 y selb pb vdd pmos_slvt l=20n nfin=12
+NB4 y sel nb vss nmos_slvt l=20n nfin=10
+.ends
+"""
+
+
+class Drivers(unittest.TestCase):
+
+    def names(self, subckt, node, controls):
+        devices, _ = noise.subckt_devices(NETLIST, subckt)
+        return sorted(device["name"] for device in noise.drivers(devices, node, controls))
+
+    def test_inverter(self):
+        self.assertEqual(self.names("ks_inv", "y", {}), ["N1", "N2"])
+
+    def test_mux_follows_the_selected_side(self):
+        self.assertEqual(self.names("ks_cmux", "y", {"sel": 0, "selb": 1}), ["NA1", "NA2"])
+        self.assertEqual(self.names("ks_cmux", "y", {"sel": 1, "selb": 0}), ["NB1", "NB2"])
+
+    def test_continuation_line(self):
+        devices, ports = noise.subckt_devices(NETLIST, "ks_cmux")
+        self.assertEqual([device["fins"] for device in devices if device["name"] == "NB1"], [5])
+        self.assertEqual(ports, ["a", "b", "sel", "selb", "y", "vdd", "vss"])
+
+    def test_missing_subcircuit(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.subckt_devices(NETLIST, "ks_step")
+
+
+def kick_run(shift_s, baseline_s=0.0, lose_peak=False):
+    """Two copies of a 100 ps path at 312.5 ps; the kicked copy is later by shift_s in cycle 2."""
+    period = 312.5e-12
+    time = np.arange(0, 5 * period, 0.125e-12)
+
+    def wave(delay):
+        return 0.35 * (1 - np.cos(2 * np.pi * (time - delay) / period))
+
+    late = np.zeros_like(time)
+    late[(time > 2 * period) & (time < 3 * period)] = shift_s
+    plan = [{"cycle": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
+            {"cycle": 1, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
+            {"cycle": 2, "node": "n0", "offset_ps": 0.0, "time": 40e-12 + (0.06e-12 if lose_peak else 0),
+             "charge_ac": 40.0}]
+    return time, wave(10e-12), wave(110e-12 + baseline_s + late), wave(110e-12), plan, period
+
+
+def edge_of(cycle):
+    return cycle * 312.5e-12 + 10e-12 + 312.5e-12 / 4
+
+
+class Kicks(unittest.TestCase):
+
+    def test_shift_against_the_copy(self):
+        time, source, output, reference, plan, period = kick_run(150e-15, baseline_s=20e-15)
+        shifts, baseline = noise.kick_shifts(time, source, output, reference, 0.7, plan,
+                                             edge_of, period)
+        self.assertAlmostEqual(baseline, 20.0, delta=1.0)
+        self.assertAlmostEqual(shifts[0]["shift_fs"], 150.0, delta=1.0)
+
+    def test_kick_without_a_time_point_fails(self):
+        time, source, output, reference, plan, period = kick_run(150e-15, lose_peak=True)
+        with self.assertRaisesRegex(noise.NoiseError, "no time point"):
+            noise.kick_shifts(time, source, output, reference, 0.7, plan, edge_of, period)
+
+    def test_lost_output_edge_fails(self):
+        time, source, output, reference, plan, period = kick_run(150e-15)
+        output[(time > 600e-12) & (time < 1100e-12)] = 0.1
+        with self.assertRaisesRegex(noise.NoiseError, "output edges"):
+            noise.kick_shifts(time, source, output, reference, 0.7, plan, edge_of, period)
+
+    def test_plan_and_sources(self):
+        time = np.arange(0, 400e-12, 0.5e-12)
+        node = np.clip((time - 150e-12) / 10e-12 + 0.5, 0, 1) * 0.7
+        plan = noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0)
+        kicks = [kick for kick in plan if kick["node"]]
+        self.assertEqual(len(plan), noise.REFERENCE_CYCLES + len(noise.KICK_OFFSETS))
+        self.assertAlmostEqual(kicks[2]["time"], 50e-12, delta=0.1e-12)
+        self.assertAlmostEqual(kicks[3]["offset_ps"], 6.0, delta=0.1)
+        lines = noise.kick_lines(plan, lambda cycle: cycle * 312.5e-12)
+        self.assertEqual(len(lines), len(noise.KICK_OFFSETS))
+        self.assertIn(" 0 xseg.n0 pwl(", lines[0])
+        self.assertIn("8.000000e-05", lines[0])
+
+    def test_node_that_never_switches(self):
+        time = np.arange(0, 400e-12, 0.5e-12)
+        with self.assertRaisesRegex(noise.NoiseError, "does not switch"):
+            noise.plan_kicks(time, [np.zeros_like(time)], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0)
+
+
+class Combine(unittest.TestCase):
+
+    def test_known_node(self):
+        shifts = [{"node": "y", "offset_ps": offset, "shift_fs": shift, "charge_ac": 10.0}
+                  for offset, shift in [(-4, 0.0), (-2, 10.0), (0, 20.0), (2, 10.0), (4, 0.0)]]
+        nodes = [{"node": "y", "block": "segment", "file": "cells", "subckt": "ks_inv", "cell_node": "y",
+                  "controls": ""}]
+        psd = {"pmos_rvt": (1e-24, 0.0), "nmos_rvt": (2e-24, 0.0)}
+        rows = noise.combine(shifts, nodes, psd, {"cells": NETLIST})
+        white = 4 * 1e-24 + 3 * 2e-24
+        isf_squared = (1e3 * 1e3) * 2e-12 * 2 + (2e3 * 2e3) * 2e-12
+        self.assertAlmostEqual(rows[0]["thermal_ps"], math.sqrt(white / 2 * isf_squared) * 1e12, places=6)
+        self.assertEqual(rows[0]["flicker_ps"], 0.0)
