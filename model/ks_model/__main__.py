@@ -126,6 +126,11 @@ def run_command(arguments):
     return run.main(arguments)
 
 
+def step_command(arguments):
+    from . import run
+    return run.step_report(arguments)
+
+
 def rate_command(arguments):
     from . import run
     return run.rate_report(arguments)
@@ -198,6 +203,11 @@ def parser():
     supply.add_argument("--corner", required=True)
     supply.add_argument("--out", required=True)
     supply.set_defaults(handler=sensitivity_command)
+
+    step = commands.add_parser("step", help="time to locked after the 4 ps period step, noise off")
+    step.add_argument("--table", required=True)
+    step.add_argument("--trace", help="write the code against time here")
+    step.set_defaults(handler=step_command)
 
     rate = commands.add_parser("rate", help="lock time, dither and jitter at one rate")
     add_rate_arguments(rate)

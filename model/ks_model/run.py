@@ -10,7 +10,7 @@ from .plant import CYCLES_PER_DECISION, Loop, Plant, Ripple
 RATES_HZ = np.linspace(1.6e9, 3.2e9, 9)
 FAST_HZ = 3.2e9
 OFFSETS_PS = (-6.0, 6.0)
-START_PHASES = (0, 1, 2, 3)
+START_PHASES = (1, 2, 3, 4)
 RIPPLE_PHASES = 8
 STEP_PRESET_PS = 316.5
 STEP_PERIOD_PS = 312.5
@@ -82,16 +82,31 @@ class Case:
         return 4 * self.plant.table.raw(*code) + self.plant.drift_ps * 4 + self.plant.offset_ps - self.period
 
     def held(self, windows):
-        """False if lock_lost rises or locked falls within the windows that follow."""
+        """False if locked falls or lock_lost rises within the windows that follow.
+
+        lock_lost stays set until a standby exit, so one set before lock does not count.
+        """
+        lost = self.controller.lock_lost
         for _ in range(windows * 4):
             self.loop.edge()
-            if self.controller.lock_lost or not self.controller.locked:
+            if (self.controller.lock_lost and not lost) or not self.controller.locked:
                 return False
         return True
 
+    def settle(self, limit_edges=REFINE_LIMIT_EDGES):
+        """Runs on until a refinement that holds the slave has ended."""
+        for _ in range(limit_edges):
+            if not getattr(self.controller, "slave_hold", False):
+                return True
+            self.loop.edge()
+            if self.controller.lock_lost:
+                return False
+        return False
+
     def lock(self, limit_edges=LOCK_LIMIT_EDGES):
         found = self.loop.run_until(lambda c: c.locked, limit_edges)
-        cycles = self.loop.edges * CYCLES_PER_DECISION + self.start_phase
+        # rst_n is released start_phase input cycles before the first ck_div edge
+        cycles = (self.loop.edges - 1) * CYCLES_PER_DECISION + self.start_phase
         error = self.line_error()
         result = {"rate_hz": self.rate_hz, "offset_ps": self.plant.offset_ps, "phase": self.start_phase,
                   "locked": found, "cycles": cycles, "line_error_ps": error,
@@ -118,7 +133,7 @@ def lock_case(table, controller_class, rate_hz, offset_ps, phase, noise_ps, ripp
 def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_ps, ripple, seed):
     case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, ripple, seed)
     first = case.lock()
-    if not (first["locked"] and first["right"] and case.held(HOLD_WINDOWS)):
+    if not (first["locked"] and first["right"] and case.held(HOLD_WINDOWS) and case.settle()):
         return dict(first, relock_cycles=LOCK_LIMIT_EDGES * CYCLES_PER_DECISION, failed=True,
                     drift=drift_sign, why="no lock before standby")
 
@@ -181,6 +196,8 @@ def in_lock(table, controller_class, rate_hz, offset_ps, noise_ps, seed, windows
     if not (result["locked"] and result["right"]):
         raise RuntimeError(f"no lock at {rate_hz / 1e9:.2f} GHz, offset {offset_ps} ps, "
                            "so no dither can be taken")
+    if not case.settle():
+        raise RuntimeError(f"refinement did not end at {rate_hz / 1e9:.2f} GHz")
     slave = []
     for _ in range(windows * 4):
         case.loop.edge()
@@ -209,7 +226,7 @@ def relock_after_step(table, controller_class, trace=None):
     rows = []
 
     def note(controller):
-        rows.append((case.loop.edges * CYCLES_PER_DECISION * STEP_PERIOD_PS / 1000,
+        rows.append(((case.loop.edges - 1) * CYCLES_PER_DECISION * STEP_PERIOD_PS / 1000,
                      controller.c * controller.u + controller.x, int(controller.locked)))
         return controller.locked
 
@@ -240,7 +257,7 @@ def refined_radix(table, controller_class, rate_hz, ripple):
     return case.controller.u
 
 
-def ripple_calibration(table, controller_class, sensitivity, rates=(1.6e9, 2.4e9, 3.2e9),
+def ripple_calibration(table, controller_class, sensitivity, rates=RATES_HZ,
                        phases=RIPPLE_PHASES):
     errors = []
     for rate in rates:
@@ -277,7 +294,7 @@ def main(arguments, controller_class=None):
         raise ValueError("run needs --noise and --sensitivity from benches/lib/noise.tcl")
     line_noise = estimate.decision_rms()
     seeds = (arguments.seed,) if arguments.quick else (arguments.seed, arguments.seed + 1)
-    phases = (0,) if arguments.quick else START_PHASES
+    phases = START_PHASES[-1:] if arguments.quick else START_PHASES
     failures = 0
     print(f"model: table {arguments.table} (corner {table.corner}), decision noise "
           f"{line_noise:.3f} ps rms from the noise estimate")
@@ -304,16 +321,13 @@ def main(arguments, controller_class=None):
     report("rj_wander_ps", wander, 3)
     report("rj_ps", jitter, 3)
 
-    step = relock_after_step(table, controller_class, arguments.trace)
-    print(f"model: step run from preset L {step['preset']} with U {step['radix']}, line "
-          f"{step['preset_line_ps']:.2f} ps against {STEP_PERIOD_PS} ps")
-    report("relock_step_ns", step["ns"], 2)
+    step_lines(relock_after_step(table, controller_class, arguments.trace))
 
     errors = ripple_calibration(table, controller_class, sensitivity)
     report("cal_ripple_error_lsb", worst(errors, "error")["error"], 1)
     ripple_seeds = (arguments.seed,)
     ripple_locks = lock_sweep(table, controller_class, line_noise, sensitivity, ripple_seeds,
-                              phases=(0,), ripple_phases=RIPPLE_PHASES)
+                              phases=START_PHASES[-1:], ripple_phases=RIPPLE_PHASES)
     explain_failures("lock under ripple", ripple_locks, "cycles")
     report("lock_cycles_ripple", worst(ripple_locks, "cycles")["cycles"], 0)
     report("lock_ripple_failures", sum(result["failed"] for result in ripple_locks), 0)
@@ -325,6 +339,18 @@ def main(arguments, controller_class=None):
 
     report("model_failures", failures, 0)
     report("model_cpu_s", time.process_time() - started, 1)
+    return 0
+
+
+def step_lines(step):
+    print(f"model: step run from preset L {step['preset']} with U {step['radix']}, line "
+          f"{step['preset_line_ps']:.2f} ps against {STEP_PERIOD_PS} ps, time from the first ck_div edge")
+    report("relock_step_ns", step["ns"], 2)
+
+
+def step_report(arguments, controller_class=None):
+    controller_class = controller_class or default_controller()
+    step_lines(relock_after_step(tables.read(arguments.table), controller_class, arguments.trace))
     return 0
 
 
