@@ -95,20 +95,8 @@ def noise_combine_command(arguments):
 def sensitivity_command(arguments):
     codes = [tuple(int(value) for value in code.split(",")) for code in arguments.codes]
     time, columns = noise.read_wrdata(arguments.wave, 6)
-    delays = []
-    for copy in range(3):
-        starts = noise.crossings(time, columns[2 * copy], arguments.vdd / 2, True)
-        ends = noise.crossings(time, columns[2 * copy + 1], arguments.vdd / 2, True)
-        starts = starts[starts > arguments.after]
-        if starts.size < len(codes) + 1:
-            raise noise.NoiseError(f"copy {copy}: {starts.size} input edges, not {len(codes) + 1}")
-        found = []
-        for start in starts[1:len(codes) + 1]:
-            out = ends[(ends > start) & (ends < start + arguments.period)]
-            if out.size != 1:
-                raise noise.NoiseError(f"copy {copy}: {out.size} output edges after {start * 1e9:.3f} ns")
-            found.append((out[0] - start) * 1e12)
-        delays.append(found)
+    delays = [noise.cycle_delays(time, columns[2 * copy], columns[2 * copy + 1], arguments.vdd,
+                                 arguments.after, len(codes), arguments.period) for copy in range(3)]
     with open(arguments.out, "w") as handle:
         handle.write(f"# kiel-strobe supply sensitivity, corner {arguments.corner}, one segment at "
                      f"vdd -{arguments.step} mV, vdd and +{arguments.step} mV (schematic)\n")

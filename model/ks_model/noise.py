@@ -190,6 +190,22 @@ def read_spectra(path, count):
     return frequency, columns
 
 
+def cycle_delays(time, inputs, outputs, vdd, after, count, period):
+    """Rising input to rising output in ps for count cycles, after a first cycle that is dropped."""
+    starts = crossings(time, inputs, vdd / 2, True)
+    ends = crossings(time, outputs, vdd / 2, True)
+    starts = starts[starts > after]
+    if starts.size < count + 1:
+        raise NoiseError(f"{starts.size} input edges after {after * 1e9:.3f} ns, not {count + 1}")
+    delays = []
+    for start in starts[1:count + 1]:
+        out = ends[(ends > start) & (ends < start + period)]
+        if out.size != 1:
+            raise NoiseError(f"{out.size} output edges in the period after {start * 1e9:.3f} ns")
+        delays.append((out[0] - start) * 1e12)
+    return delays
+
+
 def edge_times(time, values, vdd, after, before, rising=None):
     """First crossing of half supply in (after, before), with its 20 to 80% time."""
     chosen = None

@@ -205,6 +205,34 @@ class Kicks(unittest.TestCase):
             noise.plan_kicks(time, [np.zeros_like(time)], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0)
 
 
+class Delays(unittest.TestCase):
+
+    def square(self, time, delays, period):
+        """Pulses of half a period with 10 ps edges, crossing half supply at cycle * period + delay."""
+        points = [(0.0, 0.0)]
+        for cycle, delay in enumerate(delays):
+            start = cycle * period + delay
+            points += [(start - 5e-12, 0.0), (start + 5e-12, 0.7),
+                       (start + period / 2 - 5e-12, 0.7), (start + period / 2 + 5e-12, 0.0)]
+        points.append((time[-1] + 1e-12, 0.0))
+        return np.interp(time, *zip(*points))
+
+    def test_known_delays(self):
+        time = np.arange(0, 4000e-12, 1e-12)
+        inputs = self.square(time, [100e-12] * 4, 1000e-12)
+        outputs = self.square(time, [150e-12, 150e-12, 180.5e-12, 220.5e-12], 1000e-12)
+        delays = noise.cycle_delays(time, inputs, outputs, 0.7, 50e-12, 3, 1000e-12)
+        np.testing.assert_allclose(delays, [50.0, 80.5, 120.5], atol=0.01)
+
+    def test_glitch_fails(self):
+        time = np.arange(0, 4000e-12, 1e-12)
+        inputs = self.square(time, [100e-12] * 4, 1000e-12)
+        outputs = self.square(time, [150e-12] * 4, 1000e-12)
+        outputs[(time > 1200e-12) & (time < 1210e-12)] = 0.0
+        with self.assertRaisesRegex(noise.NoiseError, "2 output edges"):
+            noise.cycle_delays(time, inputs, outputs, 0.7, 50e-12, 3, 1000e-12)
+
+
 class Combine(unittest.TestCase):
 
     def test_known_node(self):
