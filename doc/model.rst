@@ -32,11 +32,11 @@ Each figure is printed as ``name = value`` by ``python3 -m ks_model run``. A cas
    * - Figure
      - Run
    * - ``lock_cycles``
-     - Input cycles from the release of ``rst_n`` to the ``ck_div`` edge at which ``locked`` rises. Worst over nine rates from 1.6 to 3.2 GHz, a detector offset of −6 and +6 ps on the line, releases one to four input cycles before the first ``ck_div`` edge and two noise seeds.
+     - Input cycles from the release of ``rst_n`` to the ``ck_div`` edge at which ``locked`` rises. Worst over nine rates from 1.6 to 3.2 GHz, a detector offset of −6 and +6 ps on the line, releases one to four input cycles before the first ``ck_div`` edge and four noise seeds.
    * - ``relock_cycles``
      - Lock from reset, 16 held windows, the end of any refinement, 16 ``ck_div`` cycles of standby, then a drift of eight fine steps in every segment, each way. Input cycles from the first edge without standby to ``locked``. Worst over the same rates, offsets and seeds.
    * - ``dither_pp_ps``
-     - Peak-to-peak slave delay over 256 windows in lock at 3.2 GHz, with cell noise, after refinement. Worst over offsets 0 and ±6 ps and two seeds. It is the code's movement and excludes the per-edge jitter.
+     - Peak-to-peak slave delay over 256 windows in lock at 3.2 GHz, with cell noise, after refinement. Worst over offsets 0 and ±6 ps and four seeds. It is the code's movement and excludes the per-edge jitter.
    * - ``rj_ps``
      - Random-jitter estimate at 3.2 GHz, rms, 10 kHz to 1.6 GHz: the root sum of squares of the slave path's per-node jitter from the noise estimate and of the rms code wander of the dither run (``rj_wander_ps``). Per block: ``rj_inbuf_ps``, ``rj_segment_ps``, ``rj_outbuf_ps``.
    * - ``relock_step_ns``
@@ -45,6 +45,8 @@ Each figure is printed as ``name = value`` by ``python3 -m ks_model run``. A cas
      - |U after refinement with ripple − U after refinement without| in fine steps. Worst over the nine rates and eight ripple phases, noise off.
    * - ``lock_cycles_ripple``, ``relock_cycles_ripple``
      - As ``lock_cycles`` and ``relock_cycles`` with the supply ripple at eight phases and one seed, and a release four cycles before the first edge. ``lock_ripple_failures`` and ``relock_ripple_failures`` count the cases that failed.
+   * - ``cal_fail_cases``
+     - Lock cases of ``lock_cycles`` that ended calibration with ``cal_fail``. A relock after standby from such a lock runs full acquisition.
    * - ``model_failures``
      - Quiet-supply cases counted as 8000 cycles.
 
@@ -79,7 +81,7 @@ Parameters
 Noise estimate
 --------------
 
-ngspice devices are silent in transient and it has no periodic noise analysis, so random jitter is an estimate from simulated sensitivities and device noise. ``benches/lib/noise.tcl`` builds the slave path (input buffer, one segment at the code given, the output buffer into 40 fF) twice in one deck, and kicks every node that the rising edge passes in one copy. Each kick is a 1 ps triangle of 40 aC at one of five offsets around the node's transition (−2 to +2 times its 20 to 80% time, taken from a probe run of five cycles), one kick a cycle. The shift of the strobe edge against the other copy gives the impulse sensitivity Γ(τ) of that node. Both copies share every time point, so the integration error of a cycle whose steps a kick has moved cancels, and the copies agree within 0.01 fs without a kick. A kick with no time point at its peak, a lost edge or a node whose sensitivity has not fallen to half its peak at both ends of the offsets fails the run.
+ngspice devices are silent in transient and it has no periodic noise analysis, so random jitter is an estimate from simulated sensitivities and device noise. ``benches/lib/noise.tcl`` builds the slave path (input buffer, one segment at the code given, the output buffer into 40 fF) twice in one deck, and kicks every node that the rising edge passes in one copy. Each kick is a 1 ps triangle of 40 aC at one of seven offsets around the node's transition (−3 to +3 times its 20 to 80% time, taken from a probe run of five cycles), one kick a cycle. The shift of the strobe edge against the other copy gives the impulse sensitivity Γ(τ) of that node. Both copies share every time point, so the integration error of a cycle whose steps a kick has moved cancels, and the copies agree within 0.01 fs without a kick. A kick with no time point at its peak, a lost edge or a node whose sensitivity has not fallen below 35% of its peak at both ends of the offsets fails the run.
 
 The noise current of a node is that of the devices driving it, each biased at V_GS = V_DS = vdd/2 as in mid-transition. A ``.noise`` run of one fin of each device flavour gives the drain-current spectrum, which is fitted as a + b/f. Devices behind a conducting series switch (mux select, tri-state enable) are counted in place of the switch. With S_w the white level of the node's current in A²/Hz and P_f its flicker power from 10 kHz to 1.6 GHz,
 

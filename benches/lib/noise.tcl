@@ -19,6 +19,15 @@ proc noise::python {args} {
     return $output
 }
 
+# raw code {C k f h} of L with radix U
+proc noise::raw_code {linear radix} {
+    lassign [code::split $linear $radix] coarse x
+    if {$x == 256} {
+        return [list $coarse 7 16 0]
+    }
+    return [list $coarse [expr {$x / 32}] [expr {($x % 32) / 2}] [expr {$x % 2}]]
+}
+
 # code sources of one raw code held through the run
 proc noise::code_lines {code vdd} {
     set bits [code::raw {*}$code]

@@ -143,7 +143,7 @@ def isf_integrals(offsets_ps, shifts_fs, charge_ac):
     peak = np.max(np.abs(gamma))
     if peak == 0:
         raise NoiseError("no kick moved the output edge")
-    if max(abs(gamma[0]), abs(gamma[-1])) > 0.5 * peak:
+    if max(abs(gamma[0]), abs(gamma[-1])) > 0.35 * peak:
         raise NoiseError("the kicks do not span the transition: the sensitivity is still "
                          f"{max(abs(gamma[0]), abs(gamma[-1])) / peak:.0%} of its peak at an end")
     return float(np.trapezoid(gamma, tau)), float(np.trapezoid(gamma ** 2, tau))
@@ -228,7 +228,7 @@ def edge_times(time, values, vdd, after, before, rising=None):
     return middle, float(np.min(np.abs(end[:, None] - start[None, :]))), direction
 
 
-KICK_OFFSETS = (-2.0, -1.0, 0.0, 1.0, 2.0)
+KICK_OFFSETS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
 KICK_WIDTH = 1e-12
 REFERENCE_CYCLES = 2
 

@@ -293,7 +293,7 @@ def main(arguments, controller_class=None):
     if estimate is None or sensitivity is None:
         raise ValueError("run needs --noise and --sensitivity from benches/lib/noise.tcl")
     line_noise = estimate.decision_rms()
-    seeds = (arguments.seed,) if arguments.quick else (arguments.seed, arguments.seed + 1)
+    seeds = (arguments.seed,) if arguments.quick else tuple(arguments.seed + k for k in range(4))
     phases = START_PHASES[-1:] if arguments.quick else START_PHASES
     failures = 0
     print(f"model: table {arguments.table} (corner {table.corner}), decision noise "
@@ -305,6 +305,10 @@ def main(arguments, controller_class=None):
     slowest = worst(locks, "cycles")
     print(f"model: slowest lock at {slowest['rate_hz'] / 1e9:.2f} GHz, offset {slowest['offset_ps']:+.0f} ps")
     report("lock_cycles", slowest["cycles"], 0)
+    calibration_failures = [result for result in locks if result["cal_fail"]]
+    for rate in sorted({result["rate_hz"] for result in calibration_failures}):
+        print(f"model: cal_fail at {rate / 1e9:.2f} GHz")
+    report("cal_fail_cases", len(calibration_failures), 0)
 
     relocks = relock_sweep(table, controller_class, line_noise, seeds=seeds)
     explain_failures("relock", relocks, "relock_cycles")

@@ -192,8 +192,9 @@ class Kicks(unittest.TestCase):
         plan = noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0)
         kicks = [kick for kick in plan if kick["node"]]
         self.assertEqual(len(plan), noise.REFERENCE_CYCLES + len(noise.KICK_OFFSETS))
-        self.assertAlmostEqual(kicks[2]["time"], 50e-12, delta=0.1e-12)
-        self.assertAlmostEqual(kicks[3]["offset_ps"], 6.0, delta=0.1)
+        middle = noise.KICK_OFFSETS.index(0.0)
+        self.assertAlmostEqual(kicks[middle]["time"], 50e-12, delta=0.1e-12)
+        self.assertAlmostEqual(kicks[middle + 1]["offset_ps"], 6.0, delta=0.1)
         lines = noise.kick_lines(plan, lambda cycle: cycle * 312.5e-12)
         self.assertEqual(len(lines), len(noise.KICK_OFFSETS))
         self.assertIn(" 0 xseg.n0 pwl(", lines[0])
