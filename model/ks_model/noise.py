@@ -22,7 +22,6 @@ def comment_corner(path):
 
 
 def data_rows(path, header):
-    """Rows of a CSV with # comments, as dicts of floats except the text columns."""
     rows = []
     with open(path, newline="") as handle:
         lines = [line for line in handle if line.strip() and not line.startswith("#")]
@@ -50,8 +49,6 @@ def number(text, where):
 
 
 class Estimate:
-    """Per-source rms edge jitter of the slave path, in ps, from benches/lib/noise.tcl."""
-
     HEADER = ["block", "node", "thermal_ps", "flicker_ps"]
 
     def __init__(self, rows, corner="", source=""):
@@ -117,7 +114,6 @@ def read_sensitivity(path):
 
 
 def crossings(time, values, level, rising=True):
-    """Times at which values cross level in one direction, by linear interpolation."""
     values = np.asarray(values, float) - level
     time = np.asarray(time, float)
     before, after = values[:-1], values[1:]
@@ -130,16 +126,12 @@ def crossings(time, values, level, rising=True):
 
 
 def isf_integrals(offsets_ps, shifts_fs, charge_ac):
-    """Integrals of the impulse sensitivity and of its square over the kick offsets.
-
-    Returns (s/C times s, (s/C)^2 times s). The sensitivity must have fallen at both
-    ends of the offsets, or the window missed part of the transition.
-    """
     order = np.argsort(offsets_ps)
     tau = np.asarray(offsets_ps, float)[order] * 1e-12
     gamma = np.asarray(shifts_fs, float)[order] * 1e-15 / (charge_ac * 1e-18)
     if len(tau) < 3:
         raise NoiseError("at least three kicks a node are needed")
+    # a sensitivity still high at an end means the offsets missed part of the transition
     peak = np.max(np.abs(gamma))
     if peak == 0:
         raise NoiseError("no kick moved the output edge")
@@ -150,7 +142,6 @@ def isf_integrals(offsets_ps, shifts_fs, charge_ac):
 
 
 def band_split(frequencies, psd, band=BAND_HZ):
-    """White level and flicker power in the band, by a fit of a + b/f to a one-sided PSD in A^2/Hz."""
     frequencies = np.asarray(frequencies, float)
     psd = np.asarray(psd, float)
     if frequencies[0] > band[0] or frequencies[-1] < band[1]:
@@ -166,15 +157,14 @@ def band_split(frequencies, psd, band=BAND_HZ):
     return float(white), float(max(flicker, 0.0) * math.log(band[1] / band[0]))
 
 
+# white noise is independent from edge to edge; flicker moves an edge as a slow current
 def node_jitter(isf, isf_squared, white, flicker_power):
-    """Edge jitter in ps of one node: white noise per edge, flicker as a slow current."""
     thermal = math.sqrt(white / 2 * isf_squared)
     flicker = abs(isf) * math.sqrt(flicker_power)
     return thermal * 1e12, flicker * 1e12
 
 
 def read_wrdata(path, count):
-    """ngspice wrdata with one scale column before each of count vectors."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
@@ -184,14 +174,7 @@ def read_wrdata(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def read_spectra(path, count):
-    """Spectra that wrdata wrote one after another, each with its own frequency column."""
-    frequency, columns = read_wrdata(path, count)
-    return frequency, columns
-
-
 def cycle_delays(time, inputs, outputs, vdd, after, count, period):
-    """Rising input to rising output in ps for count cycles, after a first cycle that is dropped."""
     starts = crossings(time, inputs, vdd / 2, True)
     ends = crossings(time, outputs, vdd / 2, True)
     starts = starts[starts > after]
@@ -207,7 +190,6 @@ def cycle_delays(time, inputs, outputs, vdd, after, count, period):
 
 
 def edge_times(time, values, vdd, after, before, rising=None):
-    """First crossing of half supply in (after, before), with its 20 to 80% time."""
     chosen = None
     for direction in ((True, False) if rising is None else (rising,)):
         found = crossings(time, values, vdd / 2, direction)
@@ -234,11 +216,6 @@ REFERENCE_CYCLES = 2
 
 
 def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac):
-    """Kick times for every node at several offsets from its transition, one kick a cycle.
-
-    The probe's input edge at time edge gives each node's delay, and the kick run has
-    the same clock. The first cycles carry no kick and give the two copies' baseline.
-    """
     plan = [{"cycle": first_cycle + k, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
             for k in range(REFERENCE_CYCLES)]
     cycle = first_cycle + REFERENCE_CYCLES
@@ -255,7 +232,6 @@ def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle,
 
 
 def kick_lines(plan, edge_of_cycle):
-    """pwl current sources, one a kick, each a triangle of KICK_WIDTH."""
     lines = []
     for index, kick in enumerate(plan):
         if not kick["node"]:
@@ -272,11 +248,6 @@ def kick_lines(plan, edge_of_cycle):
 
 
 def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, period):
-    """Output edge shift of every kick in fs, against the copy without kicks.
-
-    Both copies share every time point, so the integration error of a cycle whose
-    steps a kick has moved cancels between them.
-    """
     source_edges = crossings(time, source, vdd / 2, True)
     output_edges = crossings(time, output, vdd / 2, True)
     reference_edges = crossings(time, reference, vdd / 2, True)
@@ -301,6 +272,8 @@ def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, perio
                 raise NoiseError(f"the kick on {kick['node']} at {peak * 1e9:.4f} ns has no time point "
                                  "at its peak, so its charge is unknown")
 
+    # both copies share every time point, so the integration error of a cycle whose
+    # steps a kick has moved cancels between them
     baselines = np.array([difference(kick["cycle"]) for kick in plan if not kick["node"]])
     if baselines.size < 2:
         raise NoiseError("fewer than two cycles without a kick")
@@ -311,7 +284,6 @@ def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, perio
 
 
 def subckt_devices(text, name):
-    """Devices of one subcircuit: name, drain, gate, source, model, fins."""
     devices = []
     inside = False
     lines = []
@@ -344,8 +316,8 @@ def conducting(device, controls):
     return level == (0 if device["model"].startswith("pmos") else 1)
 
 
+# devices driving node, with those behind a conducting series switch in its place
 def drivers(devices, node, controls):
-    """Devices whose drain noise reaches node: data-gated devices on it, and through on switches."""
     found = []
     for device in devices:
         if device["drain"] != node and device["source"] != node:
@@ -363,7 +335,6 @@ def drivers(devices, node, controls):
 
 
 def combine(shifts, nodes, device_psd, texts):
-    """Per-node thermal and flicker jitter from the kicks and the drivers' noise."""
     rows = []
     for node in nodes:
         kicks = [kick for kick in shifts if kick["node"] == node["node"]]

@@ -8,8 +8,6 @@ RIPPLE_HZ = 100e6
 
 
 class Sensitivity:
-    """Delay change of one segment per mV of supply, from the table run at vdd +- 10 mV."""
-
     def __init__(self, delays, slopes, corner="", source=""):
         order = np.argsort(delays)
         self.delays = np.asarray(delays, float)[order]
@@ -23,8 +21,6 @@ class Sensitivity:
 
 
 class Ripple:
-    """Sine on the supply, peak-to-peak in mV, read as a delay change of every segment."""
-
     def __init__(self, sensitivity, phase=0.0, peak_to_peak_mv=RIPPLE_MV, frequency=RIPPLE_HZ):
         self.sensitivity = sensitivity
         self.phase = phase
@@ -39,13 +35,6 @@ class Ripple:
 
 
 class Plant:
-    """Master line, slave and detector in the phase domain.
-
-    The line of launch n is 4 t_seg(code) + e_pd, plus Gaussian noise and the ripple's
-    delay change. The detector reads late when the line's edge lands in the high half
-    of the input clock, so a line shorter than half a period reads late as well.
-    """
-
     def __init__(self, table, period_ps, offset_ps=0.0, noise_ps=0.0, ripple=None, seed=1):
         self.table = table
         self.period_ps = period_ps
@@ -68,18 +57,13 @@ class Plant:
             delay += self.random.normal(0.0, self.noise_ps)
         return delay
 
+    # the detector samples the input clock with the line's edge, so a line shorter
+    # than half a period reads late as well as one longer than a period
     def late(self, code, cycle):
         return int(math.fmod(self.line(code, cycle), self.period_ps) < self.period_ps / 2)
 
 
 class Loop:
-    """The controller clocked by ck_div against the plant, one call a ck_div edge.
-
-    The code set at a ck_div edge reaches the line within that input cycle. The
-    retimed decision that the next edge takes is the one of the launch two input
-    cycles after the change, so every decision reads a sample of the code then set.
-    """
-
     def __init__(self, plant, controller, start_phase=0):
         self.plant = plant
         self.controller = controller
@@ -88,6 +72,8 @@ class Loop:
         self.slave_code = controller.segment_code()
         self.sample = plant.late(self.slave_code, self.cycle)
 
+    # The code set at a ck_div edge reaches the line within that input cycle, and the
+    # next edge takes the retimed decision of the launch two cycles after the change.
     def edge(self, standby=0):
         controller = self.controller
         controller.clock(self.sample, standby)

@@ -43,7 +43,6 @@ def table_radix(table):
 
 
 def preset_code(table, radix, line_ps):
-    """L whose line of four segments lies nearest to line_ps."""
     best = None
     for linear in range(tables.top_code(radix) + 1):
         error = abs(4 * table.delay(linear, radix) - line_ps)
@@ -53,7 +52,6 @@ def preset_code(table, radix, line_ps):
 
 
 def worst(results, key):
-    """The result with the largest key; the first one wins a tie."""
     chosen = None
     for result in results:
         if chosen is None or result[key] > chosen[key]:
@@ -64,8 +62,6 @@ def worst(results, key):
 
 
 class Case:
-    """One model run: a plant at one rate and offset, and a fresh controller."""
-
     def __init__(self, table, rate_hz, controller_class, offset_ps=0.0, noise_ps=0.0,
                  ripple=None, seed=1, start_phase=0, **controller_options):
         self.rate_hz = rate_hz
@@ -77,15 +73,11 @@ class Case:
         self.start_phase = start_phase
 
     def line_error(self):
-        """Line less period at the present code, without noise, for a wrong-lock check."""
         code = self.controller.segment_code()
         return 4 * self.plant.table.raw(*code) + self.plant.drift_ps * 4 + self.plant.offset_ps - self.period
 
     def held(self, windows):
-        """False if locked falls or lock_lost rises within the windows that follow.
-
-        lock_lost stays set until a standby exit, so one set before lock does not count.
-        """
+        # lock_lost stays set until a standby exit, so only a new one counts
         lost = self.controller.lock_lost
         for _ in range(windows * 4):
             self.loop.edge()
@@ -93,8 +85,8 @@ class Case:
                 return False
         return True
 
+    # runs on until a refinement that holds the slave has ended
     def settle(self, limit_edges=REFINE_LIMIT_EDGES):
-        """Runs on until a refinement that holds the slave has ended."""
         for _ in range(limit_edges):
             if not getattr(self.controller, "slave_hold", False):
                 return True
@@ -115,8 +107,8 @@ class Case:
         return result
 
 
+# a case that never locks, locks to a wrong period or drops lock counts as the limit
 def failed(result, limit_cycles):
-    """A case that never locks, locks to a wrong period or loses lock counts as the limit."""
     if not (result["locked"] and result["right"] and result.get("held", True)):
         return dict(result, cycles=limit_cycles, failed=True)
     return dict(result, failed=False)
@@ -190,7 +182,6 @@ def ripple_set(sensitivity, count):
 
 
 def in_lock(table, controller_class, rate_hz, offset_ps, noise_ps, seed, windows=256):
-    """Slave delay of every ck_div edge over a run in lock."""
     case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, None, seed)
     result = case.lock()
     if not (result["locked"] and result["right"]):
@@ -218,7 +209,6 @@ def dither(table, controller_class, rate_hz, noise_ps, seeds=(1, 2)):
 
 
 def relock_after_step(table, controller_class, trace=None):
-    """Tracking from the preset nearest 316.5 ps at 312.5 ps, noise off, as the transistor loop."""
     radix = table_radix(table)
     preset = preset_code(table, radix, STEP_PRESET_PS)
     rate = 1e12 / STEP_PERIOD_PS
@@ -242,7 +232,6 @@ def relock_after_step(table, controller_class, trace=None):
 
 
 def refined_radix(table, controller_class, rate_hz, ripple):
-    """U at the end of refinement; the run stops once slave_hold has risen and fallen."""
     case = Case(table, rate_hz, controller_class, ripple=ripple)
     result = case.lock()
     if not result["locked"]:

@@ -18,8 +18,6 @@ class TableError(ValueError):
 
 
 class SegmentTable:
-    """Delays of one segment in ps, rising edges, from a corner's table run."""
-
     def __init__(self, rows, corner="", source=""):
         self.corner = corner
         self.source = source
@@ -39,7 +37,6 @@ class SegmentTable:
         return self.coarse[0]
 
     def raw(self, coarse, step, loads, half):
-        """t_seg of a raw code by the additive model."""
         base = self.coarse[0]
         return (self.coarse[coarse] + (self.step[step] - base) + (self.fine[loads] - base)
                 + half * (self.half - base))
@@ -56,7 +53,6 @@ class SegmentTable:
 
 
 def split(linear, radix):
-    """(C, x) of L = C*U + x as the logic maps it."""
     if linear < 0 or radix < 1:
         raise ValueError(f"L = {linear} and U = {radix} must be at least 0 and 1")
     coarse = min(linear // radix, 15)
@@ -67,7 +63,6 @@ def split(linear, radix):
 
 
 def segment_code(coarse, x):
-    """(C, k, f, h) on the segment ports for (C, x)."""
     if not 0 <= coarse <= 15 or not 0 <= x <= X_TOP:
         raise ValueError(f"C = {coarse}, x = {x} lies outside 0..15, 0..{X_TOP}")
     if x == X_TOP:
@@ -134,8 +129,8 @@ def write(table, path, comment=None):
             handle.write(f"{part},{index},{value:.3f}\n")
 
 
+# $readmemh plant memory, one segment's delay in fs at ((C*8 + k)*17 + f)*2 + h
 def write_mem(table, path):
-    """$readmemh plant memory: one segment's delay in fs at ((C*8 + k)*17 + f)*2 + h."""
     lines = []
     for coarse in range(16):
         for step in range(8):
@@ -161,7 +156,6 @@ def read_mem(path):
 
 def synth(tmin, unit, step, fine, half=None, cell_errors=(0, 0, 0, 0), coarse_errors=None,
           step_errors=None, corner="synthetic"):
-    """A table from ideal parameters in ps, with errors on coarse cells, codes and steps."""
     half = fine / 2 if half is None else half
     if len(cell_errors) != 4:
         raise ValueError("four cell errors expected, for the 1, 2, 4 and 8 unit cells")

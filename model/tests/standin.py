@@ -4,12 +4,9 @@ U_RESET = 48
 X_TOP = 256
 
 
+# ramp, two searches, tracking and standby re-search with the RTL's synchroniser
+# latency, without refinement or registers
 class Controller:
-    """Small controller with the interface of ks_model.control, for the model's own tests.
-
-    It runs the plan's ramp, two searches, tracking and standby re-search with the
-    same synchroniser latency, without refinement or registers.
-    """
 
     def __init__(self, u_reset=U_RESET, mode_preset=False, preset_l=0, preset_u=U_RESET):
         self.u_reset = u_reset

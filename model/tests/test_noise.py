@@ -17,7 +17,6 @@ def write_text(folder, text):
 
 
 class Combination(unittest.TestCase):
-
     def test_known_sum(self):
         estimate = noise.read(context.case("noise_known.csv"))
         blocks = estimate.block_rms()
@@ -49,7 +48,6 @@ class Combination(unittest.TestCase):
 
 
 class Sensitivities(unittest.TestCase):
-
     def test_slope(self):
         sensitivity = noise.read_sensitivity(context.case("sensitivity_known.csv"))
         self.assertAlmostEqual(sensitivity.slope(50.0), -0.06)
@@ -65,7 +63,6 @@ class Sensitivities(unittest.TestCase):
 
 
 class Sensitivity(unittest.TestCase):
-
     def test_isf_of_a_triangle(self):
         # 2 fs a aC at the peak, falling to zero 4 ps either side
         offsets = np.linspace(-6, 6, 13)
@@ -123,7 +120,6 @@ NB4 y sel nb vss nmos_slvt l=20n nfin=10
 
 
 class Drivers(unittest.TestCase):
-
     def names(self, subckt, node, controls):
         devices, _ = noise.subckt_devices(NETLIST, subckt)
         return sorted(device["name"] for device in noise.drivers(devices, node, controls))
@@ -145,8 +141,8 @@ class Drivers(unittest.TestCase):
             noise.subckt_devices(NETLIST, "ks_step")
 
 
+# two copies of a 100 ps path; the kicked one is later by shift_s in cycle 2
 def kick_run(shift_s, baseline_s=0.0, lose_peak=False):
-    """Two copies of a 100 ps path at 312.5 ps; the kicked copy is later by shift_s in cycle 2."""
     period = 312.5e-12
     time = np.arange(0, 5 * period, 0.125e-12)
 
@@ -167,7 +163,6 @@ def edge_of(cycle):
 
 
 class Kicks(unittest.TestCase):
-
     def test_shift_against_the_copy(self):
         time, source, output, reference, plan, period = kick_run(150e-15, baseline_s=20e-15)
         shifts, baseline = noise.kick_shifts(time, source, output, reference, 0.7, plan,
@@ -207,9 +202,8 @@ class Kicks(unittest.TestCase):
 
 
 class Delays(unittest.TestCase):
-
+    # pulses of half a period with 10 ps edges, crossing half supply at cycle * period + delay
     def square(self, time, delays, period):
-        """Pulses of half a period with 10 ps edges, crossing half supply at cycle * period + delay."""
         points = [(0.0, 0.0)]
         for cycle, delay in enumerate(delays):
             start = cycle * period + delay
@@ -235,7 +229,6 @@ class Delays(unittest.TestCase):
 
 
 class Combine(unittest.TestCase):
-
     def test_known_node(self):
         shifts = [{"node": "y", "offset_ps": offset, "shift_fs": shift, "charge_ac": 10.0}
                   for offset, shift in [(-4, 0.0), (-2, 10.0), (0, 20.0), (2, 10.0), (4, 0.0)]]

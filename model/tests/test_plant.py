@@ -11,7 +11,6 @@ def table():
 
 
 class Line(unittest.TestCase):
-
     def test_known_line(self):
         plant = Plant(table(), 312.5, offset_ps=2.0)
         self.assertAlmostEqual(plant.line((2, 1, 3, 1), 0), 4 * 79.75 + 2.0)
@@ -44,7 +43,6 @@ class Line(unittest.TestCase):
 
 
 class Supply(unittest.TestCase):
-
     def test_ripple_shift(self):
         sensitivity = Sensitivity([50.0, 150.0], [-0.05, -0.15])
         ripple = Ripple(sensitivity, phase=math.pi / 2)
@@ -55,8 +53,8 @@ class Supply(unittest.TestCase):
         self.assertAlmostEqual(plant.line((0, 0, 0, 0), 0), 4 * (50.0 - 0.5))
 
 
+# sets the code to the number of edges seen and keeps every sample it is given
 class Recorder:
-    """Sets the code to the number of edges seen and keeps every sample it is given."""
 
     def __init__(self):
         self.edges = 0
@@ -71,7 +69,6 @@ class Recorder:
 
 
 class Timing(unittest.TestCase):
-
     def test_sample_of_the_code_then_set(self):
         # coarse codes 4 to 7 put the line between one period and one and a half
         plant = Plant(tables.synth(50.0, 10.0, 8.0, 0.5), 1e12 / 3.0e9)

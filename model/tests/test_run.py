@@ -9,7 +9,6 @@ from ks_model import run, tables
 
 
 class Worst(unittest.TestCase):
-
     def test_both_orders(self):
         low = {"cycles": 200, "name": "low"}
         high = {"cycles": 300, "name": "high"}
@@ -28,7 +27,6 @@ class Worst(unittest.TestCase):
 
 
 class Codes(unittest.TestCase):
-
     def test_radix_and_preset(self):
         table = tables.synth(49.0, 12.0, 8.0, 0.5)
         self.assertEqual(run.table_radix(table), 48)
@@ -37,7 +35,6 @@ class Codes(unittest.TestCase):
 
 
 class Lock(unittest.TestCase):
-
     def test_lock_at_one_period(self):
         table = tables.synth(49.0, 12.0, 8.0, 0.5, 0.25)
         for offset in (-6.0, 6.0):
@@ -70,7 +67,6 @@ class Lock(unittest.TestCase):
 
 
 class Report(unittest.TestCase):
-
     def test_run_prints_every_figure(self):
         arguments = argparse.Namespace(table=context.case("segment_tt.csv"), noise=context.case("noise_known.csv"),
                                        sensitivity=context.case("sensitivity_known.csv"), seed=1, quick=True,

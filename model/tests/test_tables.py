@@ -29,7 +29,6 @@ def table_text(skip=None, extra="", replace=None):
 
 
 class Reader(unittest.TestCase):
-
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
 
@@ -84,7 +83,6 @@ class Reader(unittest.TestCase):
 
 
 class Codes(unittest.TestCase):
-
     def test_split(self):
         self.assertEqual(tables.split(100, 46), (2, 8))
         self.assertEqual(tables.split(15 * 46 + 200, 46), (15, 200))
@@ -98,7 +96,6 @@ class Codes(unittest.TestCase):
 
 
 class Memory(unittest.TestCase):
-
     def test_round_trip(self):
         table = tables.synth(49.3, 12.1, 8.49, 0.503, 0.242, cell_errors=(0, -1, 0, 2))
         with tempfile.TemporaryDirectory() as folder:
@@ -122,7 +119,6 @@ class Memory(unittest.TestCase):
 
 
 class Synthetic(unittest.TestCase):
-
     def test_cells_and_errors(self):
         table = tables.synth(50, 10, 8, 0.5, cell_errors=(0.1, 0.2, 0.4, 0.8),
                              step_errors=[0, 1, 0, 0, 0, 0, 0])
