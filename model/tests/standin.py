@@ -7,7 +7,6 @@ X_TOP = 256
 # ramp, two searches, tracking and standby re-search with the RTL's synchroniser
 # latency, without refinement or registers
 class Controller:
-
     def __init__(self, u_reset=U_RESET, mode_preset=False, preset_l=0, preset_u=U_RESET):
         self.u_reset = u_reset
         self.mode_preset = mode_preset
