@@ -1,0 +1,363 @@
+import csv
+import math
+
+import numpy as np
+
+from .plant import Sensitivity
+
+BAND_HZ = (10e3, 1.6e9)
+BLOCKS = ("inbuf", "segment", "outbuf")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def comment_corner(path):
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") and "corner " in line:
+                return line.split("corner ", 1)[1].split(",")[0].strip()
+    return ""
+
+
+def data_rows(path, header):
+    rows = []
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise NoiseError(f"{path}: empty")
+    reader = csv.reader(lines)
+    names = [name.strip() for name in next(reader)]
+    if names != header:
+        raise NoiseError(f"{path}: header {','.join(header)} expected, not {','.join(names)}")
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(header):
+            raise NoiseError(f"{path}: row {number} has {len(fields)} fields, not {len(header)}")
+        rows.append(dict(zip(header, (field.strip() for field in fields))))
+    return rows
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise NoiseError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{where}: {text!r} is not finite")
+    return value
+
+
+class Estimate:
+    HEADER = ["block", "node", "thermal_ps", "flicker_ps"]
+
+    def __init__(self, rows, corner="", source=""):
+        self.rows = rows
+        self.corner = corner
+        self.source = source
+        for block in BLOCKS:
+            if not any(row["block"] == block for row in rows):
+                raise NoiseError(f"{source}: no source in block {block}")
+
+    def block_rms(self):
+        return {block: math.sqrt(sum(row["thermal_ps"] ** 2 + row["flicker_ps"] ** 2
+                                     for row in self.rows if row["block"] == block))
+                for block in BLOCKS}
+
+    def decision_rms(self):
+        # four master segments, and the input buffer on both detector inputs
+        blocks = self.block_rms()
+        return math.sqrt(4 * blocks["segment"] ** 2 + 2 * blocks["inbuf"] ** 2)
+
+    def jitter(self, wander_ps=0.0):
+        return math.sqrt(sum(value ** 2 for value in self.block_rms().values()) + wander_ps ** 2)
+
+
+def read(path):
+    rows = []
+    for row in data_rows(path, Estimate.HEADER):
+        where = f"{path}: {row['block']},{row['node']}"
+        if row["block"] not in BLOCKS:
+            raise NoiseError(f"{where}: unknown block")
+        rows.append({"block": row["block"], "node": row["node"],
+                     "thermal_ps": number(row["thermal_ps"], where),
+                     "flicker_ps": number(row["flicker_ps"], where)})
+    return Estimate(rows, comment_corner(path), str(path))
+
+
+def write(rows, path, corner):
+    with open(path, "w") as handle:
+        handle.write(f"# kiel-strobe noise estimate, corner {corner}, from simulated "
+                     "sensitivities and device noise (estimate, schematic)\n")
+        handle.write(",".join(Estimate.HEADER) + "\n")
+        for row in rows:
+            handle.write(f"{row['block']},{row['node']},{row['thermal_ps']:.5f},{row['flicker_ps']:.5f}\n")
+
+
+SENSITIVITY_HEADER = ["coarse", "step", "loads", "half", "low_ps", "nominal_ps", "high_ps", "supply_step_mv"]
+
+
+def read_sensitivity(path):
+    delays, slopes = [], []
+    for row in data_rows(path, SENSITIVITY_HEADER):
+        where = f"{path}: code {row['coarse']} {row['step']} {row['loads']} {row['half']}"
+        low, nominal, high, step = (number(row[name], where) for name in SENSITIVITY_HEADER[4:])
+        if step <= 0 or min(low, nominal, high) <= 0:
+            raise NoiseError(f"{where}: delays and the supply step must be positive")
+        if not high < nominal < low:
+            raise NoiseError(f"{where}: the delay does not fall as the supply rises")
+        delays.append(nominal)
+        slopes.append((high - low) / (2 * step))
+    if not delays:
+        raise NoiseError(f"{path}: no codes")
+    return Sensitivity(delays, slopes, comment_corner(path), str(path))
+
+
+def crossings(time, values, level, rising=True):
+    values = np.asarray(values, float) - level
+    time = np.asarray(time, float)
+    before, after = values[:-1], values[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def isf_integrals(offsets_ps, shifts_fs, charge_ac):
+    order = np.argsort(offsets_ps)
+    tau = np.asarray(offsets_ps, float)[order] * 1e-12
+    gamma = np.asarray(shifts_fs, float)[order] * 1e-15 / (charge_ac * 1e-18)
+    if len(tau) < 3:
+        raise NoiseError("at least three kicks a node are needed")
+    # a sensitivity still high at an end means the offsets missed part of the transition
+    peak = np.max(np.abs(gamma))
+    if peak == 0:
+        raise NoiseError("no kick moved the output edge")
+    if max(abs(gamma[0]), abs(gamma[-1])) > 0.35 * peak:
+        raise NoiseError("the kicks do not span the transition: the sensitivity is still "
+                         f"{max(abs(gamma[0]), abs(gamma[-1])) / peak:.0%} of its peak at an end")
+    return float(np.trapezoid(gamma, tau)), float(np.trapezoid(gamma ** 2, tau))
+
+
+def band_split(frequencies, psd, band=BAND_HZ):
+    frequencies = np.asarray(frequencies, float)
+    psd = np.asarray(psd, float)
+    if frequencies[0] > band[0] or frequencies[-1] < band[1]:
+        raise NoiseError(f"the noise spectrum does not cover {band[0]:g} to {band[1]:g} Hz")
+    if np.any(psd <= 0):
+        raise NoiseError("the noise spectrum has a point at or below zero")
+
+    # relative error, so the white floor and the flicker end weigh alike
+    basis = np.column_stack([1 / psd, 1 / (frequencies * psd)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(psd), rcond=None)
+    if white <= 0:
+        raise NoiseError("the noise spectrum has no white floor")
+    return float(white), float(max(flicker, 0.0) * math.log(band[1] / band[0]))
+
+
+# white noise is independent from edge to edge; flicker moves an edge as a slow current
+def node_jitter(isf, isf_squared, white, flicker_power):
+    thermal = math.sqrt(white / 2 * isf_squared)
+    flicker = abs(isf) * math.sqrt(flicker_power)
+    return thermal * 1e12, flicker * 1e12
+
+
+def read_wrdata(path, count):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"{path}: unparsed waveform: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise NoiseError(f"{path}: {2 * count} columns expected, found {data.shape[1]} in {data.shape[0]} rows")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def cycle_delays(time, inputs, outputs, vdd, after, count, period):
+    starts = crossings(time, inputs, vdd / 2, True)
+    ends = crossings(time, outputs, vdd / 2, True)
+    starts = starts[starts > after]
+    if starts.size < count + 1:
+        raise NoiseError(f"{starts.size} input edges after {after * 1e9:.3f} ns, not {count + 1}")
+    delays = []
+    for start in starts[1:count + 1]:
+        out = ends[(ends > start) & (ends < start + period)]
+        if out.size != 1:
+            raise NoiseError(f"{out.size} output edges in the period after {start * 1e9:.3f} ns")
+        delays.append((out[0] - start) * 1e12)
+    return delays
+
+
+def edge_times(time, values, vdd, after, before, rising=None):
+    chosen = None
+    for direction in ((True, False) if rising is None else (rising,)):
+        found = crossings(time, values, vdd / 2, direction)
+        found = found[(found > after) & (found < before)]
+        if found.size and (chosen is None or found[0] < chosen[0]):
+            chosen = (found[0], direction)
+    if chosen is None:
+        return None
+    middle, direction = chosen
+    low = crossings(time, values, 0.2 * vdd, direction)
+    high = crossings(time, values, 0.8 * vdd, direction)
+    window = (middle - 50e-12, middle + 50e-12)
+    low = low[(low > window[0]) & (low < window[1])]
+    high = high[(high > window[0]) & (high < window[1])]
+    if not (low.size and high.size):
+        return None
+    start, end = (low, high) if direction else (high, low)
+    return middle, float(np.min(np.abs(end[:, None] - start[None, :]))), direction
+
+
+KICK_OFFSETS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
+KICK_WIDTH = 1e-12
+REFERENCE_CYCLES = 2
+
+
+def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac):
+    plan = [{"cycle": first_cycle + k, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
+            for k in range(REFERENCE_CYCLES)]
+    cycle = first_cycle + REFERENCE_CYCLES
+    for name, values in zip(names, probe_columns):
+        found = edge_times(probe_time, values, vdd, edge, edge + 0.75 * period)
+        if found is None:
+            raise NoiseError(f"node {name} does not switch after the input edge at {edge * 1e9:.3f} ns")
+        middle, transition, _ = found
+        for offset in KICK_OFFSETS:
+            plan.append({"cycle": cycle, "node": name, "offset_ps": offset * transition * 1e12,
+                         "time": middle - edge + offset * transition, "charge_ac": charge_ac})
+            cycle += 1
+    return plan
+
+
+def kick_lines(plan, edge_of_cycle):
+    lines = []
+    for index, kick in enumerate(plan):
+        if not kick["node"]:
+            continue
+        peak = 2 * kick["charge_ac"] * 1e-18 / KICK_WIDTH
+        start = edge_of_cycle(kick["cycle"]) + kick["time"] - KICK_WIDTH / 2
+
+        # ngspice sets a pwl corner as a breakpoint only once the corner before it was hit,
+        # so one source with many kicks lost some of them; a source a kick keeps each
+        points = [(0.0, 0.0), (start, 0.0), (start + KICK_WIDTH / 2, peak), (start + KICK_WIDTH, 0.0)]
+        text = " ".join(f"{t:.9e} {value:.6e}" for t, value in points)
+        lines.append(f"ikick{index} 0 {kick['node']} pwl({text})")
+    return lines
+
+
+def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, period):
+    source_edges = crossings(time, source, vdd / 2, True)
+    output_edges = crossings(time, output, vdd / 2, True)
+    reference_edges = crossings(time, reference, vdd / 2, True)
+
+    def difference(cycle):
+        edge = edge_of_cycle(cycle)
+        near = source_edges[np.abs(source_edges - edge) < 0.25 * period]
+        if near.size != 1:
+            raise NoiseError(f"cycle {cycle}: {near.size} input edges near {edge * 1e9:.3f} ns")
+        found = []
+        for edges in (output_edges, reference_edges):
+            out = edges[(edges > near[0]) & (edges < near[0] + period)]
+            if out.size != 1:
+                raise NoiseError(f"cycle {cycle}: {out.size} output edges in one period")
+            found.append(out[0])
+        return found[0] - found[1]
+
+    for kick in plan:
+        if kick["node"]:
+            peak = edge_of_cycle(kick["cycle"]) + kick["time"]
+            if np.min(np.abs(time - peak)) > 0.05 * KICK_WIDTH:
+                raise NoiseError(f"the kick on {kick['node']} at {peak * 1e9:.4f} ns has no time point "
+                                 "at its peak, so its charge is unknown")
+
+    # both copies share every time point, so the integration error of a cycle whose
+    # steps a kick has moved cancels between them
+    baselines = np.array([difference(kick["cycle"]) for kick in plan if not kick["node"]])
+    if baselines.size < 2:
+        raise NoiseError("fewer than two cycles without a kick")
+    baseline = float(np.mean(baselines))
+    shifts = [dict(kick, shift_fs=(difference(kick["cycle"]) - baseline) * 1e15)
+              for kick in plan if kick["node"]]
+    return shifts, baseline * 1e15
+
+
+def subckt_devices(text, name):
+    devices = []
+    inside = False
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            if inside:
+                return devices, ports
+            continue
+        if inside and words[0][0] in "Nn" and len(words) >= 6:
+            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
+            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
+                            "model": words[5], "fins": int(fins[0]) if fins else 1})
+    raise NoiseError(f"no subcircuit {name}")
+
+
+def conducting(device, controls):
+    level = controls[device["gate"]]
+    return level == (0 if device["model"].startswith("pmos") else 1)
+
+
+# devices driving node, with those behind a conducting series switch in its place
+def drivers(devices, node, controls):
+    found = []
+    for device in devices:
+        if device["drain"] != node and device["source"] != node:
+            continue
+        other = device["source"] if device["drain"] == node else device["drain"]
+        if other in ("vdd", "vss"):
+            if device["gate"] in controls:
+                continue
+            found.append(device)
+        elif device["gate"] in controls and conducting(device, controls):
+            found.extend(inner for inner in devices
+                         if inner is not device and inner["gate"] not in controls
+                         and other in (inner["drain"], inner["source"]))
+    return found
+
+
+def combine(shifts, nodes, device_psd, texts):
+    rows = []
+    for node in nodes:
+        kicks = [kick for kick in shifts if kick["node"] == node["node"]]
+        if not kicks:
+            raise NoiseError(f"no kicks on node {node['node']}")
+        isf, isf_squared = isf_integrals([kick["offset_ps"] for kick in kicks],
+                                         [kick["shift_fs"] for kick in kicks], kicks[0]["charge_ac"])
+        devices, _ = subckt_devices(texts[node["file"]], node["subckt"])
+        controls = {}
+        for pair in node["controls"].split():
+            key, value = pair.split("=")
+            controls[key] = int(value)
+        found = drivers(devices, node["cell_node"], controls)
+        if not found:
+            raise NoiseError(f"node {node['node']}: no device drives {node['cell_node']} in {node['subckt']}")
+        white, flicker = 0.0, 0.0
+        for device in found:
+            if device["model"] not in device_psd:
+                raise NoiseError(f"no noise spectrum of {device['model']}")
+            level, power = device_psd[device["model"]]
+            white += level * device["fins"]
+            flicker += power * device["fins"]
+        thermal_ps, flicker_ps = node_jitter(isf, isf_squared, white, flicker)
+        rows.append({"block": node["block"], "node": node["node"], "thermal_ps": thermal_ps,
+                     "flicker_ps": flicker_ps})
+    return rows
