@@ -45,7 +45,7 @@ if {$status && $failed == 0} {
 }
 
 # the model in Python
-set status [catch {exec python3 -m unittest discover -s [file join model tests] -t model 2>@1} output]
+set status [catch {exec sh -c {cd model && python3 -m unittest discover -s tests} 2>@1} output]
 puts $output
 if {[regexp {(?n)^Ran (\d+) tests?} $output -> ran] && [regexp {(?n)^(OK|FAILED)(.*)$} $output -> verdict detail]} {
     set fail 0
