@@ -19,7 +19,7 @@ LOCK_LIMIT_EDGES = 2000
 HOLD_WINDOWS = 16
 STANDBY_EDGES = 16
 DRIFT_FINE_STEPS = 8
-REFINE_LIMIT_EDGES = 4000
+REFINE_LIMIT_EDGES = 40000
 
 
 def default_controller():
@@ -85,14 +85,15 @@ class Case:
                 return False
         return True
 
-    # runs on until a refinement that holds the slave has ended
+    # Refinement starts on the first window after lock, so two windows pass before the
+    # run waits for slave_hold to fall.
     def settle(self, limit_edges=REFINE_LIMIT_EDGES):
+        for _ in range(8):
+            self.loop.edge()
         for _ in range(limit_edges):
             if not getattr(self.controller, "slave_hold", False):
-                return True
+                return not self.controller.lock_lost
             self.loop.edge()
-            if self.controller.lock_lost:
-                return False
         return False
 
     def lock(self, limit_edges=LOCK_LIMIT_EDGES):
@@ -194,6 +195,8 @@ def in_lock(table, controller_class, rate_hz, offset_ps, noise_ps, seed, windows
         case.loop.edge()
         if case.controller.lock_lost:
             raise RuntimeError(f"lock lost in the dither run at {rate_hz / 1e9:.2f} GHz")
+        if getattr(case.controller, "slave_hold", False):
+            raise RuntimeError(f"the slave was held in the dither run at {rate_hz / 1e9:.2f} GHz")
         slave.append(case.loop.slave_ps())
     return np.array(slave)
 
