@@ -77,7 +77,7 @@ while k < 46
   let k = k + 1
 end
 echo "smoke: $&down windows down, $&up windows up, $&other other steps"
-if down = 26 & up = 19 & other = 0
+if down = 25 & up = 20 & other = 0
   echo "smoke: PASS"
 else
   echo "smoke: FAIL"

@@ -25,6 +25,9 @@ module ks_loop_cosim (
   logic        rst_n;
   logic [15:0] reg_rdata;
   logic        locked, cal_fail, lock_lost;
+  // Tracking from a preset runs no refinement, so both stay low and the vector,
+  // at its 32 bits, leaves them out.
+  logic        slave_hold, latch_open;
   logic [3:0]  coarse;
   logic [7:0]  step_sel;
   logic [15:0] fine_th;
@@ -46,7 +49,7 @@ module ks_loop_cosim (
     .PRESET_U_RESET(7'(`KS_PRESET_U))
   ) ctrl (
     .ck_div, .rst_n, .standby(1'b0), .reg_addr(4'h7), .reg_wdata(16'h0), .reg_we(1'b0),
-    .reg_rdata, .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .reg_rdata, .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th, .half, .pd_late
   );
 
   // The #0 puts the reset edge after every process has reached its event

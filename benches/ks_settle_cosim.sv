@@ -38,6 +38,7 @@ module ks_settle_cosim (
   logic        rst_n;
   logic [15:0] reg_rdata;
   logic        locked, cal_fail, lock_lost;
+  logic        slave_hold, latch_open;
   logic [3:0]  coarse;
   logic [7:0]  step_sel;
   logic [15:0] fine_th;
@@ -60,7 +61,7 @@ module ks_settle_cosim (
     .PRESET_U_RESET(7'(`KS_PRESET_U))
   ) ctrl (
     .ck_div, .rst_n, .standby(1'b0), .reg_addr(4'h7), .reg_wdata(16'h0), .reg_we(1'b0),
-    .reg_rdata, .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .reg_rdata, .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th, .half, .pd_late
   );
 
   // the line holds the preset code until the loop tracks from it

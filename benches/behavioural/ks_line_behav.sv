@@ -58,7 +58,7 @@ module ks_loop_behav (
     .PRESET_U_RESET(7'(`KS_PRESET_U))
   ) ctrl (
     .ck_div, .rst_n, .standby(1'b0), .reg_addr(4'h7), .reg_wdata(16'h0), .reg_we(1'b0),
-    .reg_rdata, .locked, .cal_fail, .lock_lost, .coarse, .step_sel, .fine_th, .half, .pd_late
+    .reg_rdata, .locked, .cal_fail, .lock_lost, .slave_hold, .latch_open, .coarse, .step_sel, .fine_th, .half, .pd_late
   );
 
   ks_line_behav line (.ck, .code({coarse, step_sel, fine_th, half}), .line_out(ck_line));
