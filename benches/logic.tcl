@@ -181,6 +181,8 @@ proc conformance {name samples output} {
 # The bench must catch a plant it knows to be wrong, and give the hand-worked answer
 # of the tt table at 3.2 GHz: C1 = 3, then x1 = 23 at C = 2 (5.95 ps of loads and half
 # load against 6.17 ps) and x2 = 64 at C = 1 (16.54 ps against 16.73 ps), so U = 41.
+# At 1.8 GHz the lock code sits just above the 7 to 8 carry, whose step on the tt
+# table is 25 codes against 48 for the 6 to 7 carry that refinement measures.
 if {$selftest} {
     set passed 0
     set missed 0
@@ -202,8 +204,24 @@ if {$selftest} {
 
     set output [run_case known {+case=lock +period=312.5 +must_calibrate}]
     expect "known answer on the tt table" [expr {[regexp {ramp stopped at C1=3, plant 3} $output]
-        && [regexp {U=41, plant x1=23 x2=64 U=41} $output] && ![regexp -line {^FAIL } $output]
-        && [regexp -line {^done known: } $output]}]
+        && [regexp {U=41, plant x1=23 x2=64 U=41} $output]
+        && [regexp {edges at C=2 and 1, plant x1=23 x2=64 U=41, U 41 to 41} $output]
+        && ![regexp -line {^FAIL } $output] && [regexp -line {^done known: } $output]}]
+
+    set output [run_case refined {+case=lock +period=555.556 +must_calibrate}]
+    expect "refinement replaces the one-shot U near the lock code" [expr {
+        [regexp {U=25, refined x1=34 x2=82 U=48} $output]
+        && [regexp {edges at C=7 and 6, plant x1=34 x2=82 U=48, U 25 to 48} $output]
+        && [regexp -line {^done refined: .* 0 failed} $output]}]
+
+    set output [run_case transparent {+case=lock +period=312.5 +transparent_slave}]
+    expect "a slave latch that does not hold fails the refinement" \
+        [regexp -line {^FAIL transparent refinement: .* slave moved} $output]
+
+    set output [run_case bound {+case=lock +period=312.5 +refine_limit=5000}]
+    expect "a refinement longer than its bound fails" [expr {
+        [regexp -line {^FAIL bound refinement: .* fell 5000 cycles later} $output]
+        && [regexp -line {^done bound: } $output]}]
 
     set output [run_case inverted {+case=lock +period=312.5 +inverted_detector}]
     expect "an inverted detector fails the lock case" [regexp -line {^FAIL inverted } $output]

@@ -27,6 +27,7 @@ module ks_plant (
   // unsettled decisions are unknown, or a seeded coin where the bench expects them
   bit  random_unsettled = 1'b0;
   bit  inverted = 1'b0;
+  bit  transparent_slave = 1'b0;
 
   longint cycles = 0;
   int     code_changes = 0;
@@ -113,7 +114,7 @@ module ks_plant (
 
   // slave code latch, shut while the slave is held outside acquisition
   always @(applied or slave_hold or latch_open) begin
-    if (latch_open || !slave_hold) slave_code = applied;
+    if (latch_open || !slave_hold || transparent_slave) slave_code = applied;
   end
 
   always @(applied) code_changes++;

@@ -3,11 +3,18 @@
 module tb_ks_logic;
 
   localparam logic [3:0] ADDR_MODE = 4'h0;
-  localparam logic [3:0] ADDR_U    = 4'h6;
-  localparam int         U_RESET   = 48;
+  localparam logic [3:0] ADDR_U      = 4'h6;
+  localparam logic [3:0] ADDR_STATUS = 4'h7;
+  localparam int         U_RESET     = 48;
+  localparam int         S_TRACK     = 5;
+  localparam int         S_REFINE    = 7;
 
   localparam int LOCK_CYCLES   = 384;
   localparam int RELOCK_CYCLES = 160;
+
+  // ck_div cycles
+  localparam int REFINE_START_CYCLES = 8;
+  localparam int CASE_CYCLES         = 60000;
 
   logic        rst_n = 1'b0;
   logic        standby = 1'b0;
@@ -114,10 +121,14 @@ module tb_ks_logic;
   int acquisitions = 0;
   int top_coarse_after = 0;
   int last_c = 0, last_x = 0;
+  logic [28:0] port_code;
 
+  // The code is copied before $isunknown for the same reason as the outputs above.
+  // A false hit here skips the edge on which a failed search starts tracking.
   always @(posedge ck_div) begin
     #1;
-    if (rst_n && !$isunknown({coarse, step_sel, fine_th, half})) begin
+    port_code = {coarse, step_sel, fine_th, half};
+    if (rst_n && !$isunknown(port_code)) begin
       if (coarse == 4'd0 && port_x() == 0 && !(last_c == 0 && last_x == 0 && phase == 0)) begin
         phase = 0;
         ramp_top = 0;
@@ -185,6 +196,7 @@ module tb_ks_logic;
 
   int  expect_c1, expect_x1, expect_x2, expect_u;
   bit  expect_fail;
+  bit  refined_now = 1'b0;
 
   // successive approximation: a trial that reads early stays in the result
   function automatic int search_result(input int c, input int top);
@@ -215,6 +227,26 @@ module tb_ks_logic;
     expect_fail = (!wide && expect_c1 < 2) || expect_x1 == top || expect_x2 == 0
                   || expect_x2 == top || expect_u <= 0 || expect_u >= 128;
     if (expect_fail) expect_u = U_RESET;
+    refined_now = 1'b0;
+  endtask
+
+  // expected refinement from the lock code: the edges at its coarse code and the
+  // one below, or one lower where x is within eight fine steps of the carry
+
+  int  refine_c1, refine_x1, refine_x2, expect_refined_u;
+  bit  expect_refine_fail;
+
+  task automatic expect_refinement(input int c, input int x);
+    bit wide;
+    int top;
+    wide = c == 15;
+    top = wide ? 255 : 127;
+    refine_c1 = (wide || x >= 16) ? c : c - 1;
+    refine_x1 = refine_c1 >= 1 ? search_result(refine_c1, top) : 0;
+    refine_x2 = refine_c1 >= 1 ? search_result(refine_c1 - 1, top) : 0;
+    expect_refined_u = refine_x2 - refine_x1;
+    expect_refine_fail = refine_c1 < 1 || refine_x1 == top || refine_x2 == top
+                         || expect_refined_u <= 0 || expect_refined_u >= 128;
   endtask
 
   // stimulus helpers
@@ -227,6 +259,16 @@ module tb_ks_logic;
     @(negedge ck_div);
     reg_we = 1'b0;
     reg_addr = ADDR_U;
+  endtask
+
+  // STATUS is read between edges, so every check at a rising edge still sees U
+  task automatic read_status(output logic [15:0] status);
+    @(negedge ck_div);
+    reg_addr = ADDR_STATUS;
+    #1;
+    status = reg_rdata;
+    reg_addr = ADDR_U;
+    #1;
   endtask
 
   task automatic release_reset();
@@ -250,38 +292,117 @@ module tb_ks_logic;
     cycles = plant.cycles - start;
   endtask
 
-  // after lock: refinement and the slave hold must end, and the lock must stay
+  // Refinement is due once after every full acquisition that calibrated. The master
+  // code leaves the lock code while the slave holds it, so the bench waits for the
+  // end before it disturbs the loop.
+  int refined_acquisition = 0;
+  int refinements = 0;
+  // a refinement takes 11,779 ck_div cycles, 13,461 at C = 15
+  int refine_limit = 15000;
+
+  task automatic finish_refinement();
+    bit          started, slave_moved, returned;
+    int          waited, cycles, unlocked, moves, first_move, lock_c, lock_x, u_before, u;
+    int          previous_c, previous_x;
+    logic [28:0] slave_start;
+    logic [15:0] status_start, status_end;
+    string       what;
+    if (acquisitions == refined_acquisition || cal_fail !== 1'b0) return;
+    refinements++;
+    what = "refinement";
+    if (refinements > 1) what = $sformatf("refinement%0d", refinements);
+    lock_c = coarse;
+    lock_x = port_x();
+    u_before = u_now();
+    expect_refinement(lock_c, lock_x);
+
+    waited = 0;
+    while (slave_hold !== 1'b1 && waited < REFINE_START_CYCLES) begin
+      @(posedge ck_div);
+      #1;
+      waited++;
+    end
+    started = slave_hold === 1'b1 && coarse == lock_c && port_x() == lock_x;
+    slave_start = plant.slave_code;
+    read_status(status_start);
+
+    cycles = 0;
+    unlocked = 0;
+    moves = 0;
+    first_move = 0;
+    slave_moved = 1'b0;
+    previous_c = lock_c;
+    previous_x = lock_x;
+    returned = 1'b0;
+    while (started && cycles < refine_limit) begin
+      @(posedge ck_div);
+      #1;
+      cycles++;
+      if (slave_hold !== 1'b1) begin
+        returned = coarse == previous_c && port_x() == previous_x;
+        break;
+      end
+      if (locked !== 1'b1 || lock_lost !== 1'b0 || latch_open !== 1'b0) unlocked++;
+      if (plant.slave_code !== slave_start) slave_moved = 1'b1;
+      if (coarse != previous_c || port_x() != previous_x) begin
+        if (moves == 0) first_move = cycles;
+        moves++;
+      end
+      previous_c = coarse;
+      previous_x = port_x();
+    end
+    if (slave_hold === 1'b0) refined_acquisition = acquisitions;
+    read_status(status_end);
+    u = u_now();
+
+    refined_now = !expect_refine_fail;
+    check(what, started && slave_hold === 1'b0 && unlocked == 0 && !slave_moved && returned
+          && first_move == 1 && status_start[6:4] == S_REFINE && status_start[8]
+          && !status_start[9] && !status_start[11] && status_end[6:4] == S_TRACK
+          && !status_end[8] && status_end[9] && status_end[10] == expect_refine_fail
+          && !status_end[11] && status_end[0]
+          && (expect_refine_fail ? u == u_before
+              : u >= expect_refined_u - 1 && u <= expect_refined_u + 1)
+          && brackets(coarse, port_x(), u, lock_periods),
+          $sformatf("slave_hold rose %0d cycles after lock and fell %0d cycles later (limit %0d), first move on cycle %0d, %0d moves, %0d cycles unlocked or with the latch open, slave %0s, STATUS %h then %h; edges at C=%0d and %0d, plant x1=%0d x2=%0d U=%0d%0s, U %0d to %0d, lock code C=%0d x=%0d, code after C=%0d x=%0d",
+                    waited, cycles, refine_limit, first_move, moves, unlocked,
+                    slave_moved ? "moved" : "held", status_start, status_end, refine_c1,
+                    refine_c1 - 1, refine_x1, refine_x2, expect_refined_u,
+                    expect_refine_fail ? " (refinement cannot succeed)" : "", u_before, u,
+                    lock_c, lock_x, coarse, port_x()));
+  endtask
+
+  // after lock: refinement must end, and the lock must stay
   bit lost_allowed = 1'b0;
 
   task automatic hold_lock(input int windows, output bit ok, output string detail);
-    int lost, refining, u;
+    int lost, u;
+    finish_refinement();
     lost = 0;
-    refining = 0;
-    repeat (2000) begin
-      @(posedge ck_div);
-      #1;
-      if (slave_hold === 1'b0 && locked === 1'b1) break;
-      refining++;
-    end
     repeat (4 * windows) begin
       @(posedge ck_div);
       #1;
       if ((lock_lost !== 1'b0 && !lost_allowed) || locked !== 1'b1 || latch_open !== 1'b0
-          || (slave_hold === 1'b0 && !brackets(coarse, port_x(), u_now(), lock_periods)))
+          || slave_hold !== 1'b0 || !brackets(coarse, port_x(), u_now(), lock_periods))
         lost++;
     end
     u = u_now();
-    ok = lost == 0 && slave_hold === 1'b0;
-    $sformat(detail, "%0d ck_div cycles to the end of refinement, %0d of %0d cycles unlocked, lost, with the latch open or off the edge, lock_lost=%b, C=%0d x=%0d U=%0d line %.2f ps for %0d x %.3f ps",
-             refining, lost, 4 * windows, lock_lost, coarse, port_x(), u,
+    ok = lost == 0;
+    $sformat(detail, "%0d of %0d cycles unlocked, lost, held, with the latch open or off the edge, lock_lost=%b, C=%0d x=%0d U=%0d line %.2f ps for %0d x %.3f ps",
+             lost, 4 * windows, lock_lost, coarse, port_x(), u,
              line_of(coarse * u + port_x(), u), lock_periods, plant.period_ps);
   endtask
 
   bit must_calibrate = 1'b0;
 
   task automatic check_acquisition(input string what);
-    int u;
+    int u, u_expected;
+    string refined;
     u = u_now();
+    u_expected = refined_now ? expect_refined_u : expect_u;
+    refined = "";
+    if (refined_now)
+      refined = $sformatf(", refined x1=%0d x2=%0d U=%0d", refine_x1, refine_x2, expect_refined_u);
     if (must_calibrate)
       check({what, "_calibrates"}, !expect_fail && cal_fail === 1'b0,
             $sformatf("cal_fail=%b, plant C1=%0d x1=%0d x2=%0d", cal_fail, expect_c1, expect_x1,
@@ -293,9 +414,9 @@ module tb_ks_logic;
             $sformatf("cal_fail=%b U=%0d, plant x1=%0d x2=%0d, calibration cannot succeed",
                       cal_fail, u, expect_x1, expect_x2));
     else
-      check({what, "_cal"}, cal_fail === 1'b0 && u >= expect_u - 1 && u <= expect_u + 1,
-            $sformatf("cal_fail=%b U=%0d, plant x1=%0d x2=%0d U=%0d (within one code)",
-                      cal_fail, u, expect_x1, expect_x2, expect_u));
+      check({what, "_cal"}, cal_fail === 1'b0 && u >= u_expected - 1 && u <= u_expected + 1,
+            $sformatf("cal_fail=%b U=%0d, plant x1=%0d x2=%0d U=%0d%0s (within one code)",
+                      cal_fail, u, expect_x1, expect_x2, expect_u, refined));
   endtask
 
   // lock from reset
@@ -505,6 +626,51 @@ module tb_ks_logic;
     check("hold", held, detail);
   endtask
 
+  // Standby partway through refinement puts the master back on the lock code. The
+  // exit re-searches around it and refines again from the new lock.
+  task automatic case_standby_refine();
+    bit ok, held, started, away, restored;
+    longint cycles;
+    int lock_c, lock_x, away_c, away_x, acquisitions_before;
+    logic [15:0] status;
+    string detail;
+    expect_acquisition();
+    release_reset();
+    wait_locked(LOCK_CYCLES, ok, cycles);
+    lock_c = coarse;
+    lock_x = port_x();
+    repeat (REFINE_START_CYCLES) @(posedge ck_div);
+    #1;
+    started = slave_hold === 1'b1;
+    repeat (4000) @(posedge ck_div);
+    #1;
+    away_c = coarse;
+    away_x = port_x();
+    away = away_c != lock_c || away_x != lock_x;
+    @(negedge ck_div);
+    standby = 1'b1;
+    repeat (8) @(posedge ck_div);
+    #1;
+    read_status(status);
+    restored = coarse == lock_c && port_x() == lock_x;
+    check("interrupted", started && away && restored && slave_hold === 1'b0
+          && latch_open === 1'b1 && locked === 1'b0 && status[6:4] == 0 && !status[9],
+          $sformatf("refinement %0s, C=%0d x=%0d before standby and C=%0d x=%0d in it against the lock code C=%0d x=%0d, slave_hold=%b latch_open=%b locked=%b, STATUS %h",
+                    started ? "started" : "did not start", away_c, away_x, coarse, port_x(),
+                    lock_c, lock_x, slave_hold, latch_open, locked, status));
+    repeat (32) @(posedge ck_div);
+    acquisitions_before = acquisitions;
+    @(negedge ck_div);
+    standby = 1'b0;
+    wait_locked(LOCK_CYCLES, ok, cycles);
+    check("relock", ok && cycles <= RELOCK_CYCLES && acquisitions == acquisitions_before,
+          $sformatf("relocked %0d input cycles after standby (limit %0d), full acquisitions %0d",
+                    cycles, RELOCK_CYCLES, acquisitions - acquisitions_before));
+    hold_lock(16, held, detail);
+    check("hold", held, detail);
+    check_acquisition("acquisition");
+  endtask
+
   // a period step too large to follow: sixteen moves one way raise lock_lost
   task automatic case_lock_lost(input real step_ps);
     bit ok, held, lost;
@@ -658,6 +824,8 @@ module tb_ks_logic;
     if ($value$plusargs("code_delay=%f", value)) plant.code_ps = value;
     if ($test$plusargs("random_unsettled")) plant.random_unsettled = 1'b1;
     if ($test$plusargs("inverted_detector")) plant.inverted = 1'b1;
+    if ($test$plusargs("transparent_slave")) plant.transparent_slave = 1'b1;
+    if ($value$plusargs("refine_limit=%d", count)) refine_limit = count;
     if ($test$plusargs("must_calibrate")) must_calibrate = 1'b1;
     if ($value$plusargs("seed=%d", count)) void'($urandom(count));
 
@@ -673,6 +841,7 @@ module tb_ks_logic;
       case_rate_change(value, $test$plusargs("reacquire"));
     else if (scenario == "standby_search")       case_standby_acquiring(1);
     else if (scenario == "standby_calibration")  case_standby_acquiring(2);
+    else if (scenario == "standby_refine")       case_standby_refine();
     else if (scenario == "lock_lost" && $value$plusargs("step=%f", value))
       case_lock_lost(value);
     else if (scenario == "reset_midrun")         case_reset_midrun();
@@ -688,8 +857,8 @@ module tb_ks_logic;
 
   // a case that hangs is cut off here and never reaches its done line
   initial begin
-    #50_000_000;
-    $display("FAIL %s timeout: the case ran past 50 us", name);
+    repeat (CASE_CYCLES) @(posedge ck_div);
+    $display("FAIL %s timeout: the case ran past %0d ck_div cycles", name, CASE_CYCLES);
     $finish;
   end
 
