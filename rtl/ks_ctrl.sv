@@ -264,6 +264,7 @@ module ks_ctrl #(
     logic [2:0]  ups;
     logic        refine_wide;
     logic [3:0]  refine_c1, refine_c2;
+    logic        refine_low;
     logic [8:0]  refine_x_start;
     logic [7:0]  refine_mask_start;
     logic [8:0]  return_x;
@@ -296,6 +297,8 @@ module ks_ctrl #(
     // where x sits within eight fine steps of the carry
     refine_c1         = (refine_wide || q.base_x[8:4] != 5'd0) ? q.base_c : q.base_c - 4'd1;
     refine_c2         = refine_c1 - 4'd1;
+    // no second coarse code below the lock code: C - 1 must not wrap to 15
+    refine_low        = (refine_wide || q.base_x[8:4] != 5'd0) ? (q.base_c == 4'd0) : (q.base_c <= 4'd1);
     refine_x_start    = refine_wide ? 9'h080 : 9'h040;
     refine_mask_start = refine_wide ? 8'h80 : 8'h40;
     return_x          = q.base_x - {2'b00, q.u_refined};
@@ -525,7 +528,7 @@ module ks_ctrl #(
         S_REFINE: begin
           case (q.refine_step)
             R_ENTER: begin
-              if (refine_c1 == 4'd0) begin
+              if (refine_low) begin
                 d.refine_ok = 1'b0;
                 d.refine_step = R_UPDATE;
               end else begin

@@ -207,6 +207,11 @@ class Controller:
         else:
             refine_c1 = (q["base_c"] - 1) & 0xF
         refine_c2 = (refine_c1 - 1) & 0xF
+        # no second coarse code below the lock code: C - 1 must not wrap to 15
+        if refine_wide or q["base_x"] >> 4:
+            refine_low = q["base_c"] == 0
+        else:
+            refine_low = q["base_c"] <= 1
         refine_x_start = 0x80 if refine_wide else 0x40
         return_x = (q["base_x"] - q["u_refined"]) & 0x1FF
 
@@ -379,7 +384,7 @@ class Controller:
         elif state == S_REFINE:
             step = q["refine_step"]
             if step == R_ENTER:
-                if refine_c1 == 0:
+                if refine_low:
                     d["refine_ok"] = 0
                     d["refine_step"] = R_UPDATE
                 else:
