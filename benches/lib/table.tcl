@@ -1,0 +1,445 @@
+# segment table: delays of segments in a chain, driven and loaded by like segments
+namespace eval table {
+    variable parts {coarse 15 step 7 fine 16 half 1}
+    variable clock_start 250e-12
+    variable edge 25e-12
+    # code change to the falling edge at the segment's input
+    variable settle 15e-12
+    variable margin 20e-12
+    variable pulse 156.25e-12
+}
+
+# raw code {C k f h} of a table row, and the row of a part and index
+proc table::raw {part index} {
+    switch -- $part {
+        coarse { return [list $index 0 0 0] }
+        step { return [list 0 $index 0 0] }
+        fine { return [list 0 0 $index 0] }
+        half { return [list 0 0 0 1] }
+    }
+    error "table: unknown part $part"
+}
+
+# raw code of a coarse code and x in half fine steps, as code::bits maps it
+proc table::raw_of {coarse x} {
+    if {$x == 256} {
+        return [list $coarse 7 16 0]
+    }
+    return [list $coarse [expr {$x / 32}] [expr {($x % 32) / 2}] [expr {$x % 2}]]
+}
+
+proc table::rows {} {
+    variable parts
+    set rows {}
+    foreach {part top} $parts {
+        for {set i [expr {$part eq "half" ? 1 : 0}]} {$i <= $top} {incr i} {
+            lappend rows [list $part $i]
+        }
+    }
+    return $rows
+}
+
+proc table::describe {raw} {
+    lassign $raw coarse step loads half
+    return "C $coarse tap $step loads $loads half $half"
+}
+
+# delay of a raw code from the parts, added up from code 0
+proc table::estimate {table raw {edge rise}} {
+    lassign $raw coarse step loads half
+    set base [dict get $table $edge coarse 0]
+    set delay [expr {[dict get $table $edge coarse $coarse] + [dict get $table $edge step $step] - $base
+                     + [dict get $table $edge fine $loads] - $base}]
+    if {$half} {
+        set delay [expr {$delay + [dict get $table $edge half 1] - $base}]
+    }
+    return $delay
+}
+
+# Time from the rising input edge until every node that the next code selects has
+# switched: the step chain runs on past the tap, and a bypassed coarse cell still
+# carries the edge. A code that selects a node still on its way makes a glitch.
+proc table::quiet {table raw next} {
+    lassign $raw coarse step
+    lassign $next next_coarse next_step
+    return [table::estimate $table [list [expr {$coarse | $next_coarse}] [expr {max($step, $next_step)}] 16 0]]
+}
+
+# the same for a segment not measured yet, half as long again as the first cut at ss_hot
+proc table::quiet_bound {raw next} {
+    lassign $raw coarse step
+    lassign $next next_coarse next_step
+    set coarse [expr {$coarse | $next_coarse}]
+    set step [expr {max($step, $next_step)}]
+    return [expr {(100 + 26 * $coarse + 16 * $step + 24) * 1e-12}]
+}
+
+# Times of one transient. A slot gives every segment of the chain one code, and
+# a segment's code changes while it is quiet with its output high, so the fine
+# node is low and a load switched on shares no charge with it. A low pulse of half
+# the 3.2 GHz period then runs down the chain. Source edges lead the edges they
+# cause at the first segment by lead, give or take spread. Without a table the
+# chain must be one segment long, timed by bounds.
+proc table::schedule {table slots lead spread} {
+    variable clock_start
+    variable edge
+    variable settle
+    variable margin
+    variable pulse
+    set count [llength [lindex $slots 0]]
+    if {$table eq "" && $count != 1} {
+        error "table: a chain of $count segments needs a table to time it"
+    }
+
+    # offsets of each segment's input behind the first, with their error
+    set arrivals {}
+    set quiets {}
+    foreach slot $slots next [concat [lrange $slots 1 end] [list [lindex $slots end]]] {
+        set rise 0.0
+        set fall 0.0
+        set error 0.0
+        set row {}
+        set quiet_row {}
+        foreach raw $slot raw_next $next {
+            lappend row [list $rise $fall $error]
+            if {$table eq ""} {
+                lappend quiet_row [table::quiet_bound $raw $raw_next]
+                continue
+            }
+            lappend quiet_row [expr {1.05 * [table::quiet $table $raw $raw_next] + 5e-12}]
+            set rise_delay [table::estimate $table $raw rise]
+            set fall_delay [table::estimate $table $raw fall]
+            set rise [expr {$rise + $rise_delay}]
+            set fall [expr {$fall + $fall_delay}]
+            set error [expr {$error + 0.03 * max($rise_delay, $fall_delay) + 3e-12}]
+        }
+        lappend arrivals $row
+        lappend quiets $quiet_row
+    }
+
+    # each slot's changes follow the last rising edge at each segment
+    set rise_at [expr {$clock_start + $edge / 2}]
+    set changes {}
+    set falls {}
+    set rises {}
+    for {set k 0} {$k <= [llength $slots]} {incr k} {
+        set previous [expr {max($k - 1, 0)}]
+        set row {}
+        set fall_at -1
+        for {set j 0} {$j < $count} {incr j} {
+            lassign [lindex $arrivals $previous $j] rise_offset fall_offset error
+            set change [expr {$rise_at + $lead + $spread + $rise_offset + $error + [lindex $quiets $previous $j] + $margin}]
+            lappend row $change
+            if {$k < [llength $slots]} {
+                lassign [lindex $arrivals $k $j] rise_offset fall_offset error
+                set fall_at [expr {max($fall_at, $change + $settle - $lead - $fall_offset + $error)}]
+            }
+        }
+        lappend changes $row
+        if {$k < [llength $slots]} {
+            lappend falls $fall_at
+            set rise_at [expr {$fall_at + $pulse}]
+            lappend rises $rise_at
+        }
+    }
+    return [dict create changes $changes falls $falls rises $rises]
+}
+
+# clock source: one rising edge to start, then a falling and a rising edge a slot
+proc table::clock_source {name times vdd} {
+    variable clock_start
+    variable edge
+    set points "0 0 $clock_start 0 [expr {$clock_start + $edge}] $vdd"
+    foreach fall [dict get $times falls] rise [dict get $times rises] {
+        append points " [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0"
+        append points " [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd"
+    }
+    return "$name src 0 pwl($points)"
+}
+
+# every code bit and its complement from its own source, code k from the k-th change
+proc table::code_sources {prefix raws changes vdd} {
+    set lines {}
+    set codes {}
+    foreach raw $raws {
+        lappend codes [code::raw {*}$raw]
+    }
+    foreach name [code::names] index [lsearch -all [code::names] *] {
+        foreach polarity {1 0} suffix {"" b} {
+            set previous [lindex $codes 0 $index]
+            set points "0 [expr {$previous == $polarity ? $vdd : 0}]"
+            for {set k 1} {$k < [llength $codes]} {incr k} {
+                set bit [lindex $codes $k $index]
+                if {$bit != $previous} {
+                    set at [lindex $changes $k]
+                    append points " $at [expr {$previous == $polarity ? $vdd : 0}] [expr {$at + 10e-12}] [expr {$bit == $polarity ? $vdd : 0}]"
+                    set previous $bit
+                }
+            }
+            lappend lines "vcode_$prefix$name$suffix $prefix$name$suffix 0 pwl($points)"
+        }
+    }
+    return $lines
+}
+
+# ports of a segment held at code 0
+proc table::held_ports {} {
+    set bits [code::raw 0 0 0 0]
+    set ports {}
+    foreach group [list {0 3} {4 11} {12 27} {28 28}] {
+        lassign $group from to
+        foreach polarity {1 0} {
+            for {set i $from} {$i <= $to} {incr i} {
+                lappend ports [expr {[lindex $bits $i] == $polarity ? "vdd" : "0"}]
+            }
+        }
+    }
+    return [join $ports " "]
+}
+
+# nodes of the chain: the first segment's input, then every segment's output
+proc table::nodes {count} {
+    set nodes {}
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend nodes line$j
+    }
+    return $nodes
+}
+
+proc table::deck {title slots times vdd max_step} {
+    set count [llength [lindex $slots 0]]
+    set changes [dict get $times changes]
+    set deck [spice::preamble $title]
+    lappend deck [spice::include analog/spice/ks_segment.sp]
+    lappend deck [spice::supply]
+    lappend deck [table::clock_source vck $times $vdd]
+    lappend deck "rsrc src ck_in 50"
+    lappend deck "xinbuf ck_in ck_drive vdd 0 ks_inbuf"
+    lappend deck "cdrive ck_drive 0 {1f*cfac*wire}"
+    lappend deck "xdrive ck_drive line0 [table::held_ports] vdd 0 ks_segment"
+    lappend deck "cline0 line0 0 {1f*cfac*wire}"
+    for {set j 0} {$j < $count} {incr j} {
+        set prefix s[expr {$j + 1}]_
+        lappend deck "xseg[expr {$j + 1}] line$j line[expr {$j + 1}] [spice::segment_ports $prefix] vdd 0 ks_segment"
+        lappend deck "cline[expr {$j + 1}] line[expr {$j + 1}] 0 {1f*cfac*wire}"
+        set raws {}
+        set times_j {}
+        foreach slot $slots row [lrange $changes 0 end-1] {
+            lappend raws [lindex $slot $j]
+            lappend times_j [lindex $row $j]
+        }
+        lappend deck {*}[table::code_sources $prefix $raws $times_j $vdd]
+    }
+    lappend deck "xnext line$count next_out [table::held_ports] vdd 0 ks_segment"
+    lappend deck "cnext next_out 0 {1f*cfac*wire}"
+    lappend deck "xnext_load next_out next_load vdd 0 ks_instage"
+    lappend deck "cnext_load next_load 0 {0.15f*cfac*wire}"
+    lappend deck ".tran 1p [tcl::mathfunc::max {*}[lindex $changes end]] 0 $max_step uic"
+    return $deck
+}
+
+# Delays of every slot at every segment from the edges at its input and output.
+# Each slot must hold exactly one falling and one rising edge at either end, a
+# falling edge first; anything else fails and names the code and the segment.
+proc table::delays {time waves level changes slots} {
+    variable clock_start
+    set count [expr {[llength $waves] - 1}]
+    set edges {}
+    foreach values $waves node [table::nodes $count] {
+        foreach direction {rise fall} {
+            set found {}
+            foreach t [measure::crossings $time $values $level $direction] {
+                if {$t > $clock_start} {
+                    lappend found $t
+                }
+            }
+            dict set edges $node $direction $found
+        }
+    }
+
+    # one rising edge to start, and nothing after a segment's last slot
+    for {set j 0} {$j < $count} {incr j} {
+        set first [lindex $changes 0 $j]
+        set last [lindex $changes end $j]
+        foreach node [list line$j line[expr {$j + 1}]] {
+            set before {}
+            foreach direction {rise fall} {
+                foreach t [dict get $edges $node $direction] {
+                    if {$t < $first} {
+                        lappend before $direction
+                    }
+                    if {$t >= $last} {
+                        error [format "table: %s has a %s edge at %.3f ns, after the last slot" $node $direction [expr {$t * 1e9}]]
+                    }
+                }
+            }
+            if {$before ne "rise"} {
+                error "table: $node has the edges {$before} before the first slot, not one rising edge"
+            }
+        }
+    }
+
+    set result {}
+    for {set k 0} {$k + 1 < [llength $changes]} {incr k} {
+        set row {}
+        for {set j 0} {$j < $count} {incr j} {
+            set from [expr {[lindex $changes $k $j] + 10e-12}]
+            set to [lindex $changes [expr {$k + 1}] $j]
+            set code [table::describe [lindex $slots $k $j]]
+            foreach name {input output} node [list line$j line[expr {$j + 1}]] {
+                foreach direction {rise fall} {
+                    set inside {}
+                    foreach t [dict get $edges $node $direction] {
+                        if {$t >= $from && $t < $to} {
+                            lappend inside $t
+                        }
+                    }
+                    if {[llength $inside] != 1} {
+                        error [format "table: code %s has %d %s edges at the %s of segment %d between %.3f and %.3f ns, not one" \
+                                   $code [llength $inside] $direction $name [expr {$j + 1}] [expr {$from * 1e9}] [expr {$to * 1e9}]]
+                    }
+                    set at($name,$direction) [lindex $inside 0]
+                }
+            }
+            if {!($at(input,fall) < $at(input,rise) && $at(output,fall) < $at(output,rise)
+                  && $at(input,fall) < $at(output,fall) && $at(input,rise) < $at(output,rise))} {
+                error "table: code $code has its edges out of order at segment [expr {$j + 1}]"
+            }
+            lappend row [list [expr {$at(output,rise) - $at(input,rise)}] [expr {$at(output,fall) - $at(input,fall)}] \
+                             $at(input,rise) $at(input,fall)]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# Run one transient over a list of slots, the first also as a warm-up. Returns
+# {rise fall} per segment and slot, and sets latency to the shortest and longest
+# time from a source edge to the edge it causes at the first segment.
+proc table::transient {name table slots lead spread vdd max_step {latency_var ""}} {
+    set slots [concat [list [lindex $slots 0]] $slots]
+    set times [table::schedule $table $slots $lead $spread]
+    set deck [table::deck "segment table, $name" $slots $times $vdd $max_step]
+    set nodes [table::nodes [llength [lindex $slots 0]]]
+    set vectors {}
+    foreach node $nodes {
+        lappend vectors v($node)
+    }
+    lappend deck ".control" "option method=trap" "run" "wrdata $name.wave [join $vectors]" ".endc" ".end"
+    spice::run $name $deck
+    set wave [measure::read_wrdata $name.wave $nodes]
+    set waves {}
+    foreach node $nodes {
+        lappend waves [dict get $wave $node]
+    }
+    set measured [table::delays [dict get $wave time] $waves [expr {$vdd / 2}] [dict get $times changes] $slots]
+    set result {}
+    set latencies {}
+    foreach row $measured fall [dict get $times falls] rise [dict get $times rises] {
+        set delays {}
+        foreach slot $row {
+            lappend delays [lrange $slot 0 1]
+        }
+        lappend result $delays
+        lassign [lindex $row 0] - - rise_at fall_at
+        lappend latencies [expr {$rise_at - $rise}] [expr {$fall_at - $fall}]
+    }
+    if {$latency_var ne ""} {
+        upvar $latency_var latency
+        set latency [list [tcl::mathfunc::min {*}$latencies] [tcl::mathfunc::max {*}$latencies]]
+    }
+    return [lrange $result 1 end]
+}
+
+# Slots of a chain from a list of raw codes, each {first index, codes}. Neighbouring
+# codes share a slot, so a slot is about as long as each of its codes needs. The
+# slots rise and fall again in delay, so the edges that open and close the run
+# cross a short chain.
+proc table::arrange {table raws count} {
+    set groups {}
+    for {set i 0} {$i < [llength $raws]} {incr i $count} {
+        set slot [lrange $raws $i [expr {$i + $count - 1}]]
+        while {[llength $slot] < $count} {
+            lappend slot [lindex $slot end]
+        }
+        set length 0.0
+        foreach raw $slot {
+            set length [expr {max($length, [table::estimate $table $raw])}]
+        }
+        lappend groups [list $length $i $slot]
+    }
+    set groups [lsort -real -index 0 $groups]
+    set order {}
+    foreach parity {0 1} {
+        set part {}
+        for {set g $parity} {$g < [llength $groups]} {incr g 2} {
+            lappend part [lrange [lindex $groups $g] 1 2]
+        }
+        lappend order {*}[expr {$parity ? [lreverse $part] : $part}]
+    }
+    return $order
+}
+
+# delays of a list of raw codes on a chain of segments, a code a segment and slot
+proc table::codes {name table raws count lead spread vdd max_step} {
+    set order [table::arrange $table $raws $count]
+    set slots {}
+    foreach group $order {
+        lappend slots [lindex $group 1]
+    }
+    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step] {
+        set i [lindex $group 0]
+        foreach pair $row {
+            set delay($i) $pair
+            incr i
+        }
+    }
+    set result {}
+    for {set i 0} {$i < [llength $raws]} {incr i} {
+        lappend result $delay($i)
+    }
+    return $result
+}
+
+# the parts table from one transient of one segment: every row, rising and falling
+proc table::measure {name vdd max_step {latency_var ""}} {
+    set rows [table::rows]
+    set slots {}
+    foreach row $rows {
+        lappend slots [list [table::raw {*}$row]]
+    }
+    # an input stage and a segment at code 0 lie between the source and the segment
+    set delays [table::transient $name "" $slots 30e-12 100e-12 $vdd $max_step latency]
+    if {$latency_var ne ""} {
+        upvar $latency_var latency_out
+        set latency_out $latency
+    }
+    set table [dict create]
+    foreach row $rows slot $delays {
+        lassign $row part index
+        lassign [lindex $slot 0] rise fall
+        dict set table rise $part $index $rise
+        dict set table fall $part $index $fall
+    }
+    return $table
+}
+
+proc table::write {path table corner} {
+    set lines [list "# kiel-strobe segment table, corner $corner, written by benches/lib/table.tcl (schematic)" "part,index,delay_ps"]
+    foreach edge {rise fall} prefix {"" fall_} {
+        foreach row [table::rows] {
+            lassign $row part index
+            if {![dict exists $table $edge $part $index]} {
+                error "table: no $edge delay for $part $index"
+            }
+            set delay [dict get $table $edge $part $index]
+            if {![string is double -strict $delay] || [catch {expr {$delay > 0}} positive] || !$positive} {
+                error "table: the $edge delay of $part $index is no positive number: $delay"
+            }
+            lappend lines [format "%s%s,%d,%.3f" $prefix $part $index [expr {$delay * 1e12}]]
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}

@@ -1,0 +1,313 @@
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from ks_model import line  # noqa: E402
+from standin_control import Controller  # noqa: E402
+
+# A linear segment: Tmin 50 ps, unit 12 ps, step 8 ps, sixteen loads of 0.5 ps, half 0.25 ps, so U = 48.
+TMIN, UNIT, STEP, FINE, HALF = 50.0, 12.0, 8.0, 0.5, 0.25
+
+
+def parts(coarse=None, fall_offset=None):
+    rise = {
+        "coarse": np.array(coarse if coarse is not None else [TMIN + UNIT * c for c in range(16)]),
+        "step": np.array([TMIN + STEP * k for k in range(8)]),
+        "fine": np.array([TMIN + FINE * f for f in range(17)]),
+        "half": TMIN + HALF,
+    }
+    fall = None
+    if fall_offset is not None:
+        fall = {key: value + fall_offset for key, value in rise.items()}
+    return {"rise": rise, "fall": fall}
+
+
+def table_text(table):
+    lines = ["# hand-written test table", "part,index,delay_ps"]
+    for edge, prefix in (("rise", ""), ("fall", "fall_")):
+        if table[edge] is None:
+            continue
+        for part in ("coarse", "step", "fine"):
+            for index, value in enumerate(table[edge][part]):
+                lines.append(f"{prefix}{part},{index},{value:.3f}")
+        lines.append(f"{prefix}half,1,{table[edge]['half']:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+class Files(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text, name="table.csv"):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+
+class ReadTable(Files):
+    def test_round_trip(self):
+        table = line.read_table(self.write(table_text(parts(fall_offset=-2.0))))
+        self.assertAlmostEqual(table["rise"]["coarse"][15], TMIN + 15 * UNIT)
+        self.assertAlmostEqual(table["rise"]["fine"][16], TMIN + 8.0)
+        self.assertAlmostEqual(table["rise"]["half"], TMIN + HALF)
+        self.assertAlmostEqual(table["fall"]["coarse"][0], TMIN - 2.0)
+
+    def test_falling_rows_optional(self):
+        self.assertIsNone(line.read_table(self.write(table_text(parts())))["fall"])
+
+    def test_missing_index_fails(self):
+        text = table_text(parts()).replace("fine,7,53.500\n", "")
+        with self.assertRaisesRegex(line.LineError, "fine lacks index 7"):
+            line.read_table(self.write(text))
+
+    def test_missing_part_fails(self):
+        text = "\n".join(row for row in table_text(parts()).splitlines() if not row.startswith("half"))
+        with self.assertRaisesRegex(line.LineError, "half lacks index 1"):
+            line.read_table(self.write(text))
+
+    def test_incomplete_falling_rows_fail(self):
+        text = table_text(parts(fall_offset=1.0)).replace("fall_step,3,75.000\n", "")
+        with self.assertRaisesRegex(line.LineError, "fall_step lacks index 3"):
+            line.read_table(self.write(text))
+
+    def test_duplicate_fails(self):
+        text = table_text(parts()) + "step,2,66.000\n"
+        with self.assertRaisesRegex(line.LineError, "twice"):
+            line.read_table(self.write(text))
+
+    def test_garbled_value_fails(self):
+        text = table_text(parts()).replace("coarse,3,86.000", "coarse,3,86.0.0")
+        with self.assertRaisesRegex(line.LineError, "no number"):
+            line.read_table(self.write(text))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(line.LineError):
+            line.read_table(os.path.join(self.folder.name, "none.csv"))
+
+    def test_measured_duplicate_and_garbled_fail(self):
+        good = "coarse,x,rise_ps,fall_ps\n3,10,90.0,91.0\n"
+        self.assertEqual(line.read_measured(self.write(good, "m.csv")), {(3, 10): (90.0, 91.0)})
+        with self.assertRaisesRegex(line.LineError, "twice"):
+            line.read_measured(self.write(good + "3,10,90.5,91.0\n", "m.csv"))
+        with self.assertRaisesRegex(line.LineError, "no number"):
+            line.read_measured(self.write(good + "4,10,nan0,91.0\n", "m.csv"))
+        with self.assertRaisesRegex(line.LineError, "outside"):
+            line.read_measured(self.write(good + "14,257,90.0,91.0\n", "m.csv"))
+
+
+class Codes(unittest.TestCase):
+    def test_raw(self):
+        self.assertEqual(line.raw(3, 0), (3, 0, 0, 0))
+        self.assertEqual(line.raw(3, 31), (3, 0, 15, 1))
+        self.assertEqual(line.raw(3, 32), (3, 1, 0, 0))
+        self.assertEqual(line.raw(15, 255), (15, 7, 15, 1))
+        self.assertEqual(line.raw(15, 256), (15, 7, 16, 0))
+
+    def test_split(self):
+        self.assertEqual(line.split(0, 48), (0, 0))
+        self.assertEqual(line.split(47, 48), (0, 47))
+        self.assertEqual(line.split(48, 48), (1, 0))
+        self.assertEqual(line.split(15 * 48 + 256, 48), (15, 256))
+        with self.assertRaises(line.LineError):
+            line.split(15 * 48 + 257, 48)
+
+    def test_additive_model(self):
+        segment = line.Segment(parts())
+        self.assertAlmostEqual(segment.delay(2, 33), TMIN + 2 * UNIT + STEP + HALF)
+        self.assertAlmostEqual(segment.delay(15, 256), TMIN + 15 * UNIT + 7 * STEP + 16 * FINE)
+        measured = line.Segment(parts(), {(2, 33): (99.0, 98.0)})
+        self.assertAlmostEqual(measured.delay(2, 33), 99.0)
+
+    def test_residual_of_measured_neighbours(self):
+        table = parts()
+        plain = line.Segment(table)
+        measured = {(5, 0): (plain.delay(5, 0) + 0.2, 0.0), (5, 1): (plain.delay(5, 1) + 0.2, 0.0),
+                    (5, 41): (plain.delay(5, 41) - 0.1, 0.0), (4, 47): (plain.delay(4, 47) + 0.3, 0.0)}
+        segment = line.Segment(table, measured)
+        self.assertAlmostEqual(segment.delay(5, 1) - plain.delay(5, 1), 0.2)
+        self.assertAlmostEqual(segment.delay(5, 21) - plain.delay(5, 21), 0.05)
+        self.assertAlmostEqual(segment.delay(5, 45) - plain.delay(5, 45), -0.1)
+        self.assertAlmostEqual(segment.delay(4, 3) - plain.delay(4, 3), 0.3)
+        self.assertAlmostEqual(segment.delay(6, 3) - plain.delay(6, 3), 0.0)
+        self.assertAlmostEqual(segment.delay_raw(5, 0, 10, 1), segment.delay(5, 21))
+        with self.assertRaises(line.LineError):
+            segment.delay_raw(5, 2, 16, 0)
+
+    def test_required_codes(self):
+        codes = set(line.required_codes([48]))
+        for c in range(1, 16):
+            self.assertTrue({(c - 1, 47), (c - 1, 46), (c, 0), (c, 1)} <= codes)
+        self.assertTrue({(0, 31), (0, 32), (7, 31), (7, 32), (15, 223), (15, 224), (15, 256)} <= codes)
+        self.assertNotIn((0, 63), codes)
+
+
+class Figures(unittest.TestCase):
+    def test_mux_offset(self):
+        for offset in (0.4, -0.4):
+            coarse = [47.0 + 11.5 * c + offset * bin(c).count("1") for c in range(16)]
+            t0, unit, m = line.mux_offset(coarse)
+            self.assertAlmostEqual(t0, 47.0)
+            self.assertAlmostEqual(unit, 11.5)
+            self.assertAlmostEqual(m, offset)
+
+    def test_mux_offset_carries(self):
+        # the carries come out u + m, u - m and u - 2m
+        coarse = [50.0 + 12.0 * c + 0.3 * bin(c).count("1") for c in range(16)]
+        self.assertAlmostEqual(coarse[1] - coarse[0], 12.3)
+        self.assertAlmostEqual(coarse[4] - coarse[3], 11.7)
+        self.assertAlmostEqual(coarse[8] - coarse[7], 11.4)
+        self.assertAlmostEqual(line.mux_offset(coarse)[2], 0.3)
+
+    def test_headroom(self):
+        self.assertAlmostEqual(line.headroom(60.0, 12.0), 6.125)
+        self.assertAlmostEqual(line.headroom(65.1, 17.5), -4.475)
+
+    def test_skew_worst_in_both_orders(self):
+        self.assertAlmostEqual(line.edge_skew([(50.0, 47.0), (280.0, 281.0)]), 3.0)
+        self.assertAlmostEqual(line.edge_skew([(50.0, 49.0), (280.0, 284.5)]), 4.5)
+        with self.assertRaises(line.LineError):
+            line.edge_skew([])
+
+    def test_linear_curve(self):
+        worst = line.worst_curve(line.Segment(parts()), [48], FINE)
+        self.assertAlmostEqual(worst["min"]["min_step"], HALF)
+        self.assertAlmostEqual(worst["max"]["max_step"], 0.5)
+
+    def test_gap_and_fold(self):
+        # the 4-unit cell 1 ps long: a gap of 1.25 ps at 3 to 4, a fold of 0.75 ps at 7 to 8
+        coarse = [TMIN + UNIT * c + (1.0 if c & 4 else 0.0) for c in range(16)]
+        worst = line.worst_curve(line.Segment(parts(coarse)), [48], FINE)
+        self.assertAlmostEqual(worst["max"]["max_step"], 2.5)
+        self.assertEqual(worst["max"]["max_at"], 4 * 48 - 1)
+        self.assertAlmostEqual(worst["min"]["min_step"], -0.75)
+        self.assertEqual(worst["min"]["min_at"], 8 * 48 - 1)
+
+    def test_worst_over_radixes_in_both_orders(self):
+        segment = line.Segment(parts())
+        for radixes in ([46, 48, 50], [50, 48, 46]):
+            worst = line.worst_curve(segment, radixes, FINE)
+            # U 46 leaves 12 - 45 * 0.25 = 0.75 ps at a carry; U 50 folds by 12 - 49 * 0.25 = -0.25 ps
+            self.assertAlmostEqual(worst["max"]["max_step"], 1.5)
+            self.assertEqual(worst["max"]["u"], 46)
+            self.assertAlmostEqual(worst["min"]["min_step"], -0.25)
+            self.assertEqual(worst["min"]["u"], 50)
+
+
+class Budget(unittest.TestCase):
+    def test_worst_curves_first_in_both_orders(self):
+        segment = line.Segment(parts())
+        for radixes in ([44, 46, 48, 50, 52], [52, 50, 48, 46, 44]):
+            chosen = line.measured_radixes(segment, radixes, FINE, 0)
+            # U 52 folds most and U 44 gaps most; a budget of no code keeps just those two
+            self.assertEqual(chosen, [52, 44])
+
+    def test_budget_fills_by_margin(self):
+        segment = line.Segment(parts())
+        chosen = line.measured_radixes(segment, [44, 47, 48, 52], FINE, 1000)
+        self.assertEqual(chosen, [52, 44, 47, 48])
+
+
+class Calibration(unittest.TestCase):
+    def test_u_of_a_linear_segment(self):
+        segment = line.Segment(parts())
+        results = line.calibrations(segment, Controller)
+        inside = [r for r in results if r["c1"] <= 15]
+        self.assertEqual({r["u"] for r in inside}, {48})
+        self.assertFalse(any(r["cal_fail"] for r in inside))
+
+    def test_u_of_a_long_unit(self):
+        coarse = [TMIN + 13.0 * c for c in range(16)]
+        segment = line.Segment(parts(coarse))
+        self.assertEqual(line.calibrate(segment, 4 * (TMIN + 13.0 * 4.5), Controller)["u"], 52)
+
+    def test_periods_cover_every_pair(self):
+        periods = line.calibration_periods(line.Segment(parts()))
+        self.assertEqual(sorted({c1 for c1, _, _ in periods}), list(range(2, 17)))
+        for c1, fraction, period in periods:
+            if c1 <= 15:
+                self.assertTrue(4 * (TMIN + UNIT * (c1 - 1)) < period < 4 * (TMIN + UNIT * c1))
+
+    def test_figures(self):
+        table = parts(fall_offset=-1.5)
+        measured = {code: (line.Segment(table).delay(*code), 0.0) for code in line.required_codes([48])}
+        measured[(15, 256)] = (TMIN + 15 * UNIT + 7 * STEP + 16 * FINE, TMIN + 15 * UNIT + 7 * STEP + 16 * FINE + 2.5)
+        result, _, _ = line.figures(table, measured, Controller)
+        self.assertAlmostEqual(result["min_delay_ps"], TMIN)
+        self.assertAlmostEqual(result["max_delay_ps"], 294.0)
+        self.assertAlmostEqual(result["edge_skew_ps"], 2.5)
+        self.assertAlmostEqual(result["headroom_ps"], 78.125 - TMIN - UNIT)
+        self.assertAlmostEqual(result["unit_ps"], UNIT)
+        self.assertAlmostEqual(result["fine_ps"], FINE)
+        self.assertAlmostEqual(result["sixteen_loads_lsb"], 0.0)
+        self.assertAlmostEqual(result["mux_offset_ps"], 0.0)
+        self.assertAlmostEqual(result["cal_min_step_ps"], HALF)
+
+    def test_unmeasured_carry_fails(self):
+        table = parts(fall_offset=0.0)
+        measured = {code: (line.Segment(table).delay(*code), 0.0) for code in line.required_codes([48])}
+        del measured[(6, 47)]
+        with self.assertRaisesRegex(line.LineError, "C 6 x 47"):
+            line.figures(table, measured, Controller)
+
+
+class CommandLine(Files):
+    def run_main(self, arguments):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            status = line.main(arguments)
+        return status, output.getvalue()
+
+    def test_figures_printed(self):
+        table = parts(fall_offset=-1.0)
+        segment = line.Segment(table)
+        rows = ["coarse,x,rise_ps,fall_ps"]
+        for coarse, x in line.required_codes([48]):
+            rows.append(f"{coarse},{x},{segment.delay(coarse, x):.3f},{segment.delay(coarse, x) - 1.0:.3f}")
+        table_path = self.write(table_text(table))
+        measured_path = self.write("\n".join(rows) + "\n", "measured.csv")
+        original = line._controller_class
+        line._controller_class = lambda: Controller
+        try:
+            status, output = self.run_main(["figures", "--table", table_path, "--measured", measured_path])
+        finally:
+            line._controller_class = original
+        self.assertEqual(status, 0, output)
+        self.assertIn("min_delay_ps = 50.000\n", output)
+        self.assertIn("cal_max_step_lsb = 0.500\n", output)
+        self.assertIn("edge_skew_ps = 1.000\n", output)
+        self.assertIn("radixes_found = 1\n", output)
+
+    def test_garbled_table_fails(self):
+        path = self.write(table_text(parts()).replace("step,5,90.000", "step,5,ninety"))
+        status, output = self.run_main(["plan", "--table", path])
+        self.assertEqual(status, 1)
+        self.assertIn("no number", output)
+
+    def test_missing_controller_fails(self):
+        original = line._controller_class
+
+        def missing():
+            raise line.LineError("the controller model ks_model.control cannot be imported (test)")
+        line._controller_class = missing
+        try:
+            status, output = self.run_main(["check"])
+        finally:
+            line._controller_class = original
+        self.assertEqual(status, 1)
+        self.assertIn("cannot be imported", output)
+
+
+if __name__ == "__main__":
+    unittest.main()

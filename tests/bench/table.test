@@ -1,0 +1,221 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+foreach library {measure code spice table} {
+    source [file join $root benches lib $library.tcl]
+}
+
+# a logic wave with 10 ps linear edges, sampled every picosecond; edges are {time rise|fall}
+proc logic_wave {edges stop} {
+    set values {}
+    set time {}
+    set level 0.0
+    set index 0
+    for {set step 0} {$step * 1e-12 <= $stop} {incr step} {
+        set t [expr {$step * 1e-12}]
+        set v 0.0
+        foreach edge $edges {
+            lassign $edge at direction
+            set fraction [expr {min(max(($t - $at) / 10e-12 + 0.5, 0.0), 1.0)}]
+            set v [expr {$direction eq "rise" ? $v + 0.7 * $fraction : $v - 0.7 * $fraction}]
+        }
+        lappend time $t
+        lappend values $v
+    }
+    return [list $time $values]
+}
+
+# waves of a chain: a start-up rise, then per slot a falling edge 30 ps after the
+# first segment's change and a rising edge 170 ps later; delays are {rise fall} per
+# slot and segment
+proc chain_waves {changes delays {extra {}}} {
+    set count [llength [lindex $delays 0]]
+    set edges [list [list [list 300e-12 rise]]]
+    for {set j 1} {$j <= $count} {incr j} {
+        lappend edges [list [list [expr {300e-12 + 60e-12 * $j}] rise]]
+    }
+    foreach row [lrange $changes 0 end-1] slot $delays {
+        set fall [expr {[lindex $row 0] + 30e-12}]
+        set rise [expr {$fall + 170e-12}]
+        lset edges 0 [concat [lindex $edges 0] [list [list $fall fall] [list $rise rise]]]
+        for {set j 1} {$j <= $count} {incr j} {
+            lassign [lindex $slot [expr {$j - 1}]] rise_delay fall_delay
+            set fall [expr {$fall + $fall_delay}]
+            set rise [expr {$rise + $rise_delay}]
+            lset edges $j [concat [lindex $edges $j] [list [list $fall fall] [list $rise rise]]]
+        }
+    }
+    lset edges end [concat [lindex $edges end] $extra]
+    set waves {}
+    foreach node $edges {
+        lassign [logic_wave $node [tcl::mathfunc::max {*}[lindex $changes end]]] time values
+        lappend waves $values
+    }
+    return [list $time $waves]
+}
+
+set changes {400e-12 800e-12 1200e-12 1600e-12}
+set one {}
+foreach change $changes {
+    lappend one [list $change]
+}
+set slots {{{0 0 0 0}} {{3 0 0 0}} {{0 7 16 0}}}
+
+test delays-known "rising and falling delays of every slot, unequal so a swap shows" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
+    set result {}
+    foreach row [table::delays $time $waves 0.35 $one $slots] {
+        set slot [lindex $row 0]
+        lappend result [format "%.2f %.2f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
+    }
+    set result
+} -result {{50.00 47.00} {86.00 91.00} {120.00 118.00}}
+
+test delays-input-times "the input edge times come back for the latency" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
+    set slot [lindex [table::delays $time $waves 0.35 $one $slots] 1 0]
+    format "%.1f %.1f" [expr {[lindex $slot 2] * 1e12}] [expr {[lindex $slot 3] * 1e12}]
+} -result {1000.0 830.0}
+
+test delays-chain "each segment of a chain is measured in its own windows" -body {
+    set changes2 {{400e-12 460e-12} {800e-12 890e-12} {1200e-12 1290e-12}}
+    set slots2 {{{0 0 0 0} {1 0 0 0}} {{2 0 0 0} {3 0 0 0}}}
+    lassign [chain_waves $changes2 {{{50e-12 48e-12} {62e-12 61e-12}} {{74e-12 72e-12} {86e-12 83e-12}}}] time waves
+    set result {}
+    foreach row [table::delays $time $waves 0.35 $changes2 $slots2] {
+        foreach slot $row {
+            lappend result [format "%.1f/%.1f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
+        }
+    }
+    set result
+} -result {50.0/48.0 62.0/61.0 74.0/72.0 86.0/83.0}
+
+test delays-chain-late "an edge that reaches the second segment after its next change fails there" -body {
+    set changes2 {{400e-12 460e-12} {800e-12 690e-12} {1200e-12 1290e-12}}
+    set slots2 {{{0 0 0 0} {1 0 0 0}} {{2 0 0 0} {3 0 0 0}}}
+    lassign [chain_waves $changes2 {{{50e-12 48e-12} {62e-12 61e-12}} {{74e-12 72e-12} {86e-12 83e-12}}}] time waves
+    table::delays $time $waves 0.35 $changes2 $slots2
+} -returnCodes error -match glob -result {table: code C 1 tap 0 loads 0 half 0 has 0 rise edges at the output of segment 2*}
+
+test delays-lost-edge "an output edge that never comes fails and names the code" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{250e-12 91e-12}} {{120e-12 118e-12}}}] time waves
+    table::delays $time $waves 0.35 $one $slots
+} -returnCodes error -match glob -result {table: code C 3 tap 0 loads 0 half 0 has 0 rise edges at the output of segment 1*}
+
+test delays-extra-edge "a glitch on the output fails and names the code" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}} \
+                 {{1550e-12 fall} {1575e-12 rise}}] time waves
+    table::delays $time $waves 0.35 $one $slots
+} -returnCodes error -match glob -result {table: code C 0 tap 7 loads 16 half 0 has 2 rise edges*}
+
+test delays-edge-after "an edge after the last slot fails" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
+    table::delays $time $waves 0.35 [lreplace $one end end {1500e-12}] $slots
+} -returnCodes error -match glob -result {table: line1 has a rise edge at 1.520 ns, after the last slot}
+
+test delays-no-start "a line that never rose before the first slot fails" -body {
+    lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}} \
+                 {{370e-12 fall}}] time waves
+    table::delays $time $waves 0.35 $one $slots
+} -returnCodes error -match glob -result {table: line1 has the edges {rise fall} before the first slot*}
+
+test delays-garbled "time and values of unequal length fail" -body {
+    table::delays {0 1e-12 2e-12} {{0 0.7} {0 0.7 0}} 0.35 $one $slots
+} -returnCodes error -match glob -result {measure: time and values differ in length}
+
+test schedule-bounds "one segment timed by bounds: settle, pulse, spread, quiet time and margin" -body {
+    set times [table::schedule "" {{{0 0 0 0}} {{0 2 0 0}}} 30e-12 100e-12]
+    set result {}
+    foreach name {changes falls rises} {
+        set values {}
+        foreach value [join [dict get $times $name]] {
+            lappend values [format %.2f [expr {$value * 1e12}]]
+        }
+        lappend result $values
+    }
+    set result
+} -result {{568.50 1015.75 1463.00} {553.50 1000.75} {709.75 1157.00}}
+
+test schedule-chain-needs-table "a chain cannot be timed by bounds" -body {
+    table::schedule "" {{{0 0 0 0} {1 0 0 0}}} 30e-12 100e-12
+} -returnCodes error -result {table: a chain of 2 segments needs a table to time it}
+
+set parts [dict create]
+foreach {part values} {coarse {50 62 74 86 98 110 122 134 146 158 170 182 194 206 218 230}
+    step {50 58 66 74 82 90 98 106} fine {50 50.5 51 51.5 52 52.5 53 53.5 54 54.5 55 55.5 56 56.5 57 57.5 58}
+    half {_ 50.25}} {
+    foreach value $values index [lsearch -all $values *] {
+        if {$value ne "_"} {
+            dict set parts rise $part $index [expr {$value * 1e-12}]
+            dict set parts fall $part $index [expr {($value - 1.5) * 1e-12}]
+        }
+    }
+}
+
+test estimate-sum "a code's delay adds the parts' steps to Tmin" -body {
+    format %.2f [expr {[table::estimate $parts {3 2 5 1}] * 1e12}]
+} -result 104.75
+
+test quiet-next "the nodes that the next code selects must have switched" -body {
+    list [format %.1f [expr {[table::quiet $parts {0 0 0 0} {0 2 0 0}] * 1e12}]] \
+        [format %.1f [expr {[table::quiet $parts {0 5 0 0} {0 2 0 0}] * 1e12}]] \
+        [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]]
+} -result {74.0 98.0 150.0}
+
+test schedule-chain "the second segment changes once the edge has passed the first and itself" -body {
+    set times [table::schedule $parts {{{0 0 0 0} {3 0 0 0}}} 0 0]
+    set result {}
+    foreach name {changes falls rises} {
+        set values {}
+        foreach value [join [dict get $times $name]] {
+            lappend values [format %.2f [expr {$value * 1e12}]]
+        }
+        lappend result $values
+    }
+    set result
+} -result {{348.40 440.70 653.85 746.15} 411.70 567.95}
+
+test arrange-chain "four codes a slot, padded at the end, slots rising then falling in delay" -body {
+    set raws {{0 0 0 0} {1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 0 0 0} {6 0 0 0} {7 0 0 0}
+        {8 0 0 0} {9 0 0 0} {10 0 0 0} {11 0 0 0} {12 0 0 0} {13 0 0 0}}
+    set result {}
+    foreach group [table::arrange $parts $raws 4] {
+        lappend result [lindex $group 0] [lindex $group 1 end 0]
+    }
+    set result
+} -result {0 3 8 11 12 13 4 7}
+
+test raw-of-x "x maps to tap, loads and half, with the top at 256" -body {
+    list [table::raw_of 4 0] [table::raw_of 4 63] [table::raw_of 15 256]
+} -result {{4 0 0 0} {4 1 15 1} {15 7 16 0}}
+
+test held-ports "the drive and load segments hold code 0" -body {
+    set ports [table::held_ports]
+    list [llength $ports] [lrange $ports 0 7] [lrange $ports 8 9] [lrange $ports 16 17] [lrange $ports 56 57]
+} -result {58 {0 0 0 0 vdd vdd vdd vdd} {vdd 0} {0 vdd} {0 vdd}}
+
+test write-csv "the table file has every row in ps, rising rows then falling" -setup {
+    set path [file join [temporaryDirectory] table_test.csv]
+} -body {
+    table::write $path $parts tt
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [llength $lines] [lindex $lines 1] [lindex $lines 2] [lindex $lines 43] [lindex $lines 44] [lindex $lines end]
+} -cleanup {
+    file delete $path
+} -result {86 part,index,delay_ps coarse,0,50.000 half,1,50.250 fall_coarse,0,48.500 fall_half,1,48.750}
+
+test write-missing "a missing row fails" -body {
+    set broken $parts
+    dict unset broken fall step 4
+    table::write [file join [temporaryDirectory] broken.csv] $broken tt
+} -returnCodes error -result {table: no fall delay for step 4}
+
+test write-garbled "a delay that is no number fails" -body {
+    set broken $parts
+    dict set broken rise fine 3 nan
+    table::write [file join [temporaryDirectory] broken.csv] $broken tt
+} -returnCodes error -result {table: the rise delay of fine 3 is no positive number: nan}
+
+cleanupTests
