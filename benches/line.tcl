@@ -7,14 +7,19 @@ source [file join $root benches lib code.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib table.tcl]
 
+set part [expr {[llength $argv] > 0 ? [lindex $argv 0] : "all"}]
+if {[llength $argv] > 1 || $part ni {all table}} {
+    error "line: the argument must be all or table, not $argv"
+}
+foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        error "line: \$$name is not set"
+    }
+}
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 set max_step 1.5e-12
-set part [expr {[llength $argv] > 0 ? [lindex $argv 0] : "all"}]
-if {$part ni {all table}} {
-    error "line: the argument must be table or nothing, not $part"
-}
 cd $dir
 set cpu_start [spice::cpu_seconds]
 set python [list env PYTHONPATH=[file join $root model][expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}] \
@@ -39,25 +44,13 @@ if {$part eq "table"} {
 # Codes of the calibrated curve: every carry for each U that calibration finds,
 # measured until no code is missing. A measured carry can move U, which adds codes.
 set measured_path [file join $dir measured_$corner.csv]
-set handle [open $measured_path w]
-puts $handle "coarse,x,rise_ps,fall_ps"
-close $handle
+table::append_measured $measured_path {} {}
 set lead [expr {[lindex $latency 0] - 5e-12}]
 set spread [expr {[lindex $latency 1] - [lindex $latency 0] + 10e-12}]
 # four segments a transient, each driven and loaded by like segments, as in the master line
 set chain 4
 for {set round 1} {1} {incr round} {
-    set plan [exec {*}$python plan --table $table_path --measured $measured_path 2>@1]
-    set codes {}
-    foreach row [split $plan \n] {
-        if {[regexp {^code (\d+) (\d+)$} $row -> coarse x]} {
-            lappend codes [list $coarse $x]
-        } elseif {[string match "line: *" $row]} {
-            puts $row
-        } else {
-            error "line: the plan printed a line that is no code: $row"
-        }
-    }
+    set codes [table::plan_codes [exec {*}$python plan --table $table_path --measured $measured_path 2>@1]]
     if {[llength $codes] == 0} {
         break
     }
@@ -70,13 +63,7 @@ for {set round 1} {1} {incr round} {
         lappend raws [table::raw_of {*}$pair]
     }
     set name carries_$round
-    set delays [table::codes $name $table $raws $chain $lead $spread $vdd $max_step]
-    set handle [open $measured_path a]
-    foreach pair $codes delay $delays {
-        lassign $delay rise fall
-        puts $handle [format "%d,%d,%.3f,%.3f" {*}$pair [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
-    }
-    close $handle
+    table::append_measured $measured_path $codes [table::codes $name $table $raws $chain $lead $spread $vdd $max_step]
     puts [format "line: %s measured %d codes, %.0f s of CPU so far" $name [llength $codes] [expr {[spice::cpu_seconds] - $cpu_start}]]
 }
 

@@ -22,6 +22,10 @@ proc table::raw {part index} {
 
 # raw code of a coarse code and x in half fine steps, as code::bits maps it
 proc table::raw_of {coarse x} {
+    if {![string is integer -strict $coarse] || ![string is integer -strict $x]
+        || $coarse < 0 || $coarse > 15 || $x < 0 || $x > 256} {
+        error "table: C $coarse x $x lies outside 0..15, 0..256"
+    }
     if {$x == 256} {
         return [list $coarse 7 16 0]
     }
@@ -62,7 +66,8 @@ proc table::estimate {table raw {edge rise}} {
 proc table::quiet {table raw next} {
     lassign $raw coarse step
     lassign $next next_coarse next_step
-    return [table::estimate $table [list [expr {$coarse | $next_coarse}] [expr {max($step, $next_step)}] 16 0]]
+    set selected [table::estimate $table [list [expr {$coarse | $next_coarse}] [expr {max($step, $next_step)}] 0 0]]
+    return [expr {max([table::estimate $table $raw], $selected)}]
 }
 
 # the same for a segment not measured yet, half as long again as the first cut at ss_hot
@@ -440,6 +445,43 @@ proc table::write {path table corner} {
         }
     }
     set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# codes {C x} from the curve analysis's plan; its own lines are passed on
+proc table::plan_codes {text} {
+    set codes {}
+    foreach row [split [string trim $text] \n] {
+        if {[regexp {^code (\d+) (\d+)$} $row -> coarse x]} {
+            table::raw_of $coarse $x
+            lappend codes [list $coarse $x]
+        } elseif {[string match "line: *" $row]} {
+            puts $row
+        } elseif {$row ne ""} {
+            error "table: the plan printed a line that is no code: $row"
+        }
+    }
+    return $codes
+}
+
+# measured codes for the curve analysis, in ps; no codes starts the file
+proc table::append_measured {path codes delays} {
+    if {[llength $codes] != [llength $delays]} {
+        error "table: [llength $codes] codes but [llength $delays] delays"
+    }
+    if {[llength $codes] == 0} {
+        set handle [open $path w]
+        puts $handle "coarse,x,rise_ps,fall_ps"
+        close $handle
+        return
+    }
+    set lines {}
+    foreach pair $codes delay $delays {
+        lassign $delay rise fall
+        lappend lines [format "%d,%d,%.3f,%.3f" {*}$pair [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
+    }
+    set handle [open $path a]
     puts $handle [join $lines \n]
     close $handle
 }

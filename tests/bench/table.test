@@ -156,11 +156,11 @@ test estimate-sum "a code's delay adds the parts' steps to Tmin" -body {
     format %.2f [expr {[table::estimate $parts {3 2 5 1}] * 1e12}]
 } -result 104.75
 
-test quiet-next "the nodes that the next code selects must have switched" -body {
+test quiet-next "the edge has left and the nodes that the next code selects have switched" -body {
     list [format %.1f [expr {[table::quiet $parts {0 0 0 0} {0 2 0 0}] * 1e12}]] \
         [format %.1f [expr {[table::quiet $parts {0 5 0 0} {0 2 0 0}] * 1e12}]] \
         [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]]
-} -result {74.0 98.0 150.0}
+} -result {66.0 90.0 142.0}
 
 test schedule-chain "the second segment changes once the edge has passed the first and itself" -body {
     set times [table::schedule $parts {{{0 0 0 0} {3 0 0 0}}} 0 0]
@@ -173,7 +173,7 @@ test schedule-chain "the second segment changes once the edge has passed the fir
         lappend result $values
     }
     set result
-} -result {{348.40 440.70 653.85 746.15} 411.70 567.95}
+} -result {{340.00 432.30 637.05 729.35} 403.30 559.55}
 
 test arrange-chain "four codes a slot, padded at the end, slots rising then falling in delay" -body {
     set raws {{0 0 0 0} {1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 0 0 0} {6 0 0 0} {7 0 0 0}
