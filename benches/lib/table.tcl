@@ -5,7 +5,7 @@ namespace eval table {
     variable edge 25e-12
     # code change to the falling edge at the segment's input
     variable settle 15e-12
-    variable margin 20e-12
+    variable margin 15e-12
     variable pulse 156.25e-12
 }
 
@@ -60,23 +60,41 @@ proc table::estimate {table raw {edge rise}} {
     return $delay
 }
 
-# Time from the rising input edge until every node that the next code selects has
-# switched: the step chain runs on past the tap, and a bypassed coarse cell still
-# carries the edge. A code that selects a node still on its way makes a glitch.
+# Time from the rising input edge until the edge has left and every node that the
+# next code selects has switched: the step chain runs on past the tap, and a coarse
+# cell outside the path still carries the edge. A code that selects a node still on
+# its way makes a glitch. A cell taken into the path settles when the cells above
+# it and itself have passed the edge.
 proc table::quiet {table raw next} {
     lassign $raw coarse step
     lassign $next next_coarse next_step
-    set selected [table::estimate $table [list [expr {$coarse | $next_coarse}] [expr {max($step, $next_step)}] 0 0]]
-    return [expr {max([table::estimate $table $raw], $selected)}]
+    set quiet [expr {max([table::estimate $table $raw], [table::estimate $table [list $coarse [expr {max($step, $next_step)}] 0 0]])}]
+    foreach cell [table::new_cells $coarse $next_coarse] {
+        set quiet [expr {max($quiet, [table::estimate $table [list $cell 0 0 0]])}]
+    }
+    return $quiet
 }
 
 # the same for a segment not measured yet, half as long again as the first cut at ss_hot
 proc table::quiet_bound {raw next} {
-    lassign $raw coarse step
+    lassign $raw coarse step loads half
     lassign $next next_coarse next_step
-    set coarse [expr {$coarse | $next_coarse}]
-    set step [expr {max($step, $next_step)}]
-    return [expr {(100 + 26 * $coarse + 16 * $step + 24) * 1e-12}]
+    set quiet [expr {100 + 26 * $coarse + 16 * max($step, $next_step) + 1.5 * $loads + $half}]
+    foreach cell [table::new_cells $coarse $next_coarse] {
+        set quiet [expr {max($quiet, 100 + 26 * $cell)}]
+    }
+    return [expr {$quiet * 1e-12}]
+}
+
+# for each coarse cell that the next code adds, the code of the cells above it and itself
+proc table::new_cells {coarse next_coarse} {
+    set cells {}
+    foreach bit {3 2 1 0} {
+        if {($next_coarse >> $bit) & 1 && !(($coarse >> $bit) & 1)} {
+            lappend cells [expr {($coarse & ~((2 << $bit) - 1)) | (1 << $bit)}]
+        }
+    }
+    return $cells
 }
 
 # Times of one transient. A slot gives every segment of the chain one code, and

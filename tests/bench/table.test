@@ -134,7 +134,7 @@ test schedule-bounds "one segment timed by bounds: settle, pulse, spread, quiet 
         lappend result $values
     }
     set result
-} -result {{568.50 1015.75 1463.00} {553.50 1000.75} {709.75 1157.00}}
+} -result {{539.50 957.75 1376.00} {524.50 942.75} {680.75 1099.00}}
 
 test schedule-chain-needs-table "a chain cannot be timed by bounds" -body {
     table::schedule "" {{{0 0 0 0} {1 0 0 0}}} 30e-12 100e-12
@@ -160,7 +160,7 @@ test quiet-next "the edge has left and the nodes that the next code selects have
     list [format %.1f [expr {[table::quiet $parts {0 0 0 0} {0 2 0 0}] * 1e12}]] \
         [format %.1f [expr {[table::quiet $parts {0 5 0 0} {0 2 0 0}] * 1e12}]] \
         [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]]
-} -result {66.0 90.0 142.0}
+} -result {66.0 90.0 98.0}
 
 test schedule-chain "the second segment changes once the edge has passed the first and itself" -body {
     set times [table::schedule $parts {{{0 0 0 0} {3 0 0 0}}} 0 0]
@@ -173,7 +173,7 @@ test schedule-chain "the second segment changes once the edge has passed the fir
         lappend result $values
     }
     set result
-} -result {{340.00 432.30 637.05 729.35} 403.30 559.55}
+} -result {{335.00 427.30 627.05 719.35} 398.30 554.55}
 
 test arrange-chain "four codes a slot, padded at the end, slots rising then falling in delay" -body {
     set raws {{0 0 0 0} {1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 0 0 0} {6 0 0 0} {7 0 0 0}
@@ -184,6 +184,10 @@ test arrange-chain "four codes a slot, padded at the end, slots rising then fall
     }
     set result
 } -result {0 3 8 11 12 13 4 7}
+
+test new-cells "a cell taken into the path waits for the cells above it" -body {
+    list [table::new_cells 7 8] [table::new_cells 3 12] [table::new_cells 9 13] [table::new_cells 13 9]
+} -result {8 {8 4} 12 {}}
 
 test raw-of-x "x maps to tap, loads and half, with the top at 256" -body {
     list [table::raw_of 4 0] [table::raw_of 4 63] [table::raw_of 15 256]
