@@ -140,8 +140,19 @@ proc table::schedule {table slots lead spread} {
         lappend quiets $quiet_row
     }
 
+    # Every node starts from zero with the supply ramp, and a chain takes as long as
+    # its delay to settle, so the first edge waits for that before it starts.
+    set start $clock_start
+    if {$table ne ""} {
+        set chain 0.0
+        foreach raw [lindex $slots 0] {
+            set chain [expr {$chain + [table::estimate $table $raw]}]
+        }
+        set start [expr {$start + 1.5 * $chain}]
+    }
+
     # each slot's changes follow the last rising edge at each segment
-    set rise_at [expr {$clock_start + $edge / 2}]
+    set rise_at [expr {$start + $edge / 2}]
     set changes {}
     set falls {}
     set rises {}
@@ -165,14 +176,14 @@ proc table::schedule {table slots lead spread} {
             lappend rises $rise_at
         }
     }
-    return [dict create changes $changes falls $falls rises $rises]
+    return [dict create start $start changes $changes falls $falls rises $rises]
 }
 
 # clock source: one rising edge to start, then a falling and a rising edge a slot
 proc table::clock_source {name times vdd} {
-    variable clock_start
     variable edge
-    set points "0 0 $clock_start 0 [expr {$clock_start + $edge}] $vdd"
+    set start [dict get $times start]
+    set points "0 0 $start 0 [expr {$start + $edge}] $vdd"
     foreach fall [dict get $times falls] rise [dict get $times rises] {
         append points " [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0"
         append points " [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd"
@@ -264,15 +275,15 @@ proc table::deck {title slots times vdd max_step} {
 # Delays of every slot at every segment from the edges at its input and output.
 # Each slot must hold exactly one falling and one rising edge at either end, a
 # falling edge first; anything else fails and names the code and the segment.
-proc table::delays {time waves level changes slots} {
-    variable clock_start
+# Edges before the first source edge at start belong to the supply ramp.
+proc table::delays {time waves level changes slots start} {
     set count [expr {[llength $waves] - 1}]
     set edges {}
     foreach values $waves node [table::nodes $count] {
         foreach direction {rise fall} {
             set found {}
             foreach t [measure::crossings $time $values $level $direction] {
-                if {$t > $clock_start} {
+                if {$t > $start} {
                     lappend found $t
                 }
             }
@@ -355,7 +366,8 @@ proc table::transient {name table slots lead spread vdd max_step {latency_var ""
     foreach node $nodes {
         lappend waves [dict get $wave $node]
     }
-    set measured [table::delays [dict get $wave time] $waves [expr {$vdd / 2}] [dict get $times changes] $slots]
+    set measured [table::delays [dict get $wave time] $waves [expr {$vdd / 2}] [dict get $times changes] $slots \
+                      [dict get $times start]]
     set result {}
     set latencies {}
     foreach row $measured fall [dict get $times falls] rise [dict get $times rises] {

@@ -64,7 +64,7 @@ set slots {{{0 0 0 0}} {{3 0 0 0}} {{0 7 16 0}}}
 test delays-known "rising and falling delays of every slot, unequal so a swap shows" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
     set result {}
-    foreach row [table::delays $time $waves 0.35 $one $slots] {
+    foreach row [table::delays $time $waves 0.35 $one $slots 250e-12] {
         set slot [lindex $row 0]
         lappend result [format "%.2f %.2f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
     }
@@ -73,7 +73,7 @@ test delays-known "rising and falling delays of every slot, unequal so a swap sh
 
 test delays-input-times "the input edge times come back for the latency" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
-    set slot [lindex [table::delays $time $waves 0.35 $one $slots] 1 0]
+    set slot [lindex [table::delays $time $waves 0.35 $one $slots 250e-12] 1 0]
     format "%.1f %.1f" [expr {[lindex $slot 2] * 1e12}] [expr {[lindex $slot 3] * 1e12}]
 } -result {1000.0 830.0}
 
@@ -82,7 +82,7 @@ test delays-chain "each segment of a chain is measured in its own windows" -body
     set slots2 {{{0 0 0 0} {1 0 0 0}} {{2 0 0 0} {3 0 0 0}}}
     lassign [chain_waves $changes2 {{{50e-12 48e-12} {62e-12 61e-12}} {{74e-12 72e-12} {86e-12 83e-12}}}] time waves
     set result {}
-    foreach row [table::delays $time $waves 0.35 $changes2 $slots2] {
+    foreach row [table::delays $time $waves 0.35 $changes2 $slots2 250e-12] {
         foreach slot $row {
             lappend result [format "%.1f/%.1f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
         }
@@ -94,33 +94,33 @@ test delays-chain-late "an edge that reaches the second segment after its next c
     set changes2 {{400e-12 460e-12} {800e-12 690e-12} {1200e-12 1290e-12}}
     set slots2 {{{0 0 0 0} {1 0 0 0}} {{2 0 0 0} {3 0 0 0}}}
     lassign [chain_waves $changes2 {{{50e-12 48e-12} {62e-12 61e-12}} {{74e-12 72e-12} {86e-12 83e-12}}}] time waves
-    table::delays $time $waves 0.35 $changes2 $slots2
+    table::delays $time $waves 0.35 $changes2 $slots2 250e-12
 } -returnCodes error -match glob -result {table: code C 1 tap 0 loads 0 half 0 has 0 rise edges at the output of segment 2*}
 
 test delays-lost-edge "an output edge that never comes fails and names the code" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{250e-12 91e-12}} {{120e-12 118e-12}}}] time waves
-    table::delays $time $waves 0.35 $one $slots
+    table::delays $time $waves 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {table: code C 3 tap 0 loads 0 half 0 has 0 rise edges at the output of segment 1*}
 
 test delays-extra-edge "a glitch on the output fails and names the code" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}} \
                  {{1550e-12 fall} {1575e-12 rise}}] time waves
-    table::delays $time $waves 0.35 $one $slots
+    table::delays $time $waves 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {table: code C 0 tap 7 loads 16 half 0 has 2 rise edges*}
 
 test delays-edge-after "an edge after the last slot fails" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
-    table::delays $time $waves 0.35 [lreplace $one end end {1500e-12}] $slots
+    table::delays $time $waves 0.35 [lreplace $one end end {1500e-12}] $slots 250e-12
 } -returnCodes error -match glob -result {table: line1 has a rise edge at 1.520 ns, after the last slot}
 
 test delays-no-start "a line that never rose before the first slot fails" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}} \
                  {{370e-12 fall}}] time waves
-    table::delays $time $waves 0.35 $one $slots
+    table::delays $time $waves 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {table: line1 has the edges {rise fall} before the first slot*}
 
 test delays-garbled "time and values of unequal length fail" -body {
-    table::delays {0 1e-12 2e-12} {{0 0.7} {0 0.7 0}} 0.35 $one $slots
+    table::delays {0 1e-12 2e-12} {{0 0.7} {0 0.7 0}} 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {measure: time and values differ in length}
 
 test schedule-bounds "one segment timed by bounds: settle, pulse, spread, quiet time and margin" -body {
@@ -162,7 +162,7 @@ test quiet-next "the edge has left and the nodes that the next code selects have
         [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]]
 } -result {66.0 90.0 98.0}
 
-test schedule-chain "the second segment changes once the edge has passed the first and itself" -body {
+test schedule-chain "the chain settles from the supply ramp first; the second segment changes once the edge has passed the first and itself" -body {
     set times [table::schedule $parts {{{0 0 0 0} {3 0 0 0}}} 0 0]
     set result {}
     foreach name {changes falls rises} {
@@ -173,7 +173,7 @@ test schedule-chain "the second segment changes once the edge has passed the fir
         lappend result $values
     }
     set result
-} -result {{335.00 427.30 627.05 719.35} 398.30 554.55}
+} -result {{539.00 631.30 831.05 923.35} 602.30 758.55}
 
 test arrange-chain "four codes a slot, padded at the end, slots rising then falling in delay" -body {
     set raws {{0 0 0 0} {1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 0 0 0} {6 0 0 0} {7 0 0 0}
