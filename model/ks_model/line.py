@@ -193,6 +193,14 @@ def calibration_periods(segment):
     return periods
 
 
+def calibrated_radixes(results):
+    """U of every calibration that ended without cal_fail; a failed one leaves no calibrated curve."""
+    radixes = sorted({r["u"] for r in results if not r["cal_fail"]})
+    if not radixes:
+        raise LineError("calibration failed at every period")
+    return radixes
+
+
 def calibrations(segment, controller_class):
     results = []
     for c1, fraction, period in calibration_periods(segment):
@@ -300,7 +308,7 @@ def mean_fine(table):
 def figures(table, measured, controller_class):
     segment = Segment(table, measured)
     results = calibrations(segment, controller_class)
-    radixes = sorted({r["u"] for r in results})
+    radixes = calibrated_radixes(results)
     rise, fall = table["rise"], table["fall"]
     if fall is None:
         raise LineError("the table has no falling-edge rows")
@@ -325,7 +333,7 @@ def figures(table, measured, controller_class):
     for limit in ("min", "max"):
         if every[limit]["u"] not in chosen:
             raise LineError(f"the curve with the worst {limit} step (U {every[limit]['u']}) has carries not measured")
-    used = [r["u"] for r in results if r["in_range"]]
+    used = [r["u"] for r in results if r["in_range"] and not r["cal_fail"]]
     result = {
         "min_delay_ps": tmin,
         "max_delay_ps": top[0],
@@ -345,6 +353,7 @@ def figures(table, measured, controller_class):
         "radixes_found": len(radixes),
         "radixes_measured": len(chosen),
         "cal_fail_periods": sum(r["cal_fail"] for r in results),
+        "cal_fail_in_range": sum(r["cal_fail"] and r["in_range"] for r in results),
         "additive_error_ps": max(abs(delays[0] - segment.additive(*raw(*code))) for code, delays in measured.items()),
     }
     if used:
@@ -392,7 +401,7 @@ def main(argv=None):
         controller_class = _controller_class()
         if arguments.command == "plan":
             segment = Segment(table, measured)
-            radixes = sorted({r["u"] for r in calibrations(segment, controller_class)})
+            radixes = calibrated_radixes(calibrations(segment, controller_class))
             chosen = measured_radixes(segment, radixes, mean_fine(table), CODE_BUDGET)
             print(f"line: U from calibration {' '.join(map(str, radixes))}, carries measured for {' '.join(map(str, chosen))}")
             for coarse, x in missing_codes(segment, chosen):
@@ -414,7 +423,7 @@ def main(argv=None):
         with open(arguments.curves, "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["u", "linear", "coarse", "x", "delay_ps", "measured"])
-            for radix in sorted({r["u"] for r in results}):
+            for radix in calibrated_radixes(results):
                 for linear, delay in enumerate(curve(segment, radix)):
                     coarse, x = split(linear, radix)
                     writer.writerow([radix, linear, coarse, x, f"{delay:.3f}", int((coarse, x) in measured)])

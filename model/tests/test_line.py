@@ -232,6 +232,12 @@ class Calibration(unittest.TestCase):
         segment = line.Segment(parts(coarse))
         self.assertEqual(line.calibrate(segment, 4 * (TMIN + 13.0 * 4.5), Controller)["u"], 52)
 
+    def test_failed_calibration_leaves_no_curve(self):
+        results = [{"u": 48, "cal_fail": True}, {"u": 46, "cal_fail": False}, {"u": 47, "cal_fail": False}]
+        self.assertEqual(line.calibrated_radixes(results), [46, 47])
+        with self.assertRaisesRegex(line.LineError, "every period"):
+            line.calibrated_radixes([{"u": 48, "cal_fail": True}])
+
     def test_periods_cover_every_pair(self):
         periods = line.calibration_periods(line.Segment(parts()))
         self.assertEqual(sorted({c1 for c1, _, _ in periods}), list(range(2, 17)))
