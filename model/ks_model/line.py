@@ -4,10 +4,10 @@ import sys
 
 import numpy as np
 
-PARTS = {"coarse": 16, "step": 8, "fine": 17, "half": 1}
+from ks_model.tables import X_TOP, TableError, read as read_table, segment_code, split
+
 QUARTER_AT_3G2_PS = 78.125
 RATE_PERIODS_PS = (312.5, 625.0)
-X_TOP = 256
 
 # where the calibration edge sits inside a coarse pair, as a fraction of the pair
 PAIR_FRACTIONS = (0.02, 0.25, 0.5, 0.75, 0.98)
@@ -50,45 +50,6 @@ def _rows(path):
     return header, rows
 
 
-def read_table(path):
-    """Parts table in ps: {"rise": {part: array}, "fall": {part: array} or None}."""
-    header, rows = _rows(path)
-    if header != ["part", "index", "delay_ps"]:
-        raise LineError(f"{path}: header {','.join(header)} is not part,index,delay_ps")
-    found = {}
-    for number, row in rows:
-        where = f"{path} line {number}"
-        name = row["part"]
-        edge, part = ("fall", name[5:]) if name.startswith("fall_") else ("rise", name)
-        if part not in PARTS:
-            raise LineError(f"{where}: unknown part {name}")
-        try:
-            index = int(row["index"])
-        except ValueError:
-            raise LineError(f"{where}: index {row['index']!r} is no whole number") from None
-        low = 1 if part == "half" else 0
-        if not low <= index < low + PARTS[part]:
-            raise LineError(f"{where}: {name} has no index {index}")
-        if (edge, part, index) in found:
-            raise LineError(f"{where}: {name},{index} appears twice")
-        found[(edge, part, index)] = _number(row["delay_ps"], where)
-
-    table = {"rise": {}, "fall": None}
-    edges = ["rise"] + (["fall"] if any(key[0] == "fall" for key in found) else [])
-    for edge in edges:
-        parts = {}
-        for part, count in PARTS.items():
-            low = 1 if part == "half" else 0
-            missing = [i for i in range(low, low + count) if (edge, part, i) not in found]
-            if missing:
-                prefix = "fall_" if edge == "fall" else ""
-                raise LineError(f"{path}: {prefix}{part} lacks index {', '.join(map(str, missing))}")
-            parts[part] = np.array([found[(edge, part, i)] for i in range(low, low + count)])
-        parts["half"] = float(parts["half"][0])
-        table[edge] = parts
-    return table
-
-
 def read_measured(path):
     """Measured codes: {(C, x): (rise_ps, fall_ps)}."""
     header, rows = _rows(path)
@@ -109,22 +70,10 @@ def read_measured(path):
 
 
 def raw(coarse, x):
-    """Segment code (C, k, f, h) of a coarse code and x in half fine steps."""
-    if not 0 <= coarse <= 15 or not 0 <= x <= X_TOP:
-        raise LineError(f"C {coarse} x {x} lies outside 0..15, 0..{X_TOP}")
-    if x == X_TOP:
-        return coarse, 7, 16, 0
-    return coarse, x // 32, (x % 32) // 2, x % 2
-
-
-def split(linear, radix):
-    if radix < 1 or linear < 0:
-        raise LineError(f"L {linear} with U {radix}: L must be >= 0 and U >= 1")
-    coarse = min(linear // radix, 15)
-    x = linear - coarse * radix
-    if x > X_TOP:
-        raise LineError(f"L {linear} lies past the top of the line with U {radix}")
-    return coarse, x
+    try:
+        return segment_code(coarse, x)
+    except ValueError as error:
+        raise LineError(str(error)) from None
 
 
 class Segment:
@@ -143,11 +92,8 @@ class Segment:
             self._residuals[coarse][0].append(x)
             self._residuals[coarse][1].append(delays[0] - self.additive(*raw(coarse, x)))
 
-    def additive(self, coarse, step, loads, half, edge="rise"):
-        parts = self.table[edge]
-        base = parts["coarse"][0]
-        return (parts["coarse"][coarse] + (parts["step"][step] - base) + (parts["fine"][loads] - base)
-                + half * (parts["half"] - base))
+    def additive(self, coarse, step, loads, half):
+        return self.table.raw(coarse, step, loads, half)
 
     def residual(self, coarse, x):
         if coarse not in self._residuals:
@@ -183,7 +129,7 @@ def calibrate(segment, period, controller_class, cycles=4096):
 
 def calibration_periods(segment):
     """Periods that put the edge inside every coarse pair, C1 = 2 to 15, and past C = 15."""
-    coarse = segment.table["rise"]["coarse"]
+    coarse = segment.table.coarse
     spans = [(c1, coarse[c1 - 1], coarse[c1]) for c1 in range(2, 16)]
     spans.append((16, coarse[15], segment.delay(15, X_TOP)))
     periods = []
@@ -302,22 +248,21 @@ def missing_codes(segment, radixes):
 
 
 def mean_fine(table):
-    return (table["rise"]["fine"][16] - table["rise"]["fine"][0]) / 16
+    return (table.fine[16] - table.fine[0]) / 16
 
 
 def figures(table, measured, controller_class):
     segment = Segment(table, measured)
     results = calibrations(segment, controller_class)
     radixes = calibrated_radixes(results)
-    rise, fall = table["rise"], table["fall"]
-    if fall is None:
-        raise LineError("the table has no falling-edge rows")
+    if ("fall_coarse", 0) not in table.falling:
+        raise LineError("the table has no falling delay at code 0")
     if (15, X_TOP) not in measured:
         raise LineError("the top code C 15 x 256 is not measured")
-    coarse = rise["coarse"]
+    coarse = table.coarse
     tmin = coarse[0]
     unit = (coarse[15] - coarse[0]) / 15
-    step = (rise["step"][7] - rise["step"][0]) / 7
+    step = (table.step[7] - table.step[0]) / 7
     fine = mean_fine(table)
     if fine <= 0 or step <= 0 or unit <= 0:
         raise LineError(f"unit {unit:.3f} ps, step {step:.3f} ps and fine step {fine:.4f} ps must all be positive")
@@ -339,7 +284,7 @@ def figures(table, measured, controller_class):
         "max_delay_ps": top[0],
         "cal_min_step_ps": every["min"]["min_step"],
         "cal_max_step_lsb": every["max"]["max_step"],
-        "edge_skew_ps": edge_skew([(tmin, fall["coarse"][0]), top]),
+        "edge_skew_ps": edge_skew([(tmin, table.falling["fall_coarse", 0]), top]),
         "headroom_ps": headroom(tmin, unit),
         "mux_offset_ps": offset,
         "mux_offset_lsb": offset / fine,
@@ -347,7 +292,7 @@ def figures(table, measured, controller_class):
         "unit_ps": unit,
         "step_ps": step,
         "fine_ps": fine,
-        "sixteen_loads_lsb": 16 * (rise["fine"][16] - rise["fine"][0]) / step - 16,
+        "sixteen_loads_lsb": 16 * (table.fine[16] - table.fine[0]) / step - 16,
         "radix_min": radixes[0],
         "radix_max": radixes[-1],
         "radixes_found": len(radixes),
@@ -408,7 +353,7 @@ def main(argv=None):
                 print(f"code {coarse} {x}")
             return 0
         result, results, every = figures(table, measured, controller_class)
-    except LineError as error:
+    except (LineError, TableError, OSError) as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
 

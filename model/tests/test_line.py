@@ -1,45 +1,27 @@
 import contextlib
 import io
 import os
-import sys
 import tempfile
 import unittest
 
-import numpy as np
-
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
-from ks_model import line  # noqa: E402
-from standin_control import Controller  # noqa: E402
+import context  # noqa: F401
+from ks_model import line, tables
+from standin import Controller
 
 # A linear segment: Tmin 50 ps, unit 12 ps, step 8 ps, sixteen loads of 0.5 ps, half 0.25 ps, so U = 48.
 TMIN, UNIT, STEP, FINE, HALF = 50.0, 12.0, 8.0, 0.5, 0.25
 
 
 def parts(coarse=None, fall_offset=None):
-    rise = {
-        "coarse": np.array(coarse if coarse is not None else [TMIN + UNIT * c for c in range(16)]),
-        "step": np.array([TMIN + STEP * k for k in range(8)]),
-        "fine": np.array([TMIN + FINE * f for f in range(17)]),
-        "half": TMIN + HALF,
-    }
-    fall = None
+    rise = {("coarse", c): value for c, value in
+            enumerate(coarse if coarse is not None else [TMIN + UNIT * c for c in range(16)])}
+    rise.update({("step", k): TMIN + STEP * k for k in range(8)})
+    rise.update({("fine", f): TMIN + FINE * f for f in range(17)})
+    rise[("half", 1)] = TMIN + HALF
+    rows = dict(rise)
     if fall_offset is not None:
-        fall = {key: value + fall_offset for key, value in rise.items()}
-    return {"rise": rise, "fall": fall}
-
-
-def table_text(table):
-    lines = ["# hand-written test table", "part,index,delay_ps"]
-    for edge, prefix in (("rise", ""), ("fall", "fall_")):
-        if table[edge] is None:
-            continue
-        for part in ("coarse", "step", "fine"):
-            for index, value in enumerate(table[edge][part]):
-                lines.append(f"{prefix}{part},{index},{value:.3f}")
-        lines.append(f"{prefix}half,1,{table[edge]['half']:.3f}")
-    return "\n".join(lines) + "\n"
+        rows.update({("fall_" + part, index): value + fall_offset for (part, index), value in rise.items()})
+    return tables.SegmentTable(rows, "test", "test")
 
 
 class Files(unittest.TestCase):
@@ -56,46 +38,7 @@ class Files(unittest.TestCase):
         return path
 
 
-class ReadTable(Files):
-    def test_round_trip(self):
-        table = line.read_table(self.write(table_text(parts(fall_offset=-2.0))))
-        self.assertAlmostEqual(table["rise"]["coarse"][15], TMIN + 15 * UNIT)
-        self.assertAlmostEqual(table["rise"]["fine"][16], TMIN + 8.0)
-        self.assertAlmostEqual(table["rise"]["half"], TMIN + HALF)
-        self.assertAlmostEqual(table["fall"]["coarse"][0], TMIN - 2.0)
-
-    def test_falling_rows_optional(self):
-        self.assertIsNone(line.read_table(self.write(table_text(parts())))["fall"])
-
-    def test_missing_index_fails(self):
-        text = table_text(parts()).replace("fine,7,53.500\n", "")
-        with self.assertRaisesRegex(line.LineError, "fine lacks index 7"):
-            line.read_table(self.write(text))
-
-    def test_missing_part_fails(self):
-        text = "\n".join(row for row in table_text(parts()).splitlines() if not row.startswith("half"))
-        with self.assertRaisesRegex(line.LineError, "half lacks index 1"):
-            line.read_table(self.write(text))
-
-    def test_incomplete_falling_rows_fail(self):
-        text = table_text(parts(fall_offset=1.0)).replace("fall_step,3,75.000\n", "")
-        with self.assertRaisesRegex(line.LineError, "fall_step lacks index 3"):
-            line.read_table(self.write(text))
-
-    def test_duplicate_fails(self):
-        text = table_text(parts()) + "step,2,66.000\n"
-        with self.assertRaisesRegex(line.LineError, "twice"):
-            line.read_table(self.write(text))
-
-    def test_garbled_value_fails(self):
-        text = table_text(parts()).replace("coarse,3,86.000", "coarse,3,86.0.0")
-        with self.assertRaisesRegex(line.LineError, "no number"):
-            line.read_table(self.write(text))
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(line.LineError):
-            line.read_table(os.path.join(self.folder.name, "none.csv"))
-
+class ReadMeasured(Files):
     def test_measured_duplicate_and_garbled_fail(self):
         good = "coarse,x,rise_ps,fall_ps\n3,10,90.0,91.0\n"
         self.assertEqual(line.read_measured(self.write(good, "m.csv")), {(3, 10): (90.0, 91.0)})
@@ -105,6 +48,8 @@ class ReadTable(Files):
             line.read_measured(self.write(good + "4,10,nan0,91.0\n", "m.csv"))
         with self.assertRaisesRegex(line.LineError, "outside"):
             line.read_measured(self.write(good + "14,257,90.0,91.0\n", "m.csv"))
+        with self.assertRaisesRegex(line.LineError, "fields"):
+            line.read_measured(self.write(good + "4,10,90.0\n", "m.csv"))
 
 
 class Codes(unittest.TestCase):
@@ -120,7 +65,7 @@ class Codes(unittest.TestCase):
         self.assertEqual(line.split(47, 48), (0, 47))
         self.assertEqual(line.split(48, 48), (1, 0))
         self.assertEqual(line.split(15 * 48 + 256, 48), (15, 256))
-        with self.assertRaises(line.LineError):
+        with self.assertRaises(ValueError):
             line.split(15 * 48 + 257, 48)
 
     def test_additive_model(self):
@@ -227,6 +172,11 @@ class Calibration(unittest.TestCase):
         self.assertEqual({r["u"] for r in inside}, {48})
         self.assertFalse(any(r["cal_fail"] for r in inside))
 
+    def test_u_with_the_controller_model(self):
+        from ks_model.control import Controller as Model
+        results = line.calibrations(line.Segment(parts()), Model)
+        self.assertEqual(line.calibrated_radixes(results), [48])
+
     def test_u_of_a_long_unit(self):
         coarse = [TMIN + 13.0 * c for c in range(16)]
         segment = line.Segment(parts(coarse))
@@ -281,7 +231,8 @@ class CommandLine(Files):
         rows = ["coarse,x,rise_ps,fall_ps"]
         for coarse, x in line.required_codes([48]):
             rows.append(f"{coarse},{x},{segment.delay(coarse, x):.3f},{segment.delay(coarse, x) - 1.0:.3f}")
-        table_path = self.write(table_text(table))
+        table_path = os.path.join(self.folder.name, "table.csv")
+        tables.write(table, table_path)
         measured_path = self.write("\n".join(rows) + "\n", "measured.csv")
         original = line._controller_class
         line._controller_class = lambda: Controller
@@ -296,10 +247,18 @@ class CommandLine(Files):
         self.assertIn("radixes_found = 1\n", output)
 
     def test_garbled_table_fails(self):
-        path = self.write(table_text(parts()).replace("step,5,90.000", "step,5,ninety"))
-        status, output = self.run_main(["plan", "--table", path])
+        path = os.path.join(self.folder.name, "table.csv")
+        tables.write(parts(), path)
+        with open(path) as handle:
+            text = handle.read().replace("step,5,90.000", "step,5,ninety")
+        status, output = self.run_main(["plan", "--table", self.write(text)])
         self.assertEqual(status, 1)
-        self.assertIn("no number", output)
+        self.assertIn("unparsed row", output)
+
+    def test_table_without_falling_rows_fails(self):
+        measured = {(15, 256): (294.0, 295.0)}
+        with self.assertRaisesRegex(line.LineError, "no falling delay"):
+            line.figures(parts(), measured, Controller)
 
     def test_missing_controller_fails(self):
         original = line._controller_class
