@@ -129,7 +129,7 @@ def calibrate(segment, period, controller_class, cycles=4096):
 
 def calibration_periods(segment):
     """Periods that put the edge inside every coarse pair, C1 = 2 to 15, and past C = 15."""
-    coarse = segment.table.coarse
+    coarse = [segment.delay(c, 0) for c in range(16)]
     spans = [(c1, coarse[c1 - 1], coarse[c1]) for c1 in range(2, 16)]
     spans.append((16, coarse[15], segment.delay(15, X_TOP)))
     periods = []

@@ -195,6 +195,14 @@ class Calibration(unittest.TestCase):
             if c1 <= 15:
                 self.assertTrue(4 * (TMIN + UNIT * (c1 - 1)) < period < 4 * (TMIN + UNIT * c1))
 
+    def test_periods_follow_the_measured_carry(self):
+        # a measured C = 1 longer than the table's must still lie above the pair's lowest period
+        table = parts()
+        segment = line.Segment(table, {(1, 0): (TMIN + UNIT + 0.5, 0.0)})
+        lowest = min(period for c1, _, period in line.calibration_periods(segment) if c1 == 2)
+        self.assertGreater(lowest, 4 * (TMIN + UNIT + 0.5))
+        self.assertFalse(line.calibrate(segment, lowest, Controller)["cal_fail"])
+
     def test_figures(self):
         table = parts(fall_offset=-1.5)
         measured = {code: (line.Segment(table).delay(*code), 0.0) for code in line.required_codes([48])}
