@@ -6,7 +6,7 @@ import numpy as np
 
 from ks_model.tables import X_TOP, TableError, read as read_table, segment_code, split
 
-QUARTER_AT_3G2_PS = 78.125
+QUARTER_AT_3G2_PS = 78.1
 RATE_PERIODS_PS = (312.5, 625.0)
 
 # where the calibration edge sits inside a coarse pair, as a fraction of the pair

@@ -211,7 +211,7 @@ class Calibration(unittest.TestCase):
         self.assertAlmostEqual(result["min_delay_ps"], TMIN)
         self.assertAlmostEqual(result["max_delay_ps"], 294.0)
         self.assertAlmostEqual(result["edge_skew_ps"], 2.5)
-        self.assertAlmostEqual(result["headroom_ps"], 78.125 - TMIN - UNIT)
+        self.assertAlmostEqual(result["headroom_ps"], 78.1 - TMIN - UNIT)
         self.assertAlmostEqual(result["unit_ps"], UNIT)
         self.assertAlmostEqual(result["fine_ps"], FINE)
         self.assertAlmostEqual(result["sixteen_loads_lsb"], 0.0)
