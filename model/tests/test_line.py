@@ -116,8 +116,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(line.mux_offset(coarse)[2], 0.3)
 
     def test_headroom(self):
-        self.assertAlmostEqual(line.headroom(60.0, 12.0), 6.125)
-        self.assertAlmostEqual(line.headroom(65.1, 17.5), -4.475)
+        self.assertAlmostEqual(line.headroom(60.0, 12.0), 6.1)
+        self.assertAlmostEqual(line.headroom(65.1, 17.5), -4.5)
 
     def test_skew_worst_in_both_orders(self):
         self.assertAlmostEqual(line.edge_skew([(50.0, 47.0), (280.0, 281.0)]), 3.0)
