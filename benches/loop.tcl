@@ -39,9 +39,12 @@ proc table_run {name codes} {
     lappend deck "vck src 0 pulse(0 {vdd} [expr {$clock_start + 100e-12}] 25p 25p [expr {$table_period / 2 - 25e-12}] $table_period)"
     lappend deck "rsrc src ck_in 50"
     lappend deck "xinbuf ck_in ck_buf vdd 0 ks_inbuf"
-    lappend deck "cbuf ck_buf 0 {1f*cfac*wire}"
+    lappend deck "xbranch ck_buf ck_master ck_slave ck_data vdd 0 ks_branch"
+    lappend deck "cmaster ck_master 0 {1f*cfac*wire}"
+    lappend deck "cslave ck_slave 0 {1f*cfac*wire}"
+    lappend deck "cdata ck_data 0 {1f*cfac*wire}"
     set ports [spice::segment_ports ""]
-    lappend deck "xdrive ck_buf seg_in $ports vdd 0 ks_segment"
+    lappend deck "xdrive ck_master seg_in $ports vdd 0 ks_segment"
     lappend deck "cin seg_in 0 {1f*cfac*wire}"
     lappend deck "xseg seg_in seg_out $ports vdd 0 ks_segment"
     lappend deck "cout seg_out 0 {1f*cfac*wire}"
@@ -168,7 +171,7 @@ lappend deck "bcode lcode 0 v=([join $terms +])/{vdd}"
 lappend deck ".tran 1p $loop_stop 0 $max_step uic"
 lappend deck ".control" "option method=trap" \
     "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
-    "wrdata loop.wave v(xtop.ck_buf) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(held) v(lcode) i(vsup)" ".endc" ".end"
+    "wrdata loop.wave v(xtop.ck_slave) v(xtop.ck_line) v(xtop.slave_out) v(locked) v(lost) v(held) v(lcode) i(vsup)" ".endc" ".end"
 set loop_start [spice::cpu_seconds]
 set last_cpu [spice::run loop $deck $loop_retry_stop]
 set loop_cpu [expr {[spice::cpu_seconds] - $loop_start}]
@@ -176,10 +179,10 @@ puts [format "table_cpu_s = %.0f" $table_cpu]
 puts [format "loop_cpu_s = %.0f" $loop_cpu]
 
 # figures
-set wave [measure::read_wrdata loop.wave {ck_buf ck_line slave_out locked lost held lcode supply}]
+set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out locked lost held lcode supply}]
 set time [dict get $wave time]
 set level [expr {$vdd / 2}]
-set input_edges [measure::crossings $time [dict get $wave ck_buf] $level rise]
+set input_edges [measure::crossings $time [dict get $wave ck_slave] $level rise]
 set line_edges [measure::crossings $time [dict get $wave ck_line] $level rise]
 set slave_edges [measure::crossings $time [dict get $wave slave_out] $level rise]
 set locked_since [measure::held_high_since $time [dict get $wave locked] $level]

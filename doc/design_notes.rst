@@ -97,3 +97,45 @@ Start-up of the transistor loop
 
 Icarus and the logic benches
    A ``case`` on a string plusarg crashed vvp (operand width mismatch), so the bench uses an if/else chain. ``$isunknown`` on a wide concatenation inside an edge-triggered block reported unknowns that a printed value did not show, so the outputs are copied to a variable first. Icarus prints a "sorry" for every constant select inside ``always_comb``, so the next-state block is ``always @*``. A bottom-limit case first ran at T = 100 ps, where ``ck_div`` is faster than the 1 ns analog settling, and read stale samples; it now uses a slow plant at 312.5 ps.
+
+Collapsed time step at the sampler
+   A CI run of bench ``loop`` at ff_cold stopped at 11.85 ns with a maximum step of 1.5 ps, at a sampling instant, with ``xn`` and ``xp`` above the supply. The earlier ``benches/detector.sp`` at ff_cold, with the line swept from −3 to +3 ps of one period in steps of 0.1 ps at 1.5 ps, stopped in 29 of 61 runs. There the net that ran away was the bare output of one of the bench's own load stages on ``ck_line`` (4.9 V, 12 V and then −32 V in three accepted steps), as in the table run above. The bench now drives both sides as in the top (next entry), with no bare net, and still stopped in 7 of 41 runs from −2 to +2 ps. A short deck of the whole top before the branch drivers, at a fixed code (L = 230, U = 46, a line of 318.0 ps), with the input period swept from 315 to 321 ps, stopped at 2.81 ns.
+
+   In both decks the stop falls on the rising edge of ``clk`` at the sampler, also while ``inp`` is still low and at a line 20 ps long, far from the crossing, and gear stopped too (3 of 10 offsets). The data edge does lift ``xn`` 0.12 to 0.18 V above the supply through the overlap of the 16-fin input device, but it does so in every run that goes through. The cause is the step control. ngspice's default charge tolerance (``chgtol``, 1e-14 C) is about fifty times the charge on a sampler node (near 2e-16 C), so the truncation error never shortens the step, and trap crosses the clock's kick and the regeneration in 1.5 ps steps. With ``chgtol`` at 1e-16 C every run went through: 11 of the stopping offsets of the earlier bench, the 10 chosen offsets and the whole sweep of the new one, and the top deck to 3.3 ns. The whole top with the branch drivers, at the same code and sweep, ran through 10.3 ns with it at 1.5 ps. Each of its 32 input cycles had one line edge, ``xn`` peaked 0.18 V above the supply, and ``pd_late`` turned from late to early where the line crossed the period.
+
+   Changes to the sampler only moved the stops. Of 10 offsets at ff_cold, 7 stopped with the sampler as it is, 4 with 0.2 fF more on ``xn`` and ``xp`` (what the kit's extracted cells put on a diffusion node shared by about 20 fins), 3 with the same also on ``outp`` and ``outn``, 6 without the precharge of ``xn`` and ``xp``, 2, 0 and 2 with a gate load of 24, 32 and 64 fins on ``clk``, and 7 with ``itl4`` at 60. ``chgtol`` at 1e-15 C left 6. The sampler is unchanged.
+
+   The tolerance costs time points where edges meet: 7 to 11% more in the detector bench and 60% more in the top deck at ff_cold (1,138 against 710 a nanosecond), about what the retry at 1 ps costs. ``benches/detector.sp`` sets it and keeps the sweep at 1.5 ps as its last part. The closed loop does not set it, since its deck header comes from the bench library, so the loop at ff_cold still relies on the retry at 1 ps.
+
+Input buffer
+~~~~~~~~~~~~
+
+Shared clock net
+   Master, slave, detector and divider took their clock from one net, ``ck_buf``, with about 4 fF and 66 gate fins on it, so segment 1 and the slave saw a slower edge than a segment driven by a segment, and the detector's data stage a slower edge than its clock stage. The input buffer now ends in ``ks_branch``, in which an inverter (slvt p10/n8) drives a shared net into three copies of the segment's output driver (p12/n9). Their outputs ``ck_master``, ``ck_slave`` and ``ck_data`` carry 1 fF each and feed segment 1, the slave and the detector. The divider stays on ``ck_buf``, ahead of the split, so it loads the three branches alike. The slave input also drives the slave's latch window, so the master and data branches each carry a ``ks_latchen`` as a dummy, with its timing input held low as the real one is at every rising edge. The loop bench takes its input edges, and so the static error, from ``xtop.ck_slave``.
+
+   ``benches/inbuf.sp`` runs the whole top at C = 2, step 0, with no loads, at 3.2 GHz (schematic). Delays from ``ck_in`` in the sixth input cycle:
+
+   ========  ==============  ==============  ==============  ============  ============
+   Corner    master rise     slave rise      data rise       rise spread   fall spread
+   ========  ==============  ==============  ==============  ============  ============
+   tt        24.907 ps       24.910 ps       24.907 ps       0.003 ps      0.218 ps
+   ss_hot    30.723 ps       30.725 ps       30.722 ps       0.003 ps      0.025 ps
+   ff_cold   20.812 ps       20.813 ps       20.812 ps       0.001 ps      0.228 ps
+   ========  ==============  ==============  ==============  ============  ============
+
+   The late edge is the falling edge of ``ck_slave``. The real window's NAND switches on that edge, while the dummies', whose timing input is held low, never does. Falling edges time nothing in the loop, since the line, the detector and the static error all use rising edges, but the spread is over the 0.2 ps of the budget at tt and ff_cold. A latch window with its own input, off the slave branch, would remove both the dummies and this spread.
+
+   With the branches matched, the slave segment is still slower than segment 1 at the same code: 73.48 against 72.03 ps at tt, 102.63 against 101.78 ps at ss_hot and 55.76 against 55.42 ps at ff_cold. Against the mean master segment the slave is 1.00, 1.54 and 0.46 ps long. The difference lies inside the slave path and stays open.
+
+Detector bench driven as in the loop
+   ``benches/detector.sp`` drove both inputs from ``ks_inbuf`` with bare load stages. Each side now leaves its own ``ks_branch``, whose other two outputs go into input stages with a unit and a mux behind them. The data branch carries the latch-window dummy, as in the top, and the line carries the dummy gate of the master's last segment. The sampler is unchanged, and the earlier bench with the new charge tolerance still gives +0.02 ps at tt. The offset moved by about +0.5 ps at every corner, because the data branch carries the window dummy and the line does not. With a window dummy on the line as well the bench gives +0.06 ps at tt. The offsets by bisection (schematic) are:
+
+   ========  ===================  ===================
+   Corner    earlier bench        bench as the loop
+   ========  ===================  ===================
+   tt        +0.02 ps             +0.53 ps
+   ss_hot    +0.25 ps             +0.88 ps
+   ff_cold   +0.33 ps             +0.72 ps
+   ========  ===================  ===================
+
+   All three lie within ±1 ps. A latch window with its own input would also remove this part of the offset.

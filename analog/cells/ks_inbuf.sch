@@ -32,4 +32,4 @@ C {lab_pin.sym} 780 -400 0 1 {name=l16 lab=m}
 C {lab_pin.sym} 820 -370 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 820 -400 0 1 {name=l18 lab=vss}
 T {nfin 4: light load on the 50 ohm line} -20 -350 0 0 0.2 0.2 {}
-T {nfin 16: fanout 4 into four branches and the divider} 580 -350 0 0 0.2 0.2 {}
+T {nfin 16: drives the branch split and the divider} 580 -350 0 0 0.2 0.2 {}
