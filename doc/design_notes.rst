@@ -101,17 +101,17 @@ Icarus and the logic benches
 Collapsed time step at the sampler
    A CI run of bench ``loop`` at ff_cold stopped at 11.85 ns with a maximum step of 1.5 ps, at a sampling instant, with ``xn`` and ``xp`` above the supply. The earlier ``benches/detector.sp`` at ff_cold, with the line swept from −3 to +3 ps of one period in steps of 0.1 ps at 1.5 ps, stopped in 29 of 61 runs. There the net that ran away was the bare output of one of the bench's own load stages on ``ck_line`` (4.9 V, 12 V and then −32 V in three accepted steps), as in the table run above. The bench now drives both sides as in the top (next entry), with no bare net, and still stopped in 7 of 41 runs from −2 to +2 ps. A short deck of the whole top before the branch drivers, at a fixed code (L = 230, U = 46, a line of 318.0 ps), with the input period swept from 315 to 321 ps, stopped at 2.81 ns.
 
-   In both decks the stop falls on the rising edge of ``clk`` at the sampler, also while ``inp`` is still low and at a line 20 ps long, far from the crossing, and gear stopped too (3 of 10 offsets). The data edge does lift ``xn`` 0.12 to 0.18 V above the supply through the overlap of the 16-fin input device, but it does so in every run that goes through. The cause is the step control. ngspice's default charge tolerance (``chgtol``, 1e-14 C) is about fifty times the charge on a sampler node (near 2e-16 C), so the truncation error never shortens the step, and trap crosses the clock's kick and the regeneration in 1.5 ps steps. With ``chgtol`` at 1e-16 C every run went through: 11 of the stopping offsets of the earlier bench, the 10 chosen offsets and the whole sweep of the new one, and the top deck to 3.3 ns. The whole top with the branch drivers, at the same code and sweep, ran through 10.3 ns with it at 1.5 ps. Each of its 32 input cycles had one line edge, ``xn`` peaked 0.18 V above the supply, and ``pd_late`` turned from late to early where the line crossed the period.
+   In both decks the stop falls on the rising edge of ``clk`` at the sampler, also while ``inp`` is still low and at a line 20 ps long, far from the crossing, and gear stopped too (3 of 10 offsets). The data edge does lift ``xn`` 0.12 to 0.18 V above the supply through the overlap of the 16-fin input device, but it does so in every run that goes through. The cause is the step control. ngspice's default charge tolerance (``chgtol``, 1e-14 C) is about fifty times the charge on a sampler node (near 2e-16 C), so the truncation error never shortens the step, and trap crosses the clock's kick and the regeneration in 1.5 ps steps. With ``chgtol`` at 1e-16 C every run went through: 11 of the stopping offsets of the earlier bench, the 10 chosen offsets and the whole sweep of the new one, and the top deck to 3.3 ns. The whole top with the branch drivers, at the same code and sweep, stopped at 0.61 ns without it and ran through 10.3 ns with it, both at 1.5 ps. Each of its 32 input cycles had one line edge, ``xn`` peaked 0.18 V above the supply, and ``pd_late`` turned from late to early where the line crossed the period.
 
    Changes to the sampler only moved the stops. Of 10 offsets at ff_cold, 7 stopped with the sampler as it is, 4 with 0.2 fF more on ``xn`` and ``xp`` (what the kit's extracted cells put on a diffusion node shared by about 20 fins), 3 with the same also on ``outp`` and ``outn``, 6 without the precharge of ``xn`` and ``xp``, 2, 0 and 2 with a gate load of 24, 32 and 64 fins on ``clk``, and 7 with ``itl4`` at 60. ``chgtol`` at 1e-15 C left 6. The sampler is unchanged.
 
-   The tolerance costs time points where edges meet: 7 to 11% more in the detector bench and 60% more in the top deck at ff_cold (1,138 against 710 a nanosecond), about what the retry at 1 ps costs. ``benches/detector.sp`` sets it and keeps the sweep at 1.5 ps as its last part. The closed loop does not set it, since its deck header comes from the bench library, so the loop at ff_cold still relies on the retry at 1 ps.
+   The tolerance costs time points where edges meet: 7 to 11% more in the detector bench and 60% more in the top deck at ff_cold (1,138 against 710 a nanosecond), about what the retry at 1 ps costs. The top with the branch drivers took 55 CPU seconds a simulated nanosecond with it. ``benches/detector.sp`` sets it and keeps the sweep at 1.5 ps as its last part. The closed loop does not set it, since its deck header comes from the bench library, so the loop at ff_cold still relies on the retry at 1 ps.
 
 Input buffer
 ~~~~~~~~~~~~
 
 Shared clock net
-   Master, slave, detector and divider took their clock from one net, ``ck_buf``, with about 4 fF and 66 gate fins on it, so segment 1 and the slave saw a slower edge than a segment driven by a segment, and the detector's data stage a slower edge than its clock stage. The input buffer now ends in ``ks_branch``, in which an inverter (slvt p10/n8) drives a shared net into three copies of the segment's output driver (p12/n9). Their outputs ``ck_master``, ``ck_slave`` and ``ck_data`` carry 1 fF each and feed segment 1, the slave and the detector. The divider stays on ``ck_buf``, ahead of the split, so it loads the three branches alike. The slave input also drives the slave's latch window, so the master and data branches each carry a ``ks_latchen`` as a dummy, with its timing input held low as the real one is at every rising edge. The loop bench takes its input edges, and so the static error, from ``xtop.ck_slave``.
+   Master, slave, detector and divider took their clock from one net, ``ck_buf``, with about 4 fF and 66 gate fins on it, so segment 1 and the slave saw a slower edge than a segment driven by a segment, and the detector's data stage a slower edge than its clock stage. The input buffer now ends in ``ks_branch``, in which an inverter (slvt p10/n8) drives a shared net into three copies of the segment's output driver (p12/n9). Their outputs ``ck_master``, ``ck_slave`` and ``ck_data`` carry 1 fF each and feed segment 1, the slave and the detector. The divider stays on ``ck_buf``, ahead of the split, so it loads the three branches alike. The slave input also drives the slave's latch window, so the master and data branches each carry a ``ks_latchen`` as a dummy, with its timing input held low as the real one is at every rising edge. The branch cell and the two dummies add 52 transistors to the loop. The loop bench takes its input edges, and so the static error, from ``xtop.ck_slave``.
 
    ``benches/inbuf.sp`` runs the whole top at C = 2, step 0, with no loads, at 3.2 GHz (schematic). Delays from ``ck_in`` in the sixth input cycle:
 
