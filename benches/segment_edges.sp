@@ -6,9 +6,10 @@ kiel-strobe segment rising and falling edges at three codes
 .param vdd=0.7 wire=1 cfac=1 rfac=1
 .temp 25
 .include ../build/netlist/ks_instage.spice
-.include ../build/netlist/ks_inv.spice
 .include ../build/netlist/ks_unit.spice
+.include ../build/netlist/ks_tapload.spice
 .include ../build/netlist/ks_cmux.spice
+.include ../build/netlist/ks_cselect.spice
 .include ../build/netlist/ks_step.spice
 .include ../build/netlist/ks_tinv.spice
 .include ../build/netlist/ks_fine.spice
@@ -26,7 +27,7 @@ Cb1 b1 vss {1f*cfac*wire}
 xb2 b1 in vdd vss ks_instage
 Cin in vss {1f*cfac*wire}
 
-* segment and the next input stage
+* segment and the next segment input
 xdut in out c0 c1 c2 c3 c0b c1b c2b c3b
 + s0 vss vss s3 vss vss vss s7 s0b vdd vdd s3b vdd vdd vdd s7b
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
@@ -34,7 +35,13 @@ xdut in out c0 c1 c2 c3 c0b c1b c2b c3b
 + vdd vss ks_segment
 Cout out vss {1f*cfac*wire}
 xl1 out l1 vdd vss ks_instage
-Cl1 l1 vss {1f*cfac*wire}
+Cl1 l1 vss {0.15f*cfac*wire}
+xl2 l1 l2 vdd vss ks_unit
+Cl2 l2 vss {0.15f*cfac*wire}
+xl3 l1 l3 vdd vss ks_tapload
+Cl3 l3 vss {0.15f*cfac*wire}
+xl4 l1 l2 l2 l2 vss vdd vss vdd l4 vdd vss ks_cmux
+Cl4 l4 vss {0.15f*cfac*wire}
 
 * codes: zero, then top (C 15, tap 7, all loads), then middle (C 5, tap 3, eight loads)
 * a code changes 600 ps after a rising edge, while the fine node is low, so that no load

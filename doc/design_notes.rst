@@ -40,6 +40,41 @@ Rising and falling edges
 
    Every stage of the segment is now balanced on its own load: the input stage (p8/n7, p14/n12), the muxes (p11 and p12 in series against n9 and n10), the step cells (p5/n4, p9/n7), the units (p8/n8, p10/n9 with 2.2 fF) and the output driver (p12/n9). The step entry's pull-up is p13 and p8 in series, stronger than its pull-down, which splits the fine loads' share between code 0 and the top code. ``benches/segment_edges.sp`` (schematic, by hand) gives a falling edge less rising edge of −2.15, −1.91 and +3.60 ps at tt for code 0, C = 5 tap 3 with eight loads and the top code, −2.00, +1.17 and +1.92 ps at ss_hot and −2.31, −2.86 and +3.08 ps at ff_cold. At the step carry where the line stopped, the segment now passes a 155.4 ps low pulse at 3.2 GHz as 153.2 ps. The balance costs 1.4 ps of Tmin at tt (46.9 ps), the 2-, 4- and 8-unit cells now come to 11.31, 11.41 and 10.90 ps a unit against 12.05 ps for the 1-unit cell, and sixteen loads moved further from a step at ss_hot and ff_cold (+4.4 and −3.2 fine steps). Those belong to the fine-load and coarse-weight repairs that follow.
 
+Headroom at ss_hot
+   The binary coarse level put four stacked 2:1 selects on the minimum path, and ``benches/segment.sp`` gave Tmin 65.1 ps and a unit of 17.5 ps at ss_hot, 4.5 ps short of zero headroom against the 4 ps required. The coarse level is now a tapped chain of fifteen equal units behind the input stage. Tap C is chosen by two levels of inverting 4:1 selects (``ks_cmux`` with c1 and c0 inside each group of four taps, ``ks_cselect`` with c3 and c2 across the groups). Each branch is a three-high stack driven straight from the code bits and their complements, so no decoder is needed. The minimum path is now the input stage, two selects, the step entry and the output driver. Code C passes exactly C like units, and every unit carries the same edge, so the coarse weights are binary by construction. The segment grew from 177 to 270 transistors.
+
+First unit short
+   The input stage drives tap 0 with a sharper edge than a unit drives the other taps, and unit 1 ran fast on it. With rvt units the carry from code 0 to 1 was 12.00 ps against 12.9 to 13.2 ps for the others at tt. An rvt p20/n20 inverter on tap 0 (``ks_tapload``) slows that edge, and the carry now lies within 0.2 ps of the mean unit at every corner.
+
+Unit rise and fall across corners
+   A unit made of an rvt p5/n4 inverter into a slvt p20/n16 output had most of its delay in the first stage. The kit's p/n drive ratio moves from 0.83 at ss_hot to 0.95 at ff_cold for rvt (0.84 to 0.98 for slvt, saturation current at the operating point), so the falling edge through fifteen such units ran 4.7 ps late at ss_hot and 6.2 ps early at ff_cold at the top code. The unit is now two rvt inverters at equal fanout and equal p/n ratio (p4/n4 into p9/n9, which drives a tap of about 2.5 times its gate). A rising and a falling edge then each pass one pull-up and one pull-down of the same weight, and the ratio cancels. The balance is narrow, because a single fin (p10/n9 in place of p10/n10) moved the top-code skew to +11 ps at tt in a prototype run.
+
+Sixteen loads against a step
+   Each fine load is an lvt NMOS switch of nfin 4 onto the gate of an nfin 4 NMOS whose source and drain are tied to vss, and the half load is the same pair at nfin 2. The loads no longer follow cfac, but the step cells carry wire on their inner nets and the loads do not, so the ratio still moves by 0.35 to 0.55 fine steps over the ±20 % spread of cfac. With ss devices and cfac 0.8 sixteen loads are 0.72 fine steps over the mean step, against ±0.5. That crossing stays open.
+
+First step long
+   The first step cell takes its input from ``ks_cselect``, whose three-high stack gives a slower edge than a step cell, so step 1 is 0.4 ps longer than the other six at tt and ff_cold. Sixteen loads fall 1.06 fine steps short of it at tt, 0.58 at ff_cold and 1.00 with ff devices and cfac 1.2. A first step cell with a p5/n5 input inverter made step 1 0.38 ps short instead (prototype runs at tt and ff_cold), so it was not taken, and the carry stays open.
+
+Segment figures
+   ``benches/segment.sp`` and ``benches/segment_edges.sp`` (schematic, one segment between input stages with 1 fF wires, run by hand) give the following. A fine step is a sixteenth of the mean step, and m is half the carry from code 0 to 1 less the carry from 3 to 4.
+
+   ========================== ======= ======== ======== ============ ============
+   Figure                     tt      ss_hot   ff_cold  ss, cfac 0.8 ff, cfac 1.2
+   ========================== ======= ======== ======== ============ ============
+   Tmin (ps)                  42.28   56.22    33.51    53.32        34.90
+   Unit (ps)                  12.39   16.87    9.46     16.24        9.76
+   78.1 ps less Tmin and unit 23.43   5.01     35.12    8.54         33.44
+   Tmin and 15 units (ps)     228.2   309.3    175.5    297.0        181.3
+   Tmax (ps)                  298.8   403.8    231.2    387.3        239.1
+   Mean step (ps)             8.84    11.82    6.94     11.24        7.22
+   m (fine steps)             −0.12   −0.16    +0.02    −0.13        −0.01
+   Sixteen loads, mean step   −0.42   +0.18    +0.20    +0.72        −0.14
+   Sixteen loads, step 1      −1.06   −0.08    −0.58    +0.52        −1.00
+   Half load (of a load)      0.47    0.48     0.46     0.47         0.47
+   Skew at code 0 (ps)        −0.77   −0.57    −0.82    −0.55        −0.78
+   Skew at the top code (ps)  +1.21   +1.47    +0.63    +0.44        +0.82
+   ========================== ======= ======== ======== ============ ============
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

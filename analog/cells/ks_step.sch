@@ -8,28 +8,28 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=a}
 C {opin.sym} -300 -170 0 0 {name=p2 lab=y}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=vss}
-C {pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt nfin=5}
+C {pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=m}
-C {lab_pin.sym} -20 -60 0 1 {name=l2 lab=a}
+C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdd}
-C {nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 20 30 0 1 {name=l5 lab=m}
-C {lab_pin.sym} -20 60 0 1 {name=l6 lab=a}
-C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-C {pfet.sym} 200 -60 0 0 {name=N3 model=pmos_lvt nfin=9}
-C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=y}
-C {lab_pin.sym} 180 -60 0 1 {name=l10 lab=m}
-C {lab_pin.sym} 220 -90 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 220 -60 0 1 {name=l12 lab=vdd}
-C {nfet.sym} 200 60 0 0 {name=N4 model=nmos_lvt nfin=7}
-C {lab_pin.sym} 220 30 0 1 {name=l13 lab=y}
-C {lab_pin.sym} 180 60 0 1 {name=l14 lab=m}
-C {lab_pin.sym} 220 90 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 220 60 0 1 {name=l16 lab=vss}
-C {cap.sym} -150 150 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
-C {lab_pin.sym} -150 120 0 1 {name=l17 lab=m}
-C {lab_pin.sym} -150 180 0 1 {name=l18 lab=vss}
-T {lvt: two inverters make one step with the tap load} -40 -360 0 0 0.2 0.2 {}
-T {p5/n4 and p9/n7: equal rise and fall; output sized for the tri-state input on each tap, so sixteen loads stay one step} -40 -340 0 0 0.2 0.2 {}
+C {nfet.sym} 200 -60 0 0 {name=N2 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 220 -90 0 1 {name=l5 lab=m}
+C {lab_pin.sym} 180 -60 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 220 -30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 220 -60 0 1 {name=l8 lab=vss}
+C {pfet.sym} 400 -60 0 0 {name=N3 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=y}
+C {lab_pin.sym} 380 -60 0 0 {name=l10 lab=m}
+C {lab_pin.sym} 420 -90 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 -60 0 1 {name=l12 lab=vdd}
+C {nfet.sym} 600 -60 0 0 {name=N4 model=nmos_lvt nfin=6}
+C {lab_pin.sym} 620 -90 0 1 {name=l13 lab=y}
+C {lab_pin.sym} 580 -60 0 0 {name=l14 lab=m}
+C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 620 -60 0 1 {name=l16 lab=vss}
+C {cap.sym} 0 440 0 0 {name=C1 value=\{0.15f*cfac*wire\}}
+C {lab_pin.sym} 0 410 0 1 {name=l17 lab=m}
+C {lab_pin.sym} 0 470 0 1 {name=l18 lab=vss}
+T {lvt: two inverters make one step with the tap load} -40 -400 0 0 0.2 0.2 {}
+T {p6/n6 output: rise and fall equal on the next step and the tap entry} -40 -380 0 0 0.2 0.2 {}

@@ -3,58 +3,62 @@
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f0b f1b f2b f3b f4b f5b f6b f7b f8b f9b f10b f11b f12b f13b f14b f15b
 + h hb vdd vss
 
-* input stage
-xin in n0 vdd vss ks_instage
-Cn0 n0 vss {0.15f*cfac*wire}
+* input stage, tap 0
+xin in u0 vdd vss ks_instage
+Cu0 u0 vss {0.15f*cfac*wire}
+* tap-0 load, so that unit 1 sees the edge that every other unit sees
+xtap u0 d0 vdd vss ks_tapload
+Cd0 d0 vss {0.15f*cfac*wire}
 
-* coarse cell of 8 units
-xu3_0 n0 u3_0 vdd vss ks_unit
-Cu3_0 u3_0 vss {0.15f*cfac*wire}
-xu3_1 u3_0 u3_1 vdd vss ks_unit
-Cu3_1 u3_1 vss {0.15f*cfac*wire}
-xu3_2 u3_1 u3_2 vdd vss ks_unit
-Cu3_2 u3_2 vss {0.15f*cfac*wire}
-xu3_3 u3_2 u3_3 vdd vss ks_unit
-Cu3_3 u3_3 vss {0.15f*cfac*wire}
-xu3_4 u3_3 u3_4 vdd vss ks_unit
-Cu3_4 u3_4 vss {0.15f*cfac*wire}
-xu3_5 u3_4 u3_5 vdd vss ks_unit
-Cu3_5 u3_5 vss {0.15f*cfac*wire}
-xu3_6 u3_5 u3_6 vdd vss ks_unit
-Cu3_6 u3_6 vss {0.15f*cfac*wire}
-xu3_7 u3_6 u3_7 vdd vss ks_unit
-Cu3_7 u3_7 vss {0.15f*cfac*wire}
-xm3 n0 u3_7 c3 c3b m3 vdd vss ks_cmux
-Cm3 m3 vss {0.15f*cfac*wire}
+* coarse chain, tap C after C units
+xu1 u0 u1 vdd vss ks_unit
+Cu1 u1 vss {0.15f*cfac*wire}
+xu2 u1 u2 vdd vss ks_unit
+Cu2 u2 vss {0.15f*cfac*wire}
+xu3 u2 u3 vdd vss ks_unit
+Cu3 u3 vss {0.15f*cfac*wire}
+xu4 u3 u4 vdd vss ks_unit
+Cu4 u4 vss {0.15f*cfac*wire}
+xu5 u4 u5 vdd vss ks_unit
+Cu5 u5 vss {0.15f*cfac*wire}
+xu6 u5 u6 vdd vss ks_unit
+Cu6 u6 vss {0.15f*cfac*wire}
+xu7 u6 u7 vdd vss ks_unit
+Cu7 u7 vss {0.15f*cfac*wire}
+xu8 u7 u8 vdd vss ks_unit
+Cu8 u8 vss {0.15f*cfac*wire}
+xu9 u8 u9 vdd vss ks_unit
+Cu9 u9 vss {0.15f*cfac*wire}
+xu10 u9 u10 vdd vss ks_unit
+Cu10 u10 vss {0.15f*cfac*wire}
+xu11 u10 u11 vdd vss ks_unit
+Cu11 u11 vss {0.15f*cfac*wire}
+xu12 u11 u12 vdd vss ks_unit
+Cu12 u12 vss {0.15f*cfac*wire}
+xu13 u12 u13 vdd vss ks_unit
+Cu13 u13 vss {0.15f*cfac*wire}
+xu14 u13 u14 vdd vss ks_unit
+Cu14 u14 vss {0.15f*cfac*wire}
+xu15 u14 u15 vdd vss ks_unit
+Cu15 u15 vss {0.15f*cfac*wire}
+* dummy input after the last unit
+xu16 u15 d16 vdd vss ks_unit
+Cd16 d16 vss {0.15f*cfac*wire}
 
-* coarse cell of 4 units
-xu2_0 m3 u2_0 vdd vss ks_unit
-Cu2_0 u2_0 vss {0.15f*cfac*wire}
-xu2_1 u2_0 u2_1 vdd vss ks_unit
-Cu2_1 u2_1 vss {0.15f*cfac*wire}
-xu2_2 u2_1 u2_2 vdd vss ks_unit
-Cu2_2 u2_2 vss {0.15f*cfac*wire}
-xu2_3 u2_2 u2_3 vdd vss ks_unit
-Cu2_3 u2_3 vss {0.15f*cfac*wire}
-xm2 m3 u2_3 c2 c2b m2 vdd vss ks_cmux
-Cm2 m2 vss {0.15f*cfac*wire}
-
-* coarse cell of 2 units
-xu1_0 m2 u1_0 vdd vss ks_unit
-Cu1_0 u1_0 vss {0.15f*cfac*wire}
-xu1_1 u1_0 u1_1 vdd vss ks_unit
-Cu1_1 u1_1 vss {0.15f*cfac*wire}
-xm1 m2 u1_1 c1 c1b m1 vdd vss ks_cmux
-Cm1 m1 vss {0.15f*cfac*wire}
-
-* coarse cell of 1 unit
-xu0_0 m1 u0_0 vdd vss ks_unit
-Cu0_0 u0_0 vss {0.15f*cfac*wire}
-xm0 m1 u0_0 c0 c0b m0 vdd vss ks_cmux
-Cm0 m0 vss {0.15f*cfac*wire}
+* coarse select, c1 c0 within a group of four taps, then c3 c2 across the groups
+xg0 u0 u1 u2 u3 c0 c0b c1 c1b g0 vdd vss ks_cmux
+Cg0 g0 vss {0.15f*cfac*wire}
+xg1 u4 u5 u6 u7 c0 c0b c1 c1b g1 vdd vss ks_cmux
+Cg1 g1 vss {0.15f*cfac*wire}
+xg2 u8 u9 u10 u11 c0 c0b c1 c1b g2 vdd vss ks_cmux
+Cg2 g2 vss {0.15f*cfac*wire}
+xg3 u12 u13 u14 u15 c0 c0b c1 c1b g3 vdd vss ks_cmux
+Cg3 g3 vss {0.15f*cfac*wire}
+xsel g0 g1 g2 g3 c2 c2b c3 c3b t0 vdd vss ks_cselect
+Ct0 t0 vss {0.15f*cfac*wire}
 
 * step chain, tap 0 is the coarse output
-xs1 m0 t1 vdd vss ks_step
+xs1 t0 t1 vdd vss ks_step
 Ct1 t1 vss {0.15f*cfac*wire}
 xs2 t1 t2 vdd vss ks_step
 Ct2 t2 vss {0.15f*cfac*wire}
@@ -69,11 +73,11 @@ Ct6 t6 vss {0.15f*cfac*wire}
 xs7 t6 t7 vdd vss ks_step
 Ct7 t7 vss {0.15f*cfac*wire}
 * dummy step input on the last tap
-xsd t7 sd vdd vss ks_inv
+xs8 t7 sd vdd vss ks_step
 Csd sd vss {0.15f*cfac*wire}
 
 * tap select
-xt0 m0 s0 s0b fn vdd vss ks_tinv
+xt0 t0 s0 s0b fn vdd vss ks_tinv
 xt1 t1 s1 s1b fn vdd vss ks_tinv
 xt2 t2 s2 s2b fn vdd vss ks_tinv
 xt3 t3 s3 s3b fn vdd vss ks_tinv
@@ -87,8 +91,7 @@ Cfn fn vss {0.15f*cfac*wire}
 xf fn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 h
 + f0b f1b f2b f3b f4b f5b f6b f7b f8b f9b f10b f11b f12b f13b f14b f15b hb vdd vss ks_fine
 
-* output driver, inverting: the muxes and the tap select make five inversions
-* n9 against p12: equal rise and fall into the next input stage at code 0
+* output driver, p12/n9 for equal edges into the next input stage
 Nop out fn vdd vdd pmos_slvt l=20n nfin=12
 Non out fn vss vss nmos_slvt l=20n nfin=9
 .ends ks_segment
