@@ -109,8 +109,15 @@ proc noise::path_deck {title code vdd stop extra probes} {
     foreach suffix {"" _ref} {
         lappend deck "rsrc$suffix src ck_in$suffix 50"
         lappend deck "xinbuf$suffix ck_in$suffix ck_buf$suffix vdd 0 ks_inbuf"
-        lappend deck "cbuf$suffix ck_buf$suffix 0 {1f*cfac*wire}"
-        lappend deck "xseg$suffix ck_buf$suffix seg_out$suffix [spice::segment_ports {}] vdd 0 ks_segment"
+        lappend deck "xbranch$suffix ck_buf$suffix ck_master$suffix ck_slave$suffix ck_data$suffix vdd 0 ks_branch"
+        foreach branch {ck_master ck_slave ck_data} {
+            lappend deck "c$branch$suffix $branch$suffix 0 {1f*cfac*wire}"
+        }
+        foreach branch {ck_master ck_data} {
+            lappend deck "xload_$branch$suffix $branch$suffix load_$branch$suffix vdd 0 ks_instage"
+            lappend deck "cload_$branch$suffix load_$branch$suffix 0 {0.15f*cfac*wire}"
+        }
+        lappend deck "xseg$suffix ck_slave$suffix seg_out$suffix [spice::segment_ports {}] vdd 0 ks_segment"
         lappend deck "cout$suffix seg_out$suffix 0 {1f*cfac*wire}"
         lappend deck "xdummy$suffix seg_out$suffix dummy$suffix vdd 0 ks_inv"
         lappend deck "cdummy$suffix dummy$suffix 0 {0.15f*cfac*wire}"
@@ -130,16 +137,15 @@ proc noise::nodes {code netlist} {
     lassign $code coarse step
     set segment [file join $root analog spice ks_segment.sp]
     set rows [list "xinbuf.m,inbuf,$netlist,ks_inbuf,m," "ck_buf,inbuf,$netlist,ks_inbuf,y," \
-                  "xseg.xin.m,segment,$netlist,ks_instage,m," "xseg.n0,segment,$netlist,ks_instage,y,"]
-    foreach bit {3 2 1 0} units {8 4 2 1} {
-        set on [expr {($coarse >> $bit) & 1}]
-        if {$on} {
-            for {set i 0} {$i < $units} {incr i} {
-                lappend rows "xseg.xu${bit}_$i.m,segment,$netlist,ks_unit,m,"
-                lappend rows "xseg.u${bit}_$i,segment,$netlist,ks_unit,y,"
-            }
-        }
-        lappend rows "xseg.m$bit,segment,$netlist,ks_cmux,y,sel=$on selb=[expr {!$on}]"
+                  "xbranch.split,inbuf,$netlist,ks_branch,split," "ck_slave,inbuf,$netlist,ks_branch,slave," \
+                  "xseg.xin.m,segment,$netlist,ks_instage,m," "xseg.u0,segment,$netlist,ks_instage,y,"]
+    for {set i 1} {$i <= $coarse} {incr i} {
+        lappend rows "xseg.xu$i.m,segment,$netlist,ks_unit,m," "xseg.u$i,segment,$netlist,ks_unit,y,"
+    }
+    foreach node [list g[expr {$coarse / 4}] t0] cell {ks_cmux ks_cselect} shift {0 2} {
+        set low [expr {($coarse >> $shift) & 1}]
+        set high [expr {($coarse >> ($shift + 1)) & 1}]
+        lappend rows "xseg.$node,segment,$netlist,$cell,y,s0=$low s0b=[expr {!$low}] s1=$high s1b=[expr {!$high}]"
     }
     for {set k 1} {$k <= $step} {incr k} {
         lappend rows "xseg.xs$k.m,segment,$netlist,ks_step,m," "xseg.t$k,segment,$netlist,ks_step,y,"
