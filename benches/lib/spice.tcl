@@ -73,9 +73,9 @@ proc spice::code_sources {codes period change vdd} {
 }
 
 # write and run a deck; any ngspice error fails the bench. A run that stops on a
-# time step too small is run once more with a maximum step of 1 ps, and no further
-# than retry_stop when one is given, since the finer run costs half as much again.
-# Returns the CPU seconds of the attempt that ran through.
+# time step too small is run once more with a charge tolerance of 1e-16 C, and no
+# further than retry_stop when one is given, since the retry costs about half as
+# much again. Returns the CPU seconds of the attempt that ran through.
 proc spice::run {name lines {retry_stop ""}} {
     set start [spice::cpu_seconds]
     set result [spice::attempt $name $lines]
@@ -85,25 +85,31 @@ proc spice::run {name lines {retry_stop ""}} {
         if {$finer eq $lines} {
             error "spice: $name: time step too small; see $name.log"
         }
-        puts "spice: $name: time step too small, run again with a maximum step of 1 ps[expr {$retry_stop eq "" ? "" : " to $retry_stop s"}]"
+        puts "spice: $name: time step too small, run again with a charge tolerance of 1e-16 C[expr {$retry_stop eq "" ? "" : " to $retry_stop s"}]"
         file rename -force $name.log $name.coarse.log
         set result [spice::attempt $name $finer]
         if {$result eq "step"} {
-            error "spice: $name: time step too small at 1 ps too; see $name.log"
+            error "spice: $name: time step too small with the finer charge tolerance too; see $name.log"
         }
     }
     return [expr {[spice::cpu_seconds] - $start}]
 }
 
-# the deck's .tran with a maximum step of 1 ps, cut at stop when stop is given
+# The default chgtol of 1e-14 C is about fifty times the charge on a sampler node,
+# so trap steps at its maximum through a latch decision and can run away there.
+# The retry tightens it and cuts the run at stop when stop is given.
 proc spice::finer {lines stop} {
+    if {[lsearch -glob $lines ".option chgtol=*"] >= 0} {
+        return $lines
+    }
     set finer {}
     foreach line $lines {
-        if {[regexp {^\.tran (\S+) (\S+) 0 (\S+) uic$} $line -> print end step] && $step > 1e-12} {
+        if {[regexp {^\.tran (\S+) (\S+) 0 (\S+) uic$} $line -> print end step]} {
             if {$stop ne "" && $stop < $end} {
                 set end $stop
             }
-            set line ".tran $print $end 0 1e-12 uic"
+            lappend finer ".option chgtol=1e-16"
+            set line ".tran $print $end 0 $step uic"
         }
         lappend finer $line
     }
