@@ -295,10 +295,10 @@ module ks_ctrl #(
 
     // the edges at the lock code's coarse code and the one below, or one lower
     // where x sits within eight fine steps of the carry
-    refine_c1         = (refine_wide || q.base_x[8:4] != 5'd0) ? q.base_c : q.base_c - 4'd1;
+    refine_c1         = (refine_wide || q.base_x[8:4] != 5'd0 || q.base_c == 4'd1) ? q.base_c : q.base_c - 4'd1;
     refine_c2         = refine_c1 - 4'd1;
-    // no second coarse code below the lock code: C - 1 must not wrap to 15
-    refine_low        = (refine_wide || q.base_x[8:4] != 5'd0) ? (q.base_c == 4'd0) : (q.base_c <= 4'd1);
+    // at C = 1 the pair is (1, 0) whatever x, and at C = 0 no pair lies below
+    refine_low        = q.base_c == 4'd0;
     refine_x_start    = refine_wide ? 9'h080 : 9'h040;
     refine_mask_start = refine_wide ? 8'h80 : 8'h40;
     return_x          = q.base_x - {2'b00, q.u_refined};

@@ -202,16 +202,13 @@ class Controller:
         average_next = q["sar_result"] if average_late else q["sar_result"] | q["sar_mask"]
         average_trial = average_next | (q["sar_mask"] >> 1)
 
-        if refine_wide or q["base_x"] >> 4:
+        if refine_wide or q["base_x"] >> 4 or q["base_c"] == 1:
             refine_c1 = q["base_c"]
         else:
             refine_c1 = (q["base_c"] - 1) & 0xF
         refine_c2 = (refine_c1 - 1) & 0xF
-        # no second coarse code below the lock code: C - 1 must not wrap to 15
-        if refine_wide or q["base_x"] >> 4:
-            refine_low = q["base_c"] == 0
-        else:
-            refine_low = q["base_c"] <= 1
+        # at C = 1 the pair is (1, 0) whatever x, and at C = 0 no pair lies below
+        refine_low = q["base_c"] == 0
         refine_x_start = 0x80 if refine_wide else 0x40
         return_x = (q["base_x"] - q["u_refined"]) & 0x1FF
 
