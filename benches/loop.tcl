@@ -308,7 +308,7 @@ if {!$two_run} {
     set starts [measure::crossings $time [dict get $wave ck_master] $level rise]
     set ends [measure::crossings $time [dict get $wave ck_line] $level rise]
     set fitted {}
-    foreach pair [measure::delays [lrange $starts 0 end-2] $ends] {
+    foreach pair [measure::nearest_delays $starts $ends $table_line] {
         lappend fitted [lindex $pair 1]
     }
     if {[llength $fitted] < 6} {
