@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and reported eleven faults, each with a failing case. The first transistor loop was then reviewed from its netlists, logic, benches and CI runs, the revised plan was reviewed once more, and the control logic was taken once through the OpenROAD flow. The plan was fixed for every finding and no requirement was eased. The tables keep the result. A test or run marked *not yet built* belongs to a part of the design that comes later, and its row in signoff/pending says so.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and reported eleven faults, each with a failing case. The first transistor loop was then reviewed from its netlists, logic, benches and CI runs, the revised plan was reviewed once more, and the control logic was taken once through the OpenROAD flow. The plan was fixed for every finding and no requirement was eased, and the rebuilt segment, input buffer and control were reviewed once more. The tables keep the result. A test or run marked *not yet built* belongs to a part of the design that comes later, and its row in signoff/pending says so.
 
 Review of the plan
 ------------------
@@ -19,47 +19,47 @@ Review of the plan
      - A noiseless transient gives the same sample at each code, so the loop moves up, holds, moves down and never has four windows without a move. ``locked`` never rises, and a 4 ps period step of 4 to 6 codes trips a four-move ``lock_lost``.
      - Blocks every lock row and the model's agreement.
      - ``locked`` rises when the moves of the last four windows sum to zero. ``lock_lost`` rises after sixteen moves one way without a reversal, or at a range limit. Relock is timed to ``locked`` with the model's noise off.
-     - Bench ``loop`` at tt (transistors, noiseless), row ``lock_typical``: the code dithers between two neighbours and ``locked`` rises and holds. Logic case ``preset`` (``tests/logic``) with a noiseless plant, which must show ``locked`` held for sixteen windows. The ``loop`` rows at ss_hot and ff_cold run but are not yet met.
+     - Bench ``loop`` at tt (transistors, noiseless), row ``lock_typical``: the code dithers between two neighbours and ``locked`` rises and holds. Logic cases ``preset`` (``tests/logic``) and every lock case of the logic bench (``benches/logic``) with a noiseless plant, which must show ``locked`` held. The model times relock to ``locked`` with its noise off (``relock_step_ns``).
    * - R2
      - With two rising-edge synchroniser flops, a decision reads the sample taken under the previous code. The ramp overshoots by one coarse code, the search ends at x = 0 and ``cal_fail`` rises.
      - Blocks lock at every corner.
      - The second synchroniser flop takes the falling edge of ``ck_div``, so a decision every 8 input cycles reads a sample of the current code. XSPICE bridge delays are a few ps.
-     - The stale-sample check in every logic case (``preset_clean`` and the others), which fails when a decision reads a sample taken before its code settled, also with a 1.06 ns settling (``preset_slow``); the d_cosim smoke deck; bench ``loop`` at tt, where each move follows the sample of the code before it. A valid edge at x1 = 0 is logic case ``acq_x1_zero``. The conformance case against the model is not yet built.
+     - The stale-sample check in every logic case (``preset_clean`` and the others), also with a 1.06 ns settling (``preset_slow``); the logic bench's plant, which makes a decision taken under a code still settling unknown, so a stale read fails the case; the conformance cases (``conformance_closed``, ``conformance_random`` in ``tests/logic`` and ``conformance`` in the logic bench), in which the RTL and its Python mirror take the same decisions edge for edge; bench ``loop``.
    * - R3
      - A step cell of two inverters is near 8 ps at tt, not 3.75 ps. The unit/step rule fails, and a first search trial at x = 64 moves the line past 1.5 T at ss_hot, so the strobe locks at T/2.
      - Blocks lock at every corner and the static error.
      - The delay plan was rebuilt around an 8.5 ps step, a unit of at most 12 ps and S of about five units. The search covers only the first 64 fine steps below the ramp's bracket.
-     - The segment measured at tt (schematic, ``benches/segment.sp``) in the README. The ``line`` bench at every corner and the logic case on the ss_hot table are not yet built.
+     - Bench ``line`` at every corner (unit, step and fine, schematic); logic bench cases ``x1_zero`` and ``lock_ss_hot_*``; bench ``model`` (lock at nine rates from 1.6 to 3.2 GHz at every corner).
    * - R4
      - Tmin of 46 to 57 ps at tt and 64 to 79 ps at ss_hot puts the 3.2 GHz lock point within one unit of Tmin, so calibration has no coarse code below it.
      - Blocks ``segment_min_delay`` and lock at 3.2 GHz at ss_hot.
      - Tmin at most 61 ps at ss_hot, with slvt devices on the minimum path and mux fan-outs buffered off it. Calibration uses the coarse code below the edge only.
-     - The segment measured at tt and ss_hot (schematic, ``benches/segment.sp``). The ``line`` rows at every corner are not yet built.
+     - Row ``segment_min_delay`` and own row ``segment_headroom`` in bench ``line`` at every corner. The minimum path lost two inverting stages with the tapped coarse chain (R30).
    * - R5
      - Search truncation alone makes a calibrated coarse carry 0 to 2 fine steps, and a step one fine step off sixteen loads gives 2.45 fine steps or a fold.
      - Blocks ``calibrated_monotonic`` and ``calibrated_max_step``.
      - A seventeenth, half-size fine load gives codes of half a fine step, so U is resolved to half a fine step and each carry is centred near one fine step.
-     - The half load is built and measured in ``benches/segment.sp``. The ``line`` rows with every carry are not yet built.
+     - Rows ``calibrated_monotonic`` and ``calibrated_max_step`` in bench ``line``, with every coarse and step carry and their neighbours measured for the U that calibration finds at every coarse pair.
    * - R6
      - Slave selects that change while an edge is inside the slave add a 42 ps pulse to the strobe or cut a notch, and unlatched fine loads split a step carry.
      - Corrupts the strobe in service.
      - Coarse cells in the order 8, 4, 2, 1, and every slave code bit passes a latch open from two units after the slave output rises until the slave input falls.
-     - The latch is built and runs in bench ``loop``. Its window is timed by the first master segment, since timing it by the slave's own output deadlocked at power-up (doc/design_notes.rst). The ``glitch`` bench and its row are not yet built.
+     - The latch runs in bench ``loop``. Its window is timed by the first master segment, since timing it by the slave's own output deadlocked at power-up (doc/design_notes.rst). Not yet built: bench ``glitch`` and its row ``strobe_integrity``.
    * - R7
      - A rate change during standby lets the re-search find the 2T crossing and report lock at T/2.
      - A wrong lock is reported as locked.
      - A ``reacquire`` bit makes the next standby exit run full acquisition, and the mode table requires it with every rate change.
-     - Not yet built: logic case for a rate change in standby with and without ``reacquire``.
+     - Logic cases ``rate_change`` and ``rate_change_reacquire`` (``tests/logic``) and ``rate_change_plain`` and ``rate_change_reacquire`` in the logic bench: without ``reacquire`` the re-search locks at two periods, as found, and with it the loop locks at one period.
    * - R8
      - At 1.6 GHz and ff_cold the ramp reaches only Tmin + 15 units, so it has no end or wraps to C = 0.
      - Blocks lock from reset at ff_cold.
      - With no transition by C = 15 the search runs at C = 15 over all of S and calibrates at C = 14. Tmin + 15 units of at least 157 ps at ff_cold is a design target.
-     - The segment measured at ff_cold (schematic). Not yet built: logic case with a table whose ramp ends before the edge, and the model at 1.6 GHz ff_cold.
+     - Logic cases ``acq_fallback`` and ``acq_c15`` (``tests/logic``) and ``ramp_top`` in the logic bench; bench ``model`` at 1.6 GHz and ff_cold; bench ``line`` prints ``ramp_top_ps`` (Tmin + 15 units) at every corner.
    * - R9
      - Standby during the search leaves U at its reset value, so every coarse carry has a gap or fold of up to 7 fine steps while ``cal_fail`` stays low.
      - Degrades dither and static error next to a carry.
      - A ``calibrated`` bit; a standby exit without it runs full acquisition.
-     - Not yet built: logic case with standby during search and during calibration.
+     - Logic cases ``standby_search`` and ``standby_calibration`` (``tests/logic`` and the logic bench), and ``standby_refinement`` in the logic bench: each exit runs full acquisition, or after refinement a re-search and a fresh refinement.
    * - R10
      - The closed transistor loop and the line and mismatch benches exceed the 30-minute bench limit, and CI takes 35 to 50 minutes.
      - Time-outs fail rows; CI misses its aim.
@@ -89,37 +89,37 @@ Review of the first transistor loop
      - The input stage, step entry and output driver favoured the rising edge, so a falling edge was 13 to 26 ps slower through a segment and the line's low pulse shrank by four times that. The NMOS-switched fine loads add several times more delay to a rising fine node than to a falling one, so at tap 0 with fifteen loads a segment's falling edge was 34 ps late. In the tt loop the code reached that step carry at 42 ns and the line stopped.
      - Blocks every lock row and the static error.
      - Rising and falling edges within 4 ps per segment at every corner and code. The step entry's pull-up is now stronger than its pull-down on the loaded fine node, and the input stage, muxes, units, steps and output driver were balanced stage by stage.
-     - ``benches/segment_edges.sp`` at three corners and three codes (schematic, run by hand, figures in doc/design_notes.rst); bench ``loop``, which fails when a cycle has no line edge and prints the narrowest low pulse of the line (151.4 ps at tt). The own row ``segment_edge_skew`` in bench ``line`` is not yet built.
+     - Own row ``segment_edge_skew`` in bench ``line`` (rising against falling at code 0 and the top code, every corner); bench ``loop``, which fails when a cycle has no line edge and prints the narrowest low pulse of the line.
    * - R13
      - Capacitor loads follow cfac and step cells do not, so sixteen loads missed a step by −0.8, +2.4 and −3.6 fine steps at the three corners.
      - Blocks ``calibrated_monotonic`` and ``calibrated_max_step``.
      - Unit and fine loads become device gates, with sixteen loads within ±0.5 fine step of a step at every corner and crossing.
-     - Not yet built: the ``line`` calibrated rows at every corner and the passives crossing.
+     - Bench ``line``: ``sixteen_loads_lsb`` and the calibrated rows at every corner. The passives crossings were run by hand on the table deck (doc/design_notes.rst).
    * - R14
      - At ss_hot the line at C = 1, x = 0 lies 2.8 ps below the 3.2 GHz period, so a detector offset within budget leaves no coarse code below the edge and calibration fails.
      - Blocks calibration at ss_hot.
      - 78.1 ps − Tmin − unit ≥ 4 ps per segment at every corner.
-     - Not yet built: own row ``segment_headroom``, a logic case with C1 = 1 and +6 ps offset, the model with the offset at both ends.
+     - Own row ``segment_headroom`` in bench ``line``; logic bench cases ``c1_one`` (``cal_fail`` without wrapping) and ``ss_hot_offset`` (+6 ps on the line at ss_hot, which must calibrate); bench ``model`` with the detector offset at both ends of its budget.
    * - R15
      - One-sample search decisions read the specified supply ripple, so U can be four fine steps off.
      - Breaks the calibrated curve in service.
      - U is refined after lock by decisions averaged over whole ripple periods, with the slave code held.
-     - Not yet built: the model's own row ``cal_ripple_error``.
+     - Own row ``cal_ripple_error`` in bench ``model``; logic case ``refine`` (``tests/logic``, ±6.6 ps of line ripple) and the refinement checks of every calibrated lock in the logic bench, which also check that the slave code does not move while ``slave_hold`` is high.
    * - R16
      - Each coarse mux inverts, so the coarse cells carry different edges and one U cannot fit every coarse carry.
      - Blocks ``calibrated_max_step``.
-     - Every coarse cell carries the same edge, and each mux's inputs are matched.
-     - Not yet built: bench ``line`` with U from the controller's own search at every coarse pair.
+     - Every coarse cell carries the same edge, and each mux's inputs are matched. Built as one tapped chain of fifteen like units behind two levels of 4:1 selects (R30).
+     - Bench ``line``: U from the controller's own search (the Python mirror, tied to the RTL by the conformance cases) at every coarse pair that calibration can use, worst curve reported, and ``mux_offset_lsb``.
    * - R17
      - The standby re-search spans ±16 codes of L, which is ±8 fine steps, so the specified drift lands on its edge and falls back to full acquisition.
      - Blocks ``relock_after_standby``.
      - Re-search over ±16 fine steps (±32 codes of L) in five decisions.
-     - Not yet built: logic cases with a drift of eight fine steps each way, the model's relock row.
+     - Logic cases ``drift_up``, ``drift_down`` and ``drift_outside`` (``tests/logic``) and ``standby_drift_up``, ``standby_drift_down`` and ``standby_drift_outside`` in the logic bench; row ``relock_after_standby`` in bench ``model``.
    * - R18
      - The shared clock net inside the input buffer carries about 4 fF, so segment 1, the slave and the detector's data input are slower than the stages they are matched to.
      - Blocks ``static_error``.
      - The input buffer ends in three like branch drivers for master, slave and detector data.
-     - Not yet built: ``loop`` static error at every corner from the slave branch, and the detector bench driven as in the loop.
+     - Bench ``loop`` static error at every corner, taken from ``ck_slave``; ``benches/inbuf.sp`` (branch edges within 0.003 ps rising at every corner); ``benches/detector.sp`` driven as in the top (offset +0.53, +0.88 and +0.72 ps at tt, ss_hot and ff_cold).
    * - R19
      - The code reaches the slave latch with no timing against its window, so a coarse carry caught half-changed is held for a whole cycle.
      - Corrupts the strobe in service.
@@ -139,7 +139,7 @@ Review of the first transistor loop
      - The loop bench paired each input edge with the nearest line edge and averaged per window, so a line that had stopped still gave a phase error.
      - A stopped line reads as lock.
      - Every input cycle must hold one line edge and one slave edge, or the bench fails and names the cycle and the last edge.
-     - Tests ``one-edge-*`` in ``tests/bench/measure.test``, with a line that stops mid-run and one with an extra pulse.
+     - Tests ``one-edge-*`` in ``tests/bench/measure.test``, with a line that stops mid-run and one with an extra pulse; the same check in the settling and reference runs of the two-run form.
 
 A second reading of the plan raised six cases. The slave latch shut out at a rate change (case 1) is handled in the built latch, whose window is timed by the master's first segment, and leaves one bad strobe edge while ``locked`` is low, so it stays a ``glitch`` case. A valid edge at x1 = 0 (case 3) does not set ``cal_fail`` in the logic as built, which fails only at the upper limit of the search or at C1 below 2, and logic case ``acq_x1_zero`` (edge between x = 0 and x = 1 at C1 − 1) calibrates with x1 = 0 and locks. Cases 2, 4, 5 and 6 hold and are R19, R14, R15 and R16.
 
@@ -159,27 +159,72 @@ Review of the revised plan
      - With separate drivers into segment 1, the detector and the slave, the slave's driver adds straight to the strobe's delay, about 11 ps at ss_hot.
      - Breaks ``static_error``.
      - The three drivers are like branch outputs of the input buffer, and the static error is measured from the slave branch.
-     - Not yet built: ``loop`` static error at every corner.
+     - Bench ``loop`` static error at every corner, from the slave branch.
    * - R23
      - At a delay sensitivity of −2 times the relative supply change, with the slave branch driver in the path, supply jitter comes to 8.3 ps against 8.
      - May break ``supply_jitter`` at ss_hot.
      - The path's sensitivity is measured, and the supply-sensitive path is shortened if needed, never the slave's supply filtered alone.
-     - Not yet built: bench ``supply`` at every corner.
+     - Not yet built: bench ``supply`` at every corner. The model's noise runs measure the segment's supply sensitivity (``benches/lib/noise.tcl``).
    * - R24
      - With 1.5 ps of headroom a segment, the specified ripple makes C = 1 read late in a quarter to a half of ripple phases at ss_hot, and at 1.6 GHz ff_cold it exceeds the eight-step drift of the re-search.
      - Breaks calibration at ss_hot and relock under ripple.
      - Headroom of 4 ps a segment, the model runs lock and relock with the ripple, and decisions that need it average over a ripple period.
-     - Not yet built: own rows ``segment_headroom`` and ``cal_ripple_error``, the model's ripple cases.
+     - Own rows ``segment_headroom`` (bench ``line``) and ``cal_ripple_error`` (bench ``model``); the model's ``lock_cycles_ripple`` and ``relock_cycles_ripple``, reported.
    * - R25
      - Refinement after lock sees only the carries near the lock point, so a mux offset m makes the carries u + m, u − m and u − 2m unseen.
      - Breaks ``calibrated_max_step`` where m exceeds a third of a fine step.
      - Coarse weights binary by construction with matched mux inputs, and the line bench reports m.
-     - Not yet built: bench ``line`` with m printed.
+     - Bench ``line`` prints ``mux_offset_ps`` and ``mux_offset_lsb``; the coarse chain is one tapped line of like units (R30).
    * - R26
      - 55 ns of loop plus the tables comes to 31 minutes at tt, and ff_cold needs more codes for the same 4 ps.
      - Over the 30-minute form of the loop.
      - Stop one window after ``locked`` rises, measure CPU per simulated nanosecond at every corner, and use the specification's two-run form at a corner that still cannot fit.
-     - Bench ``loop`` stops on ``held`` and prints ``loop_cpu_s_per_ns``. The two-run form is not yet built.
+     - Bench ``loop`` stops on ``held`` and prints ``loop_cpu_s_per_ns``. A corner whose preset lies more than ten windows from lock takes the two-run form: a settling run with the line and divider behavioural and the input buffer and detector on transistors, then ten ``ck_div`` cycles on transistors alone from the lock code, which must show one line and slave edge per input cycle, one ``ck_div`` edge per four input edges and a first move against the sign of the line's error.
+
+Review of the rebuilt segment, input buffer and control
+-------------------------------------------------------
+
+The segment was rebuilt around a tapped coarse chain, the input buffer gained its branch drivers and the control logic was completed. The change was reviewed by a reviewer with no part in it, given only the requirements, the earlier plan and a description of the change with its measured figures. Six faults were shown by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R30
+     - The plan's four inverting 2:1 muxes could not give every coarse cell the same edge, and Tmin and one unit left −4.5 ps of headroom at ss_hot. The coarse level was rebuilt as one chain of fifteen like units, tapped after C units and selected by two levels of inverting 4:1 selects driven straight from the code bits, which also takes two inverting stages off the minimum path. The review then found that step 1, fed by the select's slower edge, is 0.2 to 0.46 ps longer than steps 2 to 7, and that calibration reads that difference into U whenever its search window crosses the second step carry. At tt and 3.2 GHz the 2 to 3 carry folds by 0.31 ps.
+     - Blocks ``calibrated_monotonic``.
+     - Step 1 matched to the other steps, and the fine loads sized in the operating condition (a segment in a chain with a 156 ps low pulse before each edge), where they came out weaker than after a long idle.
+     - Rows ``calibrated_monotonic`` and ``calibrated_max_step`` in bench ``line``, with every step carry and its neighbours measured.
+   * - R31
+     - Refinement takes its two edges at C − 1 and C − 2 when x is below 16, which at ss_hot and 3.2 GHz, locked at C = 1, asks for C = −1. In four bits that wraps to 15, about four periods of line.
+     - Breaks ``cal_ripple_error`` at ss_hot, where the static error is also tightest.
+     - At C = 1 the pair is (1, 0) whatever x. Only at C = 0 is no pair left, and there refinement ends with ``refine_fail`` and keeps U.
+     - Own row ``cal_ripple_error`` of bench ``model`` at ss_hot, where the lock code lies at C = 1 with x below 16. The RTL and its mirror take the same rule, which the conformance cases tie together.
+   * - R32
+     - Refinement lasts 11,779 ``ck_div`` cycles (14.7 µs at 3.2 GHz) with tracking suspended. A period step between its two searches puts δT/(4h) into U, 1.8 fine steps for 4 ps at tt.
+     - Degrades the calibrated curve after a drift during refinement.
+     - Standby during refinement puts the master back on the lock code, releases the slave and refines again after the next lock. A drift during refinement is not handled yet.
+     - Logic bench case ``standby_refinement``. The drift case stays open (signoff/pending, ``refine_drift``).
+   * - R33
+     - A coarse change of 7 to 8 changes all four bits. Any skew between c3 and c2 selects a tap of 13 to 15 for a moment, and where that tap is still low the slave output falls and rises again, adding a strobe pulse (tt near 1.77 GHz, ff_cold near 2.29 GHz). In the master the chain holds an edge at 3.2 GHz, so a coarse move can add or cut an edge on ``ck_line``.
+     - Corrupts the strobe in service, and one detector sample a coarse move.
+     - None yet. A Gray-coded coarse field with a reflected tap order, or a break-before-make select, are the candidates.
+     - Not yet built: bench ``glitch`` with 7 to 8 carries at those rates (signoff/pending, ``bench_glitch``).
+   * - R34
+     - With 270 transistors a segment the closed loop grows to about 1,850 transistors, about 44 CPU seconds a simulated nanosecond at tt, and 50 ns of loop comes to about 37 minutes.
+     - Over the 30 minutes a corner of the full loop.
+     - CPU per simulated nanosecond is measured at every corner, and a corner whose preset lies far from lock takes the two-run form.
+     - Bench ``loop``. The CPU figures per corner are in the README, and the overrun stays in signoff/pending (``loop_cpu``).
+   * - R35
+     - ``ck_slave`` is an output of ``ks_branch``, not of ``ks_inbuf``, so the static error seems to leave out two stages.
+     - The reference point of ``static_error``.
+     - None needed. The input buffer is ``ks_inbuf`` followed by ``ks_branch``, whose three like outputs are the input buffer's outputs, and the slave's output is the reference point.
+     - Bench ``loop`` measures from ``xtop.ck_slave``.
 
 Logic through the flow
 ----------------------
@@ -197,9 +242,9 @@ Logic through the flow
      - The preset's one-cycle restoring division and the segment-code decode give a 2.51 ns setup path against the 1.25 ns ``ck_div`` cycle.
      - Blocks ``logic_setup_slow``.
      - Every next-state path fits one ``ck_div`` cycle at the slow corner with the 5% derate, with multi-step arithmetic run over several cycles.
-     - Not yet built: bench ``flow`` at the slow and fast corners.
+     - A synthesis of the logic with yosys while it was written (3,518 generic cells, longest path 31 gates, no multiply or divide). Not yet built: bench ``flow`` at the slow and fast corners.
    * - R29
      - The flow's default switching activity gives 2.9 mW of logic power although the controller is idle between windows.
      - The logic-power report.
      - Logic power is taken with the activity of the logic bench, and idle logic is clock-gated or held.
-     - Not yet built: report row ``logic_power`` of bench ``flow``, naming its activity source.
+     - Registers are enabled only in the step that uses them (216 of 225 flops have enables). Not yet built: report row ``logic_power`` of bench ``flow``, naming its activity source.
