@@ -75,6 +75,31 @@ Segment figures
    Skew at the top code (ps)  +1.21   +1.47    +0.63    +0.44        +0.82
    ========================== ======= ======== ======== ============ ============
 
+Fine loads and the first step at 3.2 GHz
+   The segment table measures every code with a 156.25 ps low pulse ahead of the rising edge, as at 3.2 GHz. A fine load's switch charges its gate node only towards vdd less a threshold, and within one low pulse it gets less far than after a long idle, so the loads were weaker there than in ``benches/segment.sp``. At tt sixteen loads came to 7.47 ps against a mean step of 8.87 ps, 3.0 fine steps short, and the half load was 0.43 of a load. The shortfall also moved by 1.3 fine steps over the corners and crossings, with tt lowest. In reduced table runs an NMOS gate alone left ff_cold 7 % stronger than tt against the step, and a PMOS gate to vdd alone left ss_hot 8 % stronger, so each load now carries both.
+
+   Each load is an lvt NMOS switch of nfin 3 beside an rvt one of nfin 1, onto the gates of an lvt NMOS of nfin 5 tied to vss and an lvt PMOS of nfin 1 tied to vdd. The rvt switch sets a strength between two lvt widths, because one lvt fin moves sixteen loads by about 1.7 fine steps. The half load is an nfin 2 switch onto n4 and p1 gates. ``ks_fine`` grew from 34 to 67 transistors.
+
+   The first step cell took its input from the select's slower edge and ran 0.41 ps long at tt, but only 0.18 ps long with ss devices and cfac 0.8. ``ks_firststep`` is ``ks_step`` with an sram NMOS of nfin 1 beside the input pull-down. An rvt n1 in place of the sram one, an lvt p3 input pull-up and an slvt fin in the input pull-down each moved step 1 by more at ss_hot than at tt, where the error is largest. The sram device halves the error at tt and ff and leaves step 1 slightly short with ss devices.
+
+   The segment table (``signoff sim``, bench ``line`` with ``line_part=table``, schematic, rising rows) gives the following. The crossings were run by hand with the same bench and a header of ss devices at 0.665 V and 125 C with cfac and rfac 0.8, or ff devices at 0.735 V and −40 C with 1.2. A fine step is a sixteenth of fine 16 less fine 0, and the mean step is a seventh of step 7 less step 0.
+
+   ============================== ======= ======== ======== ============ ============
+   Figure                         tt      ss_hot   ff_cold  ss, cfac 0.8 ff, cfac 1.2
+   ============================== ======= ======== ======== ============ ============
+   Fine step (ps)                 0.542   0.741    0.454    not run      not run
+   Sixteen loads, mean step (fs)  −0.32   +0.08    +0.73    not run      not run
+   Step 1, steps 2 to 7 (ps)      +0.21   −0.06    +0.21    not run      not run
+   Half load (of a load)          0.49    0.50     0.52     not run      not run
+   Tmin (ps)                      42.49   56.69    33.63    not run      not run
+   Unit (ps)                      12.40   16.88    9.47     not run      not run
+   78.1 ps less Tmin and unit     23.21   4.53     35.00    not run      not run
+   ============================== ======= ======== ======== ============ ============
+
+   Sixteen loads at ff_cold stay 0.73 fine steps over the mean step, outside ±0.5, and step 1 stays about 0.2 ps long at tt and ff_cold against 0.05 ps. Both remain open. Before the change the same table gave 4.68 ps for 78.1 ps less Tmin and unit at ss_hot.
+
+   The falling rows weigh the loads more, because the PMOS gate is fully inverted while the fine node rises from ground. Sixteen loads there are 3.8 fine steps over the step at tt against 0.8 before, which adds about 1 ps to the falling edge at the top code.
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

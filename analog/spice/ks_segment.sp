@@ -58,7 +58,8 @@ xsel g0 g1 g2 g3 c2 c2b c3 c3b t0 vdd vss ks_cselect
 Ct0 t0 vss {0.15f*cfac*wire}
 
 * step chain, tap 0 is the coarse output
-xs1 t0 t1 vdd vss ks_step
+* the first step cell is faster on its pull-down, because the select output reaches it with a slower edge than a step cell gives
+xs1 t0 t1 vdd vss ks_firststep
 Ct1 t1 vss {0.15f*cfac*wire}
 xs2 t1 t2 vdd vss ks_step
 Ct2 t2 vss {0.15f*cfac*wire}
