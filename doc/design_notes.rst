@@ -87,16 +87,16 @@ Fine loads and the first step at 3.2 GHz
    ============================== ======= ======== ======== ============ ============
    Figure                         tt      ss_hot   ff_cold  ss, cfac 0.8 ff, cfac 1.2
    ============================== ======= ======== ======== ============ ============
-   Fine step (ps)                 0.542   0.741    0.454    not run      not run
-   Sixteen loads, mean step (fs)  −0.32   +0.08    +0.73    not run      not run
-   Step 1, steps 2 to 7 (ps)      +0.21   −0.06    +0.21    not run      not run
-   Half load (of a load)          0.49    0.50     0.52     not run      not run
-   Tmin (ps)                      42.49   56.69    33.63    not run      not run
-   Unit (ps)                      12.40   16.88    9.47     not run      not run
-   78.1 ps less Tmin and unit     23.21   4.53     35.00    not run      not run
+   Fine step (ps)                 0.542   0.741    0.454    0.725        not run
+   Sixteen loads, mean step (fs)  −0.32   +0.08    +0.73    +0.51        not run
+   Step 1, steps 2 to 7 (ps)      +0.21   −0.06    +0.21    −0.11        not run
+   Half load (of a load)          0.49    0.50     0.52     0.47         not run
+   Tmin (ps)                      42.49   56.69    33.63    53.85        not run
+   Unit (ps)                      12.40   16.88    9.47     16.25        not run
+   78.1 ps less Tmin and unit     23.21   4.53     35.00    8.00         not run
    ============================== ======= ======== ======== ============ ============
 
-   Sixteen loads at ff_cold stay 0.73 fine steps over the mean step, outside ±0.5, and step 1 stays about 0.2 ps long at tt and ff_cold against 0.05 ps. Both remain open. Before the change the same table gave 4.68 ps for 78.1 ps less Tmin and unit at ss_hot.
+   Sixteen loads stay 0.73 fine steps over the mean step at ff_cold and 0.51 with ss devices and cfac 0.8, outside ±0.5, and step 1 stays about 0.2 ps long at tt and ff_cold against 0.05 ps. Both remain open. Before the change the same table gave 4.68 ps for 78.1 ps less Tmin and unit at ss_hot. ``benches/segment.sp`` at ss_hot (run by hand) gives Tmin 56.32 ps, 4.91 ps for 78.1 ps less Tmin and unit (5.01 before) and a top-code skew of +2.57 ps (+1.47 before). After its long idle, sixteen loads there are 3.5 fine steps over the mean step, so that bench no longer stands for the operating condition.
 
    The falling rows weigh the loads more, because the PMOS gate is fully inverted while the fine node rises from ground. Sixteen loads there are 3.8 fine steps over the step at tt against 0.8 before, which adds about 1 ps to the falling edge at the top code.
 
