@@ -80,23 +80,23 @@ Fine loads and the first step at 3.2 GHz
 
    Each load is an lvt NMOS switch of nfin 3 beside an rvt one of nfin 1, onto the gates of an lvt NMOS of nfin 5 tied to vss and an lvt PMOS of nfin 1 tied to vdd. The rvt switch sets a strength between two lvt widths, because one lvt fin moves sixteen loads by about 1.7 fine steps. The half load is an nfin 2 switch onto n4 and p1 gates. ``ks_fine`` grew from 34 to 67 transistors.
 
-   The first step cell took its input from the select's slower edge and ran 0.41 ps long at tt, but only 0.18 ps long with ss devices and cfac 0.8. ``ks_firststep`` is ``ks_step`` with an sram NMOS of nfin 1 beside the input pull-down. An rvt n1 in place of the sram one, an lvt p3 input pull-up and an slvt fin in the input pull-down each moved step 1 by more at ss_hot than at tt, where the error is largest. The sram device halves the error at tt and ff and leaves step 1 slightly short with ss devices.
+   The first step cell took its input from the select's slower edge and ran 0.41 ps long at tt, but only 0.18 ps long with ss devices and cfac 0.8. ``ks_firststep`` is ``ks_step`` with an sram NMOS of nfin 1 beside the input pull-down. An rvt n1 in place of the sram one, an lvt p3 input pull-up and an slvt fin in the input pull-down each moved step 1 by more at ss_hot than at tt, where the error is largest. The sram device halves the error at tt and ff and leaves step 1 about 0.1 ps short with ss devices.
 
    The segment table (``signoff sim``, bench ``line`` with ``line_part=table``, schematic, rising rows) gives the following. The crossings were run by hand with the same bench and a header of ss devices at 0.665 V and 125 C with cfac and rfac 0.8, or ff devices at 0.735 V and −40 C with 1.2. A fine step is a sixteenth of fine 16 less fine 0, and the mean step is a seventh of step 7 less step 0.
 
    ============================== ======= ======== ======== ============ ============
    Figure                         tt      ss_hot   ff_cold  ss, cfac 0.8 ff, cfac 1.2
    ============================== ======= ======== ======== ============ ============
-   Fine step (ps)                 0.542   0.741    0.454    0.725        not run
-   Sixteen loads, mean step (fs)  −0.32   +0.08    +0.73    +0.51        not run
-   Step 1, steps 2 to 7 (ps)      +0.21   −0.06    +0.21    −0.11        not run
-   Half load (of a load)          0.49    0.50     0.52     0.47         not run
-   Tmin (ps)                      42.49   56.69    33.63    53.85        not run
-   Unit (ps)                      12.40   16.88    9.47     16.25        not run
-   78.1 ps less Tmin and unit     23.21   4.53     35.00    8.00         not run
+   Fine step (ps)                 0.542   0.741    0.454    0.725        0.463
+   Sixteen loads, mean step (fs)  −0.32   +0.08    +0.73    +0.51        +0.42
+   Step 1, steps 2 to 7 (ps)      +0.21   −0.06    +0.21    −0.11        +0.27
+   Half load (of a load)          0.49    0.50     0.52     0.47         0.57
+   Tmin (ps)                      42.49   56.69    33.63    53.85        35.02
+   Unit (ps)                      12.40   16.88    9.47     16.25        9.77
+   78.1 ps less Tmin and unit     23.21   4.53     35.00    8.00         33.31
    ============================== ======= ======== ======== ============ ============
 
-   Sixteen loads stay 0.73 fine steps over the mean step at ff_cold and 0.51 with ss devices and cfac 0.8, outside ±0.5, and step 1 stays about 0.2 ps long at tt and ff_cold against 0.05 ps. Both remain open. Before the change the same table gave 4.68 ps for 78.1 ps less Tmin and unit at ss_hot. ``benches/segment.sp`` at ss_hot (run by hand) gives Tmin 56.32 ps, 4.91 ps for 78.1 ps less Tmin and unit (5.01 before) and a top-code skew of +2.57 ps (+1.47 before). After its long idle, sixteen loads there are 3.5 fine steps over the mean step, so that bench no longer stands for the operating condition.
+   Sixteen loads stay 0.73 fine steps over the mean step at ff_cold and 0.51 with ss devices and cfac 0.8, outside ±0.5, and step 1 stays 0.2 to 0.27 ps long at tt and with ff devices against 0.05 ps. The half load is 0.57 of a load with ff devices and cfac 1.2, over 0.55. These remain open. Before the change the same table gave 4.68 ps for 78.1 ps less Tmin and unit at ss_hot. ``benches/segment.sp`` at ss_hot (run by hand) gives Tmin 56.32 ps, 4.91 ps for 78.1 ps less Tmin and unit (5.01 before) and a top-code skew of +2.57 ps (+1.47 before). After its long idle, sixteen loads there are 3.5 fine steps over the mean step, so that bench no longer stands for the operating condition.
 
    The falling rows weigh the loads more, because the PMOS gate is fully inverted while the fine node rises from ground. Sixteen loads there are 3.8 fine steps over the step at tt against 0.8 before, which adds about 1 ps to the falling edge at the top code.
 
