@@ -6,8 +6,11 @@ input buffer branches into master, slave and detector at 3.2 GHz
 .include ../build/netlist/ks_instage.spice
 .include ../build/netlist/ks_inv.spice
 .include ../build/netlist/ks_unit.spice
+.include ../build/netlist/ks_tapload.spice
+.include ../build/netlist/ks_cselect.spice
 .include ../build/netlist/ks_cmux.spice
 .include ../build/netlist/ks_step.spice
+.include ../build/netlist/ks_firststep.spice
 .include ../build/netlist/ks_tinv.spice
 .include ../build/netlist/ks_fine.spice
 .include ../build/netlist/ks_sa.spice

@@ -11,6 +11,7 @@ kiel-strobe segment rising and falling edges at three codes
 .include ../build/netlist/ks_cmux.spice
 .include ../build/netlist/ks_cselect.spice
 .include ../build/netlist/ks_step.spice
+.include ../build/netlist/ks_firststep.spice
 .include ../build/netlist/ks_tinv.spice
 .include ../build/netlist/ks_fine.spice
 .include ../analog/spice/ks_segment.sp

@@ -148,7 +148,8 @@ proc noise::nodes {code netlist} {
         lappend rows "xseg.$node,segment,$netlist,$cell,y,s0=$low s0b=[expr {!$low}] s1=$high s1b=[expr {!$high}]"
     }
     for {set k 1} {$k <= $step} {incr k} {
-        lappend rows "xseg.xs$k.m,segment,$netlist,ks_step,m," "xseg.t$k,segment,$netlist,ks_step,y,"
+        set cell [expr {$k == 1 ? "ks_firststep" : "ks_step"}]
+        lappend rows "xseg.xs$k.m,segment,$netlist,$cell,m," "xseg.t$k,segment,$netlist,$cell,y,"
     }
     lappend rows "xseg.fn,segment,$netlist,ks_tinv,y,en=1 enb=0" "seg_out,segment,$segment,ks_segment,out,"
     foreach node {m1 m2 m3} {
