@@ -30,8 +30,8 @@ set max_step 1.5e-12
 # The full loop stops one window after locked rises (held) or at lock_lost, and at
 # loop_stop at the latest. A loop that has to be run again with the finer charge
 # tolerance stops at loop_retry_stop, so the bench ends inside its 60 minutes.
-set loop_stop 60e-9
-set loop_retry_stop 40e-9
+set loop_stop 80e-9
+set loop_retry_stop 50e-9
 # A corner whose preset lies more than full_windows windows from lock would run
 # past 30 minutes of CPU, so it takes the specification's two-run form.
 set full_windows 10

@@ -252,6 +252,11 @@ proc table::deck {title slots times vdd max_step} {
     lappend deck "cdrive ck_drive 0 {1f*cfac*wire}"
     lappend deck "xdrive ck_drive line0 [table::held_ports] vdd 0 ks_segment"
     lappend deck "cline0 line0 0 {1f*cfac*wire}"
+    # every master segment output carries the slave latch window's gate or its dummy
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend deck "xwindow_load$j line$j window_load$j vdd 0 ks_inv"
+        lappend deck "cwindow_load$j window_load$j 0 {0.15f*cfac*wire}"
+    }
     for {set j 0} {$j < $count} {incr j} {
         set prefix s[expr {$j + 1}]_
         lappend deck "xseg[expr {$j + 1}] line$j line[expr {$j + 1}] [spice::segment_ports $prefix] vdd 0 ks_segment"
