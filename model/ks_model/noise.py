@@ -316,21 +316,22 @@ def conducting(device, controls):
     return level == (0 if device["model"].startswith("pmos") else 1)
 
 
-# devices driving node, with those behind a conducting series switch in its place
-def drivers(devices, node, controls):
+# devices driving node, with those behind conducting series switches in their place,
+# through stacks of any depth
+def drivers(devices, node, controls, seen=None):
+    top = seen is None
+    seen = {node} if top else seen
     found = []
     for device in devices:
         if device["drain"] != node and device["source"] != node:
             continue
         other = device["source"] if device["drain"] == node else device["drain"]
-        if other in ("vdd", "vss"):
-            if device["gate"] in controls:
-                continue
+        if device["gate"] in controls:
+            if conducting(device, controls) and other not in ("vdd", "vss") and other not in seen:
+                seen.add(other)
+                found.extend(drivers(devices, other, controls, seen))
+        elif other in ("vdd", "vss") or not top:
             found.append(device)
-        elif device["gate"] in controls and conducting(device, controls):
-            found.extend(inner for inner in devices
-                         if inner is not device and inner["gate"] not in controls
-                         and other in (inner["drain"], inner["source"]))
     return found
 
 

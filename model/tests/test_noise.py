@@ -116,6 +116,18 @@ NB2 nb b vss vss nmos_slvt l=20n nfin=4
 NB3 y selb pb vdd pmos_slvt l=20n nfin=12
 NB4 y sel nb vss nmos_slvt l=20n nfin=10
 .ends
+.subckt tree a0 a1 a2 a3 s0 s0b s1 s1b y vdd vss
+NP0 p0 a0 vdd vdd pmos_slvt l=20n nfin=18
+NP1 p1 a1 vdd vdd pmos_slvt l=20n nfin=18
+NP2 p2 a2 vdd vdd pmos_slvt l=20n nfin=18
+NP3 p3 a3 vdd vdd pmos_slvt l=20n nfin=18
+NQ0 q0 s0 p0 vdd pmos_slvt l=20n nfin=12
+NQ1 q0 s0b p1 vdd pmos_slvt l=20n nfin=12
+NQ2 q1 s0 p2 vdd pmos_slvt l=20n nfin=12
+NQ3 q1 s0b p3 vdd pmos_slvt l=20n nfin=12
+NR0 y s1 q0 vdd pmos_slvt l=20n nfin=12
+NR1 y s1b q1 vdd pmos_slvt l=20n nfin=12
+.ends
 """
 
 
@@ -130,6 +142,11 @@ class Drivers(unittest.TestCase):
     def test_mux_follows_the_selected_side(self):
         self.assertEqual(self.names("ks_cmux", "y", {"sel": 0, "selb": 1}), ["NA1", "NA2"])
         self.assertEqual(self.names("ks_cmux", "y", {"sel": 1, "selb": 0}), ["NB1", "NB2"])
+
+    def test_tree_follows_both_select_levels(self):
+        self.assertEqual(self.names("tree", "y", {"s0": 0, "s0b": 1, "s1": 0, "s1b": 1}), ["NP0"])
+        self.assertEqual(self.names("tree", "y", {"s0": 1, "s0b": 0, "s1": 1, "s1b": 0}), ["NP3"])
+        self.assertEqual(self.names("tree", "y", {"s0": 0, "s0b": 1, "s1": 1, "s1b": 0}), ["NP2"])
 
     def test_continuation_line(self):
         devices, ports = noise.subckt_devices(NETLIST, "ks_cmux")
