@@ -196,9 +196,14 @@ if {$selftest} {
             incr missed
         }
     }
+    # The known answers below belong to the hand-typed tt table, whatever the
+    # measured tables say.
+    if {[catch {write_memory [file join $root tests cases logic_table_tt.csv] [file join $work known_tt.mem]} message]} {
+        fail_run $message
+    }
     proc run_case {name arguments} {
         global bench work
-        catch {exec vvp -n $bench +name=$name +mem=[file join $work tt.mem] {*}$arguments 2>@1} output
+        catch {exec vvp -n $bench +name=$name +mem=[file join $work known_tt.mem] {*}$arguments 2>@1} output
         return $output
     }
 
