@@ -16,7 +16,7 @@
 
 module ks_loop_cosim (
   input  logic [1:0]  ctl_in,   // {ck_div, pd_late}
-  output logic [31:0] ctl_out   // {coarse, step_sel, fine_th, half, locked, lock_lost, held}
+  output logic [31:0] ctl_out   // {coarse, step_sel, fine_th, half, locked, lock_lost, held}; held is the stop flag
 );
 
   localparam logic [2:0] STATE_TRACK = 3'd5;
@@ -74,6 +74,19 @@ module ks_loop_cosim (
     if (!locked)                 held_count <= 3'd0;
     else if (held_count != 3'd5) held_count <= held_count + 3'd1;
 
+`ifdef KS_STOP_AT_MOVE
+  // Reference run of the two-run form: the flag that stops the run rises one ck_div
+  // cycle after the code first leaves the preset, so the line's answer to that
+  // move is in the run as well.
+  logic moved;
+  initial moved = 1'b0;
+
+  always @(posedge ck_div)
+    if (tracking && {coarse, step_sel, fine_th, half} != 29'(`KS_PRESET_CODE)) moved <= 1'b1;
+
+  assign held = moved;
+`else
   assign held = held_count == 3'd5;
+`endif
 
 endmodule

@@ -32,9 +32,11 @@ set max_step 1.5e-12
 # tolerance stops at loop_retry_stop, so the bench ends inside its 60 minutes.
 set loop_stop 80e-9
 set loop_retry_stop 50e-9
-# A corner whose preset lies more than full_windows windows from lock would run
-# past 30 minutes of CPU, so it takes the specification's two-run form.
-set full_windows 10
+# A full loop longer than full_stop (the model's lock time from the preset, plus the
+# start and one window) would run past 30 minutes of CPU at about 34 CPU seconds a
+# simulated nanosecond, so a corner other than tt takes the specification's two-run
+# form there. tt, the row at the typical corner alone, always runs the full loop.
+set full_stop 50e-9
 set settle_stop 200e-9
 set settle_max_step 0.5e-12
 set reference_cycles 10
@@ -83,9 +85,10 @@ set preset_bits [code::bits {*}[code::split $preset $radix]]
 set packed [code::packed $preset_bits]
 set fine_step [expr {([dict get $table rise fine 16] - [dict get $table rise fine 0]) / 16.0}]
 set windows [expr {int(ceil(abs($preset_line * 1e-12 - $period) / (2 * $fine_step))) + 5}]
-set two_run [expr {$corner ne "tt" && $windows > $full_windows}]
-puts [format "loop: preset L %d with U %d, line %.2f ps by the table, about %d windows to hold lock, %s" \
-          $preset $radix $preset_line $windows [expr {$two_run ? "two-run form" : "full loop"}]]
+set full_length [expr {$model_relock * 1e-9 + $clock_start + 4 * $period + 16 * $period}]
+set two_run [expr {$corner ne "tt" && $full_length > $full_stop}]
+puts [format "loop: preset L %d with U %d, line %.2f ps by the table, about %d windows to hold lock, %.1f ns of full loop by the model, %s" \
+          $preset $radix $preset_line $windows [expr {$full_length * 1e9}] [expr {$two_run ? "two-run form" : "full loop"}]]
 
 # the code nets as the logic drives them, most significant bit first
 set names [code::names]
@@ -112,9 +115,10 @@ proc code_monitor {radix} {
 }
 
 # closed loop: every analog block on transistors, the logic in Icarus
-proc transistor_deck {preset radix packed stop} {
+proc transistor_deck {preset radix packed stop {until_move 0}} {
     global root period clock_start max_step names logic_order digital vdd
-    exec iverilog -g2012 -s ks_loop_cosim -o ks_loop.vvp \
+    set defines [expr {$until_move ? "-DKS_STOP_AT_MOVE" : ""}]
+    exec iverilog -g2012 -s ks_loop_cosim -o ks_loop.vvp {*}$defines \
         -DKS_PRESET_L=$preset -DKS_PRESET_U=$radix -DKS_PRESET_CODE=29'h[format %X $packed] \
         [file join $root benches ks_loop_cosim.sv] {*}[glob [file join $root rtl *.sv]] 2>@1
     set deck [spice::preamble "closed loop"]
@@ -373,7 +377,11 @@ if {!$two_run} {
     set start_bits [code::bits {*}[code::split $start_code $radix]]
     set reference_stop [expr {$first_div + (8 + $reference_cycles) * 4 * $period}]
     set reference_start [spice::cpu_seconds]
-    spice::run loop [transistor_deck $start_code $radix [code::packed $start_bits] $reference_stop]
+    # The reference runs are at the fast and slow corners, where the sampler's nodes
+    # carry the least charge against chgtol, so they take the finer tolerance at once.
+    # The run ends one ck_div cycle after the first move of L, the correction it has
+    # to show, and at reference_stop at the latest.
+    spice::run loop [spice::finer [transistor_deck $start_code $radix [code::packed $start_bits] $reference_stop 1] ""]
     set reference_cpu [expr {[spice::cpu_seconds] - $reference_start}]
     set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply}]
     set time [dict get $wave time]
@@ -390,17 +398,9 @@ if {!$two_run} {
     puts [format "loop: reference run, %d input cycles each with one line and one slave edge, %d ck_div edges for %d input edges" \
               $cycles $counted [llength $input_edges]]
     # the correction: the first move of L against the sign of the line's error before it
-    set codes [dict get $wave lcode]
-    set move 0
-    foreach t $time v $codes {
-        if {abs($v - $start_code) > 0.5} {
-            set move [expr {$v > $start_code ? 1 : -1}]
-            set moved_at $t
-            break
-        }
-    }
+    lassign [measure::first_move $time [dict get $wave lcode] $start_code] move moved_at
     if {$move == 0} {
-        error "loop: the reference run made no move in $reference_cycles ck_div cycles after tracking began"
+        error "loop: the reference run made no move before it ended at [format %.2f [expr {$end * 1e9}]] ns"
     }
     set line_pairs [measure::nearest_delays $input_edges $line_edges $period]
     set error_before [expr {[measure::mean_delay $line_pairs [expr {$moved_at - 16 * $period}] $moved_at] - $period}]

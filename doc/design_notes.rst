@@ -100,6 +100,9 @@ Fine loads and the first step at 3.2 GHz
 
    The falling rows weigh the loads more, because the PMOS gate is fully inverted while the fine node rises from ground. Sixteen loads there are 3.8 fine steps over the step at tt against 0.8 before, which adds about 1 ps to the falling edge at the top code.
 
+Window-load dummy in the table chain
+   The master's segments each drive a ``ks_inv`` as the dummy of the slave's latch window, and the table chain of bench ``line`` now carries it too, after a tt loop from a table without it ran 60 ns without lock: the table put the line 2 ps short, so the preset started the loop farther from lock than the model planned. With the dummy, Tmin at ss_hot rose from 56.69 to 57.38 ps, 78.1 ps less Tmin and unit fell from 4.53 to 3.84 ps, and the edge skew there rose to 4.06 ps, both just outside their rows (bench ``line`` at ss_hot, ``signoff sim``, schematic). They stay open.
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -165,7 +168,13 @@ Collapsed time step at the sampler
 
    Changes to the sampler only moved the stops. Of 10 offsets at ff_cold, 7 stopped with the sampler as it is, 4 with 0.2 fF more on ``xn`` and ``xp`` (what the kit's extracted cells put on a diffusion node shared by about 20 fins), 3 with the same also on ``outp`` and ``outn``, 6 without the precharge of ``xn`` and ``xp``, 2, 0 and 2 with a gate load of 24, 32 and 64 fins on ``clk``, and 7 with ``itl4`` at 60. ``chgtol`` at 1e-15 C left 6. The sampler is unchanged.
 
-   The tolerance costs time points where edges meet: 7 to 11% more in the detector bench and 60% more in the top deck at ff_cold (1,138 against 710 a nanosecond), about what the retry at 1 ps costs. The top with the branch drivers took 55 CPU seconds a simulated nanosecond with it. ``benches/detector.sp`` sets it and keeps the sweep at 1.5 ps as its last part. The closed loop does not set it, since its deck header comes from the bench library, so the loop at ff_cold still relies on the retry at 1 ps.
+   The tolerance costs time points where edges meet: 7 to 11% more in the detector bench and 60% more in the top deck at ff_cold (1,138 against 710 a nanosecond), about what the retry at 1 ps costs. The top with the branch drivers took 55 CPU seconds a simulated nanosecond with it. ``benches/detector.sp`` sets it and keeps the sweep at 1.5 ps as its last part. The bench library's retry after a collapsed step now sets it, in place of the earlier maximum step of 1 ps, and the reference run of the two-run form sets it from the start (The loop at ff_cold, below).
+
+Noise of the first step's sram device
+   Bench ``model`` at tt stopped in the noise estimate with "no noise spectrum of nmos_sram": the path at the tt preset passes the first step cell, whose sram NMOS had no device noise run. The device noise runs now cover the sram flavours as well, and the bench at tt ran through.
+
+The loop at ff_cold
+   The full loop at ff_cold collapsed at 0.61 ns at 1.5 ps, and its retry with ``chgtol`` at 1e-16 C was cut at 50 ns, while the model put lock 56.25 ns after the first ``ck_div`` edge: the run could not lock inside the bench's time. A corner other than tt now takes the two-run form when the model's lock time, the start and one window come to more than 50 ns (62.8 ns at ff_cold, 44.0 ns at ss_hot). The reference run on transistors takes the finer tolerance from the start; at 1.5 ps it ran at about 85 CPU seconds a simulated nanosecond, so it now ends one ``ck_div`` cycle after the first move of L (a flag of the co-simulation wrapper, compiled in for that run only) instead of after ten windows. The first search for that move read the code monitor's start from 0 as a move down; it now counts a move only after the monitor has stood at the start code.
 
 Input buffer
 ~~~~~~~~~~~~

@@ -120,48 +120,12 @@ The segment table reader fails on a missing part or index, a duplicate, an index
 Tests
 -----
 
-``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, the noise sums, Γ integrals, the white and flicker fit and the drivers of a node on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` are built from the figures of the README's typical-segment section and are test inputs, not measurements.
+``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, the noise sums, Γ integrals, the white and flicker fit and the drivers of a node on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
 
 Runs
 ----
 
-The noise and supply runs below were made by hand through ``benches/lib/noise.tcl`` with each corner's model file, supply, temperature and cfac, on the schematic cells of this revision, one ngspice thread and a maximum step of 1.5 ps (1 ps after a collapsed step). They are not yet called by a command bench. The code of each noise run was picked from the hand-typed table as the one nearest a segment of 78.1 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code (C, k, f, h)
-     - Input buffer, rms
-     - Segment, rms
-     - Output buffer, rms
-     - Slave path, rms
-     - CPU
-   * - tt
-     - 2, 0, 14, 0
-     - 0.040 ps
-     - 0.142 ps
-     - 0.056 ps
-     - 0.157 ps
-     - 299 s
-   * - ss_hot
-     - 0, 1, 3, 0
-     - 0.063 ps
-     - 0.198 ps
-     - 0.092 ps
-     - 0.227 ps
-     - 250 s
-   * - ff_cold
-     - 4, 0, 13, 0
-     - 0.025 ps
-     - 0.102 ps
-     - 0.037 ps
-     - 0.112 ps
-     - 367 s
-
-Flicker is below 0.005 ps at every node. The supply run gave −37, −132, −235 and −330 fs a mV for segments of 50, 96, 137 and 183 ps at tt, and took 32 to 60 s of CPU a corner.
-
-The model was run on the hand-typed tables with each corner's noise and supply files and the controller mirror of the same revision as the RTL (schematic noise, hand-typed tables, model loop).
+Bench ``model`` (``signoff sim signoff/kiel_strobe.toml model --corner CORNER``, one ngspice thread, a maximum step of 1.5 ps and a charge tolerance of 1e-16 C after a collapsed step) measured the segment table, the device noise, the node sensitivities and the supply sensitivity at each corner on the schematic cells of this revision, and ran the model on them with the controller mirror of the same revision as the RTL. The noise run takes the preset code of the model's step run, a segment near 79 ps.
 
 .. list-table::
    :header-rows: 1
@@ -170,45 +134,53 @@ The model was run on the hand-typed tables with each corner's noise and supply f
      - tt
      - ss_hot
      - ff_cold
+   * - Input buffer, segment, output buffer, slave path (rms, estimate)
+     - 0.050, 0.146, 0.055, 0.164 ps
+     - 0.080, 0.214, 0.093, 0.247 ps
+     - 0.036, 0.094, 0.035, 0.106 ps
+   * - Supply sensitivity, segments at codes 0, 4, 8 and 12 units
+     - −35.0, −132.7, −233.4, −334.0 fs a mV (42.7 to 191.7 ps)
+     - −44.7, −192.4, −340.8, −492.9 fs a mV (56.9 to 259.5 ps)
+     - −22.4, −80.9, −142.8, −204.1 fs a mV (33.7 to 147.5 ps)
    * - ``lock_cycles``
-     - 300
-     - 260
-     - 340
+     - 292 (1.6 GHz, offset −6 ps)
+     - 268 (2.0 GHz, offset −6 ps)
+     - 340 (1.6 GHz, offset −6 ps)
    * - ``relock_cycles``
-     - 324
-     - 236
+     - 148
+     - 148
      - 148
    * - ``dither_pp_ps``
-     - 0.52
-     - 0.89
-     - 1.55
+     - 0.841
+     - 0.774
+     - 0.475
    * - ``rj_ps`` (estimate)
-     - 0.24
-     - 0.35
-     - 0.78
+     - 0.288
+     - 0.354
+     - 0.189
    * - ``relock_step_ns``
-     - 48.75
-     - 31.25
-     - 51.25
+     - 43.75
+     - 37.50
+     - 56.25
    * - ``cal_ripple_error_lsb``
      - 0.5
-     - 3.5
-     - 3.5
+     - 0.5
+     - 2.0
    * - ``lock_cycles_ripple``
-     - 524
-     - 388
-     - 564
+     - 484
+     - 436
+     - 540
    * - ``relock_cycles_ripple``
-     - 500
-     - 292
-     - 8000 (two cases lose lock after relock at 1.6 GHz)
-   * - ``cal_fail_cases``
-     - 0
-     - 48 (3.0 and 3.2 GHz)
-     - 0
-   * - CPU
-     - 53 s
-     - 43 s
-     - 51 s
+     - 356
+     - 308
+     - 324
+   * - ``cal_fail_cases``, ``model_failures``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - CPU of the bench, of the model alone
+     - 673 s, 33.7 s
+     - 597 s, 33.9 s
+     - 1,072 s, 33.3 s
 
-The hand-typed tables keep the faults of the segment they were typed from. At tt the 8-unit cell is 10.9 ps a unit against 12.1 ps for the 1-unit cell, so the 7→8 carry is 6.8 ps. A loop locked just above it refines U on the 6→7 carry (U 47 against 25), and after standby the re-search across the 7→8 carry ends at a limit and full acquisition runs (324 cycles at 1.8 GHz). At ss_hot Tmin and one unit exceed 78.1 ps, so calibration fails at 3.0 and 3.2 GHz and relock there runs full acquisition. At ff_cold sixteen loads are 1.4 ps short of a step, so the dither spans a step carry and the ripple moves a refined edge across that gap by eight codes.
+At ff_cold the refinement under ripple misses its row. At 2.2, 2.4 and 3.0 GHz the quiet refinement gives U 42 or 43 and the rippled one 45 or 46, at three or four of the eight ripple phases at each of those rates (the same table and sensitivity, ``ripple_calibration`` run alone). ff_cold is also the corner where sixteen loads are 1.19 fine steps over a step (bench ``line``), so the table folds at each step carry; that a quiet search stops at the fold where a rippled one averages across it is the likely cause, not yet traced edge by edge.

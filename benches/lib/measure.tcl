@@ -249,3 +249,31 @@ proc measure::value_at {time values t} {
     set v1 [lindex $values $high]
     return [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
+
+# First move of a code monitor away from the code it started at, as {sign time}:
+# sign +1 up, -1 down, 0 with time -1 when it never moved. The monitor ramps from
+# 0 to the start code as the bridges settle, so a move counts only once the
+# monitor has stood within a quarter code of the start code; a monitor that never
+# got there fails.
+proc measure::first_move {time codes start} {
+    if {[llength $time] != [llength $codes] || [llength $time] == 0} {
+        error "measure: first_move needs as many codes as time points, and at least one"
+    }
+    set at_start 0
+    foreach t $time v $codes {
+        if {![string is double -strict $v]} {
+            error "measure: first_move: code $v at $t is no number"
+        }
+        if {!$at_start} {
+            set at_start [expr {abs($v - $start) < 0.25}]
+            continue
+        }
+        if {abs($v - $start) > 0.5} {
+            return [list [expr {$v > $start ? 1 : -1}] $t]
+        }
+    }
+    if {!$at_start} {
+        error "measure: first_move: the code monitor never reached the start code $start"
+    }
+    return {0 -1}
+}

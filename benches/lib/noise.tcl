@@ -8,7 +8,7 @@ namespace eval noise {
     variable supply_step 10
     variable supply_period 1000e-12
     variable supply_codes {{0 0 0 0} {4 0 0 0} {8 0 0 0} {12 0 0 0}}
-    variable models {nmos_rvt pmos_rvt nmos_lvt pmos_lvt nmos_slvt pmos_slvt}
+    variable models {nmos_rvt pmos_rvt nmos_lvt pmos_lvt nmos_slvt pmos_slvt nmos_sram pmos_sram}
 }
 
 proc noise::python {args} {

@@ -219,4 +219,29 @@ test value-at-short "one sample fails" -body {
     measure::value_at {0} {1} 0
 } -returnCodes error -match glob -result "*fewer than two*"
 
+
+test first-move-down "a monitor that ramps from 0 to 131 and steps to 130 moved down at 3 ns" -body {
+    measure::first_move {0 1e-9 2e-9 3e-9 4e-9} {0 131 131.1 130 130} 131
+} -result {-1 3e-9}
+
+test first-move-up "the same monitor stepping to 132 moved up" -body {
+    measure::first_move {0 1e-9 2e-9 3e-9 4e-9} {0 131 130.9 132 132} 131
+} -result {1 3e-9}
+
+test first-move-none "a monitor that stays at the start code did not move" -body {
+    measure::first_move {0 1e-9 2e-9} {0 131 131} 131
+} -result {0 -1}
+
+test first-move-never-started "a monitor that never reaches the start code fails" -body {
+    measure::first_move {0 1e-9 2e-9} {0 60 129} 131
+} -returnCodes error -match glob -result "*never reached the start code*"
+
+test first-move-garbled "a code that is no number fails" -body {
+    measure::first_move {0 1e-9} {0 x} 131
+} -returnCodes error -match glob -result "*no number*"
+
+test first-move-lengths "unequal lists fail" -body {
+    measure::first_move {0 1e-9} {0} 131
+} -returnCodes error -match glob -result "*as many codes*"
+
 cleanupTests

@@ -1,0 +1,50 @@
+`timescale 1ps/1ps
+// The co-simulation wrapper's stop flag: with KS_STOP_AT_MOVE it must stay low
+// while the code holds the preset and rise one ck_div edge after the first move;
+// without it, it is the held-lock flag, which a detector that always reads late
+// never raises.
+module tb_ks_stop_flag;
+  logic [31:0] ctl_out;
+  logic        ck_div = 1'b0;
+  logic        pd_late = 1'b1;
+  int          edges = 0;
+  int          moved_at = -1;
+  int          flag_at = -1;
+  int          failures = 0;
+  logic [28:0] preset;
+
+  ks_loop_cosim dut (.ctl_in({ck_div, pd_late}), .ctl_out);
+
+  always #625 ck_div = !ck_div;
+
+  initial preset = 29'(`KS_PRESET_CODE);
+
+  always @(negedge ck_div) begin
+    edges++;
+    if (moved_at < 0 && ctl_out[31:3] != preset) moved_at = edges;
+    if (flag_at < 0 && ctl_out[0]) flag_at = edges;
+    if ($isunknown(ctl_out)) begin
+      $display("FAIL unknown output after edge %0d", edges);
+      failures++;
+    end
+    if (edges == 40) begin
+`ifdef KS_STOP_AT_MOVE
+      if (moved_at > 0 && flag_at == moved_at + 1)
+        $display("PASS the stop flag rose one edge after the first move (edge %0d, move at %0d)", flag_at, moved_at);
+      else begin
+        $display("FAIL stop flag at edge %0d, first move at edge %0d", flag_at, moved_at);
+        failures++;
+      end
+`else
+      if (moved_at > 0 && flag_at < 0)
+        $display("PASS the held flag stayed low while the code walked down from edge %0d", moved_at);
+      else begin
+        $display("FAIL held flag at edge %0d, first move at edge %0d", flag_at, moved_at);
+        failures++;
+      end
+`endif
+      $display("cases: 1, failures: %0d", failures);
+      $finish;
+    end
+  end
+endmodule
