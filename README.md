@@ -1,51 +1,100 @@
 # kiel-strobe
 
-kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy delayed by a quarter period (156 to 78 ps) into a 40 fF strobe tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels (coarse cells of 1, 2, 4 and 8 units, seven steps entered through tri-state inverters, and sixteen NMOS-switched capacitor loads plus a half-size one), whose coarse/step carry is calibrated in logic so that the code the loop moves is linear.
+kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy delayed by a quarter period (156 to 78 ps) into a 40 fF strobe tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels: a coarse chain of fifteen like units tapped after C units through two levels of 4:1 selects, seven steps entered through tri-state inverters, and sixteen NMOS-switched gate loads plus a half-size one. The logic calibrates the coarse/step carry (U, half fine steps in one unit) from reset and refines it after lock, so the code L = C·U + x that the loop moves is linear.
 
 ```
- ck_in ─50Ω─[ks_inbuf]─ck_buf─┬─► [segment 1]─► [segment 2]─► [segment 3]─► [segment 4]─┐ ck_line
-                              │                                                         │
-                              ├──────────────► data ┌────────────────────────┐  clock ◄──┘
-                              │                     │ ks_sa, ks_srlatch,     │
-                              │                     │ ks_retime (falling)    │──► pd_late
-                              │                     └────────────────────────┘
-                              ├─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog]
-                              │                                            │ coarse, step_sel,
-                              │                                            │ fine_th, half
-                              │                                            ▼
-                              └─────────► [ks_latchen + 29 × ks_codelatch] ─► [slave segment] ─► [ks_outbuf] ─► strobe (40 fF)
+ ck_in ─50Ω─[ks_inbuf]─ck_buf─┬─[ks_branch]─ck_master─► [segment 1]─► [segment 2]─► [segment 3]─► [segment 4]─┐ ck_line
+                              │            ─ck_data───► data ┌────────────────────────┐  clock ◄─────────────────┘
+                              │                              │ ks_sa, ks_srlatch,     │
+                              │                              │ ks_retime (falling)    │──► pd_late
+                              │                              └────────────────────────┘
+                              │            ─ck_slave──► [ks_latchen + 29 × ks_codelatch] ─► [slave segment] ─► [ks_outbuf] ─► strobe (40 fF)
+                              │                                  ▲ code
+                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half
 ```
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone) or a behavioural stand-in. The closed loop on transistors locks and holds at tt and at ss_hot after a 4 ps step of the period at 3.2 GHz. The bench stops one window after `locked` rises, and it fails if any input cycle lacks its line edge or slave edge. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone run of `.ci/run` of the revision that this README comes with; `signoff sim` of each bench and corner gave the same figures, except that the ff_cold loop was run by `signoff sim` only with a reference run one `ck_div` cycle longer (+0.811 ps, 1.565 mW). The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 
-The lock transient above is that of the tt run in the first row (transistors, code L and line less period for every input cycle, shaded while `locked` is high). It is drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`).
+The lock transient above is that of the tt loop below, from its `signoff sim` run (transistors: code L and line less period for every input cycle, shaded while `locked` is high), drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
-| Figure | Value | Limit | Run | Source |
+![Segment tuning curves](doc/img/tuning_curves.png)
+
+### Closed loop (bench `loop`)
+
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period, tracks at once, and stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then a reference run on transistors alone from the lock code, which must show one line and one slave edge per input cycle, one `ck_div` edge per four input edges and a first move against the sign of the line's error.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Closed loop at tt, locked and held | 1: from the preset L = 113 (line 4.6 ps long) the code fell one step a window to L = 108, dithered between 108 and 109, and `locked` rose at 45.98 ns and held to the stop at 52.23 ns | 1 | `loop` by `signoff sim` at tt, and the same figures in the clean-clone run of `.ci/run` | transistors |
-| Static error at tt, slave output less a quarter period | +1.56 ps | ±4 ps | same run, held window | transistors |
-| Analog power at tt, 3.2 GHz | 1.28 mW | 2 mW | same run, held window | transistors |
-| Narrowest low pulse of the line at tt | 151.4 ps of 156.25 ps | one line edge and one slave edge in every input cycle | same run, 161 cycles checked | transistors |
-| Closed loop at ss_hot, locked and held | 1: preset L = 29 at C = 0 (line 2.7 ps long), `locked` rose at 26.32 ns | 1 | `loop` by `signoff sim` at ss_hot, and the same figures in the clean-clone run of `.ci/run` | transistors |
-| Static error at ss_hot | +4.91 ps, outside the limit | ±4 ps | same run | transistors |
-| Closed loop at ff_cold | 0: the time step collapsed at 11.85 ns with a maximum step of 1.5 ps, and the run again at 1 ps stopped at its 40 ns limit with the line 1.0 ps long, before lock | 1 | `loop` in the clean-clone run of `.ci/run` | transistors |
-| Segment Tmin, unit, step at tt | 49.8, 11.51, 8.64 ps; U 44 | Tmin ≤ 70 ps | `loop` table runs, tt | schematic |
-| Segment Tmin, unit, step at ss_hot | 65.8, 16.98, 11.29 ps; U 38 | Tmin ≤ 70 ps | `loop` table runs, ss_hot | schematic |
-| Segment Tmin, unit, step at ff_cold | 39.7, 7.94, 6.96 ps; U 46 | Tmin ≤ 70 ps | `loop` table runs, ff_cold | schematic |
-| Segment, falling less rising edge | within 3.7 ps at code 0, C = 5 tap 3 with eight loads, and the top code, every corner | 4 ps | `benches/segment_edges.sp` by hand | schematic |
-| Detector offset | +0.02 ps (tt), +0.25 ps (ss_hot), +0.33 ps (ff_cold), no hysteresis | | `benches/detector.sp` by hand, both inputs through like buffers | schematic |
-| Divider | 800 MHz at 3.2 GHz and 400 MHz at 1.6 GHz, duty 50.2 to 51.1%, every corner | | `benches/divider.sp` by hand | schematic |
-| Logic, behavioural plant: lock from the 316.7 ps preset at T = 312.5 ps | locked after 35 `ck_div` cycles, held 16 windows | | `tests/logic`, case `preset` | behavioural |
-| Loop with a behavioural line and transistor buffer, detector and divider | locked at 101.7 ns and held | | step 2 of the loop, doc/design_notes.rst | behavioural line |
-| Tests | 87 passed, 0 failed (measurements, 38 logic cases, d_cosim smoke deck) | | `make test` | Tcl, Icarus, ngspice |
+| Form of the run | full loop, transistors | full loop, transistors | two-run form | |
+| Preset, line by the table | L 131, U 45, 316.45 ps | L 58, U 45, 316.04 ps | L 196, U 41, 316.43 ps | |
+| `locked` held | 1: rose at 45.34 ns, held to the stop at 51.59 ns | 1: rose at 39.11 ns, held to 45.37 ns | 1: the settling run locked at 58.14 ns and held; the reference run from L 191 (line +1.44 ps) moved down first, with one `ck_div` edge per four input edges | 1 |
+| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 38.76 ns; 37.50 ns | 57.82 ns in the settling run; 56.25 ns | |
+| Relock agreement with the model | 2.8 % | 3.3 % | 2.7 % (settling run) | 20 % |
+| Static error, slave branch to slave output less a quarter period | −1.408 ps | −1.311 ps | +0.833 ps (reference run) | ±4 ps |
+| Analog power at 3.2 GHz | 1.247 mW | 1.110 mW | 1.565 mW (reference run) | 2 mW (tt) |
+| Input cycles checked, narrowest low pulse of the line | 159, 149.12 ps | 139, 149.71 ps | 55 in the reference run | one line and one slave edge a cycle |
+
+The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors.
+
+### Model (bench `model`)
+
+The phase-domain model (model/, doc/model.rst) runs on the segment table, device noise and supply sensitivity that the same bench measures at the corner (schematic). Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz) | 268 cycles (2.0 GHz) | 340 cycles (1.6 GHz) | 384 (stretch 256) |
+| Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
+| Dither on the strobe, peak to peak | 0.841 ps | 0.774 ps | 0.475 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.288 ps | 0.354 ps | 0.189 ps | 1 ps rms |
+| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 0.5 fine steps | 0.5 fine steps | 2.0 fine steps, outside the limit | 1 fine step |
+| Lock and relock under that ripple (reported) | 484 and 356 cycles | 436 and 308 cycles | 540 and 324 cycles | |
+| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 56.25 ns | |
+
+### Segment (bench `line`, schematic)
+
+One segment driven and loaded by like segments in a chain of four, each output with the latch window's dummy gate as in the master. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Tmin | 43.00 ps | 57.38 ps | 34.08 ps | ≤ 70 ps |
+| Tmax | 300.01 ps | 405.43 ps | 232.13 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.381 ps | −0.293 ps | −0.440 ps | ≥ 0 (open) |
+| Calibrated curve, largest step | 2.027 fine steps | 2.271 fine steps | 2.706 fine steps | ≤ 2 (open) |
+| U found by the search, over the periods of the range | 43 to 46 | 44 to 47 | 39 to 44 | |
+| Rising less falling edge, code 0 and top code | 2.190 ps | 4.064 ps (open) | 1.279 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit | 22.71 ps | 3.84 ps (open) | 34.55 ps | ≥ 4 ps |
+| Unit, step, fine step | 12.40, 8.85, 0.553 ps | 16.88, 11.80, 0.753 ps | 9.47, 6.93, 0.465 ps | |
+| Sixteen loads less a step | +0.01 fine steps | +0.34 fine steps | +1.19 fine steps (open) | ±0.5 |
+| Mux offset m | −0.094 fine steps | −0.158 fine steps | −0.061 fine steps | within a third |
+| Tmin + 15 units | 228.96 ps | 310.60 ps | 176.14 ps | ≥ 157 ps at ff_cold |
+
+### Logic
+
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 260 passed, 0 failed in that CI run.
+
+## CPU time
+
+One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of this revision, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner, with a few other runs beside it.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `line` | 636 s (603 s) | 810 s (758 s) | 1,521 s (1,470 s) |
+| `model` | 726 s (673 s) | 639 s (597 s) | 1,141 s (1,072 s) |
+| `loop` | 1,810 s (1,755 s): tables 250 s, 51.6 ns of full loop in 1,559 s, 30.2 s a simulated ns | 1,509 s (1,454 s): tables 235 s, 45.4 ns of full loop in 1,273 s, 28.1 s a simulated ns | 2,803 s: tables 337 s, settling runs 226 s, reference run 2,224 s for about 19 ns at the charge tolerance of 1e-16 C |
+
+The plan gives the loop 30 minutes a corner: tt comes within it by 10 s in CI, and ff_cold, even in the two-run form, takes 47 minutes. The whole `.ci/run` took 59 minutes 52 seconds against the 30 that CI aims at (signoff/pending, `loop_cpu`).
+
+## Open items
+
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.44 ps at the step carries, because the steps are not alike to a quarter fine step and sixteen loads are 1.19 fine steps over a step at ff_cold; at ss_hot the edge skew and the headroom miss their rows by 0.06 and 0.16 ps; at ff_cold the refinement under ripple moves U by 2 fine steps; the mismatch, supply and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
-The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace (`signoff help`); ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13 (`ivlng`); xschem 3.4; Tcl 8.6 with tcltest; and the ASAP7 kit under `$PDK_ROOT/asap7`. `signoff run signoff/kiel_strobe.toml` is the project's sign-off, and its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The lock-transient plot is drawn with Python and matplotlib (`pip install matplotlib`).
+The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace (`signoff help`); ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13 (`ivlng`); xschem 3.4; Tcl 8.6 with tcltest; Python 3 with NumPy and SciPy for the model; and the ASAP7 kit under `$PDK_ROOT/asap7`. `signoff run signoff/kiel_strobe.toml` is the project's sign-off, and its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The plots are drawn with matplotlib (`pip install matplotlib`).
 
 ## Commands
 
@@ -53,42 +102,11 @@ Build everything (xschem netlists and the RTL) and run the closed loop on transi
 
     make loop
 
-Run the tests (measurement procedures, logic benches in Icarus and the d_cosim smoke deck):
+Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make plots` redraws the lock transient from the last `make loop`.
-
-## Typical segment
-
-One segment was measured at tt, 0.70 V, 25 °C by `benches/segment.sp` (schematic, one segment between input stages, 1 fF wires, rising edges at half supply), with its edges balanced and local wire on every inner net. These figures replace the starting values of the delay plan.
-
-| Figure, per segment | tt |
-|---|---|
-| Tmin (all codes 0), rising edges | 49.3 ps |
-| Tmin, falling edges | 47.0 ps |
-| Unit (c0), and per unit in the 2, 4 and 8 unit cells | 12.10 ps; 11.33, 11.42, 10.90 ps |
-| Step (s1 less s0), and mean of the seven steps | 8.49 ps; 8.11 ps |
-| Fine step (the first load) | 0.503 ps |
-| Sixteen loads | 8.31 ps (−0.33 fine steps against s1, +0.41 against the mean step) |
-| Half load | 0.242 ps |
-| Tmin + 15 units | 216.9 ps |
-| Tmax (all codes at the top), rising and falling | 281.9 ps, 284.6 ps |
-| U, half fine steps in one unit | 46 |
-
-The same bench, run by hand at ss_hot and ff_cold with the corner's model, supply, temperature and cfac, gave a Tmin of 65.1 and 39.3 ps, a unit of 17.53 and 8.60 ps, a step of 11.16 and 6.75 ps and a Tmax of 409.1 and 202.7 ps. Sixteen loads came to 14.17 and 5.37 ps, 4.3 fine steps over a step at ss_hot and 3.3 under at ff_cold, against ±0.5 in the plan. At ss_hot Tmin and one unit leave no coarse code below the 3.2 GHz lock point, and at ff_cold Tmin + 15 units is 152.5 ps against the 157 ps that the ramp needs at 1.6 GHz. Those corners are not worked yet (signoff/pending). A segment has 177 transistors, and the analog top about 1,330.
-
-## CPU time
-
-The loop bench runs its table runs and then the closed loop, one ngspice thread each, with a maximum step of 1.5 ps. The closed loop stops one window after `locked` rises, so its length follows the lock. The CPU times below are those printed by the bench (`table_cpu_s`, `loop_cpu_s`) in a clean-clone run of `.ci/run` on this 8-core machine, with the three corners running at once. The same tt run by `signoff sim`, with less else running, took 63 s and 1,484 s (25.8 minutes).
-
-| Corner | Tables | Loop | Simulated | Total |
-|---|---|---|---|---|
-| tt | 82 s | 1,604 s, 30.7 s a simulated ns | 52.2 ns, stopped one window after lock | 1,687 s (28.1 min) |
-| ss_hot | 84 s | 987 s, 30.3 s a simulated ns | 32.6 ns, stopped one window after lock | 1,072 s (17.9 min) |
-| ff_cold | 73 s | 2,176 s: the first attempt collapsed at 11.85 ns at 1.5 ps, and the run again at 1 ps stopped at its 40 ns limit | 40 ns without lock | 2,249 s (37.5 min) |
-
-The tt corner misses the 25 minutes a corner that the loop was given, and ff_cold misses the plan's 30 (signoff/pending, `loop_cpu`). CI runs the three corners in parallel, so its wall time is that of the slowest corner plus about two minutes of build and tests: 37 minutes 51 seconds for the clean-clone run above. A second clean-clone run, of the revision that adds only the CPU figure of the attempt that ran through, took 35 minutes 4 seconds, with 1,522 s at tt, 967 s at ss_hot and 2,081 s at ff_cold, and the same lock figures.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
@@ -98,8 +116,9 @@ The tt corner misses the 25 minutes a corner that the loop was given, and ff_col
 | analog/spice | hand-written SPICE above them: segment, master line, slave path, detector, divider, analog top |
 | analog/symbols | device and capacitor symbols for the ASAP7 devices |
 | rtl | `ks_ctrl`, the control logic |
-| benches | ngspice decks, the Tcl command bench `loop` and its measurement procedures, the d_cosim wrapper |
+| model | the phase-domain model (`ks_model`), its unit tests, and the measured segment tables |
+| benches | ngspice decks, the Tcl command benches `line`, `model`/`loop` and `logic`, their measurement procedures in benches/lib, the d_cosim wrappers |
 | flow | `netlist.tcl`, which netlists every leaf cell with xschem |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design notes, plots and their generators |
-| tests | tcltest cases of the measurements, Icarus logic benches |
+| doc | design review, design notes, control and model descriptions, plots and their generators |
+| tests | tcltest cases of the measurements, Icarus logic cases, test inputs in tests/cases |
