@@ -181,8 +181,9 @@ proc conformance {name samples output} {
 # The bench must catch a plant it knows to be wrong, and give the hand-worked answer
 # of the tt table at 3.2 GHz: C1 = 3, then x1 = 23 at C = 2 (5.95 ps of loads and half
 # load against 6.17 ps) and x2 = 64 at C = 1 (16.54 ps against 16.73 ps), so U = 41.
-# At 1.8 GHz the lock code sits just above the 7 to 8 carry, whose step on the tt
-# table is 25 codes against 48 for the 6 to 7 carry that refinement measures.
+# At a period of 549 ps the lock code sits three codes above the 7 to 8 carry, whose
+# step on the tt table is 25 codes against 47 for the 6 to 7 carry that refinement
+# measures there.
 if {$selftest} {
     set passed 0
     set missed 0
@@ -213,10 +214,10 @@ if {$selftest} {
         && [regexp {edges at C=2 and 1, plant x1=23 x2=64 U=41, U 41 to 41} $output]
         && ![regexp -line {^FAIL } $output] && [regexp -line {^done known: } $output]}]
 
-    set output [run_case refined {+case=lock +period=555.556 +must_calibrate}]
+    set output [run_case refined {+case=lock +period=549 +must_calibrate}]
     expect "refinement replaces the one-shot U near the lock code" [expr {
-        [regexp {U=25, refined x1=34 x2=82 U=48} $output]
-        && [regexp {edges at C=7 and 6, plant x1=34 x2=82 U=48, U 25 to 48} $output]
+        [regexp {U=25, refined x1=28 x2=75 U=47} $output]
+        && [regexp {edges at C=7 and 6, plant x1=28 x2=75 U=47, U 25 to 47} $output]
         && [regexp -line {^done refined: .* 0 failed} $output]}]
 
     set output [run_case transparent {+case=lock +period=312.5 +transparent_slave}]

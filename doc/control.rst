@@ -101,7 +101,7 @@ Refinement
 
 The one-shot searches take one sample a decision, so supply ripple at 100 MHz can leave U several codes off, and a ramp decision that the ripple misreads can put C1 one code too high. On the first window after ``locked`` rises, and only when ``calibrated`` is set and U has not been refined since, the loop refines U next to the lock code (C, x). ``slave_hold`` rises on that edge, one cycle before the master code first moves, so the slave keeps the lock code throughout.
 
-Two searches like those of acquisition find the edge at coarse code C and at C − 1, or at C − 1 and C − 2 where x is below 16 (eight fine steps), so that both edges lie well inside the searched range. They cover x in [0, 128), or [0, 256) at C = 15. Every decision takes the majority of 840 samples, read on consecutive cycles after the one sample that follows each code change is dropped, and a tie reads early. The new edges are written to X1 and X2, and U becomes x2 − x1 when neither search ends at its upper limit and x2 is above x1. Otherwise, or where the lock code leaves no coarse code below for the second edge, U is kept and refine_fail is set in STATUS. The master then returns to the lock code, carried into the next coarse code where x is no longer below the new U, and ``slave_hold`` falls one cycle after the code is back. ``locked`` stays high throughout, because the slave holds the locked code, and tracking resumes with its history.
+Two searches like those of acquisition find the edge at coarse code C and at C − 1, or at C − 1 and C − 2 where x is below 4 (two fine steps), so that the first edge does not fall below the searched range. The lower pair is kept to those few codes because the span from its x1 to x2 crosses two step carries for most x, while the span from 0 to U that a carry uses crosses one. Where sixteen loads are longer than a step, as at ff_cold, every extra carry in the span adds about two codes to U. The searches cover x in [0, 128), or [0, 256) at C = 15. Every decision takes the majority of 840 samples, read on consecutive cycles after the one sample that follows each code change is dropped, and a tie reads early. The new edges are written to X1 and X2, and U becomes x2 − x1 when neither search ends at its upper limit and x2 is above x1. Otherwise, or where the lock code leaves no coarse code below for the second edge, U is kept and refine_fail is set in STATUS. The master then returns to the lock code, carried into the next coarse code where x is no longer below the new U, and ``slave_hold`` falls one cycle after the code is back. ``locked`` stays high throughout, because the slave holds the locked code, and tracking resumes with its history.
 
 At 1.6, 2.0, 2.4, 2.8 and 3.2 GHz the ``ck_div`` edges fall on only four to eight phases of a 100 MHz ripple, and a range of codes then reads late in exactly half of the samples. A count that is not a whole number of ripple periods lets the leftover samples decide that range differently at the two edges. 840, the least common multiple of 4 to 8, covers whole periods at all five rates, so both edges see the same phases and the same bias, which cancels in x2 − x1. At other rates the phases are many and the whole periods outweigh the leftover samples. Refinement takes 11,779 ``ck_div`` cycles (13,461 at C = 15), 14.7 µs at 3.2 GHz and 29.4 µs at 1.6 GHz.
 

@@ -165,7 +165,7 @@ Bench ``model`` (``signoff sim signoff/kiel_strobe.toml model --corner CORNER``,
    * - ``cal_ripple_error_lsb``
      - 0.5
      - 0.5
-     - 2.0
+     - 0.5
    * - ``lock_cycles_ripple``
      - 484
      - 436
@@ -183,4 +183,4 @@ Bench ``model`` (``signoff sim signoff/kiel_strobe.toml model --corner CORNER``,
      - 597 s, 33.9 s
      - 1,072 s, 33.3 s
 
-At ff_cold the refinement under ripple misses its row. At 2.2, 2.4 and 3.0 GHz the quiet refinement gives U 42 or 43 and the rippled one 45 or 46, at three or four of the eight ripple phases at each of those rates (the same table and sensitivity, ``ripple_calibration`` run alone). ff_cold is also the corner where sixteen loads are 1.19 fine steps over a step (bench ``line``), so the table folds at each step carry; that a quiet search stops at the fold where a rippled one averages across it is the likely cause, not yet traced edge by edge.
+The bench run at ff_cold gave 2.0 fine steps for ``cal_ripple_error_lsb``, with the earlier rule that took the refinement's lower pair (C − 1 and C − 2) wherever x was below 16. At ff_cold sixteen loads are 1.19 fine steps longer than a step, so every step carry inside the span from x1 to x2 adds about 2.3 codes to U. The ripple moved the lock code at 2.2 and 2.4 GHz from x = 16 to 13 to 15, the lower pair then spanned about x = 58 to 104, with two carries, instead of x = 16 to 58 with one, and U read 45 or 46 against 42 quiet and a carry of 42.1 to 42.7 codes in the table. At 3.0 GHz the lower pair's second edge fell at the fold at x = 96, where the quiet search stopped at 93 and the rippled one at 96. With the lower pair limited to x below 4, the model alone on the same tables and sensitivities gives 0.5 at all three corners and leaves every other figure above unchanged. A lock code with x from 64 − U to 31 still puts two carries in the span, quiet or not. At ff_cold that is the case at 2.0 and 3.2 GHz, where both refinements give 45 or 46, and the row cannot show it because its reference is the quiet refinement.

@@ -293,9 +293,11 @@ module ks_ctrl #(
     average_next  = average_late ? q.sar_result : (q.sar_result | q.sar_mask);
     average_trial = average_next | (q.sar_mask >> 1);
 
-    // the edges at the lock code's coarse code and the one below, or one lower
-    // where x sits within eight fine steps of the carry
-    refine_c1         = (refine_wide || q.base_x[8:4] != 5'd0 || q.base_c == 4'd1) ? q.base_c : q.base_c - 4'd1;
+    // The edges are taken at the lock code's coarse code and the one below, and one
+    // lower only where x sits within two fine steps of the carry. The lower pair's
+    // span crosses two step carries for most x, and U then reads high wherever
+    // sixteen loads exceed a step.
+    refine_c1         = (refine_wide || q.base_x[8:2] != 7'd0 || q.base_c == 4'd1) ? q.base_c : q.base_c - 4'd1;
     refine_c2         = refine_c1 - 4'd1;
     // at C = 1 the pair is (1, 0) whatever x, and at C = 0 no pair lies below
     refine_low        = q.base_c == 4'd0;

@@ -231,7 +231,7 @@ module tb_ks_logic;
   endtask
 
   // expected refinement from the lock code: the edges at its coarse code and the
-  // one below, or one lower where x is within eight fine steps of the carry
+  // one below, or one lower where x is within two fine steps of the carry
 
   int  refine_c1, refine_x1, refine_x2, expect_refined_u;
   bit  expect_refine_fail;
@@ -241,7 +241,7 @@ module tb_ks_logic;
     int top;
     wide = c == 15;
     top = wide ? 255 : 127;
-    refine_c1 = (wide || x >= 16 || c == 1) ? c : c - 1;
+    refine_c1 = (wide || x >= 4 || c == 1) ? c : c - 1;
     refine_x1 = refine_c1 >= 1 ? search_result(refine_c1, top) : 0;
     refine_x2 = refine_c1 >= 1 ? search_result(refine_c1 - 1, top) : 0;
     expect_refined_u = refine_x2 - refine_x1;

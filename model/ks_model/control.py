@@ -202,7 +202,9 @@ class Controller:
         average_next = q["sar_result"] if average_late else q["sar_result"] | q["sar_mask"]
         average_trial = average_next | (q["sar_mask"] >> 1)
 
-        if refine_wide or q["base_x"] >> 4 or q["base_c"] == 1:
+        # the lower pair only within two fine steps of the carry, as its span crosses
+        # two step carries for most x and U reads high where sixteen loads exceed a step
+        if refine_wide or q["base_x"] >> 2 or q["base_c"] == 1:
             refine_c1 = q["base_c"]
         else:
             refine_c1 = (q["base_c"] - 1) & 0xF
