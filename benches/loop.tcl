@@ -29,7 +29,7 @@ set period 312.5e-12
 set max_step 1.5e-12
 # The full loop stops one window after locked rises (held) or at lock_lost, and at
 # loop_stop at the latest. A loop that has to be run again with the finer charge
-# tolerance stops at loop_retry_stop, so the bench ends inside its 60 minutes.
+# tolerance stops at loop_retry_stop, so the bench ends inside its time-out.
 set loop_stop 80e-9
 set loop_retry_stop 50e-9
 # A full loop longer than full_stop (the model's lock time from the preset, plus the

@@ -173,6 +173,9 @@ Collapsed time step at the sampler
 Noise of the first step's sram device
    Bench ``model`` at tt stopped in the noise estimate with "no noise spectrum of nmos_sram": the path at the tt preset passes the first step cell, whose sram NMOS had no device noise run. The device noise runs now cover the sram flavours as well, and the bench at tt ran through.
 
+Refinement pair across two step carries
+   Bench ``model`` at ff_cold gave 2.0 fine steps for ``cal_ripple_error``. Refinement took its edges at C − 1 and C − 2 wherever the lock code's x was below 16, and that span crosses two step carries for most x, against the one that the span from 0 to U crosses. At ff_cold sixteen loads are 1.19 fine steps longer than a step, so each carry in the span adds about 2.3 codes. The ripple moved the lock code at 2.2 and 2.4 GHz from x = 16 to 13 to 15, which switched the pair and gave U 45 or 46 against 42 quiet and a carry of 42.1 to 42.7 codes in the table. The lower pair is now taken only where x is below 4 (RTL and model alike), and the model alone on the same tables and sensitivities gives 0.5 fine steps at every corner. A lock code with x from 64 − U to 31 still puts two carries in the upper pair's span, quiet or not, so at ff_cold U reads 45 or 46 at 2.0 and 3.2 GHz. That stays open with the calibrated rows, since the remedy is steps that match the loads.
+
 The loop at ff_cold
    The full loop at ff_cold collapsed at 0.61 ns at 1.5 ps, and its retry with ``chgtol`` at 1e-16 C was cut at 50 ns, while the model put lock 56.25 ns after the first ``ck_div`` edge: the run could not lock inside the bench's time. A corner other than tt now takes the two-run form when the model's lock time, the start and one window come to more than 50 ns (62.8 ns at ff_cold, 44.0 ns at ss_hot). The reference run on transistors takes the finer tolerance from the start; at 1.5 ps it ran at about 85 CPU seconds a simulated nanosecond, so it now ends one ``ck_div`` cycle after the first move of L (a flag of the co-simulation wrapper, compiled in for that run only) instead of after ten windows. The first search for that move read the code monitor's start from 0 as a move down; it now counts a move only after the monitor has stood at the start code.
 

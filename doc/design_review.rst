@@ -203,7 +203,7 @@ The segment was rebuilt around a tapped coarse chain, the input buffer gained it
    * - R31
      - Refinement takes its two edges at C − 1 and C − 2 when x is below 16, which at ss_hot and 3.2 GHz, locked at C = 1, asks for C = −1. In four bits that wraps to 15, about four periods of line.
      - Breaks ``cal_ripple_error`` at ss_hot, where the static error is also tightest.
-     - At C = 1 the pair is (1, 0) whatever x. Only at C = 0 is no pair left, and there refinement ends with ``refine_fail`` and keeps U.
+     - At C = 1 the pair is (1, 0) whatever x. Only at C = 0 is no pair left, and there refinement ends with ``refine_fail`` and keeps U. The lower pair is now taken only where x is below 4, since its span crosses two step carries for most x (bench ``model`` at ff_cold, doc/design_notes.rst).
      - Own row ``cal_ripple_error`` of bench ``model`` at ss_hot, where the lock code lies at C = 1 with x below 16. The RTL and its mirror take the same rule, which the conformance cases tie together.
    * - R32
      - Refinement lasts 11,779 ``ck_div`` cycles (14.7 µs at 3.2 GHz) with tracking suspended. A period step between its two searches puts δT/(4h) into U, 1.8 fine steps for 4 ps at tt.
