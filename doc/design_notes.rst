@@ -103,6 +103,22 @@ Fine loads and the first step at 3.2 GHz
 Window-load dummy in the table chain
    The master's segments each drive a ``ks_inv`` as the dummy of the slave's latch window, and the table chain of bench ``line`` now carries it too, after a tt loop from a table without it ran 60 ns without lock: the table put the line 2 ps short, so the preset started the loop farther from lock than the model planned. With the dummy, Tmin at ss_hot rose from 56.69 to 57.38 ps, 78.1 ps less Tmin and unit fell from 4.53 to 3.84 ps, and the edge skew there rose to 4.06 ps, both just outside their rows (bench ``line`` at ss_hot, ``signoff sim``, schematic). They stay open.
 
+Fine-load sizings tried for edge balance
+   Sixteen loads add 8.85 ps to a rising and 11.77 ps to a falling segment edge at tt (12.05 and 15.26 ps at ss_hot), which makes most of the 4.06 ps top-code skew at ss_hot. Five sizings of ``ks_fine`` were run through the table part of bench ``line`` (schematic, ``signoff sim``, tt, ss_hot and ff_cold), none of them through the loop. Sixteen loads against the mean step are given in fine steps, and the top-code skew at ss_hot is an estimate: the measured 4.06 ps moved by the change in the falling less rising delay of sixteen loads.
+
+   ======================================================== ================= ========== =================== ==============
+   Load (switch; gates; half load)                          16 loads tt/ss/ff Headroom   Skew at ss_hot      Fine rise/fall
+                                                                              ss_hot     (estimate)          at ss_hot
+   ======================================================== ================= ========== =================== ==============
+   lvt n2 and p2 transmission gate; n2, p2                  +3.8/+1.8/+6.5    3.85 ps    0.7 ps              13.14/12.99 ps
+   n1 and p1 transmission gate; n2, p3                      +0.7/−0.5/not run 4.95 ps    1.3 ps              11.45/11.94 ps
+   lvt n3; rvt n7, lvt p1; half n2 onto n3, p1              +1.2/+1.7/+2.5    4.39 ps    2.8 ps              13.01/14.91 ps
+   lvt n3; rvt n5, lvt p2; half n2 onto n3, p1              −0.4/+0.2/+0.5    4.39 ps    3.9 ps              11.92/14.98 ps
+   as the last with slvt switches                           +4.4/+4.4/+5.8    4.40 ps    1.5 ps              15.08/15.70 ps
+   ======================================================== ================= ========== =================== ==============
+
+   Dropping the rvt n1 switch of every load takes 16 switch fins off the fine node, and Tmin at ss_hot falls by 0.55 ps, which alone clears the headroom row. A transmission gate balances the edges but a load of device gates alone then tracks the steps poorly: sixteen loads were about 10 % weak at ss_hot and 14 % strong at ff_cold against tt, where the NMOS switch's threshold drop had corrected part of that. The fourth sizing came nearest, with ff_cold 0.01 fine steps outside ±0.5, tt with 0.08 to spare and the skew estimate 0.1 ps inside its row, and its half load is 0.63 to 0.74 of a load on falling edges. slvt switches with smaller gates are the next candidate. The segment is unchanged.
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -42,7 +42,7 @@ Each figure is printed as ``name = value`` by ``python3 -m ks_model run``. A cas
    * - ``relock_step_ns``
      - Tracking from the preset code whose line lies nearest 316.5 ps, with U = round(unit / half a fine step) from the table, at T = 312.5 ps and with noise off. Time from the first ``ck_div`` edge to the edge at which ``locked`` rises. This is the model's side of the agreement row.
    * - ``cal_ripple_error_lsb``
-     - |U after refinement with ripple − U after refinement without| in fine steps. Worst over the nine rates and eight ripple phases, noise off.
+     - The size of U after refinement with ripple less U after refinement without, in fine steps. Worst over the nine rates and eight ripple phases, noise off.
    * - ``lock_cycles_ripple``, ``relock_cycles_ripple``
      - As ``lock_cycles`` and ``relock_cycles`` with the supply ripple at eight phases and one seed, and a release four cycles before the first edge. ``lock_ripple_failures`` and ``relock_ripple_failures`` count the cases that failed.
    * - ``cal_fail_cases``
@@ -83,7 +83,7 @@ Noise estimate
 
 ngspice devices are silent in transient and it has no periodic noise analysis, so random jitter is an estimate from simulated sensitivities and device noise. ``benches/lib/noise.tcl`` builds the slave path (input buffer, one segment at the code given, the output buffer into 40 fF) twice in one deck, and kicks every node that the rising edge passes in one copy. Each kick is a 1 ps triangle of 40 aC at one of seven offsets around the node's transition (−3 to +3 times its 20 to 80% time, taken from a probe run of five cycles), one kick a cycle. The shift of the strobe edge against the other copy gives the impulse sensitivity Γ(τ) of that node. Both copies share every time point, so the integration error of a cycle whose steps a kick has moved cancels, and the copies agree within 0.01 fs without a kick. A kick with no time point at its peak, a lost edge or a node whose sensitivity has not fallen below 35% of its peak at both ends of the offsets fails the run.
 
-The noise current of a node is that of the devices driving it, each biased at V_GS = V_DS = vdd/2 as in mid-transition. A ``.noise`` run of one fin of each device flavour gives the drain-current spectrum, which is fitted as a + b/f. Devices behind a conducting series switch (mux select, tri-state enable) are counted in place of the switch. With S_w the white level of the node's current in A²/Hz and P_f its flicker power from 10 kHz to 1.6 GHz,
+The noise current of a node is that of the devices driving it, each biased at V_GS = V_DS = vdd/2 as in mid-transition. A ``.noise`` run of one fin of each device flavour gives the drain-current spectrum, which is fitted as a + b/f. Devices behind a conducting series switch (mux select, tri-state enable) are counted in place of the switch. With S_w the white level of the node's current in A²/Hz and P_f its flicker power from 10 kHz to 1.6 GHz::
 
    σ_thermal² = (S_w / 2) · ∫ Γ² dτ,    σ_flicker = |∫ Γ dτ| · sqrt(P_f)
 
