@@ -78,15 +78,15 @@ One segment driven and loaded by like segments in a chain of four, each output w
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of this revision, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner, with a few other runs beside it.
+One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of this revision, with every bench of every corner running at once on the machine's eight cores and, for about 25 minutes of it, three more table runs beside them; those in brackets are `signoff sim` of the same bench and corner, with a few other runs beside it.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 636 s (603 s) | 810 s (758 s) | 1,521 s (1,470 s) |
-| `model` | 726 s (673 s) | 639 s (597 s) | 1,141 s (1,072 s) |
-| `loop` | 1,810 s (1,755 s): tables 250 s, 51.6 ns of full loop in 1,559 s, 30.2 s a simulated ns | 1,509 s (1,454 s): tables 235 s, 45.4 ns of full loop in 1,273 s, 28.1 s a simulated ns | 2,803 s: tables 337 s, settling runs 226 s, reference run 2,224 s for about 19 ns at the charge tolerance of 1e-16 C |
+| `line` | 685 s (603 s) | 875 s (758 s) | 1,755 s (1,470 s) |
+| `model` | 795 s (673 s) | 671 s (597 s) | 1,246 s (1,072 s) |
+| `loop` | 2,112 s (1,755 s): tables 246 s, 51.6 ns of full loop in 1,865 s, 36.2 s a simulated ns | 1,766 s (1,454 s): tables 234 s, 45.4 ns of full loop in 1,531 s, 33.8 s a simulated ns | 3,319 s: tables 372 s, settling runs 257 s, reference run 2,673 s for about 19 ns at the charge tolerance of 1e-16 C |
 
-The plan gives the loop 30 minutes a corner: tt comes within it by 10 s in CI, and ff_cold, even in the two-run form, takes 47 minutes. The whole `.ci/run` took 59 minutes 52 seconds against the 30 that CI aims at (signoff/pending, `loop_cpu`).
+The plan gives the loop 30 minutes a corner. tt fits it only when the machine is not loaded, and ff_cold, even in the two-run form, takes 47 to 55 minutes. The whole `.ci/run` took 71 minutes 52 seconds, and 59 minutes 52 seconds for the revision before without the extra runs, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
