@@ -117,7 +117,11 @@ Fine-load sizings tried for edge balance
    as the last with slvt switches                           +4.4/+4.4/+5.8    4.40 ps    1.5 ps              15.08/15.70 ps
    ======================================================== ================= ========== =================== ==============
 
-   Dropping the rvt n1 switch of every load takes 16 switch fins off the fine node, and Tmin at ss_hot falls by 0.55 ps, which alone clears the headroom row. A transmission gate balances the edges but a load of device gates alone then tracks the steps poorly: sixteen loads were about 10 % weak at ss_hot and 14 % strong at ff_cold against tt, where the NMOS switch's threshold drop had corrected part of that. The fourth sizing came nearest, with ff_cold 0.01 fine steps outside ±0.5, tt with 0.08 to spare and the skew estimate 0.1 ps inside its row, and its half load is 0.63 to 0.74 of a load on falling edges. slvt switches with smaller gates are the next candidate. The segment is unchanged.
+   Dropping the rvt n1 switch of every load takes 16 switch fins off the fine node, and Tmin at ss_hot falls by 0.55 ps, which alone clears the headroom row. A transmission gate balances the edges but a load of device gates alone then tracks the steps poorly: sixteen loads were about 10 % weak at ss_hot and 14 % strong at ff_cold against tt, where the NMOS switch's threshold drop had corrected part of that. The fourth sizing came nearest, with ff_cold 0.01 fine steps outside ±0.5, tt with 0.08 to spare and the skew estimate 0.1 ps inside its row, and its half load is 0.63 to 0.74 of a load on falling edges. The fourth sizing is now the segment's ``ks_fine``. Bench ``line`` on it (schematic, ``signoff sim`` at each corner) measured a skew of 2.224, 3.954 and 1.228 ps and a headroom of 23.10, 4.39 and 34.88 ps at tt, ss_hot and ff_cold, so both rows are met, with 0.05 ps of skew to spare at ss_hot. Sixteen loads are −0.42, +0.17 and +0.51 fine steps against a step, and ff_cold stays open under ``fine_load_tracking``. The calibrated curve moved the other way: its largest step is 2.32, 2.54 and 3.08 fine steps against 2.03, 2.27 and 2.71 before, and its smallest −0.391, −0.135 and −0.392 ps against −0.381, −0.293 and −0.440 ps. The search now finds U from 43 to 47 at tt, 44 to 47 at ss_hot and 39 to 44 at ff_cold, one code wider at tt, where the first loads are lighter than the later ones by about a tenth of a load. Bench ``loop`` on it locked at all three corners (tt 45.01 ns, static error −1.378 ps, 1.248 mW; ss_hot 43.76 ns, −1.662 ps; ff_cold's settling run at 53.14 ns).
+
+Calibrated carry centred at one fine step
+   The plan centres each calibrated coarse carry at one fine step, with 0 to 2 fine steps allowed. With U = x2 − x1 the carry from (C, U − 1) to (C + 1, 0) is one code plus the unit less U, which centres it at half a fine step, and a U one code high already makes it negative. Taking U = x2 − x1 − 1 in the controller model (a copy, on the segment above) gave, in bench ``line`` (schematic, ``signoff sim``), a smallest step of −0.063, −0.098 and −0.162 ps at tt, ss_hot and ff_cold and a largest of 2.66, 3.10 and 2.58 fine steps, so it was not taken. The cause is the spread of U: each search resolves x to one code, so x2 − x1 moves by one code with where the edge falls, and the codes in one unit move by about two more with where x1 sits on the fine curve and which coarse pair is used. U then spans four to five codes for one segment (39 to 44 at ff_cold, where the carries measure about 43.5 codes), while a carry stays within 0 to 2 fine steps only for U from the carry's codes less three to the carry's codes plus one. This is the third design tried for the calibrated curve, after capacitor loads and the tapped chain with gate loads. Meeting both rows needs U to better than a code, which a search over half fine steps cannot give, or a fine curve whose codes in a unit do not depend on x1.
+
 
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -46,17 +46,12 @@ C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=y}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=f0}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=c0}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=vss}
-C {nfet.sym} 200 -60 0 0 {name=NT0 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 220 -90 0 1 {name=l5 lab=y}
-C {lab_pin.sym} 180 -60 0 0 {name=l6 lab=f0}
-C {lab_pin.sym} 220 -30 0 1 {name=l7 lab=c0}
-C {lab_pin.sym} 220 -60 0 1 {name=l8 lab=vss}
-C {nfet.sym} 400 -60 0 0 {name=NL0 model=nmos_lvt nfin=5}
+C {nfet.sym} 400 -60 0 0 {name=NL0 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 420 -90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 380 -60 0 0 {name=l10 lab=c0}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l12 lab=vss}
-C {pfet.sym} 600 -60 0 0 {name=NP0 model=pmos_lvt nfin=1}
+C {pfet.sym} 600 -60 0 0 {name=NP0 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -60 0 0 {name=l14 lab=c0}
 C {lab_pin.sym} 620 -90 0 1 {name=l15 lab=vdd}
@@ -66,17 +61,12 @@ C {lab_pin.sym} 820 -90 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 780 -60 0 0 {name=l18 lab=f1}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=c1}
 C {lab_pin.sym} 820 -60 0 1 {name=l20 lab=vss}
-C {nfet.sym} 1000 -60 0 0 {name=NT1 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 -90 0 1 {name=l21 lab=y}
-C {lab_pin.sym} 980 -60 0 0 {name=l22 lab=f1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=c1}
-C {lab_pin.sym} 1020 -60 0 1 {name=l24 lab=vss}
-C {nfet.sym} 1200 -60 0 0 {name=NL1 model=nmos_lvt nfin=5}
+C {nfet.sym} 1200 -60 0 0 {name=NL1 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 1220 -90 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1180 -60 0 0 {name=l26 lab=c1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 -60 0 1 {name=l28 lab=vss}
-C {pfet.sym} 1400 -60 0 0 {name=NP1 model=pmos_lvt nfin=1}
+C {pfet.sym} 1400 -60 0 0 {name=NP1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1420 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1380 -60 0 0 {name=l30 lab=c1}
 C {lab_pin.sym} 1420 -90 0 1 {name=l31 lab=vdd}
@@ -86,17 +76,12 @@ C {lab_pin.sym} 1620 -90 0 1 {name=l33 lab=y}
 C {lab_pin.sym} 1580 -60 0 0 {name=l34 lab=f2}
 C {lab_pin.sym} 1620 -30 0 1 {name=l35 lab=c2}
 C {lab_pin.sym} 1620 -60 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1800 -60 0 0 {name=NT2 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1820 -90 0 1 {name=l37 lab=y}
-C {lab_pin.sym} 1780 -60 0 0 {name=l38 lab=f2}
-C {lab_pin.sym} 1820 -30 0 1 {name=l39 lab=c2}
-C {lab_pin.sym} 1820 -60 0 1 {name=l40 lab=vss}
-C {nfet.sym} 2000 -60 0 0 {name=NL2 model=nmos_lvt nfin=5}
+C {nfet.sym} 2000 -60 0 0 {name=NL2 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2020 -90 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1980 -60 0 0 {name=l42 lab=c2}
 C {lab_pin.sym} 2020 -30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 2020 -60 0 1 {name=l44 lab=vss}
-C {pfet.sym} 2200 -60 0 0 {name=NP2 model=pmos_lvt nfin=1}
+C {pfet.sym} 2200 -60 0 0 {name=NP2 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2220 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2180 -60 0 0 {name=l46 lab=c2}
 C {lab_pin.sym} 2220 -90 0 1 {name=l47 lab=vdd}
@@ -106,17 +91,12 @@ C {lab_pin.sym} 2420 -90 0 1 {name=l49 lab=y}
 C {lab_pin.sym} 2380 -60 0 0 {name=l50 lab=f3}
 C {lab_pin.sym} 2420 -30 0 1 {name=l51 lab=c3}
 C {lab_pin.sym} 2420 -60 0 1 {name=l52 lab=vss}
-C {nfet.sym} 2600 -60 0 0 {name=NT3 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 2620 -90 0 1 {name=l53 lab=y}
-C {lab_pin.sym} 2580 -60 0 0 {name=l54 lab=f3}
-C {lab_pin.sym} 2620 -30 0 1 {name=l55 lab=c3}
-C {lab_pin.sym} 2620 -60 0 1 {name=l56 lab=vss}
-C {nfet.sym} 2800 -60 0 0 {name=NL3 model=nmos_lvt nfin=5}
+C {nfet.sym} 2800 -60 0 0 {name=NL3 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2820 -90 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2780 -60 0 0 {name=l58 lab=c3}
 C {lab_pin.sym} 2820 -30 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2820 -60 0 1 {name=l60 lab=vss}
-C {pfet.sym} 3000 -60 0 0 {name=NP3 model=pmos_lvt nfin=1}
+C {pfet.sym} 3000 -60 0 0 {name=NP3 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 3020 -30 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2980 -60 0 0 {name=l62 lab=c3}
 C {lab_pin.sym} 3020 -90 0 1 {name=l63 lab=vdd}
@@ -126,17 +106,12 @@ C {lab_pin.sym} 20 150 0 1 {name=l65 lab=y}
 C {lab_pin.sym} -20 180 0 0 {name=l66 lab=f4}
 C {lab_pin.sym} 20 210 0 1 {name=l67 lab=c4}
 C {lab_pin.sym} 20 180 0 1 {name=l68 lab=vss}
-C {nfet.sym} 200 180 0 0 {name=NT4 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 220 150 0 1 {name=l69 lab=y}
-C {lab_pin.sym} 180 180 0 0 {name=l70 lab=f4}
-C {lab_pin.sym} 220 210 0 1 {name=l71 lab=c4}
-C {lab_pin.sym} 220 180 0 1 {name=l72 lab=vss}
-C {nfet.sym} 400 180 0 0 {name=NL4 model=nmos_lvt nfin=5}
+C {nfet.sym} 400 180 0 0 {name=NL4 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 420 150 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 380 180 0 0 {name=l74 lab=c4}
 C {lab_pin.sym} 420 210 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 420 180 0 1 {name=l76 lab=vss}
-C {pfet.sym} 600 180 0 0 {name=NP4 model=pmos_lvt nfin=1}
+C {pfet.sym} 600 180 0 0 {name=NP4 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 210 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 580 180 0 0 {name=l78 lab=c4}
 C {lab_pin.sym} 620 150 0 1 {name=l79 lab=vdd}
@@ -146,17 +121,12 @@ C {lab_pin.sym} 820 150 0 1 {name=l81 lab=y}
 C {lab_pin.sym} 780 180 0 0 {name=l82 lab=f5}
 C {lab_pin.sym} 820 210 0 1 {name=l83 lab=c5}
 C {lab_pin.sym} 820 180 0 1 {name=l84 lab=vss}
-C {nfet.sym} 1000 180 0 0 {name=NT5 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 150 0 1 {name=l85 lab=y}
-C {lab_pin.sym} 980 180 0 0 {name=l86 lab=f5}
-C {lab_pin.sym} 1020 210 0 1 {name=l87 lab=c5}
-C {lab_pin.sym} 1020 180 0 1 {name=l88 lab=vss}
-C {nfet.sym} 1200 180 0 0 {name=NL5 model=nmos_lvt nfin=5}
+C {nfet.sym} 1200 180 0 0 {name=NL5 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 1220 150 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1180 180 0 0 {name=l90 lab=c5}
 C {lab_pin.sym} 1220 210 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1220 180 0 1 {name=l92 lab=vss}
-C {pfet.sym} 1400 180 0 0 {name=NP5 model=pmos_lvt nfin=1}
+C {pfet.sym} 1400 180 0 0 {name=NP5 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1420 210 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1380 180 0 0 {name=l94 lab=c5}
 C {lab_pin.sym} 1420 150 0 1 {name=l95 lab=vdd}
@@ -166,17 +136,12 @@ C {lab_pin.sym} 1620 150 0 1 {name=l97 lab=y}
 C {lab_pin.sym} 1580 180 0 0 {name=l98 lab=f6}
 C {lab_pin.sym} 1620 210 0 1 {name=l99 lab=c6}
 C {lab_pin.sym} 1620 180 0 1 {name=l100 lab=vss}
-C {nfet.sym} 1800 180 0 0 {name=NT6 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1820 150 0 1 {name=l101 lab=y}
-C {lab_pin.sym} 1780 180 0 0 {name=l102 lab=f6}
-C {lab_pin.sym} 1820 210 0 1 {name=l103 lab=c6}
-C {lab_pin.sym} 1820 180 0 1 {name=l104 lab=vss}
-C {nfet.sym} 2000 180 0 0 {name=NL6 model=nmos_lvt nfin=5}
+C {nfet.sym} 2000 180 0 0 {name=NL6 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2020 150 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1980 180 0 0 {name=l106 lab=c6}
 C {lab_pin.sym} 2020 210 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2020 180 0 1 {name=l108 lab=vss}
-C {pfet.sym} 2200 180 0 0 {name=NP6 model=pmos_lvt nfin=1}
+C {pfet.sym} 2200 180 0 0 {name=NP6 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2220 210 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2180 180 0 0 {name=l110 lab=c6}
 C {lab_pin.sym} 2220 150 0 1 {name=l111 lab=vdd}
@@ -186,17 +151,12 @@ C {lab_pin.sym} 2420 150 0 1 {name=l113 lab=y}
 C {lab_pin.sym} 2380 180 0 0 {name=l114 lab=f7}
 C {lab_pin.sym} 2420 210 0 1 {name=l115 lab=c7}
 C {lab_pin.sym} 2420 180 0 1 {name=l116 lab=vss}
-C {nfet.sym} 2600 180 0 0 {name=NT7 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 2620 150 0 1 {name=l117 lab=y}
-C {lab_pin.sym} 2580 180 0 0 {name=l118 lab=f7}
-C {lab_pin.sym} 2620 210 0 1 {name=l119 lab=c7}
-C {lab_pin.sym} 2620 180 0 1 {name=l120 lab=vss}
-C {nfet.sym} 2800 180 0 0 {name=NL7 model=nmos_lvt nfin=5}
+C {nfet.sym} 2800 180 0 0 {name=NL7 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2820 150 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 2780 180 0 0 {name=l122 lab=c7}
 C {lab_pin.sym} 2820 210 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2820 180 0 1 {name=l124 lab=vss}
-C {pfet.sym} 3000 180 0 0 {name=NP7 model=pmos_lvt nfin=1}
+C {pfet.sym} 3000 180 0 0 {name=NP7 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 3020 210 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2980 180 0 0 {name=l126 lab=c7}
 C {lab_pin.sym} 3020 150 0 1 {name=l127 lab=vdd}
@@ -206,17 +166,12 @@ C {lab_pin.sym} 20 390 0 1 {name=l129 lab=y}
 C {lab_pin.sym} -20 420 0 0 {name=l130 lab=f8}
 C {lab_pin.sym} 20 450 0 1 {name=l131 lab=c8}
 C {lab_pin.sym} 20 420 0 1 {name=l132 lab=vss}
-C {nfet.sym} 200 420 0 0 {name=NT8 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 220 390 0 1 {name=l133 lab=y}
-C {lab_pin.sym} 180 420 0 0 {name=l134 lab=f8}
-C {lab_pin.sym} 220 450 0 1 {name=l135 lab=c8}
-C {lab_pin.sym} 220 420 0 1 {name=l136 lab=vss}
-C {nfet.sym} 400 420 0 0 {name=NL8 model=nmos_lvt nfin=5}
+C {nfet.sym} 400 420 0 0 {name=NL8 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 420 390 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 380 420 0 0 {name=l138 lab=c8}
 C {lab_pin.sym} 420 450 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 420 420 0 1 {name=l140 lab=vss}
-C {pfet.sym} 600 420 0 0 {name=NP8 model=pmos_lvt nfin=1}
+C {pfet.sym} 600 420 0 0 {name=NP8 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 450 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 580 420 0 0 {name=l142 lab=c8}
 C {lab_pin.sym} 620 390 0 1 {name=l143 lab=vdd}
@@ -226,17 +181,12 @@ C {lab_pin.sym} 820 390 0 1 {name=l145 lab=y}
 C {lab_pin.sym} 780 420 0 0 {name=l146 lab=f9}
 C {lab_pin.sym} 820 450 0 1 {name=l147 lab=c9}
 C {lab_pin.sym} 820 420 0 1 {name=l148 lab=vss}
-C {nfet.sym} 1000 420 0 0 {name=NT9 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 390 0 1 {name=l149 lab=y}
-C {lab_pin.sym} 980 420 0 0 {name=l150 lab=f9}
-C {lab_pin.sym} 1020 450 0 1 {name=l151 lab=c9}
-C {lab_pin.sym} 1020 420 0 1 {name=l152 lab=vss}
-C {nfet.sym} 1200 420 0 0 {name=NL9 model=nmos_lvt nfin=5}
+C {nfet.sym} 1200 420 0 0 {name=NL9 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 1220 390 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 1180 420 0 0 {name=l154 lab=c9}
 C {lab_pin.sym} 1220 450 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1220 420 0 1 {name=l156 lab=vss}
-C {pfet.sym} 1400 420 0 0 {name=NP9 model=pmos_lvt nfin=1}
+C {pfet.sym} 1400 420 0 0 {name=NP9 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1420 450 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1380 420 0 0 {name=l158 lab=c9}
 C {lab_pin.sym} 1420 390 0 1 {name=l159 lab=vdd}
@@ -246,17 +196,12 @@ C {lab_pin.sym} 1620 390 0 1 {name=l161 lab=y}
 C {lab_pin.sym} 1580 420 0 0 {name=l162 lab=f10}
 C {lab_pin.sym} 1620 450 0 1 {name=l163 lab=c10}
 C {lab_pin.sym} 1620 420 0 1 {name=l164 lab=vss}
-C {nfet.sym} 1800 420 0 0 {name=NT10 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1820 390 0 1 {name=l165 lab=y}
-C {lab_pin.sym} 1780 420 0 0 {name=l166 lab=f10}
-C {lab_pin.sym} 1820 450 0 1 {name=l167 lab=c10}
-C {lab_pin.sym} 1820 420 0 1 {name=l168 lab=vss}
-C {nfet.sym} 2000 420 0 0 {name=NL10 model=nmos_lvt nfin=5}
+C {nfet.sym} 2000 420 0 0 {name=NL10 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2020 390 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1980 420 0 0 {name=l170 lab=c10}
 C {lab_pin.sym} 2020 450 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2020 420 0 1 {name=l172 lab=vss}
-C {pfet.sym} 2200 420 0 0 {name=NP10 model=pmos_lvt nfin=1}
+C {pfet.sym} 2200 420 0 0 {name=NP10 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2220 450 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 2180 420 0 0 {name=l174 lab=c10}
 C {lab_pin.sym} 2220 390 0 1 {name=l175 lab=vdd}
@@ -266,17 +211,12 @@ C {lab_pin.sym} 2420 390 0 1 {name=l177 lab=y}
 C {lab_pin.sym} 2380 420 0 0 {name=l178 lab=f11}
 C {lab_pin.sym} 2420 450 0 1 {name=l179 lab=c11}
 C {lab_pin.sym} 2420 420 0 1 {name=l180 lab=vss}
-C {nfet.sym} 2600 420 0 0 {name=NT11 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 2620 390 0 1 {name=l181 lab=y}
-C {lab_pin.sym} 2580 420 0 0 {name=l182 lab=f11}
-C {lab_pin.sym} 2620 450 0 1 {name=l183 lab=c11}
-C {lab_pin.sym} 2620 420 0 1 {name=l184 lab=vss}
-C {nfet.sym} 2800 420 0 0 {name=NL11 model=nmos_lvt nfin=5}
+C {nfet.sym} 2800 420 0 0 {name=NL11 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2820 390 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 2780 420 0 0 {name=l186 lab=c11}
 C {lab_pin.sym} 2820 450 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 2820 420 0 1 {name=l188 lab=vss}
-C {pfet.sym} 3000 420 0 0 {name=NP11 model=pmos_lvt nfin=1}
+C {pfet.sym} 3000 420 0 0 {name=NP11 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 3020 450 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 2980 420 0 0 {name=l190 lab=c11}
 C {lab_pin.sym} 3020 390 0 1 {name=l191 lab=vdd}
@@ -286,17 +226,12 @@ C {lab_pin.sym} 20 630 0 1 {name=l193 lab=y}
 C {lab_pin.sym} -20 660 0 0 {name=l194 lab=f12}
 C {lab_pin.sym} 20 690 0 1 {name=l195 lab=c12}
 C {lab_pin.sym} 20 660 0 1 {name=l196 lab=vss}
-C {nfet.sym} 200 660 0 0 {name=NT12 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 220 630 0 1 {name=l197 lab=y}
-C {lab_pin.sym} 180 660 0 0 {name=l198 lab=f12}
-C {lab_pin.sym} 220 690 0 1 {name=l199 lab=c12}
-C {lab_pin.sym} 220 660 0 1 {name=l200 lab=vss}
-C {nfet.sym} 400 660 0 0 {name=NL12 model=nmos_lvt nfin=5}
+C {nfet.sym} 400 660 0 0 {name=NL12 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 420 630 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 380 660 0 0 {name=l202 lab=c12}
 C {lab_pin.sym} 420 690 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 420 660 0 1 {name=l204 lab=vss}
-C {pfet.sym} 600 660 0 0 {name=NP12 model=pmos_lvt nfin=1}
+C {pfet.sym} 600 660 0 0 {name=NP12 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 690 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 580 660 0 0 {name=l206 lab=c12}
 C {lab_pin.sym} 620 630 0 1 {name=l207 lab=vdd}
@@ -306,17 +241,12 @@ C {lab_pin.sym} 820 630 0 1 {name=l209 lab=y}
 C {lab_pin.sym} 780 660 0 0 {name=l210 lab=f13}
 C {lab_pin.sym} 820 690 0 1 {name=l211 lab=c13}
 C {lab_pin.sym} 820 660 0 1 {name=l212 lab=vss}
-C {nfet.sym} 1000 660 0 0 {name=NT13 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 630 0 1 {name=l213 lab=y}
-C {lab_pin.sym} 980 660 0 0 {name=l214 lab=f13}
-C {lab_pin.sym} 1020 690 0 1 {name=l215 lab=c13}
-C {lab_pin.sym} 1020 660 0 1 {name=l216 lab=vss}
-C {nfet.sym} 1200 660 0 0 {name=NL13 model=nmos_lvt nfin=5}
+C {nfet.sym} 1200 660 0 0 {name=NL13 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 1220 630 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 1180 660 0 0 {name=l218 lab=c13}
 C {lab_pin.sym} 1220 690 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1220 660 0 1 {name=l220 lab=vss}
-C {pfet.sym} 1400 660 0 0 {name=NP13 model=pmos_lvt nfin=1}
+C {pfet.sym} 1400 660 0 0 {name=NP13 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1420 690 0 1 {name=l221 lab=vdd}
 C {lab_pin.sym} 1380 660 0 0 {name=l222 lab=c13}
 C {lab_pin.sym} 1420 630 0 1 {name=l223 lab=vdd}
@@ -326,17 +256,12 @@ C {lab_pin.sym} 1620 630 0 1 {name=l225 lab=y}
 C {lab_pin.sym} 1580 660 0 0 {name=l226 lab=f14}
 C {lab_pin.sym} 1620 690 0 1 {name=l227 lab=c14}
 C {lab_pin.sym} 1620 660 0 1 {name=l228 lab=vss}
-C {nfet.sym} 1800 660 0 0 {name=NT14 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1820 630 0 1 {name=l229 lab=y}
-C {lab_pin.sym} 1780 660 0 0 {name=l230 lab=f14}
-C {lab_pin.sym} 1820 690 0 1 {name=l231 lab=c14}
-C {lab_pin.sym} 1820 660 0 1 {name=l232 lab=vss}
-C {nfet.sym} 2000 660 0 0 {name=NL14 model=nmos_lvt nfin=5}
+C {nfet.sym} 2000 660 0 0 {name=NL14 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2020 630 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1980 660 0 0 {name=l234 lab=c14}
 C {lab_pin.sym} 2020 690 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 2020 660 0 1 {name=l236 lab=vss}
-C {pfet.sym} 2200 660 0 0 {name=NP14 model=pmos_lvt nfin=1}
+C {pfet.sym} 2200 660 0 0 {name=NP14 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2220 690 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 2180 660 0 0 {name=l238 lab=c14}
 C {lab_pin.sym} 2220 630 0 1 {name=l239 lab=vdd}
@@ -346,17 +271,12 @@ C {lab_pin.sym} 2420 630 0 1 {name=l241 lab=y}
 C {lab_pin.sym} 2380 660 0 0 {name=l242 lab=f15}
 C {lab_pin.sym} 2420 690 0 1 {name=l243 lab=c15}
 C {lab_pin.sym} 2420 660 0 1 {name=l244 lab=vss}
-C {nfet.sym} 2600 660 0 0 {name=NT15 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 2620 630 0 1 {name=l245 lab=y}
-C {lab_pin.sym} 2580 660 0 0 {name=l246 lab=f15}
-C {lab_pin.sym} 2620 690 0 1 {name=l247 lab=c15}
-C {lab_pin.sym} 2620 660 0 1 {name=l248 lab=vss}
-C {nfet.sym} 2800 660 0 0 {name=NL15 model=nmos_lvt nfin=5}
+C {nfet.sym} 2800 660 0 0 {name=NL15 model=nmos_rvt nfin=5}
 C {lab_pin.sym} 2820 630 0 1 {name=l249 lab=vss}
 C {lab_pin.sym} 2780 660 0 0 {name=l250 lab=c15}
 C {lab_pin.sym} 2820 690 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2820 660 0 1 {name=l252 lab=vss}
-C {pfet.sym} 3000 660 0 0 {name=NP15 model=pmos_lvt nfin=1}
+C {pfet.sym} 3000 660 0 0 {name=NP15 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 3020 690 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} 2980 660 0 0 {name=l254 lab=c15}
 C {lab_pin.sym} 3020 630 0 1 {name=l255 lab=vdd}
@@ -366,7 +286,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l257 lab=y}
 C {lab_pin.sym} -20 900 0 0 {name=l258 lab=h}
 C {lab_pin.sym} 20 930 0 1 {name=l259 lab=ch}
 C {lab_pin.sym} 20 900 0 1 {name=l260 lab=vss}
-C {nfet.sym} 200 900 0 0 {name=NLH model=nmos_lvt nfin=4}
+C {nfet.sym} 200 900 0 0 {name=NLH model=nmos_rvt nfin=3}
 C {lab_pin.sym} 220 870 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 180 900 0 0 {name=l262 lab=ch}
 C {lab_pin.sym} 220 930 0 1 {name=l263 lab=vss}
@@ -376,8 +296,8 @@ C {lab_pin.sym} 420 930 0 1 {name=l265 lab=vdd}
 C {lab_pin.sym} 380 900 0 0 {name=l266 lab=ch}
 C {lab_pin.sym} 420 870 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l268 lab=vdd}
-T {each load: lvt n3 and rvt n1 switches onto the gates of an lvt n5 NMOS to vss and an lvt p1 PMOS to vdd} -40 -400 0 0 0.2 0.2 {}
-T {the NMOS gate alone gains on the step at ff_cold and the PMOS gate alone at ss_hot, so the mix keeps sixteen loads near one step at both} -40 -380 0 0 0.2 0.2 {}
-T {the rvt n1 switch sets the strength between two lvt switch widths} -40 -360 0 0 0.2 0.2 {}
-T {half load: lvt n2 switch onto n4 and p1 gates} -40 -340 0 0 0.2 0.2 {}
+T {each load: an lvt n3 switch onto the gates of an rvt n5 NMOS to vss and an lvt p2 PMOS to vdd} -40 -400 0 0 0.2 0.2 {}
+T {the NMOS gate alone gains on the step at ff_cold and the PMOS gate alone at ss_hot; rvt n5 with p2 gave sixteen loads of -0.42, +0.17 and +0.51 fine steps against a step at tt, ss_hot and ff_cold (bench line), rvt n7 with p1 +1.2, +1.7 and +2.5} -40 -380 0 0 0.2 0.2 {}
+T {no second switch: 16 more switch fins on y cost 0.55 ps of Tmin at ss_hot, which the headroom row needs} -40 -360 0 0 0.2 0.2 {}
+T {half load: lvt n2 switch onto rvt n3 and lvt p1 gates} -40 -340 0 0 0.2 0.2 {}
 T {f0b to f15b and hb are not used inside} -40 -320 0 0 0.2 0.2 {}

@@ -26,7 +26,14 @@ def read(path):
 
 def main(run, image):
     data = read(Path(run) / "cycles.csv")
-    corner = (Path(run) / "corner.txt").read_text().strip() if (Path(run) / "corner.txt").exists() else "tt"
+    # bench loop's run folder is named by its corner; a settling run's deck marks the two-run form
+    corner = Path(run).resolve().name
+    if corner not in ("tt", "ss_hot", "ff_cold"):
+        raise SystemExit(f"{run}: the folder is not named by a corner")
+    if (Path(run) / "settle.sp").exists():
+        what = "settling run of the two-run form (line and divider behavioural, buffer, branches and detector on transistors)"
+    else:
+        what = "transistors"
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     top.step(data["time_ns"], data["code"], where="post", color="tab:blue")
     top.set_ylabel("code L")
@@ -39,7 +46,7 @@ def main(run, image):
     bottom.axhline(0, color="black", lw=0.6)
     bottom.set_ylabel("line - period (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Lock transient, transistors, {corner}, 3.2 GHz after a 4 ps period step (shaded: locked)", fontsize=8)
+    top.set_title(f"Lock transient, {corner}, 3.2 GHz after a 4 ps period step (shaded: locked)\n{what}", fontsize=7)
     figure.tight_layout()
     figure.savefig(image)
 
