@@ -125,7 +125,7 @@ Tests
 Runs
 ----
 
-Bench ``model`` (``signoff sim signoff/kiel_strobe.toml model --corner CORNER``, one ngspice thread, a maximum step of 1.5 ps and a charge tolerance of 1e-16 C after a collapsed step) measured the segment table, the device noise, the node sensitivities and the supply sensitivity at each corner on the schematic cells of this revision, and ran the model on them with the controller mirror of the same revision as the RTL. The noise run takes the preset code of the model's step run, a segment near 79 ps.
+Bench ``model`` in the clean-clone CI run of revision 69ce9a6 (one ngspice thread, a maximum step of 1.5 ps and a charge tolerance of 1e-16 C after a collapsed step) measured the segment table, the device noise, the node sensitivities and the supply sensitivity at each corner on the schematic cells of this revision, and ran the model on them with the controller mirror of the same revision as the RTL. The noise run takes the preset code of the model's step run, a segment near 79 ps.
 
 .. list-table::
    :header-rows: 1
@@ -136,51 +136,51 @@ Bench ``model`` (``signoff sim signoff/kiel_strobe.toml model --corner CORNER``,
      - ff_cold
    * - Input buffer, segment, output buffer, slave path (rms, estimate)
      - 0.050, 0.146, 0.055, 0.164 ps
-     - 0.080, 0.214, 0.093, 0.247 ps
-     - 0.036, 0.094, 0.035, 0.106 ps
+     - 0.080, 0.217, 0.093, 0.249 ps
+     - 0.036, 0.096, 0.035, 0.109 ps
    * - Supply sensitivity, segments at codes 0, 4, 8 and 12 units
-     - −35.0, −132.7, −233.4, −334.0 fs a mV (42.7 to 191.7 ps)
-     - −44.7, −192.4, −340.8, −492.9 fs a mV (56.9 to 259.5 ps)
-     - −22.4, −80.9, −142.8, −204.1 fs a mV (33.7 to 147.5 ps)
+     - −35.1, −132.4, −233.1, −334.3 fs a mV (42.3 to 191.3 ps)
+     - −44.2, −192.1, −340.1, −492.5 fs a mV (56.3 to 259.0 ps)
+     - −21.8, −80.6, −142.2, −203.6 fs a mV (33.4 to 147.2 ps)
    * - ``lock_cycles``
-     - 292 (1.6 GHz, offset −6 ps)
-     - 268 (2.0 GHz, offset −6 ps)
-     - 340 (1.6 GHz, offset −6 ps)
+     - 308 (1.6 GHz, offset +6 ps)
+     - 272 (1.8 GHz, offset −6 ps)
+     - 324 (1.6 GHz, offset −6 ps)
    * - ``relock_cycles``
      - 148
      - 148
      - 148
    * - ``dither_pp_ps``
-     - 0.841
-     - 0.774
-     - 0.475
+     - 0.723
+     - 1.193
+     - 0.480
    * - ``rj_ps`` (estimate)
-     - 0.288
-     - 0.354
+     - 0.226
+     - 0.314
      - 0.189
    * - ``relock_step_ns``
      - 43.75
      - 37.50
      - 56.25
    * - ``cal_ripple_error_lsb``
-     - 0.5
+     - 1.0
      - 0.5
      - 0.5
    * - ``lock_cycles_ripple``
-     - 484
-     - 436
-     - 540
+     - 500
+     - 404
+     - 476
    * - ``relock_cycles_ripple``
+     - 340
+     - 292
      - 356
-     - 308
-     - 324
    * - ``cal_fail_cases``, ``model_failures``
      - 0, 0
      - 0, 0
      - 0, 0
    * - CPU of the bench, of the model alone
-     - 673 s, 33.7 s
-     - 597 s, 33.9 s
-     - 1,072 s, 33.3 s
+     - 1,086 s, 39.8 s
+     - 890 s, 50.8 s
+     - 1,519 s, 39.5 s
 
-The bench run at ff_cold gave 2.0 fine steps for ``cal_ripple_error_lsb``, with the earlier rule that took the refinement's lower pair (C − 1 and C − 2) wherever x was below 16. At ff_cold sixteen loads are 1.19 fine steps longer than a step, so every step carry inside the span from x1 to x2 adds about 2.3 codes to U. The ripple moved the lock code at 2.2 and 2.4 GHz from x = 16 to 13 to 15, the lower pair then spanned about x = 58 to 104, with two carries, instead of x = 16 to 58 with one, and U read 45 or 46 against 42 quiet and a carry of 42.1 to 42.7 codes in the table. At 3.0 GHz the lower pair's second edge fell at the fold at x = 96, where the quiet search stopped at 93 and the rippled one at 96. With the lower pair limited to x below 4, the model alone on the same tables and sensitivities gives 0.5 at all three corners and leaves every other figure above unchanged. A lock code with x from 64 − U to 31 still puts two carries in the span, quiet or not. At ff_cold that is the case at 2.0 and 3.2 GHz, where both refinements give 45 or 46, and the row cannot show it because its reference is the quiet refinement.
+The bench run at ff_cold gave 2.0 fine steps for ``cal_ripple_error_lsb``, with the earlier rule that took the refinement's lower pair (C − 1 and C − 2) wherever x was below 16. At ff_cold sixteen loads were then 1.19 fine steps longer than a step, so every step carry inside the span from x1 to x2 adds about 2.3 codes to U. The ripple moved the lock code at 2.2 and 2.4 GHz from x = 16 to 13 to 15, the lower pair then spanned about x = 58 to 104, with two carries, instead of x = 16 to 58 with one, and U read 45 or 46 against 42 quiet and a carry of 42.1 to 42.7 codes in the table. At 3.0 GHz the lower pair's second edge fell at the fold at x = 96, where the quiet search stopped at 93 and the rippled one at 96. With the lower pair limited to x below 4, the model alone on the same tables and sensitivities gave 0.5 at all three corners and left every other figure of that run unchanged. On the present fine load (the table above) tt gives 1.0, at the row's limit; which rate and ripple phase set it was not looked into in this run. A lock code with x from 64 − U to 31 still puts two carries in the span, quiet or not. At ff_cold that is the case at 2.0 and 3.2 GHz, where both refinements give 45 or 46, and the row cannot show it because its reference is the quiet refinement.

@@ -15,11 +15,13 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone run of `.ci/run` of the revision that this README comes with; `signoff sim` of each bench and corner gave the same figures, except that the ff_cold loop was run by `signoff sim` only with a reference run one `ck_div` cycle longer (+0.811 ps, 1.565 mW). The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone run of `.ci/run` of revision 69ce9a6 (the fine load of this README's revision; later commits change only documents and plots); `signoff sim` of each bench and corner on that revision gave the same figures. The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
+![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
+![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transient above is that of the tt loop below, from its `signoff sim` run (transistors: code L and line less period for every input cycle, shaded while `locked` is high), drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
@@ -30,13 +32,13 @@ The loop starts from a preset that the model's step run picks for a line 4 ps lo
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
-| Preset, line by the table | L 131, U 45, 316.45 ps | L 58, U 45, 316.04 ps | L 196, U 41, 316.43 ps | |
-| `locked` held | 1: rose at 45.34 ns, held to the stop at 51.59 ns | 1: rose at 39.11 ns, held to 45.37 ns | 1: the settling run locked at 58.14 ns and held; the reference run from L 191 (line +1.44 ps) moved down first, with one `ck_div` edge per four input edges | 1 |
-| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 38.76 ns; 37.50 ns | 57.82 ns in the settling run; 56.25 ns | |
-| Relock agreement with the model | 2.8 % | 3.3 % | 2.7 % (settling run) | 20 % |
-| Static error, slave branch to slave output less a quarter period | −1.408 ps | −1.311 ps | +0.833 ps (reference run) | ±4 ps |
-| Analog power at 3.2 GHz | 1.247 mW | 1.110 mW | 1.565 mW (reference run) | 2 mW (tt) |
-| Input cycles checked, narrowest low pulse of the line | 159, 149.12 ps | 139, 149.71 ps | 55 in the reference run | one line and one slave edge a cycle |
+| Preset, line by the table | L 135, U 46, 316.38 ps | L 60, U 45, 316.21 ps | L 202, U 42, 316.70 ps | |
+| `locked` held | 1: rose at 45.34 ns, held to the stop at 51.59 ns | 1: rose at 44.11 ns, held to 50.37 ns | 1: the settling run locked at 53.14 ns and held; the reference run from L 198 (line +1.446 ps) moved down first, with one `ck_div` edge per four input edges | 1 |
+| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 43.76 ns; 37.50 ns | 52.82 ns in the settling run; 56.25 ns | |
+| Relock agreement with the model | 2.8 % | 14.3 % | 6.5 % (settling run) | 20 % |
+| Static error, slave branch to slave output less a quarter period | −1.378 ps | −1.662 ps | +0.870 ps (reference run) | ±4 ps |
+| Analog power at 3.2 GHz | 1.248 mW | 1.110 mW | 1.566 mW (reference run) | 2 mW (tt) |
+| Input cycles checked, narrowest low pulse of the line | 159, 148.21 ps | 155, 149.22 ps | 55 in the reference run | one line and one slave edge a cycle |
 
 The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors.
 
@@ -46,12 +48,12 @@ The phase-domain model (model/, doc/model.rst) runs on the segment table, device
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz) | 268 cycles (2.0 GHz) | 340 cycles (1.6 GHz) | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 308 cycles (1.6 GHz, +6 ps) | 272 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.841 ps | 0.774 ps | 0.475 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.288 ps | 0.354 ps | 0.189 ps | 1 ps rms |
-| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 0.5 fine steps | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 484 and 356 cycles | 436 and 308 cycles | 540 and 324 cycles | |
+| Dither on the strobe, peak to peak | 0.723 ps | 1.193 ps | 0.480 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.226 ps | 0.314 ps | 0.189 ps | 1 ps rms |
+| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.0 fine steps | 0.5 fine steps | 0.5 fine steps | 1 fine step |
+| Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 476 and 356 cycles | |
 | Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 56.25 ns | |
 
 ### Segment (bench `line`, schematic)
@@ -60,17 +62,17 @@ One segment driven and loaded by like segments in a chain of four, each output w
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Tmin | 43.00 ps | 57.38 ps | 34.08 ps | ≤ 70 ps |
-| Tmax | 300.01 ps | 405.43 ps | 232.13 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.381 ps | −0.293 ps | −0.440 ps | ≥ 0 (open) |
-| Calibrated curve, largest step | 2.027 fine steps | 2.271 fine steps | 2.706 fine steps | ≤ 2 (open) |
-| U found by the search, over the periods of the range | 43 to 46 | 44 to 47 | 39 to 44 | |
-| Rising less falling edge, code 0 and top code | 2.190 ps | 4.064 ps (open) | 1.279 ps | ≤ 4 ps |
-| 78.1 ps less Tmin and one unit | 22.71 ps | 3.84 ps (open) | 34.55 ps | ≥ 4 ps |
-| Unit, step, fine step | 12.40, 8.85, 0.553 ps | 16.88, 11.80, 0.753 ps | 9.47, 6.93, 0.465 ps | |
-| Sixteen loads less a step | +0.01 fine steps | +0.34 fine steps | +1.19 fine steps (open) | ±0.5 |
-| Mux offset m | −0.094 fine steps | −0.158 fine steps | −0.061 fine steps | within a third |
-| Tmin + 15 units | 228.96 ps | 310.60 ps | 176.14 ps | ≥ 157 ps at ff_cold |
+| Tmin | 42.61 ps | 56.83 ps | 33.75 ps | ≤ 70 ps |
+| Tmax | 299.29 ps | 404.70 ps | 231.52 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.391 ps | −0.135 ps | −0.392 ps | ≥ 0 (open) |
+| Calibrated curve, largest step | 2.315 fine steps | 2.542 fine steps | 3.083 fine steps | ≤ 2 (open) |
+| U found by the search, over every coarse pair | 43 to 47 | 44 to 47 | 39 to 44 | |
+| Rising less falling edge, code 0 and top code | 2.224 ps | 3.954 ps | 1.228 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit | 23.10 ps | 4.39 ps | 34.88 ps | ≥ 4 ps |
+| Unit, step, fine step | 12.40, 8.84, 0.538 ps | 16.88, 11.80, 0.745 ps | 9.47, 6.93, 0.447 ps | |
+| Sixteen loads less a step | −0.42 fine steps | +0.17 fine steps | +0.51 fine steps (open) | ±0.5 |
+| Mux offset m | −0.103 fine steps | −0.156 fine steps | −0.066 fine steps | within a third |
+| Tmin + 15 units | 228.58 ps | 310.06 ps | 175.80 ps | ≥ 157 ps at ff_cold |
 
 ### Logic
 
@@ -78,19 +80,19 @@ One segment driven and loaded by like segments in a chain of four, each output w
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of this revision, with every bench of every corner running at once on the machine's eight cores and, for about 25 minutes of it, three more table runs beside them; those in brackets are `signoff sim` of the same bench and corner, with a few other runs beside it.
+One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision 69ce9a6, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner on that revision, run with eleven other simulations beside it, which made them slower.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 685 s (603 s) | 875 s (758 s) | 1,755 s (1,470 s) |
-| `model` | 795 s (673 s) | 671 s (597 s) | 1,246 s (1,072 s) |
-| `loop` | 2,112 s (1,755 s): tables 246 s, 51.6 ns of full loop in 1,865 s, 36.2 s a simulated ns | 1,766 s (1,454 s): tables 234 s, 45.4 ns of full loop in 1,531 s, 33.8 s a simulated ns | 3,319 s: tables 372 s, settling runs 257 s, reference run 2,673 s for about 19 ns at the charge tolerance of 1e-16 C |
+| `line` | 929 s (834 s) | 1,164 s (1,030 s) | 2,000 s (1,986 s) |
+| `model` | 1,086 s (1,158 s) | 890 s (1,021 s) | 1,519 s (1,721 s) |
+| `loop` | 2,384 s (2,549 s): tables 351 s, 51.6 ns of full loop in 2,033 s, 39.4 s a simulated ns | 2,166 s (2,246 s): tables 348 s, 50.4 ns of full loop in 1,818 s, 36.1 s a simulated ns | 3,321 s (4,238 s): tables 491 s, settling runs 261 s, reference run 2,551 s to its first move at the charge tolerance of 1e-16 C |
 
-The plan gives the loop 30 minutes a corner. tt fits it only when the machine is not loaded, and ff_cold, even in the two-run form, takes 47 to 55 minutes. The whole `.ci/run` took 71 minutes 52 seconds, and 59 minutes 52 seconds for the revision before without the extra runs, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
+The plan gives the loop 30 minutes a corner. No corner fits it with the machine loaded, and ff_cold, even in the two-run form, takes 55 minutes. The whole `.ci/run` took 72 minutes 37 seconds, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.44 ps at the step carries, because the steps are not alike to a quarter fine step and sixteen loads are 1.19 fine steps over a step at ff_cold; at ss_hot the edge skew and the headroom miss their rows by 0.06 and 0.16 ps; the mismatch, supply and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the mismatch, supply and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
