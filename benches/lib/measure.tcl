@@ -277,3 +277,53 @@ proc measure::first_move {time codes start} {
     }
     return {0 -1}
 }
+
+# peak-to-peak of the delays whose reference edge lies in [from, to]
+proc measure::spread {pairs from to} {
+    set delays {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "measure: a delay pair must hold a time and a delay, not {$pair}"
+        }
+        lassign $pair start delay
+        if {![string is double -strict $start] || ![string is double -strict $delay]} {
+            error "measure: the delay pair {$pair} holds no number"
+        }
+        if {$start >= $from && $start <= $to} {
+            lappend delays $delay
+        }
+    }
+    if {[llength $delays] < 2} {
+        error "measure: [llength $delays] edges between $from and $to, fewer than two for a spread"
+    }
+    return [expr {[tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]}]
+}
+
+# least-squares slope of y against x
+proc measure::slope {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "measure: a slope needs as many y as x values, and at least two"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "measure: the point $x $y holds no number"
+        }
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set count [llength $xs]
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set xx 0.0
+    set xy 0.0
+    foreach x $xs y $ys {
+        set xx [expr {$xx + ($x - $mean_x) ** 2}]
+        set xy [expr {$xy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$xx == 0} {
+        error "measure: every x is the same, so y has no slope against it"
+    }
+    return [expr {$xy / $xx}]
+}

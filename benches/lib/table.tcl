@@ -520,3 +520,63 @@ proc table::append_measured {path codes delays} {
     puts $handle [join $lines \n]
     close $handle
 }
+
+# a table as table::write wrote it, in seconds; every row must be there
+proc table::read {path} {
+    if {![file exists $path]} {
+        error "table: no table $path"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set table [dict create]
+    set header 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {!$header} {
+            if {$line ne "part,index,delay_ps"} {
+                error "table: $path starts with $line, not the header part,index,delay_ps"
+            }
+            set header 1
+            continue
+        }
+        if {![regexp {^(fall_)?(coarse|step|fine|half),(\d+),([0-9.]+)$} $line -> prefix part index delay]
+            || ![string is double -strict $delay] || $delay <= 0} {
+            error "table: $path has a row that is no part, index and positive delay: $line"
+        }
+        dict set table [expr {$prefix eq "" ? "rise" : "fall"}] $part $index [expr {$delay * 1e-12}]
+    }
+    foreach edge {rise fall} {
+        foreach row [table::rows] {
+            lassign $row part index
+            if {![dict exists $table $edge $part $index]} {
+                error "table: $path has no $edge row for $part $index"
+            }
+        }
+    }
+    return $table
+}
+
+# coarse radix U in codes of L, as the controller's model estimates it from a table
+proc table::radix {table} {
+    set unit [expr {([dict get $table rise coarse 4] - [dict get $table rise coarse 0]) / 4.0}]
+    set fine [expr {([dict get $table rise fine 16] - [dict get $table rise fine 0]) / 16.0}]
+    return [expr {max(1, round($unit / ($fine / 2)))}]
+}
+
+# the L whose rising segment delay lies nearest target, the lower L on a tie, as {L U raw delay}
+proc table::lock_code {table target} {
+    set radix [table::radix $table]
+    set best {}
+    for {set linear 0} {$linear <= 15 * $radix + 256} {incr linear} {
+        set raw [table::raw_of {*}[code::split $linear $radix]]
+        set delay [table::estimate $table $raw]
+        if {$best eq "" || abs($delay - $target) < abs([lindex $best 3] - $target)} {
+            set best [list $linear $radix $raw $delay]
+        }
+    }
+    return $best
+}

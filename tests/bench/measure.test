@@ -244,4 +244,55 @@ test first-move-lengths "unequal lists fail" -body {
     measure::first_move {0 1e-9} {0} 131
 } -returnCodes error -match glob -result "*as many codes*"
 
+test spread-known "peak to peak of three delays in ps" -body {
+    format %.2f [expr {[measure::spread {{1e-9 100e-12} {2e-9 104e-12} {3e-9 99e-12}} 0 5e-9] * 1e12}]
+} -result 5.00
+
+test spread-orders "the same spread whether the largest delay comes first or last" -body {
+    set early [measure::spread {{1e-9 110e-12} {2e-9 100e-12} {3e-9 103e-12}} 0 5e-9]
+    set late [measure::spread {{1e-9 103e-12} {2e-9 100e-12} {3e-9 110e-12}} 0 5e-9]
+    format "%.2f %.2f" [expr {$early * 1e12}] [expr {$late * 1e12}]
+} -result "10.00 10.00"
+
+test spread-window "delays outside the window are left out" -body {
+    format %.2f [expr {[measure::spread {{1e-9 150e-12} {2e-9 100e-12} {3e-9 102e-12}} 1.5e-9 5e-9] * 1e12}]
+} -result 2.00
+
+test spread-one-edge "one edge in the window fails, not a spread of zero" -body {
+    measure::spread {{1e-9 100e-12} {2e-9 104e-12}} 1.5e-9 5e-9
+} -returnCodes error -match glob -result "*fewer than two*"
+
+test spread-garbled "a pair with no number fails" -body {
+    measure::spread {{1e-9 100e-12} {2e-9 x}} 0 5e-9
+} -returnCodes error -match glob -result "*no number*"
+
+test spread-short-pair "a pair without its delay fails" -body {
+    measure::spread {{1e-9 100e-12} {2e-9}} 0 5e-9
+} -returnCodes error -match glob -result "*time and a delay*"
+
+test slope-known "slope of a delay falling 0.2 ps a millivolt" -body {
+    set supplies {0.69 0.695 0.70 0.705 0.71}
+    set delays {}
+    foreach v $supplies {
+        lappend delays [expr {130e-12 - 0.2e-9 * ($v - 0.70)}]
+    }
+    format %.4f [expr {[measure::slope $supplies $delays] * 1e9}]
+} -result -0.2000
+
+test slope-sign "x and y swapped give the inverse slope, a rising line a positive one" -body {
+    format %.3f [measure::slope {1 2 3 4} {0.5 1.0 1.5 2.0}]
+} -result 0.500
+
+test slope-flat-x "equal x values fail" -body {
+    measure::slope {1 1 1} {1 2 3}
+} -returnCodes error -match glob -result "*no slope*"
+
+test slope-lengths "unequal lists fail" -body {
+    measure::slope {1 2 3} {1 2}
+} -returnCodes error -match glob -result "*as many*"
+
+test slope-garbled "a value that is no number fails" -body {
+    measure::slope {1 2 3} {1 two 3}
+} -returnCodes error -match glob -result "*no number*"
+
 cleanupTests

@@ -222,4 +222,93 @@ test write-garbled "a delay that is no number fails" -body {
     table::write [file join [temporaryDirectory] broken.csv] $broken tt
 } -returnCodes error -result {table: the rise delay of fine 3 is no positive number: nan}
 
+# a line whose delay is 40 ps plus 0.25 ps a code of L: unit 12 ps, step 8 ps, load 0.5 ps, so U = 48
+proc linear_table {} {
+    set table [dict create]
+    foreach edge {rise fall} {
+        for {set c 0} {$c <= 15} {incr c} {
+            dict set table $edge coarse $c [expr {(40 + 12 * $c) * 1e-12}]
+        }
+        for {set k 0} {$k <= 7} {incr k} {
+            dict set table $edge step $k [expr {(40 + 8 * $k) * 1e-12}]
+        }
+        for {set f 0} {$f <= 16} {incr f} {
+            dict set table $edge fine $f [expr {(40 + 0.5 * $f) * 1e-12}]
+        }
+        dict set table $edge half 1 40.25e-12
+    }
+    return $table
+}
+
+proc write_lines {name lines} {
+    set path [file join [temporaryDirectory] $name]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+test read-known "a table with a comment line reads back in seconds" -body {
+    set path [file join [temporaryDirectory] linear.csv]
+    table::write $path [linear_table] tt
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set lines [lreplace $lines 2 3 "# typed" coarse,0,42.606 coarse,1,54.982]
+    set table [table::read [write_lines typed.csv $lines]]
+    format "%.3f %.3f" [expr {[dict get $table rise coarse 1] * 1e12}] [expr {[dict get $table rise coarse 0] * 1e12}]
+} -result "54.982 42.606"
+
+test read-rising-alone "the hand-typed tt table, with rising rows alone, fails on its first falling row" -body {
+    table::read [file join $root tests cases segment_tt.csv]
+} -returnCodes error -match glob -result "*has no fall row for coarse 0"
+
+test read-round-trip "a written table reads back unchanged" -body {
+    set path [file join [temporaryDirectory] linear.csv]
+    table::write $path [linear_table] tt
+    set table [table::read $path]
+    format "%.3f %.3f" [expr {[dict get $table rise step 7] * 1e12}] [expr {[dict get $table fall fine 16] * 1e12}]
+} -result "96.000 48.000"
+
+test read-missing-file "a missing table fails" -body {
+    table::read [file join [temporaryDirectory] absent.csv]
+} -returnCodes error -match glob -result "*no table*"
+
+test read-garbled "a row that is no number fails and is shown" -body {
+    table::read [write_lines garbled.csv {part,index,delay_ps coarse,0,42.6 coarse,1,fast}]
+} -returnCodes error -match glob -result "*coarse,1,fast"
+
+test read-header "a file without the header fails" -body {
+    table::read [write_lines headless.csv {coarse,0,42.6}]
+} -returnCodes error -match glob -result "*not the header*"
+
+test read-missing-row "a table short of a row fails and names it" -body {
+    set path [file join [temporaryDirectory] short.csv]
+    table::write $path [linear_table] tt
+    set handle [open $path]
+    set lines [lsearch -all -inline -not [split [read $handle] \n] fine,9,*]
+    close $handle
+    table::read [write_lines short2.csv $lines]
+} -returnCodes error -result "table: [file join [temporaryDirectory] short2.csv] has no rise row for fine 9"
+
+test radix-known "U of the linear table is a unit over half a load" -body {
+    table::radix [linear_table]
+} -result 48
+
+test lock-code-known "the quarter period lies at L 152, C 3 with x 8" -body {
+    lassign [table::lock_code [linear_table] 78.1e-12] linear radix raw delay
+    format "%d %d {%s} %.2f" $linear $radix $raw [expr {$delay * 1e12}]
+} -result "152 48 {3 0 4 0} 78.00"
+
+test lock-code-nearest-above "a target nearer the code above takes it" -body {
+    lindex [table::lock_code [linear_table] 78.2e-12] 0
+} -result 153
+
+test lock-code-bottom "a target below the line takes code 0" -body {
+    lindex [table::lock_code [linear_table] 10e-12] 0
+} -result 0
+
+foreach name {linear.csv typed.csv garbled.csv headless.csv short.csv short2.csv} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 cleanupTests
