@@ -74,25 +74,37 @@ One segment driven and loaded by like segments in a chain of four, each output w
 | Mux offset m | −0.103 fine steps | −0.156 fine steps | −0.066 fine steps | within a third |
 | Tmin + 15 units | 228.58 ps | 310.06 ps | 175.80 ps | ≥ 157 ps at ff_cold |
 
+### Slave path under supply ripple (bench `supply`, schematic)
+
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from `signoff sim` of each corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Strobe jitter, peak to peak | 3.745 ps | 4.165 ps | 2.328 ps | 8 ps |
+| Mean delay, ck_in to strobe | 127.60 ps | 146.50 ps | 118.43 ps | |
+| Sensitivity of the path; of the slave segment and the output buffer | −0.187; −0.127 and −0.050 ps a mV | −0.208; −0.108 and −0.087 ps a mV | −0.114; −0.087 and −0.023 ps a mV | |
+| Quiet run, peak to peak | 0.000 ps | 0.002 ps | 0.007 ps | |
+
 ### Logic
 
 `ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 260 passed, 0 failed in that CI run.
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision 69ce9a6, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner on that revision, run with eleven other simulations beside it, which made them slower.
+One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision 69ce9a6, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner, the loop, line and model on that revision with eleven other simulations beside them, which made them slower, and `supply` at a low priority beside that CI run.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `line` | 929 s (834 s) | 1,164 s (1,030 s) | 2,000 s (1,986 s) |
 | `model` | 1,086 s (1,158 s) | 890 s (1,021 s) | 1,519 s (1,721 s) |
 | `loop` | 2,384 s (2,549 s): tables 351 s, 51.6 ns of full loop in 2,033 s, 39.4 s a simulated ns | 2,166 s (2,246 s): tables 348 s, 50.4 ns of full loop in 1,818 s, 36.1 s a simulated ns | 3,321 s (4,238 s): tables 491 s, settling runs 261 s, reference run 2,551 s to its first move at the charge tolerance of 1e-16 C |
+| `supply` | (636 s) | (555 s) | (890 s), with retries at the finer charge tolerance |
 
 The plan gives the loop 30 minutes a corner. No corner fits it with the machine loaded, and ff_cold, even in the two-run form, takes 55 minutes. The whole `.ci/run` took 72 minutes 37 seconds, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the mismatch, supply and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
