@@ -164,7 +164,7 @@ Review of the revised plan
      - At a delay sensitivity of −2 times the relative supply change, with the slave branch driver in the path, supply jitter comes to 8.3 ps against 8.
      - May break ``supply_jitter`` at ss_hot.
      - The path's sensitivity is measured, and the supply-sensitive path is shortened if needed, never the slave's supply filtered alone.
-     - Bench ``supply`` at every corner (input buffer, branches, slave path and strobe tree on one supply with 20 mV peak to peak at 100 MHz, schematic): 3.745, 4.165 and 2.328 ps peak to peak at tt, ss_hot and ff_cold by ``signoff sim``, with a path sensitivity of −0.187, −0.208 and −0.114 ps a mV, about 1.0, 0.95 and 0.71 times the relative supply change, so no path was shortened. The model's noise runs measure the segment's supply sensitivity too (``benches/lib/noise.tcl``).
+     - Bench ``supply`` at every corner (input buffer, branches, slave path and strobe tree on one supply with 20 mV peak to peak at 100 MHz, schematic): 3.745, 4.165 and 2.328 ps peak to peak at tt, ss_hot and ff_cold in the clean-clone CI run and by ``signoff sim``, with a path sensitivity of −0.187, −0.208 and −0.114 ps a mV, about 1.0, 0.95 and 0.71 times the relative supply change, so no path was shortened. The model's noise runs measure the segment's supply sensitivity too (``benches/lib/noise.tcl``).
    * - R24
      - With 1.5 ps of headroom a segment, the specified ripple makes C = 1 read late in a quarter to a half of ripple phases at ss_hot, and at 1.6 GHz ff_cold it exceeds the eight-step drift of the re-search.
      - Breaks calibration at ss_hot and relock under ripple.

@@ -15,7 +15,7 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone run of `.ci/run` of revision 69ce9a6 (the fine load of this README's revision; later commits change only documents and plots); `signoff sim` of each bench and corner on that revision gave the same figures. The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
@@ -76,7 +76,7 @@ One segment driven and loaded by like segments in a chain of four, each output w
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from `signoff sim` of each corner.
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82; `signoff sim` gave the same.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -87,20 +87,20 @@ The input buffer, the branches with their loads, the master's first segment (whi
 
 ### Logic
 
-`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 260 passed, 0 failed in that CI run.
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 282 passed, 0 failed in the CI run of b942d82.
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision 69ce9a6, with every bench of every corner running at once on the machine's eight cores; those in brackets are `signoff sim` of the same bench and corner, the loop, line and model on that revision with eleven other simulations beside them, which made them slower, and `supply` at a low priority beside that CI run.
+One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision b942d82, with every bench of every corner running at once on the machine's eight cores and one more simulation at a low priority beside them. Those in brackets are from the clean-clone run of 69ce9a6, which had no `supply` bench, and for `supply` from `signoff sim` at a low priority beside that run. The figures of every row above are the same in both runs.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 929 s (834 s) | 1,164 s (1,030 s) | 2,000 s (1,986 s) |
-| `model` | 1,086 s (1,158 s) | 890 s (1,021 s) | 1,519 s (1,721 s) |
-| `loop` | 2,384 s (2,549 s): tables 351 s, 51.6 ns of full loop in 2,033 s, 39.4 s a simulated ns | 2,166 s (2,246 s): tables 348 s, 50.4 ns of full loop in 1,818 s, 36.1 s a simulated ns | 3,321 s (4,238 s): tables 491 s, settling runs 261 s, reference run 2,551 s to its first move at the charge tolerance of 1e-16 C |
-| `supply` | (636 s) | (555 s) | (890 s), with retries at the finer charge tolerance |
+| `line` | 672 s (929 s) | 857 s (1,164 s) | 1,563 s (2,000 s) |
+| `model` | 766 s (1,086 s) | 682 s (890 s) | 1,165 s (1,519 s) |
+| `loop` | 1,949 s (2,384 s): tables 279 s, 51.6 ns of full loop in 1,669 s, 32.4 s a simulated ns | 1,750 s (2,166 s): tables 258 s, 50.4 ns of full loop in 1,491 s, 29.6 s a simulated ns | 3,069 s (3,321 s): tables 382 s, settling runs 245 s, reference run 2,425 s to its first move at the charge tolerance of 1e-16 C |
+| `supply` | 576 s (636 s) | 548 s (555 s) | 857 s (890 s), with retries at the finer charge tolerance |
 
-The plan gives the loop 30 minutes a corner. No corner fits it with the machine loaded, and ff_cold, even in the two-run form, takes 55 minutes. The whole `.ci/run` took 72 minutes 37 seconds, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
+The plan gives the loop 30 minutes a corner. tt and ss_hot fit it only just, and ff_cold, even in the two-run form, takes 51 to 55 minutes. The whole `.ci/run` took 64 minutes 27 seconds for b942d82 and 72 minutes 37 seconds for 69ce9a6, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
