@@ -118,6 +118,12 @@ proc spice::finer {lines stop} {
 
 # one run: "" when it ran through, "step" when the time step collapsed
 proc spice::attempt {name lines} {
+    # one thread a run: ngspice here is built with OpenMP and defaults to two
+    set control [lsearch -exact $lines ".control"]
+    if {$control < 0} {
+        error "spice: $name: the deck has no .control block"
+    }
+    set lines [linsert $lines [expr {$control + 1}] "set num_threads=1"]
     set handle [open $name.sp w]
     puts $handle [join $lines \n]
     close $handle

@@ -26,4 +26,22 @@ test finer-already "a deck that already has the tolerance is returned unchanged,
     expr {[spice::finer $fine 40e-9] eq $fine}
 } -result 1
 
+test attempt-threads "every deck runs on one thread, set in its control block" -setup {
+    set folder [makeDirectory attempt_threads]
+    set here [pwd]
+    cd $folder
+} -body {
+    spice::attempt rc {{* rc} {v1 a 0 pwl(0 0 10p 1)} {r1 a b 1k} {c1 b 0 1f} {.tran 1p 20p} {.control} {run} {.endc} {.end}}
+    set handle [open rc.sp]
+    set lines [split [read $handle] \n]
+    close $handle
+    lrange $lines 5 6
+} -cleanup {
+    cd $here
+} -result {.control {set num_threads=1}}
+
+test attempt-no-control "a deck without a control block fails before it runs" -body {
+    spice::attempt rc {{* rc} {r1 a 0 1k} {.tran 1p 20p} {.end}}
+} -returnCodes error -match glob -result {*no .control block*}
+
 cleanupTests
