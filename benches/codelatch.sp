@@ -91,7 +91,8 @@ Xout out strobe vdd vss ks_outbuf
 Cstrobe strobe 0 {40f*cfac*wire}
 
 * latch enable and the code latches, one watched and 28 as load
-Xen in out en enb vdd vss ks_latchen
+* every cycle marked stable, never held or forced open
+Xen in out vdd 0 0 en enb vdd vss ks_latchen
 Vd dsrc 0 pwl(0 0 {td_rise} 0 {td_rise+edge} {vdd} {td_fall} {vdd} {td_fall+edge} 0)
 Rd dsrc d 50
 Xbit d en enb q qb vdd vss ks_codelatch

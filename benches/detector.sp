@@ -38,7 +38,7 @@ Xbuf_in ck_in buf_in vdd 0 ks_inbuf
 Xbranch_in buf_in master_in slave_in data vdd 0 ks_branch
 Xbuf_line line_in buf_line vdd 0 ks_inbuf
 Xbranch_line buf_line master_line slave_line ck_line vdd 0 ks_branch
-Xwindow_data data 0 window_data_en window_data_enb vdd 0 ks_latchen
+Xwindow_data data 0 0 0 0 window_data_en window_data_enb vdd 0 ks_latchen
 Xdummy_line ck_line dummy_line vdd 0 ks_inv
 Cdummy_line dummy_line 0 {0.15f*cfac*wire}
 
@@ -52,10 +52,10 @@ Cw3 master_line 0 {1f*cfac*wire}
 Xs3 master_line s3 vdd 0 ks_instage
 Cw4 slave_line 0 {1f*cfac*wire}
 Xs4 slave_line s4 vdd 0 ks_instage
-Xwindow1 master_in 0 window1_en window1_enb vdd 0 ks_latchen
-Xwindow2 slave_in 0 window2_en window2_enb vdd 0 ks_latchen
-Xwindow3 master_line 0 window3_en window3_enb vdd 0 ks_latchen
-Xwindow4 slave_line 0 window4_en window4_enb vdd 0 ks_latchen
+Xwindow1 master_in 0 0 0 0 window1_en window1_enb vdd 0 ks_latchen
+Xwindow2 slave_in 0 0 0 0 window2_en window2_enb vdd 0 ks_latchen
+Xwindow3 master_line 0 0 0 0 window3_en window3_enb vdd 0 ks_latchen
+Xwindow4 slave_line 0 0 0 0 window4_en window4_enb vdd 0 ks_latchen
 Cs1 s1 0 {0.15f*cfac*wire}
 Xu1 s1 u1 vdd 0 ks_unit
 Xm1 s1 u1 sel selb m1 vdd 0 ks_cmux

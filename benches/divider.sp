@@ -4,6 +4,7 @@ divider output frequency at 3.2 GHz and 1.6 GHz
 .include ../build/netlist/ks_instage.spice
 .include ../build/netlist/ks_inbuf.spice
 .include ../build/netlist/ks_tspc.spice
+.include ../build/netlist/ks_nor2.spice
 .include ../analog/spice/ks_divider.sp
 
 .param vdd=0.7 wire=1 cfac=1 rfac=1
@@ -27,7 +28,8 @@ Cw4 ck 0 {1f*cfac*wire}
 Xl4 ck l4 vdd vss ks_instage
 
 * divider into the logic input
-Xdiv ck ck_div vdd vss ks_divider
+Xdiv ck ck_div stable vdd vss ks_divider
+Cstable stable 0 {1f*cfac*wire}
 Cdiv ck_div 0 {3f*cfac*wire}
 
 .option method=trap
@@ -59,6 +61,12 @@ while i <= 3
   echo "f_div_mhz_$tag = $&fdiv"
   echo "ratio_$tag = $&ratio"
   echo "duty_pct_$tag = $&duty"
+  meas tran tmark when v(stable)=vhalf rise=1 from=$&trise
+  meas tran tmark_end when v(stable)=vhalf fall=1 from=$&tmark
+  let mark_cycles = (tmark - trise)/(tin/12)
+  let mark_width = (tmark_end - tmark)/(tin/12)
+  echo "mark_after_div_cycles_$tag = $&mark_cycles"
+  echo "mark_width_cycles_$tag = $&mark_width"
   let i = i + 1
 end
 .endc

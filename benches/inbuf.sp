@@ -17,6 +17,7 @@ input buffer branches into master, slave and detector at 3.2 GHz
 .include ../build/netlist/ks_srlatch.spice
 .include ../build/netlist/ks_retime.spice
 .include ../build/netlist/ks_tspc.spice
+.include ../build/netlist/ks_nor2.spice
 .include ../build/netlist/ks_codelatch.spice
 .include ../build/netlist/ks_latchen.spice
 .include ../build/netlist/ks_outbuf.spice
@@ -38,7 +39,8 @@ Vin src 0 pulse(0 {vdd} {t0} {edge} {edge} {per/2-edge} {per})
 Rin src ck_in 50
 
 * the whole top at a fixed code, C = 2 with step 0 and no loads
-Xtop ck_in strobe ck_div pd_late 0 vdd 0 0 vdd 0 0 0 0 0 0 0
+* latch held open, as in reset
+Xtop ck_in strobe ck_div pd_late vdd 0 0 vdd 0 0 vdd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 ks_top
 Cdiv ck_div 0 {2f*cfac*wire}
 Cpd pd_late 0 {2f*cfac*wire}

@@ -128,7 +128,9 @@ proc transistor_deck {preset radix packed stop {until_move 0}} {
     lappend deck [spice::supply]
     lappend deck "vck src 0 pulse(0 {vdd} $clock_start 25p 25p [expr {$period / 2 - 25e-12}] $period)"
     lappend deck "rsrc src ck_in 50"
-    lappend deck "xtop ck_in strobe ck_div pd_late [join $names] vdd 0 ks_top"
+    lappend deck "xtop ck_in strobe ck_div pd_late latch_open slave_hold [join $names] vdd 0 ks_top"
+    # tracking from a preset: the latch opens in its marked cycle and is never held
+    lappend deck "vlatch_open latch_open 0 0" "vslave_hold slave_hold 0 0"
     lappend deck "* logic input pins"
     lappend deck "cdiv ck_div 0 {2f*cfac*wire}"
     lappend deck "cpd pd_late 0 {2f*cfac*wire}"
@@ -164,7 +166,8 @@ proc settle_deck {name preset radix offset divider_delay stop} {
     lappend deck "vck src 0 pulse(0 {vdd} $clock_start 25p 25p [expr {$period / 2 - 25e-12}] $period)"
     lappend deck "rsrc src ck_in 50"
     lappend deck "xinbuf ck_in ck_buf vdd 0 ks_inbuf"
-    lappend deck "xdivider ck_buf ck_div vdd 0 ks_divider"
+    lappend deck "xdivider ck_buf ck_div stable vdd 0 ks_divider"
+    lappend deck "cstable stable 0 {1f*cfac*wire}"
     lappend deck "xbranch ck_buf ck_master ck_slave ck_data vdd 0 ks_branch"
     lappend deck "cmaster ck_master 0 {1f*cfac*wire}"
     lappend deck "cslave ck_slave 0 {1f*cfac*wire}"
@@ -173,7 +176,7 @@ proc settle_deck {name preset radix offset divider_delay stop} {
     lappend deck "cmaster_load master_load 0 {0.15f*cfac*wire}"
     lappend deck "cslave_load slave_load 0 {0.15f*cfac*wire}"
     foreach branch {ck_master ck_slave ck_data} {
-        lappend deck "xwindow_$branch $branch 0 window_${branch}_en window_${branch}_enb vdd 0 ks_latchen"
+        lappend deck "xwindow_$branch $branch 0 0 0 0 window_${branch}_en window_${branch}_enb vdd 0 ks_latchen"
     }
     lappend deck "xdetector ck_data ck_line pd_late vdd 0 ks_detector"
     lappend deck "cpd pd_late 0 {2f*cfac*wire}"

@@ -65,7 +65,7 @@ lappend master_code {*}[lrepeat 16 0] [rail [lindex $lock_bits 28]] 0
 proc deck {name amplitude} {
     global root period clock_start max_step stop ripple_frequency slave_code master_code
     set deck [spice::preamble "slave path, [format %.0f [expr {2 * $amplitude * 1e3}]] mV pp of supply ripple"]
-    foreach block {ks_segment ks_slave} {
+    foreach block {ks_segment ks_divider ks_slave} {
         lappend deck [spice::include analog/spice/$block.sp]
     }
 
@@ -81,8 +81,13 @@ proc deck {name amplitude} {
     lappend deck "xbranch ck_buf ck_master ck_slave ck_data vdd 0 ks_branch"
     lappend deck "cbranch_master ck_master 0 {1f*cfac*wire}"
     lappend deck "cbranch_slave ck_slave 0 {1f*cfac*wire}"
-    lappend deck "xdummy_master ck_master 0 dummy_master_en dummy_master_enb vdd 0 ks_latchen"
-    lappend deck "xdummy_data ck_data 0 dummy_data_en dummy_data_enb vdd 0 ks_latchen"
+    lappend deck "xdummy_master ck_master 0 0 0 0 dummy_master_en dummy_master_enb vdd 0 ks_latchen"
+    lappend deck "xdummy_data ck_data 0 0 0 0 dummy_data_en dummy_data_enb vdd 0 ks_latchen"
+
+    # divider, whose mark opens the slave latch once every four cycles, as in tracking
+    lappend deck "xdivider ck_buf ck_div stable vdd 0 ks_divider"
+    lappend deck "cstable stable 0 {1f*cfac*wire}"
+    lappend deck "cdiv ck_div 0 {2f*cfac*wire}"
 
     # master line by its first segment
     # Its output times the slave's latch window, so the segment itself is kept. The
@@ -100,7 +105,7 @@ proc deck {name amplitude} {
     lappend deck "xdata ck_data data_in vdd 0 ks_instage"
     lappend deck "cdata_in data_in 0 {0.15f*cfac*wire}"
 
-    lappend deck "xslave ck_slave slave_out strobe tap1 [join $slave_code] vdd 0 ks_slave"
+    lappend deck "xslave ck_slave slave_out strobe tap1 stable 0 0 [join $slave_code] vdd 0 ks_slave"
 
     lappend deck ".tran 1p $stop 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" \

@@ -1,9 +1,11 @@
-.subckt ks_slave in out strobe window c0 c1 c2 c3 s0 s1 s2 s3 s4 s5 s6 s7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 h vdd vss
+.subckt ks_slave in out strobe window stable latch_open slave_hold c0 c1 c2 c3 s0 s1 s2 s3 s4 s5 s6 s7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 h vdd vss
 
-* latch window, from two units after the master's first segment rises until the
-* slave input falls. Timing it from the slave's own output deadlocked at power-up,
-* where a latched code with no step selected keeps that output low.
-xwindow in window en enb vdd vss ks_latchen
+* Latch window. In tracking it opens only in the input cycle that the divider marks
+* as stable, from two units after the master's first segment rises until the slave
+* input falls. Timing it from the slave's own output deadlocked at power-up, where
+* a latched code with no step selected keeps that output low. latch_open holds it
+* open (reset, acquisition, standby) and slave_hold shut (refinement).
+xwindow in window stable latch_open slave_hold en enb vdd vss ks_latchen
 
 * code latch
 xlatch_c0 c0 en enb lc0 lc0b vdd vss ks_codelatch
