@@ -169,9 +169,13 @@ module ks_ctrl #(
   logic        mode_preset, mode_reacquire;
   logic [11:0] preset_l;
   logic [6:0]  preset_u;
-  logic        mode_write;
+  logic        mode_write, preset_write, restart_edge;
 
-  assign mode_write = reg_we && (reg_addr == ADDR_MODE);
+  // Only a write with MODE[0] set restarts the loop. reacquire waits for the next
+  // restart, normally a standby exit, and clears there, so a write made before a
+  // rate change is not used up at the old rate.
+  assign mode_write   = reg_we && (reg_addr == ADDR_MODE);
+  assign preset_write = mode_write && reg_wdata[0];
 
   always_ff @(posedge ck_div or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -179,16 +183,19 @@ module ks_ctrl #(
       mode_reacquire <= 1'b0;
       preset_l       <= PRESET_L_RESET;
       preset_u       <= PRESET_U_RESET;
-    end else if (reg_we) begin
-      case (reg_addr)
-        ADDR_MODE: begin
-          mode_preset    <= reg_wdata[0];
-          mode_reacquire <= reg_wdata[1];
-        end
-        ADDR_PRESET_L: preset_l <= reg_wdata[11:0];
-        ADDR_PRESET_U: preset_u <= reg_wdata[6:0];
-        default: ;
-      endcase
+    end else begin
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_MODE: begin
+            mode_preset    <= reg_wdata[0];
+            mode_reacquire <= reg_wdata[1];
+          end
+          ADDR_PRESET_L: preset_l <= reg_wdata[11:0];
+          ADDR_PRESET_U: preset_u <= reg_wdata[6:0];
+          default: ;
+        endcase
+      end
+      if (restart_edge && !mode_write) mode_reacquire <= 1'b0;
     end
 
   // loop state
@@ -218,7 +225,6 @@ module ks_ctrl #(
     logic [2:0]  history_count;
     logic        run_up;
     logic [4:0]  run_count;
-    logic        restart;
     logic        tracked;
     logic        calibrated;
     logic        refined;
@@ -242,13 +248,12 @@ module ks_ctrl #(
     loop_reset = '0;
     loop_reset.state = S_HOLD;
     loop_reset.u = U_RESET;
-    loop_reset.restart = 1'b1;
     loop_reset.refine_step = R_ENTER;
   endfunction
 
   // next state for one value of the synchronised detector bit
   function automatic step_t step(input loop_t q, input logic late_value,
-                                 input logic standby_now, input logic mode_written,
+                                 input logic standby_now, input logic preset_written,
                                  input logic use_preset, input logic reacquire,
                                  input logic [11:0] preset_code, input logic [6:0] preset_radix);
     loop_t       d;
@@ -310,11 +315,10 @@ module ks_ctrl #(
     vote_late = 1'b0;
     ups       = 3'd0;
 
-    if (standby_now || mode_written) begin
+    if (standby_now || preset_written) begin
       d.state = S_HOLD;
       d.locked = 1'b0;
       d.phase = 1'b0;
-      if (mode_written) d.restart = 1'b1;
       // an interrupted refinement leaves the master off the lock code
       if (q.state == S_REFINE) begin
         d.c = q.base_c;
@@ -324,7 +328,6 @@ module ks_ctrl #(
       case (q.state)
         // restart: preset load, full acquisition or re-search around L
         S_HOLD: begin
-          d.restart = 1'b0;
           d.lock_lost = 1'b0;
           if (use_preset) begin
             d.u = (preset_radix == 7'd0) ? U_RESET : preset_radix;
@@ -336,8 +339,7 @@ module ks_ctrl #(
             d.load_c = 4'd0;
             d.load_rem = preset_code;
             d.phase = 1'b1;
-          end else if (q.restart || reacquire || !q.calibrated || !q.tracked
-                       || q.u <= 7'd16) begin
+          end else if (reacquire || !q.calibrated || !q.tracked || q.u <= 7'd16) begin
             start_full = 1'b1;
           end else begin
             // the first trial is L itself, so the code stays
@@ -660,19 +662,29 @@ module ks_ctrl #(
   logic  slave_hold_d, latch_open_d;
   logic [28:0] code_d;
 
-  assign if_late  = step(q, 1'b1, standby_sync, mode_write, mode_preset, mode_reacquire,
+  assign if_late  = step(q, 1'b1, standby_sync, preset_write, mode_preset, mode_reacquire,
                          preset_l, preset_u);
-  assign if_early = step(q, 1'b0, standby_sync, mode_write, mode_preset, mode_reacquire,
+  assign if_early = step(q, 1'b0, standby_sync, preset_write, mode_preset, mode_reacquire,
                          preset_l, preset_u);
+
+  // the hold state takes its restart decision on this edge
+  assign restart_edge = q.state == S_HOLD && !standby_sync && !preset_write;
+
+  // latch_open falls one cycle after tracking starts, because the code moves on
+  // the edge that starts it and the latch must not close on a changing code
+  logic tracking_now;
+  assign tracking_now = q.state == S_TRACK || q.state == S_REFINE;
 
   logic [PICK_WIDTH-1:0] pick_if_late, pick_if_early;
 
   assign pick_if_late  = {if_late.d, segment_code(if_late.d.c, if_late.d.x),
                           if_late.d.state == S_REFINE,
-                          if_late.d.state != S_TRACK && if_late.d.state != S_REFINE};
+                          !tracking_now || (if_late.d.state != S_TRACK
+                                            && if_late.d.state != S_REFINE)};
   assign pick_if_early = {if_early.d, segment_code(if_early.d.c, if_early.d.x),
                           if_early.d.state == S_REFINE,
-                          if_early.d.state != S_TRACK && if_early.d.state != S_REFINE};
+                          !tracking_now || (if_early.d.state != S_TRACK
+                                            && if_early.d.state != S_REFINE)};
 
   ks_ctrl_pick #(.WIDTH(PICK_WIDTH)) pick (
     .pick_late(late),
@@ -688,7 +700,7 @@ module ks_ctrl #(
 
   logic step_edge, enable_base, enable_next, enable_refine;
 
-  assign step_edge = standby_sync || mode_write || q.state == S_HOLD || q.state == S_LOAD
+  assign step_edge = standby_sync || preset_write || q.state == S_HOLD || q.state == S_LOAD
                      || (q.phase && (q.state == S_RAMP || q.state == S_SEARCH1
                                      || q.state == S_SEARCH2 || q.state == S_RESEARCH))
                      || (q.state == S_TRACK && q.window == 2'd3)
@@ -708,7 +720,6 @@ module ks_ctrl #(
       q.phase       <= d.phase;
       q.window      <= d.window;
       q.tally       <= d.tally;
-      q.restart     <= d.restart;
       q.tracked     <= d.tracked;
       q.calibrated  <= d.calibrated;
       q.refined     <= d.refined;

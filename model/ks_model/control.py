@@ -92,7 +92,7 @@ class Controller:
             state=S_HOLD, c=0, x=0, u=U_RESET, phase=0, seen_low=0, wide=0, c1=0, x1=0, x2=0,
             sar_mask=0, sar_result=0, load_c=0, load_rem=0, base_c=0, base_x=0,
             next_late=(0, 0, 0), next_early=(0, 0, 0), window=0, tally=0, history=0,
-            history_count=0, run_up=0, run_count=0, restart=1, tracked=0, calibrated=0,
+            history_count=0, run_up=0, run_count=0, tracked=0, calibrated=0,
             refined=0, refine_fail=0, refine_step=R_ENTER, sample_count=0, late_count=0,
             u_refined=0, refine_ok=0, locked=0, lock_lost=0, cal_fail=0, slave_hold=0,
             latch_open=1)
@@ -166,7 +166,10 @@ class Controller:
         late = self.late_meta
         standby_sync = self.standby_pipe[1]
         mode_write = write is not None and write[0] == ADDR_MODE
-        self.q = self._next(self.q, late, standby_sync, mode_write)
+        preset_write = mode_write and write[1] & 1
+        # only a preset write restarts, and reacquire clears at the restart decision
+        restart_edge = self.q["state"] == S_HOLD and not standby_sync and not preset_write
+        self.q = self._next(self.q, late, standby_sync, preset_write)
 
         if write is not None:
             addr, data = write
@@ -177,10 +180,12 @@ class Controller:
                 self.preset_l = data & 0xFFF
             elif addr == ADDR_PRESET_U:
                 self.preset_u = data & 0x7F
+        if restart_edge and not mode_write:
+            self.mode_reacquire = 0
         self.late_meta = pd_late
         self.standby_pipe = [standby, self.standby_pipe[0]]
 
-    def _next(self, q, late, standby_sync, mode_write):
+    def _next(self, q, late, standby_sync, preset_write):
         d = dict(q)
         state = q["state"]
         sample_take = False
@@ -214,17 +219,14 @@ class Controller:
         refine_x_start = 0x80 if refine_wide else 0x40
         return_x = (q["base_x"] - q["u_refined"]) & 0x1FF
 
-        if standby_sync or mode_write:
+        if standby_sync or preset_write:
             d["state"] = S_HOLD
             d["locked"] = 0
             d["phase"] = 0
-            if mode_write:
-                d["restart"] = 1
             if state == S_REFINE:
                 d["c"], d["x"] = q["base_c"], q["base_x"]
 
         elif state == S_HOLD:
-            d["restart"] = 0
             d["lock_lost"] = 0
             if self.mode_preset:
                 d["u"] = U_RESET if self.preset_u == 0 else self.preset_u
@@ -233,7 +235,7 @@ class Controller:
                 d["refined"] = 0
                 d["refine_fail"] = 0
                 d.update(state=S_LOAD, load_c=0, load_rem=self.preset_l, phase=1)
-            elif (q["restart"] or self.mode_reacquire or not q["calibrated"] or not q["tracked"]
+            elif (self.mode_reacquire or not q["calibrated"] or not q["tracked"]
                   or q["u"] <= 16):
                 start_full = True
             else:
@@ -458,7 +460,9 @@ class Controller:
         elif d["state"] not in (S_HOLD, S_REFINE):
             d["tracked"] = 0
         d["slave_hold"] = int(d["state"] == S_REFINE)
-        d["latch_open"] = int(d["state"] not in (S_TRACK, S_REFINE))
+        # one cycle late into tracking, so the latch never closes on a changing code
+        d["latch_open"] = int(d["state"] not in (S_TRACK, S_REFINE)
+                              or q["state"] not in (S_TRACK, S_REFINE))
 
         if sample_take:
             self.decision = late

@@ -226,6 +226,137 @@ class Standby(unittest.TestCase):
         self.assertIsNotNone(edge)
 
 
+class Reacquire(unittest.TestCase):
+    """reacquire arms the next standby exit, and only a preset write restarts the loop."""
+
+    def locked_and_refined(self, period):
+        controller = Controller()
+        line = Line(period)
+        run(controller, line, 12500)
+        self.assertTrue(controller.refined)
+        self.assertTrue(controller.locked)
+        return controller, line
+
+    def exit_standby(self, controller, line, edges=400):
+        states = []
+        for edge in range(edges):
+            controller.clock(line.late(controller.segment_code()))
+            states.append(controller.state)
+            if controller.locked:
+                return edge, states
+        return None, states
+
+    def rate_change(self, write_before):
+        controller, line = self.locked_and_refined(625.0)
+        if write_before:
+            controller.write(control.ADDR_MODE, 2)
+            states = []
+            run(controller, line, 40, watch=lambda edge, ctl: states.append((ctl.state, ctl.locked)))
+            self.assertEqual(set(states), {("track", True)})
+            self.assertEqual(controller.read(control.ADDR_MODE), 2)
+        run(controller, line, 4, standby=lambda edge: 1)
+        line.period = 312.5
+        if not write_before:
+            controller.write(control.ADDR_MODE, 2)
+        run(controller, line, 6, standby=lambda edge: 1)
+        self.assertEqual(controller.read(control.ADDR_MODE), 2)
+
+        edge, states = self.exit_standby(controller, line)
+        self.assertIsNotNone(edge)
+        self.assertIn("ramp", states)
+        self.assertNotIn("research", states)
+        self.assertLessEqual(edge, 96)
+        self.assertEqual(controller.read(control.ADDR_MODE), 0)
+        # one period of the new rate, never two
+        self.assertLess(abs(line.delay(controller.segment_code()) - 312.5), 2.2)
+
+        # the next exit re-searches a drift of eight fine steps
+        run(controller, line, 12500)
+        self.assertTrue(controller.refined)
+        run(controller, line, 10, standby=lambda edge: 1)
+        line.period += 8 * 4.0 * line.fine
+        edge, states = self.exit_standby(controller, line)
+        self.assertIsNotNone(edge)
+        self.assertIn("research", states)
+        self.assertNotIn("ramp", states)
+        self.assertLessEqual(edge, 40)
+        self.assertLess(abs(line.delay(controller.segment_code()) - line.period), 2.2)
+
+    def test_written_before_standby(self):
+        self.rate_change(write_before=True)
+
+    def test_written_in_standby(self):
+        self.rate_change(write_before=False)
+
+    def test_bit_written_with_the_exit_waits_for_the_next(self):
+        controller, line = self.locked_and_refined(312.5)
+        run(controller, line, 4, standby=lambda edge: 1)
+        # the hold state decides on the first edge after the synchronised standby falls
+        controller.clock(0, 0)
+        controller.clock(0, 0)
+        controller.write(control.ADDR_MODE, 2)
+        controller.clock(line.late(controller.segment_code()), 0)
+        self.assertEqual(controller.state, "research")
+        self.assertEqual(controller.read(control.ADDR_MODE), 2)
+        run(controller, line, 100)
+        self.assertTrue(controller.locked)
+        run(controller, line, 4, standby=lambda edge: 1)
+        edge, states = self.exit_standby(controller, line)
+        self.assertIn("ramp", states)
+        self.assertEqual(controller.read(control.ADDR_MODE), 0)
+
+    def test_preset_write_restarts_at_once(self):
+        controller, line = self.locked_and_refined(312.5)
+        controller.write(control.ADDR_PRESET_L, 150)
+        controller.clock(line.late(controller.segment_code()))
+        controller.write(control.ADDR_MODE, 3)
+        controller.clock(line.late(controller.segment_code()))
+        self.assertEqual(controller.state, "hold")
+        self.assertFalse(controller.locked)
+        controller.clock(line.late(controller.segment_code()))
+        self.assertEqual(controller.state, "load")
+        # the preset load is the restart that clears reacquire
+        self.assertEqual(controller.read(control.ADDR_MODE), 1)
+
+    def test_clearing_the_preset_does_not_restart(self):
+        controller = Controller(mode_preset=True, preset_l=143, preset_u=45)
+        line = Line(312.5)
+        run(controller, line, 200)
+        self.assertTrue(controller.locked)
+        controller.write(control.ADDR_MODE, 0)
+        states = []
+        run(controller, line, 40, watch=lambda edge, ctl: states.append(ctl.state))
+        self.assertEqual(set(states), {"track"})
+        self.assertTrue(controller.locked)
+        # a preset load leaves calibrated clear, so the next exit acquires in full
+        run(controller, line, 4, standby=lambda edge: 1)
+        edge, states = self.exit_standby(controller, line)
+        self.assertIn("ramp", states)
+
+
+class LatchControls(unittest.TestCase):
+
+    def test_latch_open_falls_one_edge_after_tracking_starts(self):
+        controller = Controller()
+        line = Line(312.5)
+        seen = []
+        run(controller, line, 12500,
+            watch=lambda edge, ctl: seen.append((ctl.state, ctl.latch_open, ctl.slave_hold,
+                                                 ctl.c, ctl.x)))
+        starts = [index for index in range(1, len(seen))
+                  if seen[index][0] == "track" and seen[index - 1][0] not in ("track", "refine")]
+        self.assertEqual(len(starts), 1)
+        start = starts[0]
+        self.assertNotEqual(seen[start][3:], seen[start - 1][3:])
+        self.assertTrue(seen[start][1])
+        self.assertFalse(seen[start + 1][1])
+        self.assertEqual(seen[start + 1][3:], seen[start][3:])
+        for state, latch_open, slave_hold, c, x in seen:
+            self.assertEqual(slave_hold, state == "refine")
+            if state not in ("track", "refine"):
+                self.assertTrue(latch_open)
+
+
 class Trace(unittest.TestCase):
 
     def write(self, text):

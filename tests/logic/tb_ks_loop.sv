@@ -153,7 +153,12 @@ module tb_ks_loop;
 
   // Every code change that a refinement makes must fall inside slave_hold, high
   // before and after the edge. A standby exit restores the lock code as the lines
-  // stop, so a change into the hold state is not counted.
+  // stop, so a change into the hold state is not counted. latch_open is low from
+  // the second edge of tracking on, so it never falls on the edge that moves the code.
+
+  function automatic bit tracking_state(input logic [2:0] state);
+    return state == S_TRACK || state == S_REFINE;
+  endfunction
 
   int          hold_errors = 0;
   int          hold_cycles = 0;
@@ -176,7 +181,8 @@ module tb_ks_loop;
       if (slave_hold) hold_cycles++;
       if (slave_hold && !hold_before) hold_rises++;
       if (!slave_hold) slave_code = {coarse, step_sel, fine_th, half};
-      if (latch_open == (dut.q.state == S_TRACK || dut.q.state == S_REFINE)) hold_errors++;
+      if (latch_open != (!tracking_state(dut.q.state) || !tracking_state(state_before)))
+        hold_errors++;
     end
   end
 
@@ -406,11 +412,10 @@ module tb_ks_loop;
     reset_loop(1'b0);
     wait_locked(4000, ok, cycles);
     if (reacquire) begin
-      // the write itself restarts a full acquisition
+      // the write only arms the next standby exit
       reg_write(ADDR_MODE, 16'h0002);
-      repeat (2) @(posedge ck_div);
-      if (locked || dut.q.state != S_RAMP) ok = 1'b0;
-      wait_locked(4000, ok, cycles);
+      repeat (8) @(posedge ck_div);
+      if (!locked || !tracking_state(dut.q.state) || !dut.mode_reacquire) ok = 1'b0;
     end
     hold_lock(8, held);
     read_l(l_before);
@@ -434,6 +439,7 @@ module tb_ks_loop;
     hold_lock(16, held);
     final_code(near, d);
     reg_read(ADDR_C1, r_c1);
+    if (dut.mode_reacquire) ok = 1'b0;
     verdict(name, ok && locked && held && near && saw_research == !reacquire
             && saw_ramp == expect_full
             && (!expect_full || r_c1 == c1) && cycles <= budget,
@@ -545,7 +551,13 @@ module tb_ks_loop;
     hold_lock(4, held);
     reg_read(ADDR_STATUS, r_status);
     was_calibrated = r_status[3];
-    reg_write(ADDR_MODE, 16'h0000);
+    // a short standby with reacquire set starts full acquisition
+    reg_write(ADDR_MODE, 16'h0002);
+    @(negedge ck_div);
+    standby = 1'b1;
+    repeat (4) @(posedge ck_div);
+    @(negedge ck_div);
+    standby = 1'b0;
     while (dut.q.state != where) @(posedge ck_div);
     repeat (5) @(posedge ck_div);
     @(negedge ck_div);
