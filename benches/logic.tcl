@@ -224,6 +224,19 @@ if {$selftest} {
     expect "a slave latch that does not hold fails the refinement" \
         [regexp -line {^FAIL transparent refinement: .* slave moved} $output]
 
+    set output [run_case unheld {+case=lock +period=312.5 +hold_unconnected}]
+    expect "a slave latch cut off from slave_hold fails the refinement and the strobe" [expr {
+        [regexp -line {^FAIL unheld refinement: .* slave moved} $output]
+        && [regexp -line {^FAIL unheld strobe: [1-9]\d* locked or held cycles} $output]}]
+
+    set output [run_case open_with_code {+case=lock +period=312.5 +open_with_code}]
+    expect "a latch_open that falls with the code fails the latch check" \
+        [regexp -line {^FAIL open_with_code latch: .* [1-9]\d* latch closes within} $output]
+
+    set output [run_case early_window {+case=lock +period=312.5 +window_cycle=2}]
+    expect "a window in the input cycle in which the code arrives fails the latch check" \
+        [regexp -line {^FAIL early_window latch: .* [1-9]\d* code changes inside a tracking window} $output]
+
     set output [run_case bound {+case=lock +period=312.5 +refine_limit=5000}]
     expect "a refinement longer than its bound fails" [expr {
         [regexp -line {^FAIL bound refinement: .* fell 5000 cycles later} $output]
@@ -260,6 +273,9 @@ if {$selftest} {
 
     set output [run_case unknown {+case=no_such_case}]
     expect "an unknown scenario fails" [regexp -line {^FAIL unknown scenario} $output]
+
+    set output [run_case timing {+case=rate_change +new_period=312.5 +reacquire=later}]
+    expect "an unknown time for the reacquire write fails" [regexp -line {^FAIL timing scenario} $output]
 
     puts "logic selftest: $passed passed, $missed failed"
     exit [expr {$missed > 0}]

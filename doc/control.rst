@@ -44,7 +44,7 @@ Ports
    * - ``latch_open``
      - out
      - 1
-     - makes the slave code latch transparent in reset and acquisition
+     - makes the slave code latch transparent in reset, acquisition, re-search and standby
    * - ``coarse``, ``step_sel``, ``fine_th``, ``half``
      - out
      - 4, 8, 16, 1
@@ -54,7 +54,7 @@ Ports
      - 1
      - retimed detector bit, 1 when the line is longer than one period
 
-Every output comes from a flop. The segment code and the two latch controls are registered from the next state, so they change on the same edge as the state.
+Every output comes from a flop. The segment code and the two latch controls are registered from the next state, so they change on the same edge as the state. The one exception is the fall of ``latch_open``, which comes one edge after tracking starts (Slave latch, below).
 
 Segment code
 ------------
@@ -94,7 +94,7 @@ After a successful calibration, and for a preset, the load state splits the star
 Tracking
 --------
 
-A window is four ``ck_div`` cycles and the code moves on the edge that closes it. The sample read on the next edge was taken under the old code and is dropped, so the three samples taken under the window's own code decide by majority and a tie cannot occur. Each window moves L by one code, down when late. The two possible moves are worked out on the first edge of the window. ``locked`` rises when the moves of the last four windows sum to zero and falls only on ``lock_lost``, standby or a restart. ``lock_lost`` is set after sixteen moves in one direction without a reversal, or when a move would pass L = 0 or the top of the line, and stays set until reset, a MODE write or a standby exit.
+A window is four ``ck_div`` cycles and the code moves on the edge that closes it. The sample read on the next edge was taken under the old code and is dropped, so the three samples taken under the window's own code decide by majority and a tie cannot occur. Each window moves L by one code, down when late. The two possible moves are worked out on the first edge of the window. ``locked`` rises when the moves of the last four windows sum to zero and falls only on ``lock_lost``, standby or a restart. ``lock_lost`` is set after sixteen moves in one direction without a reversal, or when a move would pass L = 0 or the top of the line, and stays set until reset, a standby exit or a preset write.
 
 Refinement
 ----------
@@ -108,14 +108,39 @@ At 1.6, 2.0, 2.4, 2.8 and 3.2 GHz the ``ck_div`` edges fall on only four to eigh
 Standby
 -------
 
-In standby the code is frozen and ``locked`` clears. A refinement cut short restores the lock code and runs again after the next lock. On exit a five-decision search over L − 32 to L + 30 in steps of two codes (±16 fine steps) restores lock, and tracking resolves the last step. Its first trial is L itself, and the two possible next trials are worked out on the cycle between decisions. Full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, MODE was written, the loop was not tracking when standby came, U is 16 or less, or the re-search ends at either limit. A standby during the searches or calibration therefore leaves ``calibrated`` clear and the exit runs full acquisition. With MODE[0] set, every exit loads the preset instead.
+In standby the code is frozen and ``locked`` clears. A refinement cut short restores the lock code and runs again after the next lock. On exit a five-decision search over L − 32 to L + 30 in steps of two codes (±16 fine steps) restores lock, and tracking resolves the last step. Its first trial is L itself, and the two possible next trials are worked out on the cycle between decisions. Full acquisition runs instead where ``calibrated`` is clear, ``reacquire`` is set, the loop was not tracking when standby came, U is 16 or less, or the re-search ends at either limit. A standby during the searches or calibration therefore leaves ``calibrated`` clear and the exit runs full acquisition. With MODE[0] set, every exit loads the preset instead.
 
-The re-search assumes the period of the last lock. Every change of rate must set ``reacquire``, because a re-search after a change from 1.6 to 3.2 GHz finds the crossing at two periods and locks the strobe at half a period.
+The re-search assumes the period of the last lock. Every change of rate must set ``reacquire``, because a re-search after a change from 1.6 to 3.2 GHz finds the crossing at two periods and locks the strobe at half a period. The bit may be written before standby or during it (Modes, below).
+
+Modes
+-----
+
+The release of reset, a standby exit and a preset write each end in a restart, which the hold state decides on its first edge without standby. MODE selects what that restart does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE[1:0]
+     - Restart
+   * - 00
+     - re-search around L, or full acquisition under the conditions of Standby, above
+   * - 10
+     - full acquisition, after which MODE[1] reads 0 and the following exits behave as 00
+   * - 01, 11
+     - preset load from PRESET_L and PRESET_U, then tracking
+
+``reacquire`` (MODE[1]) only arms the next restart. Writing it moves nothing, so the loop keeps tracking at the old rate, and the bit waits for the exit at the new rate. The restart that reads it clears it, so an exit after the next standby re-searches again. A write made on the very edge of the restart decision is kept for the following restart. The bit cannot be used up at the old rate because a MODE write without MODE[0] never restarts the loop.
+
+A write with MODE[0] set restarts the loop at once with a preset load, or at the exit where standby is in effect. The preset bit stays set and every later restart loads the preset again, so a restart at once uses nothing up. Such a restart also clears MODE[1], as the preset load takes its place. A preset load clears ``calibrated``, so the first exit after MODE[0] is cleared runs full acquisition. A write that clears MODE[0] leaves the loop tracking where it is.
 
 Slave latch
 -----------
 
-``latch_open`` is high in reset and in every state but tracking and refinement, so the slave code latch is transparent through acquisition, re-search and standby. In tracking the latch window is timed by the analog side. ``slave_hold`` is high only during refinement and overrides that window.
+``latch_open`` is high in reset and in every state but tracking and refinement, so the slave code latch is transparent through acquisition, re-search and standby. In tracking the latch takes the code once per ``ck_div`` cycle, in the last input cycle of the four, which the divider marks as code-stable. ``slave_hold`` is high exactly while refinement runs and keeps that window shut. It rises one cycle before the master code first moves and falls one cycle after the code is back on the lock code.
+
+The code moves on the edge that starts tracking (the last re-search trial, the end of the preset split or a failed calibration), so ``latch_open`` falls one edge later. A latch closing on that edge would hold a mix of the old and new code bits until the next window. The first tracking move comes three edges after the fall.
+
+The logic bench closes the slave through these two ports alone. Its plant latch is transparent while ``latch_open`` is high and otherwise takes the code in the marked input cycle unless ``slave_hold`` is high. The bench fails a case where ``latch_open`` is low in reset, acquisition, re-search or standby, where ``slave_hold`` differs from refinement, where the latch closes within 50 ps of a code change, or where the code changes inside a tracking window. In the bench's self-test a plant cut off from ``slave_hold`` fails the refinement and strobe checks, so the strobe check rests on the ports and not on the plant.
 
 Registers
 ---------
@@ -132,7 +157,7 @@ The register port is in the ``ck_div`` domain and accepts writes from the third 
    * - 0x0
      - MODE
      - rw
-     - [0] track from preset, [1] reacquire. A write restarts the loop (preset load or full acquisition); in standby the restart waits for the exit.
+     - [0] track from preset, [1] reacquire (Modes). A write with [0] set restarts the loop with a preset load, in standby at the exit. [1] is cleared by the next restart.
    * - 0x1
      - PRESET_L
      - rw
@@ -243,6 +268,32 @@ The figures below come from the Icarus cases in tests/logic and the same cases o
      - 47,116
 
 Lock from reset is made of the reset and standby synchronisers (4 cycles), the ramp (2 a coarse code, C1 + 1 codes), two searches of 14 cycles each (16 after the fallback), the load (2) and at least four tracking windows (16). Relock is made of the standby synchroniser and exit (3), the re-search (10) and at least four tracking windows. Noise and ripple add tracking windows, which the phase-domain model counts.
+
+The logic bench (benches/logic.tcl) runs the same logic against the committed segment tables of each corner. In its rate-change cases the loop locks and refines at 1.6 GHz, the rate changes to 3.2 GHz in standby, and the loop leaves standby twice, the second time after a drift of eight fine steps. The counts below are input cycles from the release of ``standby`` to ``locked``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Exit
+     - Restart
+     - Input cycles
+   * - ``rate_change_reacquire_before``, tt, ``reacquire`` written before standby while locked
+     - first, at the new rate
+     - full acquisition, lock at 0.999 periods
+     - 226
+   * -
+     - second, drift of +8 fine steps
+     - re-search
+     - 114
+   * - ``rate_change_reacquire``, ss_hot, ``reacquire`` written in standby
+     - first, at the new rate
+     - full acquisition, lock at 0.998 periods
+     - 218
+   * -
+     - second, drift of −8 fine steps
+     - re-search
+     - 114
 
 Python mirror
 -------------

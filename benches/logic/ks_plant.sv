@@ -24,10 +24,19 @@ module ks_plant (
   // edge. That covers the slowest settling at ss_hot (1.06 ns) with a little to spare.
   real code_ps = 290.0;
 
+  // A latch that closes within 50 ps of a code change, about the skew of the code
+  // and control wires, can keep a mix of old and new bits.
+  real latch_skew_ps = 50.0;
+
   // unsettled decisions are unknown, or a seeded coin where the bench expects them
   bit  random_unsettled = 1'b0;
   bit  inverted = 1'b0;
+  // input cycle of the latch window, counted modulo four from the one in which ck_div rises
+  int  window_cycle = 0;
+
+  // faults for the self-test: a latch transparent throughout, or one cut off from slave_hold
   bit  transparent_slave = 1'b0;
+  bit  hold_unconnected = 1'b0;
 
   longint cycles = 0;
   int     code_changes = 0;
@@ -37,6 +46,11 @@ module ks_plant (
   logic [28:0] applied = 29'd0;
   logic [28:0] slave_code = 29'd0;
   real    slave_ps;
+  real    applied_at = -1.0e9;
+  real    closed_at = -1.0e9;
+  int     unsafe_closes = 0;
+  int     window_moves = 0;
+  int     windows_taken = 0;
 
   initial begin
     ck_in = 1'b0;
@@ -112,12 +126,32 @@ module ks_plant (
     applied <= #(code_ps) code_out;
   end
 
-  // slave code latch, shut while the slave is held outside acquisition
-  always @(applied or slave_hold or latch_open) begin
-    if (latch_open || !slave_hold || transparent_slave) slave_code = applied;
+  // slave code latch, its controls on the same wires as the code
+
+  logic open_in = 1'b1;
+  logic hold_in = 1'b0;
+  logic window = 1'b0;
+  logic latch_enable;
+
+  always @(latch_open) open_in <= #(code_ps) latch_open;
+  always @(slave_hold) hold_in <= #(code_ps) slave_hold && !hold_unconnected;
+
+  assign latch_enable = open_in !== 1'b0 || (hold_in !== 1'b1 && window) || transparent_slave;
+
+  always @(applied or latch_enable)
+    if (latch_enable) slave_code = applied;
+
+  always @(applied) begin
+    code_changes++;
+    if ($realtime - closed_at < latch_skew_ps) unsafe_closes++;
+    if (window && !open_in && !hold_in) window_moves++;
+    applied_at = $realtime;
   end
 
-  always @(applied) code_changes++;
+  always @(negedge latch_enable) begin
+    closed_at = $realtime;
+    if ($realtime - applied_at < latch_skew_ps) unsafe_closes++;
+  end
 
   always @(slave_code) if (legal(slave_code)) slave_ps = segment_ps(slave_code);
 
@@ -134,6 +168,10 @@ module ks_plant (
 
   // input clock and the divide-by-four
 
+  // The latch window is the high half of the fourth input cycle of each ck_div
+  // cycle, which the divider marks as code-stable. It opens here at the input's
+  // rising edge, earlier than the netlist's two units after the first master
+  // segment, so a code still moving in that cycle is caught.
   initial begin
     wait (period_ps > 0.0);
     forever begin
@@ -142,8 +180,13 @@ module ks_plant (
       if (cycles % 4 == 1) ck_div <= #(divider_ps) 1'b1;
       if (cycles % 4 == 3) ck_div <= #(divider_ps) 1'b0;
       if (!standby) fork launch(); join_none
+      if (cycles % 4 == window_cycle && !standby) begin
+        window = 1'b1;
+        if (!open_in && !hold_in) windows_taken++;
+      end
       #(period_ps / 2.0);
       ck_in = 1'b0;
+      window = 1'b0;
       #(period_ps / 2.0);
     end
   end

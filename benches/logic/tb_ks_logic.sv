@@ -7,6 +7,7 @@ module tb_ks_logic;
   localparam logic [3:0] ADDR_STATUS = 4'h7;
   localparam int         U_RESET     = 48;
   localparam int         S_TRACK     = 5;
+  localparam int         S_RESEARCH  = 6;
   localparam int         S_REFINE    = 7;
 
   localparam int LOCK_CYCLES   = 384;
@@ -42,9 +43,21 @@ module tb_ks_logic;
     .half, .pd_late
   );
 
+  // fault for the self-test: latch_open registered from the next state alone, so
+  // that it falls on the edge that moves the code
+  bit   open_with_code = 1'b0;
+  logic open_from_state = 1'b1;
+  logic plant_open;
+
+  always @(posedge ck_div or negedge rst_n)
+    if (!rst_n) open_from_state <= 1'b1;
+    else        open_from_state <= dut.d.state != S_TRACK && dut.d.state != S_REFINE;
+
+  assign plant_open = open_with_code ? open_from_state : latch_open;
+
   ks_plant plant (
-    .coarse, .step_sel, .fine_th, .half, .slave_hold, .latch_open, .standby, .ck_in, .ck_div,
-    .pd_late(pd_plant)
+    .coarse, .step_sel, .fine_th, .half, .slave_hold, .latch_open(plant_open), .standby, .ck_in,
+    .ck_div, .pd_late(pd_plant)
   );
 
   string name;
@@ -153,13 +166,21 @@ module tb_ks_logic;
     end
   end
 
-  // the slave latch must be transparent in reset and through acquisition
+  // The slave latch must be transparent in reset, acquisition, re-search and
+  // standby, from the edge on which the synchronised standby takes effect, and
+  // held exactly while refinement runs.
   int latch_shut = 0;
+  int hold_wrong = 0;
+  int standby_edges = 0;
 
   always @(posedge ck_div) begin
+    standby_edges = standby ? standby_edges + 1 : 0;
     #2;
-    if (watching && (!rst_n || phase == 0 || phase == 1 || phase == 2) && latch_open !== 1'b1)
+    if (watching && (!rst_n || phase == 0 || phase == 1 || phase == 2 || standby_edges >= 3
+                     || dut.q.state == S_RESEARCH) && latch_open !== 1'b1)
       latch_shut++;
+    if (watching && rst_n && slave_hold !== (dut.q.state == S_REFINE))
+      hold_wrong++;
   end
 
   // the slave's code must bracket the edge while locked
@@ -180,9 +201,14 @@ module tb_ks_logic;
     end
   end
 
+  // U as last read on the port, for the edges on which a register write holds the address
+  int last_u = -1;
+
   function automatic bit slave_within();
     int  u, c, x;
     u = u_now();
+    if (u > 0) last_u = u;
+    else if (reg_we === 1'b1) u = last_u;
     if (u <= 0) return 1'b0;
     c = plant.slave_code[28:25];
     x = 0;
@@ -261,14 +287,18 @@ module tb_ks_logic;
     reg_addr = ADDR_U;
   endtask
 
-  // STATUS is read between edges, so every check at a rising edge still sees U
-  task automatic read_status(output logic [15:0] status);
+  // registers are read between edges, so every check at a rising edge still sees U
+  task automatic read_register(input logic [3:0] addr, output logic [15:0] value);
     @(negedge ck_div);
-    reg_addr = ADDR_STATUS;
+    reg_addr = addr;
     #1;
-    status = reg_rdata;
+    value = reg_rdata;
     reg_addr = ADDR_U;
     #1;
+  endtask
+
+  task automatic read_status(output logic [15:0] status);
+    read_register(ADDR_STATUS, status);
   endtask
 
   task automatic release_reset();
@@ -509,20 +539,29 @@ module tb_ks_logic;
 
   // standby with the line drifting by a number of fine steps (two codes a fine step)
   task automatic case_standby_drift(input int fine_steps);
-    bit ok, held, within_window;
-    longint cycles, start;
-    int u, l_before, l_after, low, high, acquisitions_before;
+    bit ok, held;
+    longint cycles;
     string detail;
     expect_acquisition();
     release_reset();
     wait_locked(LOCK_CYCLES, ok, cycles);
     hold_lock(8, held, detail);
+    drift_exit(fine_steps, "");
+  endtask
+
+  // A standby spell in which the line drifts, then the exit. Within the re-search
+  // window the loop must relock without a full acquisition.
+  task automatic drift_exit(input int fine_steps, input string prefix);
+    bit ok, held, within_window;
+    longint cycles, start;
+    int u, l_before, l_after, low, high, acquisitions_before;
+    string detail;
     u = u_now();
     l_before = coarse * u + port_x();
     @(negedge ck_div);
     standby = 1'b1;
     repeat (8) @(posedge ck_div);
-    check("standby", locked === 1'b0, $sformatf("locked=%b in standby", locked));
+    check({prefix, "standby"}, locked === 1'b0, $sformatf("locked=%b in standby", locked));
     plant.offset_ps = plant.offset_ps - (line_of(l_before + 2 * fine_steps, u) - line_of(l_before, u));
     repeat (32) @(posedge ck_div);
     acquisitions_before = acquisitions;
@@ -542,49 +581,72 @@ module tb_ks_logic;
     cycles = plant.cycles - start;
     within_window = fine_steps <= 16 && fine_steps >= -16;
     if (within_window)
-      check("relock", ok && cycles <= RELOCK_CYCLES && acquisitions == acquisitions_before,
+      check({prefix, "relock"}, ok && cycles <= RELOCK_CYCLES && acquisitions == acquisitions_before,
             $sformatf("drift of %0d fine steps: relocked %0d input cycles after standby (limit %0d), L %0d..%0d around %0d, full acquisitions %0d",
                       fine_steps, cycles, RELOCK_CYCLES, low, high, l_before,
                       acquisitions - acquisitions_before));
     else
-      check("reacquire", ok && cycles <= LOCK_CYCLES && acquisitions == acquisitions_before + 1,
+      check({prefix, "reacquire"}, ok && cycles <= LOCK_CYCLES && acquisitions == acquisitions_before + 1,
             $sformatf("drift of %0d fine steps: full acquisition %0d, locked %0d input cycles after standby (limit %0d)",
                       fine_steps, acquisitions - acquisitions_before, cycles, LOCK_CYCLES));
     hold_lock(16, held, detail);
     l_after = coarse * u_now() + port_x();
-    check("hold", held, detail);
+    check({prefix, "hold"}, held, detail);
     if (within_window)
-      check("moved", l_after - l_before >= 2 * fine_steps - 2 && l_after - l_before <= 2 * fine_steps + 2,
+      check({prefix, "moved"}, l_after - l_before >= 2 * fine_steps - 2 && l_after - l_before <= 2 * fine_steps + 2,
             $sformatf("L from %0d to %0d, %0d codes for %0d expected", l_before, l_after,
                       l_after - l_before, 2 * fine_steps));
   endtask
 
-  // a rate change in standby, with or without reacquire
-  task automatic case_rate_change(input real new_period, input bit reacquire);
-    bit ok, held;
+  // A rate change in standby, with reacquire written before standby, in it, or
+  // not at all, and optionally a second standby exit with a drift after the lock
+  // at the new rate, which the re-search must take.
+  task automatic case_rate_change(input real new_period, input string reacquire,
+                                  input int second_drift);
+    bit ok, held, armed;
     longint cycles;
-    int acquisitions_before;
+    int acquisitions_before, lock_c, lock_x, u;
+    logic [15:0] mode;
     string detail;
     release_reset();
     wait_locked(LOCK_CYCLES, ok, cycles);
     hold_lock(8, held, detail);
     check("first_lock", ok && held, detail);
+    if (reacquire == "before") begin
+      acquisitions_before = acquisitions;
+      reg_write(ADDR_MODE, 16'h0002);
+      hold_lock(8, held, detail);
+      read_register(ADDR_MODE, mode);
+      armed = held && acquisitions == acquisitions_before && mode == 16'h0002;
+      check("armed", armed,
+            $sformatf("after the MODE write: MODE %h, full acquisitions %0d, %s", mode,
+                      acquisitions - acquisitions_before, detail));
+    end
     @(negedge ck_div);
     standby = 1'b1;
     repeat (8) @(posedge ck_div);
-    if (!reacquire) lock_periods = $rtoi(plant.period_ps / new_period + 0.5);
+    if (reacquire == "") lock_periods = $rtoi(plant.period_ps / new_period + 0.5);
     plant.period_ps = new_period;
-    if (reacquire) reg_write(ADDR_MODE, 16'h0002);
+    if (reacquire == "during") reg_write(ADDR_MODE, 16'h0002);
     repeat (32) @(posedge ck_div);
     expect_acquisition();
     acquisitions_before = acquisitions;
     @(negedge ck_div);
     standby = 1'b0;
     wait_locked(LOCK_CYCLES, ok, cycles);
-    if (reacquire) begin
+    if (reacquire != "") begin
+      lock_c = coarse;
+      lock_x = port_x();
+      u = u_now();
       check("reacquire", ok && cycles <= LOCK_CYCLES && acquisitions == acquisitions_before + 1,
             $sformatf("full acquisitions %0d, locked %0d input cycles after standby (limit %0d)",
                       acquisitions - acquisitions_before, cycles, LOCK_CYCLES));
+      check("one_period", ok && brackets(lock_c, lock_x, u, 1) && !brackets(lock_c, lock_x, u, 2),
+            $sformatf("locked at C=%0d x=%0d U=%0d, line %.2f ps for T %.3f ps (%.3f periods)",
+                      lock_c, lock_x, u, line_of(lock_c * u + lock_x, u), plant.period_ps,
+                      line_of(lock_c * u + lock_x, u) / plant.period_ps));
+      read_register(ADDR_MODE, mode);
+      check("cleared", mode == 16'h0000, $sformatf("MODE %h after the exit", mode));
       check_acquisition("acquisition");
       lock_periods = 1;
     end else begin
@@ -598,6 +660,7 @@ module tb_ks_logic;
     end
     hold_lock(16, held, detail);
     check("hold", held, detail);
+    if (second_drift != 0) drift_exit(second_drift, "second_");
   endtask
 
   // standby while searching (phase 1) or calibrating (phase 2): the exit runs full acquisition
@@ -802,8 +865,11 @@ module tb_ks_logic;
           $sformatf("%0d unknown outputs after reset release, %0d illegal codes, %0d unsettled decisions",
                     unknowns, plant.illegal_codes, plant.unsettled));
     if (!replay) begin
-      check("latch", latch_shut == 0,
-            $sformatf("%0d ck_div cycles of reset or acquisition with latch_open low", latch_shut));
+      check("latch", latch_shut == 0 && hold_wrong == 0 && plant.unsafe_closes == 0
+            && plant.window_moves == 0,
+            $sformatf("%0d ck_div cycles of reset, acquisition, re-search or standby with latch_open low, %0d with slave_hold off the refinement, %0d latch closes within %.0f ps of a code change, %0d code changes inside a tracking window, %0d tracking windows taken",
+                      latch_shut, hold_wrong, plant.unsafe_closes, plant.latch_skew_ps,
+                      plant.window_moves, plant.windows_taken));
       check("strobe", slave_misses == 0,
             $sformatf("%0d locked or held cycles with the slave off the edge, worst strobe error %.2f ps",
                       slave_misses, strobe_error_ps));
@@ -825,6 +891,9 @@ module tb_ks_logic;
     if ($test$plusargs("random_unsettled")) plant.random_unsettled = 1'b1;
     if ($test$plusargs("inverted_detector")) plant.inverted = 1'b1;
     if ($test$plusargs("transparent_slave")) plant.transparent_slave = 1'b1;
+    if ($test$plusargs("hold_unconnected")) plant.hold_unconnected = 1'b1;
+    if ($test$plusargs("open_with_code")) open_with_code = 1'b1;
+    if ($value$plusargs("window_cycle=%d", count)) plant.window_cycle = count;
     if ($value$plusargs("refine_limit=%d", count)) refine_limit = count;
     if ($test$plusargs("must_calibrate")) must_calibrate = 1'b1;
     if ($value$plusargs("seed=%d", count)) void'($urandom(count));
@@ -837,8 +906,12 @@ module tb_ks_logic;
     else if (scenario == "cal_fail")             case_cal_fail();
     else if (scenario == "standby_drift" && $value$plusargs("drift=%d", count))
       case_standby_drift(count);
-    else if (scenario == "rate_change" && $value$plusargs("new_period=%f", value))
-      case_rate_change(value, $test$plusargs("reacquire"));
+    else if (scenario == "rate_change" && $value$plusargs("new_period=%f", value)) begin
+      if (!$value$plusargs("reacquire=%s", path)) path = "";
+      if (!$value$plusargs("second_drift=%d", count)) count = 0;
+      if (path == "" || path == "before" || path == "during") case_rate_change(value, path, count);
+      else check("scenario", 1'b0, {"no reacquire timing '", path, "'"});
+    end
     else if (scenario == "standby_search")       case_standby_acquiring(1);
     else if (scenario == "standby_calibration")  case_standby_acquiring(2);
     else if (scenario == "standby_refine")       case_standby_refine();
