@@ -1,7 +1,9 @@
 `timescale 1ps/1ps
 
 // d_cosim maps the first node of an XSPICE vector to the most significant bit
-// of a port, and a port must not be wider than 32 bits.
+// of a port, and a port must not be wider than 32 bits. The output ports fill
+// one output vector in the order they are declared, so ctl_latch takes the two
+// nodes after the 32 of ctl_out.
 
 `ifndef KS_PRESET_L
 `define KS_PRESET_L 200
@@ -15,8 +17,9 @@
 `endif
 
 module ks_loop_cosim (
-  input  logic [1:0]  ctl_in,   // {ck_div, pd_late}
-  output logic [31:0] ctl_out   // {coarse, step_sel, fine_th, half, locked, lock_lost, held}; held is the stop flag
+  input  logic [1:0]  ctl_in,    // {ck_div, pd_late}
+  output logic [31:0] ctl_out,   // {coarse, step_sel, fine_th, half, locked, lock_lost, held}; held is the stop flag
+  output logic [1:0]  ctl_latch  // {latch_open, slave_hold}
 );
 
   localparam logic [2:0] STATE_TRACK = 3'd5;
@@ -25,8 +28,8 @@ module ks_loop_cosim (
   logic        rst_n;
   logic [15:0] reg_rdata;
   logic        locked, cal_fail, lock_lost;
-  // Tracking from a preset runs no refinement, so both stay low and the vector,
-  // at its 32 bits, leaves them out.
+  // latch_open falls once tracking has started, and slave_hold stays low, as
+  // tracking from a preset runs no refinement
   logic        slave_hold, latch_open;
   logic [3:0]  coarse;
   logic [7:0]  step_sel;
@@ -41,6 +44,7 @@ module ks_loop_cosim (
   // the line holds the preset code from time 0 until the loop tracks from it
   assign ctl_out = {tracking ? {coarse, step_sel, fine_th, half} : 29'(`KS_PRESET_CODE),
                     locked, lock_lost, held};
+  assign ctl_latch = {latch_open, slave_hold};
 
   // boots into tracking from the preset, with the register port reading STATUS
   ks_ctrl #(

@@ -134,9 +134,9 @@ proc transistor_deck {preset radix packed stop {until_move 0}} {
     lappend deck "cpd pd_late 0 {2f*cfac*wire}"
     lappend deck "abridge \[ck_div pd_late\] \[d_ck_div d_pd_late\] to_logic"
     lappend deck ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p"
-    lappend deck "actl \[d_ck_div d_pd_late\] \[[join $digital] d_locked d_lost d_held\] null ctl"
+    lappend deck "actl \[d_ck_div d_pd_late\] \[[join $digital] d_locked d_lost d_held d_latch_open d_slave_hold\] null ctl"
     lappend deck ".model ctl d_cosim simulation=\"ivlng\" sim_args=\[\"./ks_loop.vvp\"\] delay=5p"
-    lappend deck "adac \[[join $digital] d_locked d_lost d_held\] \[[join $logic_order] locked lost held\] to_analog"
+    lappend deck "adac \[[join $digital] d_locked d_lost d_held d_latch_open d_slave_hold\] \[[join $logic_order] locked lost held latch_open slave_hold\] to_analog"
     lappend deck ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p"
     lappend deck [code_monitor $radix]
     lappend deck ".tran 1p $stop 0 $max_step uic"

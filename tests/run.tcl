@@ -97,7 +97,8 @@ if {[catch {
 } message]} {
     set output $message
 }
-if {[regexp {(?n)^smoke: PASS$} $output]} {
+# d_cosim only warns when the vector and the wrapper's ports differ in length
+if {[regexp {(?n)^smoke: PASS$} $output] && ![regexp {mismatched XSPICE/co-simulator} $output]} {
     puts "PASS cosim_smoke"
     incr passed
 } else {
