@@ -129,8 +129,6 @@ proc transistor_deck {preset radix packed stop {until_move 0}} {
     lappend deck "vck src 0 pulse(0 {vdd} $clock_start 25p 25p [expr {$period / 2 - 25e-12}] $period)"
     lappend deck "rsrc src ck_in 50"
     lappend deck "xtop ck_in strobe ck_div pd_late latch_open slave_hold [join $names] vdd 0 ks_top"
-    # tracking from a preset: the latch opens in its marked cycle and is never held
-    lappend deck "vlatch_open latch_open 0 0" "vslave_hold slave_hold 0 0"
     lappend deck "* logic input pins"
     lappend deck "cdiv ck_div 0 {2f*cfac*wire}"
     lappend deck "cpd pd_late 0 {2f*cfac*wire}"

@@ -9,7 +9,7 @@ Closing the loop
 The loop was closed in three steps, each on more transistors than the last.
 
 1. Logic with a behavioural plant in Icarus (``tests/logic``, case ``preset``). The line was a linear table of 40 ps Tmin, 12 ps unit, 8.5 ps step and 0.53 ps fine step, with pd_late valid 1 ns after a code change. From L = 147 (316.7 ps) with T = 312.5 ps, ``locked`` rose after 35 ``ck_div`` cycles and held for 16 windows, dithering between L = 143 and 144 (312.48 and 313.54 ps).
-2. Transistor input buffer, detector and divider in ngspice, with the master line as a transport delay in Verilog inside the same Icarus run (``benches/behavioural/ks_line_behav.sv``). From the same preset the line fell by one code (1.06 ps) every window and ``locked`` rose at 101.7 ns and held. The detector's path through the bridges added about 10 ps to the line, so the crossing came later than in step 1. The run of 110 ns took 3 minutes of CPU.
+2. Transistor input buffer, detector and divider in ngspice, with the master line as a transport delay in Verilog inside the same Icarus run. That wrapper was later removed, as the settling run of bench ``loop`` took its place. From the same preset the line fell by one code (1.06 ps) every window and ``locked`` rose at 101.7 ns and held. The detector's path through the bridges added about 10 ps to the line, so the crossing came later than in step 1. The run of 110 ns took 3 minutes of CPU.
 3. Every analog block on transistors (bench ``loop``). The first runs went through but did not lock: a 46 ns run ended first, and a 70 ns run at tt lost its line at a step carry (Rising and falling edges, below), then walked past the crossing on the sampler's offset (Sampler offset after the edge balance). With both mended, the run at tt (``signoff sim``) locked at 45.98 ns from the preset L = 113, held to its stop one window later, and gave a static error of +1.56 ps and 1.28 mW. ss_hot locked at 26.32 ns. See the README for the figures.
 
 Failures

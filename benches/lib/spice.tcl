@@ -137,7 +137,7 @@ proc spice::attempt {name lines} {
     if {[regexp {Timestep too small} $log]} {
         return step
     }
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {simulation\(s\) aborted} {(?i)no such vector} {doAnalyses: .*aborted}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {simulation\(s\) aborted} {(?i)no such vector} {doAnalyses: .*aborted} {(?i)mismatched .*counts}} {
         if {[regexp -- $pattern $log line]} {
             error "spice: $name: ngspice failed ($line); see $name.log"
         }

@@ -44,4 +44,15 @@ test attempt-no-control "a deck without a control block fails before it runs" -b
     spice::attempt rc {{* rc} {r1 a 0 1k} {.tran 1p 20p} {.end}}
 } -returnCodes error -match glob -result {*no .control block*}
 
+test attempt-cosim-count "a co-simulation whose port count differs from its vector fails the run" -setup {
+    set folder [makeDirectory attempt_count]
+    set here [pwd]
+    cd $folder
+} -body {
+    spice::attempt rc {{* rc} {v1 a 0 pwl(0 0 10p 1)} {r1 a b 1k} {c1 b 0 1f} {.tran 1p 20p}
+        {.control} {run} {echo "Warning: mismatched XSPICE/co-simulator output counts: 32/34"} {.endc} {.end}}
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*ngspice failed (*mismatched*}
+
 cleanupTests
