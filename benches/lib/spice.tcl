@@ -15,6 +15,19 @@ proc spice::include {path} {
     return ".include \"[file join $root $path]\""
 }
 
+# scale of every wire load, 1 unless the bench's command line sets KS_WIRE
+proc spice::wire {} {
+    global env
+    if {![info exists env(KS_WIRE)]} {
+        return 1
+    }
+    set wire $env(KS_WIRE)
+    if {![string is double -strict $wire] || $wire <= 0} {
+        error "spice: KS_WIRE must be a positive number, not \"$wire\""
+    }
+    return $wire
+}
+
 # title, corner header, the cells under test, and the deck's own defaults
 proc spice::preamble {title} {
     global env
@@ -25,7 +38,7 @@ proc spice::preamble {title} {
     }
     # held latches leave nodes whose off devices conduct under 1e-11 S, where the
     # operating point finds no solution; 1e10 ohm to ground at every node mends it
-    return [list "* $title" ".param wire=1" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" ".option rshunt=1e10"]
+    return [list "* $title" ".param wire=[spice::wire]" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" ".option rshunt=1e10"]
 }
 
 # supply ramped from zero, for runs that start with uic

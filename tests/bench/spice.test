@@ -55,4 +55,42 @@ test attempt-cosim-count "a co-simulation whose port count differs from its vect
     cd $here
 } -returnCodes error -match glob -result {*ngspice failed (*mismatched*}
 
+proc preamble_with {wire} {
+    global env
+    set header [makeFile "* tt" header.spice]
+    set netlist [makeFile "* cells" cells.spice]
+    array set saved [array get env]
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $netlist
+    unset -nocomplain env(KS_WIRE)
+    if {$wire ne ""} {
+        set env(KS_WIRE) $wire
+    }
+    set status [catch {spice::preamble "wire run"} result]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST KS_WIRE} {
+        unset -nocomplain env($name)
+        if {[info exists saved($name)]} {
+            set env($name) $saved($name)
+        }
+    }
+    return -code $status $result
+}
+
+test preamble-wire-default "without KS_WIRE every wire load keeps its drawn value, ahead of the corner header" -body {
+    set lines [preamble_with ""]
+    list [lindex $lines 1] [string match {.include "*header.spice"} [lindex $lines 2]]
+} -result {{.param wire=1} 1}
+
+test preamble-wire-doubled "KS_WIRE reaches the deck's wire parameter" -body {
+    lindex [preamble_with 2] 1
+} -result {.param wire=2}
+
+test preamble-wire-garbled "a wire scale that is no number fails" -body {
+    preamble_with 2x
+} -returnCodes error -result {spice: KS_WIRE must be a positive number, not "2x"}
+
+test preamble-wire-zero "a wire scale of zero fails" -body {
+    preamble_with 0
+} -returnCodes error -match glob -result {*positive number*}
+
 cleanupTests
