@@ -33,12 +33,14 @@ tables: all
 	      cat build/signoff/tables_$$corner/spec/line/$$corner/table_$$corner.csv; } > model/tables/$$corner.csv; \
 	done
 
-# lock transients from the last loop run of each corner, tuning curves from model/tables
+# lock transients from the last loop run of each corner, tuning curves from model/tables,
+# phase noise from the last model run at tt
 plots:
 	for corner in $(CORNERS); do \
 	    python3 doc/plots/lock_transient.py build/signoff/kiel_strobe.sim.loop/spec/loop/$$corner doc/img/lock_transient_$$corner.png; \
 	done
 	python3 doc/plots/tuning_curves.py model/tables doc/img/tuning_curves.png
+	python3 doc/plots/phase_noise.py build/signoff/kiel_strobe.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
 clean:
 	rm -rf build

@@ -89,6 +89,12 @@ The noise current of a node is that of the devices driving it, each biased at V_
 
 Thermal noise is independent from edge to edge, so all of it falls between 10 kHz and the Nyquist rate of the 3.2 GHz edges. Flicker is slow against an edge and moves it as a steady current would. The per-node figures are written to a CSV with columns ``block,node,thermal_ps,flicker_ps``.
 
+The same estimate gives the strobe's single-sideband phase noise by source. A block's thermal jitter σ is spread evenly over the band, L(f) = (2π f0)² σ² / (2 (f2 − f1)), and its flicker jitter falls as 1/f, L(f) = (2π f0)² σ² / (2 f ln(f2 / f1)), with f0 = 3.2 GHz, f1 = 10 kHz and f2 = 1.6 GHz. Each curve integrates back to its jitter over the band (``noise.ssb_phase_noise``, ``noise.integrated_jitter_ps``). ``doc/plots/phase_noise.py`` draws it from the run folder of bench ``model`` (``noise.csv`` and the bench's log, ``make plots``).
+
+.. figure:: img/phase_noise_tt.png
+
+   Strobe phase noise by source at 3.2 GHz and tt, an estimate by the model from simulated sensitivities and device noise (schematic), from ``signoff sim signoff/kiel_strobe.toml model --corner tt``, whose figures equal those of the clean-clone CI run of b942d82. The thermal noise of the three blocks gives a floor of −144.7 dBc/Hz, most of it from the slave segment (−145.7 dBc/Hz alone), and flicker rises above that floor only below about 130 kHz. The slave path's device noise integrates to 0.164 ps rms from 10 kHz to 1.6 GHz. ``rj_ps`` (0.226 ps) also holds the loop's code wander of 0.155 ps, whose spectrum the model does not give, so it is not drawn.
+
 Supply sensitivity
 ------------------
 
@@ -120,7 +126,7 @@ The segment table reader fails on a missing part or index, a duplicate, an index
 Tests
 -----
 
-``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, the noise sums, Γ integrals, the white and flicker fit and the drivers of a node on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
+``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, the noise sums, Γ integrals, the white and flicker fit, the drivers of a node and the phase noise that integrates back to its jitter on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
 
 Runs
 ----

@@ -72,6 +72,36 @@ class Estimate:
     def jitter(self, wander_ps=0.0):
         return math.sqrt(sum(value ** 2 for value in self.block_rms().values()) + wander_ps ** 2)
 
+    def sources(self):
+        return {(block, kind): math.sqrt(sum(row[f"{kind}_ps"] ** 2 for row in self.rows if row["block"] == block))
+                for block in BLOCKS for kind in ("thermal", "flicker")}
+
+
+# Single-sideband phase noise L(f) in 1/Hz of a jitter given in ps rms over the band.
+# Thermal jitter is white from edge to edge, so it is spread evenly over the band up
+# to the Nyquist rate of the edges; flicker falls as 1/f. Either way the band's
+# integral, 2 * integral of L over (2 pi f0)^2, gives back the jitter.
+def ssb_phase_noise(frequencies, jitter_ps, kind, rate_hz, band=BAND_HZ):
+    frequencies = np.asarray(frequencies, float)
+    if np.any(frequencies < band[0] * (1 - 1e-9)) or np.any(frequencies > band[1] * (1 + 1e-9)):
+        raise NoiseError(f"phase noise is given from {band[0]:g} to {band[1]:g} Hz only")
+    variance = (jitter_ps * 1e-12) ** 2
+    if kind == "thermal":
+        density = np.full_like(frequencies, variance / (band[1] - band[0]))
+    elif kind == "flicker":
+        density = variance / (frequencies * math.log(band[1] / band[0]))
+    else:
+        raise NoiseError(f"unknown kind of noise {kind!r}")
+    return (2 * math.pi * rate_hz) ** 2 * density / 2
+
+
+def integrated_jitter_ps(frequencies, phase_noise, rate_hz):
+    frequencies = np.asarray(frequencies, float)
+    phase_noise = np.asarray(phase_noise, float)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError("frequencies must rise, with at least two points")
+    return math.sqrt(2 * float(np.trapezoid(phase_noise, frequencies))) / (2 * math.pi * rate_hz) * 1e12
+
 
 def read(path):
     rows = []

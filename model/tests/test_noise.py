@@ -47,6 +47,48 @@ class Combination(unittest.TestCase):
                 noise.read(path)
 
 
+class PhaseNoise(unittest.TestCase):
+    rate = 3.2e9
+    frequencies = np.logspace(4, math.log10(1.6e9), 2001)
+
+    def test_white_integrates_to_its_jitter(self):
+        level = noise.ssb_phase_noise(self.frequencies, 0.2, "thermal", self.rate)
+        # (2 pi f0)^2 sigma^2 / (2 band): -142.96 dBc/Hz for 0.2 ps at 3.2 GHz
+        expected = (2 * math.pi * 3.2e9) ** 2 * 0.2e-12 ** 2 / (2 * (1.6e9 - 1e4))
+        self.assertAlmostEqual(level[0] / expected, 1.0, places=9)
+        self.assertAlmostEqual(10 * math.log10(level[-1]), -142.96, places=2)
+        self.assertAlmostEqual(noise.integrated_jitter_ps(self.frequencies, level, self.rate), 0.2, places=6)
+
+    def test_carrier_scales_the_level_not_the_jitter(self):
+        fast = noise.ssb_phase_noise(self.frequencies, 0.2, "thermal", 3.2e9)
+        slow = noise.ssb_phase_noise(self.frequencies, 0.2, "thermal", 1.6e9)
+        self.assertAlmostEqual(fast[0] / slow[0], 4.0)
+        self.assertAlmostEqual(noise.integrated_jitter_ps(self.frequencies, slow, 1.6e9), 0.2, places=6)
+
+    def test_flicker_falls_as_one_over_f(self):
+        level = noise.ssb_phase_noise(self.frequencies, 0.1, "flicker", self.rate)
+        self.assertAlmostEqual(level[0] / level[1000], self.frequencies[1000] / self.frequencies[0])
+        self.assertAlmostEqual(noise.integrated_jitter_ps(self.frequencies, level, self.rate), 0.1, places=4)
+
+    def test_sources_of_the_known_estimate(self):
+        sources = noise.read(context.case("noise_known.csv")).sources()
+        self.assertAlmostEqual(sources[("inbuf", "thermal")], 0.03)
+        self.assertAlmostEqual(sources[("inbuf", "flicker")], 0.04)
+        self.assertAlmostEqual(sources[("segment", "thermal")], 0.12)
+        self.assertAlmostEqual(sources[("segment", "flicker")], 0.16)
+        self.assertAlmostEqual(sources[("outbuf", "flicker")], 0.0)
+        self.assertAlmostEqual(math.sqrt(sum(value ** 2 for value in sources.values())),
+                               noise.read(context.case("noise_known.csv")).jitter())
+
+    def test_bad_input_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "Hz only"):
+            noise.ssb_phase_noise([1e3, 1e6], 0.1, "thermal", self.rate)
+        with self.assertRaisesRegex(noise.NoiseError, "kind"):
+            noise.ssb_phase_noise([1e5, 1e6], 0.1, "shot", self.rate)
+        with self.assertRaisesRegex(noise.NoiseError, "rise"):
+            noise.integrated_jitter_ps([1e6, 1e5], [1e-14, 1e-14], self.rate)
+
+
 class Sensitivities(unittest.TestCase):
     def test_slope(self):
         sensitivity = noise.read_sensitivity(context.case("sensitivity_known.csv"))

@@ -56,6 +56,10 @@ The phase-domain model (model/, doc/model.rst) runs on the segment table, device
 | Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 476 and 356 cycles | |
 | Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 56.25 ns | |
 
+![Strobe phase noise by source at tt, an estimate](doc/img/phase_noise_tt.png)
+
+The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the run folder of bench `model` (doc/model.rst, Noise estimate). The loop's code wander (0.155 ps of the 0.226 ps) has no spectrum in the model and is not drawn.
+
 ### Segment (bench `line`, schematic)
 
 One segment driven and loaded by like segments in a chain of four, each output with the latch window's dummy gate as in the master. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured.
@@ -120,7 +124,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs, the tables and the last model run at tt. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
