@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop test signoff tables plots clean
+.PHONY: all netlist rtl loop test signoff wire-margins tables plots clean
 
 all: netlist rtl
 
@@ -21,6 +21,24 @@ test: all
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+
+# The whole sign-off again with every wire load doubled, against the report of a
+# normal run of the revision given. signoff exits 1 on a FAIL, which is expected
+# here, so only its other codes stop the target.
+REVISION := $(shell git describe --always --dirty)
+WIRE_CONFIG ?= $(SIGNOFF_CONFIG)
+WIRE_FLAGS ?=
+WIRE1_REPORT ?= build/signoff/kiel_strobe/report.json
+WIRE1_REVISION ?= $(REVISION)
+WIRE2_OUT ?= build/signoff/wire2
+WIRE_DOC ?= doc/wire_margins.rst
+
+wire-margins: all
+	test -s $(WIRE1_REPORT)
+	signoff run $(WIRE_CONFIG) -D wire=2 --out $(WIRE2_OUT) $(WIRE_FLAGS) || test $$? -eq 1
+	python3 flow/wire_margins.py --config $(WIRE_CONFIG) \
+	    --base $(WIRE1_REPORT) --base-revision $(WIRE1_REVISION) \
+	    --doubled $(WIRE2_OUT)/report.json --doubled-revision $(REVISION) --out $(WIRE_DOC)
 
 # segment tables of every corner for the logic bench and the plots; bench line
 # exits 1 in this mode, as its rows get no figures, so the table itself is checked

@@ -124,7 +124,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs, the tables and the last model run at tt. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make wire-margins` runs it again with every wire load doubled (`-D wire=2`, into build/signoff/wire2) and writes doc/wire_margins.rst, the margin of every row at each corner at both wire loads, against the report of the last `make signoff` (`WIRE1_REPORT` points at another report, and `WIRE1_REVISION` names its revision, by default the working tree's). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs, the tables and the last model run at tt. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
