@@ -1,0 +1,214 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root benches lib mismatch.tcl]
+
+# draws
+
+test draw-sigma "each device gets its sigma over the root of its fins" -body {
+    lassign [mismatch::draw "N1 y a vdd vdd pmos_rvt l=20n nfin=4\nN2 y a vss vss nmos_slvt l=20n nfin=16" 20e-3] text count
+    list $count [regexp -all -inline {agauss\([^)]*\)} $text]
+} -result {2 {agauss(0,0.01,1) agauss(0,0.005,1)}}
+
+test draw-other-lines "subcircuit, capacitor and comment lines pass unchanged" -body {
+    set text ".subckt inv a y vdd vss\n* nmos_rvt in a comment\nN1 y a vss vss nmos_lvt l=20n nfin=1\nC1 y vss {0.15f*cfac*wire}\n.ends"
+    lassign [mismatch::draw $text 20e-3] drawn count
+    list $count [lindex [split $drawn \n] 0] [lindex [split $drawn \n] 1] [lindex [split $drawn \n] 3]
+} -result {1 {.subckt inv a y vdd vss} {* nmos_rvt in a comment} {C1 y vss {0.15f*cfac*wire}}}
+
+test draw-continuation "a device continued on a second line is drawn with its nfin" -body {
+    lassign [mismatch::draw "N1 y a vdd vdd pmos_rvt l=20n\n+ nfin=9" 30e-3] text count
+    list $count $text
+} -result {1 {N1 y a vdd vdd pmos_rvt l=20n  nfin=9 delvtrand={agauss(0,0.01,1)}}}
+
+test draw-no-nfin "a device without nfin fails" -body {
+    mismatch::draw "N1 y a vdd vdd pmos_rvt l=20n" 20e-3
+} -returnCodes error -match glob -result "*no whole nfin*"
+
+test draw-other-model "a device line of no ASAP7 device fails" -body {
+    mismatch::draw "N1 y a vdd vdd pfet_01v8 l=150n nfin=2" 20e-3
+} -returnCodes error -match glob -result "*names no ASAP7 device*"
+
+test draw-twice "a netlist drawn already fails" -body {
+    lassign [mismatch::draw "N1 y a vdd vdd pmos_rvt l=20n nfin=4" 20e-3] text
+    mismatch::draw $text 20e-3
+} -returnCodes error -match glob -result "*already carries*"
+
+test draw-empty "a netlist without devices fails" -body {
+    mismatch::draw ".subckt x a\n.ends" 20e-3
+} -returnCodes error -match glob -result "*no device*"
+
+test draw-bad-sigma "a sigma that is no positive number fails" -body {
+    mismatch::draw "N1 y a vdd vdd pmos_rvt l=20n nfin=4" 20mV
+} -returnCodes error -match glob -result "*positive number*"
+
+# The draws in ngspice: 100 instances of a cell of an nfin-4 and an nfin-16 device,
+# with the seed ahead of a header that sets one of its own, as the bench writes its decks.
+proc draw_run {folder seed} {
+    global env
+    set kit [file join $env(PDK_ROOT) asap7]
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nosdi [file join $kit models osdi bsimcmg.osdi]"
+    close $handle
+    set handle [open [file join $folder header.spice] w]
+    puts $handle ".include [file join $kit models ngspice 7nm_TT.pm]\n.option seed=1\n.temp 25"
+    close $handle
+    lassign [mismatch::draw ".subckt pair a y vdd vss\nN1 y a vdd vdd pmos_rvt l=20n nfin=4\nN2 y a vss vss nmos_lvt l=20n nfin=16\n.ends" 20e-3] cells
+    set lines [list "* draws" ".option seed=$seed" ".include header.spice" $cells "vdd vdd 0 0.7" "va a 0 0.35"]
+    set prints {}
+    for {set i 1} {$i <= 100} {incr i} {
+        lappend lines "x$i a y$i vdd 0 pair"
+        lappend prints "print @n.x$i.n1\[delvtrand\] @n.x$i.n2\[delvtrand\]"
+    }
+    lappend lines ".control" "op" {*}$prints ".endc" ".end"
+    set handle [open [file join $folder draws.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b draws.sp 2>@1} output]
+    cd $here
+    set draws {}
+    foreach device {n1 n2} {
+        set values {}
+        foreach {- value} [regexp -all -inline "(?n)^@n\\.x\\d+\\.$device\\\[delvtrand\\\] = (\\S+)$" $output] {
+            lappend values $value
+        }
+        if {[llength $values] != 100} {
+            error "ngspice printed [llength $values] draws of $device, not 100: [string range $output end-400 end]"
+        }
+        dict set draws $device $values
+    }
+    return $draws
+}
+
+test draws-per-instance "every instance draws its own threshold at its own sigma" -setup {
+    set folder [makeDirectory draws_a]
+} -body {
+    set draws [draw_run $folder 7]
+    set result {}
+    foreach device {n1 n2} aim {10e-3 5e-3} {
+        set values [dict get $draws $device]
+        lassign [mismatch::spread $values] mean sigma($device)
+        lappend result [llength [lsort -unique $values]] [expr {abs($mean) < 0.3 * $sigma($device)}] \
+            [expr {abs($sigma($device) / $aim - 1) < 0.2}]
+    }
+    lappend result [expr {$sigma(n1) / $sigma(n2) > 1.6 && $sigma(n1) / $sigma(n2) < 2.5}]
+} -result {100 1 1 100 1 1 1}
+
+test draws-repeat "a seed repeats its draws, another seed draws anew, and the header's seed is not taken" -setup {
+    set first [makeDirectory draws_b]
+    set again [makeDirectory draws_c]
+    set other [makeDirectory draws_d]
+    set header [makeDirectory draws_e]
+} -body {
+    set a [draw_run $first 11]
+    set b [draw_run $again 11]
+    set c [draw_run $other 12]
+    set d [draw_run $header 1]
+    list [expr {$a eq $b}] [expr {$a eq $c}] [expr {$a eq $d}]
+} -result {1 0 0}
+
+# delays
+
+# edges of the four nodes for settings of {master segment, slave, branch skew}, each
+# with a falling edge 20 ps into its window and a rising edge 156 ps later; the
+# falling delays are 2 ps longer than the rising ones
+proc setting_edges {settings} {
+    set edges {}
+    foreach node {ck_master ck_line ck_slave slave_out} {
+        dict set edges $node rise {}
+        dict set edges $node fall {}
+    }
+    set windows {}
+    set start 0.0
+    foreach setting $settings {
+        lassign $setting segment slave skew
+        set fall [expr {$start + 20e-12}]
+        set rise [expr {$fall + 156e-12}]
+        foreach direction {fall rise} at [list $fall $rise] extra {2e-12 0} {
+            foreach node {ck_master ck_line ck_slave slave_out} \
+                time [list $at [expr {$at + 4 * ($segment + $extra)}] [expr {$at + $skew}] [expr {$at + $skew + $slave + $extra}]] {
+                dict set edges $node $direction [concat [dict get $edges $node $direction] $time]
+            }
+        }
+        set stop [expr {$rise + 4 * $segment + 50e-12}]
+        lappend windows [list $start $stop]
+        set start $stop
+    }
+    return [list $edges $windows]
+}
+
+proc picoseconds {rows} {
+    set result {}
+    foreach row $rows {
+        lappend result [lmap value $row {format %.2f [expr {$value * 1e12}]}]
+    }
+    return $result
+}
+
+test delays-known "the master as a quarter of the line, the slave from its own branch" -body {
+    lassign [setting_edges {{42e-12 43e-12 1e-12} {300e-12 302.5e-12 -0.5e-12}}] edges windows
+    picoseconds [mismatch::delays $edges $windows]
+} -result {{42.00 44.00 43.00 45.00} {300.00 302.00 302.50 304.50}}
+
+test delays-missing-edge "a setting whose line lost its rising edge fails and names it" -body {
+    lassign [setting_edges {{42e-12 43e-12 0} {300e-12 300e-12 0}}] edges windows
+    dict set edges ck_line rise [lrange [dict get $edges ck_line rise] 0 0]
+    mismatch::delays $edges $windows
+} -returnCodes error -match glob -result "*setting 2 has 0 rise edges at ck_line*"
+
+test delays-extra-edge "a glitch on the slave output fails" -body {
+    lassign [setting_edges {{42e-12 43e-12 0}}] edges windows
+    dict set edges slave_out rise [lsort -real [concat [dict get $edges slave_out rise] 30e-12]]
+    mismatch::delays $edges $windows
+} -returnCodes error -match glob -result "*2 rise edges at slave_out*"
+
+test delays-order "a rising edge ahead of the falling one fails" -body {
+    lassign [setting_edges {{42e-12 43e-12 0}}] edges windows
+    dict set edges ck_slave rise [list [expr {[lindex [dict get $edges ck_slave fall] 0] - 5e-12}]]
+    mismatch::delays $edges $windows
+} -returnCodes error -match glob -result "*rises ahead of its fall at ck_slave*"
+
+test delays-garbled "an edge time that is no number fails" -body {
+    lassign [setting_edges {{42e-12 43e-12 0}}] edges windows
+    dict set edges ck_line fall {1.2e-10x}
+    mismatch::delays $edges $windows
+} -returnCodes error -match glob -result "*no number*"
+
+test delays-no-node "edges without the slave output fail" -body {
+    lassign [setting_edges {{42e-12 43e-12 0}}] edges windows
+    mismatch::delays [dict remove $edges slave_out] $windows
+} -returnCodes error -match glob -result "*no edges of slave_out*"
+
+# spread and worst
+
+test spread-known "mean and sample standard deviation" -body {
+    lmap value [mismatch::spread {1 2 3 4}] {format %.6f $value}
+} -result {2.500000 1.290994}
+
+test spread-one "one value has no spread" -body {
+    mismatch::spread {1.0}
+} -returnCodes error -match glob -result "*fewer than two*"
+
+test spread-garbled "a value that is no number fails" -body {
+    mismatch::spread {1.0 2.0 n/a}
+} -returnCodes error -match glob -result "*no number*"
+
+test worst-first "the largest value when it comes first" -body {
+    mismatch::worst {{top_rise 3.2} {zero_rise 1.1} {top_fall 2.9}}
+} -result {top_rise 3.2}
+
+test worst-last "the largest value when it comes last" -body {
+    mismatch::worst {{zero_rise 1.1} {top_fall 2.9} {top_rise 3.2}}
+} -result {top_rise 3.2}
+
+test worst-garbled "a pair without a number fails" -body {
+    mismatch::worst {{zero_rise 1.1} {top_rise}}
+} -returnCodes error -match glob -result "*no name and number*"
+
+test worst-empty "nothing to pick from fails" -body {
+    mismatch::worst {}
+} -returnCodes error -match glob -result "*nothing*"
+
+cleanupTests
