@@ -33,7 +33,7 @@ set ramp 100e-12
 set latency 25e-12
 # The master's shared coarse complements and the slave's coarse nets take about
 # 150 ps to settle after a change. A falling edge sent sooner crosses half-switched
-# selects and moved the offsets by up to 0.4 ps.
+# selects and moved the offsets by up to 0.45 ps.
 set settle 160e-12
 
 # settings
@@ -228,21 +228,19 @@ if {$part eq "nominal"} {
     exit 0
 }
 
-# drawn netlists, the same text for every seed
-set drawn {}
-set devices 0
+# drawn netlist, the cells and the levels above them in one file, the same for every seed
+set text {}
 foreach path $sources {
     set handle [open $path]
-    lassign [mismatch::draw [read $handle] $sigma_fin] text count
+    append text [read $handle] \n
     close $handle
-    set copy [file join $dir drawn_[file tail $path]]
-    set handle [open $copy w]
-    puts $handle $text
-    close $handle
-    lappend drawn $copy
-    incr devices $count
 }
-puts [format "mismatch: delvtrand drawn on each of %d devices at %.0f mV over the root of its nfin, seeds %s" \
+lassign [mismatch::draw $text $sigma_fin] text devices
+set drawn [list [file join $dir drawn.spice]]
+set handle [open [lindex $drawn 0] w]
+puts $handle $text
+close $handle
+puts [format "mismatch: delvtrand on the %d device lines of the cells, drawn for every instance at %.0f mV over the root of its nfin, seeds %s" \
           $devices [expr {$sigma_fin * 1e3}] [join $seeds ", "]]
 
 # one run a seed
