@@ -199,6 +199,11 @@ Refinement pair across two step carries
 The loop at ff_cold
    The full loop at ff_cold collapsed at 0.61 ns at 1.5 ps, and its retry with ``chgtol`` at 1e-16 C was cut at 50 ns, while the model put lock 56.25 ns after the first ``ck_div`` edge: the run could not lock inside the bench's time. A corner other than tt now takes the two-run form when the model's lock time, the start and one window come to more than 50 ns (62.8 ns at ff_cold, 44.0 ns at ss_hot). The reference run on transistors takes the finer tolerance from the start; at 1.5 ps it ran at about 85 CPU seconds a simulated nanosecond, so it now ends one ``ck_div`` cycle after the first move of L (a flag of the co-simulation wrapper, compiled in for that run only) instead of after ten windows. The first search for that move read the code monitor's start from 0 as a move down; it now counts a move only after the monitor has stood at the start code.
 
+Run time of bench mismatch
+   Each run of bench ``mismatch`` is one transient of the analog top (2,007 transistors) over 3.78 ns, at about 27 CPU seconds a simulated nanosecond, 93 to 116 s a run. The nominal run and 24 seeds took 2,527 s (``signoff sim`` at tt), against the 20 minutes of the plan. A setting lasts its low pulse (156 ps), the code's settling (160 ps) and the rising edge's passage through the line, and at the top code that passage alone is 1.2 ns, so the four settings take 3.46 ns after the 0.32 ns in which the line settles at code 0. ngspice took a time point every 1.45 ps on average, nearly always the 1.5 ps limit, with 4.1 Newton iterations a point while edges ran against 2.4 in a quiet circuit, and nine tenths of the time went into device evaluation. The master line with its branch and loads, about 1,300 transistors, would by the same rate a transistor take about 65 s a seed over that schedule, 26 minutes for 24 seeds, so 20 minutes cannot be met while the line is simulated as it sits in the top.
+
+   The run starts with the input high, so the line settles without an edge of its own (0.13 ns less than a warm-up edge), and uses KLU (6 % less). An operating point at code 0 took 1,646 iterations of gmin stepping, about 23 s against about 9 s for the settling it would replace, and reltol, abstol and vntol at 3e-3, 1e-9 and 1e-4 cut the iterations by 7 % only, so neither was taken. A settling time of 15 ps after each code change made the run 0.44 ns shorter, but the falling edge then crossed half-switched selects and the offsets moved by up to 0.45 ps.
+
 Input buffer
 ~~~~~~~~~~~~
 
@@ -231,3 +236,35 @@ Detector bench driven as in the loop
    ========  ===================  ===================
 
    All three lie within ±1 ps, ss_hot with the least margin. The slow ramps flip at +0.55, +0.95 and +0.75 ps with no hysteresis, and the sweep at 1.5 ps ran through in 41 of 41 runs at every corner. A latch window with its own input would also remove this part of the offset.
+
+Slave path
+~~~~~~~~~~
+
+Coarse latch slower than its window
+   The slave's code latches drove the segment's select nets themselves. A coarse bit's two nets carry about 176 gate fins of the four ``ks_cmux`` cells, and the complement is driven through the latch's clocked inverter, two nfin-4 devices in series. After a change at its input the complement crossed half supply 40 to 60 ps later and settled after 80 to 120 ps. A short deck of the slave path alone (tt, schematic, by hand) had a 3.2 GHz input, a window input 78 ps behind it as ``tap1`` is at the lock code, ``stable`` high and ``latch_open`` low, so the window was open for 51 ps a marked cycle (``en`` from 439.1 to 490.3 ps). A change from C = 1 to C = 2 then left the slave at 79.5 ps, the delay of C = 3, in every later cycle, because ``c0`` never fell inside a window. A change from 2 to 1 gave 45.5 ps in the first cycle and took a second window, and 7 to 8 held the slave at 157.5 ps against 143.6 ps. Each coarse and step latch now drives one ``ks_inv``, and an inverter pair drives the segment's nets. The same deck then takes every one of these changes in its first window (56.3, 68.5, 143.7 and 131.5 ps). Fine and half latches drive one switch each and settled within 15 ps, so they stay direct. The pairs add 48 transistors. The glitch bench, which runs the window as the logic does, is not built yet.
+
+Slave against the master across codes
+   Bench ``mismatch`` (``signoff sim``, tt, schematic, no mismatch) compares the slave segment, from ``ck_slave`` to its output, with a quarter of the master line, from ``ck_master`` to ``ck_line``, at code 0, the 3.2 and 2.46 GHz lock codes (C 2 tap 1 with three loads and the half load, C 4 tap 1 with one load) and the top code. Each setting sends one low pulse of 156.25 ps after the code has settled with the line high. With the latches straight on the segment the slave was 0.30, −0.05, 0.74 and 0.58 ps longer than the master's mean segment on rising edges and 0.74, 1.37, 0.93 and 1.41 ps on falling ones. The master's own segments differed by up to 1.4 ps at code 0 (41.24, 41.78, 42.16 and 42.67 ps rising), growing along the line.
+
+   The cause was found with the same deck run by hand, each time with one change to the analog top (tt, schematic, the same schedule). Offsets are slave less mean master segment in ps, rising/falling.
+
+   ============================================================== ============= ============= ============= =============
+   Change                                                         Code 0        Lock 3.2 GHz  Lock 2.46 GHz Top code
+   ============================================================== ============= ============= ============= =============
+   none                                                           +0.30/+0.74   −0.05/+1.37   +0.74/+0.93   +0.58/+1.41
+   slave output buffer replaced by an input stage                 +0.28/+0.72   −0.08/+1.35   +0.71/+0.92   +0.53/+1.38
+   window gate on ``tap1`` replaced by a dummy ``ks_inv``         +0.29/+0.73   −0.05/+1.35   +0.74/+0.92   +0.56/+1.40
+   slave fine and half bits from the code sources                 +0.31/+0.74   +0.02/+1.36   +0.77/+0.93   +0.67/+1.40
+   slave coarse bits from the sources, complements by ``ks_inv``  +0.10/+0.12   −0.19/+0.86   +0.53/+0.11   −0.02/+0.31
+   slave step bits from the sources, complements by ``ks_inv``    +0.23/+0.52   −0.29/+0.97   +0.53/+0.58   +0.30/+0.94
+   master complements from ideal sources                          −0.26/+1.23   −0.25/+1.85   +0.84/+1.39   +0.86/+1.76
+   every coarse and step net of master and slave ideal            −0.10/−0.16   −0.19/−0.24   −0.12/−0.23   −0.38/−0.37
+   slave coarse latches through an inverter pair                  +0.60/+0.46   +0.26/+0.85   +0.64/+0.79   +0.17/+1.36
+   slave coarse and step latches through an inverter pair (taken) +0.65/+0.23   +0.30/+0.47   +0.70/+0.43   +0.17/+0.89
+   as taken, master complements by four ``ks_inv`` in parallel    +0.30/+0.59   +0.11/+0.79   +0.64/+0.80   +0.34/+1.13
+   as the last, master true bits buffered by four ``ks_inv`` too  +0.22/+0.44   −0.15/+0.79   +0.53/+0.69   +0.23/+0.56
+   ============================================================== ============= ============= ============= =============
+
+   The output loads and the window gate move the offset by 0.05 ps at most, and the fine bits not at all. The coarse and step nets carry it. As an edge passes a select stack or a tri-state entry, the stack's inner nodes pull on the select gates through their gate capacitance, and a net that an nfin-4 inverter drives through 30 to 180 fins holds that disturbance for tens of picoseconds. Which nets an edge disturbs, and which way, depends on the code, so the offset moves with it. In the master the true bits come from the bench's ideal sources and each complement from one ``ks_inv`` shared by the four segments, whose net carries the disturbances of all four, so the segments grow longer along the line. With every coarse and step net ideal the offset is −0.10 to −0.38 ps at every setting, the part due to segment 1's sharper input edge.
+
+   The inverter pairs of the previous entry, which were needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run.

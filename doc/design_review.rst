@@ -69,7 +69,7 @@ Review of the plan
      - With nfin 2 the slave against the mean of four masters reaches 6.0 ps at 3 sigma at the top code.
      - Blocks ``slave_mismatch``.
      - nfin of at least 4 on every delay-path device.
-     - Built into every delay-path cell. The ``mismatch`` bench and its row are not yet built.
+     - Built into every delay-path cell. Bench ``mismatch`` (24 seeds, four settings with the top code) gives 4.223 ps at 3 sigma, at the top code on the rising edge (schematic, tt).
 
 A minor point was also raised: the static-error terms of the plan summed to 2.75 ps, not 2.5 ps, and the budget was corrected.
 

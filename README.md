@@ -85,6 +85,19 @@ The input buffer, the branches with their loads, the master's first segment (whi
 | Sensitivity of the path; of the slave segment and the output buffer | −0.187; −0.127 and −0.050 ps a mV | −0.208; −0.108 and −0.087 ps a mV | −0.114; −0.087 and −0.023 ps a mV | |
 | Quiet run, peak to peak | 0.000 ps | 0.002 ps | 0.007 ps | |
 
+### Slave against master (bench `mismatch`, schematic)
+
+The analog top at tt with the slave latch held open: the slave segment, from `ck_slave` to its output, against a quarter of the master line, from `ck_master` to `ck_line`, at four settings in one transient a run. Each setting sends one low pulse of 156.25 ps once the code has settled with the line high, and a setting without exactly one falling and one rising edge at each node fails the bench. Every device's threshold is drawn with `delvtrand` at 20 mV over the root of its nfin, for each of 24 fixed seeds listed in the bench; the nominal run has no mismatch. Figures from `signoff sim` of revision 4fb7763, not yet from a CI run. Offsets are slave less mean master segment.
+
+| Setting | Nominal offset, rise / fall | Mean over seeds, rise / fall | 3 sigma, rise / fall |
+|---|---|---|---|
+| Code 0 | +0.650 / +0.227 ps | +0.729 / +0.209 ps | 0.863 / 1.177 ps |
+| 3.2 GHz lock code (C 2 tap 1, 3 loads, half) | +0.298 / +0.465 ps | +0.330 / +0.365 ps | 1.833 / 2.101 ps |
+| 2.46 GHz lock code (C 4 tap 1, 1 load) | +0.695 / +0.430 ps | +0.657 / +0.344 ps | 1.877 / 2.157 ps |
+| Top code (C 15 tap 7, 16 loads, half) | +0.172 / +0.892 ps | +0.432 / +0.726 ps | 4.223 / 3.045 ps |
+
+`slave_3sigma_ps` is 4.223 ps (top code, rising edge) against 6 ps. Before the slave's coarse and step latches drove the segment through inverter pairs, the nominal offsets were +0.303 / +0.736, −0.047 / +1.365, +0.741 / +0.932 and +0.577 / +1.409 ps (doc/design_notes.rst, Slave path).
+
 ### Logic
 
 `ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 282 passed, 0 failed in the CI run of b942d82.
@@ -99,12 +112,13 @@ One ngspice thread a run. The first figures are from the clean-clone run of `.ci
 | `model` | 766 s (1,086 s) | 682 s (890 s) | 1,165 s (1,519 s) |
 | `loop` | 1,949 s (2,384 s): tables 279 s, 51.6 ns of full loop in 1,669 s, 32.4 s a simulated ns | 1,750 s (2,166 s): tables 258 s, 50.4 ns of full loop in 1,491 s, 29.6 s a simulated ns | 3,069 s (3,321 s): tables 382 s, settling runs 245 s, reference run 2,425 s to its first move at the charge tolerance of 1e-16 C |
 | `supply` | 576 s (636 s) | 548 s (555 s) | 857 s (890 s), with retries at the finer charge tolerance |
+| `mismatch` | 2,527 s by `signoff sim` alone: the nominal run 97 s, 24 seeds 2,429 s | | |
 
 The plan gives the loop 30 minutes a corner. tt and ss_hot fit it only just, and ff_cold, even in the two-run form, takes 51 to 55 minutes. The whole `.ci/run` took 64 minutes 27 seconds for b942d82 and 72 minutes 37 seconds for 69ce9a6, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; bench mismatch takes 42 minutes of CPU against the 20 of the plan; the glitch bench, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
