@@ -147,6 +147,15 @@ Latch window
 Slow code latch
    With nfin 2 devices the latch took 30 ps from d to q and settled after the window closed at tt. It now has an nfin-4 input path and output inverter, nfin-1 keepers and enable drivers of nfin 24.
 
+Code latch on the select lines
+   The latch drove the slave's select lines from its storage node and one nfin-4 inverter, while ``c0`` and its complement each carry the select gates of four coarse muxes (176 fins). In bench ``glitch`` at 1.6 GHz ``lc0`` took about 100 ps to fall once the window opened. At 3.2 GHz and tt the carry from C 3 to C 4 latched C 7, because ``c0`` and ``c1`` had not crossed mid supply when the window shut and the keepers restored them for a whole ``ck_div`` period. The muxes' coupling also moved the storage node through its nfin-1 keeper, so one code's falling delay differed by 2.4 ps between an open and a shut latch. The storage node now drives only a feedback inverter (nfin 4) and two output inverters of nfin 12, and the input path is lvt nfin 6. At the codes of the 3.2 GHz carries the slave's delay moved by about +1.1 ps on rising edges and −3 ps on falling edges at tt, so the figures of benches ``loop``, ``supply`` and ``mismatch`` were taken with the earlier latch.
+
+Latch window at 3.2 GHz
+   The window opened 48 ps after ``tap1`` rose at tt and 69 ps at ss_hot (the window alone with its 29 latches), about four units where two were planned. At ss_hot and 3.2 GHz a code 12 ps above the lock code left it open for 15 ps, and the slave kept its power-up code through the whole run. The delay chain now has two inverters, the devices from the stack to the enables are lvt, the stack's ``o2`` and ``track`` devices have nfin 10 and the ``enb`` pre-driver nfin 12. The window alone opens 34.5, 46.9 and 26.4 ps after its timing input at tt, ss_hot and ff_cold and shuts 20.1, 28.3 and 14.9 ps after the slave input falls. The ``in`` devices keep rvt nfin 6, so the three branches still carry like loads.
+
+First edge through a newly selected coarse input
+   At 1.6 GHz the carry from C 8 to C 7 leaves the falling strobe edge of its take cycle 1.1 ps longer than the steady delay of C 7 at tt (170.97 against 169.83 ps), and 1.1 and 0.9 ps longer at ss_hot and ff_cold, against a tolerance of 0.5 ps. The chain node ``u7`` falls 0.9 ps later in that cycle than in the next one at the same code, before any select gate acts, which points to the newly selected input of ``ks_cmux``, whose stack nodes still hold the charge of the time it was unselected. It is the one bad edge that bench ``glitch`` counts at each corner. The mux belongs to the segment and is unchanged, so this stays open.
+
 Simulation
 ~~~~~~~~~~
 
@@ -162,6 +171,12 @@ Collapsed time steps at ff_cold
    The load stage now drives the next segment's first unit and mux and 0.15 fF of wire, as ``n0`` does inside a segment. Every inner net that lacked its 0.15 fF of local wire now carries it: the stack nodes of the mux, the tri-state inverter and the code latch, the SR latch, the retime flop, the TSPC stages and the latch window, the dummy outputs of master and slave, the divider's complements and the detector's latch outputs. The table runs through at 1.5 ps at ff_cold, tt and ss_hot. The wire on the mux and tri-state stacks is on the minimum path and costs Tmin: at tt 49.3 ps against 46.9 ps in ``benches/segment.sp`` (unit 12.10, step 8.49, sixteen loads 8.31 ps), and in the table runs 47.4 to 49.8 ps at tt, 61.8 to 65.8 ps at ss_hot and 38.2 to 39.7 ps at ff_cold. ``benches/segment_edges.sp`` stays within 3.7 ps at every corner.
 
    The loop at ff_cold still stops at the sampling instant, as the tt loop did before the sampler had its wire: at 1.23 ns instead of 0.60 ns, and at 0.92 ns with the code from fixed sources, where ngspice names ``ck_in`` for the reason above. At each stop ``clk`` is rising at the sampler with ``inp`` already high, and ``xn`` has been pushed 0.14 V above the supply by the ``inp`` edge. At 1 ps the loop runs past 3 ns. With three times the wire on ``xn`` and ``xp`` (0.45 fF before cfac) it runs past 6 ns at 1.5 ps, and with twice the wire it stops at 1.86 ns. More wire on ``tail``, on ``outp`` and ``outn``, precharge devices of nfin 2, rvt sampler devices and removing the ``inp`` trim did not help. More than the specified wire on ``xn`` and ``xp`` is a change to the sampler: three times the wire moves the offset at tt from −3.50 to −5.14 ps (``benches/detector.sp``, which gives −3.50 ps with and without the wire added here). It stays open.
+
+Power-up of the glitch bench
+   Bench ``glitch`` sets the divider's phase and the code latches' power-up states by initial conditions, which a supply ramped over 100 ps would not keep. A supply step from zero, and the logic's sources standing at full level while the supply was still low, collapsed the time step at ff_cold at 57, 97 and 120 ps, with the stack nodes of idle tri-states and muxes pushed to 0.84 V, above the supply. The supply and every source of the logic now rise together in 20 ps, and the states hold through it.
+
+Bare load stage in the glitch bench
+   Bench ``glitch`` at ff_cold collapsed at 10.26 ns on every attempt, and at 9.64 ns with ``chgtol`` at 1e-15 C. The net that ran away was the output of the next segment's input stage, the bench's load on ``tap1``, which drove 0.15 fF alone and rang to 13.5 V, as the load stage of the table run once did. With ``chgtol`` at 1e-16 C the run went through at half as much CPU again. That stage now carries the tap-0 load, unit 1 and the first coarse mux, as inside a segment, and the detector's input stage carries its sampler. Bench ``supply`` still has the bare stage.
 
 Edges of the supply ramp
    Since every run starts from zero, a node can cross half supply while the supply ramps. The table run at ff_cold counted one edge too many. Edges before the clock starts are no longer counted.
