@@ -154,7 +154,7 @@ Latch window at 3.2 GHz
    The window opened 48 ps after ``tap1`` rose at tt and 69 ps at ss_hot (the window alone with its 29 latches), about four units where two were planned. At ss_hot and 3.2 GHz a code 12 ps above the lock code left it open for 15 ps, and the slave kept its power-up code through the whole run. The delay chain now has two inverters, the devices from the stack to the enables are lvt, the stack's ``o2`` and ``track`` devices have nfin 10 and the ``enb`` pre-driver nfin 12. The window alone opens 34.5, 46.9 and 26.4 ps after its timing input at tt, ss_hot and ff_cold and shuts 20.1, 28.3 and 14.9 ps after the slave input falls. The ``in`` devices keep rvt nfin 6, so the three branches still carry like loads.
 
 First edge through a newly selected coarse input
-   At 1.6 GHz the carry from C 8 to C 7 leaves the falling strobe edge of its take cycle 1.1 ps longer than the steady delay of C 7 at tt (170.97 against 169.83 ps), and 1.1 and 0.9 ps longer at ss_hot and ff_cold, against a tolerance of 0.5 ps. The chain node ``u7`` falls 0.9 ps later in that cycle than in the next one at the same code, before any select gate acts, which points to the newly selected input of ``ks_cmux``, whose stack nodes still hold the charge of the time it was unselected. It is the one bad edge that bench ``glitch`` counts at each corner. The mux belongs to the segment and is unchanged, so this stays open.
+   At 1.6 GHz the carry from C 8 to C 7 leaves the falling strobe edge of its take cycle 1.1 ps longer than the steady delay of C 7 at tt (170.97 against 169.83 ps), and 1.1 and 0.9 ps longer at ss_hot and ff_cold, against a tolerance of 0.5 ps. The chain node ``u7`` falls 0.9 ps later in that cycle than in the next one at the same code, before any select gate acts, which points to the newly selected input of ``ks_cmux``, whose stack nodes still hold the charge of the time it was unselected. At 3.2 GHz and ff_cold the carry from C 4 to C 3 leaves the same edge 0.51 ps longer than the steady delay of C 3. These are the bad edges that bench ``glitch`` counts (one at tt and ss_hot, two at ff_cold), and the second also ends ff_cold's clean arrivals at 450 ps after the ``ck_div`` edge, though the later arrivals are clean up to the window. The mux belongs to the segment and is unchanged, so this stays open.
 
 Simulation
 ~~~~~~~~~~
