@@ -38,39 +38,8 @@ xlatch_f14 f14 en enb lf14 lf14b vdd vss ks_codelatch
 xlatch_f15 f15 en enb lf15 lf15b vdd vss ks_codelatch
 xlatch_h h en enb lh lhb vdd vss ks_codelatch
 
-* coarse and step drivers
-* Each latch drives one gate, and an inverter pair drives the segment's coarse and
-* step nets. Straight from the latches, a coarse net took 60 to 100 ps to switch,
-* more than the window is open at 3.2 GHz, and a change from C 1 to C 2 left the
-* slave at C 3. Each driver is the master's complement inverter with a quarter of its
-* load. A fine or half latch drives one switch and stays direct.
-xdrive_c0b lc0 seg_c0b vdd vss ks_inv
-xdrive_c0 seg_c0b seg_c0 vdd vss ks_inv
-xdrive_c1b lc1 seg_c1b vdd vss ks_inv
-xdrive_c1 seg_c1b seg_c1 vdd vss ks_inv
-xdrive_c2b lc2 seg_c2b vdd vss ks_inv
-xdrive_c2 seg_c2b seg_c2 vdd vss ks_inv
-xdrive_c3b lc3 seg_c3b vdd vss ks_inv
-xdrive_c3 seg_c3b seg_c3 vdd vss ks_inv
-xdrive_s0b ls0 seg_s0b vdd vss ks_inv
-xdrive_s0 seg_s0b seg_s0 vdd vss ks_inv
-xdrive_s1b ls1 seg_s1b vdd vss ks_inv
-xdrive_s1 seg_s1b seg_s1 vdd vss ks_inv
-xdrive_s2b ls2 seg_s2b vdd vss ks_inv
-xdrive_s2 seg_s2b seg_s2 vdd vss ks_inv
-xdrive_s3b ls3 seg_s3b vdd vss ks_inv
-xdrive_s3 seg_s3b seg_s3 vdd vss ks_inv
-xdrive_s4b ls4 seg_s4b vdd vss ks_inv
-xdrive_s4 seg_s4b seg_s4 vdd vss ks_inv
-xdrive_s5b ls5 seg_s5b vdd vss ks_inv
-xdrive_s5 seg_s5b seg_s5 vdd vss ks_inv
-xdrive_s6b ls6 seg_s6b vdd vss ks_inv
-xdrive_s6 seg_s6b seg_s6 vdd vss ks_inv
-xdrive_s7b ls7 seg_s7b vdd vss ks_inv
-xdrive_s7 seg_s7b seg_s7 vdd vss ks_inv
-
 * segment
-xseg in out seg_c0 seg_c1 seg_c2 seg_c3 seg_c0b seg_c1b seg_c2b seg_c3b seg_s0 seg_s1 seg_s2 seg_s3 seg_s4 seg_s5 seg_s6 seg_s7 seg_s0b seg_s1b seg_s2b seg_s3b seg_s4b seg_s5b seg_s6b seg_s7b lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 lf12 lf13 lf14 lf15 lf0b lf1b lf2b lf3b lf4b lf5b lf6b lf7b lf8b lf9b lf10b lf11b lf12b lf13b lf14b lf15b lh lhb vdd vss ks_segment
+xseg in out lc0 lc1 lc2 lc3 lc0b lc1b lc2b lc3b ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls0b ls1b ls2b ls3b ls4b ls5b ls6b ls7b lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 lf12 lf13 lf14 lf15 lf0b lf1b lf2b lf3b lf4b lf5b lf6b lf7b lf8b lf9b lf10b lf11b lf12b lf13b lf14b lf15b lh lhb vdd vss ks_segment
 cwire out vss {1f*cfac*wire}
 xdummy out dummy vdd vss ks_inv
 * local wire on the dummy output
