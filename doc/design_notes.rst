@@ -256,7 +256,7 @@ Slave path
 ~~~~~~~~~~
 
 Coarse latch slower than its window
-   The slave's code latches drove the segment's select nets themselves. A coarse bit's two nets carry about 176 gate fins of the four ``ks_cmux`` cells, and the complement is driven through the latch's clocked inverter, two nfin-4 devices in series. After a change at its input the complement crossed half supply 40 to 60 ps later and settled after 80 to 120 ps. A short deck of the slave path alone (tt, schematic, by hand) had a 3.2 GHz input, a window input 78 ps behind it as ``tap1`` is at the lock code, ``stable`` high and ``latch_open`` low, so the window was open for 51 ps a marked cycle (``en`` from 439.1 to 490.3 ps). A change from C = 1 to C = 2 then left the slave at 79.5 ps, the delay of C = 3, in every later cycle, because ``c0`` never fell inside a window. A change from 2 to 1 gave 45.5 ps in the first cycle and took a second window, and 7 to 8 held the slave at 157.5 ps against 143.6 ps. Each coarse and step latch now drives one ``ks_inv``, and an inverter pair drives the segment's nets. The same deck then takes every one of these changes in its first window (56.3, 68.5, 143.7 and 131.5 ps). Fine and half latches drive one switch each and settled within 15 ps, so they stay direct. The pairs add 48 transistors. The glitch bench, which runs the window as the logic does, is not built yet.
+   The slave's code latches drove the segment's select nets themselves. A coarse bit's two nets carry about 176 gate fins of the four ``ks_cmux`` cells, and the complement is driven through the latch's clocked inverter, two nfin-4 devices in series. After a change at its input the complement crossed half supply 40 to 60 ps later and settled after 80 to 120 ps. A short deck of the slave path alone (tt, schematic, by hand) had a 3.2 GHz input, a window input 78 ps behind it as ``tap1`` is at the lock code, ``stable`` high and ``latch_open`` low, so the window was open for 51 ps a marked cycle (``en`` from 439.1 to 490.3 ps). A change from C = 1 to C = 2 then left the slave at 79.5 ps, the delay of C = 3, in every later cycle, because ``c0`` never fell inside a window. A change from 2 to 1 gave 45.5 ps in the first cycle and took a second window, and 7 to 8 held the slave at 157.5 ps against 143.6 ps. An inverter pair between each coarse and step latch and the segment's nets took every one of these changes in the first window (56.3, 68.5, 143.7 and 131.5 ps) for 48 more transistors. The pairs were later removed, since the latch itself now drives its select lines through nfin-12 lvt stages off a lightly loaded storage node (Code latch on the select lines), which is stronger than a pair of ``ks_inv`` and costs no transistors in the path.
 
 Slave against the master across codes
    Bench ``mismatch`` (``signoff sim``, tt, schematic, no mismatch) compares the slave segment, from ``ck_slave`` to its output, with a quarter of the master line, from ``ck_master`` to ``ck_line``, at code 0, the 3.2 and 2.46 GHz lock codes (C 2 tap 1 with three loads and the half load, C 4 tap 1 with one load) and the top code. Each setting sends one low pulse of 156.25 ps after the code has settled with the line high. With the latches straight on the segment the slave was 0.30, −0.05, 0.74 and 0.58 ps longer than the master's mean segment on rising edges and 0.74, 1.37, 0.93 and 1.41 ps on falling ones. The master's own segments differed by up to 1.4 ps at code 0 (41.24, 41.78, 42.16 and 42.67 ps rising), growing along the line.
@@ -282,4 +282,4 @@ Slave against the master across codes
 
    The output loads and the window gate move the offset by 0.05 ps at most, and the fine bits not at all. The coarse and step nets carry it. As an edge passes a select stack or a tri-state entry, the stack's inner nodes pull on the select gates through their gate capacitance, and a net that an nfin-4 inverter drives through 30 to 180 fins holds that disturbance for tens of picoseconds. Which nets an edge disturbs, and which way, depends on the code, so the offset moves with it. In the master the true bits come from the bench's ideal sources and each complement from one ``ks_inv`` shared by the four segments, whose net carries the disturbances of all four, so the segments grow longer along the line. With every coarse and step net ideal the offset is −0.10 to −0.38 ps at every setting, the part due to segment 1's sharper input edge.
 
-   The inverter pairs of the previous entry, which were needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run.
+   The inverter pairs of the previous entry, which were then needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run. The table above was made with the first code latch and the pairs; the offsets with the latch that drives its select lines itself are those of bench ``mismatch`` in the README.
