@@ -7,6 +7,7 @@ detector decision against line delay at 3.2 GHz
 .include ../build/netlist/ks_inv.spice
 .include ../build/netlist/ks_unit.spice
 .include ../build/netlist/ks_cmux.spice
+.include ../build/netlist/ks_tapload.spice
 .include ../build/netlist/ks_latchen.spice
 .include ../build/netlist/ks_sa.spice
 .include ../build/netlist/ks_srlatch.spice
@@ -42,8 +43,8 @@ Xwindow_data data 0 0 0 0 window_data_en window_data_enb vdd 0 ks_latchen
 Xdummy_line ck_line dummy_line vdd 0 ks_inv
 Cdummy_line dummy_line 0 {0.15f*cfac*wire}
 
-* the other two branches of each side, each into a segment's input stage and
-* the first unit and mux behind it
+* the other two branches of each side, each into a segment's input stage with
+* its tap load, the first unit and the first select behind it, at code 0
 Cw1 master_in 0 {1f*cfac*wire}
 Xs1 master_in s1 vdd 0 ks_instage
 Cw2 slave_in 0 {1f*cfac*wire}
@@ -58,29 +59,33 @@ Xwindow3 master_line 0 0 0 0 window3_en window3_enb vdd 0 ks_latchen
 Xwindow4 slave_line 0 0 0 0 window4_en window4_enb vdd 0 ks_latchen
 Cs1 s1 0 {0.15f*cfac*wire}
 Xu1 s1 u1 vdd 0 ks_unit
-Xm1 s1 u1 sel selb m1 vdd 0 ks_cmux
+Xt1 s1 t1 vdd 0 ks_tapload
+Ct1 t1 0 {0.15f*cfac*wire}
+Xm1 s1 u1 0 0 sel selb sel selb m1 vdd 0 ks_cmux
 Cm1 m1 0 {0.15f*cfac*wire}
 Cs2 s2 0 {0.15f*cfac*wire}
 Xu2 s2 u2 vdd 0 ks_unit
-Xm2 s2 u2 sel selb m2 vdd 0 ks_cmux
+Xt2 s2 t2 vdd 0 ks_tapload
+Ct2 t2 0 {0.15f*cfac*wire}
+Xm2 s2 u2 0 0 sel selb sel selb m2 vdd 0 ks_cmux
 Cm2 m2 0 {0.15f*cfac*wire}
 Cs3 s3 0 {0.15f*cfac*wire}
 Xu3 s3 u3 vdd 0 ks_unit
-Xm3 s3 u3 sel selb m3 vdd 0 ks_cmux
+Xt3 s3 t3 vdd 0 ks_tapload
+Ct3 t3 0 {0.15f*cfac*wire}
+Xm3 s3 u3 0 0 sel selb sel selb m3 vdd 0 ks_cmux
 Cm3 m3 0 {0.15f*cfac*wire}
 Cs4 s4 0 {0.15f*cfac*wire}
 Xu4 s4 u4 vdd 0 ks_unit
-Xm4 s4 u4 sel selb m4 vdd 0 ks_cmux
+Xt4 s4 t4 vdd 0 ks_tapload
+Ct4 t4 0 {0.15f*cfac*wire}
+Xm4 s4 u4 0 0 sel selb sel selb m4 vdd 0 ks_cmux
 Cm4 m4 0 {0.15f*cfac*wire}
 
 Xdet data ck_line pd_late vdd vss ks_detector
 Cpd pd_late 0 {3f*cfac*wire}
 
 .option method=trap
-* The default charge tolerance of 1e-14 C lies far above the charge on a
-* sampler node (about 2e-16 C), so the step was never cut for accuracy and the
-* run could collapse at the sampling instant. 1e-16 C brings the step control back.
-.option chgtol=1e-16
 .control
 set num_threads=1
 * counters live in shell variables, since every tran opens a new plot
@@ -203,6 +208,8 @@ echo "pd_late_after_rising_ramp = $pd_up"
 echo "pd_late_after_falling_ramp = $&pd"
 
 * data edge through the clock edge in steps of 0.1 ps, at the loop's maximum step
+* (1.5 ps, and 1 ps at ff_cold, where 1.5 ps collapses at the sampling instant)
+set sweep_step = 1.5p
 * A collapsed time step ends a run early, so every run must reach its stop time.
 set collapsed = 0
 set runs = 0
@@ -214,7 +221,7 @@ while $k <= 40
   alterparam lper = 312.5p
   reset
   set before = "$curplot"
-  tran 0.5p $tstop 0 1.5p
+  tran 0.5p $tstop 0 $sweep_step
   strcmp same $curplot $before
   if $same = 0
     let count = $collapsed + 1
