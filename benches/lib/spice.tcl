@@ -33,6 +33,13 @@ proc spice::supply {} {
     return "vsup vdd 0 pwl(0 0 100p {vdd})"
 }
 
+# a unit's gate on the output of a bench's own load stage
+# Left bare, with only its own drains, an slvt output rings from point to point
+# under trap, and at ff_cold such a net stopped the table run with a collapsed step.
+proc spice::stage_load {node} {
+    return [list "x${node}_unit $node ${node}_unit vdd 0 ks_unit" "c${node}_unit ${node}_unit 0 {0.15f*cfac*wire}"]
+}
+
 proc spice::segment_ports {prefix} {
     set names [code::names]
     set ports {}

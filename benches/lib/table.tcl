@@ -273,6 +273,7 @@ proc table::deck {title slots times vdd max_step} {
     lappend deck "cnext next_out 0 {1f*cfac*wire}"
     lappend deck "xnext_load next_out next_load vdd 0 ks_instage"
     lappend deck "cnext_load next_load 0 {0.15f*cfac*wire}"
+    lappend deck {*}[spice::stage_load next_load]
     lappend deck ".tran 1p [tcl::mathfunc::max {*}[lindex $changes end]] 0 $max_step uic"
     return $deck
 }
