@@ -116,9 +116,14 @@ module ks_settle_cosim (
     end
   end
 
+  // A zero marks a code outside a partial table. The line stops there, so the
+  // bench's count of line edges fails the run.
   always @(ck) begin
     delay_fs = 4.0 * real'(plant[index]) + real'(`KS_LINE_OFFSET_FS);
-    ck_line <= #(delay_fs) ck;
+    if (plant[index] == 20'd0)
+      $display("ks_settle_cosim: code at index %0d lies outside the measured table; the line stops", index);
+    else
+      ck_line <= #(delay_fs) ck;
   end
 
 endmodule

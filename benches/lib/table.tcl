@@ -32,10 +32,21 @@ proc table::raw_of {coarse x} {
     return [list $coarse [expr {$x / 32}] [expr {($x % 32) / 2}] [expr {$x % 2}]]
 }
 
-proc table::rows {} {
+# Rows up to coarse row coarse_top. A table cut below coarse row 15 keeps steps 0
+# and 1 alone: it serves codes L below (coarse_top + 1)·U, and x stays below U,
+# so below 64, in every one of them.
+proc table::rows {{coarse_top 15}} {
     variable parts
+    if {![string is integer -strict $coarse_top] || $coarse_top < 4 || $coarse_top > 15} {
+        error "table: the highest coarse row must lie in 4..15, since U needs row 4, not $coarse_top"
+    }
     set rows {}
     foreach {part top} $parts {
+        if {$coarse_top < 15 && $part eq "coarse"} {
+            set top $coarse_top
+        } elseif {$coarse_top < 15 && $part eq "step"} {
+            set top 1
+        }
         for {set i [expr {$part eq "half" ? 1 : 0}]} {$i <= $top} {incr i} {
             lappend rows [list $part $i]
         }
@@ -442,9 +453,10 @@ proc table::codes {name table raws count lead spread vdd max_step} {
     return $result
 }
 
-# the parts table from one transient of one segment: every row, rising and falling
-proc table::measure {name vdd max_step {latency_var ""}} {
-    set rows [table::rows]
+# the parts table from one transient of one segment: every row up to coarse row
+# coarse_top, rising and falling
+proc table::measure {name vdd max_step {latency_var ""} {coarse_top 15}} {
+    set rows [table::rows $coarse_top]
     set slots {}
     foreach row $rows {
         lappend slots [list [table::raw {*}$row]]
@@ -465,10 +477,14 @@ proc table::measure {name vdd max_step {latency_var ""}} {
     return $table
 }
 
-proc table::write {path table corner} {
-    set lines [list "# kiel-strobe segment table, corner $corner, written by benches/lib/table.tcl (schematic)" "part,index,delay_ps"]
+proc table::write {path table corner {coarse_top 15}} {
+    set title "# kiel-strobe segment table, corner $corner, written by benches/lib/table.tcl (schematic)"
+    if {$coarse_top < 15} {
+        append title ", coarse rows 0 to $coarse_top and steps 0 and 1 only"
+    }
+    set lines [list $title "part,index,delay_ps"]
     foreach edge {rise fall} prefix {"" fall_} {
-        foreach row [table::rows] {
+        foreach row [table::rows $coarse_top] {
             lassign $row part index
             if {![dict exists $table $edge $part $index]} {
                 error "table: no $edge delay for $part $index"

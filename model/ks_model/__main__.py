@@ -14,7 +14,7 @@ def numbers(text, count, name):
 
 
 def mem_command(arguments):
-    table = tables.read(arguments.table)
+    table = tables.read(arguments.table, partial=arguments.partial)
     lines = tables.write_mem(table, arguments.out)
     print(f"mem_lines = {lines}")
 
@@ -131,6 +131,8 @@ def parser():
     mem = commands.add_parser("mem", help="plant memory for the logic bench")
     mem.add_argument("--table", required=True)
     mem.add_argument("--out", required=True)
+    mem.add_argument("--partial", action="store_true",
+                     help="accept a table of the lower coarse rows and steps 0 and 1; other codes are written as 0")
     mem.set_defaults(handler=mem_command)
 
     synth = commands.add_parser("synth", help="synthetic segment table, delays in ps")
@@ -195,6 +197,8 @@ def parser():
     step = commands.add_parser("step", help="time to locked after the 4 ps period step, noise off")
     step.add_argument("--table", required=True)
     step.add_argument("--trace", help="write the code against time here")
+    step.add_argument("--partial", action="store_true",
+                      help="accept a table of the lower coarse rows and steps 0 and 1, as bench loop measures it")
     step.set_defaults(handler=step_command)
 
     rate = commands.add_parser("rate", help="lock time, dither and jitter at one rate")

@@ -45,6 +45,8 @@ def table_radix(table):
 def preset_code(table, radix, line_ps):
     best = None
     for linear in range(tables.top_code(radix) + 1):
+        if not table.covers(*tables.raw_code(linear, radix)):
+            continue
         error = abs(4 * table.delay(linear, radix) - line_ps)
         if best is None or error < best[1]:
             best = (linear, error)
@@ -230,6 +232,10 @@ def relock_after_step(table, controller_class, trace=None):
             handle.writelines(f"{t:.4f},{code},{locked}\n" for t, code, locked in rows)
     if not found:
         raise RuntimeError("the model did not lock after the 4 ps step")
+    # a partial table must hold the carry above the preset as well
+    if table.partial and tables.split(preset, radix)[0] >= table.coarse_top:
+        raise RuntimeError(f"the preset L {preset} lies in the top coarse row {table.coarse_top} "
+                           "of the partial table, which holds no carry above it")
     return {"preset": preset, "radix": radix, "ns": rows[-1][0],
             "preset_line_ps": 4 * table.delay(preset, radix)}
 
@@ -346,7 +352,8 @@ def step_lines(step):
 
 def step_report(arguments, controller_class=None):
     controller_class = controller_class or default_controller()
-    step_lines(relock_after_step(tables.read(arguments.table), controller_class, arguments.trace))
+    table = tables.read(arguments.table, partial=arguments.partial)
+    step_lines(relock_after_step(table, controller_class, arguments.trace))
     return 0
 
 

@@ -17,26 +17,50 @@ class TableError(ValueError):
     pass
 
 
+# A partial table, as bench loop measures it, holds coarse rows 0 to some C of at
+# least 4 (U needs row 4) and steps 0 and 1, which serve every L below (C + 1)·U.
+PARTIAL_TOPS = {"coarse": 4, "step": 1, "fine": 16, "half": 1}
+
+
 class SegmentTable:
-    def __init__(self, rows, corner="", source=""):
+    def __init__(self, rows, corner="", source="", partial=False):
         self.corner = corner
         self.source = source
+        self.partial = partial
+        tops = {}
         for part, count in PARTS.items():
             first = FIRST_INDEX.get(part, 0)
-            for index in range(first, count):
+            top = count - 1
+            if partial:
+                top = first - 1
+                while (part, top + 1) in rows:
+                    top += 1
+                if top < PARTIAL_TOPS[part]:
+                    raise TableError(f"{source}: a partial table needs rows {part},{first} "
+                                     f"to {part},{PARTIAL_TOPS[part]}")
+            for index in range(first, top + 1):
                 if (part, index) not in rows:
                     raise TableError(f"{source}: no row {part},{index}")
-        self.coarse = [rows["coarse", c] for c in range(16)]
-        self.step = [rows["step", k] for k in range(8)]
+            tops[part] = top
+        self.coarse_top = tops["coarse"]
+        self.step_top = tops["step"]
+        self.coarse = [rows.get(("coarse", c)) for c in range(16)]
+        self.step = [rows.get(("step", k)) for k in range(8)]
         self.fine = [rows["fine", f] for f in range(17)]
         self.half = rows["half", 1]
         self.falling = {key: value for key, value in rows.items() if key[0] in FALLING}
+
+    def covers(self, coarse, step, loads, half):
+        return coarse <= self.coarse_top and step <= self.step_top
 
     @property
     def tmin(self):
         return self.coarse[0]
 
     def raw(self, coarse, step, loads, half):
+        if not self.covers(coarse, step, loads, half):
+            raise TableError(f"{self.source}: code C {coarse} step {step} lies outside the measured "
+                             f"part of the table (coarse to {self.coarse_top}, step to {self.step_top})")
         base = self.coarse[0]
         return (self.coarse[coarse] + (self.step[step] - base) + (self.fine[loads] - base)
                 + half * (self.half - base))
@@ -45,8 +69,8 @@ class SegmentTable:
         return self.raw(*raw_code(linear, radix))
 
     def rows(self):
-        yield from (("coarse", c, value) for c, value in enumerate(self.coarse))
-        yield from (("step", k, value) for k, value in enumerate(self.step))
+        yield from (("coarse", c, value) for c, value in enumerate(self.coarse) if value is not None)
+        yield from (("step", k, value) for k, value in enumerate(self.step) if value is not None)
         yield from (("fine", f, value) for f, value in enumerate(self.fine))
         yield ("half", 1, self.half)
         yield from ((part, index, value) for (part, index), value in sorted(self.falling.items()))
@@ -78,7 +102,7 @@ def top_code(radix):
     return 15 * radix + X_TOP
 
 
-def read(path):
+def read(path, partial=False):
     corner = ""
     rows = {}
     header = None
@@ -117,7 +141,7 @@ def read(path):
             rows[part, index] = value
     if header is None:
         raise TableError(f"{path}: no header line")
-    return SegmentTable(rows, corner, str(path))
+    return SegmentTable(rows, corner, str(path), partial)
 
 
 def write(table, path, comment=None):
@@ -129,13 +153,17 @@ def write(table, path, comment=None):
             handle.write(f"{part},{index},{value:.3f}\n")
 
 
-# $readmemh plant memory, one segment's delay in fs at ((C*8 + k)*17 + f)*2 + h
+# $readmemh plant memory, one segment's delay in fs at ((C*8 + k)*17 + f)*2 + h; a
+# code outside a partial table is written as 0, which the behavioural line refuses
 def write_mem(table, path):
     lines = []
     for coarse in range(16):
         for step in range(8):
             for loads in range(17):
                 for half in range(2):
+                    if not table.covers(coarse, step, loads, half):
+                        lines.append("00000\n")
+                        continue
                     femto = round(table.raw(coarse, step, loads, half) * 1000)
                     if not 0 < femto <= MEM_LIMIT:
                         raise TableError(f"delay {femto} fs at code {coarse} {step} {loads} {half} "

@@ -58,6 +58,22 @@ class Lock(unittest.TestCase):
             self.assertFalse(result["failed"])
             self.assertLess(result["relock_cycles"], 160)
 
+    def test_step_run_on_partial_table(self):
+        # the preset lies at C 4, as at ff_cold
+        whole = tables.synth(36.0, 10.0, 8.0, 0.5, 0.25)
+
+        def cut(coarse_top):
+            rows = {(part, index): value for part, index, value in whole.rows()
+                    if part in ("fine", "half") or (part == "coarse" and index <= coarse_top)
+                    or (part == "step" and index <= 1)}
+            return tables.SegmentTable(rows, "synthetic", "partial", partial=True)
+
+        result = run.relock_after_step(cut(5), standin.Controller)
+        self.assertEqual(tables.split(result["preset"], result["radix"])[0], 4)
+        self.assertEqual(result, run.relock_after_step(whole, standin.Controller))
+        with self.assertRaisesRegex(RuntimeError, "top coarse row 4"):
+            run.relock_after_step(cut(4), standin.Controller)
+
     def test_step_run(self):
         table = tables.synth(49.0, 12.0, 8.0, 0.5, 0.25)
         result = run.relock_after_step(table, standin.Controller)

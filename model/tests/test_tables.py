@@ -82,6 +82,66 @@ class Reader(unittest.TestCase):
         self.assertAlmostEqual(table.coarse[15], 216.94, places=2)
 
 
+def partial_text(coarse_top=5, steps=2):
+    lines = ["# kiel-strobe segment table, corner ff_cold, coarse rows 0 to 5 and steps 0 and 1 only",
+             "part,index,delay_ps"]
+    lines += [f"coarse,{c},{50 + 12 * c}" for c in range(coarse_top + 1)]
+    lines += [f"step,{k},{50 + 8 * k}" for k in range(steps)]
+    lines += [f"fine,{f},{50 + 0.5 * f}" for f in range(17)]
+    lines.append("half,1,50.25")
+    return "\n".join(lines) + "\n"
+
+
+class Partial(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def path(self, text):
+        return write_text(self.folder.name, "partial.csv", text)
+
+    def test_refused_unless_asked(self):
+        with self.assertRaisesRegex(tables.TableError, "no row coarse,6"):
+            tables.read(self.path(partial_text()))
+
+    def test_codes_inside(self):
+        table = tables.read(self.path(partial_text()), partial=True)
+        self.assertEqual((table.coarse_top, table.step_top), (5, 1))
+        self.assertAlmostEqual(table.raw(5, 1, 15, 1), 50 + 60 + 8 + 7.5 + 0.25)
+        self.assertTrue(table.covers(5, 1, 16, 1))
+        self.assertFalse(table.covers(6, 0, 0, 0))
+        self.assertFalse(table.covers(0, 2, 0, 0))
+
+    def test_codes_outside_fail(self):
+        table = tables.read(self.path(partial_text()), partial=True)
+        with self.assertRaisesRegex(tables.TableError, "outside the measured part"):
+            table.raw(6, 0, 0, 0)
+        with self.assertRaisesRegex(tables.TableError, "outside the measured part"):
+            table.raw(2, 2, 0, 0)
+
+    def test_too_short(self):
+        with self.assertRaisesRegex(tables.TableError, "coarse,0 to coarse,4"):
+            tables.read(self.path(partial_text(coarse_top=3)), partial=True)
+        with self.assertRaisesRegex(tables.TableError, "step,0 to step,1"):
+            tables.read(self.path(partial_text(steps=1)), partial=True)
+
+    def test_gap_fails(self):
+        text = partial_text().replace("coarse,2,74\n", "")
+        with self.assertRaisesRegex(tables.TableError, "coarse,0 to coarse,4"):
+            tables.read(self.path(text), partial=True)
+
+    def test_memory_outside_is_zero(self):
+        table = tables.read(self.path(partial_text()), partial=True)
+        mem = os.path.join(self.folder.name, "plant.mem")
+        self.assertEqual(tables.write_mem(table, mem), 4352)
+        words = tables.read_mem(mem)
+        self.assertEqual(words[((5 * 8 + 1) * 17 + 16) * 2], round(table.raw(5, 1, 16, 0) * 1000))
+        self.assertEqual(words[((6 * 8 + 0) * 17 + 0) * 2], 0)
+        self.assertEqual(words[((1 * 8 + 2) * 17 + 3) * 2 + 1], 0)
+
+
 class Codes(unittest.TestCase):
     def test_split(self):
         self.assertEqual(tables.split(100, 46), (2, 8))

@@ -210,6 +210,43 @@ test write-csv "the table file has every row in ps, rising rows then falling" -s
     file delete $path
 } -result {86 part,index,delay_ps coarse,0,50.000 half,1,50.250 fall_coarse,0,48.500 fall_half,1,48.750}
 
+test rows-partial "a table cut at coarse row 5 keeps coarse 0 to 5, steps 0 and 1, every load and the half load" -body {
+    set rows [table::rows 5]
+    list [llength $rows] [lindex $rows 5] [lindex $rows 6] [lindex $rows 7] [lindex $rows 8] [lindex $rows end]
+} -result {26 {coarse 5} {step 0} {step 1} {fine 0} {half 1}}
+
+test rows-whole "coarse row 15 keeps every row" -body {
+    llength [table::rows 15]
+} -result 42
+
+test rows-no-radix "a table without coarse row 4 fails, since U needs it" -body {
+    table::rows 3
+} -returnCodes error -match glob -result "*must lie in 4..15*"
+
+test write-partial "a table cut at coarse row 5 is written without the rows above and says so" -setup {
+    set path [file join [temporaryDirectory] partial_test.csv]
+} -body {
+    set cut $parts
+    foreach edge {rise fall} {
+        dict unset cut $edge coarse 6
+        dict unset cut $edge step 5
+    }
+    table::write $path $cut ff_cold 5
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [llength $lines] [string match "*coarse rows 0 to 5 and steps 0 and 1 only" [lindex $lines 0]] \
+        [lindex $lines 7] [lindex $lines 8] [lindex $lines 9] [lindex $lines 28]
+} -cleanup {
+    file delete $path
+} -result {54 1 coarse,5,110.000 step,0,50.000 step,1,58.000 fall_coarse,0,48.500}
+
+test write-partial-missing "a partial table short of one of its own rows fails" -body {
+    set cut $parts
+    dict unset cut fall coarse 5
+    table::write [file join [temporaryDirectory] broken.csv] $cut tt 5
+} -returnCodes error -result {table: no fall delay for coarse 5}
+
 test write-missing "a missing row fails" -body {
     set broken $parts
     dict unset broken fall step 4
