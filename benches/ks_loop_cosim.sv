@@ -36,7 +36,7 @@ module ks_loop_cosim (
   logic [2:0]  held_count;
   logic        held;
 
-  assign {ck_div, pd_late} = ctl_in;
+  assign pd_late = ctl_in[0];
 
   // the line holds the preset code from time 0 until the loop tracks from it
   assign ctl_out = {tracking ? {coarse, step_sel, fine_th, half} : 29'(`KS_PRESET_CODE),
@@ -74,19 +74,31 @@ module ks_loop_cosim (
     if (!locked)                 held_count <= 3'd0;
     else if (held_count != 3'd5) held_count <= held_count + 3'd1;
 
-`ifdef KS_STOP_AT_MOVE
-  // Reference run of the two-run form: the flag that stops the run rises one ck_div
-  // cycle after the code first leaves the preset, so the line's answer to that
-  // move is in the run as well.
-  logic moved;
-  initial moved = 1'b0;
-
-  always @(posedge ck_div)
-    if (tracking && {coarse, step_sel, fine_th, half} != 29'(`KS_PRESET_CODE)) moved <= 1'b1;
-
-  assign held = moved;
-`else
   assign held = held_count == 3'd5;
+
+`ifdef KS_BOOT_TRACK
+  // Reference run of the two-run form. The controller runs through the reset
+  // synchroniser and the preset's load on a clock of its own at time 0, and takes
+  // ck_div from the first edge in tracking, so its first window samples the run's
+  // first three ck_div edges.
+  logic boot_clock, booting;
+
+  initial begin
+    boot_clock = 1'b0;
+    booting = 1'b1;
+    #1;
+    for (int edge_count = 0; edge_count < 64 && reg_rdata[6:4] != STATE_TRACK; edge_count++) begin
+      #1 boot_clock = 1'b1;
+      #1 boot_clock = 1'b0;
+    end
+    if (reg_rdata[6:4] != STATE_TRACK)
+      $display("ks_loop_cosim: the controller did not reach tracking in 64 boot edges");
+    booting = 1'b0;
+  end
+
+  assign ck_div = booting ? boot_clock : ctl_in[1];
+`else
+  assign ck_div = ctl_in[1];
 `endif
 
 endmodule

@@ -41,6 +41,16 @@ set settle_stop 200e-9
 set settle_max_step 0.5e-12
 set reference_cycles 10
 
+# The loop needs the table only around the 3.2 GHz lock code, which lies at C 4 or
+# below at every corner, and row 4 for U.
+set loop_coarse_top 5
+
+# Maximum step of the transistor runs. At ff_cold the sampler's clock rises by
+# 0.3 V in one step of 1.5 ps; Newton fails across that step and ngspice does not
+# recover at any smaller one. At 1 ps the detector bench's sweep ran through at
+# every offset, with the default charge tolerance.
+set loop_max_step [dict get {tt 1.5e-12 ss_hot 1.5e-12 ff_cold 1e-12} $corner]
+
 # The operating point of idle tri-states and held latches rests on leakage alone and
 # often fails, so every run starts from zero with the supply ramped, then the clock.
 set clock_start 250e-12
@@ -61,13 +71,15 @@ proc figure {output name} {
 }
 
 # parts table
-set table [table::measure table $vdd $max_step]
-table::write table.csv $table $corner
+set coarse_top [expr {$mode eq "loop" ? $loop_coarse_top : 15}]
+set partial [expr {$coarse_top < 15 ? "--partial" : ""}]
+set table [table::measure table $vdd $max_step "" $coarse_top]
+table::write table.csv $table $corner $coarse_top
 set table_cpu [expr {[spice::cpu_seconds] - $cpu_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 
 # the model's step run picks the preset and U that the transistor loop starts from
-set step [model step --table table.csv --trace model_step.csv]
+set step [model step --table table.csv --trace model_step.csv {*}$partial]
 if {![regexp {from preset L (\d+) with U (\d+), line ([0-9.]+) ps} $step -> preset radix preset_line]} {
     error "loop: the model's step run printed no preset"
 }
@@ -115,9 +127,9 @@ proc code_monitor {radix} {
 }
 
 # closed loop: every analog block on transistors, the logic in Icarus
-proc transistor_deck {preset radix packed stop {until_move 0}} {
-    global root period clock_start max_step names logic_order digital vdd
-    set defines [expr {$until_move ? "-DKS_STOP_AT_MOVE" : ""}]
+proc transistor_deck {preset radix packed stop {boot 0}} {
+    global root period clock_start loop_max_step names logic_order digital vdd
+    set defines [expr {$boot ? "-DKS_BOOT_TRACK" : ""}]
     exec iverilog -g2012 -s ks_loop_cosim -o ks_loop.vvp {*}$defines \
         -DKS_PRESET_L=$preset -DKS_PRESET_U=$radix -DKS_PRESET_CODE=29'h[format %X $packed] \
         [file join $root benches ks_loop_cosim.sv] {*}[glob [file join $root rtl *.sv]] 2>@1
@@ -141,7 +153,7 @@ proc transistor_deck {preset radix packed stop {until_move 0}} {
     lappend deck "adac \[[join $digital] d_locked d_lost d_held\] \[[join $logic_order] locked lost held\] to_analog"
     lappend deck ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p"
     lappend deck [code_monitor $radix]
-    lappend deck ".tran 1p $stop 0 $max_step uic"
+    lappend deck ".tran 1p $stop 0 $loop_max_step uic"
     lappend deck ".control" "option method=trap" \
         "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
         "wrdata loop.wave v(xtop.ck_slave) v(xtop.ck_line) v(xtop.slave_out) v(ck_div) v(locked) v(lost) v(held) v(lcode) i(vsup)" \
@@ -300,7 +312,7 @@ if {!$two_run} {
     }
 } else {
     # plant memory of the behavioural line, from this corner's table
-    model mem --table table.csv --out plant.mem
+    model mem --table table.csv --out plant.mem {*}$partial
     lassign [code::split $preset $radix] coarse x
     lassign [table::raw_of $coarse $x] raw_coarse raw_step raw_loads raw_half
     set table_index [expr {(($raw_coarse * 8 + $raw_step) * 17 + $raw_loads) * 2 + $raw_half}]
@@ -378,17 +390,20 @@ if {!$two_run} {
     }
     set start_code [tcl::mathfunc::max {*}$lock_codes]
     set start_bits [code::bits {*}[code::split $start_code $radix]]
-    set reference_stop [expr {$first_div + (8 + $reference_cycles) * 4 * $period}]
+    # The controller boots on a clock of its own before the run's first ck_div edge,
+    # so its first window takes the samples of the first three ck_div edges and its
+    # first decision falls in the fourth cycle. The run ends after ten ck_div cycles,
+    # from the settling run's first ck_div edge.
+    set reference_stop [expr {$first_div + $reference_cycles * 4 * $period + $period / 2}]
     set reference_start [spice::cpu_seconds]
-    # The reference runs are at the fast and slow corners, where the sampler's nodes
-    # carry the least charge against chgtol, so they take the finer tolerance at once.
-    # The run ends one ck_div cycle after the first move of L, the correction it has
-    # to show, and at reference_stop at the latest.
-    spice::run loop [spice::finer [transistor_deck $start_code $radix [code::packed $start_bits] $reference_stop 1] ""]
+    spice::run loop [transistor_deck $start_code $radix [code::packed $start_bits] $reference_stop 1]
     set reference_cpu [expr {[spice::cpu_seconds] - $reference_start}]
     set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply}]
     set time [dict get $wave time]
     set end [lindex $time end]
+    if {$end < $reference_stop - $period} {
+        error [format "loop: the reference run ended at %.2f ns, before its ten ck_div cycles" [expr {$end * 1e9}]]
+    }
     set input_edges [measure::crossings $time [dict get $wave ck_slave] $level rise]
     set line_edges [measure::crossings $time [dict get $wave ck_line] $level rise]
     set slave_edges [measure::crossings $time [dict get $wave slave_out] $level rise]
@@ -406,11 +421,11 @@ if {!$two_run} {
         error "loop: the reference run made no move before it ended at [format %.2f [expr {$end * 1e9}]] ns"
     }
     set line_pairs [measure::nearest_delays $input_edges $line_edges $period]
-    set error_before [expr {[measure::mean_delay $line_pairs [expr {$moved_at - 16 * $period}] $moved_at] - $period}]
+    set error_before [expr {[measure::mean_delay $line_pairs [expr {max($settled, $moved_at - 16 * $period)}] $moved_at] - $period}]
     set right [expr {($error_before > 0 && $move < 0) || ($error_before < 0 && $move > 0)}]
-    puts [format "loop: reference run from L %d, line %+.3f ps before the first move, which went %s" \
-              $start_code [expr {$error_before * 1e12}] [expr {$move < 0 ? "down" : "up"}]]
-    set count_right [expr {abs($counted - $expected) <= 1}]
+    puts [format "loop: reference run from L %d, line %+.3f ps before the first move at %.2f ns, which went %s" \
+              $start_code [expr {$error_before * 1e12}] [expr {$moved_at * 1e9}] [expr {$move < 0 ? "down" : "up"}]]
+    set count_right [expr {abs($counted - $expected) <= 1 && $counted >= $reference_cycles}]
     puts "reference_correction_right = $right"
     puts "reference_count_right = $count_right"
     set slave_pairs [measure::delays $input_edges $slave_edges]

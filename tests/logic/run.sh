@@ -60,15 +60,15 @@ if build "$work/reset.vvp" tb_ks_reset "$root"/rtl/*.sv "$here/tb_ks_reset.sv"; 
   run reset_seed2 "$work/reset.vvp" +seed=2
 fi
 
-# the loop bench's co-simulation wrapper: stop flag of the reference run, and held
-wrapper="-DKS_PRESET_L=191 -DKS_PRESET_U=41 -DKS_PRESET_CODE=29'h8023FFF"
-if build "$work/stop_flag.vvp" tb_ks_stop_flag -DKS_STOP_AT_MOVE $wrapper "$root"/rtl/*.sv \
-    "$root/benches/ks_loop_cosim.sv" "$here/tb_ks_stop_flag.sv"; then
-  run stop_flag "$work/stop_flag.vvp"
+# the loop bench's co-simulation wrapper: boot of the reference run, and the full loop's start
+wrapper="-DKS_PRESET_L=191 -DKS_PRESET_U=41 -DKS_PRESET_CODE=29'h8023FFF -DKS_DOWN_CODE=29'h8023FFE"
+if build "$work/boot.vvp" tb_ks_boot -DKS_BOOT_TRACK -DKS_FIRST_MOVE=4 $wrapper "$root"/rtl/*.sv \
+    "$root/benches/ks_loop_cosim.sv" "$here/tb_ks_boot.sv"; then
+  run boot "$work/boot.vvp"
 fi
-if build "$work/held_flag.vvp" tb_ks_stop_flag $wrapper "$root"/rtl/*.sv \
-    "$root/benches/ks_loop_cosim.sv" "$here/tb_ks_stop_flag.sv"; then
-  run held_flag "$work/held_flag.vvp"
+if build "$work/no_boot.vvp" tb_ks_boot -DKS_FIRST_MOVE=15 $wrapper "$root"/rtl/*.sv \
+    "$root/benches/ks_loop_cosim.sv" "$here/tb_ks_boot.sv"; then
+  run no_boot "$work/no_boot.vvp"
 fi
 
 # conformance: the Python mirror and the RTL on the same sample files, edge by edge
