@@ -7,6 +7,10 @@ source [file join $root benches lib code.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib table.tcl]
 
+set part [lindex $argv 0]
+if {[llength $argv] != 1 || $part ni {ripple floor}} {
+    error "supply: the argument must be ripple or floor, not $argv"
+}
 foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
         error "supply: \$$name is not set"
@@ -25,7 +29,9 @@ set clock_start 250e-12
 set ripple_pp 20e-3
 set ripple_frequency 100e6
 set settle 2e-9
-set window 20e-9
+# One ripple period holds 32 input cycles exactly, so a longer window only
+# repeats the same ripple phases.
+set window 10e-9
 set stop [expr {$settle + $window + $period}]
 
 # lock code
@@ -97,6 +103,7 @@ proc deck {name amplitude} {
     lappend deck "cwire1 tap1 0 {1f*cfac*wire}"
     lappend deck "xnext tap1 next vdd 0 ks_instage"
     lappend deck "cnext next 0 {0.15f*cfac*wire}"
+    lappend deck {*}[spice::stage_load next]
 
     # detector data input
     # The data branch sees the detector's wire and input stage. The sampler lies
@@ -104,6 +111,7 @@ proc deck {name amplitude} {
     lappend deck "cdata ck_data 0 {1f*cfac*wire}"
     lappend deck "xdata ck_data data_in vdd 0 ks_instage"
     lappend deck "cdata_in data_in 0 {0.15f*cfac*wire}"
+    lappend deck {*}[spice::stage_load data_in]
 
     lappend deck "xslave ck_slave slave_out strobe tap1 stable 0 0 [join $slave_code] vdd 0 ks_slave"
 
@@ -174,29 +182,46 @@ proc analyse {name} {
     return $result
 }
 
-# quiet run first, as the floor of the measurement
-set cpu_quiet [spice::run quiet [deck quiet 0]]
-set quiet [analyse quiet]
+# The quiet run is the floor of the measurement. It runs outside CI (make
+# supply-floor), which records its figures in doc/supply_floor.csv.
+if {$part eq "floor"} {
+    set cpu_quiet [spice::run quiet [deck quiet 0]]
+    set quiet [analyse quiet]
+    puts [format "supply: quiet run, %d cycles from %.1f to %.1f ns, one strobe edge each" \
+              [dict get $quiet cycles] [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    foreach {stage input output} $stages {
+        lassign [dict get $quiet stage $stage] mean pp
+        puts [format "quiet_${stage}_pp_ps = %.3f" [expr {$pp * 1e12}]]
+    }
+    puts [format "quiet_pp_ps = %.3f" [expr {[dict get $quiet pp] * 1e12}]]
+    puts [format "quiet_delay_ps = %.2f" [expr {[dict get $quiet mean] * 1e12}]]
+    puts [format "quiet_strobe_high_min_ps = %.2f" [expr {[dict get $quiet high] * 1e12}]]
+    puts [format "quiet_strobe_low_min_ps = %.2f" [expr {[dict get $quiet low] * 1e12}]]
+    puts [format "quiet_cpu_s = %.0f" $cpu_quiet]
+    puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
+    exit 0
+}
+
 set cpu_ripple [spice::run ripple [deck ripple [expr {$ripple_pp / 2}]]]
 set ripple [analyse ripple]
 
-puts [format "supply: %d cycles from %.1f to %.1f ns, one strobe edge each in both runs; the source is ideal, so the input edge has no jitter" \
+puts [format "supply: %d cycles from %.1f to %.1f ns, one strobe edge each; the source is ideal, so the input edge has no jitter" \
           [dict get $ripple cycles] [expr {$from * 1e9}] [expr {$to * 1e9}]]
 puts [format "supply: supply at the edges %.2f mV pp with ripple" [expr {[dict get $ripple supply_pp] * 1e3}]]
-puts [format "supply: %-8s %9s %9s %9s %11s" stage "mean ps" "pp ps" "quiet pp" "ps per mV"]
+puts [format "supply: %-8s %9s %9s %11s" stage "mean ps" "pp ps" "ps per mV"]
 set supplies [dict get $ripple supplies]
 foreach {stage input output} $stages {
     lassign [dict get $ripple stage $stage] mean pp delays
     set sensitivity [expr {[measure::slope $supplies $delays] * 1e9}]
     set stage_sensitivity($stage) $sensitivity
-    puts [format "supply: %-8s %9.2f %9.3f %9.3f %11.4f" $stage [expr {$mean * 1e12}] [expr {$pp * 1e12}] \
-              [expr {[lindex [dict get $quiet stage $stage] 1] * 1e12}] $sensitivity]
+    puts [format "supply: %-8s %9.2f %9.3f %11.4f" $stage [expr {$mean * 1e12}] [expr {$pp * 1e12}] $sensitivity]
 }
 set sensitivity [expr {[measure::slope $supplies [dict get $ripple delays]] * 1e9}]
 
 # What the linear fit leaves is the ripple's nonlinear part and the error of
-# interpolating an edge that moves across the time grid. The quiet run cannot show
-# the second, since its edges fall on the same time points every cycle.
+# interpolating an edge that moves across the time grid. The quiet run (make
+# supply-floor) cannot show the second, since its edges fall on the same time
+# points every cycle.
 set mean_supply 0.0
 foreach v $supplies {
     set mean_supply [expr {$mean_supply + $v / [llength $supplies]}]
@@ -209,17 +234,14 @@ puts [format "supply: %.3f ps pp left by the linear fit of delay to supply" \
           [expr {([tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]) * 1e12}]]
 
 puts [format "jitter_pp_ps = %.3f" [expr {[dict get $ripple pp] * 1e12}]]
-puts [format "quiet_pp_ps = %.3f" [expr {[dict get $quiet pp] * 1e12}]]
 puts [format "mean_delay_ps = %.2f" [expr {[dict get $ripple mean] * 1e12}]]
-puts [format "quiet_delay_ps = %.2f" [expr {[dict get $quiet mean] * 1e12}]]
 puts [format "sensitivity_ps_per_mv = %.4f" $sensitivity]
 foreach {stage input output} $stages {
     puts [format "${stage}_ps_per_mv = %.4f" $stage_sensitivity($stage)]
 }
-puts [format "strobe_high_min_ps = %.2f" [expr {min([dict get $quiet high], [dict get $ripple high]) * 1e12}]]
-puts [format "strobe_low_min_ps = %.2f" [expr {min([dict get $quiet low], [dict get $ripple low]) * 1e12}]]
+puts [format "strobe_high_min_ps = %.2f" [expr {[dict get $ripple high] * 1e12}]]
+puts [format "strobe_low_min_ps = %.2f" [expr {[dict get $ripple low] * 1e12}]]
 puts [format "cycles = %d" [dict get $ripple cycles]]
 puts [format "lock_code = %d" $lock_l]
-puts [format "quiet_cpu_s = %.0f" $cpu_quiet]
 puts [format "ripple_cpu_s = %.0f" $cpu_ripple]
 puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
