@@ -5,6 +5,8 @@ namespace eval noise {
     variable max_step 1.5e-12
     variable charge 40
     variable probe_cycles 5
+    # copies of the path that take the kicks in turn, beside the reference copy
+    variable kicked_copies 3
     variable supply_step 10
     variable supply_period 1000e-12
     variable supply_codes {{0 0 0 0} {4 0 0 0} {8 0 0 0} {12 0 0 0}}
@@ -97,8 +99,8 @@ proc noise::devices {vdd} {
 }
 
 # slave path: input buffer, one segment at the code, output buffer into the strobe
-# tree, and an identical copy without kicks that shares every time point
-proc noise::path_deck {title code vdd stop extra probes} {
+# tree, in the copies of suffixes, all sharing every time point
+proc noise::path_deck {title code vdd stop extra probes suffixes} {
     variable clock_start
     variable period
     variable max_step
@@ -106,7 +108,7 @@ proc noise::path_deck {title code vdd stop extra probes} {
     lappend deck [spice::include analog/spice/ks_segment.sp]
     lappend deck [spice::supply]
     lappend deck "vck src 0 pulse(0 {vdd} $clock_start 25p 25p [expr {$period / 2 - 25e-12}] $period)"
-    foreach suffix {"" _ref} {
+    foreach suffix $suffixes {
         lappend deck "rsrc$suffix src ck_in$suffix 50"
         lappend deck "xinbuf$suffix ck_in$suffix ck_buf$suffix vdd 0 ks_inbuf"
         lappend deck "xbranch$suffix ck_buf$suffix ck_master$suffix ck_slave$suffix ck_data$suffix vdd 0 ks_branch"
@@ -166,6 +168,7 @@ proc noise::estimate {corner vdd code out} {
     variable probe_cycles
     variable charge
     variable models
+    variable kicked_copies
     global env
     set cpu 0
 
@@ -183,19 +186,26 @@ proc noise::estimate {corner vdd code out} {
         lappend probes "v([lindex [split $row ,] 0])"
     }
     set stop [expr {$clock_start + ($probe_cycles + 0.9) * $period}]
-    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes]]}]
+    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {"" _ref}]]}]
 
-    # kicks, one a cycle after the probe's cycles
+    # kicks after the probe's cycles, one a cycle in each kicked copy
     set first [expr {$probe_cycles + 1}]
     noise::python noise-plan --probe probe.wave --nodes nodes.csv --vdd $vdd --period $period \
         --probe-cycle [expr {$probe_cycles - 1}] --first-cycle $first --charge $charge \
-        --include kicks.inc --plan kicks.csv
+        --copies $kicked_copies --include kicks.inc --plan kicks.csv
     set handle [open kicks.csv]
     set last [lindex [split [lindex [split [string trim [read $handle]] \n] end] ,] 0]
     close $handle
     set stop [expr {$clock_start + ($last + 1.9) * $period}]
-    set deck [noise::path_deck kicks $code $vdd $stop [list ".include [file normalize kicks.inc]"] \
-                  {v(src) v(strobe) v(strobe_ref)}]
+    set suffixes {""}
+    set probes {v(src) v(strobe)}
+    for {set copy 1} {$copy < $kicked_copies} {incr copy} {
+        lappend suffixes _k$copy
+        lappend probes v(strobe_k$copy)
+    }
+    lappend suffixes _ref
+    lappend probes v(strobe_ref)
+    set deck [noise::path_deck kicks $code $vdd $stop [list ".include [file normalize kicks.inc]"] $probes $suffixes]
     set cpu [expr {$cpu + [spice::run kicks $deck]}]
 
     # combination

@@ -44,7 +44,7 @@ def noise_plan_command(arguments):
     first = source_edges[0]
     edge = source_edges[arguments.probe_cycle]
     plan = noise.plan_kicks(time, columns[2:], names, arguments.vdd, arguments.period, edge,
-                            arguments.first_cycle, arguments.charge)
+                            arguments.first_cycle, arguments.charge, arguments.copies)
 
     def edge_of(cycle):
         return first + cycle * arguments.period
@@ -52,23 +52,26 @@ def noise_plan_command(arguments):
     with open(arguments.include, "w") as handle:
         handle.write("\n".join(noise.kick_lines(plan, edge_of)) + "\n")
     with open(arguments.plan, "w") as handle:
-        handle.write("cycle,edge_s,node,offset_ps,time_s,charge_ac\n")
+        handle.write("cycle,copy,edge_s,node,offset_ps,time_s,charge_ac\n")
         for kick in plan:
-            handle.write(f"{kick['cycle']},{edge_of(kick['cycle']):.6e},{kick['node']},"
+            handle.write(f"{kick['cycle']},{kick['copy']},{edge_of(kick['cycle']):.6e},{kick['node']},"
                          f"{kick['offset_ps']:.4f},{kick['time']:.6e},{kick['charge_ac']}\n")
-    print(f"noise: {len(plan)} cycles planned, last {plan[-1]['cycle']}")
+    print(f"noise: {len(plan)} kicks and quiet cycles planned in {arguments.copies} copies, "
+          f"last cycle {plan[-1]['cycle']}")
 
 
 def noise_combine_command(arguments):
     nodes = noise.data_rows(arguments.nodes, NODE_HEADER)
     plan = []
-    for row in noise.data_rows(arguments.plan, ["cycle", "edge_s", "node", "offset_ps", "time_s", "charge_ac"]):
-        plan.append({"cycle": int(row["cycle"]), "edge": float(row["edge_s"]), "node": row["node"],
-                     "offset_ps": float(row["offset_ps"]), "time": float(row["time_s"]),
+    for row in noise.data_rows(arguments.plan, ["cycle", "copy", "edge_s", "node", "offset_ps", "time_s",
+                                                "charge_ac"]):
+        plan.append({"cycle": int(row["cycle"]), "copy": int(row["copy"]), "edge": float(row["edge_s"]),
+                     "node": row["node"], "offset_ps": float(row["offset_ps"]), "time": float(row["time_s"]),
                      "charge_ac": float(row["charge_ac"])})
     edges = {kick["cycle"]: kick["edge"] for kick in plan}
-    time, (source, output, reference) = noise.read_wrdata(arguments.kicks, 3)
-    shifts, baseline = noise.kick_shifts(time, source, output, reference, arguments.vdd, plan,
+    copies = max(kick["copy"] for kick in plan) + 1
+    time, columns = noise.read_wrdata(arguments.kicks, copies + 2)
+    shifts, baseline = noise.kick_shifts(time, columns[0], columns[1:-1], columns[-1], arguments.vdd, plan,
                                          edges.__getitem__, arguments.period)
     print(f"noise: the copies differ by {baseline:.2f} fs without a kick")
     device_psd = {}
@@ -167,6 +170,7 @@ def parser():
     plan.add_argument("--probe-cycle", type=int, required=True)
     plan.add_argument("--first-cycle", type=int, required=True)
     plan.add_argument("--charge", type=float, required=True, help="aC a kick")
+    plan.add_argument("--copies", type=int, default=1, help="kicked copies of the path, which take the kicks in turn")
     plan.add_argument("--include", required=True)
     plan.add_argument("--plan", required=True)
     plan.set_defaults(handler=noise_plan_command)

@@ -215,19 +215,33 @@ KICK_WIDTH = 1e-12
 REFERENCE_CYCLES = 2
 
 
-def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac):
-    plan = [{"cycle": first_cycle + k, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
+# node of a copy of the path: copy 0 is the path itself, copy k the one whose
+# instances and nets carry the suffix _k<k>
+def copy_node(name, copy):
+    if copy == 0:
+        return name
+    first, dot, rest = name.partition(".")
+    return f"{first}_k{copy}{dot}{rest}"
+
+
+# Every kick gets a cycle of its own in one of the kicked copies; the copies take
+# the kicks in turn, so a cycle holds up to one kick a copy.
+def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac, copies=1):
+    if copies < 1:
+        raise NoiseError(f"{copies} kicked copies; at least one is needed")
+    plan = [{"cycle": first_cycle + k, "copy": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
             for k in range(REFERENCE_CYCLES)]
-    cycle = first_cycle + REFERENCE_CYCLES
+    count = 0
     for name, values in zip(names, probe_columns):
         found = edge_times(probe_time, values, vdd, edge, edge + 0.75 * period)
         if found is None:
             raise NoiseError(f"node {name} does not switch after the input edge at {edge * 1e9:.3f} ns")
         middle, transition, _ = found
         for offset in KICK_OFFSETS:
-            plan.append({"cycle": cycle, "node": name, "offset_ps": offset * transition * 1e12,
+            plan.append({"cycle": first_cycle + REFERENCE_CYCLES + count // copies, "copy": count % copies,
+                         "node": name, "offset_ps": offset * transition * 1e12,
                          "time": middle - edge + offset * transition, "charge_ac": charge_ac})
-            cycle += 1
+            count += 1
     return plan
 
 
@@ -243,22 +257,27 @@ def kick_lines(plan, edge_of_cycle):
         # so one source with many kicks lost some of them; a source a kick keeps each
         points = [(0.0, 0.0), (start, 0.0), (start + KICK_WIDTH / 2, peak), (start + KICK_WIDTH, 0.0)]
         text = " ".join(f"{t:.9e} {value:.6e}" for t, value in points)
-        lines.append(f"ikick{index} 0 {kick['node']} pwl({text})")
+        lines.append(f"ikick{index} 0 {copy_node(kick['node'], kick['copy'])} pwl({text})")
     return lines
 
 
-def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, period):
+# shifts of the strobe of each kicked copy against the reference copy; outputs holds
+# the strobe of every kicked copy, copy 0 first
+def kick_shifts(time, source, outputs, reference, vdd, plan, edge_of_cycle, period):
     source_edges = crossings(time, source, vdd / 2, True)
-    output_edges = crossings(time, output, vdd / 2, True)
+    output_edges = [crossings(time, output, vdd / 2, True) for output in outputs]
     reference_edges = crossings(time, reference, vdd / 2, True)
+    for kick in plan:
+        if not 0 <= kick["copy"] < len(outputs):
+            raise NoiseError(f"the plan kicks copy {kick['copy']}, but the run has {len(outputs)} kicked copies")
 
-    def difference(cycle):
+    def difference(cycle, copy):
         edge = edge_of_cycle(cycle)
         near = source_edges[np.abs(source_edges - edge) < 0.25 * period]
         if near.size != 1:
             raise NoiseError(f"cycle {cycle}: {near.size} input edges near {edge * 1e9:.3f} ns")
         found = []
-        for edges in (output_edges, reference_edges):
+        for edges in (output_edges[copy], reference_edges):
             out = edges[(edges > near[0]) & (edges < near[0] + period)]
             if out.size != 1:
                 raise NoiseError(f"cycle {cycle}: {out.size} output edges in one period")
@@ -272,15 +291,15 @@ def kick_shifts(time, source, output, reference, vdd, plan, edge_of_cycle, perio
                 raise NoiseError(f"the kick on {kick['node']} at {peak * 1e9:.4f} ns has no time point "
                                  "at its peak, so its charge is unknown")
 
-    # both copies share every time point, so the integration error of a cycle whose
-    # steps a kick has moved cancels between them
-    baselines = np.array([difference(kick["cycle"]) for kick in plan if not kick["node"]])
-    if baselines.size < 2:
+    # every copy shares every time point, so the integration error of a cycle whose
+    # steps a kick has moved cancels against the reference
+    quiet = [kick["cycle"] for kick in plan if not kick["node"]]
+    if len(quiet) < 2:
         raise NoiseError("fewer than two cycles without a kick")
-    baseline = float(np.mean(baselines))
-    shifts = [dict(kick, shift_fs=(difference(kick["cycle"]) - baseline) * 1e15)
+    baselines = [float(np.mean([difference(cycle, copy) for cycle in quiet])) for copy in range(len(outputs))]
+    shifts = [dict(kick, shift_fs=(difference(kick["cycle"], kick["copy"]) - baselines[kick["copy"]]) * 1e15)
               for kick in plan if kick["node"]]
-    return shifts, baseline * 1e15
+    return shifts, max(baselines, key=abs) * 1e15
 
 
 def subckt_devices(text, name):

@@ -168,11 +168,11 @@ def kick_run(shift_s, baseline_s=0.0, lose_peak=False):
 
     late = np.zeros_like(time)
     late[(time > 2 * period) & (time < 3 * period)] = shift_s
-    plan = [{"cycle": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
-            {"cycle": 1, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
-            {"cycle": 2, "node": "n0", "offset_ps": 0.0, "time": 40e-12 + (0.06e-12 if lose_peak else 0),
-             "charge_ac": 40.0}]
-    return time, wave(10e-12), wave(110e-12 + baseline_s + late), wave(110e-12), plan, period
+    plan = [{"cycle": 0, "copy": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
+            {"cycle": 1, "copy": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0},
+            {"cycle": 2, "copy": 0, "node": "n0", "offset_ps": 0.0,
+             "time": 40e-12 + (0.06e-12 if lose_peak else 0), "charge_ac": 40.0}]
+    return time, wave(10e-12), [wave(110e-12 + baseline_s + late)], wave(110e-12), plan, period
 
 
 def edge_of(cycle):
@@ -187,6 +187,43 @@ class Kicks(unittest.TestCase):
         self.assertAlmostEqual(baseline, 20.0, delta=1.0)
         self.assertAlmostEqual(shifts[0]["shift_fs"], 150.0, delta=1.0)
 
+    def test_copies_kicked_in_one_cycle(self):
+        time, source, outputs, reference, plan, period = kick_run(150e-15, baseline_s=20e-15)
+        second = 0.35 * (1 - np.cos(2 * np.pi * (time - 110e-12 + 5e-15
+                                                 - 40e-15 * ((time > 2 * period) & (time < 3 * period))) / period))
+        plan.append({"cycle": 2, "copy": 1, "node": "n1", "offset_ps": 0.0, "time": 40e-12, "charge_ac": 40.0})
+        shifts, baseline = noise.kick_shifts(time, source, outputs + [second], reference, 0.7, plan,
+                                             edge_of, period)
+        self.assertAlmostEqual(baseline, 20.0, delta=1.0)
+        self.assertEqual([kick["node"] for kick in shifts], ["n0", "n1"])
+        self.assertAlmostEqual(shifts[0]["shift_fs"], 150.0, delta=1.0)
+        self.assertAlmostEqual(shifts[1]["shift_fs"], 40.0, delta=1.0)
+
+    def test_kick_in_a_missing_copy_fails(self):
+        time, source, outputs, reference, plan, period = kick_run(150e-15)
+        plan[-1]["copy"] = 1
+        with self.assertRaisesRegex(noise.NoiseError, "1 kicked copies"):
+            noise.kick_shifts(time, source, outputs, reference, 0.7, plan, edge_of, period)
+
+    def test_copy_nodes(self):
+        self.assertEqual(noise.copy_node("xseg.xu1.m", 0), "xseg.xu1.m")
+        self.assertEqual(noise.copy_node("xseg.xu1.m", 2), "xseg_k2.xu1.m")
+        self.assertEqual(noise.copy_node("ck_buf", 3), "ck_buf_k3")
+
+    def test_plan_in_copies(self):
+        time = np.arange(0, 400e-12, 0.5e-12)
+        node = np.clip((time - 150e-12) / 10e-12 + 0.5, 0, 1) * 0.7
+        plan = noise.plan_kicks(time, [node, node], ["xseg.n0", "xout.m1"], 0.7, 312.5e-12, 100e-12, 6, 40.0, 3)
+        kicks = [kick for kick in plan if kick["node"]]
+        self.assertEqual(len(kicks), 2 * len(noise.KICK_OFFSETS))
+        self.assertEqual([(kick["cycle"], kick["copy"]) for kick in kicks[:4]], [(8, 0), (8, 1), (8, 2), (9, 0)])
+        self.assertEqual(kicks[-1]["cycle"], 8 + (2 * len(noise.KICK_OFFSETS) - 1) // 3)
+        lines = noise.kick_lines(plan, lambda cycle: cycle * 312.5e-12)
+        self.assertIn(" 0 xseg_k1.n0 pwl(", lines[1])
+        self.assertIn(" 0 xout_k1.m1 pwl(", lines[-1])
+        with self.assertRaisesRegex(noise.NoiseError, "at least one"):
+            noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0, 0)
+
     def test_kick_without_a_time_point_fails(self):
         time, source, output, reference, plan, period = kick_run(150e-15, lose_peak=True)
         with self.assertRaisesRegex(noise.NoiseError, "no time point"):
@@ -194,7 +231,7 @@ class Kicks(unittest.TestCase):
 
     def test_lost_output_edge_fails(self):
         time, source, output, reference, plan, period = kick_run(150e-15)
-        output[(time > 600e-12) & (time < 1100e-12)] = 0.1
+        output[0][(time > 600e-12) & (time < 1100e-12)] = 0.1
         with self.assertRaisesRegex(noise.NoiseError, "output edges"):
             noise.kick_shifts(time, source, output, reference, 0.7, plan, edge_of, period)
 
