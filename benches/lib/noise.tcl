@@ -63,6 +63,7 @@ proc noise::sensitivity {corner vdd out} {
         lappend deck "cout_$copy out_$copy 0 {1f*cfac*wire}"
         lappend deck "xload_$copy out_$copy load_$copy vdd_$copy 0 ks_instage"
         lappend deck "cload_$copy load_$copy 0 {0.15f*cfac*wire}"
+        lappend deck {*}[spice::stage_load load_$copy vdd_$copy]
         lappend probes v(buf_$copy) v(out_$copy)
     }
     set stop [expr {$clock_start + ([llength $supply_codes] + 1.6) * $supply_period}]
@@ -118,6 +119,7 @@ proc noise::path_deck {title code vdd stop extra probes suffixes} {
         foreach branch {ck_master ck_data} {
             lappend deck "xload_$branch$suffix $branch$suffix load_$branch$suffix vdd 0 ks_instage"
             lappend deck "cload_$branch$suffix load_$branch$suffix 0 {0.15f*cfac*wire}"
+            lappend deck {*}[spice::stage_load load_$branch$suffix]
         }
         lappend deck "xseg$suffix ck_slave$suffix seg_out$suffix [spice::segment_ports {}] vdd 0 ks_segment"
         lappend deck "cout$suffix seg_out$suffix 0 {1f*cfac*wire}"

@@ -36,8 +36,8 @@ proc spice::supply {} {
 # a unit's gate on the output of a bench's own load stage
 # Left bare, with only its own drains, an slvt output rings from point to point
 # under trap, and at ff_cold such a net stopped the table run with a collapsed step.
-proc spice::stage_load {node} {
-    return [list "x${node}_unit $node ${node}_unit vdd 0 ks_unit" "c${node}_unit ${node}_unit 0 {0.15f*cfac*wire}"]
+proc spice::stage_load {node {supply vdd}} {
+    return [list "x${node}_unit $node ${node}_unit $supply 0 ks_unit" "c${node}_unit ${node}_unit 0 {0.15f*cfac*wire}"]
 }
 
 proc spice::segment_ports {prefix} {
