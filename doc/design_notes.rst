@@ -199,6 +199,34 @@ Refinement pair across two step carries
 The loop at ff_cold
    The full loop at ff_cold collapsed at 0.61 ns at 1.5 ps, and its retry with ``chgtol`` at 1e-16 C was cut at 50 ns, while the model put lock 56.25 ns after the first ``ck_div`` edge: the run could not lock inside the bench's time. A corner other than tt now takes the two-run form when the model's lock time, the start and one window come to more than 50 ns (62.8 ns at ff_cold, 44.0 ns at ss_hot). The reference run on transistors takes the finer tolerance from the start; at 1.5 ps it ran at about 85 CPU seconds a simulated nanosecond, so it now ends one ``ck_div`` cycle after the first move of L (a flag of the co-simulation wrapper, compiled in for that run only) instead of after ten windows. The first search for that move read the code monitor's start from 0 as a move down; it now counts a move only after the monitor has stood at the start code.
 
+Collapsed time steps without the finer tolerance
+   At ff_cold the table run stopped at 2.34 ns and named ``window_load1``. The net that ran away was ``next_load``, the output of the bench's own load stage behind the next segment: an slvt stage whose only load was 0.12 fF of wire, which went from 0.78 to 0.46 V in one accepted step, after which Newton failed at every smaller step. With the gate of a unit on that net the whole table run at ff_cold went through at the default charge tolerance (232 s, against 339 s for the collapse and the retry at 1e-16 C). The same gate now sits on the other load stages that stopped a run at ff_cold: the supply bench's two, behind the master segment and on the detector's data input (its ripple run stopped at 0.52 ns), and those of the noise estimate's probe and kick runs (0.45 ns) and of its supply-sensitivity run (0.92 ns) in bench ``model``. Each of those runs went through at the default tolerance with it.
+
+   The loop's reference run at ff_cold stopped at 0.61 ns, at the first sampling instant, with nothing bare near it. ``benches/detector.sp`` at ff_cold, taken to its first sampling instant at 21 line offsets from −2 to +2 ps, stopped in 8 of 21 at 1.5 ps. At the stop the sampler's ``clk`` rises by 0.3 V in one step while ``tail`` falls by 0.3 V and ``xn`` stands 0.1 V above the supply. Newton fails across that step, and from then on it failed at every smaller step down to 2e-24 s, with backward Euler and with gear as well, so the run cannot recover. Changes to the sampler and its loads only moved the stops: 0.3 fF more on ``xn`` and ``xp`` left 4 of 21, on ``tail`` 3, on ``outp`` and ``outn`` 6, on ``clk`` 5, the sampler without its trim 11 and without its precharge 6. ``itl4`` at 100, ``gmin``, ``reltol`` at 3e-4 and KLU left 7 or 8, and a truncation-error watch on the voltages of the sampler's nodes alone (a copy of each node into 100 fF) 2 to 3. A maximum step of 1.25 ps or 1 ps left none, and at 1 ps the detector bench's whole sweep (41 runs of 2.85 ns, eight sampling instants each) ran through. At tt and ss_hot all 21 ran through at 1.5 ps and at 2 ps. The sampler carries the specified wire on every net, and its fast regeneration is what its offset and resolving time need, so the design is not the cause. The transistor runs of bench ``loop`` therefore take a maximum step of 1 ps at ff_cold, where the global tolerance of 1e-16 C had tightened the step at every node of the circuit. The reference run at ff_cold then ran through at 43 CPU seconds a simulated nanosecond, against 112 at 1e-16 C. ``benches/detector.sp`` no longer sets the tolerance, and its last sweep takes the loop's step of the corner. At ff_cold it gives an offset of +0.37 ps and a resolving time of 13.8 and 18.8 ps within 0.04 ps of the threshold, and its sweep at 1 ps went through in 41 of 41 runs.
+
+Ten reference cycles
+   The reference run of the two-run form ran until one ``ck_div`` cycle after the first move of L, about 19 ns at ff_cold, because the controller first spends eleven ``ck_div`` cycles in the reset synchroniser and in loading the preset (C = 4). The co-simulation wrapper of the reference run now boots the controller on a clock of its own at time 0, through the same reset and load, and hands it ``ck_div`` once it tracks. Its first window therefore takes the samples of the run's first three ``ck_div`` edges, and the first decision falls in the fourth cycle. The controller itself is unchanged. The run ends after ten ``ck_div`` cycles from the first edge. At ff_cold (``signoff sim``) it started from L 201 with the line 1.217 ps long, moved down at 4.08 ns and again at 9.08 ns, counted eleven ``ck_div`` edges for 41 input edges, and took 556 s of CPU against 2,500 s before.
+
+Partial segment table for the loop
+   The loop reads the segment table only around the 3.2 GHz lock code, which lies at C = 4 or below at every corner, and at rows 0 and 4 of the coarse part and the first and last fine rows for U. Bench ``loop`` measures coarse rows 0 to 5 and steps 0 and 1 with every load and the half load, 26 rows of 42, and the model accepts such a table where it is told (``--partial``). Its step run refuses a code outside the table and a preset in the top coarse row, and the behavioural line of the settling run stops on such a code. At ff_cold the table took 138 s of CPU against 339 s before.
+
+Maximum step of 2 ps
+   The full loop at tt was run once at a maximum step of 2 ps and compared with the same bench at 1.5 ps (``signoff sim``, the same table and preset L 135 with U 46). At 2 ps every code gave a line 1.03 ps longer (4.900 against 3.872 ps over the period at L 135), so the loop settled one code lower, dithering between L 130 and 131 instead of 131 and 132, and ``locked`` rose one window later.
+
+   ========================================  =========  =========
+   Figure                                    1.5 ps     2 ps
+   ========================================  =========  =========
+   Lock time from the first ``ck_div`` edge  45.01 ns   50.01 ns
+   Relock agreement with the model           2.8 %      12.5 %
+   Static error                              −1.443 ps  −1.350 ps
+   Narrowest low pulse of the line           148.23 ps  147.95 ps
+   Analog power                              1.2152 mW  1.2143 mW
+   Time points                               36,362     30,469
+   Simulated length                          51.6 ns    56.6 ns
+   ========================================  =========  =========
+
+   The line moved by 1 ps, the low pulse by 0.28 ps and the lock time by a whole window, so the loop keeps 1.5 ps. The larger step saved a quarter of the time points a nanosecond, and the later lock took most of that back.
+
 Input buffer
 ~~~~~~~~~~~~
 

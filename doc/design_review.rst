@@ -179,7 +179,7 @@ Review of the revised plan
      - 55 ns of loop plus the tables comes to 31 minutes at tt, and ff_cold needs more codes for the same 4 ps.
      - Over the 30-minute form of the loop.
      - Stop one window after ``locked`` rises, measure CPU per simulated nanosecond at every corner, and use the specification's two-run form at a corner that still cannot fit.
-     - Bench ``loop`` stops on ``held`` and prints ``loop_cpu_s_per_ns``. A corner other than tt whose full loop, by the model's lock time from the preset plus the start and one window, would run past 50 ns takes the two-run form: a settling run with the line and divider behavioural and the input buffer and detector on transistors, then ten ``ck_div`` cycles on transistors alone from the lock code, with ``chgtol`` at 1e-16 C from the start, which must show one line and slave edge per input cycle, one ``ck_div`` edge per four input edges and a first move against the sign of the line's error.
+     - Bench ``loop`` stops on ``held`` and prints ``loop_cpu_s_per_ns``. A corner other than tt whose full loop, by the model's lock time from the preset plus the start and one window, would run past 50 ns takes the two-run form: a settling run with the line and divider behavioural and the input buffer and detector on transistors, then ten ``ck_div`` cycles on transistors alone from the lock code, with the controller booted into tracking before the first edge so that its first decision falls in the fourth cycle, at the default charge tolerance and a maximum step of 1 ps at ff_cold, which must show one line and slave edge per input cycle, one ``ck_div`` edge per four input edges and a first move against the sign of the line's error.
 
 Review of the rebuilt segment, input buffer and control
 -------------------------------------------------------

@@ -56,8 +56,8 @@ def noise_plan_command(arguments):
         for kick in plan:
             handle.write(f"{kick['cycle']},{kick['copy']},{edge_of(kick['cycle']):.6e},{kick['node']},"
                          f"{kick['offset_ps']:.4f},{kick['time']:.6e},{kick['charge_ac']}\n")
-    print(f"noise: {len(plan)} kicks and quiet cycles planned in {arguments.copies} copies, "
-          f"last cycle {plan[-1]['cycle']}")
+    print(f"noise: {len(plan)} kicks and quiet cycles planned, last cycle {plan[-1]['cycle']}, "
+          f"kicked copies {arguments.copies}")
 
 
 def noise_combine_command(arguments):

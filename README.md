@@ -15,32 +15,32 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures of benches `loop`, `model` and `supply` are those of `signoff sim` of each bench and corner at the revision that cut their CPU time, one or two benches at once. Those of bench `line` are from the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), and the committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, from the bench's run folders: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period, tracks at once, and stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then a reference run on transistors alone from the lock code, which must show one line and one slave edge per input cycle, one `ck_div` edge per four input edges and a first move against the sign of the line's error.
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period, tracks at once, and stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. The bench measures the segment table only up to coarse row 5, with steps 0 and 1, which holds the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The controller of the reference run is booted into tracking before the first `ck_div` edge, so its first decision falls in the fourth cycle, and the run must show one line and one slave edge per input cycle, one `ck_div` edge per four input edges and a first move against the sign of the line's error. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
-| Preset, line by the table | L 135, U 46, 316.38 ps | L 60, U 45, 316.21 ps | L 202, U 42, 316.70 ps | |
-| `locked` held | 1: rose at 45.34 ns, held to the stop at 51.59 ns | 1: rose at 44.11 ns, held to 50.37 ns | 1: the settling run locked at 53.14 ns and held; the reference run from L 198 (line +1.446 ps) moved down first, with one `ck_div` edge per four input edges | 1 |
-| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 43.76 ns; 37.50 ns | 52.82 ns in the settling run; 56.25 ns | |
-| Relock agreement with the model | 2.8 % | 14.3 % | 6.5 % (settling run) | 20 % |
-| Static error, slave branch to slave output less a quarter period | −1.378 ps | −1.662 ps | +0.870 ps (reference run) | ±4 ps |
-| Analog power at 3.2 GHz | 1.248 mW | 1.110 mW | 1.566 mW (reference run) | 2 mW (tt) |
-| Input cycles checked, narrowest low pulse of the line | 159, 148.21 ps | 155, 149.22 ps | 55 in the reference run | one line and one slave edge a cycle |
+| Preset, line by the table | L 135, U 46, 316.38 ps | L 60, U 45, 316.22 ps | L 204, U 43, 316.11 ps | |
+| `locked` held | 1: rose at 45.35 ns, held to the stop at 51.60 ns | 1: rose at 44.12 ns, held to 50.37 ns | 1: the settling run locked at 48.14 ns and held; the reference run from L 201 (line +1.217 ps) moved down at 4.08 ns and again at 9.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
+| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 43.76 ns; 37.50 ns | 47.82 ns in the settling run; 46.25 ns | |
+| Relock agreement with the model | 2.8 % | 14.3 % | 3.3 % (settling run) | 20 % |
+| Static error, slave branch to slave output less a quarter period | −1.443 ps | +32.045 ps (missed) | +0.592 ps (reference run) | ±4 ps |
+| Analog power at 3.2 GHz | 1.215 mW | 1.081 mW | 1.525 mW (reference run) | 2 mW (tt) |
+| Input cycles checked, narrowest low pulse of the line | 159, 148.23 ps | 155, 149.36 ps | 36 in the reference run | one line and one slave edge a cycle |
 
-The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors.
+The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors. At ss_hot the slave segment runs about 32 ps long at the lock code, two coarse units there, and still follows every fine move of L. It did so in the same bench at revision 474c54d, which opened the slave latch window only in the cycle that the divider marks, and the supply bench shows the same slave path 35 ps slower than before at ss_hot. The row `static_error` fails at ss_hot until that is mended.
 
 ### Model (bench `model`)
 
@@ -50,11 +50,13 @@ The phase-domain model (model/, doc/model.rst) runs on the segment table, device
 |---|---|---|---|---|
 | Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 308 cycles (1.6 GHz, +6 ps) | 272 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.723 ps | 1.193 ps | 0.480 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.226 ps | 0.314 ps | 0.189 ps | 1 ps rms |
+| Dither on the strobe, peak to peak | 0.723 ps | 1.193 ps | 0.449 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.225 ps | 0.314 ps | 0.183 ps | 1 ps rms |
 | U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.0 fine steps | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 476 and 356 cycles | |
-| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 56.25 ns | |
+| Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 496 and 324 cycles | |
+| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 46.25 ns | |
+
+At ff_cold the bench's table and noise runs now go through at the default charge tolerance, where they were retried at 1e-16 C before. The table there comes out 0.17 ps longer at code 0 and its U is 43 instead of 42, which moves the ff_cold figures above: the dither was 0.480 ps, the random jitter 0.189 ps, lock and relock under ripple 476 and 356 cycles and the step run 56.25 ns.
 
 ### Segment (bench `line`, schematic)
 
@@ -74,16 +76,20 @@ One segment driven and loaded by like segments in a chain of four, each output w
 | Mux offset m | −0.103 fine steps | −0.156 fine steps | −0.066 fine steps | within a third |
 | Tmin + 15 units | 228.58 ps | 310.06 ps | 175.80 ps | ≥ 157 ps at ff_cold |
 
+The table run and a carry run of the ff_cold column collapsed at the default charge tolerance in that CI run and were retried at 1e-16 C. Every run of the bench now goes through at the default tolerance (doc/design_notes.rst), and at ff_cold the bench then gives (`signoff sim`, 643 s of CPU): Tmin 33.92 ps, Tmax 232.17 ps, smallest calibrated step −0.347 ps, largest 2.195 fine steps, U from 41 to 45, edges within 1.181 ps, headroom 34.70 ps, unit, step and fine step 9.48, 6.97 and 0.445 ps, sixteen loads +0.33 fine steps over a step, mux offset −0.074 fine steps and Tmin + 15 units 176.16 ps.
+
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82; `signoff sim` gave the same.
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over one ripple period, whose 32 input cycles meet every ripple phase that a longer run would; a cycle without exactly one strobe edge fails the bench. The same deck without ripple gives the floor outside CI: `make supply-floor` runs it at every corner and records its figures in doc/supply_floor.csv. Figures from `signoff sim`. The same bench over two ripple periods gave the same figures at tt and ss_hot, within one in the last digit, and at ff_cold, where its ripple run collapsed and was retried at 1e-16 C, 2.500 ps of jitter.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Strobe jitter, peak to peak | 3.745 ps | 4.165 ps | 2.328 ps | 8 ps |
-| Mean delay, ck_in to strobe | 127.60 ps | 146.50 ps | 118.43 ps | |
-| Sensitivity of the path; of the slave segment and the output buffer | −0.187; −0.127 and −0.050 ps a mV | −0.208; −0.108 and −0.087 ps a mV | −0.114; −0.087 and −0.023 ps a mV | |
-| Quiet run, peak to peak | 0.000 ps | 0.002 ps | 0.007 ps | |
+| Strobe jitter, peak to peak | 3.913 ps | 5.834 ps | 2.457 ps | 8 ps |
+| Mean delay, ck_in to strobe | 128.16 ps | 181.15 ps | 119.07 ps | |
+| Sensitivity of the path; of the slave segment and the output buffer | −0.187; −0.127 and −0.050 ps a mV | −0.280; −0.175 and −0.089 ps a mV | −0.114; −0.085 and −0.025 ps a mV | |
+| Quiet floor, peak to peak (doc/supply_floor.csv) | 0.207 ps | 0.328 ps | 0.179 ps | |
+
+At ss_hot the slave path is 35 ps slower than in the CI run of b942d82 (146.50 ps), the same slave segment that misses `static_error` in bench `loop`. The quiet floor was below 0.01 ps in that CI run, and the bench over two ripple periods at revision 474c54d gave the same 0.207, 0.328 and 0.179 ps as the recorded floor.
 
 ### Logic
 
@@ -91,20 +97,22 @@ The input buffer, the branches with their loads, the master's first segment (whi
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision b942d82, with every bench of every corner running at once on the machine's eight cores and one more simulation at a low priority beside them. Those in brackets are from the clean-clone run of 69ce9a6, which had no `supply` bench, and for `supply` from `signoff sim` at a low priority beside that run. The figures of every row above are the same in both runs.
+One ngspice thread a run. The figures are `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER` of one bench and corner, with at most two benches of this project at once and other simulations beside them on the machine's eight cores. That load moved the CPU time of one run by up to 30 %: the 36,362 time points of the tt loop took 1,617 s in the first run and 2,089 s in the second, with the same deck. Each cell gives the revision before the cut (474c54d) and after it.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 672 s (929 s) | 857 s (1,164 s) | 1,563 s (2,000 s) |
-| `model` | 766 s (1,086 s) | 682 s (890 s) | 1,165 s (1,519 s) |
-| `loop` | 1,949 s (2,384 s): tables 279 s, 51.6 ns of full loop in 1,669 s, 32.4 s a simulated ns | 1,750 s (2,166 s): tables 258 s, 50.4 ns of full loop in 1,491 s, 29.6 s a simulated ns | 3,069 s (3,321 s): tables 382 s, settling runs 245 s, reference run 2,425 s to its first move at the charge tolerance of 1e-16 C |
-| `supply` | 576 s (636 s) | 548 s (555 s) | 857 s (890 s), with retries at the finer charge tolerance |
+| `loop` | 1,853 → 2,217 s: table 235 → 128 s, 51.6 ns of full loop 1,617 → 2,089 s | 1,696 → 1,607 s: table 239 → 126 s, 50.4 ns of full loop 1,457 → 1,480 s | 3,106 → 931 s: table 339 → 138 s, settling runs 246 → 219 s, reference run 2,500 → 556 s |
+| `supply` | 671 → 153 s | 847 → 151 s | 929 → 179 s |
+| `model` | 952 → 674 s: the table, which this cut leaves alone, 311 → 232 s with the load; the kick run 399 → 339 s at the same load | 716 → 639 s | 1,121 → 769 s |
+| `line` | | | 1,563 s in the CI run of b942d82 → 643 s |
 
-The plan gives the loop 30 minutes a corner. tt and ss_hot fit it only just, and ff_cold, even in the two-run form, takes 51 to 55 minutes. The whole `.ci/run` took 64 minutes 27 seconds for b942d82 and 72 minutes 37 seconds for 69ce9a6, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
+The table of bench `loop` holds 26 of the 42 rows (8,325 time points at tt against 15,098). The reference run at ff_cold covers 13.0 ns at a maximum step of 1 ps, where it ran to its first move at 19 ns with the charge tolerance of 1e-16 C before. The supply bench makes one run of 12.3 ns in place of two of 22.6 ns, and the model's kick run spreads its kicks over three copies of the path beside the reference copy, which moved the random-jitter estimate by one in its last digit at tt (0.226 to 0.225 ps) and left it at ss_hot. No run of these benches needs the retry at the finer tolerance any more, and none took it; the retry stays in the bench library as the safety net.
+
+The plan gives `loop` 22 minutes a corner, `supply` 5 and `model` 8. `supply` and the ff_cold loop fit. The full loops at tt and ss_hot still take 25 to 35 minutes, nearly all of it in about 50 ns of closed loop at 30 to 40 CPU seconds a simulated nanosecond, and a maximum step of 2 ps, tried at tt, moved the line by 1 ps and the lock by a window (doc/design_notes.rst), so the loop keeps 1.5 ps. `model` takes 11 to 13 minutes, two thirds of it in the table and the kick run (signoff/pending, `loop_cpu` and `model_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold in the CI run (0.33 at the default charge tolerance); the static error misses its limit at ss_hot; the loops at tt and ss_hot and bench `model` take longer than the plan gives them; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
@@ -120,7 +128,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, `make supply-floor` rewrites doc/supply_floor.csv from the quiet run of bench `supply`, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
