@@ -202,7 +202,9 @@ The loop at ff_cold
 Collapsed time steps without the finer tolerance
    At ff_cold the table run stopped at 2.34 ns and named ``window_load1``. The net that ran away was ``next_load``, the output of the bench's own load stage behind the next segment: an slvt stage whose only load was 0.12 fF of wire, which went from 0.78 to 0.46 V in one accepted step, after which Newton failed at every smaller step. With the gate of a unit on that net the whole table run at ff_cold went through at the default charge tolerance (232 s, against 339 s for the collapse and the retry at 1e-16 C). The same gate now sits on the other load stages that stopped a run at ff_cold: the supply bench's two, behind the master segment and on the detector's data input (its ripple run stopped at 0.52 ns), and those of the noise estimate's probe and kick runs (0.45 ns) and of its supply-sensitivity run (0.92 ns) in bench ``model``. Each of those runs went through at the default tolerance with it.
 
-   The loop's reference run at ff_cold stopped at 0.61 ns, at the first sampling instant, with nothing bare near it. ``benches/detector.sp`` at ff_cold, taken to its first sampling instant at 21 line offsets from −2 to +2 ps, stopped in 8 of 21 at 1.5 ps. At the stop the sampler's ``clk`` rises by 0.3 V in one step while ``tail`` falls by 0.3 V and ``xn`` stands 0.1 V above the supply. Newton fails across that step, and from then on it failed at every smaller step down to 2e-24 s, with backward Euler and with gear as well, so the run cannot recover. Changes to the sampler and its loads only moved the stops: 0.3 fF more on ``xn`` and ``xp`` left 4 of 21, on ``tail`` 3, on ``outp`` and ``outn`` 6, on ``clk`` 5, the sampler without its trim 11 and without its precharge 6. ``itl4`` at 100, ``gmin``, ``reltol`` at 3e-4 and KLU left 7 or 8, and a truncation-error watch on the voltages of the sampler's nodes alone (a copy of each node into 100 fF) 2 to 3. A maximum step of 1.25 ps or 1 ps left none, and at 1 ps the detector bench's whole sweep (41 runs of 2.85 ns, eight sampling instants each) ran through. At tt and ss_hot all 21 ran through at 1.5 ps and at 2 ps. The sampler carries the specified wire on every net, and its fast regeneration is what its offset and resolving time need, so the design is not the cause. The transistor runs of bench ``loop`` therefore take a maximum step of 1 ps at ff_cold, where the global tolerance of 1e-16 C had tightened the step at every node of the circuit. The reference run at ff_cold then ran through at 43 CPU seconds a simulated nanosecond, against 112 at 1e-16 C. ``benches/detector.sp`` no longer sets the tolerance, and its last sweep takes the loop's step of the corner. At ff_cold it gives an offset of +0.37 ps and a resolving time of 13.8 and 18.8 ps within 0.04 ps of the threshold, and its sweep at 1 ps went through in 41 of 41 runs.
+   The loop's reference run at ff_cold stopped at 0.61 ns, at the first sampling instant, with nothing bare near it. ``benches/detector.sp`` at ff_cold, taken to its first sampling instant at 21 line offsets from −2 to +2 ps, stopped in 8 of 21 at 1.5 ps. At the stop the sampler's ``clk`` rises by 0.3 V in one step while ``tail`` falls by 0.3 V and ``xn`` stands 0.1 V above the supply. Newton fails across that step, and from then on it failed at every smaller step down to 2e-24 s, with backward Euler and with gear as well, so the run cannot recover. Changes to the sampler and its loads only moved the stops: 0.3 fF more on ``xn`` and ``xp`` left 4 of 21, on ``tail`` 3, on ``outp`` and ``outn`` 6, on ``clk`` 5, the sampler without its trim 11 and without its precharge 6. ``itl4`` at 100, ``gmin``, ``reltol`` at 3e-4 and KLU left 7 or 8, and a truncation-error watch on the voltages of the sampler's nodes alone (a copy of each node into 100 fF) 2 to 3. A maximum step of 1.25 ps or 1 ps left none, and at 1 ps the detector bench's whole sweep (41 runs of 2.85 ns, eight sampling instants each) ran through. At tt and ss_hot all 21 ran through at 1.5 ps and at 2 ps. The sampler carries the specified wire on every net, and its fast regeneration is what its offset and resolving time need, so the design is not the cause. The transistor runs of bench ``loop`` therefore take a maximum step of 1 ps at ff_cold, where the global tolerance of 1e-16 C had tightened the step at every node of the circuit. The reference run at ff_cold then ran through at 43 CPU seconds a simulated nanosecond, against 112 at 1e-16 C. ``benches/detector.sp`` no longer sets the tolerance, and its last sweep takes the loop's step of the corner. At ff_cold it gives an offset of +0.37 ps and a resolving time of 13.8 and 18.8 ps within 0.04 ps of the threshold, and its sweep at 1 ps went through in 41 of 41 runs. At tt the offset is +0.14 ps, the resolving time 22.6 and 18.2 ps, and the sweep at 1.5 ps went through in 41 of 41.
+
+   The tolerance also moves the figures at ff_cold. The loop's partial table there, run again at the same maximum step of 1.5 ps with 1e-16 C and at 0.5 ps with the default tolerance, gives rising delays 0.166 ps and 0.290 ps shorter a segment on average, and the difference from the 0.5 ps run ranges from 0.24 to 0.49 ps over the rows. So bench ``line`` at ff_cold and the default tolerance gives Tmin 0.17 ps longer than the CI run at 1e-16 C, U 41 to 45 instead of 39 to 44, and a largest calibrated step of 2.195 instead of 3.083 fine steps (README). The calibrated rows at ff_cold rest on differences of about half a fine step that the step size alone moves.
 
 Ten reference cycles
    The reference run of the two-run form ran until one ``ck_div`` cycle after the first move of L, about 19 ns at ff_cold, because the controller first spends eleven ``ck_div`` cycles in the reset synchroniser and in loading the preset (C = 4). The co-simulation wrapper of the reference run now boots the controller on a clock of its own at time 0, through the same reset and load, and hands it ``ck_div`` once it tracks. Its first window therefore takes the samples of the run's first three ``ck_div`` edges, and the first decision falls in the fourth cycle. The controller itself is unchanged. The run ends after ten ``ck_div`` cycles from the first edge. At ff_cold (``signoff sim``) it started from L 201 with the line 1.217 ps long, moved down at 4.08 ns and again at 9.08 ns, counted eleven ``ck_div`` edges for 41 input edges, and took 556 s of CPU against 2,500 s before.
