@@ -104,7 +104,7 @@ One ngspice thread a run. The figures are `signoff sim signoff/kiel_strobe.toml 
 | `loop` | 1,853 → 2,217 s: table 235 → 128 s, 51.6 ns of full loop 1,617 → 2,089 s | 1,696 → 1,607 s: table 239 → 126 s, 50.4 ns of full loop 1,457 → 1,480 s | 3,106 → 931 s: table 339 → 138 s, settling runs 246 → 219 s, reference run 2,500 → 556 s |
 | `supply` | 671 → 153 s | 847 → 151 s | 929 → 179 s |
 | `model` | 952 → 674 s: the table, which this cut leaves alone, 311 → 232 s with the load; the kick run 399 → 339 s at the same load | 716 → 639 s | 1,121 → 769 s |
-| `line` | | | 1,563 s in the CI run of b942d82 → 643 s |
+| `line` | not run again | not run again | 1,563 s in the CI run of b942d82 → 643 s |
 
 The table of bench `loop` holds 26 of the 42 rows (8,325 time points at tt against 15,098). The reference run at ff_cold covers 13.0 ns at a maximum step of 1 ps, where it ran to its first move at 19 ns with the charge tolerance of 1e-16 C before. The supply bench makes one run of 12.3 ns in place of two of 22.6 ns, and the model's kick run spreads its kicks over three copies of the path beside the reference copy, which moved the random-jitter estimate by one in its last digit at tt (0.226 to 0.225 ps) and left it at ss_hot. No run of these benches needs the retry at the finer tolerance any more, and none took it; the retry stays in the bench library as the safety net.
 
