@@ -84,6 +84,7 @@ if {![regexp {from preset L (\d+) with U (\d+), line ([0-9.]+) ps} $step -> pres
     error "loop: the model's step run printed no preset"
 }
 set model_relock [figure $step relock_step_ns]
+set model_tracking [figure $step relock_step_tracking_ns]
 
 if {$mode eq "model"} {
     set supply_cpu [noise::sensitivity $corner $vdd sensitivity.csv]
@@ -151,6 +152,8 @@ proc transistor_deck {preset radix packed stop {boot 0}} {
     lappend deck "adac \[[join $digital] d_locked d_lost d_held d_latch_open d_slave_hold\] \[[join $logic_order] locked lost held latch_open slave_hold\] to_analog"
     lappend deck ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p"
     lappend deck [code_monitor $radix]
+    # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
+    lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $loop_max_step uic"
     lappend deck ".control" "option method=trap" \
         "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
@@ -207,6 +210,8 @@ proc settle_deck {name preset radix offset divider_delay stop} {
         lappend terms "[expr {1 << $i}]*v(l$i)"
     }
     lappend deck "bcode lcode 0 v=([join $terms +])/{vdd}"
+    # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
+    lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $settle_max_step uic"
     lappend deck ".control" "option method=trap" \
         "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
@@ -230,7 +235,11 @@ proc lock_figures {wave} {
 
 if {!$two_run} {
     set loop_start [spice::cpu_seconds]
-    set last_cpu [spice::run loop [transistor_deck $preset $radix $packed $loop_stop] $loop_retry_stop]
+    # The controller boots into tracking before the first ck_div edge, as in the
+    # reference run, so the run leaves out the reset synchroniser and the preset's
+    # load, in which the line only holds the preset. The model's figure to compare
+    # is its time from the edge on which it enters tracking.
+    set last_cpu [spice::run loop [transistor_deck $preset $radix $packed $loop_stop 1] $loop_retry_stop]
     set loop_cpu [expr {[spice::cpu_seconds] - $loop_start}]
     puts [format "loop_cpu_s = %.0f" $loop_cpu]
 
@@ -305,8 +314,8 @@ if {!$two_run} {
         set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $locked_since $end]}]
         puts [format "static_error_ps = %.3f" [expr {$static_error * 1e12}]]
         puts [format "analog_power_mw = %.4f" [expr {$power * 1e3}]]
-        puts [format "loop: relock after the 4 ps step, %.2f ns on transistors and %.2f ns by the model" $tran_relock $model_relock]
-        puts [format "relock_agreement_pct = %.1f" [expr {abs($model_relock - $tran_relock) / $tran_relock * 100}]]
+        puts [format "loop: relock after the 4 ps step from the start of tracking, %.2f ns on transistors and %.2f ns by the model" $tran_relock $model_tracking]
+        puts [format "relock_agreement_pct = %.1f" [expr {abs($model_tracking - $tran_relock) / $tran_relock * 100}]]
     }
 } else {
     # plant memory of the behavioural line, from this corner's table

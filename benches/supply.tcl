@@ -115,6 +115,8 @@ proc deck {name amplitude} {
 
     lappend deck "xslave ck_slave slave_out strobe tap1 stable 0 0 [join $slave_code] vdd 0 ks_slave"
 
+    # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
+    lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" \
         "wrdata $name.wave v(src) v(ck_buf) v(ck_slave) v(slave_out) v(strobe) v(vdd) v(tap1) v(xslave.en)" \

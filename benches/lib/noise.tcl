@@ -67,6 +67,8 @@ proc noise::sensitivity {corner vdd out} {
         lappend probes v(buf_$copy) v(out_$copy)
     }
     set stop [expr {$clock_start + ([llength $supply_codes] + 1.6) * $supply_period}]
+    # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
+    lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" "wrdata supply.wave [join $probes]" ".endc" ".end"
     set cpu [spice::run supply $deck]
@@ -130,6 +132,8 @@ proc noise::path_deck {title code vdd stop extra probes suffixes} {
     }
     lappend deck {*}[noise::code_lines $code $vdd]
     lappend deck {*}$extra
+    # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
+    lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" "wrdata $title.wave [join $probes]" ".endc" ".end"
     return $deck

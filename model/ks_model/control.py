@@ -134,6 +134,7 @@ class Controller:
     x = property(lambda self: self.q["x"])
     u = property(lambda self: self.q["u"])
     locked = property(lambda self: bool(self.q["locked"]))
+    tracking = property(lambda self: self.q["state"] == S_TRACK)
     cal_fail = property(lambda self: bool(self.q["cal_fail"]))
     lock_lost = property(lambda self: bool(self.q["lock_lost"]))
     calibrated = property(lambda self: bool(self.q["calibrated"]))

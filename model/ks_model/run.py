@@ -219,10 +219,13 @@ def relock_after_step(table, controller_class, trace=None):
     rate = 1e12 / STEP_PERIOD_PS
     case = Case(table, rate, controller_class, mode_preset=True, preset_l=preset, preset_u=radix)
     rows = []
+    track_edges = []
 
     def note(controller):
         rows.append(((case.loop.edges - 1) * CYCLES_PER_DECISION * STEP_PERIOD_PS / 1000,
                      controller.c * controller.u + controller.x, int(controller.locked)))
+        if not track_edges and controller.tracking:
+            track_edges.append(case.loop.edges)
         return controller.locked
 
     found = case.loop.run_until(note, LOCK_LIMIT_EDGES)
@@ -236,7 +239,10 @@ def relock_after_step(table, controller_class, trace=None):
     if table.partial and tables.split(preset, radix)[0] >= table.coarse_top:
         raise RuntimeError(f"the preset L {preset} lies in the top coarse row {table.coarse_top} "
                            "of the partial table, which holds no carry above it")
-    return {"preset": preset, "radix": radix, "ns": rows[-1][0],
+    # A run whose controller boots into tracking before its first ck_div edge
+    # starts where the model enters tracking.
+    tracking_ns = rows[-1][0] - track_edges[0] * CYCLES_PER_DECISION * STEP_PERIOD_PS / 1000
+    return {"preset": preset, "radix": radix, "ns": rows[-1][0], "tracking_ns": tracking_ns,
             "preset_line_ps": 4 * table.delay(preset, radix)}
 
 
@@ -348,6 +354,7 @@ def step_lines(step):
     print(f"model: step run from preset L {step['preset']} with U {step['radix']}, line "
           f"{step['preset_line_ps']:.2f} ps against {STEP_PERIOD_PS} ps, time from the first ck_div edge")
     report("relock_step_ns", step["ns"], 2)
+    report("relock_step_tracking_ns", step["tracking_ns"], 2)
 
 
 def step_report(arguments, controller_class=None):

@@ -27,6 +27,10 @@ class Controller:
         self.phase = 0
         self.decision = None
 
+    @property
+    def tracking(self):
+        return self.state == "track"
+
     def segment_code(self):
         return segment_code(self.c, self.x)
 

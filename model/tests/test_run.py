@@ -92,7 +92,7 @@ class Report(unittest.TestCase):
             run.main(arguments, standin.Controller)
         names = [line.split(" = ")[0] for line in output.getvalue().splitlines() if " = " in line]
         for name in ("lock_cycles", "relock_cycles", "dither_pp_ps", "rj_ps", "relock_step_ns",
-                     "cal_ripple_error_lsb", "lock_cycles_ripple", "relock_cycles_ripple"):
+                     "relock_step_tracking_ns", "cal_ripple_error_lsb", "lock_cycles_ripple", "relock_cycles_ripple"):
             self.assertIn(name, names)
 
     def test_run_without_noise_fails(self):
