@@ -243,19 +243,19 @@ close $handle
 puts [format "mismatch: delvtrand on the %d device lines of the cells, drawn for every instance at %.0f mV over the root of its nfin, seeds %s" \
           $devices [expr {$sigma_fin * 1e3}] [join $seeds ", "]]
 
-# one run a seed
-set handle [open seeds.csv w]
-puts $handle "seed,[join [lmap {name raw} $settings {format %s_rise_ps,%s_fall_ps $name $name}] ,],cpu_s"
-set samples {}
-set mismatch_cpu 0.0
+# one run a seed, two at once so that the bench's wall time is half its CPU
+set runs {}
 foreach seed $seeds {
-    set name seed_$seed
-    set cpu [spice::run $name [deck $name $seed $drawn $times]]
-    set mismatch_cpu [expr {$mismatch_cpu + $cpu}]
-    set pairs [offsets [mismatch::delays [edges $name $times] $windows]]
+    lappend runs seed_$seed [deck seed_$seed $seed $drawn $times]
+}
+set mismatch_cpu [spice::run_all $runs 2]
+set handle [open seeds.csv w]
+puts $handle "seed,[join [lmap {name raw} $settings {format %s_rise_ps,%s_fall_ps $name $name}] ,]"
+set samples {}
+foreach seed $seeds {
+    set pairs [offsets [mismatch::delays [edges seed_$seed $times] $windows]]
     lappend samples $pairs
-    puts $handle "$seed,[join [lmap value [concat {*}$pairs] {format %.4f [expr {$value * 1e12}]}] ,],[format %.0f $cpu]"
-    flush $handle
+    puts $handle "$seed,[join [lmap value [concat {*}$pairs] {format %.4f [expr {$value * 1e12}]}] ,]"
 }
 close $handle
 

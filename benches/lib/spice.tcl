@@ -136,9 +136,53 @@ proc spice::finer {lines stop} {
     return $finer
 }
 
-# one run: "" when it ran through, "step" when the time step collapsed
-proc spice::attempt {name lines} {
-    # one thread a run: ngspice here is built with OpenMP and defaults to two
+# Several decks, at most workers of them at once, each run as spice::run runs
+# one; a deck whose time step collapsed is run again alone with the finer
+# tolerance. Returns the CPU seconds of them all.
+proc spice::run_all {runs workers {retry_stop ""}} {
+    variable running 0
+    variable messages {}
+    set start [spice::cpu_seconds]
+    set queue $runs
+    set pending {}
+    set collapsed {}
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set queue [lassign $queue name lines]
+            spice::write_deck $name $lines
+            set pipe [open "|ngspice -b $name.sp -o $name.log 2>@1" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list spice::reap $pipe $name]
+            incr running
+            dict set pending $name $lines
+        }
+        vwait [namespace current]::running
+    }
+    dict for {name lines} $pending {
+        if {[spice::verdict $name [dict get $messages $name]] eq "step"} {
+            lappend collapsed $name $lines
+        }
+    }
+    foreach {name lines} $collapsed {
+        spice::run $name $lines $retry_stop
+    }
+    return [expr {[spice::cpu_seconds] - $start}]
+}
+
+proc spice::reap {pipe name} {
+    variable running
+    variable messages
+    if {[catch {read $pipe} text] || ![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    catch {close $pipe} message
+    dict set messages $name $message
+    incr running -1
+}
+
+# one thread a run: ngspice here is built with OpenMP and defaults to two
+proc spice::write_deck {name lines} {
     set control [lsearch -exact $lines ".control"]
     if {$control < 0} {
         error "spice: $name: the deck has no .control block"
@@ -147,7 +191,18 @@ proc spice::attempt {name lines} {
     set handle [open $name.sp w]
     puts $handle [join $lines \n]
     close $handle
+}
+
+# one run: "" when it ran through, "step" when the time step collapsed
+proc spice::attempt {name lines} {
+    spice::write_deck $name $lines
     catch {exec ngspice -b $name.sp -o $name.log 2>@1} message
+    return [spice::verdict $name $message]
+}
+
+# the log of a finished run: "" when it ran through, "step" when the time step
+# collapsed; any other failure is an error
+proc spice::verdict {name message} {
     if {![file exists $name.log]} {
         error "spice: $name: ngspice left no log: $message"
     }

@@ -93,4 +93,31 @@ test preamble-wire-zero "a wire scale of zero fails" -body {
     preamble_with 0
 } -returnCodes error -match glob -result {*positive number*}
 
+test run-all-workers "decks run two at once, each with its own log, and their CPU is returned" -setup {
+    set folder [makeDirectory run_all]
+    set here [pwd]
+    cd $folder
+} -body {
+    set runs {}
+    foreach name {rc_a rc_b rc_c} value {1k 2k 3k} {
+        lappend runs $name [list "* $name" {v1 a 0 pwl(0 0 10p 1)} "r1 a b $value" {c1 b 0 1f} {.tran 1p 20p} {.control} {run} {.endc} {.end}]
+    }
+    set cpu [spice::run_all $runs 2]
+    list [expr {$cpu >= 0}] [llength [glob rc_*.log]] [spice::verdict rc_c ""]
+} -cleanup {
+    cd $here
+} -result {1 3 {}}
+
+test run-all-failure "a deck that fails among others fails the whole set" -setup {
+    set folder [makeDirectory run_all_fail]
+    set here [pwd]
+    cd $folder
+} -body {
+    set runs [list good {{* good} {v1 a 0 pwl(0 0 10p 1)} {r1 a 0 1k} {.tran 1p 20p} {.control} {run} {.endc} {.end}} \
+                  bad {{* bad} {r1 a 0 1k} {x1 a b nosuchcell} {.tran 1p 20p} {.control} {run} {.endc} {.end}}]
+    spice::run_all $runs 2
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {spice: bad: *}
+
 cleanupTests
