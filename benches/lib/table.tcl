@@ -6,7 +6,10 @@ namespace eval table {
     # code change to the falling edge at the segment's input
     variable settle 15e-12
     variable margin 15e-12
+    # low pulses of 3.2 and 1.6 GHz; a slot runs the longer first, as the shorter's
+    # own high time then adds least
     variable pulse 156.25e-12
+    variable pulses {312.5e-12 156.25e-12}
 }
 
 # raw code {C k f h} of a table row, and the row of a part and index
@@ -61,54 +64,44 @@ proc table::estimate {table raw {edge rise}} {
 }
 
 # Time from the rising input edge until the edge has left and every node that the
-# next code selects has switched: the step chain runs on past the tap, and a coarse
-# cell outside the path still carries the edge. A code that selects a node still on
-# its way makes a glitch. A cell taken into the path settles when the cells above
-# it and itself have passed the edge.
+# next code selects has switched: the step chain and the coarse chain both run on
+# past their taps. While the select bits change, the selects can pass any tap that
+# a mix of old and new bits names, the highest being their OR, and a tap still on
+# its way makes a glitch.
 proc table::quiet {table raw next} {
     lassign $raw coarse step
     lassign $next next_coarse next_step
-    set quiet [expr {max([table::estimate $table $raw], [table::estimate $table [list $coarse [expr {max($step, $next_step)}] 0 0]])}]
-    foreach cell [table::new_cells $coarse $next_coarse] {
-        set quiet [expr {max($quiet, [table::estimate $table [list $cell 0 0 0]])}]
-    }
-    return $quiet
+    return [expr {max([table::estimate $table $raw],
+                      [table::estimate $table [list $coarse [expr {max($step, $next_step)}] 0 0]],
+                      [table::estimate $table [list [expr {$coarse | $next_coarse}] 0 0 0]])}]
 }
 
 # the same for a segment not measured yet, half as long again as the first cut at ss_hot
 proc table::quiet_bound {raw next} {
     lassign $raw coarse step loads half
     lassign $next next_coarse next_step
-    set quiet [expr {100 + 26 * $coarse + 16 * max($step, $next_step) + 1.5 * $loads + $half}]
-    foreach cell [table::new_cells $coarse $next_coarse] {
-        set quiet [expr {max($quiet, 100 + 26 * $cell)}]
-    }
+    set quiet [expr {max(100 + 26 * $coarse + 16 * max($step, $next_step) + 1.5 * $loads + $half,
+                         100 + 26 * ($coarse | $next_coarse))}]
     return [expr {$quiet * 1e-12}]
-}
-
-# for each coarse cell that the next code adds, the code of the cells above it and itself
-proc table::new_cells {coarse next_coarse} {
-    set cells {}
-    foreach bit {3 2 1 0} {
-        if {($next_coarse >> $bit) & 1 && !(($coarse >> $bit) & 1)} {
-            lappend cells [expr {($coarse & ~((2 << $bit) - 1)) | (1 << $bit)}]
-        }
-    }
-    return $cells
 }
 
 # Times of one transient. A slot gives every segment of the chain one code, and
 # a segment's code changes while it is quiet with its output high, so the fine
-# node is low and a load switched on shares no charge with it. A low pulse of half
-# the 3.2 GHz period then runs down the chain. Source edges lead the edges they
-# cause at the first segment by lead, give or take spread. Without a table the
-# chain must be one segment long, timed by bounds.
-proc table::schedule {table slots lead spread} {
+# node is low and a load switched on shares no charge with it. A low pulse of each
+# width in pulses then runs down the chain. Every pulse follows a high time at
+# least as long as itself, as in a clock of its rate: at tt the falling delay at
+# code 0 grew by 0.34 ps from 90 to 312 ps of high time. Source edges lead the edges they cause at the first
+# segment by lead, give or take spread. Without a table the chain must be one
+# segment long, timed by bounds.
+proc table::schedule {table slots lead spread {pulses ""}} {
     variable clock_start
     variable edge
     variable settle
     variable margin
     variable pulse
+    if {$pulses eq ""} {
+        set pulses [list $pulse]
+    }
     set count [llength [lindex $slots 0]]
     if {$table eq "" && $count != 1} {
         error "table: a chain of $count segments needs a table to time it"
@@ -171,22 +164,32 @@ proc table::schedule {table slots lead spread} {
         }
         lappend changes $row
         if {$k < [llength $slots]} {
-            lappend falls $fall_at
-            set rise_at [expr {$fall_at + $pulse}]
-            lappend rises $rise_at
+            set slot_falls {}
+            set slot_rises {}
+            set at $fall_at
+            foreach width $pulses {
+                set at [expr {max($at, $rise_at + $width)}]
+                lappend slot_falls $at
+                set rise_at [expr {$at + $width}]
+                lappend slot_rises $rise_at
+            }
+            lappend falls $slot_falls
+            lappend rises $slot_rises
         }
     }
-    return [dict create start $start changes $changes falls $falls rises $rises]
+    return [dict create start $start changes $changes falls $falls rises $rises pulses $pulses]
 }
 
-# clock source: one rising edge to start, then a falling and a rising edge a slot
+# clock source: one rising edge to start, then a falling and a rising edge a pulse
 proc table::clock_source {name times vdd} {
     variable edge
     set start [dict get $times start]
     set points "0 0 $start 0 [expr {$start + $edge}] $vdd"
-    foreach fall [dict get $times falls] rise [dict get $times rises] {
-        append points " [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0"
-        append points " [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd"
+    foreach slot_falls [dict get $times falls] slot_rises [dict get $times rises] {
+        foreach fall $slot_falls rise $slot_rises {
+            append points " [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0"
+            append points " [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd"
+        }
     }
     return "$name src 0 pwl($points)"
 }
@@ -240,17 +243,78 @@ proc table::nodes {count} {
     return $nodes
 }
 
+# The drive segment at code 0 as the first input sees it: ks_segment less the
+# units past the fourth tap and the selects of taps 4 to 15, whose edges come only
+# after its output edge. The selects' inputs from those taps are held low.
+proc table::drive_lines {} {
+    global root
+    set handle [open [file join $root analog spice ks_segment.sp]]
+    set text [string map [list "\n+" " "] [::read $handle]]
+    close $handle
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^\.subckt ks_segment }]
+    set last [lsearch -regexp $lines {^\.ends}]
+    if {$first < 0 || $last < $first} {
+        error "table: no subcircuit ks_segment in analog/spice/ks_segment.sp"
+    }
+    set ports [lrange [lindex $lines $first] 2 end]
+    set held [table::held_ports]
+    if {[llength $ports] != [llength $held] + 4} {
+        error "table: ks_segment has [llength $ports] ports, not [expr {[llength $held] + 4}]"
+    }
+    foreach port [lrange $ports 2 end-2] value $held {
+        set map($port) [expr {$value eq "0" ? "vss" : "vdd"}]
+    }
+    foreach node {g1 g2 g3} {
+        set map($node) vss
+    }
+    set result [list ".subckt table_drive [lrange $ports 0 1] vdd vss"]
+    foreach line [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"
+            || [regexp -nocase {^(xu|cu)(\d+) } $line -> - index] && $index > 4
+            || [regexp -nocase {^(xg|cg)[123] } $line] || [regexp -nocase {^cd16 } $line]} {
+            continue
+        }
+        set words {}
+        foreach word [regexp -all -inline {\S+} $line] {
+            lappend words [expr {[info exists map($word)] ? $map($word) : $word}]
+        }
+        lappend result [join $words " "]
+    }
+    lappend result ".ends table_drive"
+    return $result
+}
+
+# The next segment as the last output sees it: the input stage, and the tap-0 load,
+# the first units and the first select that load the stage's output. The rest of
+# that segment moved no row of the table by more than 0.01 ps.
+proc table::load_lines {node} {
+    set lines [list "xnext_in $node next_u0 vdd 0 ks_instage" "cnext_u0 next_u0 0 {0.15f*cfac*wire}" \
+                   "xnext_tap next_u0 next_d0 vdd 0 ks_tapload" "cnext_d0 next_d0 0 {0.15f*cfac*wire}"]
+    for {set i 1} {$i <= 3} {incr i} {
+        lappend lines "xnext_u$i next_u[expr {$i - 1}] next_u$i vdd 0 ks_unit" "cnext_u$i next_u$i 0 {0.15f*cfac*wire}"
+    }
+    lappend lines "xnext_g0 next_u0 next_u1 next_u2 next_u3 0 vdd 0 vdd next_g0 vdd 0 ks_cmux" \
+        "cnext_g0 next_g0 0 {0.15f*cfac*wire}"
+    return $lines
+}
+
 proc table::deck {title slots times vdd max_step} {
     set count [llength [lindex $slots 0]]
     set changes [dict get $times changes]
     set deck [spice::preamble $title]
+    # At ff_cold the default charge tolerance of 1e-14 C gave rising delays 0.14 to
+    # 0.37 ps longer than 1e-16 C (0.05 ps at tt) and collapsed the time step on small
+    # nodes at a source edge, so table runs take 1e-16 C at every corner.
+    lappend deck ".option chgtol=1e-16"
     lappend deck [spice::include analog/spice/ks_segment.sp]
     lappend deck [spice::supply]
     lappend deck [table::clock_source vck $times $vdd]
     lappend deck "rsrc src ck_in 50"
     lappend deck "xinbuf ck_in ck_drive vdd 0 ks_inbuf"
     lappend deck "cdrive ck_drive 0 {1f*cfac*wire}"
-    lappend deck "xdrive ck_drive line0 [table::held_ports] vdd 0 ks_segment"
+    lappend deck {*}[table::drive_lines]
+    lappend deck "xdrive ck_drive line0 vdd 0 table_drive"
     lappend deck "cline0 line0 0 {1f*cfac*wire}"
     # every master segment output carries the slave latch window's gate or its dummy
     for {set j 0} {$j <= $count} {incr j} {
@@ -269,19 +333,16 @@ proc table::deck {title slots times vdd max_step} {
         }
         lappend deck {*}[table::code_sources $prefix $raws $times_j $vdd]
     }
-    lappend deck "xnext line$count next_out [table::held_ports] vdd 0 ks_segment"
-    lappend deck "cnext next_out 0 {1f*cfac*wire}"
-    lappend deck "xnext_load next_out next_load vdd 0 ks_instage"
-    lappend deck "cnext_load next_load 0 {0.15f*cfac*wire}"
+    lappend deck {*}[table::load_lines line$count]
     lappend deck ".tran 1p [tcl::mathfunc::max {*}[lindex $changes end]] 0 $max_step uic"
     return $deck
 }
 
-# Delays of every slot at every segment from the edges at its input and output.
-# Each slot must hold exactly one falling and one rising edge at either end, a
-# falling edge first; anything else fails and names the code and the segment.
-# Edges before the first source edge at start belong to the supply ramp.
-proc table::delays {time waves level changes slots start} {
+# Delays of every slot at every segment from the edges at its input and output,
+# as {rise fall input_rise input_fall} for each of the slot's pulses. Each slot
+# must hold exactly pulses falling and rising edges at either end, a falling edge
+# first; anything else fails and names the code and the segment. Edges before the first source edge at start belong to the supply ramp.
+proc table::delays {time waves level changes slots start {pulses 1}} {
     set count [expr {[llength $waves] - 1}]
     set edges {}
     foreach values $waves node [table::nodes $count] {
@@ -318,6 +379,7 @@ proc table::delays {time waves level changes slots start} {
         }
     }
 
+    set expected [expr {$pulses == 1 ? "one" : $pulses}]
     set result {}
     for {set k 0} {$k + 1 < [llength $changes]} {incr k} {
         set row {}
@@ -333,19 +395,21 @@ proc table::delays {time waves level changes slots start} {
                             lappend inside $t
                         }
                     }
-                    if {[llength $inside] != 1} {
-                        error [format "table: code %s has %d %s edges at the %s of segment %d between %.3f and %.3f ns, not one" \
-                                   $code [llength $inside] $direction $name [expr {$j + 1}] [expr {$from * 1e9}] [expr {$to * 1e9}]]
+                    if {[llength $inside] != $pulses} {
+                        error [format "table: code %s has %d %s edges at the %s of segment %d between %.3f and %.3f ns, not %s" \
+                                   $code [llength $inside] $direction $name [expr {$j + 1}] [expr {$from * 1e9}] [expr {$to * 1e9}] $expected]
                     }
-                    set at($name,$direction) [lindex $inside 0]
+                    set at($name,$direction) $inside
                 }
             }
-            if {!($at(input,fall) < $at(input,rise) && $at(output,fall) < $at(output,rise)
-                  && $at(input,fall) < $at(output,fall) && $at(input,rise) < $at(output,rise))} {
-                error "table: code $code has its edges out of order at segment [expr {$j + 1}]"
+            set slot {}
+            foreach in_fall $at(input,fall) in_rise $at(input,rise) out_fall $at(output,fall) out_rise $at(output,rise) {
+                if {!($in_fall < $in_rise && $out_fall < $out_rise && $in_fall < $out_fall && $in_rise < $out_rise)} {
+                    error "table: code $code has its edges out of order at segment [expr {$j + 1}]"
+                }
+                lappend slot [list [expr {$out_rise - $in_rise}] [expr {$out_fall - $in_fall}] $in_rise $in_fall]
             }
-            lappend row [list [expr {$at(output,rise) - $at(input,rise)}] [expr {$at(output,fall) - $at(input,fall)}] \
-                             $at(input,rise) $at(input,fall)]
+            lappend row $slot
         }
         lappend result $row
     }
@@ -353,11 +417,11 @@ proc table::delays {time waves level changes slots start} {
 }
 
 # Run one transient over a list of slots, the first also as a warm-up. Returns
-# {rise fall} per segment and slot, and sets latency to the shortest and longest
-# time from a source edge to the edge it causes at the first segment.
-proc table::transient {name table slots lead spread vdd max_step {latency_var ""}} {
+# {rise fall} per segment, slot and pulse, and sets latency to the shortest and
+# longest time from a source edge to the edge it causes at the first segment.
+proc table::transient {name table slots lead spread vdd max_step {latency_var ""} {pulses ""}} {
     set slots [concat [list [lindex $slots 0]] $slots]
-    set times [table::schedule $table $slots $lead $spread]
+    set times [table::schedule $table $slots $lead $spread $pulses]
     set deck [table::deck "segment table, $name" $slots $times $vdd $max_step]
     set nodes [table::nodes [llength [lindex $slots 0]]]
     set vectors {}
@@ -372,17 +436,23 @@ proc table::transient {name table slots lead spread vdd max_step {latency_var ""
         lappend waves [dict get $wave $node]
     }
     set measured [table::delays [dict get $wave time] $waves [expr {$vdd / 2}] [dict get $times changes] $slots \
-                      [dict get $times start]]
+                      [dict get $times start] [llength [dict get $times pulses]]]
     set result {}
     set latencies {}
-    foreach row $measured fall [dict get $times falls] rise [dict get $times rises] {
+    foreach row $measured slot_falls [dict get $times falls] slot_rises [dict get $times rises] {
         set delays {}
-        foreach slot $row {
-            lappend delays [lrange $slot 0 1]
+        foreach segment $row {
+            set pairs {}
+            foreach pulse $segment {
+                lappend pairs [lrange $pulse 0 1]
+            }
+            lappend delays $pairs
         }
         lappend result $delays
-        lassign [lindex $row 0] - - rise_at fall_at
-        lappend latencies [expr {$rise_at - $rise}] [expr {$fall_at - $fall}]
+        foreach pulse [lindex $row 0] fall $slot_falls rise $slot_rises {
+            lassign $pulse - - rise_at fall_at
+            lappend latencies [expr {$rise_at - $rise}] [expr {$fall_at - $fall}]
+        }
     }
     if {$latency_var ne ""} {
         upvar $latency_var latency
@@ -420,17 +490,18 @@ proc table::arrange {table raws count} {
     return $order
 }
 
-# delays of a list of raw codes on a chain of segments, a code a segment and slot
-proc table::codes {name table raws count lead spread vdd max_step} {
+# delays of a list of raw codes on a chain of segments, a code a segment and slot,
+# as {rise fall} for each pulse
+proc table::codes {name table raws count lead spread vdd max_step {pulses ""}} {
     set order [table::arrange $table $raws $count]
     set slots {}
     foreach group $order {
         lappend slots [lindex $group 1]
     }
-    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step] {
+    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step "" $pulses] {
         set i [lindex $group 0]
-        foreach pair $row {
-            set delay($i) $pair
+        foreach pairs $row {
+            set delay($i) $pairs
             incr i
         }
     }
@@ -441,31 +512,69 @@ proc table::codes {name table raws count lead spread vdd max_step} {
     return $result
 }
 
-# the parts table from one transient of one segment: every row, rising and falling
-proc table::measure {name vdd max_step {latency_var ""}} {
-    set rows [table::rows]
-    set slots {}
-    foreach row $rows {
-        lappend slots [list [table::raw {*}$row]]
+# the parts table at one low pulse
+proc table::measure {name vdd max_step {latency_var ""} {pulse 156.25e-12}} {
+    if {$latency_var ne ""} {
+        upvar $latency_var latency
     }
+    return [lindex [table::measure_pulses $name $vdd $max_step [list $pulse] latency] 0]
+}
+
+# Parts tables at each low pulse in pulses, from one transient of one segment
+# timed by bounds: every row, rising and falling.
+proc table::measure_pulses {name vdd max_step pulses {latency_var ""}} {
+    set slots [table::row_slots]
     # an input stage and a segment at code 0 lie between the source and the segment
-    set delays [table::transient $name "" $slots 30e-12 100e-12 $vdd $max_step latency]
+    set delays [table::transient $name "" $slots 30e-12 100e-12 $vdd $max_step latency $pulses]
     if {$latency_var ne ""} {
         upvar $latency_var latency_out
         set latency_out $latency
     }
-    set table [dict create]
-    foreach row $rows slot $delays {
-        lassign $row part index
-        lassign [lindex $slot 0] rise fall
-        dict set table rise $part $index $rise
-        dict set table fall $part $index $fall
-    }
-    return $table
+    return [table::parts $slots $delays [llength $pulses]]
 }
 
-proc table::write {path table corner} {
-    set lines [list "# kiel-strobe segment table, corner $corner, written by benches/lib/table.tcl (schematic)" "part,index,delay_ps"]
+# slots of the table rows; code 0 is the first row of three parts and runs once
+proc table::row_slots {} {
+    set slots {}
+    foreach row [table::rows] {
+        set slot [list [table::raw {*}$row]]
+        if {$slot ni $slots} {
+            lappend slots $slot
+        }
+    }
+    return $slots
+}
+
+# one parts table for each pulse from the delays of the row slots
+proc table::parts {slots delays count} {
+    if {[llength $delays] != [llength $slots]} {
+        error "table: [llength $delays] slots measured, not [llength $slots]"
+    }
+    set tables {}
+    for {set index 0} {$index < $count} {incr index} {
+        set table [dict create]
+        foreach row [table::rows] {
+            lassign $row part row_index
+            set slot [lsearch -exact $slots [list [table::raw {*}$row]]]
+            set pair [lindex $delays $slot 0 $index]
+            if {[llength $pair] != 2} {
+                error "table: no delays of $part $row_index at pulse [expr {$index + 1}]"
+            }
+            lassign $pair rise fall
+            dict set table rise $part $row_index $rise
+            dict set table fall $part $row_index $fall
+        }
+        lappend tables $table
+    }
+    return $tables
+}
+
+proc table::write {path table corner {pulse ""}} {
+    set title "# kiel-strobe segment table, corner $corner, written by benches/lib/table.tcl (schematic"
+    if {$pulse ne ""} {
+        append title [format ", %.2f ps low pulse" [expr {$pulse * 1e12}]]
+    }
+    set lines [list "$title)" "part,index,delay_ps"]
     foreach edge {rise fall} prefix {"" fall_} {
         foreach row [table::rows] {
             lassign $row part index

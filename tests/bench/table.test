@@ -65,7 +65,7 @@ test delays-known "rising and falling delays of every slot, unequal so a swap sh
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
     set result {}
     foreach row [table::delays $time $waves 0.35 $one $slots 250e-12] {
-        set slot [lindex $row 0]
+        set slot [lindex $row 0 0]
         lappend result [format "%.2f %.2f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
     }
     set result
@@ -73,7 +73,7 @@ test delays-known "rising and falling delays of every slot, unequal so a swap sh
 
 test delays-input-times "the input edge times come back for the latency" -body {
     lassign [chain_waves $one {{{50e-12 47e-12}} {{86e-12 91e-12}} {{120e-12 118e-12}}}] time waves
-    set slot [lindex [table::delays $time $waves 0.35 $one $slots 250e-12] 1 0]
+    set slot [lindex [table::delays $time $waves 0.35 $one $slots 250e-12] 1 0 0]
     format "%.1f %.1f" [expr {[lindex $slot 2] * 1e12}] [expr {[lindex $slot 3] * 1e12}]
 } -result {1000.0 830.0}
 
@@ -83,7 +83,8 @@ test delays-chain "each segment of a chain is measured in its own windows" -body
     lassign [chain_waves $changes2 {{{50e-12 48e-12} {62e-12 61e-12}} {{74e-12 72e-12} {86e-12 83e-12}}}] time waves
     set result {}
     foreach row [table::delays $time $waves 0.35 $changes2 $slots2 250e-12] {
-        foreach slot $row {
+        foreach segment $row {
+            set slot [lindex $segment 0]
             lappend result [format "%.1f/%.1f" [expr {[lindex $slot 0] * 1e12}] [expr {[lindex $slot 1] * 1e12}]]
         }
     }
@@ -119,6 +120,46 @@ test delays-no-start "a line that never rose before the first slot fails" -body 
     table::delays $time $waves 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {table: line1 has the edges {rise fall} before the first slot*}
 
+# waves of one segment with two pulses a slot, 300 and 150 ps long and 150 ps
+# apart; delays are {rise fall} per pulse and slot
+proc pulse_waves {changes delays} {
+    set edges [list [list {300e-12 rise}] [list {360e-12 rise}]]
+    foreach change [lrange $changes 0 end-1] slot $delays {
+        set fall [expr {$change + 30e-12}]
+        foreach width {300e-12 150e-12} pulse $slot {
+            lassign $pulse rise_delay fall_delay
+            set rise [expr {$fall + $width}]
+            lset edges 0 [concat [lindex $edges 0] [list [list $fall fall] [list $rise rise]]]
+            lset edges 1 [concat [lindex $edges 1] [list [list [expr {$fall + $fall_delay}] fall] [list [expr {$rise + $rise_delay}] rise]]]
+            set fall [expr {$rise + 150e-12}]
+        }
+    }
+    set waves {}
+    foreach node $edges {
+        lassign [logic_wave $node [lindex $changes end]] time values
+        lappend waves $values
+    }
+    return [list $time $waves]
+}
+
+set two {{400e-12} {1200e-12} {2000e-12}}
+
+test delays-pulses "each pulse of a slot gives its own delays, in the order run" -body {
+    lassign [pulse_waves {400e-12 1200e-12 2000e-12} {{{50e-12 47e-12} {49e-12 46e-12}} {{86e-12 91e-12} {85e-12 88e-12}}}] time waves
+    set result {}
+    foreach row [table::delays $time $waves 0.35 $two {{{0 0 0 0}} {{3 0 0 0}}} 250e-12 2] {
+        foreach pulse [lindex $row 0] {
+            lappend result [format "%.2f/%.2f" [expr {[lindex $pulse 0] * 1e12}] [expr {[lindex $pulse 1] * 1e12}]]
+        }
+    }
+    set result
+} -result {50.00/47.00 49.00/46.00 86.00/91.00 85.00/88.00}
+
+test delays-lost-pulse "a pulse that a segment swallows fails and names the code" -body {
+    lassign [pulse_waves {400e-12 1200e-12 2000e-12} {{{50e-12 47e-12} {49e-12 46e-12}} {{86e-12 91e-12} {85e-12 88e-12}}}] time waves
+    table::delays $time $waves 0.35 $two {{{0 0 0 0}} {{3 0 0 0}}} 250e-12 3
+} -returnCodes error -match glob -result {table: code C 0 tap 0 loads 0 half 0 has 2 rise edges at the input of segment 1 between *, not 3}
+
 test delays-garbled "time and values of unequal length fail" -body {
     table::delays {0 1e-12 2e-12} {{0 0.7} {0 0.7 0}} 0.35 $one $slots 250e-12
 } -returnCodes error -match glob -result {measure: time and values differ in length}
@@ -135,6 +176,24 @@ test schedule-bounds "one segment timed by bounds: settle, pulse, spread, quiet 
     }
     set result
 } -result {{539.50 957.75 1376.00} {524.50 942.75} {680.75 1099.00}}
+
+test schedule-pulses "two pulses a slot, each after a high time at least as long as itself" -body {
+    set times [table::schedule "" {{{0 0 0 0}} {{0 2 0 0}}} 30e-12 100e-12 {312.5e-12 156.25e-12}]
+    set result {}
+    foreach name {changes falls rises} {
+        set values {}
+        foreach value [join [dict get $times $name]] {
+            lappend values [format %.2f [expr {$value * 1e12}]]
+        }
+        lappend result $values
+    }
+    set result
+} -result {{539.50 1477.00 2414.50} {575.00 1043.75 1512.50 1981.25} {887.50 1200.00 1825.00 2137.50}}
+
+test clock-pulses "the source falls and rises once a pulse" -body {
+    set times [dict create start 250e-12 falls {{575e-12 1043.75e-12}} rises {{887.5e-12 1200e-12}}]
+    table::clock_source vck $times 0.7
+} -result {vck src 0 pwl(0 0 250e-12 0 2.7500000000000003e-10 0.7 5.625e-10 0.7 5.875e-10 0 8.75e-10 0 9e-10 0.7 1.0312500000000001e-9 0.7 1.05625e-9 0 1.1875e-9 0 1.2125e-9 0.7)}
 
 test schedule-chain-needs-table "a chain cannot be timed by bounds" -body {
     table::schedule "" {{{0 0 0 0} {1 0 0 0}}} 30e-12 100e-12
@@ -159,10 +218,16 @@ test estimate-sum "a code's delay adds the parts' steps to Tmin" -body {
 test quiet-next "the edge has left and the nodes that the next code selects have switched" -body {
     list [format %.1f [expr {[table::quiet $parts {0 0 0 0} {0 2 0 0}] * 1e12}]] \
         [format %.1f [expr {[table::quiet $parts {0 5 0 0} {0 2 0 0}] * 1e12}]] \
-        [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]]
-} -result {66.0 90.0 98.0}
+        [format %.1f [expr {[table::quiet $parts {12 0 0 0} {13 0 0 0}] * 1e12}]]
+} -result {66.0 90.0 206.0}
 
-test schedule-chain "the chain settles from the supply ramp first; the second segment changes once the edge has passed the first and itself" -body {
+test quiet-mixed-bits "a select change waits for the highest tap that a mix of old and new bits names" -body {
+    list [format %.1f [expr {[table::quiet $parts {3 0 0 0} {4 1 0 0}] * 1e12}]] \
+        [format %.1f [expr {[table::quiet $parts {8 0 0 0} {7 0 0 0}] * 1e12}]] \
+        [format %.1f [expr {[table::quiet_bound {8 0 0 0} {7 0 0 0}] * 1e12}]]
+} -result {134.0 230.0 490.0}
+
+test schedule-chain "the chain settles from the supply ramp first; the second segment changes once the edge has passed the first and itself; the pulse follows a high time as long as itself" -body {
     set times [table::schedule $parts {{{0 0 0 0} {3 0 0 0}}} 0 0]
     set result {}
     foreach name {changes falls rises} {
@@ -173,7 +238,7 @@ test schedule-chain "the chain settles from the supply ramp first; the second se
         lappend result $values
     }
     set result
-} -result {{539.00 631.30 831.05 923.35} 602.30 758.55}
+} -result {{539.00 631.30 851.50 943.80} 622.75 779.00}
 
 test arrange-chain "four codes a slot, padded at the end, slots rising then falling in delay" -body {
     set raws {{0 0 0 0} {1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 0 0 0} {6 0 0 0} {7 0 0 0}
@@ -184,10 +249,6 @@ test arrange-chain "four codes a slot, padded at the end, slots rising then fall
     }
     set result
 } -result {0 3 8 11 12 13 4 7}
-
-test new-cells "a cell taken into the path waits for the cells above it" -body {
-    list [table::new_cells 7 8] [table::new_cells 3 12] [table::new_cells 9 13] [table::new_cells 13 9]
-} -result {8 {8 4} 12 {}}
 
 test raw-of-x "x maps to tap, loads and half, with the top at 256" -body {
     list [table::raw_of 4 0] [table::raw_of 4 63] [table::raw_of 15 256]
@@ -209,6 +270,71 @@ test write-csv "the table file has every row in ps, rising rows then falling" -s
 } -cleanup {
     file delete $path
 } -result {86 part,index,delay_ps coarse,0,50.000 half,1,50.250 fall_coarse,0,48.500 fall_half,1,48.750}
+
+test write-pulse "the title line names the pulse" -setup {
+    set path [file join [temporaryDirectory] table_test.csv]
+} -body {
+    table::write $path $parts ff_cold 312.5e-12
+    set handle [open $path]
+    set first [gets $handle]
+    close $handle
+    list $first [dict get [table::read $path] rise step 7]
+} -cleanup {
+    file delete $path
+} -result {{# kiel-strobe segment table, corner ff_cold, written by benches/lib/table.tcl (schematic, 312.50 ps low pulse)} 1.06e-10}
+
+test row-slots "every row's code runs once, code 0 first" -body {
+    set slots [table::row_slots]
+    list [llength $slots] [lindex $slots 0] [lindex $slots 16] [lindex $slots 23] [lindex $slots end]
+} -result {40 {{0 0 0 0}} {{0 1 0 0}} {{0 0 1 0}} {{0 0 0 1}}}
+
+# delays of the row slots at two pulses: slot s gives rise 100 + s and fall 50 + s
+# at the first pulse and 200 + s and 150 + s ps at the second
+proc slot_delays {} {
+    set delays {}
+    foreach slot [table::row_slots] index [lsearch -all [table::row_slots] *] {
+        lappend delays [list [list [list [expr {(100 + $index) * 1e-12}] [expr {(50 + $index) * 1e-12}]] \
+                                  [list [expr {(200 + $index) * 1e-12}] [expr {(150 + $index) * 1e-12}]]]]
+    }
+    return $delays
+}
+
+test parts-known "each pulse gets its own table, code 0 serving three rows" -body {
+    lassign [table::parts [table::row_slots] [slot_delays] 2] first second
+    set result {}
+    foreach table [list $first $second] {
+        foreach {edge part index} {rise coarse 0 rise step 0 rise fine 0 rise coarse 15 fall step 1 rise half 1} {
+            lappend result [format %.0f [expr {[dict get $table $edge $part $index] * 1e12}]]
+        }
+    }
+    set result
+} -result {100 100 100 115 66 139 200 200 200 215 166 239}
+
+test parts-short "delays of too few slots or a missing pulse fail" -body {
+    list [catch {table::parts [table::row_slots] [lrange [slot_delays] 1 end] 2} one] $one \
+        [catch {table::parts [table::row_slots] [slot_delays] 3} two] $two
+} -result {1 {table: 39 slots measured, not 40} 1 {table: no delays of coarse 0 at pulse 3}}
+
+test load-lines "the next segment's input stage with the loads on its output" -body {
+    set cells {}
+    foreach line [table::load_lines line4] {
+        if {[string match x* $line]} {
+            lappend cells [lindex $line end]
+        }
+    }
+    list [lindex [table::load_lines line4] 0] $cells
+} -result {{xnext_in line4 next_u0 vdd 0 ks_instage} {ks_instage ks_tapload ks_unit ks_unit ks_unit ks_cmux}}
+
+test drive-lines "the drive is ks_segment at code 0 short of the units past tap 4 and their selects" -body {
+    set lines [table::drive_lines]
+    set names {}
+    foreach line $lines {
+        lappend names [lindex [regexp -all -inline {\S+} $line] 0]
+    }
+    list [lindex $lines 0] [lindex $lines end] [expr {"xu4" in $names}] [expr {"xu5" in $names}] \
+        [expr {"xg1" in $names}] [expr {"Cd16" in $names}] \
+        [lsearch -inline -glob $lines "xsel *"] [lsearch -inline -glob $lines "xt0 *"] [lsearch -inline -glob $lines "xt3 *"]
+} -result {{.subckt table_drive in out vdd vss} {.ends table_drive} 1 0 0 0 {xsel g0 vss vss vss vss vdd vss vdd t0 vdd vss ks_cselect} {xt0 t0 vdd vss fn vdd vss ks_tinv} {xt3 t3 vss vdd fn vdd vss ks_tinv}}
 
 test write-missing "a missing row fails" -body {
     set broken $parts
