@@ -30,27 +30,43 @@ if {$part eq "all"} {
     exec {*}$python check 2>@1
 }
 
-# parts table
-set table [table::measure table $vdd $max_step latency]
-set table_path [file join $dir table_$corner.csv]
-table::write $table_path $table $corner
-puts [format "line: table written to %s, %.0f s of CPU" $table_path [expr {[spice::cpu_seconds] - $cpu_start}]]
+# parts tables at both pulses, from one transient
+set tables [table::measure_pulses table $vdd $max_step $table::pulses latency]
+set tags {}
+foreach width $table::pulses table $tables {
+    set tag [expr {int($width * 1e12)}]
+    lappend tags $tag
+    set table_path($tag) [file join $dir table_${corner}_$tag.csv]
+    table::write $table_path($tag) $table $corner $width
+    set measured_path($tag) [file join $dir measured_${corner}_$tag.csv]
+}
+puts [format "line: tables at %s ps written, %.0f s of CPU" [join $tags " and "] [expr {[spice::cpu_seconds] - $cpu_start}]]
 puts [format "line: source to segment input %.2f to %.2f ps" [expr {[lindex $latency 0] * 1e12}] [expr {[lindex $latency 1] * 1e12}]]
 if {$part eq "table"} {
     puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
     exit 0
 }
 
-# Codes of the calibrated curve: every carry for each U that calibration finds,
-# measured until no code is missing. A measured carry can move U, which adds codes.
-set measured_path [file join $dir measured_$corner.csv]
-table::append_measured $measured_path {} {}
+# Codes of the calibrated curves: every carry for each U that calibration finds,
+# at either pulse, measured at both until neither curve misses a code. A measured
+# carry can move U, which adds codes.
+foreach tag $tags {
+    table::append_measured $measured_path($tag) {} {}
+}
 set lead [expr {[lindex $latency 0] - 5e-12}]
 set spread [expr {[lindex $latency 1] - [lindex $latency 0] + 10e-12}]
 # four segments a transient, each driven and loaded by like segments, as in the master line
 set chain 4
 for {set round 1} {1} {incr round} {
-    set codes [table::plan_codes [exec {*}$python plan --table $table_path --measured $measured_path 2>@1]]
+    set codes {}
+    foreach tag $tags {
+        puts "line: $tag ps pulse:"
+        foreach pair [table::plan_codes [exec {*}$python plan --table $table_path($tag) --measured $measured_path($tag) 2>@1]] {
+            if {$pair ni $codes} {
+                lappend codes $pair
+            }
+        }
+    }
     if {[llength $codes] == 0} {
         break
     }
@@ -63,15 +79,41 @@ for {set round 1} {1} {incr round} {
         lappend raws [table::raw_of {*}$pair]
     }
     set name carries_$round
-    table::append_measured $measured_path $codes [table::codes $name $table $raws $chain $lead $spread $vdd $max_step]
+    # timed by the table of the longer pulse, whose delays are the longer
+    set delays [table::codes $name [lindex $tables 0] $raws $chain $lead $spread $vdd $max_step $table::pulses]
+    foreach tag $tags index [lsearch -all $tags *] {
+        set pulse_delays {}
+        foreach pairs $delays {
+            lappend pulse_delays [lindex $pairs $index]
+        }
+        table::append_measured $measured_path($tag) $codes $pulse_delays
+    }
     puts [format "line: %s measured %d codes, %.0f s of CPU so far" $name [llength $codes] [expr {[spice::cpu_seconds] - $cpu_start}]]
 }
 
-# figures
-set status [catch {exec {*}$python figures --table $table_path --measured $measured_path \
-                        --curves [file join $dir curves_$corner.csv] 2>@1} output]
+# figures at each pulse, then the worse of the two
+set arguments {}
+foreach tag $tags {
+    set path [file join $dir figures_${corner}_$tag.txt]
+    set status [catch {exec {*}$python figures --table $table_path($tag) --measured $measured_path($tag) \
+                            --curves [file join $dir curves_${corner}_$tag.csv] 2>@1} output]
+    set handle [open $path w]
+    puts $handle $output
+    close $handle
+    if {$status} {
+        puts $output
+        error "line: the curve analysis at the $tag ps pulse failed"
+    }
+    foreach row [split $output \n] {
+        if {[string match "line: *" $row]} {
+            puts "line: $tag ps pulse: [string range $row 6 end]"
+        }
+    }
+    lappend arguments --figures $tag=$path
+}
+set status [catch {exec {*}$python worse {*}$arguments 2>@1} output]
 puts $output
 if {$status} {
-    error "line: the curve analysis failed"
+    error "line: the figures of the two pulses could not be put together"
 }
 puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]

@@ -308,6 +308,67 @@ def figures(table, measured, controller_class):
     return result, results, every
 
 
+# How bad each figure of the rows is, larger being worse, for the worse of two
+# pulses; the mux offset and sixteen loads against a step are held to the plan's
+# third of a fine step and its band of -0.25 to 0 fine steps.
+BADNESS = {
+    "min_delay_ps": lambda value: value,
+    "max_delay_ps": lambda value: -value,
+    "cal_min_step_ps": lambda value: -value,
+    "cal_max_step_lsb": lambda value: value,
+    "edge_skew_ps": lambda value: value,
+    "mux_offset_lsb": abs,
+    "sixteen_loads_lsb": lambda value: abs(value + 0.125),
+}
+# figures that go with another's pulse
+COMPANIONS = {"mux_offset_ps": "mux_offset_lsb"}
+# The headroom row is about the lock point at 3.2 GHz, so it takes the table of
+# the 3.2 GHz pulse alone.
+HEADROOM_PULSE = "156"
+
+
+def read_figures(path):
+    """Figures as the figures command printed them: {name: value}, in order."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise LineError(f"{path}: {error.strerror}") from None
+    figures = {}
+    with handle:
+        for number, text in enumerate(handle, 1):
+            text = text.strip()
+            if not text or text.startswith("line: "):
+                continue
+            name, equals, value = text.partition(" = ")
+            if not equals or not name.isidentifier():
+                raise LineError(f"{path} line {number}: neither a figure nor the analysis's own line: {text}")
+            if name in figures:
+                raise LineError(f"{path} line {number}: {name} appears twice")
+            if value.lstrip("-").isdigit():
+                figures[name] = int(value)
+            else:
+                figures[name] = _number(value, f"{path} line {number}")
+    missing = [name for name in list(BADNESS) + list(COMPANIONS) + ["headroom_ps"] if name not in figures]
+    if missing:
+        raise LineError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def worse(by_pulse):
+    """The worse of each row's figure over the pulses, as {name: (value, pulse)}."""
+    if HEADROOM_PULSE not in by_pulse:
+        raise LineError(f"no figures at the {HEADROOM_PULSE} ps pulse for the headroom")
+    result = {}
+    for name, badness in BADNESS.items():
+        pulse = max(by_pulse, key=lambda tag: (badness(by_pulse[tag][name]), tag == HEADROOM_PULSE))
+        result[name] = (by_pulse[pulse][name], pulse)
+    for name, leader in COMPANIONS.items():
+        pulse = result[leader][1]
+        result[name] = (by_pulse[pulse][name], pulse)
+    result["headroom_ps"] = (by_pulse[HEADROOM_PULSE]["headroom_ps"], HEADROOM_PULSE)
+    return result
+
+
 def _controller_class():
     try:
         from ks_model.control import Controller
@@ -324,6 +385,26 @@ def _print_figures(result):
             print(f"{name} = {value:.3f}")
 
 
+def _print_worse(items):
+    by_pulse = {}
+    for item in items:
+        tag, equals, path = item.partition("=")
+        if not equals or not tag.isdigit():
+            raise LineError(f"--figures {item}: PULSE=PATH expected")
+        if tag in by_pulse:
+            raise LineError(f"--figures: the {tag} ps pulse is given twice")
+        by_pulse[tag] = read_figures(path)
+    if len(by_pulse) < 2:
+        raise LineError("the figures of two pulses are needed")
+    for tag, figures in by_pulse.items():
+        _print_figures({f"{name}_{tag}": value for name, value in figures.items()})
+    result = worse(by_pulse)
+    print("line: the worse pulse of each figure: " +
+          ", ".join(f"{name} at {pulse} ps" for name, (_, pulse) in result.items()))
+    _print_figures({name: value for name, (value, _) in result.items()})
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ks_model.line")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -335,12 +416,17 @@ def main(argv=None):
     check.add_argument("--table", required=True)
     check.add_argument("--measured", required=True)
     check.add_argument("--curves", help="CSV of every calibration and the worst curve")
+    combine = commands.add_parser("worse", help="print each pulse's figures and the worse of them")
+    combine.add_argument("--figures", action="append", required=True, metavar="PULSE=PATH",
+                         help="output of the figures command at a pulse, in ps as 156 or 312")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "check":
             _controller_class()
             return 0
+        if arguments.command == "worse":
+            return _print_worse(arguments.figures)
         table = read_table(arguments.table)
         measured = read_measured(arguments.measured) if arguments.measured else {}
         controller_class = _controller_class()

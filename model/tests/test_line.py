@@ -284,3 +284,76 @@ class CommandLine(Files):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def figure_text(**changes):
+    figures = {"min_delay_ps": 42.6, "max_delay_ps": 299.3, "cal_min_step_ps": -0.2, "cal_max_step_lsb": 2.3,
+               "edge_skew_ps": 2.2, "headroom_ps": 23.1, "mux_offset_ps": -0.055, "mux_offset_lsb": -0.103,
+               "sixteen_loads_lsb": -0.42, "radix_min": 43}
+    figures.update(changes)
+    return "line: C1  2 at 0.02 of the pair\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+class Worse(Files):
+    def both(self, first, second):
+        return {"156": line.read_figures(self.write(figure_text(**first), "f156.txt")),
+                "312": line.read_figures(self.write(figure_text(**second), "f312.txt"))}
+
+    def test_known_answer(self):
+        result = line.worse(self.both({"min_delay_ps": 42.6, "max_delay_ps": 299.3, "headroom_ps": 23.1},
+                                      {"min_delay_ps": 42.8, "max_delay_ps": 298.9, "headroom_ps": 22.0}))
+        self.assertEqual(result["min_delay_ps"], (42.8, "312"))
+        self.assertEqual(result["max_delay_ps"], (298.9, "312"))
+        self.assertEqual(result["headroom_ps"], (23.1, "156"))
+
+    def test_both_orders(self):
+        low = {"cal_min_step_ps": -0.4, "cal_max_step_lsb": 2.1, "edge_skew_ps": 2.0}
+        high = {"cal_min_step_ps": -0.1, "cal_max_step_lsb": 2.6, "edge_skew_ps": 3.1}
+        for first, second, tags in ((low, high, ("156", "312")), (high, low, ("312", "156"))):
+            result = line.worse(self.both(first, second))
+            self.assertEqual(result["cal_min_step_ps"], (-0.4, tags[0]))
+            self.assertEqual(result["cal_max_step_lsb"], (2.6, tags[1]))
+            self.assertEqual(result["edge_skew_ps"], (3.1, tags[1]))
+
+    def test_offset_and_loads_by_size(self):
+        result = line.worse(self.both({"mux_offset_ps": 0.02, "mux_offset_lsb": 0.04, "sixteen_loads_lsb": -0.3},
+                                      {"mux_offset_ps": -0.06, "mux_offset_lsb": -0.11, "sixteen_loads_lsb": 0.05}))
+        self.assertEqual(result["mux_offset_lsb"], (-0.11, "312"))
+        self.assertEqual(result["mux_offset_ps"], (-0.06, "312"))
+        self.assertEqual(result["sixteen_loads_lsb"], (-0.3, "156"))
+        result = line.worse(self.both({"sixteen_loads_lsb": 0.2}, {"sixteen_loads_lsb": -0.4}))
+        self.assertEqual(result["sixteen_loads_lsb"], (0.2, "156"))
+
+    def test_whole_numbers_stay_whole(self):
+        figures = line.read_figures(self.write(figure_text(), "f.txt"))
+        self.assertEqual(figures["radix_min"], 43)
+        self.assertIsInstance(figures["radix_min"], int)
+
+    def test_missing_and_garbled_fail(self):
+        with self.assertRaisesRegex(line.LineError, "no edge_skew_ps"):
+            line.read_figures(self.write(figure_text().replace("edge_skew_ps = 2.2\n", ""), "f.txt"))
+        with self.assertRaisesRegex(line.LineError, "no number"):
+            line.read_figures(self.write(figure_text(edge_skew_ps="fast"), "f.txt"))
+        with self.assertRaisesRegex(line.LineError, "neither a figure"):
+            line.read_figures(self.write(figure_text() + "Traceback (most recent call last):\n", "f.txt"))
+        with self.assertRaisesRegex(line.LineError, "twice"):
+            line.read_figures(self.write(figure_text() + "edge_skew_ps = 2.5\n", "f.txt"))
+        with self.assertRaises(line.LineError):
+            line.read_figures(os.path.join(self.folder.name, "absent.txt"))
+        with self.assertRaisesRegex(line.LineError, "156 ps pulse"):
+            line.worse({"312": line.read_figures(self.write(figure_text(), "f.txt"))})
+
+    def test_command_prints_both_and_the_worse(self):
+        first = self.write(figure_text(min_delay_ps=42.6), "f156.txt")
+        second = self.write(figure_text(min_delay_ps=42.9), "f312.txt")
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            status = line.main(["worse", "--figures", f"156={first}", "--figures", f"312={second}"])
+        lines = output.getvalue().splitlines()
+        self.assertEqual(status, 0)
+        self.assertIn("min_delay_ps_156 = 42.600", lines)
+        self.assertIn("min_delay_ps_312 = 42.900", lines)
+        self.assertIn("min_delay_ps = 42.900", lines)
+        self.assertIn("radix_min_312 = 43", lines)
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(line.main(["worse", "--figures", f"156={first}"]), 1)
