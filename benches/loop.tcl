@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# bench model: the segment table at this corner, then the phase-domain model
-# bench loop: the same table, the model's step run, then the closed loop on transistors
+# bench model: the segment tables at this corner, then the phase-domain model
+# bench loop: the segment table, the model's step run, then the closed loop on transistors
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
@@ -60,6 +60,24 @@ proc figure {output name} {
     return $value
 }
 
+# Bench model: the tables at both pulses, for each rate the nearer, then the same
+# step run, noise and supply sensitivity as before, and the model.
+if {$mode eq "model"} {
+    foreach width $table::pulses table [table::measure_pulses table $vdd $max_step $table::pulses] {
+        table::write table_[expr {int($width * 1e12)}].csv $table $corner $width
+    }
+    puts [format "table_cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
+    set step [model step --table table_156.csv --trace model_step.csv]
+    if {![regexp {from preset L (\d+) with U (\d+)} $step -> preset radix]} {
+        error "loop: the model's step run printed no preset"
+    }
+    set supply_cpu [noise::sensitivity $corner $vdd sensitivity.csv]
+    set noise_cpu [noise::estimate $corner $vdd [noise::raw_code $preset $radix] noise.csv]
+    model run --table table_156.csv --slow-table table_312.csv --noise noise.csv --sensitivity sensitivity.csv
+    puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
+    exit 0
+}
+
 # parts table
 set table [table::measure table $vdd $max_step]
 table::write table.csv $table $corner
@@ -72,14 +90,6 @@ if {![regexp {from preset L (\d+) with U (\d+), line ([0-9.]+) ps} $step -> pres
     error "loop: the model's step run printed no preset"
 }
 set model_relock [figure $step relock_step_ns]
-
-if {$mode eq "model"} {
-    set supply_cpu [noise::sensitivity $corner $vdd sensitivity.csv]
-    set noise_cpu [noise::estimate $corner $vdd [noise::raw_code $preset $radix] noise.csv]
-    model run --table table.csv --noise noise.csv --sensitivity sensitivity.csv
-    puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
-    exit 0
-}
 
 set preset_bits [code::bits {*}[code::split $preset $radix]]
 set packed [code::packed $preset_bits]

@@ -1,7 +1,7 @@
 Phase-domain model
 ==================
 
-The model in ``model/ks_model`` runs the control logic cycle by cycle against a plant made of one corner's segment table. It gives lock and relock times over the rate range, the bang-bang dither, the random-jitter estimate and the loop's response to a step of the input period. The controller is ``ks_model.control``, the cycle-exact mirror of ``rtl/ks_ctrl.sv``, and the plant reads the tables that the table measurement writes at the same corner. NumPy and SciPy are its only dependencies.
+The model in ``model/ks_model`` runs the control logic cycle by cycle against a plant made of one corner's segment tables. It gives lock and relock times over the rate range, the bang-bang dither, the random-jitter estimate and the loop's response to a step of the input period. The controller is ``ks_model.control``, the cycle-exact mirror of ``rtl/ks_ctrl.sv``, and the plant reads the tables that the table measurement writes at the same corner. NumPy and SciPy are its only dependencies.
 
 Plant
 -----
@@ -10,7 +10,7 @@ A segment's delay at a raw code (C, k, f, h) comes from the table by the additiv
 
    t_seg(C, k, f, h) = coarse[C] + (step[k] − coarse[0]) + (fine[f] − coarse[0]) + h · (half − coarse[0])
 
-where the linear code L = C·U + x maps to k = x div 32, f = (x mod 32) div 2 and h = x mod 2, and x = 256 is k = 7, f = 16. The master line that input edge n launches is
+where the linear code L = C·U + x maps to k = x div 32, f = (x mod 32) div 2 and h = x mod 2, and x = 256 is k = 7, f = 16. A fine load charges its gate only while the fine node is high, so its weight depends on the low pulse, and each corner has a table at the 156.25 ps low pulse of 3.2 GHz and one at the 312.5 ps of 1.6 GHz. A rate below 2.4 GHz takes the 312.5 ps table and a rate from 2.4 GHz up the 156.25 ps one (``SLOW_TABLE_BELOW_HZ`` in ``ks_model.run``). The master line that input edge n launches is
 
    t_line(n) = 4 · (t_seg + Δ_drift + Δ_ripple(t_n)) + e_pd + σ_d · z_n
 
@@ -59,8 +59,8 @@ Parameters
    * - Parameter
      - Value
      - Source
-   * - Segment table
-     - every code part, rising edges
+   * - Segment tables
+     - every code part, rising edges, at the 156.25 and 312.5 ps low pulses
      - table measurement at the corner (schematic)
    * - Detector offset e_pd
      - −6 and +6 ps on the line
@@ -104,12 +104,12 @@ The package installs from ``model/`` (``pip install ./model``) with the console 
 
    * - Command
      - Result
-   * - ``ks-model run --table T.csv --noise N.csv --sensitivity S.csv``
-     - every row above, with the CPU time (``model_cpu_s``); ``--quick`` runs one seed and one release phase
-   * - ``ks-model --table T.csv --noise N.csv --rate 2.4e9``
+   * - ``ks-model run --table T156.csv --slow-table T312.csv --noise N.csv --sensitivity S.csv``
+     - every row above, with the CPU time (``model_cpu_s``); ``--quick`` runs one seed and one release phase; without ``--slow-table`` the one table serves every rate
+   * - ``ks-model --table T156.csv --slow-table T312.csv --noise N.csv --rate 2.4e9``
      - ``lock_cycles``, ``lock_ns``, ``dither_pp_ps`` and ``rj_ps`` at one rate; without ``--noise`` the loop runs without noise and no jitter is given
-   * - ``ks-model step --table T.csv [--trace F.csv]``
-     - ``relock_step_ns`` alone, with the code against time
+   * - ``ks-model step --table T156.csv [--trace F.csv]``
+     - ``relock_step_ns`` alone, with the code against time, at 3.2 GHz
    * - ``ks-model mem --table T.csv --out P.mem``
      - the logic bench's plant memory: 4352 lines of 20-bit hex, one segment's delay in fs at ((C·8 + k)·17 + f)·2 + h
    * - ``ks-model synth --tmin 49 --unit 12 --step 8.5 --fine 0.5 --out T.csv``
@@ -120,7 +120,7 @@ The segment table reader fails on a missing part or index, a duplicate, an index
 Tests
 -----
 
-``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, the noise sums, Γ integrals, the white and flicker fit and the drivers of a node on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
+``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, each rate's table on both sides of 2.4 GHz, the worse of the line bench's two pulses in both orders, the noise sums, Γ integrals, the white and flicker fit and the drivers of a node on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
 
 Runs
 ----

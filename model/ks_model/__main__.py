@@ -148,8 +148,9 @@ def parser():
     synth.add_argument("--mem", help="also write the plant memory here")
     synth.set_defaults(handler=synth_command)
 
-    run = commands.add_parser("run", help="model figures for one corner's table")
-    run.add_argument("--table", required=True)
+    run = commands.add_parser("run", help="model figures for one corner's tables")
+    run.add_argument("--table", required=True, help="table at the 156.25 ps pulse, or the one table of every rate")
+    run.add_argument("--slow-table", help="table at the 312.5 ps pulse, for the rates below 2.4 GHz")
     run.add_argument("--noise", help="noise CSV of benches/lib/noise.tcl")
     run.add_argument("--sensitivity", help="supply sensitivity CSV of benches/lib/noise.tcl")
     run.add_argument("--seed", type=int, default=1)
@@ -203,7 +204,8 @@ def parser():
 
 
 def add_rate_arguments(rate):
-    rate.add_argument("--table", required=True)
+    rate.add_argument("--table", required=True, help="table at the 156.25 ps pulse, or the one table of every rate")
+    rate.add_argument("--slow-table", help="table at the 312.5 ps pulse, for the rates below 2.4 GHz")
     rate.add_argument("--rate", type=float, required=True, help="input clock in Hz")
     rate.add_argument("--noise")
     rate.add_argument("--sensitivity")

@@ -21,6 +21,19 @@ STANDBY_EDGES = 16
 DRIFT_FINE_STEPS = 8
 REFINE_LIMIT_EDGES = 40000
 
+# A rate takes the table of the nearer low pulse: 312.5 ps (1.6 GHz) below 2.4 GHz,
+# 156.25 ps (3.2 GHz) from 2.4 GHz up.
+SLOW_TABLE_BELOW_HZ = 2.4e9
+
+
+class RateTables:
+    def __init__(self, fast, slow=None):
+        self.fast = fast
+        self.slow = fast if slow is None else slow
+
+    def at(self, rate_hz):
+        return self.slow if rate_hz < SLOW_TABLE_BELOW_HZ else self.fast
+
 
 def default_controller():
     try:
@@ -146,11 +159,12 @@ def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_p
     return dict(result, failed=False)
 
 
-def lock_sweep(table, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
+def lock_sweep(rate_tables, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
                phases=START_PHASES, ripple_phases=0):
     results = []
     ripples = ripple_set(sensitivity, ripple_phases)
     for rate in rates:
+        table = rate_tables.at(rate)
         for offset in OFFSETS_PS:
             for phase in phases:
                 for ripple in ripples:
@@ -160,11 +174,12 @@ def lock_sweep(table, controller_class, noise_ps, sensitivity=None, seeds=(1,), 
     return results
 
 
-def relock_sweep(table, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
+def relock_sweep(rate_tables, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
                  ripple_phases=0):
     results = []
     ripples = ripple_set(sensitivity, ripple_phases)
     for rate in rates:
+        table = rate_tables.at(rate)
         for offset in OFFSETS_PS:
             for drift in (-1, 1):
                 for ripple in ripples:
@@ -201,11 +216,11 @@ def in_lock(table, controller_class, rate_hz, offset_ps, noise_ps, seed, windows
     return np.array(slave)
 
 
-def dither(table, controller_class, rate_hz, noise_ps, seeds=(1, 2)):
+def dither(rate_tables, controller_class, rate_hz, noise_ps, seeds=(1, 2)):
     runs = []
     for offset in (0.0,) + OFFSETS_PS:
         for seed in seeds:
-            slave = in_lock(table, controller_class, rate_hz, offset, noise_ps, seed)
+            slave = in_lock(rate_tables.at(rate_hz), controller_class, rate_hz, offset, noise_ps, seed)
             runs.append({"offset_ps": offset, "seed": seed, "pp": float(np.ptp(slave)),
                          "rms": float(np.std(slave))})
     return runs
@@ -249,10 +264,11 @@ def refined_radix(table, controller_class, rate_hz, ripple):
     return case.controller.u
 
 
-def ripple_calibration(table, controller_class, sensitivity, rates=RATES_HZ,
+def ripple_calibration(rate_tables, controller_class, sensitivity, rates=RATES_HZ,
                        phases=RIPPLE_PHASES):
     errors = []
     for rate in rates:
+        table = rate_tables.at(rate)
         quiet = refined_radix(table, controller_class, rate, None)
         if quiet is None:
             raise RuntimeError(f"no lock on a quiet supply at {rate / 1e9:.2f} GHz")
@@ -279,7 +295,8 @@ def explain_failures(label, results, key):
 def main(arguments, controller_class=None):
     controller_class = controller_class or default_controller()
     started = time.process_time()
-    table = tables.read(arguments.table)
+    rate_tables = read_tables(arguments)
+    table = rate_tables.fast
     estimate = noise.read(arguments.noise) if arguments.noise else None
     sensitivity = noise.read_sensitivity(arguments.sensitivity) if arguments.sensitivity else None
     if estimate is None or sensitivity is None:
@@ -288,10 +305,10 @@ def main(arguments, controller_class=None):
     seeds = (arguments.seed,) if arguments.quick else tuple(arguments.seed + k for k in range(4))
     phases = START_PHASES[-1:] if arguments.quick else START_PHASES
     failures = 0
-    print(f"model: table {arguments.table} (corner {table.corner}), decision noise "
+    print(f"model: {describe_tables(arguments)} (corner {table.corner}), decision noise "
           f"{line_noise:.3f} ps rms from the noise estimate")
 
-    locks = lock_sweep(table, controller_class, line_noise, seeds=seeds, phases=phases)
+    locks = lock_sweep(rate_tables, controller_class, line_noise, seeds=seeds, phases=phases)
     explain_failures("lock", locks, "cycles")
     failures += sum(result["failed"] for result in locks)
     slowest = worst(locks, "cycles")
@@ -302,12 +319,12 @@ def main(arguments, controller_class=None):
         print(f"model: cal_fail at {rate / 1e9:.2f} GHz")
     report("cal_fail_cases", len(calibration_failures), 0)
 
-    relocks = relock_sweep(table, controller_class, line_noise, seeds=seeds)
+    relocks = relock_sweep(rate_tables, controller_class, line_noise, seeds=seeds)
     explain_failures("relock", relocks, "relock_cycles")
     failures += sum(result["failed"] for result in relocks)
     report("relock_cycles", worst(relocks, "relock_cycles")["relock_cycles"], 0)
 
-    runs = dither(table, controller_class, FAST_HZ, line_noise, seeds)
+    runs = dither(rate_tables, controller_class, FAST_HZ, line_noise, seeds)
     report("dither_pp_ps", worst(runs, "pp")["pp"], 3)
     wander = worst(runs, "rms")["rms"]
     jitter = estimate.jitter(wander)
@@ -317,17 +334,17 @@ def main(arguments, controller_class=None):
     report("rj_wander_ps", wander, 3)
     report("rj_ps", jitter, 3)
 
-    step_lines(relock_after_step(table, controller_class, arguments.trace))
+    step_lines(relock_after_step(rate_tables.at(1e12 / STEP_PERIOD_PS), controller_class, arguments.trace))
 
-    errors = ripple_calibration(table, controller_class, sensitivity)
+    errors = ripple_calibration(rate_tables, controller_class, sensitivity)
     report("cal_ripple_error_lsb", worst(errors, "error")["error"], 1)
     ripple_seeds = (arguments.seed,)
-    ripple_locks = lock_sweep(table, controller_class, line_noise, sensitivity, ripple_seeds,
+    ripple_locks = lock_sweep(rate_tables, controller_class, line_noise, sensitivity, ripple_seeds,
                               phases=START_PHASES[-1:], ripple_phases=RIPPLE_PHASES)
     explain_failures("lock under ripple", ripple_locks, "cycles")
     report("lock_cycles_ripple", worst(ripple_locks, "cycles")["cycles"], 0)
     report("lock_ripple_failures", sum(result["failed"] for result in ripple_locks), 0)
-    ripple_relocks = relock_sweep(table, controller_class, line_noise, sensitivity, ripple_seeds,
+    ripple_relocks = relock_sweep(rate_tables, controller_class, line_noise, sensitivity, ripple_seeds,
                                   ripple_phases=RIPPLE_PHASES)
     explain_failures("relock under ripple", ripple_relocks, "relock_cycles")
     report("relock_cycles_ripple", worst(ripple_relocks, "relock_cycles")["relock_cycles"], 0)
@@ -336,6 +353,19 @@ def main(arguments, controller_class=None):
     report("model_failures", failures, 0)
     report("model_cpu_s", time.process_time() - started, 1)
     return 0
+
+
+def read_tables(arguments):
+    slow = getattr(arguments, "slow_table", None)
+    return RateTables(tables.read(arguments.table), tables.read(slow) if slow else None)
+
+
+def describe_tables(arguments):
+    slow = getattr(arguments, "slow_table", None)
+    if not slow:
+        return f"table {arguments.table} at every rate"
+    return (f"table {slow} below {SLOW_TABLE_BELOW_HZ / 1e9:.1f} GHz and {arguments.table} "
+            f"from {SLOW_TABLE_BELOW_HZ / 1e9:.1f} GHz up")
 
 
 def step_lines(step):
@@ -352,15 +382,16 @@ def step_report(arguments, controller_class=None):
 
 def rate_report(arguments, controller_class=None):
     controller_class = controller_class or default_controller()
-    table = tables.read(arguments.table)
+    rate_tables = read_tables(arguments)
+    print(f"model: {describe_tables(arguments)}")
     estimate = noise.read(arguments.noise) if arguments.noise else None
     line_noise = estimate.decision_rms() if estimate else 0.0
     seeds = (arguments.seed,)
-    locks = lock_sweep(table, controller_class, line_noise, seeds=seeds, rates=(arguments.rate,))
+    locks = lock_sweep(rate_tables, controller_class, line_noise, seeds=seeds, rates=(arguments.rate,))
     explain_failures("lock", locks, "cycles")
     report("lock_cycles", worst(locks, "cycles")["cycles"], 0)
     report("lock_ns", worst(locks, "cycles")["cycles"] * period_ps(arguments.rate) / 1000, 1)
-    runs = dither(table, controller_class, arguments.rate, line_noise, seeds)
+    runs = dither(rate_tables, controller_class, arguments.rate, line_noise, seeds)
     report("dither_pp_ps", worst(runs, "pp")["pp"], 3)
     if estimate is None:
         print("model: no --noise, so the loop ran without noise and no jitter is given")

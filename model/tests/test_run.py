@@ -66,6 +66,36 @@ class Lock(unittest.TestCase):
         self.assertLess(result["ns"], 100.0)
 
 
+class NearerPulse(unittest.TestCase):
+    def test_split_at_2g4(self):
+        fast = tables.synth(49.0, 12.0, 8.0, 0.5)
+        slow = tables.synth(49.0, 12.0, 8.0, 0.52)
+        rate_tables = run.RateTables(fast, slow)
+        for rate in (1.6e9, 2.2e9, 2.3999e9):
+            self.assertIs(rate_tables.at(rate), slow)
+        for rate in (2.4e9, 2.6e9, 3.2e9):
+            self.assertIs(rate_tables.at(rate), fast)
+        self.assertIs(run.RateTables(fast).at(1.6e9), fast)
+
+    def test_sweep_takes_each_rate_s_table(self):
+        # U counts half loads in a unit, so the lighter loads of the slow table give a larger U
+        fast = tables.synth(49.0, 12.0, 8.0, 0.5, 0.25)
+        slow = tables.synth(49.0, 12.0, 8.0, 0.45, 0.225)
+        results = run.lock_sweep(run.RateTables(fast, slow), standin.Controller, 0.0, rates=(1.6e9, 3.2e9),
+                                 phases=(0,))
+        radixes = {(result["rate_hz"], result["u"]) for result in results if not result["failed"]}
+        self.assertEqual(radixes, {(1.6e9, 50), (3.2e9, 48)})
+        results = run.lock_sweep(run.RateTables(slow, fast), standin.Controller, 0.0, rates=(1.6e9, 3.2e9),
+                                 phases=(0,))
+        self.assertEqual({result["u"] for result in results if result["rate_hz"] == 1.6e9}, {48})
+        self.assertNotIn(48, {result["u"] for result in results if result["rate_hz"] == 3.2e9})
+
+    def test_missing_slow_table_fails(self):
+        arguments = argparse.Namespace(table=context.case("segment_tt.csv"), slow_table=context.case("absent.csv"))
+        with self.assertRaises(OSError):
+            run.read_tables(arguments)
+
+
 class Report(unittest.TestCase):
     def test_run_prints_every_figure(self):
         arguments = argparse.Namespace(table=context.case("segment_tt.csv"), noise=context.case("noise_known.csv"),
