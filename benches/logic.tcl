@@ -47,10 +47,10 @@ if {[llength $cases] == 0} {
 # plant memories
 
 # A corner's table measured by the table runs replaces the hand-typed one once it
-# is committed.
+# is committed. The plant takes the table of the 156.25 ps low pulse (3.2 GHz).
 proc table_source {table} {
     global root
-    set measured [file join $root model tables $table.csv]
+    set measured [file join $root model tables ${table}_156.csv]
     if {[file exists $measured]} {
         return $measured
     }

@@ -1,7 +1,7 @@
 """Tuning curves of one segment: raw and calibrated code-to-delay at each corner.
 
-Reads the segment tables that `make tables` writes (model/tables/CORNER.csv, schematic)
-and writes a PNG. The raw curve counts the code as binary, C*64 + x with x in half fine
+Reads the segment tables of the 156.25 ps low pulse (3.2 GHz) that `make tables` writes
+(model/tables/CORNER_156.csv, schematic) and writes a PNG. The raw curve counts the code as binary, C*64 + x with x in half fine
 steps; the calibrated curve is L = C*U + x with U from the table's own unit and fine step.
 """
 import sys
@@ -41,7 +41,7 @@ def calibrated_curve(table, u):
 def main(folder, image):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for corner in CORNERS:
-        path = Path(folder) / f"{corner}.csv"
+        path = Path(folder) / f"{corner}_156.csv"
         table = tables.read(path)
         u = radix(table)
         left.plot(*raw_curve(table), lw=0.8, label=corner)

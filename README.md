@@ -15,13 +15,13 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures below are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. The committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures of benches `loop` and `supply` are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. Those of benches `model` and `line` are from `signoff sim` of this revision, which measures the segment at two low pulses. The committed tables in model/tables are those of `make tables` at this revision, the same byte for byte as the tables of those `line` runs. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the 156.25 ps low pulse at the three corners (schematic, bench `line` with `line_part=table`, committed with those of the 312.5 ps pulse in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
@@ -44,39 +44,44 @@ The tt and ss_hot figures come from transistors (every analog block, the logic i
 
 ### Model (bench `model`)
 
-The phase-domain model (model/, doc/model.rst) runs on the segment table, device noise and supply sensitivity that the same bench measures at the corner (schematic). Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
+The phase-domain model (model/, doc/model.rst) runs on the segment tables, device noise and supply sensitivity that the same bench measures at the corner (schematic). The tables are those of the 156.25 and 312.5 ps low pulses, and a rate below 2.4 GHz takes the 312.5 ps table. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient. The figures below are from `signoff sim` of this revision.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 308 cycles (1.6 GHz, +6 ps) | 272 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz, −6 ps) | 268 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.723 ps | 1.193 ps | 0.480 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.226 ps | 0.314 ps | 0.189 ps | 1 ps rms |
-| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.0 fine steps | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 476 and 356 cycles | |
-| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 56.25 ns | |
+| Dither on the strobe, peak to peak | 0.768 ps | 1.137 ps | 0.470 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.225 ps | 0.327 ps | 0.179 ps | 1 ps rms |
+| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.5 fine steps (open) | 0.5 fine steps | 0.5 fine steps | 1 fine step |
+| Lock and relock under that ripple (reported) | 468 and 340 cycles | 452 and 276 cycles | 556 and 324 cycles | |
+| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 51.25 ns | |
+
+At tt the ripple row is set at 1.6 GHz, where the 312.5 ps table gives U 47 under ripple against 44 quiet. On the 156.25 ps table alone the same run gives 1.0.
 
 ### Segment (bench `line`, schematic)
 
-One segment driven and loaded by like segments in a chain of four, each output with the latch window's dummy gate as in the master. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured.
+One segment is driven by a segment at code 0 and loaded by the next segment's input stage with the loads on its output, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Runs use a charge tolerance of 1e-16 C. The figures below are from `signoff sim` of this revision, as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Tmin | 42.61 ps | 56.83 ps | 33.75 ps | ≤ 70 ps |
-| Tmax | 299.29 ps | 404.70 ps | 231.52 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.391 ps | −0.135 ps | −0.392 ps | ≥ 0 (open) |
-| Calibrated curve, largest step | 2.315 fine steps | 2.542 fine steps | 3.083 fine steps | ≤ 2 (open) |
-| U found by the search, over every coarse pair | 43 to 47 | 44 to 47 | 39 to 44 | |
-| Rising less falling edge, code 0 and top code | 2.224 ps | 3.954 ps | 1.228 ps | ≤ 4 ps |
-| 78.1 ps less Tmin and one unit | 23.10 ps | 4.39 ps | 34.88 ps | ≥ 4 ps |
-| Unit, step, fine step | 12.40, 8.84, 0.538 ps | 16.88, 11.80, 0.745 ps | 9.47, 6.93, 0.447 ps | |
-| Sixteen loads less a step | −0.42 fine steps | +0.17 fine steps | +0.51 fine steps (open) | ±0.5 |
-| Mux offset m | −0.103 fine steps | −0.156 fine steps | −0.066 fine steps | within a third |
-| Tmin + 15 units | 228.58 ps | 310.06 ps | 175.80 ps | ≥ 157 ps at ff_cold |
+| Tmin | 42.57 / **42.77** ps | 56.83 / **57.07** ps | 33.75 / **33.88** ps | ≤ 70 ps |
+| Tmax | **299.31** / 300.34 ps | **404.69** / 406.31 ps | **231.61** / 232.28 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.170 / **−0.472** ps | −0.531 / **−1.502** ps | −0.351 / **−0.580** ps | ≥ 0 (open) |
+| Calibrated curve, largest step | **2.621** / 2.281 fine steps | 2.159 / **2.605** fine steps | **2.403** / 2.396 fine steps | ≤ 2 (open) |
+| U found by the search, over every coarse pair | 42 to 46 / 42 to 46 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 45 | |
+| Rising less falling edge, code 0 and top code | **1.415** / 1.284 ps | **3.683** / 2.310 ps | **0.692** / 0.552 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.13** ps | **4.39** ps | **34.87** ps | ≥ 4 ps |
+| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.48, 6.94 ps | |
+| Fine step | 0.539 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.473 ps | |
+| Sixteen loads less a step | −0.41 / **+0.90** fine steps | +0.17 / **+1.94** fine steps | +0.45 / **+1.47** fine steps | −0.25 to 0 |
+| Mux offset m | **−0.106** / −0.106 fine steps | **−0.157** / −0.123 fine steps | **−0.082** / −0.077 fine steps | within a third |
+| Tmin + 15 units | 228.55 / 228.81 ps | 310.06 / 310.34 ps | 175.96 / 176.02 ps | ≥ 157 ps at ff_cold |
+
+The longer pulse leaves the fine loads charged further, so sixteen loads weigh 0.9 to 1.9 fine steps more than a step at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. A falling edge that follows 156.25 ps of high time is up to 2.4 ps faster at the high coarse codes (tt) than one after a long idle, which is what the earlier table measured, so the edge skew at the top code now comes out smaller. The units and steps of the two tables agree within 0.01 ps.
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82; `signoff sim` gave the same.
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82, on the tables of that revision; `signoff sim` gave the same. The bench has not been run on the present tables, whose 3.2 GHz lock codes are L 131 (U 46), L 57 (U 45) and L 201 (U 43).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -91,20 +96,22 @@ The input buffer, the branches with their loads, the master's first segment (whi
 
 ## CPU time
 
-One ngspice thread a run. The first figures are from the clean-clone run of `.ci/run` of revision b942d82, with every bench of every corner running at once on the machine's eight cores and one more simulation at a low priority beside them. Those in brackets are from the clean-clone run of 69ce9a6, which had no `supply` bench, and for `supply` from `signoff sim` at a low priority beside that run. The figures of every row above are the same in both runs.
+One ngspice thread a run. The figures of `line` and `model` are from `signoff sim` of this revision, one bench and corner at a time beside other simulations on the machine, with the tables at both pulses. The others are from the clean-clone run of `.ci/run` of revision b942d82, with every bench of every corner running at once on the machine's eight cores and one more simulation at a low priority beside them. Those in brackets are from the clean-clone run of 69ce9a6, which had no `supply` bench, and for `supply` from `signoff sim` at a low priority beside that run.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 672 s (929 s) | 857 s (1,164 s) | 1,563 s (2,000 s) |
-| `model` | 766 s (1,086 s) | 682 s (890 s) | 1,165 s (1,519 s) |
+| `line` | 998 s: tables 229 s, 133 codes of carries in 768 s | 1,126 s: tables 236 s, 178 codes in 889 s | 1,560 s: tables 282 s, 133 codes in 1,098 s and 15 more in 178 s |
+| `model` | 683 s: tables 232 s, model 35 s | 646 s: tables 235 s | 1,078 s: tables 282 s |
 | `loop` | 1,949 s (2,384 s): tables 279 s, 51.6 ns of full loop in 1,669 s, 32.4 s a simulated ns | 1,750 s (2,166 s): tables 258 s, 50.4 ns of full loop in 1,491 s, 29.6 s a simulated ns | 3,069 s (3,321 s): tables 382 s, settling runs 245 s, reference run 2,425 s to its first move at the charge tolerance of 1e-16 C |
 | `supply` | 576 s (636 s) | 548 s (555 s) | 857 s (890 s), with retries at the finer charge tolerance |
+
+The table run takes 41 slots of about 1 ns each (the two low pulses, their high times and the wait for the quietest code change) on one segment with a drive and a load cut to what it sees, about 42 ns at 5.5 s a simulated ns at tt. The carries take 34 slots of four codes on a chain of four, about 22 s a simulated ns at tt and 32 at ff_cold. With one pulse the same benches took 616 s (tt) and 1,431 s (ff_cold), the ff_cold table and carries first collapsing at the default charge tolerance and running again at 1e-16 C. Neither bench fits the plan's 10 and 8 minutes: the carries alone cost about 5.8 s a code at tt, and the noise and sensitivity runs of bench `model` about 420 s at tt and 760 s at ff_cold.
 
 The plan gives the loop 30 minutes a corner. tt and ss_hot fit it only just, and ff_cold, even in the two-run form, takes 51 to 55 minutes. The whole `.ci/run` took 64 minutes 27 seconds for b942d82 and 72 minutes 37 seconds for 69ce9a6, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.50 ps and has steps of up to 2.6 fine steps at its coarse carries, because the controller's U spreads over four to seven codes with the period (three designs tried, doc/design_notes.rst); at the 312.5 ps low pulse sixteen loads are 0.90 to 1.94 fine steps over a step, and the refined U under ripple at 1.6 GHz and tt lies 1.5 fine steps from its quiet value; benches `line` and `model` take 17 to 26 and 11 to 18 minutes of CPU a corner against the 10 and 8 of the plan; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
@@ -120,7 +127,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
