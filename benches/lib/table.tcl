@@ -245,7 +245,10 @@ proc table::nodes {count} {
 
 # The drive segment at code 0 as the first input sees it: ks_segment less the
 # units past the fourth tap and the selects of taps 4 to 15, whose edges come only
-# after its output edge. The selects' inputs from those taps are held low.
+# after its output edge. The selects' inputs from those taps are held low. Against
+# the whole segment this moved no row by more than 0.022 ps at tt, where a lone
+# inverter on a source of its own, added to the deck, moves rows by up to 0.056 ps
+# through the time steps alone.
 proc table::drive_lines {} {
     global root
     set handle [open [file join $root analog spice ks_segment.sp]]
