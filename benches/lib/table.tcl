@@ -243,65 +243,6 @@ proc table::nodes {count} {
     return $nodes
 }
 
-# The drive segment at code 0 as the first input sees it: ks_segment less the
-# units past the fourth tap and the selects of taps 4 to 15, whose edges come only
-# after its output edge. The selects' inputs from those taps are held low. Against
-# the whole segment this moved no row by more than 0.022 ps at tt, where a lone
-# inverter on a source of its own, added to the deck, moves rows by up to 0.056 ps
-# through the time steps alone.
-proc table::drive_lines {} {
-    global root
-    set handle [open [file join $root analog spice ks_segment.sp]]
-    set text [string map [list "\n+" " "] [::read $handle]]
-    close $handle
-    set lines [split $text \n]
-    set first [lsearch -regexp $lines {^\.subckt ks_segment }]
-    set last [lsearch -regexp $lines {^\.ends}]
-    if {$first < 0 || $last < $first} {
-        error "table: no subcircuit ks_segment in analog/spice/ks_segment.sp"
-    }
-    set ports [lrange [lindex $lines $first] 2 end]
-    set held [table::held_ports]
-    if {[llength $ports] != [llength $held] + 4} {
-        error "table: ks_segment has [llength $ports] ports, not [expr {[llength $held] + 4}]"
-    }
-    foreach port [lrange $ports 2 end-2] value $held {
-        set map($port) [expr {$value eq "0" ? "vss" : "vdd"}]
-    }
-    foreach node {g1 g2 g3} {
-        set map($node) vss
-    }
-    set result [list ".subckt table_drive [lrange $ports 0 1] vdd vss"]
-    foreach line [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "*"
-            || [regexp -nocase {^(xu|cu)(\d+) } $line -> - index] && $index > 4
-            || [regexp -nocase {^(xg|cg)[123] } $line] || [regexp -nocase {^cd16 } $line]} {
-            continue
-        }
-        set words {}
-        foreach word [regexp -all -inline {\S+} $line] {
-            lappend words [expr {[info exists map($word)] ? $map($word) : $word}]
-        }
-        lappend result [join $words " "]
-    }
-    lappend result ".ends table_drive"
-    return $result
-}
-
-# The next segment as the last output sees it: the input stage, and the tap-0 load,
-# the first units and the first select that load the stage's output. The rest of
-# that segment moved no row of the table by more than 0.01 ps.
-proc table::load_lines {node} {
-    set lines [list "xnext_in $node next_u0 vdd 0 ks_instage" "cnext_u0 next_u0 0 {0.15f*cfac*wire}" \
-                   "xnext_tap next_u0 next_d0 vdd 0 ks_tapload" "cnext_d0 next_d0 0 {0.15f*cfac*wire}"]
-    for {set i 1} {$i <= 3} {incr i} {
-        lappend lines "xnext_u$i next_u[expr {$i - 1}] next_u$i vdd 0 ks_unit" "cnext_u$i next_u$i 0 {0.15f*cfac*wire}"
-    }
-    lappend lines "xnext_g0 next_u0 next_u1 next_u2 next_u3 0 vdd 0 vdd next_g0 vdd 0 ks_cmux" \
-        "cnext_g0 next_g0 0 {0.15f*cfac*wire}"
-    return $lines
-}
-
 proc table::deck {title slots times vdd max_step} {
     set count [llength [lindex $slots 0]]
     set changes [dict get $times changes]
@@ -316,8 +257,7 @@ proc table::deck {title slots times vdd max_step} {
     lappend deck "rsrc src ck_in 50"
     lappend deck "xinbuf ck_in ck_drive vdd 0 ks_inbuf"
     lappend deck "cdrive ck_drive 0 {1f*cfac*wire}"
-    lappend deck {*}[table::drive_lines]
-    lappend deck "xdrive ck_drive line0 vdd 0 table_drive"
+    lappend deck "xdrive ck_drive line0 [table::held_ports] vdd 0 ks_segment"
     lappend deck "cline0 line0 0 {1f*cfac*wire}"
     # every master segment output carries the slave latch window's gate or its dummy
     for {set j 0} {$j <= $count} {incr j} {
@@ -336,7 +276,10 @@ proc table::deck {title slots times vdd max_step} {
         }
         lappend deck {*}[table::code_sources $prefix $raws $times_j $vdd]
     }
-    lappend deck {*}[table::load_lines line$count]
+    lappend deck "xnext line$count next_out [table::held_ports] vdd 0 ks_segment"
+    lappend deck "cnext next_out 0 {1f*cfac*wire}"
+    lappend deck "xnext_load next_out next_load vdd 0 ks_instage"
+    lappend deck "cnext_load next_load 0 {0.15f*cfac*wire}"
     lappend deck ".tran 1p [tcl::mathfunc::max {*}[lindex $changes end]] 0 $max_step uic"
     return $deck
 }

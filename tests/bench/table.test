@@ -315,27 +315,6 @@ test parts-short "delays of too few slots or a missing pulse fail" -body {
         [catch {table::parts [table::row_slots] [slot_delays] 3} two] $two
 } -result {1 {table: 39 slots measured, not 40} 1 {table: no delays of coarse 0 at pulse 3}}
 
-test load-lines "the next segment's input stage with the loads on its output" -body {
-    set cells {}
-    foreach line [table::load_lines line4] {
-        if {[string match x* $line]} {
-            lappend cells [lindex $line end]
-        }
-    }
-    list [lindex [table::load_lines line4] 0] $cells
-} -result {{xnext_in line4 next_u0 vdd 0 ks_instage} {ks_instage ks_tapload ks_unit ks_unit ks_unit ks_cmux}}
-
-test drive-lines "the drive is ks_segment at code 0 short of the units past tap 4 and their selects" -body {
-    set lines [table::drive_lines]
-    set names {}
-    foreach line $lines {
-        lappend names [lindex [regexp -all -inline {\S+} $line] 0]
-    }
-    list [lindex $lines 0] [lindex $lines end] [expr {"xu4" in $names}] [expr {"xu5" in $names}] \
-        [expr {"xg1" in $names}] [expr {"Cd16" in $names}] \
-        [lsearch -inline -glob $lines "xsel *"] [lsearch -inline -glob $lines "xt0 *"] [lsearch -inline -glob $lines "xt3 *"]
-} -result {{.subckt table_drive in out vdd vss} {.ends table_drive} 1 0 0 0 {xsel g0 vss vss vss vss vdd vss vdd t0 vdd vss ks_cselect} {xt0 t0 vdd vss fn vdd vss ks_tinv} {xt3 t3 vss vdd fn vdd vss ks_tinv}}
-
 test write-missing "a missing row fails" -body {
     set broken $parts
     dict unset broken fall step 4
