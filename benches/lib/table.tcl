@@ -89,10 +89,11 @@ proc table::quiet_bound {raw next} {
 # a segment's code changes while it is quiet with its output high, so the fine
 # node is low and a load switched on shares no charge with it. A low pulse of each
 # width in pulses then runs down the chain. Every pulse follows a high time at
-# least as long as itself, as in a clock of its rate: at tt the falling delay at
-# code 0 grew by 0.34 ps from 90 to 312 ps of high time. Source edges lead the edges they cause at the first
-# segment by lead, give or take spread. Without a table the chain must be one
-# segment long, timed by bounds.
+# least as long as itself, as in a clock of its rate, because a falling edge after
+# 156 ps of high time came out up to 2.4 ps faster than one after a long idle (tt,
+# C = 14). Source edges lead the edges they cause at the first segment by lead,
+# give or take spread. Without a table the chain must be one segment long, timed
+# by bounds.
 proc table::schedule {table slots lead spread {pulses ""}} {
     variable clock_start
     variable edge
@@ -287,7 +288,8 @@ proc table::deck {title slots times vdd max_step} {
 # Delays of every slot at every segment from the edges at its input and output,
 # as {rise fall input_rise input_fall} for each of the slot's pulses. Each slot
 # must hold exactly pulses falling and rising edges at either end, a falling edge
-# first; anything else fails and names the code and the segment. Edges before the first source edge at start belong to the supply ramp.
+# first; anything else fails and names the code and the segment. Edges before the
+# first source edge at start belong to the supply ramp.
 proc table::delays {time waves level changes slots start {pulses 1}} {
     set count [expr {[llength $waves] - 1}]
     set edges {}

@@ -48,40 +48,40 @@ The phase-domain model (model/, doc/model.rst) runs on the segment tables, devic
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz, −6 ps) | 268 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz, −6 ps) | 268 cycles (1.8 GHz, −6 ps) | 340 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.768 ps | 1.137 ps | 0.470 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.225 ps | 0.327 ps | 0.179 ps | 1 ps rms |
+| Dither on the strobe, peak to peak | 0.821 ps | 1.137 ps | 0.474 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.240 ps | 0.328 ps | 0.191 ps | 1 ps rms |
 | U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.5 fine steps (open) | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 468 and 340 cycles | 452 and 276 cycles | 556 and 324 cycles | |
+| Lock and relock under that ripple (reported) | 468 and 340 cycles | 452 and 276 cycles | 508 and 324 cycles | |
 | Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 51.25 ns | |
 
-At tt the ripple row is set at 1.6 GHz, where the 312.5 ps table gives U 47 under ripple against 44 quiet. On the 156.25 ps table alone the same run gives 1.0.
+At tt the ripple row is set at 1.6 GHz, where the 312.5 ps table gives U 47 under ripple against 44 quiet. On the 156.25 ps table alone the same run gives 0.5.
 
 ### Segment (bench `line`, schematic)
 
-One segment is driven by a segment at code 0 and loaded by the next segment's input stage with the loads on its output, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Runs use a charge tolerance of 1e-16 C. The figures below are from `signoff sim` of this revision, as 156.25 ps / 312.5 ps, the row's figure in bold.
+One segment driven and loaded by like segments at code 0 gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Runs use a charge tolerance of 1e-16 C. The figures below are from `signoff sim` of this revision, as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Tmin | 42.57 / **42.77** ps | 56.83 / **57.07** ps | 33.75 / **33.88** ps | ≤ 70 ps |
-| Tmax | **299.31** / 300.34 ps | **404.69** / 406.31 ps | **231.61** / 232.28 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.170 / **−0.472** ps | −0.531 / **−1.502** ps | −0.351 / **−0.580** ps | ≥ 0 (open) |
-| Calibrated curve, largest step | **2.621** / 2.281 fine steps | 2.159 / **2.605** fine steps | **2.403** / 2.396 fine steps | ≤ 2 (open) |
-| U found by the search, over every coarse pair | 42 to 46 / 42 to 46 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 45 | |
-| Rising less falling edge, code 0 and top code | **1.415** / 1.284 ps | **3.683** / 2.310 ps | **0.692** / 0.552 ps | ≤ 4 ps |
-| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.13** ps | **4.39** ps | **34.87** ps | ≥ 4 ps |
-| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.48, 6.94 ps | |
-| Fine step | 0.539 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.473 ps | |
-| Sixteen loads less a step | −0.41 / **+0.90** fine steps | +0.17 / **+1.94** fine steps | +0.45 / **+1.47** fine steps | −0.25 to 0 |
-| Mux offset m | **−0.106** / −0.106 fine steps | **−0.157** / −0.123 fine steps | **−0.082** / −0.077 fine steps | within a third |
-| Tmin + 15 units | 228.55 / 228.81 ps | 310.06 / 310.34 ps | 175.96 / 176.02 ps | ≥ 157 ps at ff_cold |
+| Tmin | 42.58 / **42.76** ps | 56.83 / **57.07** ps | 33.75 / **33.85** ps | ≤ 70 ps |
+| Tmax | **299.29** / 300.36 ps | **404.69** / 406.31 ps | **231.47** / 232.19 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.430 / **−0.718** ps | −0.530 / **−1.502** ps | −0.336 / **−0.833** ps | ≥ 0 (open) |
+| Calibrated curve, largest step | 2.289 / **2.537** fine steps | 2.159 / **2.601** fine steps | 2.282 / **2.343** fine steps | ≤ 2 (open) |
+| U found by the search, over every coarse pair | 43 to 47 / 42 to 47 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 46 | |
+| Rising less falling edge, code 0 and top code | **1.450** / 1.198 ps | **3.679** / 2.307 ps | **0.811** / 0.429 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.12** ps | **4.39** ps | **34.88** ps | ≥ 4 ps |
+| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.47, 6.93 ps | |
+| Fine step | 0.538 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.475 ps | |
+| Sixteen loads less a step | −0.42 / **+0.90** fine steps | +0.17 / **+1.95** fine steps | +0.48 / **+1.54** fine steps | −0.25 to 0 |
+| Mux offset m | **−0.106** / −0.103 fine steps | **−0.156** / −0.122 fine steps | **−0.090** / −0.088 fine steps | within a third |
+| Tmin + 15 units | 228.55 / 228.81 ps | 310.07 / 310.35 ps | 175.75 / 175.92 ps | ≥ 157 ps at ff_cold |
 
-The longer pulse leaves the fine loads charged further, so sixteen loads weigh 0.9 to 1.9 fine steps more than a step at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. A falling edge that follows 156.25 ps of high time is up to 2.4 ps faster at the high coarse codes (tt) than one after a long idle, which is what the earlier table measured, so the edge skew at the top code now comes out smaller. The units and steps of the two tables agree within 0.01 ps.
+The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. A falling edge that follows 156.25 ps of high time is up to 2.4 ps faster at the high coarse codes (tt) than one after a long idle, which is what the earlier table measured, so the edge skew at the top code now comes out smaller. The units and steps of the two tables agree within 0.01 ps.
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82, on the tables of that revision; `signoff sim` gave the same. The bench has not been run on the present tables, whose 3.2 GHz lock codes are L 131 (U 46), L 57 (U 45) and L 201 (U 43).
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82, on the tables of that revision; `signoff sim` gave the same. The bench has not been run on the present tables, whose 3.2 GHz lock codes are L 132 (U 46), L 57 (U 45) and L 197 (U 42).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -100,18 +100,18 @@ One ngspice thread a run. The figures of `line` and `model` are from `signoff si
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 998 s: tables 229 s, 133 codes of carries in 768 s | 1,126 s: tables 236 s, 178 codes in 889 s | 1,560 s: tables 282 s, 133 codes in 1,098 s and 15 more in 178 s |
-| `model` | 683 s: tables 232 s, model 35 s | 646 s: tables 235 s | 1,078 s: tables 282 s |
+| `line` | 1,572 s: tables 443 s, 148 codes of carries in 1,127 s | 1,935 s: tables 600 s, 178 codes in 1,333 s | 2,456 s: tables 811 s, 148 codes in 1,643 s |
+| `model` | 996 s: tables 487 s, model 35 s | 845 s: tables 450 s | 1,356 s: tables 619 s |
 | `loop` | 1,949 s (2,384 s): tables 279 s, 51.6 ns of full loop in 1,669 s, 32.4 s a simulated ns | 1,750 s (2,166 s): tables 258 s, 50.4 ns of full loop in 1,491 s, 29.6 s a simulated ns | 3,069 s (3,321 s): tables 382 s, settling runs 245 s, reference run 2,425 s to its first move at the charge tolerance of 1e-16 C |
 | `supply` | 576 s (636 s) | 548 s (555 s) | 857 s (890 s), with retries at the finer charge tolerance |
 
-The table run takes 41 slots of about 1 ns each (the two low pulses, their high times and the wait for the quietest code change) on one segment with a drive and a load cut to what it sees, about 42 ns at 5.5 s a simulated ns at tt. The carries take 34 slots of four codes on a chain of four, about 22 s a simulated ns at tt and 32 at ff_cold. With one pulse the same benches took 616 s (tt) and 1,431 s (ff_cold), the ff_cold table and carries first collapsing at the default charge tolerance and running again at 1e-16 C. Neither bench fits the plan's 10 and 8 minutes: the carries alone cost about 5.8 s a code at tt, and the noise and sensitivity runs of bench `model` about 420 s at tt and 760 s at ff_cold.
+The table run takes 41 slots of about 1 ns each (the two low pulses, their high times and the wait for the quietest code change), 42 ns of transient on about 880 devices, 11 to 19 s a simulated ns. The carries take about 1 ns a slot of four codes on a chain of six segments, 28 to 30 s a simulated ns at tt and ss_hot and 45 at ff_cold. With one pulse the same benches took 616 s (tt) and 1,431 s (ff_cold) in `signoff sim`, the ff_cold table and carries first collapsing at the default charge tolerance and running again at 1e-16 C. Neither bench fits the plan's 10 and 8 minutes: the carries alone cost 7.6 to 11 s a code, and the noise and sensitivity runs of bench `model` 360 to 700 s. CPU figures of the same run vary by up to a third with the other simulations on the machine: the same ff_cold tables took 591 to 811 s in three runs.
 
 The plan gives the loop 30 minutes a corner. tt and ss_hot fit it only just, and ff_cold, even in the two-run form, takes 51 to 55 minutes. The whole `.ci/run` took 64 minutes 27 seconds for b942d82 and 72 minutes 37 seconds for 69ce9a6, against the 30 that CI aims at (signoff/pending, `loop_cpu`).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.50 ps and has steps of up to 2.6 fine steps at its coarse carries, because the controller's U spreads over four to seven codes with the period (three designs tried, doc/design_notes.rst); at the 312.5 ps low pulse sixteen loads are 0.90 to 1.94 fine steps over a step, and the refined U under ripple at 1.6 GHz and tt lies 1.5 fine steps from its quiet value; benches `line` and `model` take 17 to 26 and 11 to 18 minutes of CPU a corner against the 10 and 8 of the plan; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.50 ps and has steps of up to 2.6 fine steps at its coarse carries, because the controller's U spreads over four to seven codes with the period (three designs tried, doc/design_notes.rst); at the 312.5 ps low pulse sixteen loads are 0.90 to 1.95 fine steps over a step, and the refined U under ripple at 1.6 GHz and tt lies 1.5 fine steps from its quiet value; benches `line` and `model` take 26 to 41 and 14 to 23 minutes of CPU a corner against the 10 and 8 of the plan; the supply bench takes 9 to 15 minutes of CPU a corner against the 3 of the plan; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
 
 ## Tools
 
