@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# bench model: the segment table at this corner, then the phase-domain model
-# bench loop: the same table, the model's step run, then the closed loop on transistors
+# bench model: the segment tables at this corner, then the phase-domain model
+# bench loop: the segment table, the model's step run, then the closed loop on transistors
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
@@ -70,29 +70,37 @@ proc figure {output name} {
     return $value
 }
 
-# parts table
-set coarse_top [expr {$mode eq "loop" ? $loop_coarse_top : 15}]
-set partial [expr {$coarse_top < 15 ? "--partial" : ""}]
-set table [table::measure table $vdd $max_step "" $coarse_top]
-table::write table.csv $table $corner $coarse_top
+# Bench model: the tables at both pulses, for each rate the nearer, then the same
+# step run, noise and supply sensitivity as before, and the model.
+if {$mode eq "model"} {
+    foreach width $table::pulses table [table::measure_pulses table $vdd $max_step $table::pulses] {
+        table::write table_[expr {int($width * 1e12)}].csv $table $corner $width
+    }
+    puts [format "table_cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
+    set step [model step --table table_156.csv --trace model_step.csv]
+    if {![regexp {from preset L (\d+) with U (\d+)} $step -> preset radix]} {
+        error "loop: the model's step run printed no preset"
+    }
+    set supply_cpu [noise::sensitivity $corner $vdd sensitivity.csv]
+    set noise_cpu [noise::estimate $corner $vdd [noise::raw_code $preset $radix] noise.csv]
+    model run --table table_156.csv --slow-table table_312.csv --noise noise.csv --sensitivity sensitivity.csv
+    puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
+    exit 0
+}
+
+# parts table of the rows the loop reads, at the 3.2 GHz pulse
+set table [table::measure table $vdd $max_step "" 156.25e-12 $loop_coarse_top]
+table::write table.csv $table $corner 156.25e-12 $loop_coarse_top
 set table_cpu [expr {[spice::cpu_seconds] - $cpu_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 
 # the model's step run picks the preset and U that the transistor loop starts from
-set step [model step --table table.csv --trace model_step.csv {*}$partial]
+set step [model step --table table.csv --trace model_step.csv --partial]
 if {![regexp {from preset L (\d+) with U (\d+), line ([0-9.]+) ps} $step -> preset radix preset_line]} {
     error "loop: the model's step run printed no preset"
 }
 set model_relock [figure $step relock_step_ns]
 set model_tracking [figure $step relock_step_tracking_ns]
-
-if {$mode eq "model"} {
-    set supply_cpu [noise::sensitivity $corner $vdd sensitivity.csv]
-    set noise_cpu [noise::estimate $corner $vdd [noise::raw_code $preset $radix] noise.csv]
-    model run --table table.csv --noise noise.csv --sensitivity sensitivity.csv
-    puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
-    exit 0
-}
 
 set preset_bits [code::bits {*}[code::split $preset $radix]]
 set packed [code::packed $preset_bits]
@@ -319,7 +327,7 @@ if {!$two_run} {
     }
 } else {
     # plant memory of the behavioural line, from this corner's table
-    model mem --table table.csv --out plant.mem {*}$partial
+    model mem --table table.csv --out plant.mem --partial
     lassign [code::split $preset $radix] coarse x
     lassign [table::raw_of $coarse $x] raw_coarse raw_step raw_loads raw_half
     set table_index [expr {(($raw_coarse * 8 + $raw_step) * 17 + $raw_loads) * 2 + $raw_half}]

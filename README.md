@@ -15,13 +15,13 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures of benches `loop`, `model` and `supply` are those of `signoff sim` of each bench and corner at the revision that cut their CPU time, one or two benches at once. Those of bench `line` are from the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), and the committed tables in model/tables are the same as those of that CI run, byte for byte. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures of benches `loop` and `supply` are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. Those of benches `model` and `line` are from `signoff sim` of this revision, which measures the segment at two low pulses. The committed tables in model/tables are those of `make tables` at this revision, the same byte for byte as the tables of those `line` runs. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, from the bench's run folders: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the three corners (schematic, bench `line` with `line_part=table`, committed in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the 156.25 ps low pulse at the three corners (schematic, bench `line` with `line_part=table`, committed with those of the 312.5 ps pulse in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
@@ -44,19 +44,19 @@ The tt and ss_hot figures come from transistors (every analog block, the logic i
 
 ### Model (bench `model`)
 
-The phase-domain model (model/, doc/model.rst) runs on the segment table, device noise and supply sensitivity that the same bench measures at the corner (schematic). Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
+The phase-domain model (model/, doc/model.rst) runs on the segment tables, device noise and supply sensitivity that the same bench measures at the corner (schematic). The tables are those of the 156.25 and 312.5 ps low pulses, and a rate below 2.4 GHz takes the 312.5 ps table. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient. The figures below are from `signoff sim` of this revision.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 308 cycles (1.6 GHz, +6 ps) | 272 cycles (1.8 GHz, −6 ps) | 324 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz, −6 ps) | 268 cycles (1.8 GHz, −6 ps) | 340 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.723 ps | 1.193 ps | 0.449 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.225 ps | 0.314 ps | 0.183 ps | 1 ps rms |
-| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.0 fine steps | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 500 and 340 cycles | 404 and 292 cycles | 496 and 324 cycles | |
-| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 46.25 ns | |
+| Dither on the strobe, peak to peak | 0.821 ps | 1.137 ps | 0.474 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.240 ps | 0.328 ps | 0.191 ps | 1 ps rms |
+| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.5 fine steps (open) | 0.5 fine steps | 0.5 fine steps | 1 fine step |
+| Lock and relock under that ripple (reported) | 468 and 340 cycles | 452 and 276 cycles | 508 and 324 cycles | |
+| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 51.25 ns | |
 
-At ff_cold the bench's table and noise runs now go through at the default charge tolerance, where they were retried at 1e-16 C before. The table there comes out 0.17 ps longer at code 0 and its U is 43 instead of 42, which moves the ff_cold figures above: the dither was 0.480 ps, the random jitter 0.189 ps, lock and relock under ripple 476 and 356 cycles and the step run 56.25 ns.
+At tt the ripple row is set at 1.6 GHz, where the 312.5 ps table gives U 47 under ripple against 44 quiet. On the 156.25 ps table alone the same run gives 0.5.
 
 ![Strobe phase noise by source at tt, an estimate](doc/img/phase_noise_tt.png)
 
@@ -64,27 +64,30 @@ The phase noise above is the model's estimate at tt from simulated sensitivities
 
 ### Segment (bench `line`, schematic)
 
-One segment driven and loaded by like segments in a chain of four, each output with the latch window's dummy gate as in the master. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured.
+One segment driven and loaded by like segments at code 0 gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Runs use a charge tolerance of 1e-16 C. The figures below are from `signoff sim` of this revision, as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Tmin | 42.61 ps | 56.83 ps | 33.75 ps | ≤ 70 ps |
-| Tmax | 299.29 ps | 404.70 ps | 231.52 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.391 ps | −0.135 ps | −0.392 ps | ≥ 0 (open) |
-| Calibrated curve, largest step | 2.315 fine steps | 2.542 fine steps | 3.083 fine steps | ≤ 2 (open) |
-| U found by the search, over every coarse pair | 43 to 47 | 44 to 47 | 39 to 44 | |
-| Rising less falling edge, code 0 and top code | 2.224 ps | 3.954 ps | 1.228 ps | ≤ 4 ps |
-| 78.1 ps less Tmin and one unit | 23.10 ps | 4.39 ps | 34.88 ps | ≥ 4 ps |
-| Unit, step, fine step | 12.40, 8.84, 0.538 ps | 16.88, 11.80, 0.745 ps | 9.47, 6.93, 0.447 ps | |
-| Sixteen loads less a step | −0.42 fine steps | +0.17 fine steps | +0.51 fine steps (open) | ±0.5 |
-| Mux offset m | −0.103 fine steps | −0.156 fine steps | −0.066 fine steps | within a third |
-| Tmin + 15 units | 228.58 ps | 310.06 ps | 175.80 ps | ≥ 157 ps at ff_cold |
+| Tmin | 42.58 / **42.76** ps | 56.83 / **57.07** ps | 33.75 / **33.85** ps | ≤ 70 ps |
+| Tmax | **299.29** / 300.36 ps | **404.69** / 406.31 ps | **231.47** / 232.19 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.430 / **−0.718** ps | −0.530 / **−1.502** ps | −0.336 / **−0.833** ps | ≥ 0 (open) |
+| Calibrated curve, largest step | 2.289 / **2.537** fine steps | 2.159 / **2.601** fine steps | 2.282 / **2.343** fine steps | ≤ 2 (open) |
+| U found by the search, over every coarse pair | 43 to 47 / 42 to 47 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 46 | |
+| Rising less falling edge, code 0 and top code | **1.450** / 1.198 ps | **3.679** / 2.307 ps | **0.811** / 0.429 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.12** ps | **4.39** ps | **34.88** ps | ≥ 4 ps |
+| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.47, 6.93 ps | |
+| Fine step | 0.538 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.475 ps | |
+| Sixteen loads less a step | −0.42 / **+0.90** fine steps | +0.17 / **+1.95** fine steps | +0.48 / **+1.54** fine steps | −0.25 to 0 |
+| Mux offset m | **−0.106** / −0.103 fine steps | **−0.156** / −0.122 fine steps | **−0.090** / −0.088 fine steps | within a third |
+| Tmin + 15 units | 228.55 / 228.81 ps | 310.07 / 310.35 ps | 175.75 / 175.92 ps | ≥ 157 ps at ff_cold |
+
+The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. A falling edge that follows 156.25 ps of high time is up to 2.4 ps faster at the high coarse codes (tt) than one after a long idle, which is what the earlier table measured, so the edge skew at the top code now comes out smaller. The units and steps of the two tables agree within 0.01 ps.
 
 The table run and a carry run of the ff_cold column collapsed at the default charge tolerance in that CI run and were retried at 1e-16 C. Every run of the bench now goes through at the default tolerance (doc/design_notes.rst), and at ff_cold the bench then gives (`signoff sim`, 643 s of CPU): Tmin 33.92 ps, Tmax 232.17 ps, smallest calibrated step −0.347 ps, largest 2.195 fine steps, U from 41 to 45, edges within 1.181 ps, headroom 34.70 ps, unit, step and fine step 9.48, 6.97 and 0.445 ps, sixteen loads +0.33 fine steps over a step, mux offset −0.074 fine steps and Tmin + 15 units 176.16 ps.
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from model/tables. The strobe's delay from the ideal source is taken for every cycle over one ripple period, whose 32 input cycles meet every ripple phase that a longer run would; a cycle without exactly one strobe edge fails the bench. The same deck without ripple gives the floor outside CI: `make supply-floor` runs it at every corner and records its figures in doc/supply_floor.csv. Figures from `signoff sim`. The same bench over two ripple periods gave the same figures at tt and ss_hot, within one in the last digit, and at ff_cold, where its ripple run collapsed and was retried at 1e-16 C, 2.500 ps of jitter.
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82, on the tables of that revision; `signoff sim` gave the same. The bench has not been run on the present tables, whose 3.2 GHz lock codes are L 132 (U 46), L 57 (U 45) and L 197 (U 42).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -146,7 +149,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables from bench `line` at every corner, `make supply-floor` rewrites doc/supply_floor.csv from the quiet run of bench `supply`, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`. `make wire-margins` runs the whole sign-off again with every wire load doubled (`-D wire=2`, into build/signoff/wire2) and writes doc/wire_margins.rst.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, and `make plots` redraws the plots from the last loop runs and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
