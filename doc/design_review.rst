@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and reported eleven faults, each with a failing case. The first transistor loop was then reviewed from its netlists, logic, benches and CI runs, the revised plan was reviewed once more, and the control logic was taken once through the OpenROAD flow. The plan was fixed for every finding and no requirement was eased, and the rebuilt segment, input buffer and control were reviewed once more. The tables keep the result. A test or run marked *not yet built* belongs to a part of the design that comes later, and its row in signoff/pending says so.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand and reported eleven faults, each with a failing case. The first transistor loop was then reviewed from its netlists, logic, benches and CI runs, the revised plan was reviewed once more, and the control logic was taken once through the OpenROAD flow. The plan was fixed for every finding and no requirement was eased, the rebuilt segment, input buffer and control were reviewed once more, and so was the calibrated loop. The tables keep the result. A test or run marked *not yet built* belongs to a part of the design that comes later, and its row in signoff/pending says so.
 
 Review of the plan
 ------------------
@@ -44,7 +44,7 @@ Review of the plan
      - Slave selects that change while an edge is inside the slave add a 42 ps pulse to the strobe or cut a notch, and unlatched fine loads split a step carry.
      - Corrupts the strobe in service.
      - Coarse cells in the order 8, 4, 2, 1, and every slave code bit passes a latch open from two units after the slave output rises until the slave input falls.
-     - The latch runs in bench ``loop``. Its window is timed by the first master segment, since timing it by the slave's own output deadlocked at power-up (doc/design_notes.rst). Not yet built: bench ``glitch`` and its row ``strobe_integrity``.
+     - Bench ``glitch`` at every corner (schematic): coarse, step and fine carries at 3.2 GHz and the 7 to 8 carry at 1.6 GHz, each way, with the strobe's pulses counted and every edge held between the old and the new code's delay, in own row ``strobe_integrity``. The latch window is timed by the first master segment, since timing it by the slave's own output deadlocked at power-up, and the code latch drives the select lines itself (doc/design_notes.rst, Slave path and Code latch on the select lines). The row is not met: the first falling edge through a newly selected coarse input comes 0.5 to 1.1 ps late (signoff/pending).
    * - R7
      - A rate change during standby lets the re-search find the 2T crossing and report lock at T/2.
      - A wrong lock is reported as locked.
@@ -124,12 +124,12 @@ Review of the first transistor loop
      - The code reaches the slave latch with no timing against its window, so a coarse carry caught half-changed is held for a whole cycle.
      - Corrupts the strobe in service.
      - The latch opens in tracking only in an input cycle that the divider marks as code-stable, and the code's arrival is constrained in the flow.
-     - Not yet built: bench ``glitch`` with code changes across the whole ``ck_div`` cycle, and the flow's SDC.
+     - Bench ``glitch``: the code's arrival swept across the whole ``ck_div`` cycle with the bits spread over 40 ps, c3 first. Arrivals from 30 ps to about 1 ns after the ``ck_div`` edge leave the strobe clean at tt and ss_hot (450 ps at ff_cold, limited by the late first edge of R6); an arrival that straddles the window's close latches a half-changed code and is counted apart. The divider's mark (``stable``) opens the window only in the last input cycle of each ``ck_div`` cycle (``benches/divider.sp``: 2.93 input cycles after the ``ck_div`` edge, one cycle wide). Not yet built: the flow's SDC, which must hold the code's arrival inside that window.
    * - R20
      - A master coarse carry with an edge in flight may put a runt on the first tap, which times the slave latch's window.
      - May corrupt the strobe.
-     - None yet.
-     - Not yet built: bench ``glitch`` with master carries.
+     - The window opens only in the input cycle that the divider marks, after the code has arrived, so a runt on the first tap outside that cycle cannot open it.
+     - Bench ``glitch``, case of master carries with an edge in flight in the first master segment: four events at every corner, no runt on ``tap1`` and no window outside the marked cycle. In the top the master's complement inverters drive four segments, against one in the bench, so the bench's master edges are faster than in the top.
    * - R21
      - The transistor loop costs about 32 CPU seconds a simulated nanosecond, and a fixed 46 ns run ended before ``locked`` rose.
      - Blocks ``lock_typical``.
@@ -141,7 +141,7 @@ Review of the first transistor loop
      - Every input cycle must hold one line edge and one slave edge, or the bench fails and names the cycle and the last edge.
      - Tests ``one-edge-*`` in ``tests/bench/measure.test``, with a line that stops mid-run and one with an extra pulse; the same check in the settling and reference runs of the two-run form.
 
-A second reading of the plan raised six cases. The slave latch shut out at a rate change (case 1) is handled in the built latch, whose window is timed by the master's first segment, and leaves one bad strobe edge while ``locked`` is low, so it stays a ``glitch`` case. A valid edge at x1 = 0 (case 3) does not set ``cal_fail`` in the logic as built, which fails only at the upper limit of the search or at C1 below 2, and logic case ``acq_x1_zero`` (edge between x = 0 and x = 1 at C1 − 1) calibrates with x1 = 0 and locks. Cases 2, 4, 5 and 6 hold and are R19, R14, R15 and R16.
+A second reading of the plan raised six cases. The slave latch shut out at a rate change (case 1) is handled by ``latch_open``, which the logic holds high through acquisition, so the latch is transparent whatever its window; bench ``glitch`` runs a change from 1.89 to 3.2 GHz with the latches' power-up state drawn from fixed seeds, and the slave follows the code in the next input cycle with no bad strobe edge at every corner. A valid edge at x1 = 0 (case 3) does not set ``cal_fail`` in the logic as built, which fails only at the upper limit of the search or at C1 below 2, and logic case ``acq_x1_zero`` (edge between x = 0 and x = 1 at C1 − 1) calibrates with x1 = 0 and locks. Cases 2, 4, 5 and 6 hold and are R19, R14, R15 and R16.
 
 Review of the revised plan
 --------------------------
@@ -213,8 +213,8 @@ The segment was rebuilt around a tapped coarse chain, the input buffer gained it
    * - R33
      - A coarse change of 7 to 8 changes all four bits. Any skew between c3 and c2 selects a tap of 13 to 15 for a moment, and where that tap is still low the slave output falls and rises again, adding a strobe pulse (tt near 1.77 GHz, ff_cold near 2.29 GHz). In the master the chain holds an edge at 3.2 GHz, so a coarse move can add or cut an edge on ``ck_line``.
      - Corrupts the strobe in service, and one detector sample a coarse move.
-     - None yet. A Gray-coded coarse field with a reflected tap order, or a break-before-make select, are the candidates.
-     - Not yet built: bench ``glitch`` with 7 to 8 carries at those rates (signoff/pending, ``bench_glitch``).
+     - The slave takes all four coarse bits at once from its latches, inside the window, while the slave is quiet. A Gray-coded coarse field or a break-before-make select stay candidates for the master, whose bits come straight from the logic.
+     - Bench ``glitch``: the 7 to 8 carry at 1.6 GHz, both ways, with the coarse bits arriving c3 first over 40 ps; the latch passes all four bits at once inside the window, while the slave is quiet. The carry up is clean at every corner; the carry down leaves the late first edge of R6. The rates at which the tap still low was worst (tt near 1.77 GHz, ff_cold near 2.29 GHz) are not run.
    * - R34
      - With 270 transistors a segment the closed loop grows to about 1,850 transistors, about 44 CPU seconds a simulated nanosecond at tt, and 50 ns of loop comes to about 37 minutes.
      - Over the 30 minutes a corner of the full loop.
@@ -225,6 +225,76 @@ The segment was rebuilt around a tapped coarse chain, the input buffer gained it
      - The reference point of ``static_error``.
      - None needed. The input buffer is ``ks_inbuf`` followed by ``ks_branch``, whose three like outputs are the input buffer's outputs, and the slave's output is the reference point.
      - Bench ``loop`` measures from ``xtop.ck_slave``.
+
+Review of the calibrated loop
+-----------------------------
+
+The design as landed after the logic, the model and the corners was read from its netlists, logic, benches and committed tables, and the transistor loop's run folders were read as waveforms. The controller's Python mirror was run on the committed tables, and the RTL in Icarus against a plant of the measured segment figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R36
+     - The analog top and the slave had no port for ``latch_open`` and ``slave_hold``, so the slave followed the master through refinement: at ss_hot and 3.2 GHz the strobe sat 19.2 ps late for 841 ``ck_div`` cycles with ``locked`` high. The logic bench's plant held the slave by itself.
+     - Corrupts the strobe after every acquisition.
+     - ``latch_open`` and ``slave_hold`` are ports of ``ks_slave`` and ``ks_top``. The window cell ``ks_latchen`` is held open by ``latch_open``, shut by ``slave_hold``, and otherwise opens only in the cycle that the divider marks. The co-simulation wrapper drives both from ``ks_ctrl`` on a second output port, and ``latch_open`` now falls one ``ck_div`` edge before the first tracking move.
+     - Bench ``glitch`` at every corner (schematic): ``slave_hold`` high while the master's code moves by 8 and 16 codes, with the strobe within 0.5 ps; ``latch_open`` high, with the slave following a code change in the next input cycle. The logic bench's plant takes the slave code only through the two ports, and its self-tests show that a plant cut off from ``slave_hold``, or a window in the wrong cycle, fails. The wrapper's boot test checks both levels.
+   * - R37
+     - ``reacquire`` stayed set until another MODE write, so every later standby exit ran full acquisition, 212 to 308 cycles after an eight-step drift against 160; a MODE write also restarted the loop at once, so the bit could be used up at the old rate.
+     - Breaks ``relock_after_standby`` in service, and a harmonic lock.
+     - ``reacquire`` arms the next restart and is cleared by it; a write without the preset bit restarts nothing (doc/control.rst, Modes).
+     - Logic bench cases ``rate_change_reacquire_before`` (tt table, bit written while locked) and ``rate_change_reacquire`` (ss_hot table, written in standby): full acquisition at the new rate at one period (226 and 218 cycles), then a second exit with an eight-step drift relocks by the re-search in 114 cycles. The Python mirror follows and the conformance cases tie it to the RTL.
+   * - R38
+     - The segment table was measured at the 156 ps low pulse of 3.2 GHz alone, although a fine load's weight grows with the low pulse, and every rate used it.
+     - The calibrated rows and the model at low rates rested on an unmeasured table.
+     - Bench ``line`` measures the table, the carries and every linearity figure at the 156.25 and the 312.5 ps pulse in one transient, each pulse after a high time as long as itself, and its rows take the worse; bench ``model`` takes the table of the nearer pulse for each rate (312.5 ps below 2.4 GHz).
+     - Bench ``line`` and bench ``model`` at every corner. At 312.5 ps sixteen loads exceed a step by 0.9 to 1.9 fine steps, and the folds of the calibrated curve grow, so ``fine_load_tracking``, the calibrated rows and, at tt, ``cal_ripple_error`` stand in signoff/pending; the work on linear carries takes them.
+   * - R39
+     - The controller's U spreads over 43 to 47 codes with the period, from six causes of about a code each, and the measured carries are 0.3 to 0.6 ps longer than the table's sum of parts.
+     - Blocks ``calibrated_monotonic`` and ``calibrated_max_step``.
+     - Finer levels held to an allocation, a radix per coarse carry, and the measured-against-table difference explained first.
+     - Not yet built. Bench ``line`` found that a segment driven by one with 12 to 16 loads on is 0.38 to 0.47 ps slower than one driven at code 0 (tt, 156 ps), a candidate cause of the difference.
+   * - R40
+     - At C = 15 the code crosses six step carries that no radix corrects, and at ff_cold sixteen loads exceed a step.
+     - A fold at ff_cold.
+     - Sixteen loads never exceed a step, or the logic skips the folding code.
+     - Not yet built.
+   * - R41
+     - The clean-clone ``.ci/run`` took 255 CPU-minutes and 65 minutes on 8 cores, 2,554 s of it in ff_cold's reference run at a charge tolerance of 1e-16 C.
+     - No landing on a 2-core machine.
+     - The collapses that needed the finer tolerance were cured at their cause (bare load stages of the benches; the sampler's clock edge at ff_cold by a 1 ps step), the reference run boots into tracking and lasts ten ``ck_div`` cycles, the full loop boots into tracking as well, bench ``loop`` measures only the table rows it reads, bench ``supply`` runs one ripple period with its quiet floor in ``make supply-floor``, bench ``mismatch`` runs two seeds at once, and the transient decks use KLU. A maximum step of 2 ps was tried on the loop and not taken (doc/design_notes.rst).
+     - The CPU of ``.ci/run`` and of every bench at each corner, in the README, from a clean-clone run. The whole run stays over its budget while bench ``line`` measures both pulses (signoff/pending, ``ci_cpu``).
+   * - R42
+     - One radix for all fifteen carries holds only with coarse carries matched to ±0.1 fine steps and loads to ±1%.
+     - Blocks the calibrated rows.
+     - A radix per coarse carry, learnt by refinement, and the finer levels held to an allocation.
+     - Not yet built.
+   * - R43
+     - A radix read one code off moves every carry by half a fine step; ``cal_ripple_error`` allowed two codes.
+     - Breaks the calibrated curve under ripple.
+     - ``cal_ripple_error`` holds the radix to one code.
+     - Not yet built; the row keeps its limit of one fine step for now.
+   * - R44
+     - Below x = 4 refinement learns the lower carry while the loop dithers across the upper one, so a bench judging one edge position can pass a curve the hardware does not make.
+     - The bench can pass a curve the hardware does not produce.
+     - Each learnt radix is written under the carry it measured; bench ``line`` judges every carry at every lock position.
+     - Not yet built.
+   * - R45
+     - A drift in tracking that reaches an unlearnt carry keeps the first U there, and folds.
+     - A fold in service after a drift.
+     - A valid bit per carry; refinement runs, with the slave held, when tracking first crosses an unlearnt carry.
+     - Not yet built.
+   * - R46
+     - The loop at tt and 2.46 GHz locked with a static error of +0.8 to +1.1 ps against −1.378 ps at 3.2 GHz: the slave differs from the master's mean segment by an amount that moves with the code.
+     - Static error across the rate range.
+     - The offset comes from the drive of the coarse and step select nets, which a select stack disturbs through its gates as an edge passes (doc/design_notes.rst, Slave against the master across codes). The slave's code latch now drives its select lines through nfin-12 lvt stages off a lightly loaded storage node.
+     - Bench ``mismatch``, nominal run at code 0, the 3.2 and 2.46 GHz lock codes and the top code: the slave less the mean master segment went from −0.05 to +1.41 ps to −0.36 to +0.51 ps (tt, schematic). The master's code nets are still driven by the bench's sources and shared inverters, and the loop at a second rate was not run again.
 
 Logic through the flow
 ----------------------
