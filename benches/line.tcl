@@ -47,6 +47,26 @@ if {$part eq "table"} {
     exit 0
 }
 
+# Bench model takes the tables that make tables committed from this table run, the
+# same deck, instead of measuring them again, so at the committed wire load this run
+# holds them to its own: a change to a cell that moves a row fails here until make
+# tables is run again. The tolerance leaves room for the last digits of another host.
+set committed_tolerance 0.1e-12
+if {[spice::wire] == 1} {
+    foreach tag $tags {
+        set committed [file join $root model tables ${corner}_$tag.csv]
+        lassign [table::difference [table::read $committed] [table::read $table_path($tag)]] difference where
+        puts [format "line: model/tables/%s_%s.csv differs from this run by %.3f ps at most (%s)" $corner $tag \
+                  [expr {$difference * 1e12}] $where]
+        if {$difference > $committed_tolerance} {
+            error [format "line: model/tables/%s_%s.csv is %.3f ps off this run at %s, over %.2f ps; run make tables" \
+                       $corner $tag [expr {$difference * 1e12}] $where [expr {$committed_tolerance * 1e12}]]
+        }
+    }
+} else {
+    puts "line: wire [spice::wire], so the committed tables are not compared"
+}
+
 # Codes of the calibrated curves: every carry for each U that calibration finds,
 # at either pulse, measured at both until neither curve misses a code. A measured
 # carry can move U, which adds codes.

@@ -73,8 +73,21 @@ proc figure {output name} {
 # Bench model: the tables at both pulses, for each rate the nearer, then the same
 # step run, noise and supply sensitivity as before, and the model.
 if {$mode eq "model"} {
-    foreach width $table::pulses table [table::measure_pulses table $vdd $max_step $table::pulses] {
-        table::write table_[expr {int($width * 1e12)}].csv $table $corner $width
+    # At the committed wire load the model takes the tables of make tables, which
+    # bench line measures again with the same deck and holds to its own run; at any
+    # other load it measures its own.
+    if {[spice::wire] == 1} {
+        foreach width $table::pulses {
+            set tag [expr {int($width * 1e12)}]
+            set committed [file join $root model tables ${corner}_$tag.csv]
+            table::read $committed
+            file copy -force $committed table_$tag.csv
+            puts "loop: table at the $tag ps pulse from model/tables/${corner}_$tag.csv (make tables; bench line compares it with its own run)"
+        }
+    } else {
+        foreach width $table::pulses table [table::measure_pulses table $vdd $max_step $table::pulses] {
+            table::write table_[expr {int($width * 1e12)}].csv $table $corner $width
+        }
     }
     puts [format "table_cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
     set step [model step --table table_156.csv --trace model_step.csv]

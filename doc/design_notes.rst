@@ -219,6 +219,8 @@ Run time of bench mismatch
 
    The run starts with the input high, so the line settles without an edge of its own (0.13 ns less than a warm-up edge), and uses KLU (6 % less). An operating point at code 0 took 1,646 iterations of gmin stepping, about 23 s against about 9 s for the settling it would replace, and reltol, abstol and vntol at 3e-3, 1e-9 and 1e-4 cut the iterations by 7 % only, so neither was taken. A settling time of 15 ps after each code change made the run 0.44 ns shorter, but the falling edge then crossed half-switched selects and the offsets moved by up to 0.45 ps.
 
+   A maximum step of 3 ps, tried on the nominal run and seeds 101 and 102 (``signoff sim``, tt), collapsed the time step in the nominal run and in seed 101, whose retries at 1e-16 C took 182 s for the nominal run against 160 s at 1.5 ps on the same machine, and the nominal offsets moved by up to 0.17 ps (top code, rising) while the top code's segments came out 1.1 ps longer. It was not taken.
+
 Collapsed time steps without the finer tolerance
    At ff_cold the table run stopped at 2.34 ns and named ``window_load1``. The net that ran away was ``next_load``, the output of the bench's own load stage behind the next segment: an slvt stage whose only load was 0.12 fF of wire, which went from 0.78 to 0.46 V in one accepted step, after which Newton failed at every smaller step. With the gate of a unit on that net the whole table run at ff_cold went through at the default charge tolerance (232 s, against 339 s for the collapse and the retry at 1e-16 C). The same gate now sits on the other load stages that stopped a run at ff_cold: the supply bench's two, behind the master segment and on the detector's data input (its ripple run stopped at 0.52 ns), and those of the noise estimate's probe and kick runs (0.45 ns) and of its supply-sensitivity run (0.92 ns) in bench ``model``. Each of those runs went through at the default tolerance with it.
 

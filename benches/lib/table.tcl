@@ -632,6 +632,29 @@ proc table::read {path} {
     return $table
 }
 
+# largest difference of two tables over the rows of both edges, with its row:
+# {seconds "edge part index"}; a row missing from either fails
+proc table::difference {a b {coarse_top 15}} {
+    set worst 0.0
+    set where ""
+    foreach edge {rise fall} {
+        foreach row [table::rows $coarse_top] {
+            lassign $row part index
+            foreach table [list $a $b] label {first second} {
+                if {![dict exists $table $edge $part $index]} {
+                    error "table: the $label table has no $edge row for $part $index"
+                }
+            }
+            set difference [expr {abs([dict get $a $edge $part $index] - [dict get $b $edge $part $index])}]
+            if {$where eq "" || $difference > $worst} {
+                set worst $difference
+                set where "$edge $part $index"
+            }
+        }
+    }
+    return [list $worst $where]
+}
+
 # coarse radix U in codes of L, as the controller's model estimates it from a table
 proc table::radix {table} {
     set unit [expr {([dict get $table rise coarse 4] - [dict get $table rise coarse 0]) / 4.0}]

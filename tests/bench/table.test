@@ -433,6 +433,34 @@ test read-missing-row "a table short of a row fails and names it" -body {
     table::read [write_lines short2.csv $lines]
 } -returnCodes error -result "table: [file join [temporaryDirectory] short2.csv] has no rise row for fine 9"
 
+test difference-known "a table against itself with one falling row 0.4 ps longer" -body {
+    set a [linear_table]
+    set b $a
+    dict set b fall step 3 [expr {[dict get $a fall step 3] + 0.4e-12}]
+    lassign [table::difference $a $b] worst where
+    format "%.3f %s" [expr {$worst * 1e12}] $where
+} -result "0.400 fall step 3"
+
+test difference-both-orders "the larger of two differences, whichever table comes first" -body {
+    set a [linear_table]
+    set b $a
+    dict set b rise coarse 2 [expr {[dict get $a rise coarse 2] - 0.3e-12}]
+    dict set b fall fine 9 [expr {[dict get $a fall fine 9] + 0.1e-12}]
+    set results {}
+    foreach pair [list [list $a $b] [list $b $a]] {
+        lassign [table::difference {*}$pair] worst where
+        lappend results [format "%.3f %s" [expr {$worst * 1e12}] $where]
+    }
+    set results
+} -result {{0.300 rise coarse 2} {0.300 rise coarse 2}}
+
+test difference-missing-row "a table short of a row fails and names it" -body {
+    set a [linear_table]
+    set b $a
+    dict unset b rise half 1
+    table::difference $a $b
+} -returnCodes error -result "table: the second table has no rise row for half 1"
+
 test radix-known "U of the linear table is a unit over half a load" -body {
     table::radix [linear_table]
 } -result 48
