@@ -231,6 +231,9 @@ Collapsed time steps without the finer tolerance
 Ten reference cycles
    The reference run of the two-run form ran until one ``ck_div`` cycle after the first move of L, about 19 ns at ff_cold, because the controller first spends eleven ``ck_div`` cycles in the reset synchroniser and in loading the preset (C = 4). The co-simulation wrapper of the reference run now boots the controller on a clock of its own at time 0, through the same reset and load, and hands it ``ck_div`` once it tracks. Its first window therefore takes the samples of the run's first three ``ck_div`` edges, and the first decision falls in the fourth cycle. The controller itself is unchanged. The run ends after ten ``ck_div`` cycles from the first edge. At ff_cold (``signoff sim``) it started from L 201 with the line 1.217 ps long, moved down at 4.08 ns and again at 9.08 ns, counted eleven ``ck_div`` edges for 41 input edges, and took 556 s of CPU against 2,500 s before.
 
+Committed tables behind the table deck
+   The tables in model/tables were written by ``make tables`` before the table deck kept the whole drive and next segment, and the clean-clone CI run of 36e9bc1 measured tables that differed from them by up to 0.031 ps at tt, 0.004 ps at ss_hot and 0.083 ps at ff_cold (falling step 7 at the 156.25 ps pulse). The logic, supply, glitch and mismatch benches had taken their lock codes from the stale files. When bench ``model`` began to take the committed tables instead of measuring its own (570 to 700 s of CPU a corner), they were written again from that run's line folders (``make tables TABLES_FROM=...``), and bench ``line`` now compares its own table run with them at wire 1 and fails above 0.1 ps. The loop's partial table is a shorter deck and differs from the full one by up to 0.65 ps on the falling coarse rows, so the loop keeps measuring its own. KLU in the table deck, tried at tt (``signoff sim``, table part, both beside each other), took 465 s against 479 s and moved rows by up to 0.067 ps, so it was not taken; the run without it gave the committed tt tables to the last digit.
+
 Partial segment table for the loop
    The loop reads the segment table only around the 3.2 GHz lock code, which lies at C = 4 or below at every corner, and at rows 0 and 4 of the coarse part and the first and last fine rows for U. Bench ``loop`` measures coarse rows 0 to 5 and steps 0 and 1 with every load and the half load, 26 rows of 42, and the model accepts such a table where it is told (``--partial``). Its step run refuses a code outside the table and a preset in the top coarse row, and the behavioural line of the settling run stops on such a code. At ff_cold the table took 138 s of CPU against 339 s before.
 
