@@ -15,125 +15,143 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured by the same run). The figures of benches `loop` and `supply` are those of the clean-clone runs of `.ci/run` of revisions 69ce9a6 (the fine load) and b942d82 (with bench `supply`), which gave the same figures for every bench they share; `signoff sim` of each bench and corner gave the same figures too. Those of benches `model` and `line` are from `signoff sim` of this revision, which measures the segment at two low pulses. The committed tables in model/tables are those of `make tables` at this revision, the same byte for byte as the tables of those `line` runs. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of the clean-clone run of `.ci/run` of revision 36e9bc1 (CI run A below), which ended SIGNOFF OPEN with every failed item on the pending list. The committed tables in model/tables were written from that run's `line` folders (`make tables TABLES_FROM=...`), and bench `line` holds them to its own table run (0.000 ps apart on this machine). The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, from the bench's run folders of that CI run: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the segment tables of the 156.25 ps low pulse at the three corners (schematic, bench `line` with `line_part=table`, committed with those of the 312.5 ps pulse in model/tables by `make tables`), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, from the bench's run folders of CI run A: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the committed segment tables of the 156.25 ps low pulse at the three corners (schematic), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period, tracks at once, and stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. The bench measures the segment table only up to coarse row 5, with steps 0 and 1, which holds the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The controller of the reference run is booted into tracking before the first `ck_div` edge, so its first decision falls in the fourth cycle, and the run must show one line and one slave edge per input cycle, one `ck_div` edge per four input edges and a first move against the sign of the line's error. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. The bench measures the segment table only up to coarse row 5, with steps 0 and 1, which holds the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
-| Preset, line by the table | L 135, U 46, 316.38 ps | L 60, U 45, 316.22 ps | L 204, U 43, 316.11 ps | |
-| `locked` held | 1: rose at 45.35 ns, held to the stop at 51.60 ns | 1: rose at 44.12 ns, held to 50.37 ns | 1: the settling run locked at 48.14 ns and held; the reference run from L 201 (line +1.217 ps) moved down at 4.08 ns and again at 9.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
-| Lock time from the first `ck_div` edge, and by the model | 45.01 ns; 43.75 ns | 43.76 ns; 37.50 ns | 47.82 ns in the settling run; 46.25 ns | |
-| Relock agreement with the model | 2.8 % | 14.3 % | 3.3 % (settling run) | 20 % |
-| Static error, slave branch to slave output less a quarter period | −1.443 ps | +32.045 ps (missed) | +0.592 ps (reference run) | ±4 ps |
-| Analog power at 3.2 GHz | 1.215 mW | 1.081 mW | 1.525 mW (reference run) | 2 mW (tt) |
-| Input cycles checked, narrowest low pulse of the line | 159, 148.23 ps | 155, 149.36 ps | 36 in the reference run | one line and one slave edge a cycle |
+| Preset, line by the table | L 135, U 46, 316.22 ps | L 60, U 45, 316.23 ps | L 202, U 42, 316.64 ps | |
+| `locked` held | 1: from 34.10 ns to the stop at 40.35 ns | 1: from 34.12 ns to 40.37 ns | 1: the settling run locked at 53.14 ns and held; the reference run from L 198 (line +1.954 ps) moved down at 4.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
+| Lock time from the start of tracking; by the model | 33.76 ns; 33.75 ns | 33.76 ns; 28.75 ns | 52.82 ns in the settling run; 56.25 ns | |
+| Relock agreement with the model | 0.0 % | 14.8 % | 6.5 % (settling run) | 20 % |
+| Static error, slave branch to slave output less a quarter period | −0.126 ps | −0.273 ps | +0.032 ps (reference run) | ±4 ps |
+| Analog power at 3.2 GHz | 1.215 mW | 1.083 mW | 1.525 mW (reference run) | 2 mW (tt) |
+| Input cycles checked, narrowest low pulse of the line | 123, 148.23 ps | 123, 149.37 ps | 36 in the reference run | one line and one slave edge a cycle |
 
-The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors. At ss_hot the slave segment runs about 32 ps long at the lock code, two coarse units there, and still follows every fine move of L. It did so in the same bench at revision 474c54d, which opened the slave latch window only in the cycle that the divider marks, and the supply bench shows the same slave path 35 ps slower than before at ss_hot. The row `static_error` fails at ss_hot until that is mended.
+The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`, which also drives `latch_open` and `slave_hold`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge.
 
 ### Model (bench `model`)
 
-The phase-domain model (model/, doc/model.rst) runs on the segment tables, device noise and supply sensitivity that the same bench measures at the corner (schematic). The tables are those of the 156.25 and 312.5 ps low pulses, and a rate below 2.4 GHz takes the 312.5 ps table. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient. The figures below are from `signoff sim` of this revision.
+The phase-domain model (model/, doc/model.rst) runs on the segment tables of the 156.25 and 312.5 ps low pulses and on the device noise and supply sensitivity that the same bench measures at the corner (schematic). A rate below 2.4 GHz takes the 312.5 ps table. In CI run A the bench measured its own tables; it now takes the committed ones, which are those same tables, so its figures are unchanged. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz, −6 ps) | 268 cycles (1.8 GHz, −6 ps) | 340 cycles (1.6 GHz, −6 ps) | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles | 268 cycles | 340 cycles | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
-| Dither on the strobe, peak to peak | 0.821 ps | 1.137 ps | 0.474 ps | 2 ps (stretch) |
-| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.240 ps | 0.328 ps | 0.191 ps | 1 ps rms |
-| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.5 fine steps (open) | 0.5 fine steps | 0.5 fine steps | 1 fine step |
-| Lock and relock under that ripple (reported) | 468 and 340 cycles | 452 and 276 cycles | 508 and 324 cycles | |
-| Relock after a 4 ps period step at 3.2 GHz, noise off | 43.75 ns | 37.50 ns | 51.25 ns | |
+| Dither on the strobe, peak to peak | 0.753 ps | 1.136 ps | 0.468 ps | 2 ps (stretch) |
+| Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.220 ps | 0.328 ps | 0.196 ps | 1 ps rms |
+| U after refinement under 20 mV of 100 MHz ripple, against its quiet value | 1.5 fine steps (open) | 0.5 fine steps | 1.0 fine steps | 1 fine step |
+| Lock under that ripple, worst (reported) | 468 cycles | 452 cycles | 556 cycles | |
+| Relock under that ripple, worst (reported) | 340 cycles | 276 cycles | 2 cases failed | |
+| Relock after a 4 ps period step at 3.2 GHz, noise off, from the first `ck_div` edge and from the start of tracking | 43.75 and 33.75 ns | 37.50 and 28.75 ns | 51.25 and 38.75 ns | |
 
-At tt the ripple row is set at 1.6 GHz, where the 312.5 ps table gives U 47 under ripple against 44 quiet. On the 156.25 ps table alone the same run gives 0.5.
+At tt the ripple row is set at 1.6 GHz, where the ripple moves the lock code from x 6 to x 0 of C 9: refinement then takes the lower pair of carries and reads U 47 against 44 quiet, a different carry rather than a corrupted reading (signoff/pending, `cal_ripple_error`). At ff_cold and 1.6 GHz with the detector offset at +6 ps and the ripple at 90°, the loop locks and holds, and `lock_lost` rises after refinement moves U, so both relock cases of that phase fail before standby (signoff/pending, `ripple_lock_lost`).
 
 ![Strobe phase noise by source at tt, an estimate](doc/img/phase_noise_tt.png)
 
-The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the run folder of bench `model` (doc/model.rst, Noise estimate). The loop's code wander (0.155 ps of the 0.226 ps) has no spectrum in the model and is not drawn.
+The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the run folder of bench `model` of CI run A (doc/model.rst, Noise estimate). The loop's code wander has no spectrum in the model and is not drawn.
 
 ### Segment (bench `line`, schematic)
 
-One segment driven and loaded by like segments at code 0 gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Runs use a charge tolerance of 1e-16 C. The figures below are from `signoff sim` of this revision, as 156.25 ps / 312.5 ps, the row's figure in bold.
+One segment driven and loaded by like segments at code 0 gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, compares it with the committed one, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Table runs use a charge tolerance of 1e-16 C. Figures as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Tmin | 42.58 / **42.76** ps | 56.83 / **57.07** ps | 33.75 / **33.85** ps | ≤ 70 ps |
-| Tmax | **299.29** / 300.36 ps | **404.69** / 406.31 ps | **231.47** / 232.19 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.430 / **−0.718** ps | −0.530 / **−1.502** ps | −0.336 / **−0.833** ps | ≥ 0 (open) |
-| Calibrated curve, largest step | 2.289 / **2.537** fine steps | 2.159 / **2.601** fine steps | 2.282 / **2.343** fine steps | ≤ 2 (open) |
+| Tmin | 42.58 / **42.76** ps | 56.83 / **57.07** ps | 33.76 / **33.85** ps | ≤ 70 ps |
+| Tmax | **299.27** / 300.34 ps | **404.69** / 406.31 ps | **231.46** / 232.08 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.429 / **−0.716** ps | −0.530 / **−1.502** ps | −0.287 / **−0.860** ps | ≥ 0 (open) |
+| Calibrated curve, largest step | 2.285 / **2.549** fine steps | 2.158 / **2.601** fine steps | 2.171 / **2.252** fine steps | ≤ 2 (open) |
 | U found by the search, over every coarse pair | 43 to 47 / 42 to 47 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 46 | |
-| Rising less falling edge, code 0 and top code | **1.450** / 1.198 ps | **3.679** / 2.307 ps | **0.811** / 0.429 ps | ≤ 4 ps |
-| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.12** ps | **4.39** ps | **34.88** ps | ≥ 4 ps |
-| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.47, 6.93 ps | |
+| Rising less falling edge, code 0 and top code | **1.473** / 1.221 ps | **3.679** / 2.307 ps | **0.805** / 0.593 ps | ≤ 4 ps |
+| 78.1 ps less Tmin and one unit (156.25 ps table) | **23.12** ps | **4.39** ps | **34.87** ps | ≥ 4 ps |
+| Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.47, 6.94 ps | |
 | Fine step | 0.538 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.475 ps | |
-| Sixteen loads less a step | −0.42 / **+0.90** fine steps | +0.17 / **+1.95** fine steps | +0.48 / **+1.54** fine steps | −0.25 to 0 |
-| Mux offset m | **−0.106** / −0.103 fine steps | **−0.156** / −0.122 fine steps | **−0.090** / −0.088 fine steps | within a third |
-| Tmin + 15 units | 228.55 / 228.81 ps | 310.07 / 310.35 ps | 175.75 / 175.92 ps | ≥ 157 ps at ff_cold |
+| Sixteen loads less a step | −0.41 / **+0.90** fine steps | +0.17 / **+1.95** fine steps | +0.46 / **+1.54** fine steps | −0.25 to 0 (open) |
+| Measured carry less the table's sum of parts | 0.462 / 0.498 ps | 0.685 / 0.771 ps | 0.323 / 0.378 ps | |
+| Mux offset m | **−0.112** / −0.100 fine steps | **−0.156** / −0.122 fine steps | −0.052 / **−0.100** fine steps | within a third |
+| Tmin + 15 units | 228.54 / 228.82 ps | 310.07 / 310.35 ps | 175.80 / 175.92 ps | ≥ 157 ps at ff_cold |
 
-The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. A falling edge that follows 156.25 ps of high time is up to 2.4 ps faster at the high coarse codes (tt) than one after a long idle, which is what the earlier table measured, so the edge skew at the top code now comes out smaller. The units and steps of the two tables agree within 0.01 ps.
-
-The table run and a carry run of the ff_cold column collapsed at the default charge tolerance in that CI run and were retried at 1e-16 C. Every run of the bench now goes through at the default tolerance (doc/design_notes.rst), and at ff_cold the bench then gives (`signoff sim`, 643 s of CPU): Tmin 33.92 ps, Tmax 232.17 ps, smallest calibrated step −0.347 ps, largest 2.195 fine steps, U from 41 to 45, edges within 1.181 ps, headroom 34.70 ps, unit, step and fine step 9.48, 6.97 and 0.445 ps, sixteen loads +0.33 fine steps over a step, mux offset −0.074 fine steps and Tmin + 15 units 176.16 ps.
+The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. The units and steps of the two tables agree within 0.01 ps.
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
-The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over two ripple periods; a cycle without exactly one strobe edge fails the bench. A quiet run gives the floor. Figures from the clean-clone CI run of b942d82, on the tables of that revision; `signoff sim` gave the same. The bench has not been run on the present tables, whose 3.2 GHz lock codes are L 132 (U 46), L 57 (U 45) and L 197 (U 42).
+The input buffer, the branches with their loads, the master's first segment (which times the latch window), the slave path and the 40 fF strobe tree, all on one supply carrying 20 mV peak to peak of 100 MHz, at 3.2 GHz with the slave code held at the corner's lock code from the 156.25 ps table in model/tables. The strobe's delay from the ideal source is taken for every cycle over one ripple period (31 cycles); a cycle without exactly one strobe edge fails the bench. The quiet floor is recorded by `make supply-floor` in doc/supply_floor.csv.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Strobe jitter, peak to peak | 3.913 ps | 5.834 ps | 2.457 ps | 8 ps |
-| Mean delay, ck_in to strobe | 128.16 ps | 181.15 ps | 119.07 ps | |
-| Sensitivity of the path; of the slave segment and the output buffer | −0.187; −0.127 and −0.050 ps a mV | −0.280; −0.175 and −0.089 ps a mV | −0.114; −0.085 and −0.025 ps a mV | |
-| Quiet floor, peak to peak (doc/supply_floor.csv) | 0.207 ps | 0.328 ps | 0.179 ps | |
+| Strobe jitter, peak to peak | 3.505 ps | **4.229** ps | 2.411 ps | 8 ps |
+| Mean delay, ck_in to strobe | 129.64 ps | 148.31 ps | 118.30 ps | |
+| Sensitivity of the path; of the slave segment and the output buffer | −0.167; −0.107 and −0.050 ps a mV | −0.200; −0.098 and −0.087 ps a mV | −0.113; −0.085 and −0.0235 ps a mV | |
+| Narrowest strobe high and low | 158.00, 153.62 ps | 157.27, 154.30 ps | 157.87, 153.49 ps | |
+| Lock code | L 132 | L 57 | L 197 | |
 
-At ss_hot the slave path is 35 ps slower than in the CI run of b942d82 (146.50 ps), the same slave segment that misses `static_error` in bench `loop`. The quiet floor was below 0.01 ps in that CI run, and the bench over two ripple periods at revision 474c54d gave the same 0.207, 0.328 and 0.179 ps as the recorded floor.
+The plan's estimate for ss_hot was 5.5 to 8.3 ps (R23); the path's sensitivity there is about 0.94 times the relative supply change (0.200 ps a mV on 148.3 ps at 0.7 V), so no path was shortened.
 
 ### Slave against master (bench `mismatch`, schematic)
 
-The analog top at tt with the slave latch held open: the slave segment, from `ck_slave` to its output, against a quarter of the master line, from `ck_master` to `ck_line`, at four settings in one transient a run. Each setting sends one low pulse of 156.25 ps once the code has settled with the line high, and a setting without exactly one falling and one rising edge at each node fails the bench. Every device's threshold is drawn with `delvtrand` at 20 mV over the root of its nfin, for each of 24 fixed seeds listed in the bench; the nominal run has no mismatch. Figures from `signoff sim` of revision 4fb7763, not yet from a CI run. Offsets are slave less mean master segment.
+The analog top at tt with the slave latch held open: the slave segment, from `ck_slave` to its output, against a quarter of the master line, from `ck_master` to `ck_line`, at four settings in one transient a run. Each setting sends one low pulse of 156.25 ps once the code has settled with the line high, and a setting without exactly one falling and one rising edge at each node fails the bench. Every device's threshold is drawn with `delvtrand` at 20 mV over the root of its nfin, for each of 24 fixed seeds (101 to 124, listed in the bench); the nominal run has no mismatch. Offsets are slave less mean master segment.
 
 | Setting | Nominal offset, rise / fall | Mean over seeds, rise / fall | 3 sigma, rise / fall |
 |---|---|---|---|
-| Code 0 | +0.650 / +0.227 ps | +0.729 / +0.209 ps | 0.863 / 1.177 ps |
-| 3.2 GHz lock code (C 2 tap 1, 3 loads, half) | +0.298 / +0.465 ps | +0.330 / +0.365 ps | 1.833 / 2.101 ps |
-| 2.46 GHz lock code (C 4 tap 1, 1 load) | +0.695 / +0.430 ps | +0.657 / +0.344 ps | 1.877 / 2.157 ps |
-| Top code (C 15 tap 7, 16 loads, half) | +0.172 / +0.892 ps | +0.432 / +0.726 ps | 4.223 / 3.045 ps |
+| Code 0 | +0.505 / −0.364 ps | +0.503 / −0.411 ps | 1.084 / 1.025 ps |
+| 3.2 GHz lock code (C 2 tap 1, 4 loads) | +0.057 / −0.375 ps | +0.088 / −0.340 ps | 2.103 / 1.948 ps |
+| 2.46 GHz lock code (C 4 tap 1, 1 load) | +0.122 / −0.345 ps | +0.189 / −0.351 ps | 2.450 / 2.036 ps |
+| Top code (C 15 tap 7, 16 loads, half) | −0.330 / −0.405 ps | −0.057 / −1.025 ps | **4.342** / 3.127 ps |
 
-`slave_3sigma_ps` is 4.223 ps (top code, rising edge) against 6 ps. Before the slave's coarse and step latches drove the segment through inverter pairs, the nominal offsets were +0.303 / +0.736, −0.047 / +1.365, +0.741 / +0.932 and +0.577 / +1.409 ps (doc/design_notes.rst, Slave path).
+`slave_3sigma_ps` is 4.342 ps (top code, rising edge) against 6 ps. Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
+
+### Strobe integrity (bench `glitch`, schematic)
+
+The slave path with its code latch, the window cell, the divider and the master's first segment (which times the window), at 3.2 GHz (41 input cycles) and 1.6 GHz (8 cycles) at every corner. The code nets change as the logic drives them: fine, step and coarse carries up and down, the coarse carry from 7 to 8 and back at 1.6 GHz, a 1.89 to 3.2 GHz change with `latch_open` high and the latches' power-up state drawn from fixed seeds, code arrivals across the whole `ck_div` cycle, `slave_hold` high while the master's code moves by 8 and 16 codes (refinement), and master carries with edges in flight. Every strobe pulse is counted, and each strobe edge must lie between the steady delays of the old and new code, within 0.5 ps. A code that arrives later in the cycle than the logic allows is counted apart.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Bad strobe edges, lost or extra pulses | 1 (open) | 1 (open) | 2 (open) | 0 |
+| Stray or missing latch windows | 0 | 0 | 0 | |
+| Code arrivals after the `ck_div` edge that stay clean | 30.0 to 1002.6 ps | 30.0 to 994.9 ps | 30.0 to 450.4 ps | |
+| Bad edges from arrivals later than the logic allows (counted apart) | 1 | 1 | 1 | |
+
+Each bad edge is the first falling edge through a coarse mux input newly selected by a carry, 0.5 to 1.1 ps past the new code's steady delay (doc/design_notes.rst, First edge through a newly selected coarse input; signoff/pending, `strobe_integrity`). With `slave_hold` high the strobe stayed within 0.5 ps through both of refinement's excursions, and with `latch_open` high the slave took the new rate's code in the next input cycle, at every corner.
+
+### Wire loads doubled
+
+The ASAP7 kit here carries no analog layout, so doc/wire_margins.rst stands in for it: every bench at every corner run again with every wire load doubled (`make wire-margins`, `wire=2`), each row's figure and margin at wire 1 and 2 side by side, with the causes of the rows that fail at wire 2.
 
 ### Logic
 
-`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock, tracks, and re-searches after standby. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the measured tables: 28 cases, 268 checks, 0 failures (`signoff sim ... logic`), with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 282 passed, 0 failed in the CI run of b942d82.
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 408 passed, 0 failed in CI run A.
 
 ## CPU time
 
-One ngspice thread a run. The figures are `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER` of one bench and corner, with at most two benches of this project at once and other simulations beside them on the machine's eight cores. That load moved the CPU time of one run by up to 30 %: the 36,362 time points of the tt loop took 1,617 s in the first run and 2,089 s in the second, with the same deck. Each cell gives the revision before the cut (474c54d) and after it.
+One ngspice thread a run. CI run A: the clean-clone `.ci/run` of 36e9bc1 with an empty HOME under `/usr/bin/time`, on this machine's eight cores, took **49 min 37 s** of wall time and **18,872 s of CPU (314.5 CPU-minutes)**, with every bench of the table below running at once. The budget is 200 CPU-minutes and 45 minutes on eight cores; the run misses the first (signoff/pending, `ci_cpu`), so a 2-core machine would need more than two hours.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `loop` | 1,853 → 2,217 s: table 235 → 128 s, 51.6 ns of full loop 1,617 → 2,089 s | 1,696 → 1,607 s: table 239 → 126 s, 50.4 ns of full loop 1,457 → 1,480 s | 3,106 → 931 s: table 339 → 138 s, settling runs 246 → 219 s, reference run 2,500 → 556 s |
-| `supply` | 671 → 153 s | 847 → 151 s | 929 → 179 s |
-| `model` | 952 → 674 s: the table, which this cut leaves alone, 311 → 232 s with the load; the kick run 399 → 339 s at the same load | 716 → 639 s | 1,121 → 769 s |
-| `line` | not run again | not run again | 1,563 s in the CI run of b942d82 → 643 s |
-| `mismatch` | 2,527 s by `signoff sim` alone: the nominal run 97 s, 24 seeds 2,429 s | | |
+| `line` | 1,834 s: tables 557 s, carries 1,276 s | 1,900 s: tables 528 s, carries 1,370 s | 2,557 s: tables 730 s, carries 1,826 s |
+| `loop` | 1,573 s: table 216 s, 40.3 ns of full loop 1,357 s | 1,429 s: table 183 s, 40.4 ns of full loop 1,245 s | 1,201 s: table 207 s, settling runs 259 s, reference run 716 s |
+| `model` | 1,032 s, of which the tables 572 s | 892 s, tables 511 s | 1,242 s, tables 700 s |
+| `mismatch` | 3,105 s: nominal run 119 s, 24 seeds 2,986 s, two at once | | |
+| `glitch` | 421 s | 371 s | 407 s |
+| `supply` | 212 s | 231 s | 253 s |
+| `logic` | 95 s of wall time for 27 cases and 2 reset runs, no corner | | |
 
-The table of bench `loop` holds 26 of the 42 rows (8,325 time points at tt against 15,098). The reference run at ff_cold covers 13.0 ns at a maximum step of 1 ps, where it ran to its first move at 19 ns with the charge tolerance of 1e-16 C before. The supply bench makes one run of 12.3 ns in place of two of 22.6 ns, and the model's kick run spreads its kicks over three copies of the path beside the reference copy, which moved the random-jitter estimate by one in its last digit at tt (0.226 to 0.225 ps) and left it at ss_hot. No run of these benches needs the retry at the finer tolerance any more, and none took it; the retry stays in the bench library as the safety net.
-
-The plan gives `loop` 22 minutes a corner, `supply` 5 and `model` 8. `supply` and the ff_cold loop fit. The full loops at tt and ss_hot still take 25 to 35 minutes, nearly all of it in about 50 ns of closed loop at 30 to 40 CPU seconds a simulated nanosecond, and a maximum step of 2 ps, tried at tt, moved the line by 1 ps and the lock by a window (doc/design_notes.rst), so the loop keeps 1.5 ps. `model` takes 11 to 13 minutes, two thirds of it in the table and the kick run (signoff/pending, `loop_cpu` and `model_cpu`).
+Since that run, bench `model` takes the committed tables instead of measuring them, which removes about 1,780 s (30 CPU-minutes). The rest stays over the budget: the line's carries at both pulses, the full loops at tt and ss_hot (33 to 34 CPU seconds a simulated nanosecond) and the 25 runs of bench `mismatch` (about 27 CPU seconds a simulated nanosecond of the analog top). Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), and the loop's own partial table taken from the committed one (its shorter deck differs by up to 0.65 ps). The plan gives `loop` 22 minutes a corner, `supply` 5, `model` 8 and `mismatch` 25.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 0.39 ps and has steps of up to 3.1 fine steps at its coarse carries, because the controller's U spreads over four to six codes with the period (three designs tried, doc/design_notes.rst); sixteen loads are 0.51 fine steps over a step at ff_cold in the CI run (0.33 at the default charge tolerance); the static error misses its limit at ss_hot; the loops at tt and ss_hot and bench `model` take longer than the plan gives them; the mismatch and glitch benches, the logic's OpenROAD flow, the faults, the wire-load report, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one or two late first edges through a newly selected coarse input; the whole CI and benches `loop`, `model` and `mismatch` take more CPU than the plan gives them; the logic's OpenROAD flow, the faults, the crossings and the integration set are not built yet.
 
 ## Tools
 
