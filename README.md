@@ -96,6 +96,7 @@ The input buffer, the branches with their loads, the master's first segment (whi
 | Sensitivity of the path; of the slave segment and the output buffer | −0.167; −0.107 and −0.050 ps a mV | −0.200; −0.098 and −0.087 ps a mV | −0.113; −0.085 and −0.0235 ps a mV | |
 | Narrowest strobe high and low | 158.00, 153.62 ps | 157.27, 154.30 ps | 157.87, 153.49 ps | |
 | Lock code | L 132 | L 57 | L 197 | |
+| Quiet floor, peak to peak (`make supply-floor` at 3d58416, doc/supply_floor.csv) | 0.194 ps | 0.268 ps | 0.145 ps | |
 
 The plan's estimate for ss_hot was 5.5 to 8.3 ps (R23); the path's sensitivity there is about 0.94 times the relative supply change (0.200 ps a mV on 148.3 ps at 0.7 V), so no path was shortened.
 
