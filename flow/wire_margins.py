@@ -154,14 +154,15 @@ class Run:
             bench = row.figure.split(".")[0]
             reasons += [f"{other.name}: {self.items[other.name][1]}" for other in self.rows
                         if not other.stretch and other.figure.split(".")[0] == bench
-                        and self.items.get(other.name, ("", ""))[0] == "fail"]
+                        and self.items.get(other.name, ("", ""))[0] in ("fail", "error")]
             if not reasons:
                 raise MarginError(f"{self.path}: stretch row {row.name} has no figure at {corner} and no note")
             return None, reasons[0]
         if row.name not in self.items:
             raise MarginError(f"{self.path}: row {row.name} is missing")
         status, text = self.items[row.name]
-        if status != "fail":
+        # "error": a run of the row gave no value, so the report keeps none of its corners
+        if status not in ("fail", "error"):
             raise MarginError(f"{self.path}: row {row.name} has no figure at {corner}, though its status is {status}")
         return None, text
 

@@ -171,6 +171,20 @@ class Broken(unittest.TestCase):
         found = {(row.name, corner): reason for row, corner, reason in unmeasured}
         self.assertEqual(found[("lock_from_reset_fast", "ss_hot")], "lock_from_reset: bench model failed at ss_hot")
 
+    def test_row_whose_bench_gave_no_value(self):
+        lines = [line for line in self.values.read_text().splitlines() if not line.startswith("analog_power,")]
+        self.values.write_text("\n".join(lines) + "\n")
+        self.edit_report(lambda report: report["figures"].pop("spec.analog_power"))
+
+        def error(report):
+            for item in report["checks"]["spec"]["items"]:
+                if item["name"] == "analog_power":
+                    item.update(status="error", text="1 of 1 runs gave no value: at tt, bench loop exited with 1")
+        self.edit_report(error)
+        _, _, unmeasured = self.read()
+        found = {(row.name, corner): reason for row, corner, reason in unmeasured}
+        self.assertEqual(found[("analog_power", "tt")], "1 of 1 runs gave no value: at tt, bench loop exited with 1")
+
     def test_stretch_row_without_figure_or_note(self):
         self.edit_report(lambda report: report["checks"]["spec"].update(notes=[]))
         with self.assertRaisesRegex(wire_margins.MarginError, "logic_power has no figure at tt and no note"):
