@@ -69,7 +69,7 @@ Review of the plan
      - With nfin 2 the slave against the mean of four masters reaches 6.0 ps at 3 sigma at the top code.
      - Blocks ``slave_mismatch``.
      - nfin of at least 4 on every delay-path device.
-     - Built into every delay-path cell. Bench ``mismatch`` (24 seeds, four settings with the top code) gives 4.342 ps at 3 sigma, at the top code on the rising edge (schematic, tt, clean-clone CI run of 36e9bc1).
+     - Built into every delay-path cell. Bench ``mismatch`` (24 seeds, four settings with the top code) gives 4.342 ps at 3 sigma, at the top code on the rising edge (schematic, tt, clean-clone CI runs of 36e9bc1 and a62b737).
 
 A minor point was also raised: the static-error terms of the plan summed to 2.75 ps, not 2.5 ps, and the budget was corrected.
 
@@ -164,7 +164,7 @@ Review of the revised plan
      - At a delay sensitivity of −2 times the relative supply change, with the slave branch driver in the path, supply jitter comes to 8.3 ps against 8.
      - May break ``supply_jitter`` at ss_hot.
      - The path's sensitivity is measured, and the supply-sensitive path is shortened if needed, never the slave's supply filtered alone.
-     - Bench ``supply`` at every corner (input buffer, branches, slave path and strobe tree on one supply with 20 mV peak to peak at 100 MHz, schematic): 3.505, 4.229 and 2.411 ps peak to peak at tt, ss_hot and ff_cold over one ripple period in the clean-clone CI run of 36e9bc1, with a path sensitivity of −0.167, −0.200 and −0.113 ps a mV, about 0.90, 0.94 and 0.67 times the relative supply change, so no path was shortened. The model's noise runs measure the segment's supply sensitivity too (``benches/lib/noise.tcl``).
+     - Bench ``supply`` at every corner (input buffer, branches, slave path and strobe tree on one supply with 20 mV peak to peak at 100 MHz, schematic): 3.504, 4.229 and 2.411 ps peak to peak at tt, ss_hot and ff_cold over one ripple period in the clean-clone CI run of a62b737, with a path sensitivity of −0.167, −0.200 and −0.113 ps a mV, about 0.90, 0.94 and 0.67 times the relative supply change, so no path was shortened. The model's noise runs measure the segment's supply sensitivity too (``benches/lib/noise.tcl``).
    * - R24
      - With 1.5 ps of headroom a segment, the specified ripple makes C = 1 read late in a quarter to a half of ripple phases at ss_hot, and at 1.6 GHz ff_cold it exceeds the eight-step drift of the re-search.
      - Breaks calibration at ss_hot and relock under ripple.
@@ -269,7 +269,7 @@ The design as landed after the logic, the model and the corners was read from it
      - The clean-clone ``.ci/run`` took 255 CPU-minutes and 65 minutes on 8 cores, 2,554 s of it in ff_cold's reference run at a charge tolerance of 1e-16 C.
      - No landing on a 2-core machine.
      - The collapses that needed the finer tolerance were cured at their cause (bare load stages of the benches; the sampler's clock edge at ff_cold by a 1 ps step), the reference run boots into tracking and lasts ten ``ck_div`` cycles, the full loop boots into tracking as well, bench ``loop`` measures only the table rows it reads, bench ``supply`` runs one ripple period with its quiet floor in ``make supply-floor``, bench ``mismatch`` runs two seeds at once, and the transient decks use KLU. A maximum step of 2 ps was tried on the loop and not taken (doc/design_notes.rst).
-     - The CPU of ``.ci/run`` and of every bench at each corner, in the README, from the clean-clone run of 36e9bc1: 49 min 37 s and 314.5 CPU-minutes on eight cores. Bench ``model`` has since taken the committed tables (about 30 CPU-minutes less); the whole run stays over its budget (signoff/pending, ``ci_cpu``).
+     - The CPU of ``.ci/run`` and of every bench at each corner, in the README, from the clean-clone run of a62b737, in which bench ``model`` takes the committed tables: 37 min 23 s and 235.2 CPU-minutes on eight cores (49 min 37 s and 314.5 CPU-minutes for 36e9bc1, which measured them). The whole run stays over its 200 CPU-minutes (signoff/pending, ``ci_cpu``).
    * - R42
      - One radix for all fifteen carries holds only with coarse carries matched to ±0.1 fine steps and loads to ±1%.
      - Blocks the calibrated rows.
