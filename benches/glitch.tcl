@@ -340,7 +340,7 @@ proc check_divider {divider cycles first_rise last} {
     }
 }
 
-set table [table::read [file join $root model tables ${corner}_156.csv]]
+set table [table::corner_table $root $corner $vdd 1.5e-12]
 set cpu_front [spice::run front [front_deck [clock_cycles {{4 312.5e-12}} $clock_start] 2 \
                                      [expr {$clock_start + 3 * 312.5e-12}]]]
 check_log front

@@ -36,9 +36,9 @@ set stop [expr {$settle + $window + $period}]
 
 # lock code
 # The code is held at the corner's 3.2 GHz lock point from its committed segment
-# table, so the run needs no table of its own. The mean delay printed below shows
-# whether the table still fits the schematic.
-set table [table::read [file join $root model tables ${corner}_156.csv]]
+# table, so the run needs no table of its own at wire 1; at another wire load it
+# measures one. The mean delay printed below shows whether the table fits.
+set table [table::corner_table $root $corner $vdd 1.5e-12]
 lassign [table::lock_code $table [expr {$period / 4}]] lock_l lock_u lock_raw lock_delay
 set lock_bits [code::raw {*}$lock_raw]
 puts [format "supply: lock code L %d with U %d (%s), segment %.2f ps by the table" \

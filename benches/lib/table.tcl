@@ -632,6 +632,19 @@ proc table::read {path} {
     return $table
 }
 
+# The corner's segment table at the 156.25 ps pulse that a bench takes its codes and
+# times from: at wire 1 the committed one, which bench line holds to its own run; at
+# any other wire load one measured here, as the committed tables hold wire 1.
+proc table::corner_table {root corner vdd max_step} {
+    if {[spice::wire] == 1} {
+        return [table::read [file join $root model tables ${corner}_156.csv]]
+    }
+    puts "table: wire [spice::wire], so this bench measures its own table at the 156.25 ps pulse"
+    set table [table::measure table_wire $vdd $max_step "" 156.25e-12]
+    table::write table_wire.csv $table $corner 156.25e-12
+    return $table
+}
+
 # largest difference of two tables over the rows of both edges, with its row:
 # {seconds "edge part index"}; a row missing from either fails
 proc table::difference {a b {coarse_top 15}} {

@@ -461,6 +461,41 @@ test difference-missing-row "a table short of a row fails and names it" -body {
     table::difference $a $b
 } -returnCodes error -result "table: the second table has no rise row for half 1"
 
+test corner-table-committed "at wire 1 a bench takes the committed table of its corner" -setup {
+    set saved [array get env KS_WIRE]
+    unset -nocomplain env(KS_WIRE)
+    set fake [file join [temporaryDirectory] fakeroot]
+    file mkdir [file join $fake model tables]
+    set table [linear_table]
+    dict set table rise coarse 3 77e-12
+    table::write [file join $fake model tables tt_156.csv] $table tt 156.25e-12
+} -body {
+    set read [table::corner_table $fake tt 0.7 1.5e-12]
+    format "%.3f %.3f" [expr {[dict get $read rise coarse 3] * 1e12}] [expr {[dict get $read rise coarse 4] * 1e12}]
+} -cleanup {
+    array set env $saved
+    file delete -force $fake
+} -result "77.000 88.000"
+
+test corner-table-missing "at wire 1 a missing committed table fails" -setup {
+    set saved [array get env KS_WIRE]
+    unset -nocomplain env(KS_WIRE)
+} -body {
+    table::corner_table [file join [temporaryDirectory] noroot] ff_cold 0.7 1.5e-12
+} -cleanup {
+    array set env $saved
+} -returnCodes error -match glob -result "*no table*ff_cold_156.csv"
+
+test corner-table-garbled-wire "a wire load that is no number fails before any run" -setup {
+    set saved [array get env KS_WIRE]
+    set env(KS_WIRE) two
+} -body {
+    table::corner_table [temporaryDirectory] tt 0.7 1.5e-12
+} -cleanup {
+    unset env(KS_WIRE)
+    array set env $saved
+} -returnCodes error -match glob -result "*KS_WIRE must be a positive number*"
+
 test radix-known "U of the linear table is a unit over half a load" -body {
     table::radix [linear_table]
 } -result 48
