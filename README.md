@@ -130,11 +130,11 @@ Each bad edge is the first falling edge through a coarse mux input newly selecte
 
 The ASAP7 kit here carries no analog layout, so doc/wire_margins.rst stands in for it: every bench at every corner run again with every wire load doubled (`make wire-margins`, `wire=2`), each row's figure and margin at wire 1 and 2 side by side, with the causes of the rows that fail at wire 2.
 
-The report compares CI run A with the same revision at `wire=2` (13,576 s of CPU). The transistor loops lock at every corner with the static error within −1.40 to −0.08 ps, analog power rises to 1.40 mW at tt, and supply jitter stays within 6.19 ps. At ss_hot the segment's headroom falls to −5.69 ps and its edge skew rises to 6.63 ps, the slave latch window at 3.2 GHz shrinks from 50 to about 14 ps so that the slave misses carries (29 bad strobe edges), and the model bench's noise estimate stops; the loop takes two windows more than the model at tt and ss_hot (agreement 22.9 and 29.6 %). Benches `supply`, `glitch` and `mismatch` take the committed wire-1 tables, so at wire 2 their codes and schedules are those of wire 1, and bench `mismatch` ran out of time before the top code's edge left the line. None of these is mended yet (signoff/pending, `wire2_margins`).
+The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where benches `supply`, `glitch` and `mismatch` measure their own table. The transistor loops lock at every corner with the static error within −1.40 to −0.08 ps, analog power rises to 1.40 mW at tt, supply jitter stays within 6.01 ps and the slave's mismatch within 4.77 ps at 3 sigma. At ss_hot the segment's headroom falls to −5.69 ps and its edge skew rises to 6.63 ps, the slave latch window at 3.2 GHz shrinks from 50 to about 10 ps so that the slave misses carries (29 bad strobe edges), and the model bench's noise estimate stops; the loop takes two windows more than the model at tt and ss_hot (agreement 22.9 and 29.6 %). None of these is mended yet (signoff/pending, `wire2_margins`).
 
 ### Logic
 
-`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 412 passed, 0 failed in CI run B.
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 412 passed, 0 failed in CI run B (415 with the tests of f6b0214, run by `make test` alone).
 
 ## CPU time
 
