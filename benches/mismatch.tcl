@@ -38,8 +38,7 @@ set settle 160e-12
 
 # settings
 # Code 0, the lock codes at 3.2 and 2.46 GHz by the corner's table (the committed
-# one at wire 1), and
-# the top code with the half load, where a segment is longest.
+# one at wire 1), and the top code with the half load, where a segment is longest.
 set table [table::corner_table $root $corner $vdd 1.5e-12]
 set settings {}
 foreach {name raw} [list zero {0 0 0 0} \
