@@ -156,6 +156,9 @@ Latch window at 3.2 GHz
 First edge through a newly selected coarse input
    At 1.6 GHz the carry from C 8 to C 7 leaves the falling strobe edge of its take cycle 1.1 ps longer than the steady delay of C 7 at tt (170.97 against 169.83 ps), and 1.1 and 0.9 ps longer at ss_hot and ff_cold, against a tolerance of 0.5 ps. The chain node ``u7`` falls 0.9 ps later in that cycle than in the next one at the same code, before any select gate acts, which points to the newly selected input of ``ks_cmux``, whose stack nodes still hold the charge of the time it was unselected. At 3.2 GHz and ff_cold the carry from C 4 to C 3 leaves the same edge 0.51 ps longer than the steady delay of C 3. These are the bad edges that bench ``glitch`` counts (one at tt and ss_hot, two at ff_cold), and the second also ends ff_cold's clean arrivals at 450 ps after the ``ck_div`` edge, though the later arrivals are clean up to the window. The mux belongs to the segment and is unchanged, so this stays open.
 
+Latch window with doubled wire
+   In the sign-off of f6b0214 with every wire load doubled, bench ``glitch`` at ss_hot and 3.2 GHz, at the wire-2 lock code C 0 x 32, found the slave latch window about 10 ps wide (50 ps at wire 1): it opened 55.8 ps after ``tap1`` rose against 46.9 ps, because the enable drivers carry the 29 latches and their wire. The latches missed carries and 29 strobe edges lay outside the old and new delays. The window lies between the end of the slave's rising edge and the start of its falling edge at a quarter period, less the cell's opening delay, so the fix is a faster opening path in ``ks_latchen``; it is not made yet (doc/wire_margins.rst, signoff/pending ``wire2_margins``).
+
 Simulation
 ~~~~~~~~~~
 
