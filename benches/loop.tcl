@@ -101,14 +101,24 @@ if {$mode eq "model"} {
     exit 0
 }
 
-# parts table of the rows the loop reads, at the 3.2 GHz pulse
-set table [table::measure table $vdd $max_step "" 156.25e-12 $loop_coarse_top]
-table::write table.csv $table $corner 156.25e-12 $loop_coarse_top
+# The committed table at the 3.2 GHz pulse, which bench line holds to its own run;
+# at any other wire load, the rows the loop reads, measured here.
+if {[spice::wire] == 1} {
+    set committed [file join $root model tables ${corner}_156.csv]
+    set table [table::read $committed]
+    file copy -force $committed table.csv
+    set partial {}
+    puts "loop: table at the 156 ps pulse from model/tables/${corner}_156.csv (make tables; bench line compares it with its own run)"
+} else {
+    set table [table::measure table $vdd $max_step "" 156.25e-12 $loop_coarse_top]
+    table::write table.csv $table $corner 156.25e-12 $loop_coarse_top
+    set partial --partial
+}
 set table_cpu [expr {[spice::cpu_seconds] - $cpu_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 
 # the model's step run picks the preset and U that the transistor loop starts from
-set step [model step --table table.csv --trace model_step.csv --partial]
+set step [model step --table table.csv --trace model_step.csv {*}$partial]
 if {![regexp {from preset L (\d+) with U (\d+), line ([0-9.]+) ps} $step -> preset radix preset_line]} {
     error "loop: the model's step run printed no preset"
 }
@@ -340,7 +350,7 @@ if {!$two_run} {
     }
 } else {
     # plant memory of the behavioural line, from this corner's table
-    model mem --table table.csv --out plant.mem --partial
+    model mem --table table.csv --out plant.mem {*}$partial
     lassign [code::split $preset $radix] coarse x
     lassign [table::raw_of $coarse $x] raw_coarse raw_step raw_loads raw_half
     set table_index [expr {(($raw_coarse * 8 + $raw_step) * 17 + $raw_loads) * 2 + $raw_half}]

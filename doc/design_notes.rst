@@ -235,10 +235,12 @@ Ten reference cycles
    The reference run of the two-run form ran until one ``ck_div`` cycle after the first move of L, about 19 ns at ff_cold, because the controller first spends eleven ``ck_div`` cycles in the reset synchroniser and in loading the preset (C = 4). The co-simulation wrapper of the reference run now boots the controller on a clock of its own at time 0, through the same reset and load, and hands it ``ck_div`` once it tracks. Its first window therefore takes the samples of the run's first three ``ck_div`` edges, and the first decision falls in the fourth cycle. The controller itself is unchanged. The run ends after ten ``ck_div`` cycles from the first edge. At ff_cold (``signoff sim``) it started from L 201 with the line 1.217 ps long, moved down at 4.08 ns and again at 9.08 ns, counted eleven ``ck_div`` edges for 41 input edges, and took 556 s of CPU against 2,500 s before.
 
 Committed tables behind the table deck
-   The tables in model/tables were written by ``make tables`` before the table deck kept the whole drive and next segment, and the clean-clone CI run of 36e9bc1 measured tables that differed from them by up to 0.031 ps at tt, 0.004 ps at ss_hot and 0.083 ps at ff_cold (falling step 7 at the 156.25 ps pulse). The logic, supply, glitch and mismatch benches had taken their lock codes from the stale files. When bench ``model`` began to take the committed tables instead of measuring its own (570 to 700 s of CPU a corner), they were written again from that run's line folders (``make tables TABLES_FROM=...``), and bench ``line`` now compares its own table run with them at wire 1 and fails above 0.1 ps. The loop's partial table is a shorter deck and differs from the full one by up to 0.65 ps on the falling coarse rows, so the loop keeps measuring its own. KLU in the table deck, tried at tt (``signoff sim``, table part, both beside each other), took 465 s against 479 s and moved rows by up to 0.067 ps, so it was not taken; the run without it gave the committed tt tables to the last digit.
+   The tables in model/tables were written by ``make tables`` before the table deck kept the whole drive and next segment, and the clean-clone CI run of 36e9bc1 measured tables that differed from them by up to 0.031 ps at tt, 0.004 ps at ss_hot and 0.083 ps at ff_cold (falling step 7 at the 156.25 ps pulse). The logic, supply, glitch and mismatch benches had taken their lock codes from the stale files. When bench ``model`` began to take the committed tables instead of measuring its own (570 to 700 s of CPU a corner), they were written again from that run's line folders (``make tables TABLES_FROM=...``), and bench ``line`` now compares its own table run with them at wire 1 and fails above 0.1 ps. The loop's partial table is a shorter deck and differs from the full one by up to 0.65 ps on the falling coarse rows, so the loop at first kept measuring its own (next entry). KLU in the table deck, tried at tt (``signoff sim``, table part, both beside each other), took 465 s against 479 s and moved rows by up to 0.067 ps, so it was not taken; the run without it gave the committed tt tables to the last digit.
 
 Partial segment table for the loop
    The loop reads the segment table only around the 3.2 GHz lock code, which lies at C = 4 or below at every corner, and at rows 0 and 4 of the coarse part and the first and last fine rows for U. Bench ``loop`` measures coarse rows 0 to 5 and steps 0 and 1 with every load and the half load, 26 rows of 42, and the model accepts such a table where it is told (``--partial``). Its step run refuses a code outside the table and a preset in the top coarse row, and the behavioural line of the settling run stops on such a code. At ff_cold the table took 138 s of CPU against 339 s before.
+
+   At wire 1 the loop now takes the committed table of the 156.25 ps pulse, as bench ``model`` does, and measures the partial table only at another wire load. The three corners were run once each way (``signoff sim``, the CI run of a62b737 against the change). The presets (L 135, 60 and 202), the lock times, the static errors and the powers came out the same. At ff_cold the model's relock after the step fell from 56.25 to 51.25 ns, the figure that bench ``model`` gives on the same table, and the agreement with the settling run (52.82 ns, unchanged) went from 6.5 to 3.0 %. The bench took 1,118, 1,052 and 761 s of CPU against 1,315, 1,214 and 981 s.
 
 Maximum step of 2 ps
    The full loop at tt was run once at a maximum step of 2 ps and compared with the same bench at 1.5 ps (``signoff sim``, the same table and preset L 135 with U 46). At 2 ps every code gave a line 1.03 ps longer (4.900 against 3.872 ps over the period at L 135), so the loop settled one code lower, dithering between L 130 and 131 instead of 131 and 132, and ``locked`` rose one window later.
