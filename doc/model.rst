@@ -103,7 +103,9 @@ Supply sensitivity
 Commands
 --------
 
-The package installs from ``model/`` (``pip install ./model``) with the console command ``ks-model``, or runs in place with ``PYTHONPATH=model python3 -m ks_model``.
+The package installs from the repository with ``python3 -m pip install ./model`` and gives the console command ``ks-model``. It can also run in place with ``PYTHONPATH=model python3 -m ks_model``. The committed tables of model/tables ship with the package as ``ks_model/segment_tables``, so ``--corner`` needs no path once installed, and in place it reads model/tables.
+
+pip builds the package with setuptools 61 or later and ``wheel``. With build isolation, its default, pip fetches both from the package index. Without network access they must already be installed, and ``python3 -m pip install --no-deps --no-build-isolation ./model`` then installs beside the NumPy and SciPy present. The Python with NumPy and SciPy on this machine (3.11, setuptools 65.5) has no ``wheel``, so the offline install was made by building the wheel with a Python that has both (``pip wheel --no-deps --no-build-isolation -w DIR ./model``) and installing that wheel with ``--no-deps --no-index``, into a scratch venv and into a ``--target`` folder.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +114,12 @@ The package installs from ``model/`` (``pip install ./model``) with the console 
      - Result
    * - ``ks-model run --table T156.csv --slow-table T312.csv --noise N.csv --sensitivity S.csv``
      - every row above, with the CPU time (``model_cpu_s``); ``--quick`` runs one seed and one release phase; without ``--slow-table`` the one table serves every rate
-   * - ``ks-model --table T156.csv --slow-table T312.csv --noise N.csv --rate 2.4e9``
-     - ``lock_cycles``, ``lock_ns``, ``dither_pp_ps`` and ``rj_ps`` at one rate; without ``--noise`` the loop runs without noise and no jitter is given
+   * - ``ks-model rate --corner tt --rate 2.4e9``
+     - ``lock_cycles``, ``lock_ns``, ``relock_cycles``, ``relock_ns`` and ``dither_pp_ps`` at one rate, worst over the offsets and release phases of ``lock_cycles``, from the corner's installed tables (``--tables DIR`` for another folder, or ``--table`` and ``--slow-table`` as for ``run``); ``ks-model --corner tt --rate 2.4e9`` is the same
+   * - ``ks-model rate ... --noise N.csv``
+     - the same with the cell noise on, and ``rj_ps``; without ``--noise`` the loop runs with the noise off and the command prints that ``rj_ps`` is not computed, because the noise file is written by bench ``model`` at run time and none is committed
+   * - ``ks-model startup [--corner C ...] [--tables DIR] [--rates R1,R2]``
+     - lock from reset and relock at every rate and corner with the noise off, one line each, failing where a case does not lock; ``make startup`` writes the start-up document from the same sweep
    * - ``ks-model step --table T156.csv [--trace F.csv]``
      - ``relock_step_ns`` alone, with the code against time, at 3.2 GHz
    * - ``ks-model mem --table T.csv --out P.mem``
@@ -121,12 +127,12 @@ The package installs from ``model/`` (``pip install ./model``) with the console 
    * - ``ks-model synth --tmin 49 --unit 12 --step 8.5 --fine 0.5 --out T.csv``
      - a table from parameters in ps, with ``--half``, ``--cell-errors`` (four values for the 1, 2, 4 and 8 unit cells), ``--coarse-errors`` (sixteen, one a code), ``--step-errors`` (seven) and ``--mem``
 
-The segment table reader fails on a missing part or index, a duplicate, an index outside its part, a value that does not parse or is not positive, and a missing header.
+Every command exits 1 with a message on a missing or garbled table, ``--corner`` also on a table of another corner, and ``rate`` and ``startup`` where a case fails to lock. The segment table reader fails on a missing part or index, a duplicate, an index outside its part, a value that does not parse or is not positive, and a missing header.
 
 Tests
 -----
 
-``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, each rate's table on both sides of 2.4 GHz, the worse of the line bench's two pulses in both orders, the noise sums, Γ integrals, the white and flicker fit, the drivers of a node and the phase noise that integrates back to its jitter on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
+``python3 -m unittest discover model/tests`` runs the model's tests: the plant against hand-worked lines (a factor of 2 or a swapped detector sense fails), the loop's sample timing, the reader's failures, the plant memory read back, the worst-of in both orders, each rate's table on both sides of 2.4 GHz, the worse of the line bench's two pulses in both orders, the noise sums, Γ integrals, the white and flicker fit, the drivers of a node and the phase noise that integrates back to its jitter on known answers, and every figure printed once. They drive a small stand-in controller (``model/tests/standin.py``), so they do not depend on the controller mirror. The tests of ``rate`` and ``startup`` run the controller mirror, as the commands do, on the hand-typed tt table, whose lock counts follow from the ramp, the searches and the windows by hand (236 cycles at 3.2 GHz, 292 at 1.6 GHz, 132 for relock), and fail on a missing, garbled or wrong-corner table. The hand-typed tables ``tests/cases/segment_{tt,ss_hot,ff_cold}.csv`` were typed from the figures of an earlier segment, measured by hand with ``benches/segment.sp``, and are test inputs, not measurements of this revision.
 
 Runs
 ----

@@ -127,6 +127,11 @@ def rate_command(arguments):
     return run.rate_report(arguments)
 
 
+def startup_command(arguments):
+    from . import startup
+    return startup.command(arguments)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ks-model")
     commands = top.add_subparsers(dest="command", required=True)
@@ -206,14 +211,22 @@ def parser():
                       help="accept a table of the lower coarse rows and steps 0 and 1, as bench loop measures it")
     step.set_defaults(handler=step_command)
 
-    rate = commands.add_parser("rate", help="lock time, dither and jitter at one rate")
+    rate = commands.add_parser("rate", help="lock, relock, dither and jitter at one rate")
     add_rate_arguments(rate)
+
+    startup = commands.add_parser("startup", help="lock from reset and relock at every rate, noise off")
+    startup.add_argument("--corner", action="append", help="corner of the installed tables, every corner if none")
+    startup.add_argument("--tables", help="folder of CORNER_156.csv and CORNER_312.csv instead of the installed ones")
+    startup.add_argument("--rates", help="comma-separated rates in Hz, nine from 1.6 to 3.2 GHz if none")
+    startup.set_defaults(handler=startup_command)
     return top
 
 
 def add_rate_arguments(rate):
-    rate.add_argument("--table", required=True, help="table at the 156.25 ps pulse, or the one table of every rate")
+    rate.add_argument("--table", help="table at the 156.25 ps pulse, or the one table of every rate")
     rate.add_argument("--slow-table", help="table at the 312.5 ps pulse, for the rates below 2.4 GHz")
+    rate.add_argument("--corner", help="tt, ss_hot or ff_cold: both tables of that corner instead of --table")
+    rate.add_argument("--tables", help="folder of CORNER_156.csv and CORNER_312.csv instead of the installed ones")
     rate.add_argument("--rate", type=float, required=True, help="input clock in Hz")
     rate.add_argument("--noise")
     rate.add_argument("--sensitivity")
@@ -230,7 +243,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         status = arguments.handler(arguments)
-    except (tables.TableError, ValueError, OSError) as error:
+    except (tables.TableError, ValueError, OSError, RuntimeError) as error:
         print(f"ks-model: {error}", file=sys.stderr)
         return 1
     return status or 0

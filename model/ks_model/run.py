@@ -368,15 +368,26 @@ def main(arguments, controller_class=None):
 
 
 def read_tables(arguments):
+    corner = getattr(arguments, "corner", None)
     slow = getattr(arguments, "slow_table", None)
+    if corner:
+        if arguments.table or slow:
+            raise ValueError("give either --corner or --table, not both")
+        return RateTables(*tables.read_corner(corner, getattr(arguments, "tables", None)))
+    if not arguments.table:
+        raise ValueError("give --corner or --table")
     return RateTables(tables.read(arguments.table), tables.read(slow) if slow else None)
 
 
 def describe_tables(arguments):
-    slow = getattr(arguments, "slow_table", None)
+    corner = getattr(arguments, "corner", None)
+    if corner:
+        fast, slow = tables.corner_paths(corner, getattr(arguments, "tables", None))
+    else:
+        fast, slow = arguments.table, getattr(arguments, "slow_table", None)
     if not slow:
-        return f"table {arguments.table} at every rate"
-    return (f"table {slow} below {SLOW_TABLE_BELOW_HZ / 1e9:.1f} GHz and {arguments.table} "
+        return f"table {fast} at every rate"
+    return (f"table {slow} below {SLOW_TABLE_BELOW_HZ / 1e9:.1f} GHz and {fast} "
             f"from {SLOW_TABLE_BELOW_HZ / 1e9:.1f} GHz up")
 
 
@@ -394,22 +405,42 @@ def step_report(arguments, controller_class=None):
     return 0
 
 
+NO_JITTER = ("model: rj_ps not computed: the random-jitter estimate needs the noise CSV that bench model "
+             "writes at run time (--noise), and no committed file holds it")
+
+
 def rate_report(arguments, controller_class=None):
     controller_class = controller_class or default_controller()
     rate_tables = read_tables(arguments)
     print(f"model: {describe_tables(arguments)}")
     estimate = noise.read(arguments.noise) if arguments.noise else None
     line_noise = estimate.decision_rms() if estimate else 0.0
+    if estimate is None:
+        print("model: cell noise off, as no --noise was given")
     seeds = (arguments.seed,)
+    period = period_ps(arguments.rate)
+
     locks = lock_sweep(rate_tables, controller_class, line_noise, seeds=seeds, rates=(arguments.rate,))
     explain_failures("lock", locks, "cycles")
-    report("lock_cycles", worst(locks, "cycles")["cycles"], 0)
-    report("lock_ns", worst(locks, "cycles")["cycles"] * period_ps(arguments.rate) / 1000, 1)
+    slowest = worst(locks, "cycles")
+    print(f"model: slowest lock with the detector offset at {slowest['offset_ps']:+.0f} ps, rst_n released "
+          f"{slowest['phase']} input cycles before the first ck_div edge")
+    report("lock_cycles", slowest["cycles"], 0)
+    report("lock_ns", slowest["cycles"] * period / 1000, 1)
+
+    relocks = relock_sweep(rate_tables, controller_class, line_noise, seeds=seeds, rates=(arguments.rate,))
+    explain_failures("relock", relocks, "relock_cycles")
+    relock = worst(relocks, "relock_cycles")["relock_cycles"]
+    report("relock_cycles", relock, 0)
+    report("relock_ns", relock * period / 1000, 1)
+
     runs = dither(rate_tables, controller_class, arguments.rate, line_noise, seeds)
     report("dither_pp_ps", worst(runs, "pp")["pp"], 3)
+    failures = sum(result["failed"] for result in locks + relocks)
+    report("model_failures", failures, 0)
     if estimate is None:
-        print("model: no --noise, so the loop ran without noise and no jitter is given")
-        return 0
-    print("model: random jitter is an estimate from simulated sensitivities and device noise")
-    report("rj_ps", estimate.jitter(worst(runs, "rms")["rms"]), 3)
-    return 0
+        print(NO_JITTER)
+    else:
+        print("model: random jitter is an estimate from simulated sensitivities and device noise")
+        report("rj_ps", estimate.jitter(worst(runs, "rms")["rms"]), 3)
+    return 1 if failures else 0

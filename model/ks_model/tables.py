@@ -1,5 +1,6 @@
 import csv
 import math
+import os
 
 PARTS = {"coarse": 16, "step": 8, "fine": 17, "half": 2}
 FALLING = {"fall_" + part: count for part, count in PARTS.items()}
@@ -142,6 +143,44 @@ def read(path, partial=False):
     if header is None:
         raise TableError(f"{path}: no header line")
     return SegmentTable(rows, corner, str(path), partial)
+
+
+# The committed tables of every corner ship with the package as ks_model/segment_tables.
+# Run in place from model/, the package reads them from model/tables.
+HERE = os.path.dirname(os.path.abspath(__file__))
+PACKAGED_FOLDERS = (os.path.join(HERE, "segment_tables"), os.path.join(os.path.dirname(HERE), "tables"))
+PULSES = ("156", "312")
+
+
+def corner_folder(folder=None):
+    if folder:
+        return folder
+    for candidate in PACKAGED_FOLDERS:
+        if os.path.isdir(candidate):
+            return candidate
+    raise TableError("no segment tables are installed with ks_model; give --tables DIR or --table")
+
+
+def corner_paths(corner, folder=None):
+    folder = corner_folder(folder)
+    return tuple(os.path.join(folder, f"{corner}_{pulse}.csv") for pulse in PULSES)
+
+
+# a corner's tables at the 156.25 and 312.5 ps pulses, each holding that corner's name
+def read_corner(corner, folder=None):
+    read_back = []
+    for path in corner_paths(corner, folder):
+        table = read(path)
+        if table.corner != corner:
+            raise TableError(f"{path}: a table of corner {table.corner or 'none'}, not {corner}")
+        read_back.append(table)
+    return tuple(read_back)
+
+
+def source_line(path):
+    with open(path) as handle:
+        first = handle.readline().strip()
+    return first.lstrip("#").strip() if first.startswith("#") else ""
 
 
 def write(table, path, comment=None):
