@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor plots clean
+.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor plots startup clean
 
 all: netlist rtl
 
@@ -95,6 +95,10 @@ plots:
 	done
 	python3 doc/plots/tuning_curves.py model/tables doc/img/tuning_curves.png
 	python3 doc/plots/phase_noise.py build/signoff/kiel_strobe.sim.model/spec/model/tt doc/img/phase_noise_tt.png
+
+# start-up timing of every corner and rate by the model on model/tables
+startup:
+	python3 doc/startup.py --tables model/tables --template doc/startup.rst.in --out doc/startup.rst
 
 clean:
 	rm -rf build
