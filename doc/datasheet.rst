@@ -1,0 +1,558 @@
+kiel-strobe datasheet
+=====================
+
+kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy delayed by a quarter period (156 to 78 ps) into a 40 fF strobe tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels (a tapped coarse chain of fifteen units, seven steps and sixteen fine loads with a half-size one), and the logic calibrates the coarse/step carry so that the code the loop moves is linear.
+
+The design is pre-layout. Leaf cells are xschem schematics with SPICE above them, simulated with estimated wire loads, and the kit on this machine carries no analog layout. The control logic is SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+ ck_in ─50Ω─[ks_inbuf]─ck_buf─┬─[ks_branch]─ck_master─► [segment 1]─► [segment 2]─► [segment 3]─► [segment 4]─┐ ck_line
+                              │            ─ck_data───► data ┌────────────────────────┐  clock ◄─────────────────┘
+                              │                              │ ks_sa, ks_srlatch,     │
+                              │                              │ ks_retime (falling)    │──► pd_late
+                              │                              └────────────────────────┘
+                              │            ─ck_slave──► [ks_latchen + 29 × ks_codelatch] ─► [slave segment] ─► [ks_outbuf] ─► strobe (40 fF)
+                              │                                  ▲ code, latch_open, slave_hold
+                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half
+                                                                             ▲ rst_n, standby, register port
+                                                                             ▼ locked, cal_fail, lock_lost
+
+The analog top ``ks_top`` (analog/spice) holds every block but the logic, and ``ks_ctrl`` (rtl/) is the logic. No top cell holds both in this revision, and the closed-loop bench joins them through ``d_cosim``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 12 44
+
+   * - Pin
+     - Direction
+     - Width
+     - Block
+     - Function
+   * - ``ck_in``
+     - in
+     - 1
+     - ``ks_top``
+     - forwarded clock, 1.6 to 3.2 GHz
+   * - ``strobe``
+     - out
+     - 1
+     - ``ks_top``
+     - ``ck_in`` delayed by a quarter period, into the strobe tree
+   * - ``ck_div``
+     - out
+     - 1
+     - ``ks_top``
+     - ``ck_in`` divided by four, 400 to 800 MHz, the clock of ``ks_ctrl`` and of the register port
+   * - ``rst_n``
+     - in
+     - 1
+     - ``ks_ctrl``
+     - reset, asserted asynchronously, released through two flops
+   * - ``standby``
+     - in
+     - 1
+     - ``ks_ctrl``
+     - freezes the code and keeps L and U, through two flops
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - in
+     - 4, 16, 1
+     - ``ks_ctrl``
+     - register port, written on the rising edge of ``ck_div``
+   * - ``reg_rdata``
+     - out
+     - 16
+     - ``ks_ctrl``
+     - register read-back, combinational from ``reg_addr``
+   * - ``locked``, ``cal_fail``, ``lock_lost``
+     - out
+     - 1 each
+     - ``ks_ctrl``
+     - status, each from a flop
+   * - ``vdd``, ``vss``
+     - supply
+     -
+     - ``ks_top``
+     - 0.665 to 0.735 V
+
+.. list-table:: Connections between ``ks_ctrl`` and ``ks_top``
+   :header-rows: 1
+   :widths: 30 24 10 36
+
+   * - ``ks_ctrl`` port
+     - ``ks_top`` pins
+     - Width
+     - Function
+   * - ``coarse``
+     - ``c3`` to ``c0``
+     - 4
+     - coarse code C, binary
+   * - ``step_sel``
+     - ``s7`` to ``s0``
+     - 8
+     - step tap, one-hot
+   * - ``fine_th``
+     - ``f15`` to ``f0``
+     - 16
+     - fine loads, thermometer
+   * - ``half``
+     - ``h``
+     - 1
+     - half-size load
+   * - ``latch_open``, ``slave_hold``
+     - the same names
+     - 1 each
+     - slave code latch transparent, or held shut during refinement
+   * - ``pd_late``
+     - ``pd_late``
+     - 1
+     - retimed detector bit into the logic, 1 when the line is longer than one period
+   * - ``ck_div``
+     - ``ck_div``
+     - 1
+     - logic clock from the divider
+
+``ks_top`` has no standby input in this revision. The master line, the slave, the detector and the divider run as long as ``ck_in`` runs, and ``standby`` freezes the logic alone.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply ``vdd``
+     - 0.665 V
+     - 0.70 V
+     - 0.735 V
+   * - Temperature
+     - −40 °C
+     - 25 °C
+     - 125 °C
+   * - Input clock ``ck_in``
+     - 1.6 GHz (625 ps)
+     -
+     - 3.2 GHz (312.5 ps)
+   * - Logic clock ``ck_div``
+     - 400 MHz
+     -
+     - 800 MHz
+   * - Input source
+     - 50 Ω with 25 ps edges, as driven in every bench
+     -
+     -
+   * - Strobe load
+     -
+     - 40 fF strobe tree
+     -
+   * - Supply ripple of the jitter row
+     -
+     - 20 mV peak to peak at 100 MHz
+     -
+
+Resistors and capacitors are ideal and spread by ±20% over the corners. Local nets carry 0.15 fF, and nets between segments and into the detector 1 fF. Mismatch is a threshold offset of 20 mV σ for one fin, scaled by one over the root of the fin count. The corners are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - ``vdd``
+     - Temperature
+     - R and C
+   * - tt
+     - tt
+     - 0.70 V
+     - 25 °C
+     - nominal
+   * - ss_hot
+     - ss
+     - 0.665 V
+     - 125 °C
+     - +20%
+   * - ff_cold
+     - ff
+     - 0.735 V
+     - −40 °C
+     - −20%
+
+Registers
+---------
+
+The register port runs on ``ck_div`` and accepts writes from the third rising edge after ``rst_n`` rises. Unmapped addresses read 0. The reset values of MODE[0], PRESET_L and PRESET_U are parameters of ``ks_ctrl``, with the defaults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 8 14 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x0
+     - MODE
+     - rw
+     - 0x0000
+     - [0] track from preset, [1] reacquire, which the next restart clears
+   * - 0x1
+     - PRESET_L
+     - rw
+     - 0x0000
+     - [11:0] preset L
+   * - 0x2
+     - PRESET_U
+     - rw
+     - 0x0030
+     - [6:0] preset U, where a written 0 is taken as 48
+   * - 0x4
+     - COARSE
+     - ro
+     - 0x0000
+     - [3:0] C
+   * - 0x5
+     - X
+     - ro
+     - 0x0000
+     - [8:0] x, in half fine steps
+   * - 0x6
+     - U
+     - ro
+     - 0x0030
+     - [6:0] U, half fine steps in one coarse unit
+   * - 0x7
+     - STATUS
+     - ro
+     - 0x0880
+     - bits below
+   * - 0x8
+     - C1
+     - ro
+     - 0x0000
+     - [4:0] first coarse code past the edge, 16 when the ramp found none
+   * - 0x9
+     - X1
+     - ro
+     - 0x0000
+     - [7:0] first edge of the last calibration or refinement
+   * - 0xA
+     - X2
+     - ro
+     - 0x0000
+     - [7:0] second edge of the last calibration or refinement
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATUS bits
+     - Meaning
+   * - [0]
+     - ``locked``
+   * - [1]
+     - ``cal_fail``
+   * - [2]
+     - ``lock_lost``
+   * - [3]
+     - ``calibrated``
+   * - [6:4]
+     - state: 0 hold, 1 ramp, 2 search, 3 calibration search, 4 load, 5 track, 6 re-search, 7 refinement
+   * - [7]
+     - ``standby`` as synchronised
+   * - [8]
+     - ``slave_hold``
+   * - [9]
+     - U refined since the last calibration
+   * - [10]
+     - the last refinement kept U
+   * - [11]
+     - ``latch_open``
+
+L is C·U + x from COARSE, X and U. The modes, what each shows in STATUS and the writes that a PHY makes for each are in Modes, and the sequence from power-up with its time-outs in Start-up.
+
+Results
+-------
+
+Every figure below is that of the clean-clone CI run of revision a62b737 (``.ci/run``, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it. Each says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static error and the power from ten reference cycles on transistors. The margin is the distance to the limit, negative where the row is missed. A stretch row gates nothing.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 20 11 15 15 15 24
+
+   * - Row
+     - Limit
+     - tt, margin
+     - ss_hot, margin
+     - ff_cold, margin
+     - Source
+   * - ``segment_min_delay``
+     - ≤ 70 ps
+     - 42.76, 27.24
+     - 57.07, 12.93
+     - 33.85, 36.15
+     - schematic, bench ``line``
+   * - ``segment_max_delay``
+     - ≥ 172 ps
+     - 299.27, 127.27
+     - 404.69, 232.69
+     - 231.46, 59.46
+     - schematic, bench ``line``
+   * - ``calibrated_monotonic``
+     - ≥ 0 ps
+     - −0.716, −0.716
+     - −1.502, −1.502
+     - −0.860, −0.860
+     - schematic, bench ``line``, not met
+   * - ``calibrated_max_step``
+     - ≤ 2 fine steps
+     - 2.549, −0.549
+     - 2.601, −0.601
+     - 2.252, −0.252
+     - schematic, bench ``line``, not met
+   * - ``lock_from_reset``
+     - ≤ 384 cycles
+     - 292, 92
+     - 268, 116
+     - 340, 44
+     - model
+   * - ``lock_from_reset_fast`` (stretch)
+     - ≤ 256 cycles
+     - 292, −36
+     - 268, −12
+     - 340, −84
+     - model, not met
+   * - ``relock_after_standby``
+     - ≤ 160 cycles
+     - 148, 12
+     - 148, 12
+     - 148, 12
+     - model
+   * - ``dither`` (stretch)
+     - ≤ 2 ps
+     - 0.753, 1.247
+     - 1.136, 0.864
+     - 0.468, 1.532
+     - model
+   * - ``random_jitter``
+     - ≤ 1 ps rms
+     - 0.220, 0.780
+     - 0.328, 0.672
+     - 0.196, 0.804
+     - model, an estimate from simulated sensitivities and device noise
+   * - ``lock_typical``
+     - ≥ 1
+     - 1, 0
+     -
+     -
+     - transistors, bench ``loop``
+   * - ``lock_every_corner``
+     - ≥ 1
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - transistors, bench ``loop``, at ff_cold in the reference run
+   * - ``static_error``
+     - ±4 ps
+     - −0.126, 3.874
+     - −0.273, 3.727
+     - +0.032, 3.968
+     - transistors, bench ``loop``, at ff_cold in the reference run
+   * - ``model_agreement``
+     - ≤ 20 %
+     - 0.0, 20.0
+     - 14.8, 5.2
+     - 6.5, 13.5
+     - transistors against the model, at ff_cold in the settling run
+   * - ``analog_power``
+     - ≤ 2 mW
+     - 1.215, 0.785
+     -
+     -
+     - transistors, bench ``loop``
+   * - ``slave_mismatch``
+     - ≤ 6 ps at 3σ
+     - 4.342, 1.658
+     -
+     -
+     - schematic, bench ``mismatch``, 24 seeds
+   * - ``supply_jitter``
+     - ≤ 8 ps
+     - 3.504, 4.496
+     - 4.229, 3.771
+     - 2.411, 5.589
+     - schematic, bench ``supply``
+   * - ``logic_bench``
+     - 0 failures
+     - 0, 0
+     -
+     -
+     - logic bench, RTL in Icarus and the model's plant tables
+   * - ``logic_bench_cases``
+     - ≥ 6 cases
+     - 29, 23
+     -
+     -
+     - logic bench
+   * - ``logic_setup_slow``
+     - ≥ 0 ps
+     - not yet measured
+     -
+     -
+     - routed logic
+   * - ``logic_hold_slow``
+     - ≥ 0 ps
+     - not yet measured
+     -
+     -
+     - routed logic
+   * - ``logic_setup_fast``
+     - ≥ 0 ps
+     - not yet measured
+     -
+     -
+     - routed logic
+   * - ``logic_hold_fast``
+     - ≥ 0 ps
+     - not yet measured
+     -
+     -
+     - routed logic
+   * - ``logic_route_violations``
+     - 0
+     - not yet measured
+     -
+     -
+     - routed logic
+   * - ``logic_power`` (stretch)
+     - reported
+     - not yet measured
+     -
+     -
+     - routed logic
+
+The design also holds rows of its own.
+
+.. list-table:: Rows of the design
+   :header-rows: 1
+   :widths: 20 11 15 15 15 24
+
+   * - Row
+     - Limit
+     - tt, margin
+     - ss_hot, margin
+     - ff_cold, margin
+     - Source
+   * - ``segment_edge_skew``
+     - ≤ 4 ps
+     - 1.473, 2.527
+     - 3.679, 0.321
+     - 0.805, 3.195
+     - schematic, bench ``line``
+   * - ``segment_headroom``
+     - ≥ 4 ps
+     - 23.12, 19.12
+     - 4.39, 0.39
+     - 34.87, 30.87
+     - schematic, bench ``line``
+   * - ``cal_ripple_error``
+     - ≤ 1 fine step
+     - 1.5, −0.5
+     - 0.5, 0.5
+     - 1.0, 0.0
+     - model, not met at tt
+   * - ``strobe_integrity``
+     - 0 edges
+     - 1, −1
+     - 1, −1
+     - 2, −2
+     - schematic, bench ``glitch``, not met
+
+At ff_cold the transistor loop drew 1.525 mW at 3.2 GHz in its reference run, against 1.215 mW at tt, which is the corner of the power row. With every wire load doubled the loops still lock at every corner, and the rows that then fail are listed in Wire-load margins.
+
+Plots
+-----
+
+.. figure:: img/lock_transient_tt.png
+
+   Lock transient at tt on transistors: code L and line less period for every input cycle, shaded while ``locked`` is high.
+
+.. figure:: img/lock_transient_ss_hot.png
+
+   Lock transient at ss_hot on transistors.
+
+.. figure:: img/lock_transient_ff_cold.png
+
+   Lock transient at ff_cold, the settling run of the two-run form with the line and divider behavioural.
+
+.. figure:: img/tuning_curves.png
+
+   Segment tuning curves of the committed 156.25 ps tables at the three corners (schematic), raw and with the U that the table's own search gives.
+
+.. figure:: img/phase_noise_tt.png
+
+   Strobe phase noise by source at 3.2 GHz and tt, an estimate by the model from simulated sensitivities and device noise.
+
+The plots were drawn from the run folders of the clean-clone CI run of 36e9bc1, whose loop and model figures the run of a62b737 repeated (``make plots``).
+
+Not yet met
+-----------
+
+These items stand on the pending list of the sign-off. Each has its best figure so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Item
+     - What is missing
+     - Best figure
+   * - ``calibrated_monotonic``
+     - The calibrated curve folds at coarse carries, most at the 312.5 ps pulse, where sixteen fine loads exceed a step. The radix per carry and matched finer levels are not built yet.
+     - −0.716, −1.502 and −0.860 ps at tt, ss_hot and ff_cold. A carry centred at one fine step gave −0.063 to −0.162 ps but larger steps, so it was not taken.
+   * - ``calibrated_max_step``
+     - The calibrated curve has steps above two fine steps at coarse carries, for the same cause.
+     - 2.252 fine steps at ff_cold, 2.601 at ss_hot.
+   * - ``cal_ripple_error``
+     - At tt and 1.6 GHz the ripple moves the lock code across a carry, so refinement measures the next carry, whose radix differs by three codes.
+     - 1.5 fine steps at tt, 0.5 and 1.0 at ss_hot and ff_cold.
+   * - ``strobe_integrity``
+     - The first falling edge through a coarse mux input newly selected by a carry comes 0.5 to 1.1 ps late, from charge held on the mux's stack nodes. No strobe pulse is lost or added.
+     - 1 bad edge at tt and ss_hot, 2 at ff_cold.
+   * - ``lock_from_reset_fast`` (stretch)
+     - Lock from reset exceeds the stretch target of 256 cycles.
+     - 268 cycles at ss_hot, 340 at ff_cold.
+   * - Logic flow rows
+     - The logic's OpenROAD flow and its bench are not built, so setup and hold slack, route violations and logic power have no figure.
+     - A first pass outside the sign-off gave −1.26 ns of setup slack at a 1 ns clock, from a division since split over cycles.
+   * - Fine loads against a step
+     - Sixteen loads should lie within −0.25 to 0 fine steps of a step. Six sizings were tried.
+     - −0.41, +0.17 and +0.46 fine steps at the 156.25 ps pulse, and up to +1.95 at 312.5 ps.
+   * - Refinement during drift
+     - A period step during refinement (about 14.7 µs at 3.2 GHz) puts δT/(4h) into U.
+     - 1.8 fine steps for a 4 ps step at tt.
+   * - Refinement across two carries
+     - For a lock code with x from 64 − U to 31 the upper pair spans two step carries, so U reads high.
+     - U 45 or 46 against about 42.6 codes at ff_cold, 2.0 and 3.2 GHz (model).
+   * - Loss of lock under ripple
+     - At ff_cold and 1.6 GHz, with the detector offset at +6 ps and the ripple at 90°, ``lock_lost`` rises after refinement moves U.
+     - Two relock cases of that phase fail before standby. Relock under ripple takes 340 cycles at tt and 276 at ss_hot.
+   * - Wire loads doubled
+     - At ss_hot the headroom, the edge skew and the slave latch window fail with every wire load doubled.
+     - Headroom −5.69 ps, edge skew 6.63 ps, 29 bad strobe edges at ss_hot.
+   * - Faults
+     - None of the four faults of the specification is built. No layout is drawn on this kit, so the layout fault has nothing to act on.
+     -
+   * - Corner crossings
+     - The corner sweeps outside CI and the crossings at slow-cold and fast-hot are not run.
+     -
+   * - CPU time
+     - The whole CI and benches ``loop``, ``model`` and ``mismatch`` take more CPU than the plan gives them.
+     - The CI run took 235.2 CPU-minutes against 200, bench ``mismatch`` 2,567 s at tt and bench ``model`` 372 to 492 s a corner. Bench ``loop`` kept within 22 minutes a corner only on a lightly loaded machine.
