@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor plots startup clean
+.PHONY: all netlist rtl loop test cell-checks signoff wire-margins tables supply-floor plots startup clean
 
 all: netlist rtl
 
@@ -21,6 +21,13 @@ test: all
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+
+# short ngspice checks of single cells at tt, outside signoff, for the circuit faults
+CELL_CHECKS_DIR ?= build/checks
+
+cell-checks: all
+	tclsh benches/checks/fine_step.tcl $(CELL_CHECKS_DIR)/fine_step
+	tclsh benches/checks/detector_sign.tcl $(CELL_CHECKS_DIR)/detector_sign
 
 # The whole sign-off again with every wire load doubled, against the report of a
 # normal run of the revision given. signoff exits 1 on a FAIL, which is expected
