@@ -13,8 +13,8 @@ if {[llength $argv] != 1} {
 set dir [file normalize [lindex $argv 0]]
 set vdd 0.7
 set stop 2.2e-9
-# The detector's offset is +0.14 ps at tt (bench detector), so 3 ps on either
-# side of the period decides with room.
+# The detector's offset at tt lies well within 1 ps (benches/detector.sp), so 3 ps
+# on either side of the period decides with room.
 set offsets {late 3e-12 early -3e-12}
 set expected {late 1 early 0}
 

@@ -24,6 +24,20 @@ proc fail {message} {
     exit 1
 }
 
+# figures that one run of the model prints, in the order asked
+proc model {arguments figures} {
+    global root
+    set output [exec env PYTHONPATH=[file join $root model] python3 -m ks_model {*}$arguments 2>@1]
+    set values {}
+    foreach figure $figures {
+        if {![regexp -line "^$figure = (\\S+)$" $output -> value]} {
+            error "the model printed no $figure for $arguments: $output"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
 if {[catch {
     cells::folder $root $dir
     cd $dir
@@ -71,28 +85,33 @@ puts [format "fine_step: sixteen loads less a step %+.2f fine steps, table %+.2f
           [dict get $figures loads_less_step] [dict get $table_figures loads_less_step]]
 puts [format "fine_step: half load %.2f fine steps, table %.2f" [dict get $figures half] [dict get $table_figures half]]
 
-# the model on the committed table and on a copy with the measured fine step
+# The model on the committed table and on a copy with the measured fine step, noise
+# off. At tt the fine rows leave its dither at 3.2 GHz where it is, so 2.4 and
+# 2.8 GHz are run as well, and the step run is the model's side of the agreement row.
 set ratio [expr {[dict get $spans loads] / [dict get $reference_spans loads]}]
 set scaled [file join $dir tt_156_measured_fine.csv]
+set rates {2.4e9 2.8e9 3.2e9}
+set gigahertz [join [lmap rate $rates {format %.1f [expr {$rate / 1e9}]}] /]
 if {[catch {
     table::write $scaled [cells::scale_fine $reference $ratio] tt 156.25e-12
     foreach label {committed measured} path [list $committed $scaled] {
-        set output [exec env PYTHONPATH=[file join $root model] \
-                        python3 -m ks_model rate --table $path --rate 3.2e9 2>@1]
-        foreach figure {lock_cycles dither_pp_ps} {
-            if {![regexp -line "^$figure = (\\S+)$" $output -> value]} {
-                error "the model printed no $figure on the $label table: $output"
-            }
-            dict set model $label $figure $value
+        set locks {}
+        set dithers {}
+        foreach rate $rates {
+            lassign [model [list rate --table $path --rate $rate] {lock_cycles dither_pp_ps}] lock dither
+            lappend locks $lock
+            lappend dithers $dither
         }
+        dict set model_figures $label [list $locks $dithers [model [list step --table $path] relock_step_ns]]
     }
 } message]} {
     fail "the model did not run: $message"
 }
-puts [format "fine_step: model at 3.2 GHz, noise off, fine rows of the table scaled by %.3f" $ratio]
+puts [format "fine_step: model, noise off, on the committed table and on a copy with its fine rows scaled by %.3f" $ratio]
 foreach label {committed measured} {
-    puts [format "fine_step: model on the %-9s fine step: lock %s cycles, dither %s ps peak to peak" $label \
-              [dict get $model $label lock_cycles] [dict get $model $label dither_pp_ps]]
+    lassign [dict get $model_figures $label] locks dithers relock
+    puts [format "fine_step: model, %-9s fine step: lock %s cycles, dither %s ps at %s GHz, relock after the 4 ps step %s ns" \
+              $label [join $locks /] [join $dithers /] $gigahertz $relock]
 }
 
 if {[llength $failed] > 0} {
