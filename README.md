@@ -27,7 +27,7 @@ The lock transients above are those of the loops below, from the bench's run fol
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. The bench measures the segment table only up to coarse row 5, with steps 0 and 1, which holds the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -135,6 +135,23 @@ The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where ben
 ### Logic
 
 `ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 412 passed, 0 failed in CI run B (415 with the tests of f6b0214, run by `make test` alone).
+
+### Faults
+
+Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`.
+
+| Fault | Slip | Caught by | Figure under the fault (runs on copies at tt) |
+|---|---|---|---|
+| `logic_sync_edge` | second `pd_late` synchroniser flop on the rising edge of `ck_div` | row `logic_bench` | 144 of 289 checks fail |
+| `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-checks`, `fine_step` | sixteen loads 9.494 ps against 8.612 ps; in the model, dither at 2.8 GHz 0.331 against 0.279 ps and the 4 ps step relock 38.75 against 43.75 ns |
+| `detector_inputs_swapped` | the sampler's input pair swapped in `ks_sa` | `make cell-checks`, `detector_sign` | `pd_late` 0 with the line 3 ps late |
+| layout | no layout is drawn on this kit | | pending (`fault_layout`) |
+
+The retiming flop clocked on the wrong edge is not caught by either check, since a sign check at a fixed offset does not see the half cycle of latency (signoff/pending, `retime_edge_fault`).
+
+### Integration set
+
+doc/datasheet.rst gathers the pins, registers, operating conditions and every row's figure and margin. doc/modes.rst gives each mode with its entry and exit conditions, status and register writes. doc/startup.rst (`make startup`, from the model on the committed tables) gives lock from reset and relock at every rate and corner and the sequence that a PHY follows from power-up. The model installs from model/ with the committed tables as package data (`pip install ./model`), and `ks-model rate --corner tt --rate 2.4e9` prints lock, relock and dither for a rate; random jitter needs the noise files that bench `model` writes, and the command says so rather than print it.
 
 ## CPU time
 
