@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor plots clean
+.PHONY: all netlist rtl loop flow test signoff wire-margins tables supply-floor plots clean
 
 all: netlist rtl
 
@@ -15,6 +15,10 @@ rtl:
 
 loop: all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# the logic through the kit's stock OpenROAD flow, one thread
+flow:
+	tclsh flow/logic.tcl build/flow
 
 test: all
 	tclsh tests/run.tcl
