@@ -124,7 +124,7 @@ Review of the first transistor loop
      - The code reaches the slave latch with no timing against its window, so a coarse carry caught half-changed is held for a whole cycle.
      - Corrupts the strobe in service.
      - The latch opens in tracking only in an input cycle that the divider marks as code-stable, and the code's arrival is constrained in the flow.
-     - Bench ``glitch``: the code's arrival swept across the whole ``ck_div`` cycle with the bits spread over 40 ps, c3 first. Arrivals from 30 ps to about 1 ns after the ``ck_div`` edge leave the strobe clean at tt and ss_hot (450 ps at ff_cold, limited by the late first edge of R6); an arrival that straddles the window's close latches a half-changed code and is counted apart. The divider's mark (``stable``) opens the window only in the last input cycle of each ``ck_div`` cycle (``benches/divider.sp``: 2.93 input cycles after the ``ck_div`` edge, one cycle wide). Not yet built: the flow's SDC, which must hold the code's arrival inside that window.
+     - Bench ``glitch``: the code's arrival swept across the whole ``ck_div`` cycle with the bits spread over 40 ps, c3 first. Arrivals from 30 ps to about 1 ns after the ``ck_div`` edge leave the strobe clean at tt and ss_hot (450 ps at ff_cold, limited by the late first edge of R6); an arrival that straddles the window's close latches a half-changed code and is counted apart. The divider's mark (``stable``) opens the window only in the last input cycle of each ``ck_div`` cycle (``benches/divider.sp``: 2.93 input cycles after the ``ck_div`` edge, one cycle wide). Bench ``flow``: the SDC (flow/ks_ctrl.sdc) requires the code bits, ``latch_open`` and ``slave_hold`` at the ports within two input cycles (625 ps at 3.2 GHz) of the ``ck_div`` edge, and the routed logic meets it with the setup slack of ``logic_setup_slow`` (32.8 ps, ``signoff sim`` of a59f076).
    * - R20
      - A master coarse carry with an edge in flight may put a runt on the first tap, which times the slave latch's window.
      - May corrupt the strobe.
@@ -312,9 +312,9 @@ Logic through the flow
      - The preset's one-cycle restoring division and the segment-code decode give a 2.51 ns setup path against the 1.25 ns ``ck_div`` cycle.
      - Blocks ``logic_setup_slow``.
      - Every next-state path fits one ``ck_div`` cycle at the slow corner with the 5% derate, with multi-step arithmetic run over several cycles.
-     - A synthesis of the logic with yosys while it was written (3,518 generic cells, longest path 31 gates, no multiply or divide). Not yet built: bench ``flow`` at the slow and fast corners.
+     - A synthesis of the logic with yosys while it was written (3,518 generic cells, longest path 31 gates, no multiply or divide). Bench ``flow``, at a ``ck_div`` period of 1,150 ps with the 5% derate (``signoff sim`` of a59f076): setup slack 32.8 and 254.1 ps, hold slack 56.2 and 25.1 ps at the slow and fast corners, no routing violation, 4,309 cells.
    * - R29
      - The flow's default switching activity gives 2.9 mW of logic power although the controller is idle between windows.
      - The logic-power report.
      - Logic power is taken with the activity of the logic bench, and idle logic is clock-gated or held.
-     - Registers are enabled only in the step that uses them (216 of 225 flops have enables). Not yet built: report row ``logic_power`` of bench ``flow``, naming its activity source.
+     - Registers are enabled only in the step that uses them (216 of 225 flops have enables). Report row ``logic_power`` of bench ``flow``: 1.363 mW at the typical corner and 800 MHz (``signoff sim`` of a59f076), with an activity of 0.1 on every input and 0.5 on ``pd_late``. The logic bench's activity is not used yet (signoff/pending, ``logic_power_activity``).
