@@ -295,6 +295,74 @@ The logic bench (benches/logic.tcl) runs the same logic against the committed se
      - re-search
      - 114
 
+Logic flow
+----------
+
+``flow/logic.tcl`` takes ``ks_ctrl`` through the asap7 platform of the stock OpenROAD-flow-scripts installed at ``$FLOW_HOME`` (``make finish``), then times the routed design in OpenSTA and prints its figures. It runs as bench ``flow`` of the sign-off configuration and as ``make flow``, which works in build/flow. The flow's work, results, logs and reports stay in the run folder.
+
+The flow's configuration is flow/config.mk. Yosys reads the SystemVerilog through its slang front end, which the flow calls with ``--keep-hierarchy``, so ``ks_ctrl_pick`` stays a module of its own (Timing, above). Synthesis maps to the slow Liberty. Placement, clock-tree synthesis and global routing repair timing at the slow and fast corners together, the platform's WC and BC NLDM libraries, with a setup margin of 10 ps and a hold margin of 20 ps. The cells are RVT and LVT, so that repair can swap the threshold of a cell on a critical path. With RVT alone the re-search's next-trial arithmetic (``sar_result`` through ``code_offset`` into ``next_late``, 26 cells deep) missed setup at the slow corner by 44 ps. The core is square at 40% utilisation, and every step runs on one thread.
+
+Each timing figure comes from one OpenSTA session with the Liberty of its corner alone, the routed design, the parasitics that the flow extracts from it and the constraints of flow/ks_ctrl.sdc, with propagated clocks. ``check_setup`` must report nothing, so every path is constrained. Power is taken in a third session from the typical Liberty (TT, 0.7 V) with ``ck_div`` at 800 MHz. Each input toggles in a tenth of the cycles and ``pd_late`` in half of them, as it does while the loop dithers about lock, and OpenSTA carries these activities through the logic. Route violations are the detailed router's count after its last iteration, which must match the entries of its DRC report. The installed flow's ``make lvs`` fails, so it is not run and no figure rests on it. OpenROAD's ``check_drc``, run apart on the routed design of the run below, lists 30 violations (21 end-of-line keep-out, 5 metal spacing, 2 end-of-line spacing, one corner spacing and one minimum width) that the router's own last check does not. Their cause is not known yet, and no KLayout DRC of the layout was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - ``ck_div`` period
+     - 1150 ps
+     - 800 MHz (1250 ps) less 100 ps for the divider's duty-cycle error, which falls on the half-cycle paths of the ``pd_late`` synchroniser, and for jitter
+   * - Derate
+     - 0.95 early, 1.05 late, cells and nets
+     - the specification's 5%
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we`` in, ``reg_rdata`` and status out
+     - 345 ps (30% of the period) outside the block, 0 ps for hold
+     - the register port is driven and read in the ``ck_div`` domain
+   * - ``coarse``, ``step_sel``, ``fine_th``, ``half``, ``latch_open``, ``slave_hold``
+     - complete 625 ps after the ``ck_div`` edge, 0 ps for hold
+     - the slave code latch opens in the last of the four input cycles, the one the divider marks, so the code must be complete two input cycles (at 3.2 GHz) after the edge and the third is kept for the routes and the latch's setup
+   * - ``pd_late``, ``standby``, ``rst_n``
+     - 1150 ps to the first flop, no hold check
+     - asynchronous, each into a two-flop synchroniser. ``pd_late`` leaves a flop on the falling edge of ``ck_line``, whose phase to ``ck_div`` moves with the code and the rate
+   * - Port drive and load
+     - ``BUFx2`` on every input, 4 fF on the code and latch controls, 2 fF on the others
+     - the code drives four master segments and the slave latch
+
+The figures below come from ``signoff sim signoff/kiel_strobe.toml flow`` at revision a59f076, from the routed and extracted design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Worst path
+   * - ``setup_slack_slow_ps``
+     - 32.8 ps
+     - ``reg_addr[3]`` to ``reg_rdata[3]``, 10 cells
+   * - ``hold_slack_slow_ps``
+     - 56.2 ps
+     - ``standby`` synchroniser, first flop to second
+   * - ``setup_slack_fast_ps``
+     - 254.1 ps
+     - ``reg_addr[0]`` to ``reg_rdata[2]``
+   * - ``hold_slack_fast_ps``
+     - 25.1 ps
+     - ``standby`` synchroniser, first flop to second
+   * - ``route_violations``
+     - 0
+     -
+   * - ``logic_power_mw``
+     - 1.363 mW
+     - typical Liberty, 800 MHz, activities as above
+   * - ``cell_count``
+     - 4,309
+     - logic cells without fill and tap cells, 927 of them LVT, with 232 flip-flops
+
+In the same run the clock tree has a latency of 136 to 165 ps at the slow corner and 70 to 87 ps at the fast corner. The code and latch controls arrive 268 to 361 ps after the ``ck_div`` edge at the slow corner and 135 to 175 ps at the fast corner (early and late arrivals, derate included). At 3.2 GHz and the slow corner the code is therefore complete in the second input cycle, not the first, and still an input cycle and a half before the window opens. These arrivals lie inside the range that bench ``glitch`` finds clean at ss_hot and ff_cold.
+
+The bench takes about 18 minutes of CPU on one thread (1,071 s in the run above), of which detailed routing takes 747 s in three full passes of about four minutes each, and global routing 91 s. A routing layer limit of M5 made detailed routing slower (999 s), and a core utilisation of 30% or 50% changed it by about a tenth.
+
 Python mirror
 -------------
 
