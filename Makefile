@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor plots clean
+.PHONY: all netlist rtl loop test signoff wire-margins tables supply-floor crossings plots clean
 
 all: netlist rtl
 
@@ -86,6 +86,14 @@ supply-floor: all
 	    echo "$$row,build/signoff/supply_floor_$$corner" >> build/supply_floor.csv; \
 	done
 	mv build/supply_floor.csv doc/supply_floor.csv
+
+# shortest bench of every block at the sign-off corners and at the crossings of the
+# specification's ranges, two ngspice runs at once, judged in doc/crossings.rst; the
+# script exits 1 when a run fails, after recording the failure there
+CROSSINGS_OUT ?= build/crossings
+
+crossings: all
+	tclsh flow/crossings.tcl --out $(CROSSINGS_OUT) --doc doc/crossings.rst
 
 # lock transients from the last loop run of each corner, tuning curves from model/tables,
 # phase noise from the last model run at tt
