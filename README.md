@@ -136,6 +136,24 @@ The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where ben
 
 `ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 412 passed, 0 failed in CI run B (415 with the tests of f6b0214, run by `make test` alone).
 
+### Logic flow (bench `flow`)
+
+`flow/logic.tcl` runs `ks_ctrl` through the kit's stock OpenROAD flow (asap7 platform, one thread) with flow/config.mk and the SDC flow/ks_ctrl.sdc, then times the routed design in OpenSTA with one corner's Liberty loaded at a time. `ck_div` is constrained at 1,150 ps, 100 ps under its 1,250 ps at 3.2 GHz for the divider's duty-cycle error and jitter, with a 5% derate early and late. The code bits, `latch_open` and `slave_hold` must be at the ports within two input cycles (625 ps) of the `ck_div` edge, so they are settled before the slave latch opens in the fourth, marked input cycle. `pd_late`, `standby` and `rst_n` enter synchronisers and are bounded to one period with no hold check. The flow's own `make lvs` fails as installed and is not used.
+
+| Figure | Slow corner | Fast corner | Limit |
+|---|---|---|---|
+| Setup slack | 32.8 ps | 254.1 ps | ≥ 0 |
+| Hold slack | 56.2 ps | 25.1 ps | ≥ 0 |
+| Detailed-route violations | 0 | | 0 |
+| Logic power at 800 MHz, typical corner (reported) | 1.363 mW | | |
+| Cells | 4,309 (232 flops) | | |
+
+The figures are those of `signoff sim` of bench `flow` at a59f076, from the routed netlist; the power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 30 violations that the router does not count (signoff/pending, `flow_check_drc`).
+
+### Crossings
+
+`make crossings` runs the hand deck of every block (benches/*.sp) once, outside CI, at the three sign-off corners and at the crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and slow devices with light passives and fast devices with heavy ones. `flow/crossings.tcl` writes doc/crossings.rst with each block's figures and the condition it is held to. The run at 7e5a941 found the segment's edge skew at the top code 5.4 ps when slow and cold against 4 ps, the input buffer's rising branch spread 0.22 to 0.24 ps against 0.2 ps at three cases, and two decks that stop: the segment's at ss_hot and the detector's falling ramp when slow and cold. They are listed in signoff/pending (`corner_sweeps`) and none is mended yet.
+
 ### Faults
 
 Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`.
@@ -171,11 +189,11 @@ The largest parts are the line's carries at both pulses, the full loops at tt an
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one or two late first edges through a newly selected coarse input; the whole CI and benches `loop`, `model` and `mismatch` take more CPU than the plan gives them; the logic's OpenROAD flow, the faults, the crossings and the integration set are not built yet.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one or two late first edges through a newly selected coarse input; the whole CI, benches `loop`, `model`, `mismatch` and `flow` take more CPU than the plan gives them; the crossings find an edge skew over 4 ps when slow and cold and two hand decks that stop; the analog top has no standby input; and no layout is drawn on this kit, so the layout fault has nothing to act on.
 
 ## Tools
 
-The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace (`signoff help`); ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13 (`ivlng`); xschem 3.4; Tcl 8.6 with tcltest; Python 3 with NumPy and SciPy for the model; and the ASAP7 kit under `$PDK_ROOT/asap7`. `signoff run signoff/kiel_strobe.toml` is the project's sign-off, and its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The plots are drawn with matplotlib (`pip install matplotlib`).
+The project needs these tools on the PATH: `signoff`, the sign-off command of this workplace (`signoff help`); ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13 (`ivlng`); xschem 3.4; Tcl 8.6 with tcltest; Python 3 with NumPy and SciPy for the model; the ASAP7 kit under `$PDK_ROOT/asap7`; and OpenROAD-flow-scripts under `$FLOW_HOME` with `yosys` (read_slang built in) and `openroad` on the PATH, for bench `flow`. `signoff run signoff/kiel_strobe.toml` is the project's sign-off, and its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The plots are drawn with matplotlib (`pip install matplotlib`).
 
 ## Commands
 
@@ -187,7 +205,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults, `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
@@ -198,8 +216,8 @@ Run the tests (the test command of CI):
 | analog/symbols | device and capacitor symbols for the ASAP7 devices |
 | rtl | `ks_ctrl`, the control logic |
 | model | the phase-domain model (`ks_model`), its unit tests, and the measured segment tables |
-| benches | ngspice decks, the Tcl command benches `line`, `model`/`loop` and `logic`, their measurement procedures in benches/lib, the d_cosim wrappers |
-| flow | `netlist.tcl`, which netlists every leaf cell with xschem |
+| benches | ngspice decks, the Tcl command benches `line`, `model`/`loop`, `logic`, `supply`, `mismatch` and `glitch`, their measurement procedures in benches/lib, the cell checks in benches/checks, the d_cosim wrappers |
+| flow | `netlist.tcl`, which netlists every leaf cell with xschem; the logic's OpenROAD flow (`logic.tcl`, config.mk, the SDC); the crossings sweep; the wire-load report's generator |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design review, design notes, control and model descriptions, plots and their generators |
-| tests | tcltest cases of the measurements, Icarus logic cases, test inputs in tests/cases |
+| tests | tcltest cases of the measurements, Icarus logic cases, the fault patches in tests/faults, test inputs in tests/cases |
