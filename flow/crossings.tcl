@@ -188,7 +188,7 @@ proc crossings::read_log {path names} {
     set text [read $handle]
     close $handle
     foreach {pattern what} {
-        {Timestep too small}                    "time step too small"
+        {Timestep too small[^\n]*}              "time step too small"
         {(?m)^\s*(Error|ERROR|Fatal)\M[^\n]*}   "ngspice error"
         {(?m)^[^\n]*\mfailed!}                  "failed measurement"
         {simulation\(s\) aborted}               "aborted"
@@ -751,10 +751,12 @@ proc crossings::main {argv} {
         set failure ""
         set cpu ""
         catch {set cpu [crossings::read_cpu [file join $folder cpu.txt]]}
-        if {[dict get $exits $key] ne ""} {
-            set failure "ngspice exited with an error ([lindex [split [dict get $exits $key] \n] end])"
-        } elseif {[catch {crossings::read_log [file join $folder $deck.log] [dict get $decks $deck figures]} figures]} {
+        # the log names the cause where ngspice exits 1 after an abort, so it is read first
+        if {[catch {crossings::read_log [file join $folder $deck.log] [dict get $decks $deck figures]} figures]} {
             set failure $figures
+            set figures {}
+        } elseif {[dict get $exits $key] ne ""} {
+            set failure "ngspice exited with an error ([lindex [split [dict get $exits $key] \n] end])"
             set figures {}
         } else {
             set failure [crossings::deck_failure $deck $figures]

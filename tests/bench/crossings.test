@@ -55,7 +55,7 @@ test log-measure "a failed measurement fails the run although its figures follow
 
 test log-aborted "a collapsed time step fails the run although ngspice exits 0" -body {
     crossings::read_log [case_file aborted.log] $names
-} -returnCodes error -match glob -result {time step too small: *}
+} -returnCodes error -match glob -result {time step too small: Timestep too small; time = 1.22786e-09, *}
 
 test log-no-rows "a log without an analysis fails" -body {
     crossings::read_log [case_file norows.log] $names
