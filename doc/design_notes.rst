@@ -275,7 +275,7 @@ Shared clock net
    ff_cold   20.812 ps       20.813 ps       20.812 ps       0.001 ps      0.228 ps
    ========  ==============  ==============  ==============  ============  ============
 
-   The late edge is the falling edge of ``ck_slave``. The real window's NAND switches on that edge, while the dummies', whose timing input is held low, never does. Falling edges time nothing in the loop, since the line, the detector and the static error all use rising edges, but the spread is over the 0.2 ps of the budget at tt and ff_cold. A latch window with its own input, off the slave branch, would remove both the dummies and this spread.
+   The late edge is the falling edge of ``ck_slave``. The real window's NAND switches on that edge, while the dummies', whose timing input is held low, never does. Falling edges time nothing in the loop, since the line, the detector and the static error all use rising edges, but the spread is over the 0.2 ps of the budget at tt and ff_cold. A latch window with its own input, off the slave branch, would remove both the dummies and this spread. The table above is of the branch as first built; with the cells of 7e5a941 the same deck gives a rising spread of 0.19 ps at tt and 0.22 to 0.24 ps at ss_hot and two crossings (doc/crossings.rst).
 
    With the branches matched, the slave segment is still slower than segment 1 at the same code: 73.48 against 72.03 ps at tt, 102.63 against 101.78 ps at ss_hot and 55.76 against 55.42 ps at ff_cold. Against the mean master segment the slave is 1.00, 1.54 and 0.46 ps long. The difference lies inside the slave path and stays open.
 
@@ -289,6 +289,8 @@ Detector bench driven as in the loop
    ss_hot    +0.25 ps             +0.88 ps
    ff_cold   +0.33 ps             +0.72 ps
    ========  ===================  ===================
+
+   These offsets are of the detector as first driven like the loop. With the cells of 7e5a941 the same deck gives +0.14 ps at tt (doc/crossings.rst), the figure of the entry on collapsed time steps at ff_cold.
 
    All three lie within ±1 ps, ss_hot with the least margin. The slow ramps flip at +0.55, +0.95 and +0.75 ps with no hysteresis, and the sweep at 1.5 ps ran through in 41 of 41 runs at every corner. A latch window with its own input would also remove this part of the offset.
 
