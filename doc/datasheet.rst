@@ -403,37 +403,37 @@ Every figure below is that of the clean-clone CI run of revision a62b737 (``.ci/
      - logic bench
    * - ``logic_setup_slow``
      - ≥ 0 ps
-     - not yet measured
+     - 32.8 ps
      -
      -
      - routed logic
    * - ``logic_hold_slow``
      - ≥ 0 ps
-     - not yet measured
+     - 56.2 ps
      -
      -
      - routed logic
    * - ``logic_setup_fast``
      - ≥ 0 ps
-     - not yet measured
+     - 254.1 ps
      -
      -
      - routed logic
    * - ``logic_hold_fast``
      - ≥ 0 ps
-     - not yet measured
+     - 25.1 ps
      -
      -
      - routed logic
    * - ``logic_route_violations``
      - 0
-     - not yet measured
+     - 0
      -
      -
      - routed logic
    * - ``logic_power`` (stretch)
      - reported
-     - not yet measured
+     - 1.363 mW at 800 MHz, typical corner
      -
      -
      - routed logic
@@ -529,9 +529,6 @@ These items stand on the pending list of the sign-off. Each has its best figure 
    * - ``lock_from_reset_fast`` (stretch)
      - Lock from reset exceeds the stretch target of 256 cycles.
      - 268 cycles at ss_hot, 340 at ff_cold.
-   * - Logic flow rows
-     - The logic's OpenROAD flow and its bench are not built, so setup and hold slack, route violations and logic power have no figure.
-     - A first pass outside the sign-off gave −1.26 ns of setup slack at a 1 ns clock, from a division since split over cycles.
    * - Fine loads against a step
      - Sixteen loads should lie within −0.25 to 0 fine steps of a step. Six sizings were tried.
      - −0.41, +0.17 and +0.46 fine steps at the 156.25 ps pulse, and up to +1.95 at 312.5 ps.
@@ -547,12 +544,21 @@ These items stand on the pending list of the sign-off. Each has its best figure 
    * - Wire loads doubled
      - At ss_hot the headroom, the edge skew and the slave latch window fail with every wire load doubled.
      - Headroom −5.69 ps, edge skew 6.63 ps, 29 bad strobe edges at ss_hot.
-   * - Faults
-     - None of the four faults of the specification is built. No layout is drawn on this kit, so the layout fault has nothing to act on.
+   * - Layout fault
+     - No layout is drawn on this kit, so the layout fault has nothing to act on. The other three faults are caught.
      -
+   * - Detector retiming edge
+     - A retiming flop clocked on the wrong edge is caught by no check, since a sign check at a fixed offset does not see the half cycle of latency.
+     -
+   * - Standby gating
+     - The analog top has no standby input, so standby freezes the codes while the lines and the detector keep running.
+     -
+   * - Logic flow
+     - The router counts no violation, but OpenROAD's ``check_drc`` lists 30 on the same routed design. Logic power takes a fixed input activity, not the logic bench's.
+     - 30 ``check_drc`` violations; 1.363 mW.
    * - Corner crossings
-     - The corner sweeps outside CI and the crossings at slow-cold and fast-hot are not run.
-     -
+     - When slow and cold the segment's edge skew at the top code exceeds 4 ps. The input buffer's rising branch spread exceeds 0.2 ps at three cases, and two hand decks stop (doc/crossings.rst).
+     - 5.40 ps slow and cold; 0.224 to 0.237 ps.
    * - CPU time
      - The whole CI and benches ``loop``, ``model`` and ``mismatch`` take more CPU than the plan gives them.
      - The CI run took 235.2 CPU-minutes against 200, bench ``mismatch`` 2,567 s at tt and bench ``model`` 372 to 492 s a corner. Bench ``loop`` kept within 22 minutes a corner only on a lightly loaded machine.

@@ -15,7 +15,7 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of the clean-clone run of `.ci/run` of revision a62b737 (CI run B below), which ended SIGNOFF OPEN with every failed item on the pending list. The committed tables in model/tables were written from the `line` folders of the clean-clone run of 36e9bc1 (CI run A, `make tables TABLES_FROM=...`), and bench `line` of run B found them 0.000 ps from its own table run at every corner and pulse. Benches `loop`, `line`, `model`, `glitch` and the logic bench gave the same figures in both runs; `supply` at tt and `mismatch`, which take their codes from the committed tables, moved by a few hundredths of a picosecond. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of the clean-clone run of `.ci/run` of revision a62b737 (CI run B below), which ended SIGNOFF OPEN with every failed item on the pending list; the clean-clone run of 6c2c998 (CI run C) gave every one of them again to the last digit, and added the flow's rows. The committed tables in model/tables were written from the `line` folders of the clean-clone run of 36e9bc1 (CI run A, `make tables TABLES_FROM=...`), and bench `line` of run B found them 0.000 ps from its own table run at every corner and pulse. Benches `loop`, `line`, `model`, `glitch` and the logic bench gave the same figures in both runs; `supply` at tt and `mismatch`, which take their codes from the committed tables, moved by a few hundredths of a picosecond. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
@@ -148,7 +148,7 @@ The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where ben
 | Logic power at 800 MHz, typical corner (reported) | 1.363 mW | | |
 | Cells | 4,309 (232 flops) | | |
 
-The figures are those of `signoff sim` of bench `flow` at a59f076, from the routed netlist; the power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 30 violations that the router does not count (signoff/pending, `flow_check_drc`).
+The figures are those of CI run C, from the routed netlist, and `signoff sim` of a59f076 gave the same; the power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 30 violations that the router does not count (signoff/pending, `flow_check_drc`).
 
 ### Crossings
 
@@ -173,19 +173,21 @@ doc/datasheet.rst gathers the pins, registers, operating conditions and every ro
 
 ## CPU time
 
-One ngspice thread a run, every bench of the table running at once on this machine's eight cores. CI run B, the clean-clone `.ci/run` of a62b737 with an empty HOME under `/usr/bin/time`, took **37 min 23 s** of wall time and **14,109 s of CPU (235.2 CPU-minutes)**. CI run A, of 36e9bc1, in which bench `model` still measured its own tables, took 49 min 37 s and 18,872 s (314.5 CPU-minutes); the same decks took 9 to 40 % more CPU there (supply at tt 212 against 194 s, glitch at tt 421 against 301 s), with more benches running at once. The budget is 200 CPU-minutes and 45 minutes on eight cores: run B meets the second and misses the first (signoff/pending, `ci_cpu`), so a 2-core machine would need close to two hours, at the edge of the 120 minutes that CI may take.
+One ngspice thread a run, every bench of the table running at once on this machine's eight cores. CI run C, the clean-clone `.ci/run` of 6c2c998 with an empty HOME under `/usr/bin/time`, took **54 min 27 s** of wall time and **20,213 s of CPU (336.9 CPU-minutes)**, and ended SIGNOFF OPEN with every failed row on the pending list and the three faults caught; `make test` gave 512 passed, 0 failed. Its figures are those of run B (a62b737) to the last digit, with the flow's rows added. CI run B took 37 min 23 s and 14,109 s (235.2 CPU-minutes) for the same decks without bench `flow` and the faults. In run C up to nine processes ran at once against about six in run B, and the same decks took 35 to 45 % more CPU (line at tt 2,094 against 1,521 s, mismatch 3,472 against 2,567 s), so the CPU of a deck here follows the machine's load as much as the deck. The budget is 200 CPU-minutes and 45 minutes on eight cores: run C misses both (signoff/pending, `ci_cpu`), and a 2-core machine would need well over the 120 minutes that CI may take.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 1,521 s: tables 446 s, carries 1,073 s | 1,588 s: tables 414 s, carries 1,173 s | 2,083 s: tables 608 s, carries 1,474 s |
-| `loop` | 1,315 s (run A: table 216 s, 40.3 ns of full loop 1,357 s of 1,573 s) | 1,214 s (run A: 40.4 ns of full loop 1,245 s of 1,429 s) | 981 s (run A: settling runs 259 s, reference run 716 s of 1,201 s) |
-| `model` | 416 s (run A, tables measured: 1,032 s) | 372 s (892 s) | 492 s (1,242 s) |
-| `mismatch` | 2,567 s: nominal run 100 s, 24 seeds 2,466 s, two at once | | |
-| `glitch` | 301 s | 282 s | 306 s |
-| `supply` | 194 s | 157 s | 166 s |
-| `logic` | 69 s of wall time for 27 cases and 2 reset runs, no corner | | |
+| `line` | 2,094 s (run B 1,521 s: tables 446 s, carries 1,073 s) | 2,203 s (1,588 s) | 2,891 s (2,083 s) |
+| `loop` | 1,641 s (run B 1,315 s, with its own partial table of 135 s) | 1,516 s (1,214 s, table 124 s) | 1,082 s: settling runs 296 s, reference run 765 s (981 s, table 176 s) |
+| `model` | 585 s (416 s) | 502 s (372 s) | 661 s (492 s) |
+| `mismatch` | 3,472 s (2,567 s): the nominal run and 24 seeds, two at once | | |
+| `glitch` | 372 s (301 s) | 358 s (282 s) | 370 s (306 s) |
+| `supply` | 263 s (194 s) | 234 s (157 s) | 258 s (166 s) |
+| `flow` | about 1,260 s: 1,231 s in the OpenROAD flow's steps, 904 s of them in detailed routing, no corner | | |
+| `logic` | about 70 s for 27 cases and 2 reset runs, no corner | | |
+| faults | 135 s of wall time for the three, the logic bench once and `make cell-checks` twice | | |
 
-The largest parts are the line's carries at both pulses, the full loops at tt and ss_hot (31 to 34 CPU seconds a simulated nanosecond in run A; in run B they kept within the plan's 22 minutes a corner by 5 and 106 s) and the 25 runs of bench `mismatch` (about 27 CPU seconds a simulated nanosecond of the analog top), which with the line keep the whole over its budget. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), and the loop's own partial table taken from the committed one (its shorter deck differs by up to 0.65 ps). The plan gives `loop` 22 minutes a corner, `supply` 5, `model` 8 and `mismatch` 25.
+Bench `loop` now takes the committed table at wire 1; run at each corner once both ways on a lightly loaded machine (`signoff sim`), it took 1,118, 1,052 and 761 s against 1,315, 1,214 and 981 s, with the same figures (doc/design_notes.rst, Partial segment table for the loop). The largest parts are the line's carries at both pulses, the full loops at tt and ss_hot, the 25 runs of bench `mismatch` and the flow's detailed routing. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps) and KLU in the table deck (3 % and rows moved by up to 0.067 ps). The plan gives `loop` 22 minutes a corner, `supply` 5, `model` 8, `mismatch` 25 and `flow` 10.
 
 ## Open items
 
