@@ -101,19 +101,9 @@ if {$mode eq "model"} {
     exit 0
 }
 
-# The committed table at the 3.2 GHz pulse, which bench line holds to its own run;
-# at any other wire load, the rows the loop reads, measured here.
-if {[spice::wire] == 1} {
-    set committed [file join $root model tables ${corner}_156.csv]
-    set table [table::read $committed]
-    file copy -force $committed table.csv
-    set partial {}
-    puts "loop: table at the 156 ps pulse from model/tables/${corner}_156.csv (make tables; bench line compares it with its own run)"
-} else {
-    set table [table::measure table $vdd $max_step "" 156.25e-12 $loop_coarse_top]
-    table::write table.csv $table $corner 156.25e-12 $loop_coarse_top
-    set partial --partial
-}
+# the committed table at the 3.2 GHz pulse, or at another wire load the rows the loop reads
+set table [table::corner_table $root $corner $vdd $max_step $loop_coarse_top table.csv]
+set partial [expr {[spice::wire] == 1 ? "" : "--partial"}]
 set table_cpu [expr {[spice::cpu_seconds] - $cpu_start}]
 puts [format "table_cpu_s = %.0f" $table_cpu]
 

@@ -634,14 +634,23 @@ proc table::read {path} {
 
 # The corner's segment table at the 156.25 ps pulse that a bench takes its codes and
 # times from: at wire 1 the committed one, which bench line holds to its own run; at
-# any other wire load one measured here, as the committed tables hold wire 1.
-proc table::corner_table {root corner vdd max_step} {
+# any other wire load one measured here up to coarse row coarse_top, as the committed
+# tables hold wire 1. A path given also receives the table, copied or written.
+proc table::corner_table {root corner vdd max_step {coarse_top 15} {path ""}} {
     if {[spice::wire] == 1} {
-        return [table::read [file join $root model tables ${corner}_156.csv]]
+        set committed [file join $root model tables ${corner}_156.csv]
+        set table [table::read $committed]
+        if {$path ne ""} {
+            file copy -force $committed $path
+        }
+        return $table
+    }
+    if {$path eq ""} {
+        set path table_wire.csv
     }
     puts "table: wire [spice::wire], so this bench measures its own table at the 156.25 ps pulse"
-    set table [table::measure table_wire $vdd $max_step "" 156.25e-12]
-    table::write table_wire.csv $table $corner 156.25e-12
+    set table [table::measure [file rootname [file tail $path]] $vdd $max_step "" 156.25e-12 $coarse_top]
+    table::write $path $table $corner 156.25e-12 $coarse_top
     return $table
 }
 

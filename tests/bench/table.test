@@ -477,6 +477,24 @@ test corner-table-committed "at wire 1 a bench takes the committed table of its 
     file delete -force $fake
 } -result "77.000 88.000"
 
+test corner-table-copied "at wire 1 a path given receives the committed table" -setup {
+    set saved [array get env KS_WIRE]
+    unset -nocomplain env(KS_WIRE)
+    set fake [file join [temporaryDirectory] fakeroot]
+    file mkdir [file join $fake model tables]
+    set table [linear_table]
+    dict set table rise coarse 3 77e-12
+    table::write [file join $fake model tables tt_156.csv] $table tt 156.25e-12
+    set copy [file join [temporaryDirectory] copied.csv]
+} -body {
+    table::corner_table $fake tt 0.7 1.5e-12 5 $copy
+    set read [table::read $copy]
+    format "%.3f %.3f" [expr {[dict get $read rise coarse 3] * 1e12}] [expr {[dict get $read rise coarse 15] * 1e12}]
+} -cleanup {
+    array set env $saved
+    file delete -force $fake $copy
+} -result "77.000 220.000"
+
 test corner-table-missing "at wire 1 a missing committed table fails" -setup {
     set saved [array get env KS_WIRE]
     unset -nocomplain env(KS_WIRE)
