@@ -327,3 +327,162 @@ proc measure::slope {xs ys} {
     }
     return [expr {$xy / $xx}]
 }
+
+# Strobe edges in every cycle of the slave branch, from one of its rising edges to
+# the next, with both edges in [from, to]. edges is a dict of edge lists by name, and
+# each list must have exactly one edge in every cycle, so a stopped, lost or extra
+# edge fails and names the cycle. Returns one dict per cycle: start, stop and the
+# edge of every list.
+proc measure::strobe_cycles {branch_rises edges from to} {
+    if {[dict size $edges] == 0} {
+        error "measure: strobe_cycles needs at least one edge list"
+    }
+    foreach a [lrange $branch_rises 0 end-1] b [lrange $branch_rises 1 end] {
+        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= $a} {
+            error "measure: branch edges must be increasing numbers, not $a then $b"
+        }
+    }
+    dict for {name list} $edges {
+        set index($name) 0
+    }
+    set rows {}
+    foreach start [lrange $branch_rises 0 end-1] stop [lrange $branch_rises 1 end] {
+        if {$start < $from || $stop > $to} {
+            continue
+        }
+        set row [dict create start $start stop $stop]
+        dict for {name list} $edges {
+            while {$index($name) < [llength $list] && [lindex $list $index($name)] < $start} {
+                incr index($name)
+            }
+            set inside {}
+            while {$index($name) < [llength $list] && [lindex $list $index($name)] < $stop} {
+                lappend inside [lindex $list $index($name)]
+                incr index($name)
+            }
+            if {[llength $inside] != 1} {
+                error [format "measure: %s has %d edges in the cycle from %.3f to %.3f ns, not one" \
+                           $name [llength $inside] [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+            }
+            dict set row $name [lindex $inside 0]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error [format "measure: no whole branch cycle from %.3f to %.3f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    return $rows
+}
+
+# Quarter-cycle error of both slave edges over the cycles that start in [from, to],
+# as {rise fall count}: the rising edge from the branch's rising edge (the cycle's
+# start), the falling edge from the branch's falling edge, each less a quarter period
+proc measure::quarter_errors {cycles period from to} {
+    set rise 0.0
+    set fall 0.0
+    set count 0
+    foreach cycle $cycles {
+        set start [dict get $cycle start]
+        if {$start < $from || $start > $to} {
+            continue
+        }
+        set rise_delay [expr {[dict get $cycle slave_rise] - $start}]
+        set fall_delay [expr {[dict get $cycle slave_fall] - [dict get $cycle branch_fall]}]
+        if {$fall_delay <= 0} {
+            error [format "measure: the slave fell before the branch in the cycle from %.3f ns" [expr {$start * 1e9}]]
+        }
+        set rise [expr {$rise + $rise_delay}]
+        set fall [expr {$fall + $fall_delay}]
+        incr count
+    }
+    if {$count == 0} {
+        error "measure: no cycle starts between $from and $to"
+    }
+    return [list [expr {$rise / $count - $period / 4}] [expr {$fall / $count - $period / 4}] $count]
+}
+
+# Duty cycle of the strobe in every cycle that starts in [from, to] and has a next
+# cycle: high time over the time to the next rising strobe edge
+proc measure::duty_cycles {cycles from to} {
+    set duties {}
+    foreach cycle [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
+        set start [dict get $cycle start]
+        if {$start < $from || $start > $to || [dict get $next start] != [dict get $cycle stop]} {
+            continue
+        }
+        set rise [dict get $cycle strobe_rise]
+        set high [expr {[dict get $cycle strobe_fall] - $rise}]
+        if {$high <= 0} {
+            error [format "measure: the strobe fell before it rose in the cycle from %.3f ns" [expr {$start * 1e9}]]
+        }
+        lappend duties [expr {$high / ([dict get $next strobe_rise] - $rise)}]
+    }
+    if {[llength $duties] == 0} {
+        error "measure: no two successive cycles start between $from and $to"
+    }
+    return $duties
+}
+
+# the duty cycle farthest from one half
+proc measure::worst_duty {duties} {
+    if {[llength $duties] == 0} {
+        error "measure: no duty cycle to judge"
+    }
+    foreach duty $duties {
+        if {![string is double -strict $duty] || [catch {expr {$duty * 1.0}}]} {
+            error "measure: the duty cycle $duty is no number"
+        }
+    }
+    set worst [lindex $duties 0]
+    foreach duty $duties {
+        if {abs($duty - 0.5) > abs($worst - 0.5)} {
+            set worst $duty
+        }
+    }
+    return $worst
+}
+
+# Lock code of a held window from {code error} samples, one per input cycle: the
+# code whose mean line error lies nearest zero. Codes are rounded, and on a tie the
+# lower code is taken.
+proc measure::lock_code {samples} {
+    if {[llength $samples] == 0} {
+        error "measure: no sample of the held window"
+    }
+    set errors [dict create]
+    foreach sample $samples {
+        if {[llength $sample] != 2} {
+            error "measure: a sample is {code error}, not {$sample}"
+        }
+        lassign $sample code value
+        if {![string is double -strict $code] || ![string is double -strict $value] || [catch {expr {$code + $value}}]} {
+            error "measure: the sample {$sample} holds no number"
+        }
+        dict lappend errors [expr {round($code)}] $value
+    }
+    set best {}
+    foreach code [lsort -integer [dict keys $errors]] {
+        set values [dict get $errors $code]
+        set mean [expr {abs([tcl::mathop::+ {*}$values] / [llength $values])}]
+        if {$best eq "" || $mean < $nearest} {
+            set best $code
+            set nearest $mean
+        }
+    }
+    return $best
+}
+
+# start of the first cycle at or after from whose code, rounded, lies in [low, high];
+# cycles are {start code}
+proc measure::dither_start {cycles low high from} {
+    foreach cycle $cycles {
+        lassign $cycle start code
+        if {![string is double -strict $start] || ![string is double -strict $code]} {
+            error "measure: the cycle {$cycle} holds no number"
+        }
+        if {$start >= $from && round($code) >= $low && round($code) <= $high} {
+            return $start
+        }
+    }
+    error [format "measure: the code never came within %d to %d after %.3f ns" $low $high [expr {$from * 1e9}]]
+}
