@@ -179,7 +179,7 @@ proc transistor_deck {preset radix packed stop {boot 0}} {
     lappend deck ".tran 1p $stop 0 $loop_max_step uic"
     lappend deck ".control" "option method=trap" \
         "stop when v(held) > [expr {$vdd / 2}]" "stop when v(lost) > [expr {$vdd / 2}]" "run" \
-        "wrdata loop.wave v(xtop.ck_slave) v(xtop.ck_line) v(xtop.slave_out) v(ck_div) v(locked) v(lost) v(held) v(lcode) i(vsup)" \
+        "wrdata loop.wave v(xtop.ck_slave) v(xtop.ck_line) v(xtop.slave_out) v(ck_div) v(locked) v(lost) v(held) v(lcode) i(vsup) v(strobe)" \
         ".endc" ".end"
     return $deck
 }
@@ -241,6 +241,40 @@ proc settle_deck {name preset radix offset divider_delay stop} {
     return $deck
 }
 
+# Both strobe edges in every input cycle from settled to the end of the run. A
+# cycle runs from one rising edge of the slave branch to the next, which keeps the
+# strobe's edges near a quarter and three quarters of it.
+proc strobe_edges {wave settled} {
+    global vdd
+    set time [dict get $wave time]
+    set level [expr {$vdd / 2}]
+    set edges [dict create]
+    foreach {name net} {branch ck_slave slave slave_out strobe strobe} {
+        foreach direction {rise fall} {
+            dict set edges ${name}_$direction [measure::crossings $time [dict get $wave $net] $level $direction]
+        }
+    }
+    set branch_rises [dict get $edges branch_rise]
+    set cycles [measure::strobe_cycles $branch_rises [dict remove $edges branch_rise] $settled [lindex $time end]]
+    puts [format "loop: %d slave branch cycles each with one rising and one falling edge of the slave output and of the strobe" [llength $cycles]]
+    return $cycles
+}
+
+# static error of both slave edges and the strobe's duty cycle over the cycles from from
+proc strobe_figures {cycles from to} {
+    global period
+    lassign [measure::quarter_errors $cycles $period $from $to] rise fall count
+    set duties [measure::duty_cycles $cycles $from $to]
+    set worst [measure::worst_duty $duties]
+    set mean [expr {[tcl::mathop::+ {*}$duties] / [llength $duties]}]
+    puts [format "loop: static error over %d cycles from %.2f ns, duty cycle over %d, from %.2f to %.2f %% with a mean of %.2f %%" \
+              $count [expr {$from * 1e9}] [llength $duties] [expr {[tcl::mathfunc::min {*}$duties] * 100}] \
+              [expr {[tcl::mathfunc::max {*}$duties] * 100}] [expr {$mean * 100}]]
+    puts [format "static_error_ps = %.3f" [expr {$rise * 1e12}]]
+    puts [format "static_error_fall_ps = %.3f" [expr {$fall * 1e12}]]
+    puts [format "duty_cycle_pct = %.2f" [expr {$worst * 100}]]
+}
+
 # lock time from the first rising edge of ck_div, as the model counts it
 proc lock_figures {wave} {
     global vdd
@@ -266,7 +300,7 @@ if {!$two_run} {
     puts [format "loop_cpu_s = %.0f" $loop_cpu]
 
     # figures
-    set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply}]
+    set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply strobe}]
     set time [dict get $wave time]
     set level [expr {$vdd / 2}]
     set input_edges [measure::crossings $time [dict get $wave ck_slave] $level rise]
@@ -286,6 +320,7 @@ if {!$two_run} {
     set settled [expr {$clock_start + 4 * $period}]
     set cycles [measure::one_edge_per_cycle ck_line $input_edges $line_edges [expr {$period / 2}] $settled $end]
     measure::one_edge_per_cycle slave_out $input_edges $slave_edges [expr {$period / 2}] $settled $end
+    set strobe_cycles [strobe_edges $wave $settled]
     set line_low [measure::min_low_pulse [measure::crossings $time [dict get $wave ck_line] $level fall] \
                       $line_edges $settled $end]
     puts [format "loop: %d input cycles each with one line edge and one slave edge" $cycles]
@@ -326,15 +361,13 @@ if {!$two_run} {
     }
     puts "locked = [expr {$locked_since >= 0}]"
     if {$locked_since < 0} {
-        puts "loop: locked did not rise and stay up, so no window was held and static_error_ps, analog_power_mw and relock_agreement_pct are not printed"
+        puts "loop: locked did not rise and stay up, so no window was held and the static errors, the duty cycle, analog_power_mw and relock_agreement_pct are not printed"
     } else {
         set tran_relock [expr {($locked_since - $first_div) * 1e9}]
         puts [format "loop: locked from %.2f ns to the end at %.2f ns" [expr {$locked_since * 1e9}] [expr {$end * 1e9}]]
         puts [format "lock_time_ns = %.2f" $tran_relock]
-        set slave_pairs [measure::delays $input_edges $slave_edges]
-        set static_error [expr {[measure::mean_delay $slave_pairs $locked_since $end] - $period / 4}]
         set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $locked_since $end]}]
-        puts [format "static_error_ps = %.3f" [expr {$static_error * 1e12}]]
+        strobe_figures $strobe_cycles $locked_since $end
         puts [format "analog_power_mw = %.4f" [expr {$power * 1e3}]]
         puts [format "loop: relock after the 4 ps step from the start of tracking, %.2f ns on transistors and %.2f ns by the model" $tran_relock $model_tracking]
         puts [format "relock_agreement_pct = %.1f" [expr {abs($model_tracking - $tran_relock) / $tran_relock * 100}]]
@@ -410,14 +443,19 @@ if {!$two_run} {
     puts [format "loop: relock after the 4 ps step, %.2f ns in the settling run and %.2f ns by the model" $settle_relock $model_relock]
     puts [format "relock_agreement_pct = %.1f" [expr {abs($model_relock - $settle_relock) / $settle_relock * 100}]]
 
-    # run B: ten reference cycles on transistors, from the longer code of the held window
-    set lock_codes {}
-    foreach t $time v [dict get $wave lcode] {
-        if {$t >= $locked_since} {
-            lappend lock_codes [expr {round($v)}]
+    # run B: ten reference cycles on transistors, from the settling run's lock code
+    set lock_samples {}
+    foreach pair $line_pairs {
+        lassign $pair start delay
+        if {$start >= $locked_since} {
+            lappend lock_samples [list [measure::value_at $time [dict get $wave lcode] $start] [expr {$delay - $period}]]
         }
     }
-    set start_code [tcl::mathfunc::max {*}$lock_codes]
+    set start_code [measure::lock_code $lock_samples]
+    set dither_codes [lsort -integer -unique [lmap sample $lock_samples {expr {round([lindex $sample 0])}}]]
+    set dither_low [lindex $dither_codes 0]
+    set dither_high [lindex $dither_codes end]
+    puts [format "loop: the settling run held L %s, and L %d has the line error nearest zero" [join $dither_codes ", "] $start_code]
     set start_bits [code::bits {*}[code::split $start_code $radix]]
     # The controller boots on a clock of its own before the run's first ck_div edge,
     # so its first window takes the samples of the first three ck_div edges and its
@@ -427,7 +465,7 @@ if {!$two_run} {
     set reference_start [spice::cpu_seconds]
     spice::run loop [transistor_deck $start_code $radix [code::packed $start_bits] $reference_stop 1]
     set reference_cpu [expr {[spice::cpu_seconds] - $reference_start}]
-    set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply}]
+    set wave [measure::read_wrdata loop.wave {ck_slave ck_line slave_out ck_div locked lost held lcode supply strobe}]
     set time [dict get $wave time]
     set end [lindex $time end]
     if {$end < $reference_stop - $period} {
@@ -457,13 +495,31 @@ if {!$two_run} {
     set count_right [expr {abs($counted - $expected) <= 1 && $counted >= $reference_cycles}]
     puts "reference_correction_right = $right"
     puts "reference_count_right = $count_right"
-    set slave_pairs [measure::delays $input_edges $slave_edges]
-    set from [expr {$first_div + 4 * $period}]
-    set static_error [expr {[measure::mean_delay $slave_pairs $from $end] - $period / 4}]
+    set strobe_cycles [strobe_edges $wave $settled]
+
+    # static figures over the settling run's dither, from the cycle that reached it
+    set cycle_codes {}
+    foreach cycle $strobe_cycles {
+        set start [dict get $cycle start]
+        lappend cycle_codes [list $start [measure::value_at $time [dict get $wave lcode] $start]]
+    }
+    set from [measure::dither_start $cycle_codes $dither_low $dither_high [expr {$first_div + 4 * $period}]]
+    set visited [dict create]
+    foreach pair $cycle_codes {
+        if {[lindex $pair 0] >= $from} {
+            dict incr visited [expr {round([lindex $pair 1])}]
+        }
+    }
+    set counts {}
+    foreach code [lsort -integer [dict keys $visited]] {
+        lappend counts "L $code [dict get $visited $code]"
+    }
+    puts [format "loop: reference run at L %d to %d from %.2f ns, cycles by code: %s" \
+              $dither_low $dither_high [expr {$from * 1e9}] [join $counts ", "]]
     set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $from $end]}]
     puts [format "reference_cpu_s = %.0f" $reference_cpu]
     puts "locked = [expr {$held && $right && $count_right}]"
-    puts [format "static_error_ps = %.3f" [expr {$static_error * 1e12}]]
+    strobe_figures $strobe_cycles $from $end
     puts [format "analog_power_mw = %.4f" [expr {$power * 1e3}]]
 }
 
