@@ -497,29 +497,35 @@ if {!$two_run} {
     puts "reference_count_right = $count_right"
     set strobe_cycles [strobe_edges $wave $settled]
 
-    # static figures over the settling run's dither, from the cycle that reached it
+    # Static figures are taken while the code stays within the settling run's
+    # dither, so cycles on the way to it or past it do not count.
     set cycle_codes {}
     foreach cycle $strobe_cycles {
         set start [dict get $cycle start]
         lappend cycle_codes [list $start [measure::value_at $time [dict get $wave lcode] $start]]
     }
-    set from [measure::dither_start $cycle_codes $dither_low $dither_high [expr {$first_div + 4 * $period}]]
-    set visited [dict create]
+    set first_window [expr {$first_div + 4 * $period}]
+    set codes {}
     foreach pair $cycle_codes {
-        if {[lindex $pair 0] >= $from} {
-            dict incr visited [expr {round([lindex $pair 1])}]
+        if {[lindex $pair 0] >= $first_window} {
+            lappend codes [expr {round([lindex $pair 1])}]
         }
     }
-    set counts {}
-    foreach code [lsort -integer [dict keys $visited]] {
-        lappend counts "L $code [dict get $visited $code]"
+    puts [format "loop: reference run, L of every cycle from %.2f ns: %s" [expr {$first_window * 1e9}] [join $codes {, }]]
+    set dither [measure::dither_window $cycle_codes $dither_low $dither_high $first_window]
+    set from [lindex $dither 0]
+    set to [lindex $dither end]
+    foreach cycle $strobe_cycles {
+        if {[dict get $cycle start] == $to} {
+            set stop [dict get $cycle stop]
+        }
     }
-    puts [format "loop: reference run at L %d to %d from %.2f ns, cycles by code: %s" \
-              $dither_low $dither_high [expr {$from * 1e9}] [join $counts ", "]]
-    set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $from $end]}]
+    puts [format "loop: reference run within L %d to %d for %d cycles, from %.2f to %.2f ns" \
+              $dither_low $dither_high [llength $dither] [expr {$from * 1e9}] [expr {$stop * 1e9}]]
+    set power [expr {-$vdd * [measure::average $time [dict get $wave supply] $from $stop]}]
     puts [format "reference_cpu_s = %.0f" $reference_cpu]
     puts "locked = [expr {$held && $right && $count_right}]"
-    strobe_figures $strobe_cycles $from $end
+    strobe_figures $strobe_cycles $from $to
     puts [format "analog_power_mw = %.4f" [expr {$power * 1e3}]]
 }
 

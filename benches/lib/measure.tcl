@@ -472,17 +472,28 @@ proc measure::lock_code {samples} {
     return $best
 }
 
-# start of the first cycle at or after from whose code, rounded, lies in [low, high];
-# cycles are {start code}
-proc measure::dither_start {cycles low high from} {
+# Cycles of a dither, each given as {start code}: from the first cycle at or after
+# from whose code, rounded, lies in [low, high] up to the first that leaves it.
+# Returns the starts of those cycles.
+proc measure::dither_window {cycles low high from} {
+    set inside {}
     foreach cycle $cycles {
         lassign $cycle start code
         if {![string is double -strict $start] || ![string is double -strict $code]} {
             error "measure: the cycle {$cycle} holds no number"
         }
-        if {$start >= $from && round($code) >= $low && round($code) <= $high} {
-            return $start
+        if {$start < $from} {
+            continue
+        }
+        set held [expr {round($code) >= $low && round($code) <= $high}]
+        if {$held} {
+            lappend inside $start
+        } elseif {[llength $inside] > 0} {
+            break
         }
     }
-    error [format "measure: the code never came within %d to %d after %.3f ns" $low $high [expr {$from * 1e9}]]
+    if {[llength $inside] == 0} {
+        error [format "measure: the code never came within %d to %d after %.3f ns" $low $high [expr {$from * 1e9}]]
+    }
+    return $inside
 }

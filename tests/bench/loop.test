@@ -218,20 +218,20 @@ test lock-code-garbled "a sample that is no number fails" -body {
     measure::lock_code {{201 0.1e-12} {202 x}}
 } -returnCodes error -match glob -result "*no number*"
 
-test dither-start-known "the first cycle at a dither code after from" -body {
-    measure::dither_start {{1e-9 204} {2e-9 202.6} {3e-9 202} {4e-9 201}} 201 202 1.5e-9
-} -result 3e-9
+test dither-known "the cycles at a dither code after from, up to the first that leaves it" -body {
+    measure::dither_window {{1e-9 204} {2e-9 202.6} {3e-9 202} {4e-9 201} {5e-9 200} {6e-9 201}} 201 202 1.5e-9
+} -result {3e-9 4e-9}
 
-test dither-start-at-once "a run that starts at a dither code starts its window at from" -body {
-    measure::dither_start {{1e-9 201} {2e-9 201} {3e-9 200}} 201 202 1.5e-9
-} -result 2e-9
+test dither-at-once "a run that starts at a dither code starts its window at from" -body {
+    measure::dither_window {{1e-9 201} {2e-9 201} {3e-9 201.9}} 201 202 1.5e-9
+} -result {2e-9 3e-9}
 
-test dither-start-never "a code that never comes within the dither fails" -body {
-    measure::dither_start {{1e-9 204} {2e-9 203} {3e-9 199}} 201 202 0
+test dither-never "a code that never comes within the dither fails" -body {
+    measure::dither_window {{1e-9 204} {2e-9 203} {3e-9 199}} 201 202 0
 } -returnCodes error -match glob -result "*never came within 201 to 202*"
 
-test dither-start-garbled "a cycle that is no number fails" -body {
-    measure::dither_start {{1e-9 x}} 201 202 0
+test dither-garbled "a cycle that is no number fails" -body {
+    measure::dither_window {{1e-9 x}} 201 202 0
 } -returnCodes error -match glob -result "*no number*"
 
 cleanupTests
