@@ -98,6 +98,15 @@ test errors-waveform "a clock delayed by a quarter period less 0.5 ps, both edge
     format "%+.2f %+.2f %.2f" [expr {$rise * 1e12}] [expr {$fall * 1e12}] [expr {$duty * 100}]
 } -result {-0.50 -0.50 50.00}
 
+test errors-branch-fall "the falling edge is timed from the branch's own falling edge, not half a period after its rise" -body {
+    set edges [edges 5]
+    foreach name {branch_fall slave_fall} {
+        dict set edges $name [lmap t [dict get $edges $name] {expr {$t - 3e-12}}]
+    }
+    lassign [measure::quarter_errors [cycles $edges] $period 0 1] rise fall
+    format "%+.3f %+.3f" [expr {$rise * 1e12}] [expr {$fall * 1e12}]
+} -result {+1.000 -2.000}
+
 test errors-inverted "a slave falling before the branch falls fails" -body {
     set edges [edges 5 1e-12 -200e-12]
     measure::quarter_errors [cycles $edges] $period 0 1
