@@ -260,7 +260,7 @@ proc strobe_edges {wave settled} {
     return $cycles
 }
 
-# static error of both slave edges and the strobe's duty cycle over the cycles from from
+# static errors of both slave edges and the strobe's duty cycle over the held cycles
 proc strobe_figures {cycles from to} {
     global period
     lassign [measure::quarter_errors $cycles $period $from $to] rise fall count

@@ -281,7 +281,7 @@ L is C·U + x from COARSE, X and U. The modes, what each shows in STATUS and the
 Results
 -------
 
-Every figure below is that of the clean-clone CI run of revision 13c1fb9 (``.ci/run``, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it. Its committed tables were written at 7909204 (README, Results). The logic flow's rows (routed logic) come from that run too. Each says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static error and the power from ten reference cycles on transistors. The margin is the distance to the limit, negative where the row is missed. A stretch row gates nothing.
+Every figure below is that of the clean-clone CI run of revision 13c1fb9 (``.ci/run``, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it. Its committed tables were written at 7909204 (README, Results). The logic flow's rows (routed logic) come from that run too. Each says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The static errors and the duty cycle of the closed loop come from ``signoff sim`` of bench ``loop`` at 980dfbc at every corner, which repeated the CI run's lock times and agreement at every corner. The margin is the distance to the limit, negative where the row is missed. A stretch row gates nothing.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -362,9 +362,9 @@ Every figure below is that of the clean-clone CI run of revision 13c1fb9 (``.ci/
    * - ``static_error``
      - ±4 ps
      - −0.126, 3.874
-     - −0.273, 3.727
-     - +0.032, 3.968
-     - transistors, bench ``loop``, at ff_cold in the reference run
+     - −0.260, 3.740
+     - +0.047, 3.953
+     - transistors, bench ``loop`` at 980dfbc, at ff_cold in the reference run
    * - ``model_agreement``
      - ≤ 20 %
      - 0.0, 20.0
@@ -456,6 +456,18 @@ The design also holds rows of its own.
      - 3.679, 0.321
      - 0.832, 3.168
      - schematic, bench ``line``
+   * - ``static_error_fall``
+     - ±4 ps
+     - +1.691, 2.309
+     - +1.038, 2.962
+     - +1.882, 2.118
+     - transistors, bench ``loop`` at 980dfbc, at ff_cold in the reference run
+   * - ``strobe_duty_cycle``
+     - 48 to 52 %
+     - 50.76, 1.24
+     - 50.54, 1.46
+     - 50.73, 1.27
+     - transistors, bench ``loop`` at 980dfbc, the worst cycle, at ff_cold in the reference run
    * - ``segment_headroom``
      - ≥ 4 ps
      - 23.13, 19.13
@@ -475,7 +487,7 @@ The design also holds rows of its own.
      - 1, −1
      - schematic, bench ``glitch``, not met
 
-At ff_cold the transistor loop drew 1.525 mW at 3.2 GHz in its reference run, against 1.215 mW at tt, which is the corner of the power row. With every wire load doubled the loops still lock at every corner, and the rows that then fail are listed in Wire-load margins.
+At ff_cold the transistor loop drew 1.524 mW at 3.2 GHz in its reference run, at the settling run's lock code (bench ``loop`` at 980dfbc), against 1.215 mW at tt, which is the corner of the power row. With every wire load doubled the loops still lock at every corner, and the rows that then fail are listed in Wire-load margins.
 
 Plots
 -----

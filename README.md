@@ -27,20 +27,31 @@ The lock transients above are those of the loops below, from the bench's run fol
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+
+Both static errors are the delay from an edge of the slave branch (`ck_slave`) to the same edge of the slave output less a quarter period, untrimmed, averaged over the whole branch cycles between the rise of `locked` and the stop. The duty cycle is taken at the strobe pin, behind the output buffer and the 40 fF tree, as the high time over the time to the next rising edge, over the same cycles. The row takes the worst cycle, the one farthest from 50 %, and the bench prints the range and the mean beside it.
+
+The tt, ss_hot and ff_cold columns come from `signoff sim signoff/kiel_strobe.toml loop --corner CORNER` at 980dfbc, on transistors except where a line says otherwise. At tt every figure that this section gave before, from CI run E, came out the same. At ss_hot the rising static error is −0.260 ps against −0.273 ps in run E, because the input cycle cut by the stop no longer counts, and the other figures came out the same. The step run gave a line of 316.46 ps at the presets of tt and ss_hot, where this section gave 316.22 and 316.23 ps for the same presets.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
-| Preset, line by the table | L 135, U 46, 316.22 ps | L 60, U 45, 316.23 ps | L 206, U 43, 316.66 ps | |
-| `locked` held | 1: from 34.10 ns to the stop at 40.35 ns | 1: from 34.12 ns to 40.37 ns | 1: the settling run locked at 53.14 ns and held; the reference run from L 202 (line +1.954 ps) moved down at 4.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
+| Preset, line by the table | L 135, U 46, 316.46 ps | L 60, U 45, 316.46 ps | L 206, U 43, 316.66 ps | |
+| `locked` held | 1: from 34.10 ns to the stop at 40.35 ns | 1: from 34.12 ns to the stop at 40.37 ns | 1: the settling run locked at 53.14 ns and held L 201 and 202; the reference run from L 201 moved down at 4.08 and 9.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
 | Lock time from the start of tracking; by the model | 33.76 ns; 33.75 ns | 33.76 ns; 28.75 ns | 52.82 ns in the settling run; 56.25 ns | |
 | Relock agreement with the model | 0.0 % | 14.8 % | 6.5 % (settling run) | 20 % |
-| Static error, slave branch to slave output less a quarter period | −0.126 ps | −0.273 ps | +0.032 ps (reference run) | ±4 ps |
-| Analog power at 3.2 GHz | 1.215 mW | 1.083 mW | 1.525 mW (reference run) | 2 mW (tt) |
+| Static error of the rising edge | −0.126 ps | −0.260 ps | +0.047 ps (reference run) | ±4 ps |
+| Static error of the falling edge | +1.691 ps | +1.038 ps | +1.882 ps (reference run) | ±4 ps |
+| Strobe duty cycle, worst cycle (range, mean) | 50.76 % (50.63 to 50.76 %, 50.71 %) | 50.54 % (50.41 to 50.54 %, 50.49 %) | 50.73 % (50.66 to 50.73 %, 50.71 %, reference run) | 48 to 52 % |
+| Narrowest strobe high and low pulse over the run, read from the waves | 158.12, 153.58 ps | 157.16, 154.33 ps | 158.09, 153.87 ps (reference run) | |
+| Analog power at 3.2 GHz | 1.215 mW | 1.083 mW | 1.524 mW (reference run) | 2 mW (tt) |
 | Input cycles checked, narrowest low pulse of the line | 123, 148.23 ps | 123, 149.37 ps | 36 in the reference run | one line and one slave edge a cycle |
+| Cycles of the static figures | 19 | 19 | 8 (reference run, L 201) | |
+| CPU | 1,367 s | 1,274 s | 789 s: settling runs 142 s, reference run 636 s | |
 
-The tt and ss_hot figures come from transistors (every analog block, the logic in Icarus through `d_cosim`, which also drives `latch_open` and `slave_hold`). At ff_cold the lock time and the agreement come from the settling run (behavioural line and divider), and `locked`, the static error and the power from the reference run on transistors. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge.
+At ff_cold the lock time and the agreement come from the settling run, and `locked`, the static errors, the duty cycle and the power from the reference run. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge. Its line is the behavioural plant that the model writes from the corner's table, so the agreement compares the model with a loop whose line is the model's own table and whose input buffer, branches and detector are on transistors. It tests the loop's decisions and the timing of the detector and the bridges, not the transistor line.
+
+The reference run starts at the settling run's lock code, which is the code of the held window whose mean line error lies nearest zero (L 201, beside L 202). Its static figures and power are taken over the cycles whose code lies within the codes that the settling run held, from the fourth input cycle after the first `ck_div` edge until the code leaves them. On transistors the line at L 201 is 1.35 ps longer than the period, so the loop moved down twice, to L 200 (+0.23 ps) and L 199 (−0.45 ps), and only the eight cycles at L 201 count. The transistor loop therefore locks one to two codes below the settling run (doc/design_notes.rst, Reference run from the settling run's lock code). Once the slave had taken L 200 and then L 199, the rising edge's error was −0.22 to −0.24 and −0.40 to −0.41 ps, and the falling edge's +1.49 to +1.53 and +1.26 to +1.29 ps, read from the waves of the same run.
 
 ### Model (bench `model`)
 
