@@ -256,7 +256,7 @@ Ten reference cycles
    The reference run of the two-run form ran until one ``ck_div`` cycle after the first move of L, about 19 ns at ff_cold, because the controller first spends eleven ``ck_div`` cycles in the reset synchroniser and in loading the preset (C = 4). The co-simulation wrapper of the reference run now boots the controller on a clock of its own at time 0, through the same reset and load, and hands it ``ck_div`` once it tracks. Its first window therefore takes the samples of the run's first three ``ck_div`` edges, and the first decision falls in the fourth cycle. The controller itself is unchanged. The run ends after ten ``ck_div`` cycles from the first edge. At ff_cold (``signoff sim``) it started from L 201 with the line 1.217 ps long, moved down at 4.08 ns and again at 9.08 ns, counted eleven ``ck_div`` edges for 41 input edges, and took 556 s of CPU against 2,500 s before.
 
 Reference run from the settling run's lock code
-   The reference run first started from the longer code of the settling run's held window, L 202 at ff_cold, where the transistor line was 1.954 ps longer than the period, and its static error took every cycle from the fourth onwards as the loop moved down. It now starts from the held code whose mean line error lies nearest zero (L 201 beside L 202), and its static figures take only the cycles whose code lies within the codes that the settling run held. Bench ``loop`` at ff_cold (``signoff sim`` at 980dfbc) then gave a line 1.35 ps long at L 201, +0.23 ps at L 200 and −0.45 ps at L 199 on transistors, and the loop moved down at 4.08 and 9.08 ns, so eight cycles count. The transistor loop locks one to two codes below the settling run, whose line is the table's with the bridges' latency fitted at the preset. The table deck takes a charge tolerance of 1e-16 C and the transistor run the default one, and at ff_cold the finer tolerance gave rising delays 0.17 ps a segment shorter at the same step (Collapsed time steps without the finer tolerance), which over the master's four segments is of the size found here. That cause has not been run apart, and the settling run is unchanged.
+   The reference run first started from the longer code of the settling run's held window, L 202 at ff_cold, where the transistor line was 1.954 ps longer than the period, and its static error took every cycle from the fourth onwards as the loop moved down. It now starts from the held code whose mean line error lies nearest zero (L 201 beside L 202), and its static figures take only the cycles whose code lies within the codes that the settling run held. Bench ``loop`` at ff_cold (``signoff sim`` at 980dfbc) then gave a line 1.32 to 1.35 ps long at L 201, +0.21 to +0.25 ps at L 200 and −0.43 to −0.48 ps at L 199 on transistors (read from the waves), and the loop moved down at 4.08 and 9.08 ns, so eight cycles count. The transistor loop locks one to two codes below the settling run, whose line is the table's with the bridges' latency fitted at the preset. The table deck takes a charge tolerance of 1e-16 C and the transistor run the default one, and at ff_cold the finer tolerance gave rising delays 0.17 ps a segment shorter at the same step (Collapsed time steps without the finer tolerance), which over the master's four segments is of the size found here. That cause has not been run apart, and the settling run is unchanged.
 
 Committed tables behind the table deck
    The tables in model/tables were written by ``make tables`` before the table deck kept the whole drive and next segment, and the clean-clone CI run of 36e9bc1 measured tables that differed from them by up to 0.031 ps at tt, 0.004 ps at ss_hot and 0.083 ps at ff_cold (falling step 7 at the 156.25 ps pulse). The logic, supply, glitch and mismatch benches had taken their lock codes from the stale files. When bench ``model`` began to take the committed tables instead of measuring its own (570 to 700 s of CPU a corner), they were written again from that run's line folders (``make tables TABLES_FROM=...``), and bench ``line`` now compares its own table run with them at wire 1 and fails above 0.1 ps. The loop's partial table is a shorter deck and differs from the full one by up to 0.65 ps on the falling coarse rows, so the loop at first kept measuring its own (next entry). KLU in the table deck, tried at tt (``signoff sim``, table part, both beside each other), took 465 s against 479 s and moved rows by up to 0.067 ps, so it was not taken; the run without it gave the committed tt tables to the last digit.

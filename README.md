@@ -51,7 +51,7 @@ The tt, ss_hot and ff_cold columns come from `signoff sim signoff/kiel_strobe.to
 
 At ff_cold the lock time and the agreement come from the settling run, and `locked`, the static errors, the duty cycle and the power from the reference run. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge. Its line is the behavioural plant that the model writes from the corner's table, so the agreement compares the model with a loop whose line is the model's own table and whose input buffer, branches and detector are on transistors. It tests the loop's decisions and the timing of the detector and the bridges, not the transistor line.
 
-The reference run starts at the settling run's lock code, which is the code of the held window whose mean line error lies nearest zero (L 201, beside L 202). Its static figures and power are taken over the cycles whose code lies within the codes that the settling run held, from the fourth input cycle after the first `ck_div` edge until the code leaves them. On transistors the line at L 201 is 1.35 ps longer than the period, so the loop moved down twice, to L 200 (+0.23 ps) and L 199 (−0.45 ps), and only the eight cycles at L 201 count. The transistor loop therefore locks one to two codes below the settling run (doc/design_notes.rst, Reference run from the settling run's lock code). Once the slave had taken L 200 and then L 199, the rising edge's error was −0.22 to −0.24 and −0.40 to −0.41 ps, and the falling edge's +1.49 to +1.53 and +1.26 to +1.29 ps, read from the waves of the same run.
+The reference run starts at the settling run's lock code, which is the code of the held window whose mean line error lies nearest zero (L 201, beside L 202). Its static figures and power are taken over the cycles whose code lies within the codes that the settling run held, from the fourth input cycle after the first `ck_div` edge until the code leaves them. On transistors the line at L 201 is 1.32 to 1.35 ps longer than the period, so the loop moved down twice, to L 200 (+0.21 to +0.25 ps) and L 199 (−0.43 to −0.48 ps), and only the eight cycles at L 201 count. The transistor loop therefore locks one to two codes below the settling run (doc/design_notes.rst, Reference run from the settling run's lock code). Once the slave had taken L 200 and then L 199, the rising edge's error was −0.22 to −0.24 and −0.40 to −0.41 ps, and the falling edge's +1.49 to +1.53 and +1.26 to +1.29 ps, read from the waves of the same run.
 
 ### Model (bench `model`)
 
