@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop flow test cell-checks signoff wire-margins tables supply-floor crossings plots startup clean
+.PHONY: all netlist rtl loop flow test cell-checks signoff wire-margins tables supply-floor mismatch-seeds crossings plots startup clean
 
 all: netlist rtl
 
@@ -97,6 +97,16 @@ supply-floor: all
 	    echo "$$row,build/signoff/supply_floor_$$corner" >> build/supply_floor.csv; \
 	done
 	mv build/supply_floor.csv doc/supply_floor.csv
+
+# bench mismatch at ss_hot over 48 seeds (101 to 148) in place of 8, recorded in
+# doc/mismatch_seeds.csv with a failed run noted there; signoff exits 1 when the
+# figure misses its limit, which is a result here
+MISMATCH_SEEDS_OUT ?= build/signoff/mismatch_seeds
+
+mismatch-seeds: all
+	status=0; signoff sim $(SIGNOFF_CONFIG) mismatch --corner ss_hot -D mismatch_part=extended --out $(MISMATCH_SEEDS_OUT) || status=$$?; \
+	tclsh flow/mismatch_seeds.tcl $(MISMATCH_SEEDS_OUT)/spec/mismatch/ss_hot/command.log $$status \
+	    "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches || echo ' with local changes')" doc/mismatch_seeds.csv
 
 # shortest bench of every block at the sign-off corners and at the crossings of the
 # specification's ranges, two ngspice runs at once, judged in doc/crossings.rst; the

@@ -139,3 +139,110 @@ proc mismatch::worst {pairs} {
     }
     return $worst
 }
+
+# Delays of segments run side by side, each an {input output} pair of nodes, from
+# the edges of every node. Each window {from to} must hold exactly one falling and
+# then one rising edge at every node, the output's after the input's. Returns per
+# window a {rise fall} pair for each segment.
+proc mismatch::segment_delays {edges windows pairs} {
+    if {[llength $pairs] == 0} {
+        error "mismatch: no segments to measure"
+    }
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "mismatch: a segment must be {input output}, not {$pair}"
+        }
+        foreach node $pair {
+            if {![dict exists $edges $node rise] || ![dict exists $edges $node fall]} {
+                error "mismatch: no edges of $node"
+            }
+        }
+    }
+    set result {}
+    set index 0
+    foreach window $windows {
+        incr index
+        if {[llength $window] != 2} {
+            error "mismatch: a window must be {from to}, not {$window}"
+        }
+        lassign $window from to
+        set row {}
+        foreach pair $pairs {
+            foreach node $pair {
+                foreach direction {rise fall} {
+                    set inside {}
+                    foreach t [dict get $edges $node $direction] {
+                        if {![string is double -strict $t]} {
+                            error "mismatch: $node has an edge time that is no number: $t"
+                        }
+                        if {$t >= $from && $t < $to} {
+                            lappend inside $t
+                        }
+                    }
+                    if {[llength $inside] != 1} {
+                        error [format "mismatch: setting %d has %d %s edges at %s between %.3f and %.3f ns, not one" \
+                                   $index [llength $inside] $direction $node [expr {$from * 1e9}] [expr {$to * 1e9}]]
+                    }
+                    set at($node,$direction) [lindex $inside 0]
+                }
+                if {$at($node,fall) >= $at($node,rise)} {
+                    error "mismatch: setting $index rises ahead of its fall at $node"
+                }
+            }
+            lassign $pair input output
+            set delays {}
+            foreach direction {rise fall} {
+                if {$at($output,$direction) <= $at($input,$direction)} {
+                    error "mismatch: setting $index has its $direction edge at $output ahead of $input"
+                }
+                lappend delays [expr {$at($output,$direction) - $at($input,$direction)}]
+            }
+            lappend row $delays
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# Standard deviation pooled over groups, each about its own mean, with N - k
+# degrees of freedom for N values in k groups
+proc mismatch::pooled {groups} {
+    if {[llength $groups] == 0} {
+        error "mismatch: no groups to pool"
+    }
+    set squares 0.0
+    set count 0
+    foreach group $groups {
+        if {[llength $group] < 2} {
+            error "mismatch: a group of [llength $group] values, fewer than two for a spread"
+        }
+        lassign [mismatch::spread $group] mean sigma
+        set squares [expr {$squares + $sigma ** 2 * ([llength $group] - 1)}]
+        incr count [llength $group]
+    }
+    return [expr {sqrt($squares / ($count - [llength $groups]))}]
+}
+
+# sigma of one draw less the mean of count others, every draw of sigma
+proc mismatch::against_mean {sigma count} {
+    if {![string is double -strict $sigma] || $sigma < 0} {
+        error "mismatch: the sigma must be a number of at least zero, not $sigma"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "mismatch: the mean must be of at least one draw, not $count"
+    }
+    return [expr {$sigma * sqrt(1.0 + 1.0 / $count)}]
+}
+
+# the figure of one edge and setting: the mean offset's size and 3 sigma
+proc mismatch::bound {mean sigma} {
+    foreach value [list $mean $sigma] {
+        if {![string is double -strict $value]} {
+            error "mismatch: $value is no number"
+        }
+    }
+    if {$sigma < 0} {
+        error "mismatch: a negative sigma, $sigma"
+    }
+    return [expr {abs($mean) + 3 * $sigma}]
+}

@@ -211,4 +211,110 @@ test worst-empty "nothing to pick from fails" -body {
     mismatch::worst {}
 } -returnCodes error -match glob -result "*nothing*"
 
+# segments side by side
+
+# edges of segments a and b for settings of {delay of a, delay of b}, each with a
+# falling edge 20 ps into its window and a rising edge 156 ps later; the falling
+# delays are 3 ps longer than the rising ones
+proc side_edges {settings} {
+    set edges {}
+    foreach node {a_in a_out b_in b_out} {
+        dict set edges $node rise {}
+        dict set edges $node fall {}
+    }
+    set windows {}
+    set start 0.0
+    foreach setting $settings {
+        lassign $setting a b
+        set fall [expr {$start + 20e-12}]
+        set rise [expr {$fall + 156e-12}]
+        foreach direction {fall rise} at [list $fall $rise] extra {3e-12 0} {
+            foreach node {a_in a_out b_in b_out} \
+                time [list $at [expr {$at + $a + $extra}] [expr {$at + 1e-12}] [expr {$at + 1e-12 + $b + $extra}]] {
+                dict set edges $node $direction [concat [dict get $edges $node $direction] $time]
+            }
+        }
+        set stop [expr {$rise + max($a, $b) + 50e-12}]
+        lappend windows [list $start $stop]
+        set start $stop
+    }
+    return [list $edges $windows]
+}
+
+test segment-delays-known "rise and fall of each segment from its own input" -body {
+    lassign [side_edges {{42e-12 44.5e-12} {300e-12 296e-12}}] edges windows
+    lmap row [mismatch::segment_delays $edges $windows {{a_in a_out} {b_in b_out}}] {picoseconds $row}
+} -result {{{42.00 45.00} {44.50 47.50}} {{300.00 303.00} {296.00 299.00}}}
+
+test segment-delays-lost "a setting whose output lost its falling edge fails and names it" -body {
+    lassign [side_edges {{42e-12 43e-12} {300e-12 300e-12}}] edges windows
+    dict set edges b_out fall [lrange [dict get $edges b_out fall] 0 0]
+    mismatch::segment_delays $edges $windows {{a_in a_out} {b_in b_out}}
+} -returnCodes error -match glob -result "*setting 2 has 0 fall edges at b_out*"
+
+test segment-delays-glitch "an extra pulse at an output fails" -body {
+    lassign [side_edges {{42e-12 43e-12}}] edges windows
+    dict set edges a_out fall [lsort -real [concat [dict get $edges a_out fall] 100e-12]]
+    dict set edges a_out rise [lsort -real [concat [dict get $edges a_out rise] 110e-12]]
+    mismatch::segment_delays $edges $windows {{a_in a_out} {b_in b_out}}
+} -returnCodes error -match glob -result "*has 2 * edges at a_out*"
+
+test segment-delays-swapped "an output edge ahead of its input fails" -body {
+    lassign [side_edges {{42e-12 43e-12}}] edges windows
+    mismatch::segment_delays $edges $windows {{a_out a_in}}
+} -returnCodes error -match glob -result "*ahead of a_out*"
+
+test segment-delays-garbled "an edge time that is no number fails" -body {
+    lassign [side_edges {{42e-12 43e-12}}] edges windows
+    dict set edges b_in rise {2.0e-10ps}
+    mismatch::segment_delays $edges $windows {{a_in a_out} {b_in b_out}}
+} -returnCodes error -match glob -result "*no number*"
+
+test segment-delays-no-node "a segment without edges at its output fails" -body {
+    lassign [side_edges {{42e-12 43e-12}}] edges windows
+    mismatch::segment_delays [dict remove $edges b_out] $windows {{a_in a_out} {b_in b_out}}
+} -returnCodes error -match glob -result "*no edges of b_out*"
+
+# pooled sigma, slave against the mean of four, figure
+
+test pooled-known "each group about its own mean, N - k degrees of freedom" -body {
+    list [format %.6f [mismatch::pooled {{1 2 3} {11 12 13}}]] [format %.6f [mismatch::pooled {{1 3} {10 10 10 13}}]]
+} -result {1.000000 1.479020}
+
+test pooled-garbled "a value that is no number fails" -body {
+    mismatch::pooled {{1 2 3} {4 five 6}}
+} -returnCodes error -match glob -result "*no number*"
+
+test pooled-short "a group of one value fails" -body {
+    mismatch::pooled {{1 2 3} {4}}
+} -returnCodes error -match glob -result "*fewer than two*"
+
+test pooled-empty "no groups fail" -body {
+    mismatch::pooled {}
+} -returnCodes error -match glob -result "*no groups*"
+
+test against-mean-four "the slave less the mean of four is the root of 1.25 times one segment" -body {
+    list [format %.6f [mismatch::against_mean 2.0 4]] [format %.6f [mismatch::against_mean 2.0 1]]
+} -result {2.236068 2.828427}
+
+test against-mean-garbled "a sigma that is no number or a mean of no draws fails" -body {
+    list [catch {mismatch::against_mean 1.2ps 4}] [catch {mismatch::against_mean 1.2 0}]
+} -result {1 1}
+
+test bound-absolute "the size of the mean offset and 3 sigma, either sign" -body {
+    list [mismatch::bound -2.0 1.0] [mismatch::bound 2.0 1.0] [mismatch::bound 0.5 0.0]
+} -result {5.0 5.0 0.5}
+
+test bound-garbled "a mean that is no number fails" -body {
+    mismatch::bound {} 1.0
+} -returnCodes error -match glob -result "*no number*"
+
+test bound-worst-first "a negative mean with the larger figure, first" -body {
+    mismatch::worst [list [list top_fall [mismatch::bound -2.0 1.0]] [list top_rise [mismatch::bound 1.0 1.2]]]
+} -result {top_fall 5.0}
+
+test bound-worst-last "a negative mean with the larger figure, last" -body {
+    mismatch::worst [list [list top_rise [mismatch::bound 1.0 1.2]] [list top_fall [mismatch::bound -2.0 1.0]]]
+} -result {top_fall 5.0}
+
 cleanupTests
