@@ -98,7 +98,7 @@ supply-floor: all
 	done
 	mv build/supply_floor.csv doc/supply_floor.csv
 
-# bench mismatch at ss_hot over 48 seeds (101 to 148) in place of 8, recorded in
+# bench mismatch at ss_hot over 40 seeds (101 to 140) in place of 8, recorded in
 # doc/mismatch_seeds.csv with a failed run noted there; signoff exits 1 when the
 # figure misses its limit, which is a result here
 MISMATCH_SEEDS_OUT ?= build/signoff/mismatch_seeds

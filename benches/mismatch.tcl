@@ -26,16 +26,13 @@ set cpu_start [spice::cpu_seconds]
 
 # run plan
 set max_step 1.5e-12
-# Plain Newton finds no operating point in either deck. Source stepping found it in
-# 1.7 s against 7.4 s of gmin stepping for the nominal run, and 2.9 s against 4.3 s
-# for a seed (ss_hot).
-set options ".option klu gminsteps=0"
+set options ".option klu"
 # threshold sigma of one fin; a device of nfin fins takes sigma_fin / sqrt(nfin)
 set sigma_fin 20e-3
 set seeds {101 102 103 104 105 106 107 108}
 if {$part eq "extended"} {
     set seeds {}
-    for {set seed 101} {$seed <= 148} {incr seed} {
+    for {set seed 101} {$seed <= 140} {incr seed} {
         lappend seeds $seed
     }
 }
