@@ -26,7 +26,6 @@ set cpu_start [spice::cpu_seconds]
 
 # run plan
 set max_step 1.5e-12
-set options ".option klu"
 # threshold sigma of one fin; a device of nfin fins takes sigma_fin / sqrt(nfin)
 set sigma_fin 20e-3
 set seeds {101 102 103 104 105 106 107 108}
@@ -37,6 +36,7 @@ if {$part eq "extended"} {
     }
 }
 set pulse 156.25e-12
+set ramp 100e-12
 set latency 25e-12
 # The master's shared coarse complements and the slave's coarse nets take about
 # 150 ps to settle after a change. A falling edge sent sooner crosses half-switched
@@ -55,25 +55,22 @@ foreach {name raw} [list zero {0 0 0 0} \
     lappend settings $name $raw
 }
 
-# Both benches start from their operating point with the input high and run the
-# longest setting first, so a run ends on a short one.
-set order [lmap item [lsort -real -decreasing -index 1 [lmap {name raw} $settings {list $name [table::estimate $table $raw rise]}]] {lindex $item 0}]
-
-# Times of the nominal run. Each setting changes the code while the whole line is
-# high and quiet and then sends a low pulse of half the 3.2 GHz period. The next
-# change waits until the rising edge has left the line and every node that the
-# next code selects has switched.
+# Times from the source. The input starts high with the supply, so the line
+# settles high at code 0 with no edge of its own. Each setting changes the code
+# while the whole line is high and quiet and then sends a low pulse of half the
+# 3.2 GHz period. The next change waits until the rising edge has left the line
+# and every node that the next code selects has switched.
 proc top_schedule {} {
-    global table settings pulse latency settle order
+    global table settings pulse ramp latency settle
+    set raws [dict values $settings]
     set changes {}
     set falls {}
     set rises {}
-    set previous ""
+    set previous [lindex $raws 0]
     set change 0.0
-    set fall 20e-12
-    foreach name $order {
-        set raw [dict get $settings $name]
-        if {$previous ne ""} {
+    set fall [expr {$ramp + $latency + 4 * 1.05 * [table::estimate $table $previous rise] + 20e-12}]
+    foreach raw $raws {
+        if {[llength $changes] > 0} {
             set segment [table::estimate $table $previous rise]
             set change [expr {$rise + $latency + 3 * 1.02 * $segment + 1.02 * [table::quiet $table $previous $raw] + 5e-12}]
             set fall [expr {$change + $settle}]
@@ -90,12 +87,16 @@ proc top_schedule {} {
 
 # code nets from ideal sources, true bits only, as the logic drives them
 proc top_code_sources {times} {
-    global settings vdd order
-    set bits [lmap name $order {code::raw {*}[dict get $settings $name]}]
+    global settings vdd ramp
+    set bits {}
+    foreach raw [dict values $settings] {
+        lappend bits [code::raw {*}$raw]
+    }
     set lines {}
     foreach name [code::names] index [lsearch -all [code::names] *] {
         set previous [lindex $bits 0 $index]
-        set points "0 [expr {$previous ? $vdd : 0}]"
+        set level [expr {$previous ? $vdd : 0}]
+        set points "0 0 $ramp $level"
         for {set k 1} {$k < [llength $bits]} {incr k} {
             set bit [lindex $bits $k $index]
             if {$bit != $previous} {
@@ -109,7 +110,94 @@ proc top_code_sources {times} {
     return $lines
 }
 
-# source clock, high from the start, edges of 25 ps
+proc top_clock_source {times} {
+    global ramp vdd
+    set points "0 0 $ramp $vdd"
+    foreach fall [dict get $times falls] rise [dict get $times rises] {
+        append points " [expr {$fall - 10e-12}] $vdd [expr {$fall + 10e-12}] 0"
+        append points " [expr {$rise - 10e-12}] 0 [expr {$rise + 10e-12}] $vdd"
+    }
+    return "vck src 0 pwl($points)"
+}
+
+proc top_deck {name netlists times} {
+    global max_step env
+    set deck [spice::preamble "slave against master, $name"]
+    set includes {}
+    foreach path $netlists {
+        lappend includes ".include \"$path\""
+    }
+    set at [lsearch -exact $deck ".include \"$env(SIGNOFF_NETLIST)\""]
+    set deck [lreplace $deck $at $at {*}$includes]
+    lappend deck [spice::supply]
+    lappend deck [top_clock_source $times]
+    lappend deck "rsrc src ck_in 50"
+    lappend deck {*}[top_code_sources $times]
+
+    # The analog top's blocks with the slave latch held transparent. The detector
+    # keeps its wires and input stages but not its sampler, whose regeneration
+    # collapsed the time step at ff_cold and forced a second run of the whole deck
+    # at the finer charge tolerance.
+    lappend deck "xinbuf ck_in ck_buf vdd 0 ks_inbuf"
+    lappend deck "xdivider ck_buf ck_div stable vdd 0 ks_divider" "cstable stable 0 {1f*cfac*wire}" "cdiv ck_div 0 {2f*cfac*wire}"
+    lappend deck "xbranch ck_buf ck_master ck_slave ck_data vdd 0 ks_branch"
+    lappend deck "cbranch_master ck_master 0 {1f*cfac*wire}" "cbranch_slave ck_slave 0 {1f*cfac*wire}"
+    lappend deck "xdummy_master ck_master 0 0 0 0 dummy_master_en dummy_master_enb vdd 0 ks_latchen"
+    lappend deck "xdummy_data ck_data 0 0 0 0 dummy_data_en dummy_data_enb vdd 0 ks_latchen"
+    lappend deck "xmaster ck_master ck_line tap1 [join [code::names]] vdd 0 ks_master"
+    foreach {node stage} {ck_data data_stage ck_line clock_stage} {
+        lappend deck "c$node $node 0 {1f*cfac*wire}" "x$stage $node $stage vdd 0 ks_instage" \
+            "c$stage $stage 0 {0.15f*cfac*wire}" {*}[spice::stage_load $stage]
+    }
+    lappend deck "xslave ck_slave slave_out strobe tap1 stable vdd 0 [join [code::names]] vdd 0 ks_slave"
+
+    lappend deck ".option klu"
+    lappend deck ".tran 1p [dict get $times stop] 0 $max_step uic"
+    lappend deck ".control" "option method=trap" "run" \
+        "wrdata $name.wave v(ck_master) v(ck_line) v(ck_slave) v(slave_out)" ".endc" ".end"
+    return $deck
+}
+
+# edges of the four nodes from the first falling edge on; each node must have
+# settled high by then
+proc top_edges {name times} {
+    global vdd
+    set nodes {ck_master ck_line ck_slave slave_out}
+    set wave [measure::read_wrdata $name.wave $nodes]
+    set time [dict get $wave time]
+    set first [lindex [dict get $times falls] 0]
+    set edges {}
+    foreach node $nodes {
+        foreach direction {rise fall} {
+            set before 0
+            set after {}
+            foreach t [measure::crossings $time [dict get $wave $node] [expr {$vdd / 2}] $direction] {
+                if {$t < $first} {
+                    incr before [expr {$direction eq "rise" ? 1 : -1}]
+                } else {
+                    lappend after $t
+                }
+            }
+            dict set edges $node $direction $after
+            dict incr settled $node $before
+        }
+        if {[dict get $settled $node] != 1} {
+            error "mismatch: $name: $node has not settled high by the first falling edge"
+        }
+    }
+    return $edges
+}
+
+proc top_windows {times} {
+    set windows {}
+    set ends [concat [lrange [dict get $times changes] 1 end] [list [dict get $times stop]]]
+    foreach fall [dict get $times falls] end $ends {
+        lappend windows [list [expr {$fall - 10e-12}] $end]
+    }
+    return $windows
+}
+
+# source clock for the segment runs, high from the start, edges of 25 ps
 proc clock_source {times} {
     global vdd
     set points "0 $vdd"
@@ -118,32 +206,6 @@ proc clock_source {times} {
         append points " [expr {$rise - 12.5e-12}] 0 [expr {$rise + 12.5e-12}] $vdd"
     }
     return "vck src 0 pwl($points)"
-}
-
-proc top_deck {name netlists times} {
-    global max_step env options
-    set deck [spice::preamble "slave against master, $name"]
-    set includes {}
-    foreach path $netlists {
-        lappend includes ".include \"$path\""
-    }
-    set at [lsearch -exact $deck ".include \"$env(SIGNOFF_NETLIST)\""]
-    set deck [lreplace $deck $at $at {*}$includes]
-    lappend deck "vsup vdd 0 {vdd}"
-    lappend deck [clock_source $times]
-    lappend deck "rsrc src ck_in 50"
-    lappend deck {*}[top_code_sources $times]
-
-    # the analog top with its slave latch held transparent
-    lappend deck "xtop ck_in strobe ck_div pd_late vdd 0 [join [code::names]] vdd 0 ks_top"
-    lappend deck "cdiv ck_div 0 {2f*cfac*wire}"
-    lappend deck "cpd pd_late 0 {2f*cfac*wire}"
-
-    lappend deck $options
-    lappend deck ".tran 1p [dict get $times stop] 0 $max_step"
-    lappend deck ".control" "option method=trap" "run" \
-        "wrdata $name.wave v(xtop.ck_master) v(xtop.ck_line) v(xtop.ck_slave) v(xtop.slave_out)" ".endc" ".end"
-    return $deck
 }
 
 # edges of the named nodes; each starts high and has no edge before the first
@@ -169,15 +231,6 @@ proc wave_edges {name nodes times} {
         }
     }
     return $edges
-}
-
-proc top_windows {times} {
-    set windows {}
-    set ends [concat [lrange [dict get $times changes] 1 end] [list [dict get $times stop]]]
-    foreach fall [dict get $times falls] end $ends {
-        lappend windows [list [expr {$fall - 10e-12}] $end]
-    }
-    return $windows
 }
 
 # Segment bench. The four master segments and the slave segment run side by side,
@@ -237,10 +290,55 @@ proc segment_nodes {} {
     return $nodes
 }
 
+# Settled levels with the input high. The operating point of these decks failed
+# under every stepping method for three of eight seeds at ff_cold, and a start
+# from zero takes as long as the top code's chain to settle, so the runs start
+# from these levels and leave the rest to settle within a few picoseconds.
+proc segment_initial {} {
+    global vdd segments
+    set high {ck_buf}
+    set low {xinbuf.m xbranch_a.split xbranch_b.split xspare.m xspare_next_unit.m}
+    lappend high {*}[lmap segment $segments {format %s_in $segment}] spare_in spare_next spare_next_unit
+    foreach segment $segments {
+        lappend high ${segment}_out x$segment.d16 x$segment.sd
+        lappend low ${segment}_dummy x$segment.xin.m x$segment.d0 x$segment.fn
+        if {$segment ni {master_1 slave}} {
+            lappend low ${segment}_window
+        }
+        for {set k 0} {$k <= 15} {incr k} {
+            lappend high x$segment.u$k
+        }
+        for {set k 1} {$k <= 16} {incr k} {
+            lappend low x$segment.xu$k.m
+        }
+        for {set k 0} {$k <= 3} {incr k} {
+            lappend low x$segment.g$k
+        }
+        for {set k 0} {$k <= 7} {incr k} {
+            lappend high x$segment.t$k
+            lappend low x$segment.xs[expr {$k + 1}].m
+        }
+        if {$segment eq "slave"} {
+            lappend high xslave_outbuf.m2 strobe
+            lappend low xslave_outbuf.m1 xslave_outbuf.m3
+        } else {
+            lappend high ${segment}_next ${segment}_next_unit
+            lappend low x${segment}_next.m ${segment}_next_tap x${segment}_next_unit.m ${segment}_next_mux
+        }
+    }
+    set lines {}
+    foreach nodes [list $high $low] level [list $vdd 0] {
+        foreach node $nodes {
+            lappend lines ".ic v($node)=$level"
+        }
+    }
+    return $lines
+}
+
 # The seed goes ahead of the corner header: ngspice takes the first seed option
 # it reads, and the header carries the signoff run's own.
 proc segment_deck {name seed netlist times} {
-    global max_step env vdd settings segments options
+    global max_step env vdd settings segments
     set deck [spice::preamble "segment bench, $name"]
     set deck [linsert $deck 1 ".option seed=$seed"]
     set at [lsearch -exact $deck ".include \"$env(SIGNOFF_NETLIST)\""]
@@ -280,8 +378,8 @@ proc segment_deck {name seed netlist times} {
     }
 
     set vectors [lmap node [segment_nodes] {format v(%s) $node}]
-    lappend deck $options
-    lappend deck ".tran 1p [dict get $times stop] 0 $max_step"
+    lappend deck ".option klu" {*}[segment_initial]
+    lappend deck ".tran 1p [dict get $times stop] 0 $max_step uic"
     lappend deck ".control" "option method=trap" "run" "wrdata $name.wave [join $vectors]" ".endc" ".end"
     return $deck
 }
@@ -313,7 +411,7 @@ foreach {name raw} $settings {
 
 # netlists, the analog levels above the cells included
 set sources [list $env(SIGNOFF_NETLIST)]
-foreach block {ks_segment ks_master ks_slave ks_detector ks_divider ks_top} {
+foreach block {ks_segment ks_master ks_slave ks_divider} {
     lappend sources [file join $root analog spice $block.sp]
 }
 
@@ -325,13 +423,6 @@ proc offsets {rows} {
         lappend result [list [expr {$slave_rise - $master_rise}] [expr {$slave_fall - $master_fall}]]
     }
     return $result
-}
-
-# rows of the nominal run in the order of settings
-proc nominal_delays {times windows} {
-    global settings order
-    set rows [mismatch::delays [wave_edges nominal {ck_master ck_line ck_slave slave_out} $times] $windows]
-    return [lmap {name raw} $settings {lindex $rows [lsearch -exact $order $name]}]
 }
 
 proc report_nominal {nominal} {
@@ -350,7 +441,7 @@ proc report_nominal {nominal} {
 
 if {$part eq "nominal"} {
     set nominal_cpu [spice::run nominal [top_deck nominal $sources $times]]
-    report_nominal [nominal_delays $times $windows]
+    report_nominal [mismatch::delays [top_edges nominal $times] $windows]
     puts [format "nominal_cpu_s = %.0f" $nominal_cpu]
     puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
     exit 0
@@ -371,6 +462,7 @@ close $handle
 puts [format "mismatch: delvtrand on the %d device lines of the cells and the segment, drawn for every instance at %.0f mV over the root of its nfin, seeds %s" \
           $devices [expr {$sigma_fin * 1e3}] [join $seeds ", "]]
 
+set order [lmap item [lsort -real -decreasing -index 1 [lmap {name raw} $settings {list $name [table::estimate $table $raw rise]}]] {lindex $item 0}]
 # the input buffer and a branch driver take about 0.63 of Tmin
 set lead [expr {0.75 * [table::estimate $table {0 0 0 0} rise]}]
 set segment_times [segment_schedule $order $lead]
@@ -384,7 +476,7 @@ foreach seed $seeds {
 }
 set run_cpu [spice::run_all $runs 2]
 
-set nominal [nominal_delays $times $windows]
+set nominal [mismatch::delays [top_edges nominal $times] $windows]
 report_nominal $nominal
 set nominal_offsets [offsets $nominal]
 
