@@ -226,6 +226,15 @@ Run time of bench mismatch
 
    A lighter netlist for the seed runs was tried and not taken. The 29 code latches hold a static code with the latch open, so a seed netlist kept only each latch's output stages and drove their inputs from an ideal inverter through 2 kOhm, and the detector lost its SR latch and retiming flop, 1,803 transistors against 2,063 in ngspice's expanded netlist. A purely ideal latch, E sources on both outputs, lowered every falling offset by 0.29 to 0.38 ps, and output stages driven ideally moved the top code's falling offset by +0.25 ps, because the fine node's edge kicks the selected step select by 26 mV and the offset follows how its driver recovers. Each removed device had to keep its ``agauss`` draw in a resistor from ground to ground, since ngspice takes every draw from one stream in line order. Run without mismatch, the lighter netlist gave offsets within 0.008 ps of the top, and the 24 seeds gave ``slave_3sigma_ps`` of 4.342 ps as before. A seed took 121 s against 136 s beside each other, but the bench must also run the lighter netlist once against the top to show it neutral, and the whole bench took 2,668 s (``signoff sim`` at tt) against 2,567 s in CI run B. The saving is lost in that run and in the spread of the machine's load.
 
+Segment bench of bench mismatch
+   Bench ``mismatch`` runs at every corner, and its 24 runs of the analog top took 2,855 s at tt alone, so it now has two parts. A nominal run of the slave path against the master, without mismatch, gives the mean offset of each edge and setting. Eight seeds of a segment bench give sigma. There the four master segments and the slave segment run side by side, each from a branch driver of the input buffer and with the loads that the analog top puts on its input and output, and the five segments of a seed are five independent draws. A chain of the five, each segment with its own code as the table deck times its chains, would end only once the top code's rising edge had passed all five segments, about 1.6 ns more at ss_hot than side by side. Every run sends its longest setting first, so it ends on a short one. A seed run lasts 1.57 ns at ss_hot on about 1,660 transistors, against 4.49 ns on about 1,950 for the nominal run.
+
+   Starting both decks from their operating point was tried (``signoff sim`` at ss_hot and ff_cold, 7a1e02b). Plain Newton found none. Gmin stepping took 4.3 s a seed and 7.4 s for the nominal run at ss_hot, source stepping failed on the nominal run and on seed 107 there, and at ff_cold every method failed on seeds 104, 105 and 108, with the settled levels given as initial values too. A start from zero with the supply ramp lasts as long as the top code's chain takes to settle. The segment runs therefore start from the settled level of every chain node (``.ic`` with ``uic``). Their first falling edge at the top code then comes 4.3 ps later than from the operating point at ss_hot, because the select stacks' inner nodes start at zero. On the same draws the top code's sigma moved from 1.273 to 1.274 ps rising and from 1.544 to 1.554 ps falling (a9675eb against 7a1e02b), and every other setting gave the same sigma to the last digit. The nominal run keeps its supply ramp at code 0.
+
+   At ff_cold the nominal run collapsed its time step at 0.60 ns, where the detector's sampler regenerates on the line's first rising edge, and the retry at 1e-16 C runs the whole deck again. The nominal run now holds the analog top's blocks with the detector's wires and input stages but without its sampler. At tt its offsets came out within 0.001 ps of the earlier bench's analog top with the sampler. At ss_hot they moved by up to 0.32 ps against the start from the operating point of 7a1e02b (top code, falling, from −0.666 to −0.342 ps), where the pulses also came in another order.
+
+   ngspice takes every ``agauss`` draw from one stream in line order, so any change of the deck ahead of the segments gives every segment new draws. When the spare branch output's load became an input stage and a unit instead of a whole segment input, the worst figure at ss_hot went from 6.242 ps (top code, rising) to 5.846 ps (top code, falling), and the top code's rising sigma from 1.717 to 1.273 ps (ec3146f against 7a1e02b). That is within the spread of an estimate from 40 draws, whose standard error is about 11 % of sigma, and it is why ``make mismatch-seeds`` runs 40 seeds at ss_hot.
+
 Run time of bench flow
    The flow first took 1,131 s of CPU on one thread (``flow/logic.tcl`` at 67e35e2 as ``make flow`` runs it, under ``/usr/bin/time``), 800 s of it in detailed routing. The router's pin access took 65 s, global routing's own 69 s, and the router then needed four passes of 80 to 251 s for 4,505 nets. Its first pass left 1,116 violations, most of them end-of-line keep-out on M2 (414) at the cell pins. A later pass reroutes the regions that hold violations, and with violations all over the core the second and third passes cost nearly as much as the first. Nothing outside the two routing steps took more than 28 s, and a step with nothing to do, such as macro placement here, still takes about 8 s to load the design and both corners' Liberty.
 
