@@ -317,4 +317,36 @@ test bound-worst-last "a negative mean with the larger figure, last" -body {
     mismatch::worst [list [list top_rise [mismatch::bound 1.0 1.2]] [list top_fall [mismatch::bound -2.0 1.0]]]
 } -result {top_fall 5.0}
 
+# record of make mismatch-seeds
+
+proc record {log status} {
+    global root
+    set out [makeFile {} mismatch_seeds.csv]
+    set code [catch {exec tclsh [file join $root flow mismatch_seeds.tcl] $log $status abc1234 $out} message]
+    set handle [open $out]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return [list $code $lines]
+}
+
+test record-known "every figure of a finished run, in order, and the exit code" -body {
+    lassign [record [file join $root tests cases mismatch_extended.log] 1] code lines
+    list $code [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines end]
+} -result {0 {# 40 seeds, 200 draws, slave_3sigma_ps 4.825, 1913 s of CPU} setting,edge,nominal_ps,sigma_ps,3sigma_ps,bound_ps zero,rise,-0.100,0.500,1.677,1.777 top,fall,0.800,1.200,4.025,4.825}
+
+test record-stopped "a run that stopped is recorded as failed with its error" -body {
+    lassign [record [file join $root tests cases mismatch_extended_stopped.log] 1] code lines
+    list $code [lindex $lines 1] [string match "# spice: seed_131: time step too small*" [lindex $lines 2]]
+} -result {1 {# FAILED: no top_fall_bound_ps, slave_3sigma_ps, seeds, draws, cpu_s} 1}
+
+test record-crash "a signoff status other than pass or a missed limit fails" -body {
+    lassign [record [file join $root tests cases mismatch_extended.log] 2] code lines
+    list $code [lindex $lines 1]
+} -result {1 {# FAILED: signoff sim exited with status 2}}
+
+test record-no-log "a missing log fails" -body {
+    lassign [record [file join $root tests cases no_such.log] 0] code lines
+    list $code [string match "# FAILED: no log *no_such.log" [lindex $lines 1]]
+} -result {1 1}
+
 cleanupTests
