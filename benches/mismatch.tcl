@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# slave segment against the mean master segment: the systematic offset in the analog
-# top, the random part on segments side by side over fixed seeds
+# slave segment against the mean master segment: the mean offset from the slave path
+# and the master without mismatch, sigma from segments side by side over fixed seeds
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
@@ -244,8 +244,8 @@ proc wave_edges {name nodes times} {
 # the code from ideal sources of both polarities; no detector, divider or logic.
 set segments {master_1 master_2 master_3 master_4 slave}
 
-# Times of the segment runs. The run starts from its operating point with the
-# input high, and the longest setting goes first, so the run ends on a short one.
+# Times of the segment runs. The run starts from settled levels with the input
+# high, and the longest setting goes first, so the run ends on a short one.
 # A code changes once the rising edge has left every segment and the nodes that the
 # next code selects have switched, and every low pulse follows at least as much
 # high time. lead bounds the source's edge to a segment's input.
