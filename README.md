@@ -119,7 +119,7 @@ Offsets are slave less mean master segment, in ps, from `signoff sim` of a9675eb
 | Top code (C 15 tap 7, 16 loads, half), rising | −0.330, 2.974, 3.304 | −0.473, 4.272, 4.745 | −0.185, 2.106, 2.291 |
 | Top code, falling | −0.407, 3.742, **4.149** | −0.342, 5.212, **5.554** | −0.580, 2.663, **3.243** |
 
-The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.149 ps at tt, 5.554 ps at ss_hot and 3.243 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma, and at ss_hot another order of draws gave 6.242 ps (doc/design_notes.rst, Segment bench of bench mismatch). `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws) outside CI and records its figures in doc/mismatch_seeds.csv. Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets at tt were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
+The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.149 ps at tt, 5.554 ps at ss_hot and 3.243 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 7037079 gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.743 ps (top code, rising), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets at tt were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
 
 ### Strobe integrity (bench `glitch`, schematic)
 
@@ -197,7 +197,7 @@ Three changes took CPU out between runs C and E. The table and carry decks of be
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one late first edge through a newly selected coarse input at each corner; the whole CI and benches `line`, `loop`, `model` and `glitch` take more CPU than the plan gives them; the crossings find an edge skew over 4 ps when slow and cold and two hand decks that stop; the analog top has no standby input; and no layout is drawn on this kit, so the layout fault has nothing to act on.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one late first edge through a newly selected coarse input at each corner; bench `mismatch` over 40 seeds puts the slave's mismatch at 6.74 ps at ss_hot, over 6 ps, where the 8 seeds of CI give 5.55 ps; the whole CI and benches `line`, `loop`, `model` and `glitch` take more CPU than the plan gives them; the crossings find an edge skew over 4 ps when slow and cold and two hand decks that stop; the analog top has no standby input; and no layout is drawn on this kit, so the layout fault has nothing to act on.
 
 ## Tools
 
@@ -213,7 +213,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults, `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults, `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
