@@ -364,3 +364,10 @@ Slave against the master across codes
    The output loads and the window gate move the offset by 0.05 ps at most, and the fine bits not at all. The coarse and step nets carry it. As an edge passes a select stack or a tri-state entry, the stack's inner nodes pull on the select gates through their gate capacitance, and a net that an nfin-4 inverter drives through 30 to 180 fins holds that disturbance for tens of picoseconds. Which nets an edge disturbs, and which way, depends on the code, so the offset moves with it. In the master the true bits come from the bench's ideal sources and each complement from one ``ks_inv`` shared by the four segments, whose net carries the disturbances of all four, so the segments grow longer along the line. With every coarse and step net ideal the offset is −0.10 to −0.38 ps at every setting, the part due to segment 1's sharper input edge.
 
    The inverter pairs of the previous entry, which were then needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run. The table above was made with the first code latch and the pairs; the offsets with the latch that drives its select lines itself are those of bench ``mismatch`` in the README.
+
+Slave mismatch at ss_hot
+   Over 40 seeds (``make mismatch-seeds`` at 7037079, 200 draws, schematic) one segment's sigma at ss_hot and the top code is 1.869 ps rising and 1.756 ps falling, so the slave less the mean master segment reaches 6.743 ps with its nominal offset (rising edge), against 6 ps. The eight seeds of CI (101 to 108) give 1.274 and 1.554 ps and a figure of 5.554 ps, the lowest of the five blocks of eight seeds in that run (1.274 to 2.566 ps rising).
+
+   A wider first stage in the unit and in both step cells (nfin 6 in place of 4 on both devices) was estimated and not taken. The cells were changed in a copy of the cell netlist under build/, and a copy of bench ``mismatch`` (5a4cc54) ran with the settings code 0, C 1, C 15 and the top code, with the corner headers of ss_hot and ff_cold and outside ``signoff sim``. ngspice draws the same normal numbers for the same seed and instance order and scales each by its device's sigma, so the 40 seeds compare pair by pair with the run above. At ss_hot and the top code sigma fell to 1.546 ps rising (0.827 of before) and 1.361 ps falling (0.775), while the nominal offset went from −0.473 to −0.832 ps, so the figure becomes 6.018 ps rising and 5.063 ps falling, still over 6 ps on the rising edge.
+
+   In the nominal runs (master segment, rising edge) Tmin rose from 55.96 to 57.00 ps at ss_hot and the mean unit (C 15 less code 0, over 15) fell from 16.96 to 15.37 ps, which leaves the headroom about 0.5 ps larger. At ff_cold Tmin + 15 units fell from 176.2 to 162.9 ps (161.2 ps falling), against 157 ps. The step breaks the edge balance at ss_hot, because the first stage no longer matches the unit's equal fanout. C 15 gives 287.5 ps rising against 279.5 ps falling and the top code 377.8 against 369.8 ps, where the cells as drawn give −1.4 and −4.4 ps. A resize for mismatch therefore needs the unit's second stage or its p/n ratio set again as well, and the line bench's edge skew was not run with it.
