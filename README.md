@@ -119,7 +119,7 @@ Offsets are slave less mean master segment, in ps, from `signoff sim` of a9675eb
 | Top code (C 15 tap 7, 16 loads, half), rising | −0.330, 2.974, 3.304 | −0.473, 4.272, 4.745 | −0.185, 2.106, 2.291 |
 | Top code, falling | −0.407, 3.742, **4.149** | −0.342, 5.212, **5.554** | −0.580, 2.663, **3.243** |
 
-The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.149 ps at tt, 5.554 ps at ss_hot and 3.243 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 7037079 gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.743 ps (top code, rising), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets at tt were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
+The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.149 ps at tt, 5.554 ps at ss_hot and 3.243 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 7037079 gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.743 ps (top code, rising), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. First stages of nfin 6 in units and steps, estimated on the same 40 seeds and not taken, give 6.018 ps and an edge skew of 8 ps at ss_hot (doc/design_notes.rst, Slave mismatch at ss_hot). Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets at tt were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
 
 ### Strobe integrity (bench `glitch`, schematic)
 
