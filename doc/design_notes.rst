@@ -226,6 +226,15 @@ Run time of bench mismatch
 
    A lighter netlist for the seed runs was tried and not taken. The 29 code latches hold a static code with the latch open, so a seed netlist kept only each latch's output stages and drove their inputs from an ideal inverter through 2 kOhm, and the detector lost its SR latch and retiming flop, 1,803 transistors against 2,063 in ngspice's expanded netlist. A purely ideal latch, E sources on both outputs, lowered every falling offset by 0.29 to 0.38 ps, and output stages driven ideally moved the top code's falling offset by +0.25 ps, because the fine node's edge kicks the selected step select by 26 mV and the offset follows how its driver recovers. Each removed device had to keep its ``agauss`` draw in a resistor from ground to ground, since ngspice takes every draw from one stream in line order. Run without mismatch, the lighter netlist gave offsets within 0.008 ps of the top, and the 24 seeds gave ``slave_3sigma_ps`` of 4.342 ps as before. A seed took 121 s against 136 s beside each other, but the bench must also run the lighter netlist once against the top to show it neutral, and the whole bench took 2,668 s (``signoff sim`` at tt) against 2,567 s in CI run B. The saving is lost in that run and in the spread of the machine's load.
 
+Segment bench of bench mismatch
+   Bench ``mismatch`` runs at every corner, and its 24 runs of the analog top took 2,855 s at tt alone, so it now has two parts. A nominal run of the slave path against the master, without mismatch, gives the mean offset of each edge and setting. Eight seeds of a segment bench give sigma. There the four master segments and the slave segment run side by side, each from a branch driver of the input buffer and with the loads that the analog top puts on its input and output, and the five segments of a seed are five independent draws. A chain of the five, each segment with its own code as the table deck times its chains, would end only once the top code's rising edge had passed all five segments, about 1.6 ns more at ss_hot than side by side. Every run sends its longest setting first, so it ends on a short one. A seed run lasts 1.57 ns at ss_hot on about 1,660 transistors, against 4.49 ns on about 1,950 for the nominal run.
+
+   Starting both decks from their operating point was tried (``signoff sim`` at ss_hot and ff_cold, 7a1e02b). Plain Newton found none. Gmin stepping took 4.3 s a seed and 7.4 s for the nominal run at ss_hot, source stepping failed on the nominal run and on seed 107 there, and at ff_cold every method failed on seeds 104, 105 and 108, with the settled levels given as initial values too. A start from zero with the supply ramp lasts as long as the top code's chain takes to settle. The segment runs therefore start from the settled level of every chain node (``.ic`` with ``uic``). Their first falling edge at the top code then comes 4.3 ps later than from the operating point at ss_hot, because the select stacks' inner nodes start at zero. On the same draws the top code's sigma moved from 1.273 to 1.274 ps rising and from 1.544 to 1.554 ps falling (a9675eb against 7a1e02b), and every other setting gave the same sigma to the last digit. The nominal run keeps its supply ramp at code 0.
+
+   At ff_cold the nominal run collapsed its time step at 0.60 ns, where the detector's sampler regenerates on the line's first rising edge, and the retry at 1e-16 C runs the whole deck again. The nominal run now holds the analog top's blocks with the detector's wires and input stages but without its sampler. At tt its offsets came out within 0.001 ps of the earlier bench's analog top with the sampler. At ss_hot they moved by up to 0.32 ps against the start from the operating point of 7a1e02b (top code, falling, from −0.666 to −0.342 ps), where the pulses also came in another order.
+
+   ngspice takes every ``agauss`` draw from one stream in line order, so any change of the deck ahead of the segments gives every segment new draws. When the spare branch output's load became an input stage and a unit instead of a whole segment input, the worst figure at ss_hot went from 6.242 ps (top code, rising) to 5.846 ps (top code, falling), and the top code's rising sigma from 1.717 to 1.273 ps (ec3146f against 7a1e02b). That is within the spread of an estimate from 40 draws, whose standard error is about 11 % of sigma, and it is why ``make mismatch-seeds`` runs 40 seeds at ss_hot.
+
 Run time of bench flow
    The flow first took 1,131 s of CPU on one thread (``flow/logic.tcl`` at 67e35e2 as ``make flow`` runs it, under ``/usr/bin/time``), 800 s of it in detailed routing. The router's pin access took 65 s, global routing's own 69 s, and the router then needed four passes of 80 to 251 s for 4,505 nets. Its first pass left 1,116 violations, most of them end-of-line keep-out on M2 (414) at the cell pins. A later pass reroutes the regions that hold violations, and with violations all over the core the second and third passes cost nearly as much as the first. Nothing outside the two routing steps took more than 28 s, and a step with nothing to do, such as macro placement here, still takes about 8 s to load the design and both corners' Liberty.
 
@@ -358,3 +367,10 @@ Slave against the master across codes
    The output loads and the window gate move the offset by 0.05 ps at most, and the fine bits not at all. The coarse and step nets carry it. As an edge passes a select stack or a tri-state entry, the stack's inner nodes pull on the select gates through their gate capacitance, and a net that an nfin-4 inverter drives through 30 to 180 fins holds that disturbance for tens of picoseconds. Which nets an edge disturbs, and which way, depends on the code, so the offset moves with it. In the master the true bits come from the bench's ideal sources and each complement from one ``ks_inv`` shared by the four segments, whose net carries the disturbances of all four, so the segments grow longer along the line. With every coarse and step net ideal the offset is −0.10 to −0.38 ps at every setting, the part due to segment 1's sharper input edge.
 
    The inverter pairs of the previous entry, which were then needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run. The table above was made with the first code latch and the pairs; the offsets with the latch that drives its select lines itself are those of bench ``mismatch`` in the README.
+
+Slave mismatch at ss_hot
+   Over 40 seeds (``make mismatch-seeds`` at 7037079, 200 draws, schematic) one segment's sigma at ss_hot and the top code is 1.869 ps rising and 1.756 ps falling, so the slave less the mean master segment reaches 6.743 ps with its nominal offset (rising edge), against 6 ps. The eight seeds of CI (101 to 108) give 1.274 and 1.554 ps and a figure of 5.554 ps, the lowest of the five blocks of eight seeds in that run (1.274 to 2.566 ps rising).
+
+   A wider first stage in the unit and in both step cells (nfin 6 in place of 4 on both devices) was estimated and not taken. The cells were changed in a copy of the cell netlist under build/, and a copy of bench ``mismatch`` (5a4cc54) ran with the settings code 0, C 1, C 15 and the top code, with the corner headers of ss_hot and ff_cold and outside ``signoff sim``. ngspice draws the same normal numbers for the same seed and instance order and scales each by its device's sigma, so the 40 seeds compare pair by pair with the run above. At ss_hot and the top code sigma fell to 1.546 ps rising (0.827 of before) and 1.361 ps falling (0.775), while the nominal offset went from −0.473 to −0.832 ps, so the figure becomes 6.018 ps rising and 5.063 ps falling, still over 6 ps on the rising edge.
+
+   In the nominal runs (master segment, rising edge) Tmin rose from 55.96 to 57.00 ps at ss_hot and the mean unit (C 15 less code 0, over 15) fell from 16.96 to 15.37 ps, which leaves the headroom about 0.5 ps larger. At ff_cold Tmin + 15 units fell from 176.2 to 162.9 ps (161.2 ps falling), against 157 ps. The step breaks the edge balance at ss_hot, because the first stage no longer matches the unit's equal fanout. C 15 gives 287.5 ps rising against 279.5 ps falling and the top code 377.8 against 369.8 ps, where the cells as drawn give −1.4 and −4.4 ps. A resize for mismatch therefore needs the unit's second stage or its p/n ratio set again as well, and the line bench's edge skew was not run with it.
