@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -12,12 +13,26 @@ class Sensitivity:
         order = np.argsort(delays)
         self.delays = np.asarray(delays, float)[order]
         self.slopes = np.asarray(slopes, float)[order]
+        self.delay_list = self.delays.tolist()
+        self.slope_list = self.slopes.tolist()
         self.corner = corner
         self.source = source
 
+    # ps per mV, linear in the segment's delay between the codes measured and held
+    # beyond them. The sum is np.interp's own, term for term, so a run gives the same
+    # figures; np.interp on one value costs about four times as much.
     def slope(self, delay):
-        # ps per mV, linear in the segment's delay between the codes measured
-        return float(np.interp(delay, self.delays, self.slopes))
+        delays, slopes = self.delay_list, self.slope_list
+        if delay != delay:
+            return delay
+        if delay >= delays[-1]:
+            return slopes[-1]
+        if delay < delays[0]:
+            return slopes[0]
+        j = bisect.bisect_right(delays, delay) - 1
+        if delays[j] == delay:
+            return slopes[j]
+        return (slopes[j + 1] - slopes[j]) / (delays[j + 1] - delays[j]) * (delay - delays[j]) + slopes[j]
 
 
 class Ripple:

@@ -1,3 +1,4 @@
+import copy
 import importlib
 import math
 import time
@@ -138,20 +139,28 @@ def lock_case(table, controller_class, rate_hz, offset_ps, phase, noise_ps, ripp
     return failed(result, LOCK_LIMIT_EDGES * CYCLES_PER_DECISION)
 
 
-def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_ps, ripple, seed):
+# Lock, hold and refinement before standby take most of a relock case and do not
+# depend on the drift's sign, so both signs start from copies of one such run.
+def relock_prefix(table, controller_class, rate_hz, offset_ps, noise_ps, ripple, seed):
     case = Case(table, rate_hz, controller_class, offset_ps, noise_ps, ripple, seed)
     first = case.lock()
-    if not (first["locked"] and first["right"] and case.held(HOLD_WINDOWS) and case.settle()):
+    ready = first["locked"] and first["right"] and case.held(HOLD_WINDOWS) and case.settle()
+    return case, first, ready
+
+
+def relock_drift(case, first, ready, drift_sign):
+    if not ready:
         return dict(first, relock_cycles=LOCK_LIMIT_EDGES * CYCLES_PER_DECISION, failed=True,
                     drift=drift_sign, why="no lock before standby")
 
+    table = case.plant.table
     for _ in range(STANDBY_EDGES):
         case.loop.edge(standby=1)
     case.plant.drift_ps = drift_sign * DRIFT_FINE_STEPS * fine_step(table)
     start = case.loop.edges
     found = case.loop.run_until(lambda c: c.locked, LOCK_LIMIT_EDGES)
     cycles = (case.loop.edges - start) * CYCLES_PER_DECISION
-    result = {"rate_hz": rate_hz, "offset_ps": offset_ps, "drift": drift_sign, "locked": found,
+    result = {"rate_hz": case.rate_hz, "offset_ps": case.plant.offset_ps, "drift": drift_sign, "locked": found,
               "relock_cycles": cycles, "line_error_ps": case.line_error()}
     result["right"] = found and abs(result["line_error_ps"]) < case.period / 4
     if found:
@@ -159,6 +168,19 @@ def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_p
     if not (result["right"] and result.get("held", False)):
         return dict(result, relock_cycles=LOCK_LIMIT_EDGES * CYCLES_PER_DECISION, failed=True)
     return dict(result, failed=False)
+
+
+# a copy of a case shares the table and the ripple, which no run changes
+def fork(case):
+    shared = {id(case.plant.table): case.plant.table}
+    if case.plant.ripple is not None:
+        shared[id(case.plant.ripple)] = case.plant.ripple
+    return copy.deepcopy(case, shared)
+
+
+def relock_case(table, controller_class, rate_hz, offset_ps, drift_sign, noise_ps, ripple, seed):
+    return relock_drift(*relock_prefix(table, controller_class, rate_hz, offset_ps, noise_ps, ripple, seed),
+                        drift_sign)
 
 
 def lock_sweep(rate_tables, controller_class, noise_ps, sensitivity=None, seeds=(1,), rates=RATES_HZ,
@@ -183,11 +205,15 @@ def relock_sweep(rate_tables, controller_class, noise_ps, sensitivity=None, seed
     for rate in rates:
         table = rate_tables.at(rate)
         for offset in OFFSETS_PS:
+            prefixes = {}
             for drift in (-1, 1):
-                for ripple in ripples:
+                for index, ripple in enumerate(ripples):
                     for seed in seeds:
-                        results.append(relock_case(table, controller_class, rate, offset, drift,
-                                                   noise_ps, ripple, seed))
+                        if (index, seed) not in prefixes:
+                            prefixes[index, seed] = relock_prefix(table, controller_class, rate, offset,
+                                                                  noise_ps, ripple, seed)
+                        case, first, ready = prefixes[index, seed]
+                        results.append(relock_drift(fork(case), first, ready, drift))
     return results
 
 

@@ -2,6 +2,7 @@ import math
 import unittest
 
 import context
+import numpy as np
 from ks_model import tables
 from ks_model.plant import Loop, Plant, Ripple, Sensitivity
 
@@ -51,6 +52,19 @@ class Supply(unittest.TestCase):
         self.assertAlmostEqual(ripple.supply_mv(5000.0), -10.0)
         plant = Plant(table(), 312.5, ripple=ripple)
         self.assertAlmostEqual(plant.line((0, 0, 0, 0), 0), 4 * (50.0 - 0.5))
+
+    def test_slope_as_numpy_interpolates(self):
+        delays = [147.52, 33.55, 109.53, 71.51]
+        slopes = [-0.2061, -0.0215, -0.1435, -0.0827]
+        sensitivity = Sensitivity(delays, slopes)
+        self.assertEqual(sensitivity.slope(52.53), (-0.0215 - 0.0827) / 2)
+        self.assertEqual(sensitivity.slope(20.0), -0.0215)
+        self.assertEqual(sensitivity.slope(300.0), -0.2061)
+        self.assertEqual(sensitivity.slope(109.53), -0.1435)
+        for delay in [10.0, 33.55, 33.550000001, 50.0, 71.51, 90.0, 128.0, 147.52, 147.6, 400.0]:
+            self.assertEqual(sensitivity.slope(delay),
+                             float(np.interp(delay, sorted(delays), [slopes[delays.index(d)] for d in sorted(delays)])))
+        self.assertTrue(math.isnan(sensitivity.slope(float("nan"))))
 
 
 # sets the code to the number of edges seen and keeps every sample it is given

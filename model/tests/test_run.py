@@ -58,6 +58,16 @@ class Lock(unittest.TestCase):
             self.assertFalse(result["failed"])
             self.assertLess(result["relock_cycles"], 160)
 
+    def test_relock_sweep_shares_the_run_before_standby(self):
+        table = tables.synth(49.0, 12.0, 8.0, 0.5, 0.25)
+        swept = run.relock_sweep(run.RateTables(table), standin.Controller, 0.3, seeds=(1, 2), rates=(2.8e9,))
+        alone = [run.relock_case(table, standin.Controller, 2.8e9, offset, drift, 0.3, None, seed)
+                 for offset in run.OFFSETS_PS for drift in (-1, 1) for seed in (1, 2)]
+        self.assertEqual(len(swept), 8)
+        self.assertEqual(swept, alone)
+        self.assertEqual([result["drift"] for result in swept[:4]], [-1, -1, 1, 1])
+        self.assertEqual([result["relock_cycles"] for result in swept], [116, 148, 116, 148, 116, 148, 116, 116])
+
     def test_step_run_on_partial_table(self):
         # the preset lies at C 4, as at ff_cold
         whole = tables.synth(36.0, 10.0, 8.0, 0.5, 0.25)
