@@ -66,7 +66,8 @@ proc noise::sensitivity {corner vdd out} {
         lappend deck {*}[spice::stage_load load_$copy vdd_$copy]
         lappend probes v(buf_$copy) v(out_$copy)
     }
-    set stop [expr {$clock_start + ([llength $supply_codes] + 1.6) * $supply_period}]
+    # the last code's rising edge is the last one measured
+    set stop [expr {$clock_start + ([llength $supply_codes] + 0.7) * $supply_period}]
     # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
     lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $max_step uic"
@@ -191,7 +192,7 @@ proc noise::estimate {corner vdd code out} {
     foreach row $rows {
         lappend probes "v([lindex [split $row ,] 0])"
     }
-    set stop [expr {$clock_start + ($probe_cycles + 0.9) * $period}]
+    set stop [expr {$clock_start + $probe_cycles * $period}]
     set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {"" _ref}]]}]
 
     # kicks after the probe's cycles, one a cycle in each kicked copy
@@ -202,7 +203,7 @@ proc noise::estimate {corner vdd code out} {
     set handle [open kicks.csv]
     set last [lindex [split [lindex [split [string trim [read $handle]] \n] end] ,] 0]
     close $handle
-    set stop [expr {$clock_start + ($last + 1.9) * $period}]
+    set stop [expr {$clock_start + ($last + 1) * $period}]
     set suffixes {""}
     set probes {v(src) v(strobe)}
     for {set copy 1} {$copy < $kicked_copies} {incr copy} {
