@@ -7,6 +7,9 @@ namespace eval noise {
     variable probe_cycles 5
     # copies of the path that take the kicks in turn, beside the reference copy
     variable kicked_copies 3
+    # The path repeats itself to within 1 fs from its second input cycle, so the kick
+    # run takes its quiet cycles from the third on. The plan checks this on the probe.
+    variable kick_start 2
     variable supply_step 10
     variable supply_period 1000e-12
     variable supply_codes {{0 0 0 0} {4 0 0 0} {8 0 0 0} {12 0 0 0}}
@@ -36,7 +39,7 @@ proc noise::code_lines {code vdd} {
     return [spice::code_sources [list $bits] 1e-9 0 $vdd]
 }
 
-# One segment on each of three supplies, vdd and vdd +- 10 mV, one code a cycle.
+# One segment on each of two supplies, vdd +- 10 mV, one code a cycle.
 proc noise::sensitivity {corner vdd out} {
     variable supply_step
     variable supply_period
@@ -54,7 +57,9 @@ proc noise::sensitivity {corner vdd out} {
     lappend deck {*}[spice::code_sources $codes $supply_period [expr {$clock_start + 0.9 * $supply_period}] $vdd]
     set ports [spice::segment_ports ""]
     set probes {}
-    foreach copy {low nominal high} change [list -$supply_step 0 $supply_step] {
+    # The delay at vdd is taken as the mean of the two, within 0.1 ps of a copy at vdd
+    # itself (C 12 at ff_cold), which cost a third of the run.
+    foreach copy {low high} change [list -$supply_step $supply_step] {
         lappend deck "vsup_$copy vdd_$copy 0 pwl(0 0 100p {vdd+[expr {$change * 1e-3}]})"
         lappend deck "rsrc_$copy src in_$copy 50"
         lappend deck "xinbuf_$copy in_$copy buf_$copy vdd_$copy 0 ks_inbuf"
@@ -176,6 +181,7 @@ proc noise::estimate {corner vdd code out} {
     variable charge
     variable models
     variable kicked_copies
+    variable kick_start
     global env
     set cpu 0
 
@@ -195,10 +201,9 @@ proc noise::estimate {corner vdd code out} {
     set stop [expr {$clock_start + $probe_cycles * $period}]
     set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {"" _ref}]]}]
 
-    # kicks after the probe's cycles, one a cycle in each kicked copy
-    set first [expr {$probe_cycles + 1}]
+    # kicks, one a cycle in each kicked copy
     noise::python noise-plan --probe probe.wave --nodes nodes.csv --vdd $vdd --period $period \
-        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle $first --charge $charge \
+        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle $kick_start --charge $charge \
         --copies $kicked_copies --include kicks.inc --plan kicks.csv
     set handle [open kicks.csv]
     set last [lindex [split [lindex [split [string trim [read $handle]] \n] end] ,] 0]

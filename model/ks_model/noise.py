@@ -243,6 +243,21 @@ def edge_times(time, values, vdd, after, before, rising=None):
 KICK_OFFSETS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
 KICK_WIDTH = 1e-12
 REFERENCE_CYCLES = 2
+SETTLED_S = 1e-15
+
+
+# The kick run starts before the probe's cycle, so every node must cross half supply
+# in each earlier cycle as it does there, or the kicks miss their offsets.
+def check_settled(probe_time, probe_columns, names, vdd, period, edge, earlier):
+    for name, values in zip(names, probe_columns):
+        found = edge_times(probe_time, values, vdd, edge, edge + 0.75 * period)
+        if found is None:
+            raise NoiseError(f"node {name} does not switch after the input edge at {edge * 1e9:.3f} ns")
+        for start in earlier:
+            early = edge_times(probe_time, values, vdd, start, start + 0.75 * period)
+            if early is None or abs((early[0] - start) - (found[0] - edge)) > SETTLED_S:
+                raise NoiseError(f"node {name} is not settled after the input edge at {start * 1e9:.3f} ns, "
+                                 "where the kick run takes its cycles")
 
 
 # node of a copy of the path: copy 0 is the path itself, copy k the one whose

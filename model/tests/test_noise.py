@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import tempfile
@@ -6,7 +8,7 @@ import unittest
 import numpy as np
 
 import context
-from ks_model import noise
+from ks_model import __main__, noise
 
 
 def write_text(folder, text):
@@ -291,6 +293,26 @@ class Kicks(unittest.TestCase):
         self.assertIn(" 0 xseg.n0 pwl(", lines[0])
         self.assertIn("8.000000e-05", lines[0])
 
+    def test_settled_before_the_probe_cycle(self):
+        period = 312.5e-12
+        time = np.arange(0, 5 * period, 0.25e-12)
+        starts = [k * period + 50e-12 for k in range(5)]
+
+        def node(late_s):
+            crossing = np.array([start + 30e-12 + (late_s if k == 2 else 0.0) for k, start in enumerate(starts)])
+            phase = time[:, None] - crossing[None, :]
+            return (0.7 * np.clip(phase / 10e-12 + 0.5, 0, 1) * (phase < period / 2)).sum(axis=1)
+
+        noise.check_settled(time, [node(0.0)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+        noise.check_settled(time, [node(0.5e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+        with self.assertRaisesRegex(noise.NoiseError, "xseg.n0 is not settled after the input edge at 0.675 ns"):
+            noise.check_settled(time, [node(2e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+        with self.assertRaisesRegex(noise.NoiseError, "not settled"):
+            noise.check_settled(time, [node(-2e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+        noise.check_settled(time, [node(2e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[3:4])
+        with self.assertRaisesRegex(noise.NoiseError, "does not switch"):
+            noise.check_settled(time, [np.zeros_like(time)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+
     def test_node_that_never_switches(self):
         time = np.arange(0, 400e-12, 0.5e-12)
         with self.assertRaisesRegex(noise.NoiseError, "does not switch"):
@@ -322,6 +344,39 @@ class Delays(unittest.TestCase):
         outputs[(time > 1200e-12) & (time < 1210e-12)] = 0.0
         with self.assertRaisesRegex(noise.NoiseError, "2 output edges"):
             noise.cycle_delays(time, inputs, outputs, 0.7, 50e-12, 3, 1000e-12)
+
+
+class SupplyRun(unittest.TestCase):
+    def run_command(self, low_delays, high_delays):
+        square = Delays().square
+        period = 1000e-12
+        time = np.arange(0, 3000e-12, 1e-12)
+        inputs = square(time, [100e-12] * 3, period)
+        columns = [inputs, square(time, [100e-12 + d for d in low_delays], period),
+                   inputs, square(time, [100e-12 + d for d in high_delays], period)]
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "supply.wave")
+            np.savetxt(wave, np.column_stack([part for column in columns for part in (time, column)]))
+            out = os.path.join(folder, "sensitivity.csv")
+            arguments = __main__.parser().parse_args(
+                ["sensitivity", "--wave", wave, "--codes", "0,0,0,0", "4,0,0,0", "--vdd", "0.7",
+                 "--period", str(period), "--after", "50e-12", "--step", "10", "--corner", "tt", "--out", out])
+            with contextlib.redirect_stdout(io.StringIO()):
+                arguments.handler(arguments)
+            with open(out) as handle:
+                text = handle.read()
+            return noise.read_sensitivity(out), text
+
+    def test_two_supplies_and_their_mean(self):
+        sensitivity, text = self.run_command([0, 60e-12, 110e-12], [0, 58e-12, 104e-12])
+        self.assertIn("0,0,0,0,60.000,59.000,58.000,10", text)
+        self.assertIn("4,0,0,0,110.000,107.000,104.000,10", text)
+        np.testing.assert_allclose(sensitivity.delays, [59.0, 107.0], atol=1e-9)
+        np.testing.assert_allclose(sensitivity.slopes, [-0.1, -0.3], atol=1e-9)
+
+    def test_delay_that_rises_with_the_supply_fails(self):
+        with self.assertRaises(noise.NoiseError):
+            self.run_command([0, 58e-12, 110e-12], [0, 60e-12, 104e-12])
 
 
 class Combine(unittest.TestCase):
