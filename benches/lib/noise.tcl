@@ -39,7 +39,7 @@ proc noise::code_lines {code vdd} {
     return [spice::code_sources [list $bits] 1e-9 0 $vdd]
 }
 
-# One segment on each of two supplies, vdd +- 10 mV, one code a cycle.
+# One segment on each of three supplies, vdd and vdd +- 10 mV, one code a cycle.
 proc noise::sensitivity {corner vdd out} {
     variable supply_step
     variable supply_period
@@ -57,9 +57,7 @@ proc noise::sensitivity {corner vdd out} {
     lappend deck {*}[spice::code_sources $codes $supply_period [expr {$clock_start + 0.9 * $supply_period}] $vdd]
     set ports [spice::segment_ports ""]
     set probes {}
-    # The delay at vdd is taken as the mean of the two, within 0.1 ps of a copy at vdd
-    # itself (C 12 at ff_cold), which cost a third of the run.
-    foreach copy {low high} change [list -$supply_step $supply_step] {
+    foreach copy {low nominal high} change [list -$supply_step 0 $supply_step] {
         lappend deck "vsup_$copy vdd_$copy 0 pwl(0 0 100p {vdd+[expr {$change * 1e-3}]})"
         lappend deck "rsrc_$copy src in_$copy 50"
         lappend deck "xinbuf_$copy in_$copy buf_$copy vdd_$copy 0 ks_inbuf"

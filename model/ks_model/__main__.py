@@ -99,16 +99,16 @@ def noise_combine_command(arguments):
 
 def sensitivity_command(arguments):
     codes = [tuple(int(value) for value in code.split(",")) for code in arguments.codes]
-    time, columns = noise.read_wrdata(arguments.wave, 4)
+    time, columns = noise.read_wrdata(arguments.wave, 6)
     delays = [noise.cycle_delays(time, columns[2 * copy], columns[2 * copy + 1], arguments.vdd,
-                                 arguments.after, len(codes), arguments.period) for copy in range(2)]
+                                 arguments.after, len(codes), arguments.period) for copy in range(3)]
     with open(arguments.out, "w") as handle:
         handle.write(f"# kiel-strobe supply sensitivity, corner {arguments.corner}, one segment at "
-                     f"vdd -{arguments.step} mV and +{arguments.step} mV, nominal_ps their mean (schematic)\n")
+                     f"vdd -{arguments.step} mV, vdd and +{arguments.step} mV (schematic)\n")
         handle.write(",".join(noise.SENSITIVITY_HEADER) + "\n")
-        for code, low, high in zip(codes, *delays):
+        for code, low, nominal, high in zip(codes, *delays):
             handle.write(",".join(str(value) for value in code) +
-                         f",{low:.3f},{(low + high) / 2:.3f},{high:.3f},{arguments.step}\n")
+                         f",{low:.3f},{nominal:.3f},{high:.3f},{arguments.step}\n")
     sensitivity = noise.read_sensitivity(arguments.out)
     for delay, slope in zip(sensitivity.delays, sensitivity.slopes):
         print(f"noise: segment {delay:.2f} ps moves {slope * 1000:.1f} fs a mV")

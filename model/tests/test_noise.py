@@ -347,13 +347,14 @@ class Delays(unittest.TestCase):
 
 
 class SupplyRun(unittest.TestCase):
-    def run_command(self, low_delays, high_delays):
+    def run_command(self, *copies):
         square = Delays().square
         period = 1000e-12
         time = np.arange(0, 3000e-12, 1e-12)
         inputs = square(time, [100e-12] * 3, period)
-        columns = [inputs, square(time, [100e-12 + d for d in low_delays], period),
-                   inputs, square(time, [100e-12 + d for d in high_delays], period)]
+        columns = []
+        for delays in copies:
+            columns += [inputs, square(time, [100e-12 + delay for delay in delays], period)]
         with tempfile.TemporaryDirectory() as folder:
             wave = os.path.join(folder, "supply.wave")
             np.savetxt(wave, np.column_stack([part for column in columns for part in (time, column)]))
@@ -367,16 +368,20 @@ class SupplyRun(unittest.TestCase):
                 text = handle.read()
             return noise.read_sensitivity(out), text
 
-    def test_two_supplies_and_their_mean(self):
-        sensitivity, text = self.run_command([0, 60e-12, 110e-12], [0, 58e-12, 104e-12])
-        self.assertIn("0,0,0,0,60.000,59.000,58.000,10", text)
-        self.assertIn("4,0,0,0,110.000,107.000,104.000,10", text)
-        np.testing.assert_allclose(sensitivity.delays, [59.0, 107.0], atol=1e-9)
+    def test_three_supplies(self):
+        sensitivity, text = self.run_command([0, 60e-12, 110e-12], [0, 59.1e-12, 106e-12], [0, 58e-12, 104e-12])
+        self.assertIn("0,0,0,0,60.000,59.100,58.000,10", text)
+        self.assertIn("4,0,0,0,110.000,106.000,104.000,10", text)
+        np.testing.assert_allclose(sensitivity.delays, [59.1, 106.0], atol=1e-9)
         np.testing.assert_allclose(sensitivity.slopes, [-0.1, -0.3], atol=1e-9)
 
     def test_delay_that_rises_with_the_supply_fails(self):
         with self.assertRaises(noise.NoiseError):
-            self.run_command([0, 58e-12, 110e-12], [0, 60e-12, 104e-12])
+            self.run_command([0, 58e-12, 110e-12], [0, 59e-12, 107e-12], [0, 60e-12, 104e-12])
+
+    def test_missing_copy_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "12 columns expected, found 8"):
+            self.run_command([0, 60e-12, 110e-12], [0, 58e-12, 104e-12])
 
 
 class Combine(unittest.TestCase):
