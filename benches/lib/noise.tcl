@@ -197,7 +197,8 @@ proc noise::estimate {corner vdd code out} {
         lappend probes "v([lindex [split $row ,] 0])"
     }
     set stop [expr {$clock_start + $probe_cycles * $period}]
-    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {"" _ref}]]}]
+    # one copy gives the kick run's plan to the last digit, as a second did
+    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {""}]]}]
 
     # kicks, one a cycle in each kicked copy
     noise::python noise-plan --probe probe.wave --nodes nodes.csv --vdd $vdd --period $period \

@@ -43,8 +43,10 @@ def noise_plan_command(arguments):
                                f"fewer than {arguments.probe_cycle + 1}")
     first = source_edges[0]
     edge = source_edges[arguments.probe_cycle]
-    noise.check_settled(time, columns[2:], names, arguments.vdd, arguments.period, edge,
-                        source_edges[arguments.first_cycle:arguments.probe_cycle])
+    settled = noise.check_settled(time, columns[2:], names, arguments.vdd, arguments.period, edge,
+                                  source_edges[arguments.first_cycle:arguments.probe_cycle])
+    print(f"noise: from input cycle {arguments.first_cycle} every node crosses half supply within "
+          f"{settled * 1e15:.4f} fs of its crossing in cycle {arguments.probe_cycle}")
     plan = noise.plan_kicks(time, columns[2:], names, arguments.vdd, arguments.period, edge,
                             arguments.first_cycle, arguments.charge, arguments.copies)
 

@@ -249,6 +249,7 @@ SETTLED_S = 1e-15
 # The kick run starts before the probe's cycle, so every node must cross half supply
 # in each earlier cycle as it does there, or the kicks miss their offsets.
 def check_settled(probe_time, probe_columns, names, vdd, period, edge, earlier):
+    worst = 0.0
     for name, values in zip(names, probe_columns):
         found = edge_times(probe_time, values, vdd, edge, edge + 0.75 * period)
         if found is None:
@@ -258,6 +259,8 @@ def check_settled(probe_time, probe_columns, names, vdd, period, edge, earlier):
             if early is None or abs((early[0] - start) - (found[0] - edge)) > SETTLED_S:
                 raise NoiseError(f"node {name} is not settled after the input edge at {start * 1e9:.3f} ns, "
                                  "where the kick run takes its cycles")
+            worst = max(worst, abs((early[0] - start) - (found[0] - edge)))
+    return worst
 
 
 # node of a copy of the path: copy 0 is the path itself, copy k the one whose

@@ -304,7 +304,8 @@ class Kicks(unittest.TestCase):
             return (0.7 * np.clip(phase / 10e-12 + 0.5, 0, 1) * (phase < period / 2)).sum(axis=1)
 
         noise.check_settled(time, [node(0.0)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
-        noise.check_settled(time, [node(0.5e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
+        self.assertAlmostEqual(noise.check_settled(time, [node(0.5e-15)], ["xseg.n0"], 0.7, period, starts[4],
+                                                   starts[2:4]) * 1e15, 0.5, delta=0.01)
         with self.assertRaisesRegex(noise.NoiseError, "xseg.n0 is not settled after the input edge at 0.675 ns"):
             noise.check_settled(time, [node(2e-15)], ["xseg.n0"], 0.7, period, starts[4], starts[2:4])
         with self.assertRaisesRegex(noise.NoiseError, "not settled"):
