@@ -19,8 +19,8 @@ class Sensitivity:
         self.source = source
 
     # ps per mV, linear in the segment's delay between the codes measured and held
-    # beyond them. The sum is np.interp's own, term for term, so a run gives the same
-    # figures; np.interp on one value costs about four times as much.
+    # beyond them. The sum is the one np.interp makes, term for term, at a quarter of
+    # its cost on a single value.
     def slope(self, delay):
         delays, slopes = self.delay_list, self.slope_list
         if delay != delay:
@@ -58,9 +58,13 @@ class Plant:
         self.ripple = ripple
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
+        self.raw = {}
 
     def segment(self, code, time_ps=0.0):
-        delay = self.table.raw(*code) + self.drift_ps
+        raw = self.raw.get(code)
+        if raw is None:
+            raw = self.raw[code] = self.table.raw(*code)
+        delay = raw + self.drift_ps
         if self.ripple is not None:
             delay += self.ripple.shift(delay, time_ps)
         return delay
