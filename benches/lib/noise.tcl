@@ -7,8 +7,9 @@ namespace eval noise {
     variable probe_cycles 5
     # copies of the path that take the kicks in turn, beside the reference copy
     variable kicked_copies 3
-    # The path repeats itself to within 1 fs from its second input cycle, so the kick
-    # run takes its quiet cycles from the third on. The plan checks this on the probe.
+    # The kick run's quiet cycles are its first two, as both copies see the same there
+    # whether or not the path has settled. The kicks start at the third input cycle, by
+    # which the path repeats itself to within 1 fs, and the plan checks this on the probe.
     variable kick_start 2
     variable supply_step 10
     variable supply_period 1000e-12
@@ -202,7 +203,7 @@ proc noise::estimate {corner vdd code out} {
 
     # kicks, one a cycle in each kicked copy
     noise::python noise-plan --probe probe.wave --nodes nodes.csv --vdd $vdd --period $period \
-        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle $kick_start --charge $charge \
+        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle 0 --kick-cycle $kick_start --charge $charge \
         --copies $kicked_copies --include kicks.inc --plan kicks.csv
     set handle [open kicks.csv]
     set last [lindex [split [lindex [split [string trim [read $handle]] \n] end] ,] 0]

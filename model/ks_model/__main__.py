@@ -43,12 +43,13 @@ def noise_plan_command(arguments):
                                f"fewer than {arguments.probe_cycle + 1}")
     first = source_edges[0]
     edge = source_edges[arguments.probe_cycle]
+    kick_cycle = arguments.first_cycle + noise.REFERENCE_CYCLES if arguments.kick_cycle is None else arguments.kick_cycle
     settled = noise.check_settled(time, columns[2:], names, arguments.vdd, arguments.period, edge,
-                                  source_edges[arguments.first_cycle:arguments.probe_cycle])
-    print(f"noise: from input cycle {arguments.first_cycle} every node crosses half supply within "
+                                  source_edges[kick_cycle:arguments.probe_cycle])
+    print(f"noise: from input cycle {kick_cycle} every node crosses half supply within "
           f"{settled * 1e15:.4f} fs of its crossing in cycle {arguments.probe_cycle}")
     plan = noise.plan_kicks(time, columns[2:], names, arguments.vdd, arguments.period, edge,
-                            arguments.first_cycle, arguments.charge, arguments.copies)
+                            arguments.first_cycle, arguments.charge, arguments.copies, kick_cycle)
 
     def edge_of(cycle):
         return first + cycle * arguments.period
@@ -178,7 +179,8 @@ def parser():
     plan.add_argument("--vdd", type=float, required=True)
     plan.add_argument("--period", type=float, required=True)
     plan.add_argument("--probe-cycle", type=int, required=True)
-    plan.add_argument("--first-cycle", type=int, required=True)
+    plan.add_argument("--first-cycle", type=int, required=True, help="first of the quiet cycles")
+    plan.add_argument("--kick-cycle", type=int, help="first kicked cycle, by default the one after the quiet cycles")
     plan.add_argument("--charge", type=float, required=True, help="aC a kick")
     plan.add_argument("--copies", type=int, default=1, help="kicked copies of the path, which take the kicks in turn")
     plan.add_argument("--include", required=True)

@@ -274,9 +274,17 @@ def copy_node(name, copy):
 
 # Every kick gets a cycle of its own in one of the kicked copies; the copies take
 # the kicks in turn, so a cycle holds up to one kick a copy.
-def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac, copies=1):
+# The quiet cycles start at first_cycle and the kicks at kick_cycle, by default right
+# after them. A quiet cycle only compares copies that see the same, so it may fall
+# before the path has settled, where a kick may not.
+def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle, charge_ac, copies=1,
+               kick_cycle=None):
     if copies < 1:
         raise NoiseError(f"{copies} kicked copies; at least one is needed")
+    if kick_cycle is None:
+        kick_cycle = first_cycle + REFERENCE_CYCLES
+    if kick_cycle < first_cycle + REFERENCE_CYCLES:
+        raise NoiseError(f"kicks from cycle {kick_cycle} would fall in the quiet cycles from {first_cycle}")
     plan = [{"cycle": first_cycle + k, "copy": 0, "node": "", "offset_ps": 0.0, "time": 0.0, "charge_ac": 0.0}
             for k in range(REFERENCE_CYCLES)]
     count = 0
@@ -286,7 +294,7 @@ def plan_kicks(probe_time, probe_columns, names, vdd, period, edge, first_cycle,
             raise NoiseError(f"node {name} does not switch after the input edge at {edge * 1e9:.3f} ns")
         middle, transition, _ = found
         for offset in KICK_OFFSETS:
-            plan.append({"cycle": first_cycle + REFERENCE_CYCLES + count // copies, "copy": count % copies,
+            plan.append({"cycle": kick_cycle + count // copies, "copy": count % copies,
                          "node": name, "offset_ps": offset * transition * 1e12,
                          "time": middle - edge + offset * transition, "charge_ac": charge_ac})
             count += 1

@@ -268,6 +268,16 @@ class Kicks(unittest.TestCase):
         with self.assertRaisesRegex(noise.NoiseError, "at least one"):
             noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 6, 40.0, 0)
 
+    def test_quiet_cycles_apart_from_the_kicks(self):
+        time = np.arange(0, 400e-12, 0.5e-12)
+        node = np.clip((time - 150e-12) / 10e-12 + 0.5, 0, 1) * 0.7
+        plan = noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 0, 40.0, 3, kick_cycle=2)
+        self.assertEqual([kick["cycle"] for kick in plan if not kick["node"]], [0, 1])
+        self.assertEqual([(kick["cycle"], kick["copy"]) for kick in plan if kick["node"]][:4],
+                         [(2, 0), (2, 1), (2, 2), (3, 0)])
+        with self.assertRaisesRegex(noise.NoiseError, "kicks from cycle 1 would fall in the quiet cycles from 0"):
+            noise.plan_kicks(time, [node], ["xseg.n0"], 0.7, 312.5e-12, 100e-12, 0, 40.0, 3, kick_cycle=1)
+
     def test_kick_without_a_time_point_fails(self):
         time, source, output, reference, plan, period = kick_run(150e-15, lose_peak=True)
         with self.assertRaisesRegex(noise.NoiseError, "no time point"):
