@@ -81,7 +81,7 @@ Parameters
 Noise estimate
 --------------
 
-ngspice devices are silent in transient and it has no periodic noise analysis, so random jitter is an estimate from simulated sensitivities and device noise. ``benches/lib/noise.tcl`` builds the slave path (input buffer, one segment at the code given, the output buffer into 40 fF) four times in one deck, and kicks every node that the rising edge passes in three of the copies in turn. Each kick is a 1 ps triangle of 40 aC at one of seven offsets around the node's transition (−3 to +3 times its 20 to 80% time, taken from the fifth cycle of a probe run), one kick a cycle in each kicked copy. The shift of the strobe edge against the fourth copy gives the impulse sensitivity Γ(τ) of that node. The kick run takes its two quiet cycles and then its kicks from the third input cycle on, and the plan fails unless every node crosses half supply in the probe's third and fourth cycles within 1 fs of its crossing in the fifth. All copies share every time point, so the integration error of a cycle whose steps a kick has moved cancels, and the copies agree within 0.01 fs without a kick. A kick with no time point at its peak, a lost edge or a node whose sensitivity has not fallen below 35% of its peak at both ends of the offsets fails the run.
+ngspice devices are silent in transient and it has no periodic noise analysis, so random jitter is an estimate from simulated sensitivities and device noise. ``benches/lib/noise.tcl`` builds the slave path (input buffer, one segment at the code given, the output buffer into 40 fF) four times in one deck, and kicks every node that the rising edge passes in three of the copies in turn. Each kick is a 1 ps triangle of 40 aC at one of seven offsets around the node's transition (−3 to +3 times its 20 to 80% time, taken from the fifth cycle of a probe run), one kick a cycle in each kicked copy. The shift of the strobe edge against the fourth copy gives the impulse sensitivity Γ(τ) of that node. The kick run's first two input cycles are its quiet cycles, which compare copies that see the same whether the path has settled or not, and its kicks start at the third. The plan fails unless every node crosses half supply in the probe's third and fourth cycles within 1 fs of its crossing in the fifth. All copies share every time point, so the integration error of a cycle whose steps a kick has moved cancels, and the copies agree within 0.01 fs without a kick. A kick with no time point at its peak, a lost edge or a node whose sensitivity has not fallen below 35% of its peak at both ends of the offsets fails the run.
 
 The noise current of a node is that of the devices driving it, each biased at V_GS = V_DS = vdd/2 as in mid-transition. A ``.noise`` run of one fin of each device flavour gives the drain-current spectrum, which is fitted as a + b/f. Devices behind a conducting series switch (mux select, tri-state enable) are counted in place of the switch. With S_w the white level of the node's current in A²/Hz and P_f its flicker power from 10 kHz to 1.6 GHz::
 
