@@ -269,6 +269,43 @@ Partial segment table for the loop
 Five kicks a node in the noise estimate
    The noise estimate's kick run was cut to five kicks a node, at −2.5 to +2 transitions from each node's crossing, starting at input cycle 2, with the coarse units below the tap sharing unit 1's measured sensitivity. At tt it gave a random jitter of 0.211 ps against 0.220 ps and took the bench from 451 to 380 s of CPU (``signoff sim``). In the clean-clone CI run of 3116102 the estimate at ss_hot failed, because a node's sensitivity was still 38 % of its peak at the grid's end, where the estimate needs the kicks to span the transition. The seven kicks a node came back.
 
+Run time of bench model
+   Bench ``model`` took 470, 405 and 554 s of CPU at tt, ss_hot and ff_cold in CI run E, against the plan's 8 minutes a corner. At ff_cold, by ``signoff sim`` of 692b2c9 (579 s, with the machine at a load of about 9 on its 8 cores), the kick run of the noise estimate took about 445 s, the supply run 74 s, the probe run 20 s and the model itself 39 s, the ngspice runs shared out by their time points and transistors. Each ngspice run keeps the time step at its 1.5 ps maximum for most of its points, and each kick's breakpoints add about a dozen time points to every copy of the path. Four changes were taken, and none of them moved a figure of the model.
+
+   * The model's relock cases run lock, 16 held windows and refinement before standby, about 12,000 ``ck_div`` edges, and none of it depends on the sign of the drift that follows. Both signs now start from copies of one such run. The supply slope is interpolated in plain Python with the sum that ``np.interp`` makes, and the plant looks each code's delay up once a case. Before the lookup was added, the model took 20.3 s against 40.6 s on the ff_cold tables and printed the same figures.
+   * The supply, probe and kick runs end once the last edge that they measure has passed, the supply run 0.7 of a period after its last code's rising edge instead of 1.6 and the probe and kick runs at the end of their last cycle instead of 0.9 of a cycle after it. Their waveforms are the same up to the new end.
+   * The kick run's two quiet cycles are its first two input cycles, where both copies see the same whether the path has settled or not, and the kicks start at the third instead of the ninth. The probe shows every node crossing half supply in the second input cycle within 0.0005, 0.0077 and 0.0003 fs of its crossing in the fifth at tt, ss_hot and ff_cold (input cycle 0 is 101 to 715 fs off), and the plan now fails if a kicked cycle is more than 1 fs off. At ff_cold every kick's shift stayed within 0.001 fs except those on ``xinbuf.m``, whose kicks fall on the clock's ramp and moved by up to 6.8 fs, and ``noise_inbuf_ps`` went from 0.0329 to 0.0330 ps. A first form of the change, with the quiet cycles in the third and fourth input cycles, moved the same kicks by up to 13 fs and those on ``xout.m2`` by up to 4 fs.
+   * The probe run simulates one copy of the path instead of two. The second copy is the same circuit, and at ff_cold the kick plan came out the same to the last digit.
+
+   ===========================  =======================  ==========================
+   At ff_cold                   692b2c9                  800f21c
+   ===========================  =======================  ==========================
+   Supply run, time points      4,015                    3,408
+   Probe run, time points       1,481 (two copies)       1,281 (one copy)
+   Kick run, time points        16,620                   15,102
+   Model, CPU                   39 s                     18.2 s
+   Bench, CPU                   579 s                    485 s
+   ===========================  =======================  ==========================
+
+   Both runs shared the machine with other runs at a load of 7 to 9 on its 8 cores, where the CPU of one run moves by about a tenth. At tt and ss_hot the bench took 415 and 366 s at 689263b, whose bench is that of 800f21c, against 470 and 405 s in CI run E, and gave run E's figures.
+
+   Four more were tried or checked and not taken. Six kicked copies in place of three, run once at ff_cold, cut the kick run to 9,368 time points, but over seven copies instead of four, which is 65,600 copy time points against 66,500, because every kick's breakpoints cost points in every copy. The supply run on the two outer supplies alone, with the delay at vdd taken as their mean, moved their delays by up to 0.038 ps as the deck changed, and the slope at C 12 went from −206.1 to −207.6 fs a mV. Two relock cases under ripple at ff_cold then failed (``relock_cycles_ripple`` 8000 against 324), so the relock margin under ripple at ff_cold rests on well under a per cent of that slope as well as on the table. A supply period of 800 ps instead of 1 ns moved the delays by 0.03 to 0.05 ps and the slope to −209.9 fs a mV. The inner coarse units cannot take each other's sensitivity either, as at ff_cold unit 2's inner node gives 0.0224 ps of thermal jitter and unit 3's 0.0181 ps.
+
+Run time of bench glitch
+   Bench ``glitch`` took 326, 319 and 323 s of CPU at tt, ss_hot and ff_cold in CI run E, against the plan's 4 minutes a corner. It runs three transients, and each keeps the time step at its 1.5 ps maximum for most of its points, so its CPU follows the simulated time, the transistors and the Newton iterations of each point. The figures below are those of ``signoff sim`` at tt of 692b2c9, taken while the machine carried a load of about 9 on its 8 cores.
+
+   ======================================  =========  ===========  ===========  ======
+   Transient                               Simulated  Transistors  Time points  CPU
+   ======================================  =========  ===========  ===========  ======
+   Front end and latch window              1.14 ns    549          811          8 s
+   1.89 to 3.2 GHz, 42 input cycles        13.95 ns   1,189        10,801       259 s
+   1.6 GHz, 9 input cycles                 5.86 ns    1,189        4,208        94 s
+   ======================================  =========  ===========  ===========  ======
+
+   Of the 1,189 transistors, 728 are the slave path (406 of them in its 29 code latches) and 318 the master's first segment with the next segment's input stage, which times the latch window. The rest are the input buffer, the branches, the divider, the dummy windows, the master's complement inverters and the detector's data input. ngspice took 8,495 Newton iterations for the 2,157 time points of the fast run's first 3 ns, about 3.9 a point, and spent 92 % of its time evaluating the BSIM-CMG devices. With the clock held the same deck took 2.2 iterations a point, so a cycle in which edges run costs nearly twice a quiet one. 8,728 of the fast run's 10,801 points lie at the maximum step, and the others follow the breakpoints of the clock and the code sources. The time that no check reads (the 200 ps before the clock, input cycle 0 and the 350 ps after the last edge) is 1.08 ns of the fast run and 1.18 ns of the slow one, most of it quiet. Every other cycle is the take of an event or a steady sample that the bands of its codes need, and each event adds a whole ``ck_div`` period.
+
+   Three changes were run on the fast run's first 3 ns (tt, the deck run by hand) and none was taken. The code, ``latch_open``, ``slave_hold`` and clock sources written as B sources on ``pwl(time)``, which set no breakpoints, cut the time points from 2,157 to 2,012 but took 8,625 iterations and rejected 24 points. ``.option bypass=1`` left the 8,495 iterations as they were, since the OSDI devices are not bypassed. Without the detector's sampler and reference the deck took 8,507, so no part of the front end holds the Newton loop back. ``signoff sim`` at ss_hot (8964660) and ff_cold (800f21c), whose glitch bench is that of 692b2c9, took 350 and 376 s and gave the figures of run E, so the bench stays at 320 to 380 s a corner. Four minutes would need about a quarter of its simulated time taken out, for instance the 1.6 GHz run or three of the fast run's ten ``ck_div`` periods, and each of these drops a case, so neither is done.
+
 Maximum step of the settling run
    The settling run of the two-run form took a maximum step of 0.5 ps, set when the whole loop at ff_cold ran only at that step. Its sampler is the loop's, which at ff_cold runs through at 1 ps, so the settling run now takes the loop's step of the corner. Bench ``loop`` at ff_cold, run both ways beside each other (``signoff sim``, the committed tables of 7909204), fitted the bridges at 10.07 against 9.87 ps and the divider at 36.24 against 36.27 ps, locked at 52.82 ns in both, and gave the same reference run (L 202, static error 0.032 ps, 1.5248 mW). The settling runs took 129 s of CPU against 238 s, the bench 762 s against 879 s.
 
