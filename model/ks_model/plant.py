@@ -58,12 +58,12 @@ class Plant:
         self.ripple = ripple
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
-        self.raw = {}
+        self.table_delays = {}
 
     def segment(self, code, time_ps=0.0):
-        raw = self.raw.get(code)
+        raw = self.table_delays.get(code)
         if raw is None:
-            raw = self.raw[code] = self.table.raw(*code)
+            raw = self.table_delays[code] = self.table.raw(*code)
         delay = raw + self.drift_ps
         if self.ripple is not None:
             delay += self.ripple.shift(delay, time_ps)
