@@ -179,9 +179,9 @@ One ngspice thread a run, every bench of the table running at once on this machi
 |---|---|---|---|
 | `line` | 1,238 s (run C 2,094 s) | 1,389 s (2,203 s) | 1,771 s (2,891 s) |
 | `loop` | 1,347 s (1,641 s) | 1,251 s (1,516 s) | 767 s: settling runs 136 s, reference run 621 s (1,082 s) |
-| `model` | 470 s (585 s); 415 s by `signoff sim` of 689263b | 405 s (502 s); 366 s of 689263b | 554 s (661 s); 485 s of 800f21c |
+| `model` | 470 s (585 s), 415 s by `signoff sim` of 689263b | 405 s (502 s), 366 s of 689263b | 554 s (661 s), 485 and 538 s of 800f21c |
 | `mismatch` | 2,855 s (3,472 s): the nominal run 123 s and 24 seeds, two at once | | |
-| `glitch` | 326 s (372 s); 361 s by `signoff sim` of 692b2c9 | 319 s (358 s); 350 s of 8964660 | 323 s (370 s); 376 s of 800f21c |
+| `glitch` | 326 s (372 s), 361 s by `signoff sim` of 692b2c9 | 319 s (358 s), 350 s of 8964660 | 323 s (370 s), 376 s of 800f21c |
 | `supply` | 188 s (263 s) | 174 s (234 s) | 203 s (258 s) |
 | `flow`, `logic`, faults, `make all` and `make test` | about 1,200 s together (run C about 1,500 s), the flow alone 915 to 989 s in single runs | | |
 
