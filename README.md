@@ -179,7 +179,7 @@ One ngspice thread a run, every bench of the table running at once on this machi
 |---|---|---|---|
 | `line` | 1,238 s (run C 2,094 s) | 1,389 s (2,203 s) | 1,771 s (2,891 s) |
 | `loop` | 1,347 s (1,641 s) | 1,251 s (1,516 s) | 767 s: settling runs 136 s, reference run 621 s (1,082 s) |
-| `model` | 470 s (585 s), 415 s by `signoff sim` of 689263b | 405 s (502 s), 366 s of 689263b | 554 s (661 s), 485 and 538 s of 800f21c |
+| `model` | 470 s (585 s), 415 s by `signoff sim` of 689263b | 405 s (502 s), 366 s of 689263b | 554 s (661 s), 485 and 538 s of 800f21c, 554 s of 1f22d61 |
 | `mismatch` | 2,855 s (3,472 s): the nominal run 123 s and 24 seeds, two at once | | |
 | `glitch` | 326 s (372 s), 361 s by `signoff sim` of 692b2c9 | 319 s (358 s), 350 s of 8964660 | 323 s (370 s), 376 s of 800f21c |
 | `supply` | 188 s (263 s) | 174 s (234 s) | 203 s (258 s) |
@@ -187,7 +187,7 @@ One ngspice thread a run, every bench of the table running at once on this machi
 
 Three changes took CPU out between runs C and E. The table and carry decks of bench `line` end in the next segment's input stage and its own loads instead of a whole held segment, which left the rows within the time grid's error and took the line at tt from 1,671 to 1,168 s in single runs (doc/design_notes.rst, Next segment of the table deck). The settling run of the two-run form takes the loop's step of 1 ps at ff_cold instead of 0.5 ps, with the same figures (Maximum step of the settling run). The flow pads its placement and holds back half the M2 and M3 tracks in global routing (Run time of bench flow). Run E also ran on a less loaded machine than run C: the decks that did not change took 10 to 30 % less CPU. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), a lighter seed netlist for bench `mismatch` (neutral within 0.008 ps, but its own check cost what it saved) and five kicks a node in the noise estimate (it failed to span a node's transition at ss_hot). The plan gives `line` 10 minutes a corner, `loop` 22, `model` 8, `supply` 5, `glitch` 4, `mismatch` 20 and the flow 18; `line`, `loop` at tt, `model` at ff_cold, `mismatch` and `glitch` are still over.
 
-Since run E, bench `model` takes the same figures with less CPU (doc/design_notes.rst, Run time of bench model). Relock cases of both drift signs start from one run up to standby, the noise estimate's runs end at their last measured edge, the kick run holds its quiet cycles in the first two input cycles and kicks from the third, and the probe runs on one copy of the path. The `signoff sim` runs named in the table ran while the machine carried a load of 7 to 9 on its eight cores, as CI does. At ff_cold, 692b2c9 and 800f21c run beside each other took 626 and 538 s (14 % less), and two runs an hour apart took 579 and 485 s (16 % less), which would bring run E's 554 s to about 465 to 475 s, at the plan's 8 minutes rather than safely under them (signoff/pending, `model_cpu`). Bench `glitch` is unchanged, and the table gives its `signoff sim` runs of the same bench. Its CPU follows its simulated time, its transistors and the Newton iterations of each point, every input cycle it runs is a take or a steady sample that one of its cases needs, and 4 minutes would take about a quarter of its simulated time out (Run time of bench glitch).
+Since run E, bench `model` takes the same figures with less CPU (doc/design_notes.rst, Run time of bench model). Relock cases of both drift signs start from one run up to standby, the noise estimate's runs end at their last measured edge, the kick run holds its quiet cycles in the first two input cycles and kicks from the third, and the probe runs on one copy of the path. The `signoff sim` runs named in the table ran while the machine carried a load of 7 to 9 on its eight cores, as CI does. At ff_cold, 692b2c9 and 800f21c run beside each other took 626 and 538 s (14 % less), and two runs an hour apart took 579 and 485 s (16 % less), which would bring run E's 554 s to about 465 to 475 s, at the plan's 8 minutes rather than safely under them (signoff/pending, `model_cpu`). A later run of the same bench at 1f22d61 took 554 s with the machine less loaded, so a single reading says little. Bench `glitch` is unchanged, and the table gives its `signoff sim` runs of the same bench. Its CPU follows its simulated time, its transistors and the Newton iterations of each point, every input cycle it runs is a take or a steady sample that one of its cases needs, and 4 minutes would take about a quarter of its simulated time out (Run time of bench glitch).
 
 ## Open items
 
