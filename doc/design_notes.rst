@@ -289,7 +289,7 @@ Run time of bench model
 
    Both runs shared the machine with other runs at a load of 7 to 9 on its 8 cores, where the CPU of one run moves by about a tenth. Run beside each other later, 692b2c9 and 800f21c took 626 and 538 s at ff_cold, 14 % less against 16 % in the table, so CI run E's 554 s would come to about 465 to 475 s. The same bench at 1f22d61 took 554 s in a later run on a less loaded machine, so only runs made beside each other compare. At tt and ss_hot the bench took 415 and 366 s at 689263b, whose bench is that of 800f21c, against 470 and 405 s in CI run E, and gave run E's figures.
 
-   Four more were tried or checked and not taken. Six kicked copies in place of three, run once at ff_cold, cut the kick run to 9,368 time points, but over seven copies instead of four, which is 65,600 copy time points against 66,500, because every kick's breakpoints cost points in every copy. The supply run on the two outer supplies alone, with the delay at vdd taken as their mean, moved their delays by up to 0.038 ps as the deck changed, and the slope at C 12 went from −206.1 to −207.6 fs a mV. Two relock cases under ripple at ff_cold then failed (``relock_cycles_ripple`` 8000 against 324), so the relock margin under ripple at ff_cold rests on well under a per cent of that slope as well as on the table. A supply period of 800 ps instead of 1 ns moved the delays by 0.03 to 0.05 ps and the slope to −209.9 fs a mV. The inner coarse units cannot take each other's sensitivity either, as at ff_cold unit 2's inner node gives 0.0224 ps of thermal jitter and unit 3's 0.0181 ps.
+   Four more were tried or checked and not taken. Six kicked copies in place of three, run once at ff_cold by hand with the plan's levels taken at 0.7 V, so that only its time points count, cut the kick run to 9,368 time points, but over seven copies instead of four, which is 65,600 copy time points against 66,500, because every kick's breakpoints cost points in every copy. The supply run on the two outer supplies alone, with the delay at vdd taken as their mean, moved their delays by up to 0.038 ps as the deck changed, and the slope at C 12 went from −206.1 to −207.6 fs a mV. Two relock cases under ripple at ff_cold then failed (``relock_cycles_ripple`` 8000 against 324), so the relock margin under ripple at ff_cold rests on well under a per cent of that slope as well as on the table. A supply period of 800 ps instead of 1 ns moved the delays by 0.03 to 0.05 ps and the slope to −209.9 fs a mV. The inner coarse units cannot take each other's sensitivity either, as at ff_cold unit 2's inner node gives 0.0224 ps of thermal jitter and unit 3's 0.0181 ps.
 
 Run time of bench glitch
    Bench ``glitch`` took 326, 319 and 323 s of CPU at tt, ss_hot and ff_cold in CI run E, against the plan's 4 minutes a corner. It runs three transients, and each keeps the time step at its 1.5 ps maximum for most of its points, so its CPU follows the simulated time, the transistors and the Newton iterations of each point. The figures below are those of ``signoff sim`` at tt of 692b2c9, taken while the machine carried a load of about 9 on its 8 cores.
