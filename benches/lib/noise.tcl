@@ -7,6 +7,10 @@ namespace eval noise {
     variable probe_cycles 5
     # copies of the path that take the kicks in turn, beside the reference copy
     variable kicked_copies 3
+    # The kick run's quiet cycles are its first two, as both copies see the same there
+    # whether or not the path has settled. The kicks start at the third input cycle, by
+    # which the path repeats itself to within 1 fs, and the plan checks this on the probe.
+    variable kick_start 2
     variable supply_step 10
     variable supply_period 1000e-12
     variable supply_codes {{0 0 0 0} {4 0 0 0} {8 0 0 0} {12 0 0 0}}
@@ -66,7 +70,8 @@ proc noise::sensitivity {corner vdd out} {
         lappend deck {*}[spice::stage_load load_$copy vdd_$copy]
         lappend probes v(buf_$copy) v(out_$copy)
     }
-    set stop [expr {$clock_start + ([llength $supply_codes] + 1.6) * $supply_period}]
+    # the last code's rising edge is the last one measured
+    set stop [expr {$clock_start + ([llength $supply_codes] + 0.7) * $supply_period}]
     # KLU takes 6 to 10% off a transient; .noise, which it breaks, runs in a deck of its own
     lappend deck ".option klu"
     lappend deck ".tran 1p $stop 0 $max_step uic"
@@ -175,6 +180,7 @@ proc noise::estimate {corner vdd code out} {
     variable charge
     variable models
     variable kicked_copies
+    variable kick_start
     global env
     set cpu 0
 
@@ -191,18 +197,18 @@ proc noise::estimate {corner vdd code out} {
     foreach row $rows {
         lappend probes "v([lindex [split $row ,] 0])"
     }
-    set stop [expr {$clock_start + ($probe_cycles + 0.9) * $period}]
-    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {"" _ref}]]}]
+    set stop [expr {$clock_start + $probe_cycles * $period}]
+    # one copy gives the kick run's plan to the last digit, as a second did
+    set cpu [expr {$cpu + [spice::run probe [noise::path_deck probe $code $vdd $stop {} $probes {""}]]}]
 
-    # kicks after the probe's cycles, one a cycle in each kicked copy
-    set first [expr {$probe_cycles + 1}]
+    # kicks, one a cycle in each kicked copy
     noise::python noise-plan --probe probe.wave --nodes nodes.csv --vdd $vdd --period $period \
-        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle $first --charge $charge \
+        --probe-cycle [expr {$probe_cycles - 1}] --first-cycle 0 --kick-cycle $kick_start --charge $charge \
         --copies $kicked_copies --include kicks.inc --plan kicks.csv
     set handle [open kicks.csv]
     set last [lindex [split [lindex [split [string trim [read $handle]] \n] end] ,] 0]
     close $handle
-    set stop [expr {$clock_start + ($last + 1.9) * $period}]
+    set stop [expr {$clock_start + ($last + 1) * $period}]
     set suffixes {""}
     set probes {v(src) v(strobe)}
     for {set copy 1} {$copy < $kicked_copies} {incr copy} {

@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -12,12 +13,26 @@ class Sensitivity:
         order = np.argsort(delays)
         self.delays = np.asarray(delays, float)[order]
         self.slopes = np.asarray(slopes, float)[order]
+        self.delay_list = self.delays.tolist()
+        self.slope_list = self.slopes.tolist()
         self.corner = corner
         self.source = source
 
+    # ps per mV, linear in the segment's delay between the codes measured and held
+    # beyond them. The sum is the one np.interp makes, term for term, at a quarter of
+    # its cost on a single value.
     def slope(self, delay):
-        # ps per mV, linear in the segment's delay between the codes measured
-        return float(np.interp(delay, self.delays, self.slopes))
+        delays, slopes = self.delay_list, self.slope_list
+        if delay != delay:
+            return delay
+        if delay >= delays[-1]:
+            return slopes[-1]
+        if delay < delays[0]:
+            return slopes[0]
+        j = bisect.bisect_right(delays, delay) - 1
+        if delays[j] == delay:
+            return slopes[j]
+        return (slopes[j + 1] - slopes[j]) / (delays[j + 1] - delays[j]) * (delay - delays[j]) + slopes[j]
 
 
 class Ripple:
@@ -43,9 +58,13 @@ class Plant:
         self.ripple = ripple
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
+        self.table_delays = {}
 
     def segment(self, code, time_ps=0.0):
-        delay = self.table.raw(*code) + self.drift_ps
+        raw = self.table_delays.get(code)
+        if raw is None:
+            raw = self.table_delays[code] = self.table.raw(*code)
+        delay = raw + self.drift_ps
         if self.ripple is not None:
             delay += self.ripple.shift(delay, time_ps)
         return delay
