@@ -41,6 +41,7 @@ foreach width $table::pulses table $tables {
     set measured_path($tag) [file join $dir measured_${corner}_$tag.csv]
 }
 puts [format "line: tables at %s ps written, %.0f s of CPU" [join $tags " and "] [expr {[spice::cpu_seconds] - $cpu_start}]]
+puts "line: [table::describe_run table]"
 puts [format "line: source to segment input %.2f to %.2f ps" [expr {[lindex $latency 0] * 1e12}] [expr {[lindex $latency 1] * 1e12}]]
 if {$part eq "table"} {
     puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
@@ -109,6 +110,7 @@ for {set round 1} {1} {incr round} {
         table::append_measured $measured_path($tag) $codes $pulse_delays
     }
     puts [format "line: %s measured %d codes, %.0f s of CPU so far" $name [llength $codes] [expr {[spice::cpu_seconds] - $cpu_start}]]
+    puts "line: [table::describe_run $name]"
 }
 
 # figures at each pulse, then the worse of the two

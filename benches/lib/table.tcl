@@ -10,6 +10,7 @@ namespace eval table {
     # own high time then adds least
     variable pulse 156.25e-12
     variable pulses {312.5e-12 156.25e-12}
+    variable runs {}
 }
 
 # raw code {C k f h} of a table row, and the row of a part and index
@@ -373,6 +374,33 @@ proc table::delays {time waves level changes slots start {pulses 1}} {
     return $result
 }
 
+# Slots, simulated length, points and CPU of a transient. The idle time is the
+# high time before each slot's first pulse beyond the width of that pulse, which
+# the schedule spends waiting for the codes to change.
+proc table::run_summary {times count points cpu} {
+    variable edge
+    set idle 0.0
+    set previous [expr {[dict get $times start] + $edge / 2}]
+    foreach slot_falls [dict get $times falls] slot_rises [dict get $times rises] {
+        set width [lindex [dict get $times pulses] 0]
+        set idle [expr {$idle + max(0.0, [lindex $slot_falls 0] - $previous - $width)}]
+        set previous [lindex $slot_rises end]
+    }
+    set end [tcl::mathfunc::max {*}[lindex [dict get $times changes] end]]
+    return [dict create slots [llength [dict get $times falls]] segments $count end $end idle $idle points $points cpu $cpu]
+}
+
+proc table::describe_run {name} {
+    variable runs
+    if {![dict exists $runs $name]} {
+        error "table: no transient $name was run"
+    }
+    set run [dict get $runs $name]
+    return [format "%s: %d slots on %d segments, %.2f ns, %.2f ns of it idle, %d points, %.0f s of CPU" $name \
+                [dict get $run slots] [dict get $run segments] [expr {[dict get $run end] * 1e9}] \
+                [expr {[dict get $run idle] * 1e9}] [dict get $run points] [dict get $run cpu]]
+}
+
 # Run one transient over a list of slots, the first also as a warm-up. Returns
 # {rise fall} per segment, slot and pulse, and sets latency to the shortest and
 # longest time from a source edge to the edge it causes at the first segment.
@@ -386,8 +414,10 @@ proc table::transient {name table slots lead spread vdd max_step {latency_var ""
         lappend vectors v($node)
     }
     lappend deck ".control" "option method=trap" "run" "wrdata $name.wave [join $vectors]" ".endc" ".end"
-    spice::run $name $deck
+    set cpu [spice::run $name $deck]
     set wave [measure::read_wrdata $name.wave $nodes]
+    variable runs
+    dict set runs $name [table::run_summary $times [llength [lindex $slots 0]] [llength [dict get $wave time]] $cpu]
     set waves {}
     foreach node $nodes {
         lappend waves [dict get $wave $node]

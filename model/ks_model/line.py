@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ks_model.tables import X_TOP, TableError, read as read_table, segment_code, split
+from ks_model.tables import X_TOP, TableError, read as read_table, segment_code, split, top_code
 
 QUARTER_AT_3G2_PS = 78.1
 RATE_PERIODS_PS = (312.5, 625.0)
@@ -88,17 +88,30 @@ class Segment:
         self._by_raw = {raw(*code): delays[0] for code, delays in self.measured.items()}
         self._residuals = {}
         for (coarse, x), delays in sorted(self.measured.items()):
-            self._residuals.setdefault(coarse, ([], []))
+            self._residuals.setdefault(coarse, ([], [], []))
             self._residuals[coarse][0].append(x)
             self._residuals[coarse][1].append(delays[0] - self.additive(*raw(coarse, x)))
+            if self.table.falling:
+                self._residuals[coarse][2].append(delays[1] - self.additive_fall(*raw(coarse, x)))
 
     def additive(self, coarse, step, loads, half):
         return self.table.raw(coarse, step, loads, half)
 
-    def residual(self, coarse, x):
+    def additive_fall(self, coarse, step, loads, half):
+        rows = self.table.falling
+        try:
+            base = rows["fall_coarse", 0]
+            delay = rows["fall_coarse", coarse] + rows["fall_step", step] - base + rows["fall_fine", loads] - base
+            if half:
+                delay += rows["fall_half", 1] - base
+        except KeyError as error:
+            raise LineError(f"the table has no falling row {error.args[0][0]} {error.args[0][1]}") from None
+        return delay
+
+    def residual(self, coarse, x, edge=1):
         if coarse not in self._residuals:
             return 0.0
-        xs, values = self._residuals[coarse]
+        xs, values = self._residuals[coarse][0], self._residuals[coarse][edge]
         return float(np.interp(x, xs, values))
 
     def delay(self, coarse, x):
@@ -106,6 +119,16 @@ class Segment:
         if code in self._by_raw:
             return self._by_raw[code]
         return self.additive(*code) + self.residual(coarse, x)
+
+    def edges(self, coarse, x):
+        """(rise, fall, measured) of a code: the measured pair, or both sums of parts moved
+        by the residuals of the measured codes at the same coarse code."""
+        if (coarse, x) in self.measured:
+            rise, fall = self.measured[coarse, x]
+            return rise, fall, True
+        code = raw(coarse, x)
+        return (self.additive(*code) + self.residual(coarse, x),
+                self.additive_fall(*code) + self.residual(coarse, x, edge=2), False)
 
     def delay_raw(self, coarse, step, loads, half):
         if loads == 16:
@@ -221,6 +244,29 @@ def edge_skew(pairs):
     return max(abs(rise - fall) for rise, fall in pairs)
 
 
+def curve_codes(radixes):
+    """Every (C, x) that a calibrated curve of any of the U values passes."""
+    codes = set()
+    for radix in sorted(set(radixes)):
+        codes.update(split(linear, radix) for linear in range(top_code(radix) + 1))
+    return sorted(codes)
+
+
+def worst_skew(segment, radixes):
+    """Largest |rise - fall| over every code of the calibrated curves, as
+    (skew, rise - fall, (C, x), measured); the lower code wins a tie."""
+    worst = None
+    for code in curve_codes(radixes):
+        rise, fall, measured = segment.edges(*code)
+        if not (np.isfinite(rise) and np.isfinite(fall)):
+            raise LineError(f"C {code[0]} x {code[1]} has no finite rising and falling delay")
+        if worst is None or abs(rise - fall) > worst[0]:
+            worst = (abs(rise - fall), rise - fall, code, measured)
+    if worst is None:
+        raise LineError("no code to judge the edge skew at")
+    return worst
+
+
 def headroom(tmin, unit):
     return QUARTER_AT_3G2_PS - tmin - unit
 
@@ -279,12 +325,18 @@ def figures(table, measured, controller_class):
         if every[limit]["u"] not in chosen:
             raise LineError(f"the curve with the worst {limit} step (U {every[limit]['u']}) has carries not measured")
     used = [r["u"] for r in results if r["in_range"] and not r["cal_fail"]]
+    skew, signed, (skew_coarse, skew_x), skew_measured = worst_skew(segment, radixes)
     result = {
         "min_delay_ps": tmin,
         "max_delay_ps": top[0],
         "cal_min_step_ps": every["min"]["min_step"],
         "cal_max_step_lsb": every["max"]["max_step"],
-        "edge_skew_ps": edge_skew([(tmin, table.falling["fall_coarse", 0]), top]),
+        "edge_skew_ps": skew,
+        "edge_skew_signed_ps": signed,
+        "edge_skew_coarse": skew_coarse,
+        "edge_skew_x": skew_x,
+        "edge_skew_measured": int(skew_measured),
+        "edge_skew_ends_ps": edge_skew([(tmin, table.falling["fall_coarse", 0]), top]),
         "headroom_ps": headroom(tmin, unit),
         "mux_offset_ps": offset,
         "mux_offset_lsb": offset / fine,
@@ -321,7 +373,8 @@ BADNESS = {
     "sixteen_loads_lsb": lambda value: abs(value + 0.125),
 }
 # figures that go with another's pulse
-COMPANIONS = {"mux_offset_ps": "mux_offset_lsb"}
+COMPANIONS = {"mux_offset_ps": "mux_offset_lsb", "edge_skew_signed_ps": "edge_skew_ps", "edge_skew_coarse": "edge_skew_ps",
+              "edge_skew_x": "edge_skew_ps", "edge_skew_measured": "edge_skew_ps"}
 # The headroom row is about the lock point at 3.2 GHz, so it takes the table of
 # the 3.2 GHz pulse alone.
 HEADROOM_PULSE = "156"
@@ -385,6 +438,13 @@ def _print_figures(result):
             print(f"{name} = {value:.3f}")
 
 
+def skew_text(figures, pulse=None):
+    source = "measured" if figures["edge_skew_measured"] else "from the table's sum of parts"
+    where = f" at the {pulse} ps pulse" if pulse else ""
+    return (f"largest edge skew {figures['edge_skew_ps']:.3f} ps (rising less falling {figures['edge_skew_signed_ps']:+.3f} ps) "
+            f"at C {figures['edge_skew_coarse']} x {figures['edge_skew_x']}{where}, {source}")
+
+
 def _print_worse(items):
     by_pulse = {}
     for item in items:
@@ -401,6 +461,7 @@ def _print_worse(items):
     result = worse(by_pulse)
     print("line: the worse pulse of each figure: " +
           ", ".join(f"{name} at {pulse} ps" for name, (_, pulse) in result.items()))
+    print("line: " + skew_text({name: value for name, (value, _) in result.items()}, result["edge_skew_ps"][1]))
     _print_figures({name: value for name, (value, _) in result.items()})
     return 0
 
@@ -449,6 +510,7 @@ def main(argv=None):
     low, high = every["min"], every["max"]
     print(f"line: smallest step {low['min_step']:.3f} ps at L {low['min_at']} to {low['min_at'] + 1} with U {low['u']}")
     print(f"line: largest step {high['max_step']:.3f} fine steps at L {high['max_at']} to {high['max_at'] + 1} with U {high['u']}")
+    print(f"line: {skew_text(result)} over every code of the curves")
     if arguments.curves:
         segment = Segment(table, measured)
         with open(arguments.curves, "w", newline="") as handle:

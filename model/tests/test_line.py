@@ -205,18 +205,66 @@ class Calibration(unittest.TestCase):
 
     def test_figures(self):
         table = parts(fall_offset=-1.5)
-        measured = {code: (line.Segment(table).delay(*code), 0.0) for code in line.required_codes([48])}
+        segment = line.Segment(table)
+        measured = {code: (segment.delay(*code), segment.delay(*code) - 1.5) for code in line.required_codes([48])}
         measured[(15, 256)] = (TMIN + 15 * UNIT + 7 * STEP + 16 * FINE, TMIN + 15 * UNIT + 7 * STEP + 16 * FINE + 2.5)
         result, _, _ = line.figures(table, measured, Controller)
         self.assertAlmostEqual(result["min_delay_ps"], TMIN)
         self.assertAlmostEqual(result["max_delay_ps"], 294.0)
         self.assertAlmostEqual(result["edge_skew_ps"], 2.5)
+        self.assertAlmostEqual(result["edge_skew_signed_ps"], -2.5)
+        self.assertEqual((result["edge_skew_coarse"], result["edge_skew_x"], result["edge_skew_measured"]), (15, 256, 1))
+        self.assertAlmostEqual(result["edge_skew_ends_ps"], 2.5)
         self.assertAlmostEqual(result["headroom_ps"], 78.1 - TMIN - UNIT)
         self.assertAlmostEqual(result["unit_ps"], UNIT)
         self.assertAlmostEqual(result["fine_ps"], FINE)
         self.assertAlmostEqual(result["sixteen_loads_lsb"], 0.0)
         self.assertAlmostEqual(result["mux_offset_ps"], 0.0)
         self.assertAlmostEqual(result["cal_min_step_ps"], HALF)
+
+    def test_skew_between_the_ends(self):
+        # falling loads slower up to eight of them and faster beyond, so eight loads at C 0 are the worst
+        table = parts(fall_offset=-1.0)
+        for f in range(17):
+            table.falling["fall_fine", f] += 0.5 * min(f, 16 - f)
+        ends = {(0, 0): (TMIN, TMIN - 1.0), (15, 256): (294.0, 293.0)}
+        segment = line.Segment(table, ends)
+        skew, signed, code, measured = line.worst_skew(segment, [48])
+        self.assertAlmostEqual(skew, 3.0)
+        self.assertAlmostEqual(signed, -3.0)
+        self.assertEqual((code, measured), ((0, 16), False))
+        self.assertAlmostEqual(line.edge_skew(list(ends.values())), 1.0)
+
+    def test_skew_moved_by_the_measured_residuals(self):
+        table = parts(fall_offset=-1.0)
+        additive = TMIN + 3 * UNIT
+        segment = line.Segment(table, {(3, 0): (additive + 0.4, additive - 1.2), (3, 20): (additive + 5 + 0.4, additive + 5 - 1.2)})
+        rise, fall, measured = segment.edges(3, 10)
+        self.assertAlmostEqual(rise - fall, 1.6)
+        self.assertFalse(measured)
+        self.assertEqual(segment.edges(3, 20)[2], True)
+
+    def test_skew_worst_of_the_curve_in_both_orders(self):
+        table = parts(fall_offset=0.0)
+        plain = line.Segment(table)
+        for first, expected in (((+3.0, -3.5), (-3.5, (7, 20))), ((-3.5, +3.0), (-3.5, (5, 10)))):
+            measured = {}
+            for coarse, x, offset in ((5, 10, first[0]), (7, 20, first[1])):
+                for at, shift in ((0, 0.0), (x, offset), (40, 0.0)):
+                    measured[coarse, at] = (plain.delay(coarse, at), plain.delay(coarse, at) - shift)
+            skew, signed, code, _ = line.worst_skew(line.Segment(table, measured), [48])
+            self.assertAlmostEqual(skew, 3.5)
+            self.assertEqual((round(signed, 3), code), expected)
+
+    def test_skew_needs_the_falling_rows(self):
+        with self.assertRaisesRegex(line.LineError, "no falling row"):
+            line.worst_skew(line.Segment(parts()), [48])
+        table = parts(fall_offset=0.0)
+        del table.falling["fall_fine", 9]
+        with self.assertRaisesRegex(line.LineError, "no falling row fall_fine 9"):
+            line.worst_skew(line.Segment(table), [48])
+        with self.assertRaisesRegex(line.LineError, "no finite"):
+            line.worst_skew(line.Segment(parts(fall_offset=0.0), {(2, 5): (80.0, float("nan"))}), [48])
 
     def test_unmeasured_carry_fails(self):
         table = parts(fall_offset=0.0)
@@ -288,7 +336,8 @@ if __name__ == "__main__":
 
 def figure_text(**changes):
     figures = {"min_delay_ps": 42.6, "max_delay_ps": 299.3, "cal_min_step_ps": -0.2, "cal_max_step_lsb": 2.3,
-               "edge_skew_ps": 2.2, "headroom_ps": 23.1, "mux_offset_ps": -0.055, "mux_offset_lsb": -0.103,
+               "edge_skew_ps": 2.2, "edge_skew_signed_ps": -2.2, "edge_skew_coarse": 15, "edge_skew_x": 63,
+               "edge_skew_measured": 0, "headroom_ps": 23.1, "mux_offset_ps": -0.055, "mux_offset_lsb": -0.103,
                "sixteen_loads_lsb": -0.42, "radix_min": 43}
     figures.update(changes)
     return "line: C1  2 at 0.02 of the pair\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
@@ -307,13 +356,15 @@ class Worse(Files):
         self.assertEqual(result["headroom_ps"], (23.1, "156"))
 
     def test_both_orders(self):
-        low = {"cal_min_step_ps": -0.4, "cal_max_step_lsb": 2.1, "edge_skew_ps": 2.0}
-        high = {"cal_min_step_ps": -0.1, "cal_max_step_lsb": 2.6, "edge_skew_ps": 3.1}
+        low = {"cal_min_step_ps": -0.4, "cal_max_step_lsb": 2.1, "edge_skew_ps": 2.0, "edge_skew_coarse": 3, "edge_skew_x": 40}
+        high = {"cal_min_step_ps": -0.1, "cal_max_step_lsb": 2.6, "edge_skew_ps": 3.1, "edge_skew_coarse": 15, "edge_skew_x": 63}
         for first, second, tags in ((low, high, ("156", "312")), (high, low, ("312", "156"))):
             result = line.worse(self.both(first, second))
             self.assertEqual(result["cal_min_step_ps"], (-0.4, tags[0]))
             self.assertEqual(result["cal_max_step_lsb"], (2.6, tags[1]))
             self.assertEqual(result["edge_skew_ps"], (3.1, tags[1]))
+            self.assertEqual(result["edge_skew_coarse"], (15, tags[1]))
+            self.assertEqual(result["edge_skew_x"], (63, tags[1]))
 
     def test_offset_and_loads_by_size(self):
         result = line.worse(self.both({"mux_offset_ps": 0.02, "mux_offset_lsb": 0.04, "sixteen_loads_lsb": -0.3},
@@ -345,7 +396,8 @@ class Worse(Files):
 
     def test_command_prints_both_and_the_worse(self):
         first = self.write(figure_text(min_delay_ps=42.6), "f156.txt")
-        second = self.write(figure_text(min_delay_ps=42.9), "f312.txt")
+        second = self.write(figure_text(min_delay_ps=42.9, edge_skew_ps=2.9, edge_skew_signed_ps=2.9, edge_skew_measured=1),
+                            "f312.txt")
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             status = line.main(["worse", "--figures", f"156={first}", "--figures", f"312={second}"])
@@ -355,5 +407,7 @@ class Worse(Files):
         self.assertIn("min_delay_ps_312 = 42.900", lines)
         self.assertIn("min_delay_ps = 42.900", lines)
         self.assertIn("radix_min_312 = 43", lines)
+        self.assertIn("line: largest edge skew 2.900 ps (rising less falling +2.900 ps) at C 15 x 63 at the 312 ps pulse, "
+                      "measured", lines)
         with contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(line.main(["worse", "--figures", f"156={first}"]), 1)

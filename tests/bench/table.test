@@ -190,6 +190,18 @@ test schedule-pulses "two pulses a slot, each after a high time at least as long
     set result
 } -result {{539.50 1477.00 2414.50} {575.00 1043.75 1512.50 1981.25} {887.50 1200.00 1825.00 2137.50}}
 
+test run-summary "idle time is the high time before a slot's first pulse beyond that pulse" -body {
+    set times [dict create start 250e-12 pulses {312.5e-12 156.25e-12} changes {{400e-12} {1400e-12} {2500e-12}} \
+                   falls {{700e-12 1168.75e-12} {1700e-12 2168.75e-12}} rises {{1012.5e-12 1325e-12} {2012.5e-12 2325e-12}}]
+    set summary [table::run_summary $times 4 3100 120.4]
+    list [dict get $summary slots] [dict get $summary segments] [format %.1f [expr {[dict get $summary idle] * 1e12}]] \
+        [format %.2f [expr {[dict get $summary end] * 1e9}]] [dict get $summary points] [dict get $summary cpu]
+} -result {2 4 187.5 2.50 3100 120.4}
+
+test run-summary-unknown "a run that was never made has no summary" -body {
+    table::describe_run carries_9
+} -returnCodes error -result {table: no transient carries_9 was run}
+
 test clock-pulses "the source falls and rises once a pulse" -body {
     set times [dict create start 250e-12 falls {{575e-12 1043.75e-12}} rises {{887.5e-12 1200e-12}}]
     table::clock_source vck $times 0.7
