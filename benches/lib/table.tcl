@@ -256,14 +256,17 @@ proc table::nodes {count} {
     return $nodes
 }
 
-proc table::deck {title slots times vdd max_step} {
+# Table runs take a charge tolerance of 1e-16 C, because at ff_cold the default of
+# 1e-14 C gave rising delays 0.14 to 0.37 ps longer (0.05 ps at tt), over the 0.1 ps
+# that the committed tables are held to. The carry runs take the default: every
+# figure of the curves is a difference of codes measured in the same run.
+proc table::deck {title slots times vdd max_step {tolerance 1e-16}} {
     set count [llength [lindex $slots 0]]
     set changes [dict get $times changes]
     set deck [spice::preamble $title]
-    # At ff_cold the default charge tolerance of 1e-14 C gave rising delays 0.14 to
-    # 0.37 ps longer than 1e-16 C (0.05 ps at tt) and collapsed the time step on small
-    # nodes at a source edge, so table runs take 1e-16 C at every corner.
-    lappend deck ".option chgtol=1e-16"
+    if {$tolerance ne ""} {
+        lappend deck ".option chgtol=$tolerance"
+    }
     lappend deck [spice::include analog/spice/ks_segment.sp]
     lappend deck [spice::supply]
     lappend deck [table::clock_source vck $times $vdd]
@@ -404,10 +407,10 @@ proc table::describe_run {name} {
 # Run one transient over a list of slots, the first also as a warm-up. Returns
 # {rise fall} per segment, slot and pulse, and sets latency to the shortest and
 # longest time from a source edge to the edge it causes at the first segment.
-proc table::transient {name table slots lead spread vdd max_step {latency_var ""} {pulses ""}} {
+proc table::transient {name table slots lead spread vdd max_step {latency_var ""} {pulses ""} {tolerance 1e-16}} {
     set slots [concat [list [lindex $slots 0]] $slots]
     set times [table::schedule $table $slots $lead $spread $pulses]
-    set deck [table::deck "segment table, $name" $slots $times $vdd $max_step]
+    set deck [table::deck "segment table, $name" $slots $times $vdd $max_step $tolerance]
     set nodes [table::nodes [llength [lindex $slots 0]]]
     set vectors {}
     foreach node $nodes {
@@ -479,13 +482,13 @@ proc table::arrange {table raws count} {
 
 # delays of a list of raw codes on a chain of segments, a code a segment and slot,
 # as {rise fall} for each pulse
-proc table::codes {name table raws count lead spread vdd max_step {pulses ""}} {
+proc table::codes {name table raws count lead spread vdd max_step {pulses ""} {tolerance ""}} {
     set order [table::arrange $table $raws $count]
     set slots {}
     foreach group $order {
         lappend slots [lindex $group 1]
     }
-    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step "" $pulses] {
+    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step "" $pulses $tolerance] {
         set i [lindex $group 0]
         foreach pairs $row {
             set delay($i) $pairs

@@ -202,6 +202,34 @@ test run-summary-unknown "a run that was never made has no summary" -body {
     table::describe_run carries_9
 } -returnCodes error -result {table: no transient carries_9 was run}
 
+proc deck_options {args} {
+    global env
+    set header [makeFile "* header" deck_header.spice]
+    set netlist [makeFile "* cells" deck_cells.spice]
+    array set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $netlist
+    set slots {{{0 0 0 0}} {{3 1 4 0}}}
+    set times [table::schedule "" $slots 30e-12 100e-12 {312.5e-12 156.25e-12}]
+    set status [catch {table::deck "options" $slots $times 0.7 1.5e-12 {*}$args} deck]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset env($name)
+    }
+    array set env [array get saved]
+    if {$status} {
+        error $deck
+    }
+    return [lsearch -all -inline -glob $deck ".option chgtol*"]
+}
+
+test deck-table-tolerance "a table run takes the finer charge tolerance" -body {
+    deck_options
+} -result {{.option chgtol=1e-16}}
+
+test deck-carry-tolerance "a carry run takes the default charge tolerance" -body {
+    deck_options ""
+} -result {}
+
 test clock-pulses "the source falls and rises once a pulse" -body {
     set times [dict create start 250e-12 falls {{575e-12 1043.75e-12}} rises {{887.5e-12 1200e-12}}]
     table::clock_source vck $times 0.7
