@@ -78,6 +78,7 @@ set lead [expr {[lindex $latency 0] - 5e-12}]
 set spread [expr {[lindex $latency 1] - [lindex $latency 0] + 10e-12}]
 # four segments a transient, each driven and loaded by like segments, as in the master line
 set chain 4
+set carry_tolerance [table::carry_tolerance $corner]
 for {set round 1} {1} {incr round} {
     set codes {}
     foreach tag $tags {
@@ -101,7 +102,7 @@ for {set round 1} {1} {incr round} {
     }
     set name carries_$round
     # timed by the table of the longer pulse, whose delays are the longer
-    set delays [table::codes $name [lindex $tables 0] $raws $chain $lead $spread $vdd $max_step $table::pulses]
+    set delays [table::codes $name [lindex $tables 0] $raws $chain $lead $spread $vdd $max_step $table::pulses $carry_tolerance]
     foreach tag $tags index [lsearch -all $tags *] {
         set pulse_delays {}
         foreach pairs $delays {

@@ -258,8 +258,7 @@ proc table::nodes {count} {
 
 # Table runs take a charge tolerance of 1e-16 C, because at ff_cold the default of
 # 1e-14 C gave rising delays 0.14 to 0.37 ps longer (0.05 ps at tt), over the 0.1 ps
-# that the committed tables are held to. The carry runs take the default: every
-# figure of the curves is a difference of codes measured in the same run.
+# that the committed tables are held to. An empty tolerance leaves the default.
 proc table::deck {title slots times vdd max_step {tolerance 1e-16}} {
     set count [llength [lindex $slots 0]]
     set changes [dict get $times changes]
@@ -480,9 +479,16 @@ proc table::arrange {table raws count} {
     return $order
 }
 
+# The carry runs take the default charge tolerance at tt and ss_hot only. At ff_cold
+# it moved Tmax by 0.8 ps and the smallest calibrated step by 0.33 ps, more than the
+# 1.5 ps time step's own error there, so every other corner keeps 1e-16 C.
+proc table::carry_tolerance {corner} {
+    return [expr {$corner in {tt ss_hot} ? "" : 1e-16}]
+}
+
 # delays of a list of raw codes on a chain of segments, a code a segment and slot,
 # as {rise fall} for each pulse
-proc table::codes {name table raws count lead spread vdd max_step {pulses ""} {tolerance ""}} {
+proc table::codes {name table raws count lead spread vdd max_step {pulses ""} {tolerance 1e-16}} {
     set order [table::arrange $table $raws $count]
     set slots {}
     foreach group $order {
