@@ -479,11 +479,12 @@ proc table::arrange {table raws count} {
     return $order
 }
 
-# The carry runs take the default charge tolerance at tt and ss_hot only. At ff_cold
-# it moved Tmax by 0.8 ps and the smallest calibrated step by 0.33 ps, more than the
-# 1.5 ps time step's own error there, so every other corner keeps 1e-16 C.
+# The carry runs take the default charge tolerance at tt alone, where it saved a
+# tenth of their CPU. At ss_hot it saved nothing, and at ff_cold it moved Tmax by
+# 0.8 ps and the smallest calibrated step by 0.33 ps, more than the 1.5 ps time
+# step's own error there, so every other corner keeps 1e-16 C.
 proc table::carry_tolerance {corner} {
-    return [expr {$corner in {tt ss_hot} ? "" : 1e-16}]
+    return [expr {$corner eq "tt" ? "" : 1e-16}]
 }
 
 # delays of a list of raw codes on a chain of segments, a code a segment and slot,

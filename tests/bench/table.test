@@ -230,9 +230,9 @@ test deck-carry-tolerance "a carry run takes the default charge tolerance" -body
     deck_options ""
 } -result {}
 
-test carry-tolerance-corners "carry runs keep 1e-16 C at ff_cold and at any corner not named" -body {
+test carry-tolerance-corners "carry runs take the default tolerance at tt alone" -body {
     lmap corner {tt ss_hot ff_cold ss_cold} {table::carry_tolerance $corner}
-} -result {{} {} 1e-16 1e-16}
+} -result {{} 1e-16 1e-16 1e-16}
 
 test clock-pulses "the source falls and rises once a pulse" -body {
     set times [dict create start 250e-12 falls {{575e-12 1043.75e-12}} rises {{887.5e-12 1200e-12}}]
