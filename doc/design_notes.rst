@@ -122,6 +122,19 @@ Fine-load sizings tried for edge balance
 Calibrated carry centred at one fine step
    The plan centres each calibrated coarse carry at one fine step, with 0 to 2 fine steps allowed. With U = x2 − x1 the carry from (C, U − 1) to (C + 1, 0) is one code plus the unit less U, which centres it at half a fine step, and a U one code high already makes it negative. Taking U = x2 − x1 − 1 in the controller model (a copy, on the segment above) gave, in bench ``line`` (schematic, ``signoff sim``), a smallest step of −0.063, −0.098 and −0.162 ps at tt, ss_hot and ff_cold and a largest of 2.66, 3.10 and 2.58 fine steps, so it was not taken. The cause is the spread of U: each search resolves x to one code, so x2 − x1 moves by one code with where the edge falls, and the codes in one unit move by about two more with where x1 sits on the fine curve and which coarse pair is used. U then spans four to five codes for one segment (39 to 44 at ff_cold, where the carries measure about 43.5 codes), while a carry stays within 0 to 2 fine steps only for U from the carry's codes less three to the carry's codes plus one. This is the third design tried for the calibrated curve, after capacitor loads and the tapped chain with gate loads. Meeting both rows needs U to better than a code, which a search over half fine steps cannot give, or a fine curve whose codes in a unit do not depend on x1.
 
+Edge skew inside the calibrated curve
+   Row ``segment_edge_skew`` was first judged at code 0 and the top code. Bench ``line`` now takes every code that the calibrated curve of any U found by the search passes, at both pulses. A measured code gives its own rising and falling delays. Any other code takes the table's sum of parts for each edge, moved by the measured codes at the same coarse code, as the curve does. The worst code lies inside the curve at every corner, with fifteen loads and the half load switched in and the falling edge the slower (``signoff sim`` of bench ``line``, schematic, the runs of Run time of bench line):
+
+   =======  ====================  ====================  ===============================================
+   Corner   Code 0 and top code   Every code            Worst code
+   =======  ====================  ====================  ===============================================
+   tt       1.431 ps              3.675 ps              C 15 x 159 (tap 4), 312.5 ps pulse, measured
+   ss_hot   3.679 ps              5.378 ps              C 15 x 63 (tap 1), 156.25 ps pulse, measured
+   ff_cold  0.832 ps              2.298 ps              C 6 x 31 (tap 0), 312.5 ps pulse, sum of parts
+   =======  ====================  ====================  ===============================================
+
+   At ss_hot the row misses by 1.4 ps and stays open. The table's falling rows weigh the loads more than its rising rows (Fine-load sizings tried for edge balance), and a load that balances the edges tracked the steps worse, so the remedy waits for the finer levels.
+
 
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,6 +301,59 @@ Maximum step of 2 ps
    ========================================  =========  =========
 
    The line moved by 1 ps, the low pulse by 0.28 ps and the lock time by a whole window, so the loop keeps 1.5 ps. The larger step saved a quarter of the time points a nanosecond, and the later lock took most of that back.
+
+Run time of bench line
+   Bench ``line`` runs two transients at each corner. The table run is one segment behind a drive segment held at code 0, with a slot for each of the 40 row codes and a warm-up slot, timed by bounds. The carry run is a chain of four segments behind the same drive, one code a segment and slot, timed by the table. Every slot carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so a slot lasts at least 937.5 ps. ngspice takes a time point about every 1.4 ps, nearly always at the 1.5 ps limit, with about four Newton iterations a point, and nine tenths of the time goes into device evaluation. The CPU therefore follows the simulated time and the number of segments in the deck.
+
+   The bench at 692b2c9 was run at each corner (``signoff sim``, two corners at once, at a load average of 8 to 10 on the eight cores, so every CPU figure here runs high against a quiet machine). Each corner needed one round of carries, because the codes of the two worst U at each pulse span every x from the lowest U less 2 to the highest U less 1, and the carries of every U that the measured codes gave were therefore measured already.
+
+   =======  ===================================  =======================================================  =======
+   Corner   Table run                            Carry run                                                Bench
+   =======  ===================================  =======================================================  =======
+   tt       41.73 ns, 2.79 ns idle,              133 codes in 35 slots, 34.66 ns, 0.96 ns idle,           1,279 s
+            29,571 points, 338 s                 25,580 points, 940 s
+   ss_hot   41.73 ns, 2.79 ns idle,              178 codes in 46 slots, 47.36 ns, 3.15 ns idle,           1,447 s
+            29,104 points, 311 s                 33,921 points, 1,134 s
+   ff_cold  41.73 ns, 2.79 ns idle,              148 codes in 38 slots, 36.65 ns, 0.26 ns idle,           1,925 s
+            33,651 points, 446 s                 33,863 points, 1,477 s
+   =======  ===================================  =======================================================  =======
+
+   The idle time is the high time before a slot's first pulse beyond its 312.5 ps, spent waiting for the codes to change. It is 1 to 7 % of a run. Shortening it would change the high time before each 312.5 ps pulse, on which the falling delays depend: the chain's falling delays at C 12 to 15 and the 312.5 ps pulse differ from the table's coarse rows by up to 1.17 ps at tt. No code is measured twice across rounds. A code that one pulse needs alone (15 at tt, 60 at ss_hot and 30 at ff_cold) is measured at both in the same slot. A slot with the 312.5 ps pulse alone would save 312.5 ps, but the next slot's 312.5 ps pulse would then follow a 312.5 ps low pulse instead of a 156.25 ps one, so it was not tried. The table rows cannot move into the chain either, since the chain's codes at x = 0 differ from the table's coarse rows by up to 0.28 ps on rising edges at tt, over the 0.1 ps to which the committed tables are held.
+
+   The charge tolerance was tried on the first 8 ns of each carry deck above, run alone in ngspice one after the other, at the bench's step of 1.5 ps with 1e-16 C and with the default 1e-14 C, and at 0.5 ps with 1e-16 C as the reference for the time grid. Every delay of the four segments was compared with the reference run.
+
+   =======  =====================  =================  ==========  ======  ==================================
+   Corner   Step, tolerance        Points (rejected)  Iterations  CPU     Delays against the 0.5 ps run
+   =======  =====================  =================  ==========  ======  ==================================
+   tt       0.5 ps, 1e-16 C        16,356 (1)         57,110      555 s
+   tt       1.5 ps, 1e-16 C        6,200 (335)        25,487      243 s   +0.134 to +0.445 ps, mean +0.276
+   tt       1.5 ps, default        5,709 (0)          23,850      196 s   +0.147 to +0.468 ps, mean +0.297
+   ff_cold  0.5 ps, 1e-16 C        16,354 (1)         60,781      571 s
+   ff_cold  1.5 ps, 1e-16 C        8,945 (1,699)      36,370      309 s   +0.005 to +0.448 ps, mean +0.198
+   ff_cold  1.5 ps, default        5,695 (0)          25,332      247 s   +0.170 to +0.670 ps, mean +0.390
+   =======  =====================  =================  ==========  ======  ==================================
+
+   Every run went through without a collapsed step. At tt the default tolerance moved the delays by 0.02 ps on average, a tenth of the 1.5 ps step's own error. At ff_cold it doubled the step's mean error and moved the delays past the range that the step alone gives.
+
+   The whole bench was then run with the default tolerance in the carry runs and 1e-16 C kept in the table runs, at 38dc944 in the same way. The table run is the same deck in both, so its CPU shows the change in the machine's load between the two. Each cell gives the run at 692b2c9 first, and the figures are the worse of the two pulses.
+
+   ================================  ==================  ==================  ==================
+   Figure                            tt                  ss_hot              ff_cold
+   ================================  ==================  ==================  ==================
+   Tmax                              299.299, 299.385    404.694, 404.696    231.442, 232.247
+   Calibrated curve, smallest step   −0.492, −0.421 ps   −1.502, −1.502 ps   −0.847, −0.785 ps
+   Same at the 156.25 ps pulse       −0.169, −0.210 ps   −0.530, −0.535 ps   −0.290, −0.623 ps
+   Calibrated curve, largest step    2.614, 2.640        2.601, 2.602        2.296, 2.235
+   Edge skew over every code         3.666, 3.675 ps     5.378, 5.375 ps     2.298, 2.215 ps
+   Measured carry less sum of parts  0.525, 0.584 ps     0.771, 0.771 ps     0.353, 0.933 ps
+   Table run                         338, 351 s          311, 305 s          446, 426 s
+   Carry run                         940, 858 s          1,134, 1,167 s      1,477, 1,138 s
+   Bench                             1,279, 1,211 s      1,447, 1,474 s      1,925, 1,567 s
+   ================================  ==================  ==================  ==================
+
+   Tmin, the headroom, the units, steps and fine steps, the mux offset and sixteen loads against a step came out the same, and the committed tables still agreed to 0.000 ps. The first runs' edge skew is the analysis of Edge skew inside the calibrated curve on their own measured codes. At tt the carry run took 9 % less CPU, 12 % against the table run's load, and every figure moved by 0.09 ps at most, well inside the time grid's error there. At ss_hot the time step already stood at its limit, and neither the points nor the CPU fell. At ff_cold the carry run took 23 % less, but Tmax moved by 0.8 ps and the smallest step at the 156.25 ps pulse by 0.33 ps, more than the 1.5 ps step's own error on the table's longest rows (0.13 to 0.57 ps, Next segment of the table deck). The default tolerance is therefore taken in the carry runs at tt alone, and ss_hot and ff_cold keep the decks of 692b2c9.
+
+   The plan's 10 minutes a corner is still out of reach. The pulses take 91 to 97 % of both transients' simulated time (41 table slots and 35 to 46 carry slots of at least 937.5 ps each), and the time step stands at its limit almost throughout, so the CPU is set by the codes measured and the segments that measure them. The carries of the two worst U at each pulse are what the calibrated curves need, and the table run holds the committed tables. A chain of eight segments would share the drive segment over twice the codes, but the schedule's error margins grow along the chain. Scheduled for the same first-round codes, it came to 185, 255 and 190 segment-nanoseconds at tt, ss_hot and ff_cold against 173, 237 and 183 for the chain of four, so it was not run.
 
 Input buffer
 ~~~~~~~~~~~~

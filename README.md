@@ -65,25 +65,27 @@ The phase noise above is the model's estimate at tt from simulated sensitivities
 
 ### Segment (bench `line`, schematic)
 
-One segment, driven by a like segment at code 0 and loaded by the next segment's input stage with what that stage carries inside a segment, gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, compares it with the committed one, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Table runs use a charge tolerance of 1e-16 C. Figures as 156.25 ps / 312.5 ps, the row's figure in bold.
+One segment, driven by a like segment at code 0 and loaded by the next segment's input stage with what that stage carries inside a segment, gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, compares it with the committed one, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Table runs use a charge tolerance of 1e-16 C, and so do the carry runs except at tt, where they take the default (doc/design_notes.rst, Run time of bench line). The figures below are those of `signoff sim` of bench `line`, one corner at a time: tt at 38dc944, ss_hot and ff_cold at 692b2c9, whose decks at those corners are the present ones (doc/design_notes.rst, Run time of bench line). Each gave the committed tables to 0.000 ps. Figures as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Tmin | 42.57 / **42.76** ps | 56.83 / **57.07** ps | 33.76 / **33.85** ps | ≤ 70 ps |
-| Tmax | **299.30** / 300.34 ps | **404.69** / 406.31 ps | **231.44** / 232.17 ps | ≥ 172 ps |
-| Calibrated curve, smallest step | −0.169 / **−0.492** ps | −0.530 / **−1.502** ps | −0.290 / **−0.847** ps | ≥ 0 (open) |
-| Calibrated curve, largest step | **2.614** / 2.323 fine steps | 2.158 / **2.601** fine steps | **2.296** / 2.265 fine steps | ≤ 2 (open) |
+| Tmax | **299.39** / 300.43 ps | **404.69** / 406.31 ps | **231.44** / 232.17 ps | ≥ 172 ps |
+| Calibrated curve, smallest step | −0.210 / **−0.421** ps | −0.530 / **−1.502** ps | −0.290 / **−0.847** ps | ≥ 0 (open) |
+| Calibrated curve, largest step | **2.640** / 2.255 fine steps | 2.158 / **2.601** fine steps | **2.296** / 2.265 fine steps | ≤ 2 (open) |
 | U found by the search, over every coarse pair | 42 to 46 / 42 to 46 | 44 to 48 / 43 to 49 | 41 to 45 / 40 to 46 | |
-| Rising less falling edge, code 0 and top code | **1.431** / 1.291 ps | **3.679** / 2.307 ps | **0.832** / 0.543 ps | ≤ 4 ps |
+| Rising less falling edge, largest over every code of the curves | 2.846 / **3.675** ps (C 15 x 159) | **5.378** / 5.043 ps (C 15 x 63) | 2.042 / **2.298** ps (C 6 x 31) | ≤ 4 ps (open) |
 | 78.1 ps less Tmin and one unit (156.25 ps table) | **23.13** ps | **4.39** ps | **34.86** ps | ≥ 4 ps |
 | Unit, step | 12.40, 8.84 ps | 16.88, 11.80 ps | 9.47, 6.94 ps | |
 | Fine step | 0.539 / 0.584 ps | 0.745 / 0.827 ps | 0.446 / 0.475 ps | |
 | Sixteen loads less a step | −0.41 / **+0.90** fine steps | +0.17 / **+1.95** fine steps | +0.44 / **+1.54** fine steps | −0.25 to 0 (open) |
-| Measured carry less the table's sum of parts | 0.477 / 0.525 ps | 0.685 / 0.771 ps | 0.336 / 0.353 ps | |
+| Measured carry less the table's sum of parts | 0.510 / 0.584 ps | 0.685 / 0.771 ps | 0.336 / 0.353 ps | |
 | Mux offset m | −0.099 / **−0.100** fine steps | **−0.156** / −0.122 fine steps | −0.064 / **−0.088** fine steps | within a third |
 | Tmin + 15 units | 228.54 / 228.82 ps | 310.07 / 310.35 ps | 175.87 / 175.93 ps | ≥ 157 ps at ff_cold |
 
 The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. The units and steps of the two tables agree within 0.01 ps.
+
+The edge skew is taken at every code that the calibrated curve of any U found by the search passes, at both pulses. A measured code gives its own rising and falling delays, and any other code the table's sum of parts for each edge, moved by the measured codes at the same coarse code as the curve is. The bench prints the worst code with its pulse and source. At every corner the worst code has fifteen loads and the half load switched in, with the falling edge the slower, and at ss_hot it misses the row by 1.4 ps (signoff/pending). Judged at code 0 and the top code alone, as before, the skew was 1.431, 3.679 and 0.832 ps.
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
@@ -177,7 +179,7 @@ One ngspice thread a run, every bench of the table running at once on this machi
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `line` | 1,238 s (run C 2,094 s) | 1,389 s (2,203 s) | 1,771 s (2,891 s) |
+| `line` | 1,238 s (run C 2,094 s); single runs 1,279 s at 692b2c9, 1,211 s at 38dc944 | 1,389 s (2,203 s); single run 1,447 s at 692b2c9 | 1,771 s (2,891 s); single runs 1,925 s at 692b2c9 |
 | `loop` | 1,347 s (1,641 s) | 1,251 s (1,516 s) | 767 s: settling runs 136 s, reference run 621 s (1,082 s) |
 | `model` | 470 s (585 s) | 405 s (502 s) | 554 s (661 s) |
 | `mismatch` | 2,855 s (3,472 s): the nominal run 123 s and 24 seeds, two at once | | |
@@ -185,7 +187,7 @@ One ngspice thread a run, every bench of the table running at once on this machi
 | `supply` | 188 s (263 s) | 174 s (234 s) | 203 s (258 s) |
 | `flow`, `logic`, faults, `make all` and `make test` | about 1,200 s together (run C about 1,500 s), the flow alone 915 to 989 s in single runs | | |
 
-Three changes took CPU out between runs C and E. The table and carry decks of bench `line` end in the next segment's input stage and its own loads instead of a whole held segment, which left the rows within the time grid's error and took the line at tt from 1,671 to 1,168 s in single runs (doc/design_notes.rst, Next segment of the table deck). The settling run of the two-run form takes the loop's step of 1 ps at ff_cold instead of 0.5 ps, with the same figures (Maximum step of the settling run). The flow pads its placement and holds back half the M2 and M3 tracks in global routing (Run time of bench flow). Run E also ran on a less loaded machine than run C: the decks that did not change took 10 to 30 % less CPU. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), a lighter seed netlist for bench `mismatch` (neutral within 0.008 ps, but its own check cost what it saved) and five kicks a node in the noise estimate (it failed to span a node's transition at ss_hot). The plan gives `line` 10 minutes a corner, `loop` 22, `model` 8, `supply` 5, `glitch` 4, `mismatch` 20 and the flow 18; `line`, `loop` at tt, `model` at ff_cold, `mismatch` and `glitch` are still over.
+Three changes took CPU out between runs C and E. The table and carry decks of bench `line` end in the next segment's input stage and its own loads instead of a whole held segment, which left the rows within the time grid's error and took the line at tt from 1,671 to 1,168 s in single runs (doc/design_notes.rst, Next segment of the table deck). The settling run of the two-run form takes the loop's step of 1 ps at ff_cold instead of 0.5 ps, with the same figures (Maximum step of the settling run). The flow pads its placement and holds back half the M2 and M3 tracks in global routing (Run time of bench flow). Run E also ran on a less loaded machine than run C: the decks that did not change took 10 to 30 % less CPU. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), a lighter seed netlist for bench `mismatch` (neutral within 0.008 ps, but its own check cost what it saved) and five kicks a node in the noise estimate (it failed to span a node's transition at ss_hot). The single runs of bench `line` ran two at once on a loaded machine (load average 8 to 10), so they read high against run E. The pulses themselves take 91 to 97 % of the line's simulated time, and only the default charge tolerance in the carry runs at tt was taken, which cut those runs by about a tenth (doc/design_notes.rst, Run time of bench line). The plan gives `line` 10 minutes a corner, `loop` 22, `model` 8, `supply` 5, `glitch` 4, `mismatch` 20 and the flow 18; `line`, `loop` at tt, `model` at ff_cold, `mismatch` and `glitch` are still over.
 
 ## Open items
 
