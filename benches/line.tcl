@@ -41,6 +41,7 @@ foreach width $table::pulses table $tables {
     set measured_path($tag) [file join $dir measured_${corner}_$tag.csv]
 }
 puts [format "line: tables at %s ps written, %.0f s of CPU" [join $tags " and "] [expr {[spice::cpu_seconds] - $cpu_start}]]
+puts "line: [table::describe_run table]"
 puts [format "line: source to segment input %.2f to %.2f ps" [expr {[lindex $latency 0] * 1e12}] [expr {[lindex $latency 1] * 1e12}]]
 if {$part eq "table"} {
     puts [format "cpu_s = %.0f" [expr {[spice::cpu_seconds] - $cpu_start}]]
@@ -77,6 +78,7 @@ set lead [expr {[lindex $latency 0] - 5e-12}]
 set spread [expr {[lindex $latency 1] - [lindex $latency 0] + 10e-12}]
 # four segments a transient, each driven and loaded by like segments, as in the master line
 set chain 4
+set carry_tolerance [table::carry_tolerance $corner]
 for {set round 1} {1} {incr round} {
     set codes {}
     foreach tag $tags {
@@ -100,7 +102,7 @@ for {set round 1} {1} {incr round} {
     }
     set name carries_$round
     # timed by the table of the longer pulse, whose delays are the longer
-    set delays [table::codes $name [lindex $tables 0] $raws $chain $lead $spread $vdd $max_step $table::pulses]
+    set delays [table::codes $name [lindex $tables 0] $raws $chain $lead $spread $vdd $max_step $table::pulses $carry_tolerance]
     foreach tag $tags index [lsearch -all $tags *] {
         set pulse_delays {}
         foreach pairs $delays {
@@ -109,6 +111,7 @@ for {set round 1} {1} {incr round} {
         table::append_measured $measured_path($tag) $codes $pulse_delays
     }
     puts [format "line: %s measured %d codes, %.0f s of CPU so far" $name [llength $codes] [expr {[spice::cpu_seconds] - $cpu_start}]]
+    puts "line: [table::describe_run $name]"
 }
 
 # figures at each pulse, then the worse of the two

@@ -10,6 +10,7 @@ namespace eval table {
     # own high time then adds least
     variable pulse 156.25e-12
     variable pulses {312.5e-12 156.25e-12}
+    variable runs {}
 }
 
 # raw code {C k f h} of a table row, and the row of a part and index
@@ -255,14 +256,16 @@ proc table::nodes {count} {
     return $nodes
 }
 
-proc table::deck {title slots times vdd max_step} {
+# Table runs take a charge tolerance of 1e-16 C, because at ff_cold the default of
+# 1e-14 C gave rising delays 0.14 to 0.37 ps longer (0.05 ps at tt), over the 0.1 ps
+# that the committed tables are held to. An empty tolerance leaves the default.
+proc table::deck {title slots times vdd max_step {tolerance 1e-16}} {
     set count [llength [lindex $slots 0]]
     set changes [dict get $times changes]
     set deck [spice::preamble $title]
-    # At ff_cold the default charge tolerance of 1e-14 C gave rising delays 0.14 to
-    # 0.37 ps longer than 1e-16 C (0.05 ps at tt) and collapsed the time step on small
-    # nodes at a source edge, so table runs take 1e-16 C at every corner.
-    lappend deck ".option chgtol=1e-16"
+    if {$tolerance ne ""} {
+        lappend deck ".option chgtol=$tolerance"
+    }
     lappend deck [spice::include analog/spice/ks_segment.sp]
     lappend deck [spice::supply]
     lappend deck [table::clock_source vck $times $vdd]
@@ -373,21 +376,50 @@ proc table::delays {time waves level changes slots start {pulses 1}} {
     return $result
 }
 
+# Slots, simulated length, points and CPU of a transient. The idle time is the
+# high time before each slot's first pulse beyond the width of that pulse, which
+# the schedule spends waiting for the codes to change.
+proc table::run_summary {times count points cpu} {
+    variable edge
+    set idle 0.0
+    set previous [expr {[dict get $times start] + $edge / 2}]
+    foreach slot_falls [dict get $times falls] slot_rises [dict get $times rises] {
+        set width [lindex [dict get $times pulses] 0]
+        set idle [expr {$idle + max(0.0, [lindex $slot_falls 0] - $previous - $width)}]
+        set previous [lindex $slot_rises end]
+    }
+    set end [tcl::mathfunc::max {*}[lindex [dict get $times changes] end]]
+    return [dict create slots [llength [dict get $times falls]] segments $count end $end idle $idle points $points cpu $cpu]
+}
+
+proc table::describe_run {name} {
+    variable runs
+    if {![dict exists $runs $name]} {
+        error "table: no transient $name was run"
+    }
+    set run [dict get $runs $name]
+    return [format "%s: %d slots on %d segments, %.2f ns, %.2f ns of it idle, %d points, %.0f s of CPU" $name \
+                [dict get $run slots] [dict get $run segments] [expr {[dict get $run end] * 1e9}] \
+                [expr {[dict get $run idle] * 1e9}] [dict get $run points] [dict get $run cpu]]
+}
+
 # Run one transient over a list of slots, the first also as a warm-up. Returns
 # {rise fall} per segment, slot and pulse, and sets latency to the shortest and
 # longest time from a source edge to the edge it causes at the first segment.
-proc table::transient {name table slots lead spread vdd max_step {latency_var ""} {pulses ""}} {
+proc table::transient {name table slots lead spread vdd max_step {latency_var ""} {pulses ""} {tolerance 1e-16}} {
     set slots [concat [list [lindex $slots 0]] $slots]
     set times [table::schedule $table $slots $lead $spread $pulses]
-    set deck [table::deck "segment table, $name" $slots $times $vdd $max_step]
+    set deck [table::deck "segment table, $name" $slots $times $vdd $max_step $tolerance]
     set nodes [table::nodes [llength [lindex $slots 0]]]
     set vectors {}
     foreach node $nodes {
         lappend vectors v($node)
     }
     lappend deck ".control" "option method=trap" "run" "wrdata $name.wave [join $vectors]" ".endc" ".end"
-    spice::run $name $deck
+    set cpu [spice::run $name $deck]
     set wave [measure::read_wrdata $name.wave $nodes]
+    variable runs
+    dict set runs $name [table::run_summary $times [llength [lindex $slots 0]] [llength [dict get $wave time]] $cpu]
     set waves {}
     foreach node $nodes {
         lappend waves [dict get $wave $node]
@@ -447,15 +479,23 @@ proc table::arrange {table raws count} {
     return $order
 }
 
+# The carry runs take the default charge tolerance at tt alone, where it saved a
+# tenth of their CPU. At ss_hot it saved nothing, and at ff_cold it moved Tmax by
+# 0.8 ps and the smallest calibrated step by 0.33 ps, more than the 1.5 ps time
+# step's own error there, so every other corner keeps 1e-16 C.
+proc table::carry_tolerance {corner} {
+    return [expr {$corner eq "tt" ? "" : 1e-16}]
+}
+
 # delays of a list of raw codes on a chain of segments, a code a segment and slot,
 # as {rise fall} for each pulse
-proc table::codes {name table raws count lead spread vdd max_step {pulses ""}} {
+proc table::codes {name table raws count lead spread vdd max_step {pulses ""} {tolerance 1e-16}} {
     set order [table::arrange $table $raws $count]
     set slots {}
     foreach group $order {
         lappend slots [lindex $group 1]
     }
-    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step "" $pulses] {
+    foreach group $order row [table::transient $name $table $slots $lead $spread $vdd $max_step "" $pulses $tolerance] {
         set i [lindex $group 0]
         foreach pairs $row {
             set delay($i) $pairs
