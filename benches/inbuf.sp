@@ -21,6 +21,12 @@ input buffer branches into master, slave and detector at 3.2 GHz
 .include ../build/netlist/ks_codelatch.spice
 .include ../build/netlist/ks_latchen.spice
 .include ../build/netlist/ks_outbuf.spice
+.include ../build/netlist/ks_codedrv_c0.spice
+.include ../build/netlist/ks_codedrv_c1.spice
+.include ../build/netlist/ks_codedrv_c2.spice
+.include ../build/netlist/ks_codedrv_c3.spice
+.include ../build/netlist/ks_codedrv_step.spice
+.include ../build/netlist/ks_codedrv_fine.spice
 .include ../analog/spice/ks_segment.sp
 .include ../analog/spice/ks_master.sp
 .include ../analog/spice/ks_slave.sp
