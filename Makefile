@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop flow test cell-checks signoff wire-margins tables supply-floor crossings plots startup clean
+.PHONY: all netlist rtl loop flow test cell-checks code-window signoff wire-margins tables supply-floor crossings plots startup clean
 
 all: netlist rtl
 
@@ -32,6 +32,10 @@ CELL_CHECKS_DIR ?= build/checks
 cell-checks: all
 	tclsh benches/checks/fine_step.tcl $(CELL_CHECKS_DIR)/fine_step
 	tclsh benches/checks/detector_sign.tcl $(CELL_CHECKS_DIR)/detector_sign
+
+# the master's code window at ss_hot and 3.2 GHz, which sets the code deadline in flow/ks_ctrl.sdc
+code-window: all
+	tclsh benches/checks/code_window.tcl $(CELL_CHECKS_DIR)/code_window
 
 # The whole sign-off again with every wire load doubled, against the report of a
 # normal run of the revision given. signoff exits 1 on a FAIL, which is expected

@@ -15,6 +15,10 @@
 `ifndef KS_PRESET_CODE
 `define KS_PRESET_CODE 29'h80207FE
 `endif
+// delay of the code outputs from the ck_div edge seen here, in ps
+`ifndef KS_CODE_DELAY_PS
+`define KS_CODE_DELAY_PS 0
+`endif
 
 module ks_loop_cosim (
   input  logic [1:0]  ctl_in,    // {ck_div, pd_late}
@@ -41,9 +45,18 @@ module ks_loop_cosim (
 
   assign pd_late = ctl_in[0];
 
+  logic [28:0] code, code_late;
+
   // the line holds the preset code from time 0 until the loop tracks from it
-  assign ctl_out = {tracking ? {coarse, step_sel, fine_th, half} : 29'(`KS_PRESET_CODE),
-                    locked, lock_lost, held};
+  assign code = tracking ? {coarse, step_sel, fine_th, half} : 29'(`KS_PRESET_CODE);
+
+  // The code reaches the analog top as late as the SDC lets the routed logic
+  // deliver it. The nonblocking delay passes every change, however close.
+  initial code_late = 29'(`KS_PRESET_CODE);
+
+  always @(code) code_late <= #(`KS_CODE_DELAY_PS) code;
+
+  assign ctl_out = {code_late, locked, lock_lost, held};
   assign ctl_latch = {latch_open, slave_hold};
 
   // boots into tracking from the preset, with the register port reading STATUS

@@ -8,6 +8,7 @@ source [file join $root benches lib code.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib table.tcl]
 source [file join $root benches lib noise.tcl]
+source [file join $root benches lib window.tcl]
 
 set mode [lindex $argv 0]
 if {[llength $argv] != 1 || $mode ni {model loop}} {
@@ -125,6 +126,14 @@ set two_run [expr {$corner ne "tt" && $full_length > $full_stop}]
 puts [format "loop: preset L %d with U %d, line %.2f ps by the table, about %d windows to hold lock, %.1f ns of full loop by the model, %s" \
           $preset $radix $preset_line $windows [expr {$full_length * 1e9}] [expr {$two_run ? "two-run form" : "full loop"}]]
 
+# The code reaches the ports at the latest arrival that the logic's SDC allows after
+# the ck_div edge. The bridges into and out of the logic take about 9.5 ps of that
+# (2 ps, 5 ps and half the 5 ps ramp), and the cosim wrapper delays the code by the rest.
+set code_deadline [expr {[window::sdc_deadline [file join $root flow ks_ctrl.sdc]] * 1e-12}]
+set bridge_latency 9.5e-12
+set code_delay [expr {$code_deadline - $bridge_latency}]
+puts [format "loop: code at the ports %.1f ps after the ck_div edge, the SDC's deadline" [expr {$code_deadline * 1e12}]]
+
 # the code nets as the logic drives them, most significant bit first
 set names [code::names]
 set logic_order [concat [lreverse [lrange $names 0 3]] [lreverse [lrange $names 4 11]] [lreverse [lrange $names 12 27]] h]
@@ -151,8 +160,9 @@ proc code_monitor {radix} {
 
 # closed loop: every analog block on transistors, the logic in Icarus
 proc transistor_deck {preset radix packed stop {boot 0}} {
-    global root period clock_start loop_max_step names logic_order digital vdd
+    global root period clock_start loop_max_step names logic_order digital vdd code_delay
     set defines [expr {$boot ? "-DKS_BOOT_TRACK" : ""}]
+    lappend defines -DKS_CODE_DELAY_PS=[expr {round($code_delay * 1e12)}]
     exec iverilog -g2012 -s ks_loop_cosim -o ks_loop.vvp {*}$defines \
         -DKS_PRESET_L=$preset -DKS_PRESET_U=$radix -DKS_PRESET_CODE=29'h[format %X $packed] \
         [file join $root benches ks_loop_cosim.sv] {*}[glob [file join $root rtl *.sv]] 2>@1
@@ -275,6 +285,19 @@ if {!$two_run} {
     lassign [lock_figures $wave] first_div held locked_since
     set end [lindex $time end]
     set window [expr {16 * $period}]
+
+    # code arrival after the ck_div edge, on the code monitor at the ports
+    set arrivals [window::arrivals $time [dict get $wave lcode] [measure::crossings $time [dict get $wave ck_div] $level rise]]
+    if {[llength $arrivals] == 0} {
+        error "loop: the code never moved"
+    }
+    set earliest [tcl::mathfunc::min {*}$arrivals]
+    set latest [tcl::mathfunc::max {*}$arrivals]
+    puts [format "loop: %d code changes, %.1f to %.1f ps after the ck_div edge" [llength $arrivals] [expr {$earliest * 1e12}] [expr {$latest * 1e12}]]
+    if {abs($latest - $code_deadline) > 5e-12 || abs($earliest - $code_deadline) > 5e-12} {
+        error [format "loop: the code arrived %.1f to %.1f ps after ck_div, not at the SDC's %.1f ps" \
+                   [expr {$earliest * 1e12}] [expr {$latest * 1e12}] [expr {$code_deadline * 1e12}]]
+    }
     puts [format "loop: the run ended at %.3f ns%s" [expr {$end * 1e9}] \
               [expr {$held ? ", one window after locked rose" : ([lindex [dict get $wave lost] end] > $level ? ", stopped by lock_lost" : "")}]]
     # of the attempt that ran through, so a collapsed first attempt does not count

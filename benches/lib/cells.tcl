@@ -5,12 +5,19 @@ namespace eval cells {
     # spans above code 0 that it compares, each with its part and index in a table
     variable spans {loads {fine 16} half {half 1} steps {step 7}}
     variable span_names {loads "sixteen loads" half "the half load" steps "seven steps"}
+    # corners as the sign-off limits give them: process, vdd, temperature, rfac and cfac
+    variable corners {tt {TT 0.7 25 1.0} ss_hot {SS 0.665 125 1.2} ff_cold {FF 0.735 -40 0.8}}
 }
 
 # run folder with one thread and the kit's models, and the corner header and
 # cells that the bench library reads through SIGNOFF_HEADER and SIGNOFF_NETLIST
-proc cells::folder {root dir} {
+proc cells::folder {root dir {corner tt}} {
     global env
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "cells: no corner $corner"
+    }
+    lassign [dict get $corners $corner] process vdd temperature factor
     if {![info exists env(PDK_ROOT)]} {
         error "cells: \$PDK_ROOT is not set"
     }
@@ -28,7 +35,7 @@ proc cells::folder {root dir} {
     cells::write [file join $dir .spiceinit] \
         "set num_threads=1\nset ng_nomodcheck\nosdi [file join $kit models osdi bsimcmg.osdi]"
     cells::write [file join $dir header.spice] \
-        "* tt\n.include [file join $kit models ngspice 7nm_TT.pm]\n.temp 25\n.param vdd=0.7\n.param rfac=1.0\n.param cfac=1.0"
+        "* $corner\n.include [file join $kit models ngspice 7nm_$process.pm]\n.temp $temperature\n.param vdd=$vdd\n.param rfac=$factor\n.param cfac=$factor"
     set text ""
     foreach path $netlists {
         set handle [open $path]

@@ -1,0 +1,2 @@
+current_design ks_ctrl
+set code_deadline [expr {557.1 - }]
