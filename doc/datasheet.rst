@@ -17,7 +17,7 @@ Block diagram
                               │                              └────────────────────────┘
                               │            ─ck_slave──► [ks_latchen + 29 × ks_codelatch] ─► [slave segment] ─► [ks_outbuf] ─► strobe (40 fF)
                               │                                  ▲ code, latch_open, slave_hold
-                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half
+                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half ─► [29 × ks_codedrv] ─► segments 1 to 4
                                                                              ▲ rst_n, standby, register port
                                                                              ▼ locked, cal_fail, lock_lost
 

@@ -15,9 +15,13 @@ set_timing_derate -late -net_delay 1.05
 
 # port loads
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
-set code_ports [get_ports {coarse[*] step_sel[*] fine_th[*] half latch_open slave_hold}]
+set code_ports [get_ports {coarse[*] step_sel[*] fine_th[*] half}]
+set latch_ports [get_ports {latch_open slave_hold}]
 set status_ports [get_ports {reg_rdata[*] locked cal_fail lock_lost}]
-set_load 4 $code_ports
+# Each code port drives a code driver of the master and a slave code latch. The load
+# is the charge that coarse[0], the largest, takes on its edge at ss_hot.
+set_load 2.07 $code_ports
+set_load 4 $latch_ports
 set_load 2 $status_ports
 
 # register port, driven and read in the ck_div domain
@@ -27,17 +31,31 @@ set_input_delay -clock ck_div -min 0 $register_inputs
 set_output_delay -clock ck_div -max [expr {0.3 * $ck_div_period}] $status_ports
 set_output_delay -clock ck_div -min 0 $status_ports
 
-# The slave code latch opens in the last of the four input cycles of a ck_div cycle
-# (the one the divider marks), so the code and the latch controls must be complete
-# two input cycles after the ck_div edge, which leaves the third for the routes to
-# the segments and the latch's setup. One input cycle is 312.5 ps at 3.2 GHz.
+# master code
+# A decision reads the sample of the input edge that leaves ck_master two input
+# cycles after the one that clocks ck_div: 557.09 ps after the ck_div edge at ss_hot
+# and 3.2 GHz (625 ps less the divider's 79.76 ps plus the branch's 11.85 ps). A coarse
+# carry at the lock code gives the new code's delay within 0.1 ps at segment 1 and at
+# the line only if the master's code lines hold it 218.05 ps before that edge, and c0's
+# driver takes 31.95 ps from the port. Figures from make code-window (transistors).
 set input_cycle 312.5
-set code_window [expr {2 * $input_cycle}]
-set_output_delay -clock ck_div -max [expr {$ck_div_period - $code_window}] $code_ports
+set sampled_edge 557.09
+set master_lead 218.05
+set driver_delay 31.95
+set code_deadline [expr {$sampled_edge - $master_lead - $driver_delay}]
+set_output_delay -clock ck_div -max [expr {$ck_div_period - $code_deadline}] $code_ports
 
-# The latch shuts within the marked cycle, before the next ck_div edge, so a code
-# that changes right after that edge cannot reach it.
+# The slave code latch opens in the last of the four input cycles of a ck_div cycle
+# (the one the divider marks), so its controls must be complete two input cycles
+# after the ck_div edge, which leaves the third for the routes and the latch's setup.
+set latch_window [expr {2 * $input_cycle}]
+set_output_delay -clock ck_div -max [expr {$ck_div_period - $latch_window}] $latch_ports
+
+# The latch shuts within the marked cycle, before the next ck_div edge, and the edge
+# that a decision reads leaves ck_master long after it, so a code that changes right
+# after the edge reaches neither.
 set_output_delay -clock ck_div -min 0 $code_ports
+set_output_delay -clock ck_div -min 0 $latch_ports
 
 # asynchronous inputs
 # pd_late leaves a retiming flop on the falling edge of ck_line, whose phase to

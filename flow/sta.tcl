@@ -31,6 +31,10 @@ if {$::env(KS_ANALYSIS) eq "timing"} {
         > [file join $reports setup.rpt]
     report_checks -path_delay min -group_path_count 5 -digits 3 -fields {slew cap fanout} \
         > [file join $reports hold.rpt]
+
+    # latest arrival of the master's code at its ports
+    report_checks -path_delay max -to [get_ports {coarse[*] step_sel[*] fine_th[*] half}] -digits 3 \
+        -fields {slew cap fanout} > [file join $reports code_ports.rpt]
 } else {
     # ck_div at its highest rate, 800 MHz, instead of the timing period
     create_clock -name ck_div -period 1250 [get_ports ck_div]

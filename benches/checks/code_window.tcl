@@ -11,6 +11,7 @@ if {[llength $argv] < 1} {
     exit 1
 }
 set dir [file normalize [lindex $argv 0]]
+fconfigure stdout -buffering line
 set corner ss_hot
 set vdd 0.665
 set period 312.5e-12
@@ -21,7 +22,7 @@ set resolution 5e-12
 # linear code edge at the driver inputs, about what a BUFx2 gives into the port at the slow corner
 set ramp 20e-12
 # leads searched, in s before the sampled edge
-set bracket {-20e-12 300e-12}
+set bracket {20e-12 340e-12}
 # the decision edge: the first ck_div rise after the supply and the divider have settled
 set settle 1.0e-9
 
@@ -283,7 +284,7 @@ if {[catch {
             }
             set range($case) [window::narrow $range($case) $lead $passed]
             lassign $range($case) short long
-            if {$long - $short <= $resolution} {
+            if {$long - $short <= 1.001 * $resolution} {
                 set open [lsearch -all -inline -not -exact $open $case]
             }
         }

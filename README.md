@@ -10,7 +10,7 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
                               │                              └────────────────────────┘
                               │            ─ck_slave──► [ks_latchen + 29 × ks_codelatch] ─► [slave segment] ─► [ks_outbuf] ─► strobe (40 fF)
                               │                                  ▲ code
-                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half
+                              └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half ─► [29 × ks_codedrv] ─► segments 1 to 4
 ```
 
 ## Results
