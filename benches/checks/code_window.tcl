@@ -25,6 +25,12 @@ set ramp 20e-12
 set bracket {20e-12 340e-12}
 # the decision edge: the first ck_div rise after the supply and the divider have settled
 set settle 1.0e-9
+# ngspice runs at once, two unless KS_SPICE_WORKERS sets fewer
+set workers [expr {[info exists env(KS_SPICE_WORKERS)] ? $env(KS_SPICE_WORKERS) : 2}]
+if {$workers ni {1 2}} {
+    puts stderr "code_window: KS_SPICE_WORKERS must be 1 or 2, not $workers"
+    exit 1
+}
 
 proc fail {message} {
     puts "FAIL code_window: $message"
@@ -195,17 +201,60 @@ set all_cases [dict create \
     coarse_down [list $coarse_carry [expr {$coarse_carry - 1}]] \
     step_up [list [expr {$step_carry - 1}] $step_carry] \
     step_down [list $step_carry [expr {$step_carry - 1}]]]
-set chosen [lrange $argv 1 end]
-if {[llength $chosen] == 0} {
-    set chosen [dict keys $all_cases]
-}
-foreach case $chosen {
+# CASE=LEAD takes a lead in ps that an earlier run found and checks only the later arrivals
+set chosen {}
+foreach argument [lrange $argv 1 end] {
+    lassign [split $argument =] case given
     if {![dict exists $all_cases $case]} {
         fail "no case $case; the cases are [dict keys $all_cases]"
     }
+    if {$given ne ""} {
+        if {![string is double -strict $given]} {
+            fail "the lead of $case is no number: $given"
+        }
+        set known($case) [expr {$given * 1e-12}]
+    }
+    lappend chosen $case
+}
+if {[llength $chosen] == 0} {
+    set chosen [dict keys $all_cases]
 }
 puts [format "code_window: %s, 3.2 GHz, lock near L %d with U %d, coarse carry at L %d, step carry at L %d" \
           $corner $preset $radix $coarse_carry $step_carry]
+
+# runs of the code change at each {case lead}, two at a time; returns {case lead passed} for each
+proc trials {batch} {
+    global all_cases radix sampled stop div_at held tolerance drive workers
+    set runs {}
+    set titles {}
+    foreach {case lead} $batch {
+        lassign [dict get $all_cases $case] old new
+        set title ${case}_[expr {round($lead * 1e13)}]
+        lappend titles $title
+        lappend runs $title [deck $title [code::bits {*}[code::split $old $radix]] \
+                                 [code::bits {*}[code::split $new $radix]] [expr {$sampled - $lead}] $stop]
+    }
+    spice::run_all $runs $workers
+    set results {}
+    foreach {case lead} $batch title $titles {
+        lassign [dict get $all_cases $case] old new
+        if {[catch {edges $title $div_at} figures]} {
+            puts [format "code_window: %s, lead %.1f ps: %s, taken as not settled" $case [expr {$lead * 1e12}] $figures]
+            set passed 0
+        } else {
+            set passed [window::settled [list [dict get $figures segment] [dict get $figures line]] \
+                            [list [dict get $held($new) segment] [dict get $held($new) line]] $tolerance]
+            puts [format "code_window: %s, lead %.1f ps: segment 1 %.3f ps, line %.3f ps, %s" $case [expr {$lead * 1e12}] \
+                      [expr {[dict get $figures segment] * 1e12}] [expr {[dict get $figures line] * 1e12}] \
+                      [expr {$passed ? "new code" : "not settled"}]]
+        }
+        if {$passed && ![info exists drive($case)]} {
+            set drive($case) [drivers $title [code::bits {*}[code::split $old $radix]] [code::bits {*}[code::split $new $radix]]]
+        }
+        lappend results $case $lead $passed
+    }
+    return $results
+}
 
 if {[catch {
     cells::folder $root $dir $corner
@@ -227,7 +276,7 @@ if {[catch {
         lappend runs held_$linear [deck held_$linear [code::bits {*}[code::split $linear $radix]] \
                                        [code::bits {*}[code::split $linear $radix]] "" $stop]
     }
-    spice::run_all $runs 2
+    spice::run_all $runs $workers
     foreach linear $codes {
         set held($linear) [edges held_$linear]
     }
@@ -249,44 +298,49 @@ if {[catch {
 
     # bisection of the lead, two runs at a time
     foreach case $chosen {
-        set range($case) $bracket
+        set range($case) [expr {[info exists known($case)] ? [list [expr {$known($case) - $resolution}] $known($case)] : $bracket}]
     }
-    set open $chosen
-    while {[llength $open] > 0} {
-        set runs {}
-        set batch [lrange $open 0 1]
-        foreach case $batch {
-            lassign $range($case) short long
-            set lead [expr {($short + $long) / 2}]
-            set trial($case) $lead
-            lassign [dict get $all_cases $case] old new
-            set title ${case}_[expr {round($lead * 1e13)}]
-            set run($case) $title
-            lappend runs $title [deck $title [code::bits {*}[code::split $old $radix]] \
-                                     [code::bits {*}[code::split $new $radix]] [expr {$sampled - $lead}] $stop]
+    set open {}
+    foreach case $chosen {
+        if {![info exists known($case)]} {
+            lappend open $case
         }
-        spice::run_all $runs 2
-        foreach case $batch {
-            lassign [dict get $all_cases $case] old new
-            set lead $trial($case)
-            if {[catch {edges $run($case) $div_at} figures]} {
-                puts [format "code_window: %s, lead %.1f ps: %s, taken as not settled" $case [expr {$lead * 1e12}] $figures]
-                set passed 0
-            } else {
-                set passed [window::settled [list [dict get $figures segment] [dict get $figures line]] \
-                                [list [dict get $held($new) segment] [dict get $held($new) line]] $tolerance]
-                puts [format "code_window: %s, lead %.1f ps: segment 1 %.3f ps, line %.3f ps, %s" $case [expr {$lead * 1e12}] \
-                          [expr {[dict get $figures segment] * 1e12}] [expr {[dict get $figures line] * 1e12}] \
-                          [expr {$passed ? "new code" : "not settled"}]]
-            }
-            if {$passed} {
-                set drive($case) [drivers $run($case) [code::bits {*}[code::split $old $radix]] [code::bits {*}[code::split $new $radix]]]
-            }
+    }
+    while {[llength $open] > 0} {
+        set batch {}
+        foreach case [lrange $open 0 1] {
+            lassign $range($case) short long
+            lappend batch $case [expr {($short + $long) / 2}]
+        }
+        foreach {case lead passed} [trials $batch] {
             set range($case) [window::narrow $range($case) $lead $passed]
             lassign $range($case) short long
             if {$long - $short <= 1.001 * $resolution} {
                 set open [lsearch -all -inline -not -exact $open $case]
             }
+        }
+    }
+
+    # The error is not monotonic in the lead, since a load switched on takes the
+    # fine node's level at that moment. Every case is therefore run again at the
+    # latest arrival that the worst lead allows and at earlier ones, down to one
+    # just after the ck_div edge.
+    set worst 0
+    foreach case $chosen {
+        set worst [expr {max($worst, [lindex $range($case) 1])}]
+    }
+    set batch {}
+    foreach case $chosen {
+        if {[lindex $range($case) 1] < $worst} {
+            lappend batch $case $worst
+        }
+        foreach lead [list [expr {$worst + 20e-12}] [expr {$worst + 50e-12}] 400e-12 [expr {$after_div - 50e-12}]] {
+            lappend batch $case $lead
+        }
+    }
+    foreach {case lead passed} [trials $batch] {
+        if {!$passed} {
+            lappend later($case) $lead
         }
     }
     set cpu [expr {[spice::cpu_seconds] - $start}]
@@ -307,13 +361,19 @@ foreach case $chosen {
                             $case [expr {$lowest * 1e12}] [expr {$highest * 1e12}]]
         continue
     }
+    if {[info exists later($case)]} {
+        lappend failed [format "%s: arrivals at leads of %s ps did not give the new code's delay" \
+                            $case [join [lmap lead $later($case) {format %.1f [expr {$lead * 1e12}]}] ", "]]
+        continue
+    }
     if {![info exists drive($case)]} {
         lappend failed "$case: no run gave the new code's delay"
         continue
     }
     set delay [dict get $drive($case) delay]
-    puts [format "code_window: %-11s lead %.1f ps at the driver inputs (fails at %.1f ps), driver %.2f ps (%s)" \
-              $case [expr {$long * 1e12}] [expr {$short * 1e12}] [expr {$delay * 1e12}] [dict get $drive($case) bit]]
+    set origin [expr {[info exists known($case)] ? "found in an earlier run" : [format "fails at %.1f ps" [expr {$short * 1e12}]]}]
+    puts [format "code_window: %-11s lead %.1f ps at the driver inputs (%s), driver %.2f ps (%s)" \
+              $case [expr {$long * 1e12}] $origin [expr {$delay * 1e12}] [dict get $drive($case) bit]]
     dict for {bit capacitance} [dict get $drive($case) capacitance] {
         if {[string match c* $bit] && $capacitance > $port_load} {
             set port_load $capacitance
