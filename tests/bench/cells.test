@@ -161,4 +161,43 @@ test decisions-missing "a missing waveform fails" -body {
     decisions_of nothing
 } -returnCodes error -match glob -result "*no waveform file*"
 
+# a kit folder with the three corner models and the OSDI, and one netlist
+proc fake_kit {} {
+    global root
+    set kit [makeDirectory fake_pdk]
+    foreach path {asap7/models/osdi/bsimcmg.osdi asap7/models/ngspice/7nm_TT.pm asap7/models/ngspice/7nm_SS.pm asap7/models/ngspice/7nm_FF.pm} {
+        file mkdir [file dirname [file join $kit $path]]
+        close [open [file join $kit $path] w]
+    }
+    return $kit
+}
+
+proc header_of {corner} {
+    global root env
+    set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    set env(PDK_ROOT) [fake_kit]
+    set dir [makeDirectory folder_$corner]
+    set status [catch {cells::folder $root $dir $corner} message]
+    set env(PDK_ROOT) $saved
+    if {$status} {
+        error $message
+    }
+    set handle [open [file join $dir header.spice]]
+    set text [read $handle]
+    close $handle
+    return [lrange [split [string trim $text] \n] 2 end]
+}
+
+test folder-ss-hot "ss_hot takes the SS models, 125 C, 0.665 V and passives 1.2 times" -body {
+    header_of ss_hot
+} -result {{.temp 125} {.param vdd=0.665} {.param rfac=1.2} {.param cfac=1.2}}
+
+test folder-ff-cold "ff_cold takes -40 C, 0.735 V and passives 0.8 times, the other way from ss_hot" -body {
+    header_of ff_cold
+} -result {{.temp -40} {.param vdd=0.735} {.param rfac=0.8} {.param cfac=0.8}}
+
+test folder-unknown "an unknown corner fails" -body {
+    header_of ss_cold
+} -returnCodes error -match glob -result "*no corner ss_cold*"
+
 cleanupTests
