@@ -319,17 +319,20 @@ Each timing figure comes from one OpenSTA session with the Liberty of its corner
    * - ``reg_addr``, ``reg_wdata``, ``reg_we`` in, ``reg_rdata`` and status out
      - 345 ps (30% of the period) outside the block, 0 ps for hold
      - the register port is driven and read in the ``ck_div`` domain
-   * - ``coarse``, ``step_sel``, ``fine_th``, ``half``, ``latch_open``, ``slave_hold``
+   * - ``coarse``, ``step_sel``, ``fine_th``, ``half``
+     - complete 307.09 ps after the ``ck_div`` edge, 0 ps for hold
+     - a decision reads the sample of the input edge that leaves ``ck_master`` 557.09 ps after the edge at ss_hot and 3.2 GHz, and a coarse carry must reach the master's code drivers 250 ps before it (Design notes, Code deadline of the master)
+   * - ``latch_open``, ``slave_hold``
      - complete 625 ps after the ``ck_div`` edge, 0 ps for hold
-     - the slave code latch opens in the last of the four input cycles, the one the divider marks, so the code must be complete two input cycles (at 3.2 GHz) after the edge and the third is kept for the routes and the latch's setup
+     - the slave code latch opens in the last of the four input cycles, the one the divider marks, so its controls must be complete two input cycles (at 3.2 GHz) after the edge and the third is kept for the routes and the latch's setup
    * - ``pd_late``, ``standby``, ``rst_n``
      - 1150 ps to the first flop, no hold check
      - asynchronous, each into a two-flop synchroniser. ``pd_late`` leaves a flop on the falling edge of ``ck_line``, whose phase to ``ck_div`` moves with the code and the rate
    * - Port drive and load
-     - ``BUFx2`` on every input, 4 fF on the code and latch controls, 2 fF on the others
-     - the code drives four master segments and the slave latch
+     - ``BUFx2`` on every input, 2.07 fF on the code bits, 4 fF on the latch controls, 2 fF on the others
+     - each code bit drives one code driver of the master and one slave code latch, and 2.07 fF is the charge that ``coarse[0]``, the largest, takes on its edge at ss_hot
 
-The figures below come from ``signoff sim signoff/kiel_strobe.toml flow`` at revision ea5aedf, from the routed and extracted design.
+The figures below come from ``signoff sim signoff/kiel_strobe.toml flow`` at revision 94da049, from the routed and extracted design.
 
 .. list-table::
    :header-rows: 1
@@ -338,14 +341,14 @@ The figures below come from ``signoff sim signoff/kiel_strobe.toml flow`` at rev
      - Value
      - Worst path
    * - ``setup_slack_slow_ps``
-     - 31.7 ps
-     - ``reg_addr[3]`` to ``reg_rdata[3]``, 9 cells
+     - 23.3 ps
+     - flop to the code port ``coarse[3]``
    * - ``hold_slack_slow_ps``
-     - 62.6 ps
+     - 62.7 ps
      - ``standby`` synchroniser, first flop to second
    * - ``setup_slack_fast_ps``
-     - 253.6 ps
-     - ``reg_addr[1]`` to ``reg_rdata[0]``
+     - 161.8 ps
+     - flop to the code port ``fine_th[14]``
    * - ``hold_slack_fast_ps``
      - 28.6 ps
      - ``standby`` synchroniser, first flop to second
@@ -353,11 +356,13 @@ The figures below come from ``signoff sim signoff/kiel_strobe.toml flow`` at rev
      - 0
      -
    * - ``logic_power_mw``
-     - 1.392 mW
+     - 1.396 mW
      - typical Liberty, 800 MHz, activities as above
    * - ``cell_count``
-     - 4,338
-     - logic cells without fill and tap cells, 955 of them LVT, with 232 flip-flops
+     - 4,362
+     - logic cells without fill and tap cells, 1,029 of them LVT, with 232 flip-flops
+
+With the code due 307.09 ps after the ``ck_div`` edge, the code ports hold the worst setup path at both corners. They arrive 229.0 to 283.8 ps after the edge at the slow corner (early and late arrivals, derate included, from OpenSTA on the same routed design) and by 145.2 ps at the fast corner. With the SDC before, ``signoff sim`` of ea5aedf gave 31.7 and 253.6 ps of setup slack, on register-port paths, and 4,338 cells, 955 of them LVT.
 
 In the run of a59f076, before the padding, the clock tree had a latency of 136 to 165 ps at the slow corner and 70 to 87 ps at the fast corner. The code and latch controls arrived 268 to 361 ps after the ``ck_div`` edge at the slow corner and 135 to 175 ps at the fast corner (early and late arrivals, derate included). At 3.2 GHz and the slow corner the code is therefore complete in the second input cycle, not the first, and still an input cycle and a half before the window opens. These arrivals lie inside the range that bench ``glitch`` finds clean at ss_hot and ff_cold.
 

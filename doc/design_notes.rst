@@ -159,6 +159,28 @@ First edge through a newly selected coarse input
 Latch window with doubled wire
    In the sign-off of f6b0214 with every wire load doubled, bench ``glitch`` at ss_hot and 3.2 GHz, at the wire-2 lock code C 0 x 32, found the slave latch window about 10 ps wide (50 ps at wire 1): it opened 55.8 ps after ``tap1`` rose against 46.9 ps, because the enable drivers carry the 29 latches and their wire. The latches missed carries and 29 strobe edges lay outside the old and new delays. The window lies between the end of the slave's rising edge and the start of its falling edge at a quarter period, less the cell's opening delay, so the fix is a faster opening path in ``ks_latchen``; it is not made yet (doc/wire_margins.rst, signoff/pending ``wire2_margins``).
 
+Code path
+~~~~~~~~~
+
+Code deadline of the master
+   The SDC let the code ports settle two input cycles (625 ps) after the ``ck_div`` edge, the slave latch's budget, and loaded each port with 4 fF. A decision reads the sample of the input edge that leaves ``ck_master`` two input cycles after the one that clocks ``ck_div``. In the master, ``c0`` carried the select gates of sixteen ``ks_cmux`` cells (704 fins) straight from the port, and its complement came from one ``ks_inv`` of nfin 4. The master now takes every code bit through a driver of its own at its entry (``ks_codedrv_c0`` to ``ks_codedrv_c3``, ``ks_codedrv_step``, ``ks_codedrv_fine``), each sized for the gates its bit drives, and the ``ks_inv`` complements are gone.
+
+   ``make code-window`` (benches/checks/code_window.tcl, the whole analog top on transistors at ss_hot and 3.2 GHz, slave latch transparent) moves the code at the driver inputs with a 20 ps ramp at a set lead before the sampled edge. The sampled edge's delay at segment 1's output and at the line's output must come within 0.1 ps of the new code's delay held throughout. The carries on either side of the lock code (preset L 60, U 45) were run both ways, each lead found by bisection to 5 ps, with the cells of 63aa7c1. The sampled edge left ``ck_master`` 557.09 ps after the ``ck_div`` edge (divider 79.76 ps, branch 11.85 ps).
+
+   ====================== ============ ======================= ========= ==================
+   Carry                  Codes        Lead at driver inputs   Fails at  Driver delay
+   ====================== ============ ======================= ========= ==================
+   coarse, up             L 44 to 45   250.0 ps                247.5 ps  31.95 ps (``c0``)
+   coarse, down           L 45 to 44   250.0 ps                245.0 ps  31.03 ps (``c0``)
+   step, up               L 76 to 77   100.0 ps                95.0 ps   25.25 ps (``s0``)
+   step, down             L 77 to 76   150.0 ps                145.0 ps  24.04 ps (``s1``)
+   ====================== ============ ======================= ========= ==================
+
+   The coarse carries set the deadline at 557.09 − 250.0 = 307.09 ps after ``ck_div``, which flow/ks_ctrl.sdc writes as a lead of 218.05 ps at the master's code lines and ``c0``'s driver delay of 31.95 ps. The charge that the ``c0`` port takes on its edge (driver input and slave latch) is 2.07 fF, which replaces the 4 fF. The error does not fall steadily with the lead. A coarse carry up settled slowly, the line 1.4 ps long at a lead of 140 ps and 0.10 ps short at 247.5 ps. A coarse carry down turns six fine loads on, and a load switched on takes the fine node's level at that moment, so the line was 0.11 ps short at 180 ps, 0.29 and 0.35 ps long at 220 and 240 ps, and within 0.05 ps at 250 ps. LATER_RESULT
+
+Master code registered from ck_buf
+   The plan registers the master's code in the analog top from ``ck_buf`` when the deadline falls below about 360 ps, as the slave's code is latched, and keeps two input cycles at the ports. This was worked out on the figures above and not built. After the ``ck_div`` edge the next input edges reach ``ck_buf`` 232.74, 545.24 and 857.74 ps later. A register clocked by the first of them needs the ports about 230 ps after ``ck_div``, earlier than the 307.09 ps without it. A register clocked by the second changes the code after the sampled edge has left ``ck_master`` at 557.09 ps, and the one after that leaves ``ck_master`` at 869.59 ps, reaches the line's end a period later (1,182 ps) and is retimed half an input cycle after that, past the next ``ck_div`` edge at 1,250 ps. The first synchroniser flop then holds the old code's sample, and a decision every two ``ck_div`` cycles reads it. Ports held to 625 ps leave only the third edge or later. The register would keep the decision on the current code only with a decision every three ``ck_div`` cycles, which the design review found to take 432 input cycles to lock against the 384 allowed. The ports therefore take the code at 307.09 ps directly.
+
 Simulation
 ~~~~~~~~~~
 

@@ -27,7 +27,7 @@ The lock transients above are those of the loops below, from the bench's run fol
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. It fails if any input cycle lacks its line edge or its slave edge. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. It fails if any input cycle lacks its line edge or its slave edge. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -138,17 +138,18 @@ The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where ben
 
 ### Logic flow (bench `flow`)
 
-`flow/logic.tcl` runs `ks_ctrl` through the kit's stock OpenROAD flow (asap7 platform, one thread) with flow/config.mk and the SDC flow/ks_ctrl.sdc, then times the routed design in OpenSTA with one corner's Liberty loaded at a time. `ck_div` is constrained at 1,150 ps, 100 ps under its 1,250 ps at 3.2 GHz for the divider's duty-cycle error and jitter, with a 5% derate early and late. The code bits, `latch_open` and `slave_hold` must be at the ports within two input cycles (625 ps) of the `ck_div` edge, so they are settled before the slave latch opens in the fourth, marked input cycle. `pd_late`, `standby` and `rst_n` enter synchronisers and are bounded to one period with no hold check. Placement pads every cell by one site on each side, and global routing leaves half the tracks of M2 and M3 free, which took the bench from 1,131 to 915 s of CPU, each run alone; the flow's steps took 989 s in `signoff sim` of ea5aedf (Design notes, Run time of bench flow). The flow's own `make lvs` fails as installed and is not used.
+`flow/logic.tcl` runs `ks_ctrl` through the kit's stock OpenROAD flow (asap7 platform, one thread) with flow/config.mk and the SDC flow/ks_ctrl.sdc, then times the routed design in OpenSTA with one corner's Liberty loaded at a time. `ck_div` is constrained at 1,150 ps, 100 ps under its 1,250 ps at 3.2 GHz for the divider's duty-cycle error and jitter, with a 5% derate early and late. The code bits must be at the ports 307.09 ps after the `ck_div` edge, because a decision reads the sample of the input edge that leaves `ck_master` 557.09 ps after that edge at ss_hot and 3.2 GHz, and a coarse carry must reach the master's code drivers 250 ps before it (doc/design_notes.rst, Code deadline of the master). Each code port is loaded with the 2.07 fF of its code driver and slave latch. `latch_open` and `slave_hold` must be at the ports within two input cycles (625 ps), so they are settled before the slave latch opens in the fourth, marked input cycle. `pd_late`, `standby` and `rst_n` enter synchronisers and are bounded to one period with no hold check. Placement pads every cell by one site on each side, and global routing leaves half the tracks of M2 and M3 free, which took the bench from 1,131 to 915 s of CPU, each run alone; the flow's steps took 989 s in `signoff sim` of ea5aedf (Design notes, Run time of bench flow). The flow's own `make lvs` fails as installed and is not used.
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Setup slack | 31.7 ps | 253.6 ps | ≥ 0 |
-| Hold slack | 62.6 ps | 28.6 ps | ≥ 0 |
+| Setup slack | 23.3 ps | 161.8 ps | ≥ 0 |
+| Hold slack | 62.7 ps | 28.6 ps | ≥ 0 |
+| Latest code arrival after `ck_div` | 283.8 ps | 145.2 ps | 307.09 ps |
 | Detailed-route violations | 0 | | 0 |
-| Logic power at 800 MHz, typical corner (reported) | 1.392 mW | | |
-| Cells | 4,338 (232 flops) | | |
+| Logic power at 800 MHz, typical corner (reported) | 1.396 mW | | |
+| Cells | 4,362 | | |
 
-The figures are those of `signoff sim` of ea5aedf, from the routed netlist. CI run C, with the settings before the padding, gave 32.8 and 254.1 ps of setup slack, 56.2 and 25.1 ps of hold slack and 1.363 mW. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (30 with the settings before) (signoff/pending, `flow_check_drc`).
+The figures are those of `signoff sim` of 94da049, from the routed netlist, whose flow steps took 1,035 s of CPU. The worst setup path at the slow corner is now a code port (`coarse[3]`). With the SDC before the code deadline, `signoff sim` of ea5aedf gave 31.7 and 253.6 ps of setup slack, 62.6 and 28.6 ps of hold slack, 1.392 mW and 4,338 cells. CI run C, with the settings before the padding, gave 32.8 and 254.1 ps of setup slack, 56.2 and 25.1 ps of hold slack and 1.363 mW. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (30 with the settings before) (signoff/pending, `flow_check_drc`).
 
 ### Crossings
 
