@@ -56,7 +56,7 @@ C {cap.sym} 600 -400 0 0 {name=C2 value=\{0.15f*cfac*wire\}}
 C {lab_pin.sym} 600 -430 0 1 {name=l35 lab=m}
 C {lab_pin.sym} 600 -370 0 1 {name=l36 lab=vss}
 T {y and yb each drive the s0 selects of sixteen coarse muxes in the master, 704 fins} -400 -700 0 0 0.2 0.2 {}
-T {outputs p64/n48, a sixth of that load, so y settles two stages after the input} -400 -680 0 0 0.2 0.2 {}
+T {outputs p64/n48, a sixth of that load} -400 -680 0 0 0.2 0.2 {}
 T {p16/n12 into the yb stage, a quarter of its gates, and p16/n12 at the input, a fifth of ab} -400 -660 0 0 0.2 0.2 {}
-T {lvt throughout: the driver adds straight to the code deadline, and it leaks only while its bit is steady} -400 -640 0 0 0.2 0.2 {}
+T {lvt throughout, since the driver's delay counts against the code deadline} -400 -640 0 0 0.2 0.2 {}
 T {yb is one stage behind y, so the muxes settle on yb} -400 -620 0 0 0.2 0.2 {}
