@@ -7,7 +7,7 @@ foreach library {measure code spice cells window} {
 }
 
 if {[llength $argv] < 1} {
-    puts stderr "usage: tclsh benches/checks/code_window.tcl RUN_FOLDER ?CASE?[=LEAD_PS] ..."
+    puts stderr "usage: tclsh benches/checks/code_window.tcl RUN_FOLDER ?CASE[=LEAD_PS] ...?"
     exit 1
 }
 set dir [file normalize [lindex $argv 0]]
