@@ -176,7 +176,7 @@ Code deadline of the master
    step, down             L 77 to 76   150.0 ps                145.0 ps  24.04 ps (``s1``)
    ====================== ============ ======================= ========= ==================
 
-   The coarse carries set the deadline at 557.09 − 250.0 = 307.09 ps after ``ck_div``, which flow/ks_ctrl.sdc writes as a lead of 218.05 ps at the master's code lines and ``c0``'s driver delay of 31.95 ps. The charge that the ``c0`` port takes on its edge (driver input and slave latch) is 2.07 fF, which replaces the 4 fF. The error does not fall steadily with the lead. A coarse carry up settled slowly, the line 1.4 ps long at a lead of 140 ps and 0.10 ps short at 247.5 ps. A coarse carry down turns six fine loads on, and a load switched on takes the fine node's level at that moment, so the line was 0.11 ps short at 180 ps, 0.29 and 0.35 ps long at 220 and 240 ps, and within 0.05 ps at 250 ps. With the cells unchanged, the check was then run again with these leads given, at the later leads that the deadline allows (stopped before the step carry down). Two more coarse runs down were made by hand from the same deck.
+   The coarse carries set the deadline at 557.09 − 250.0 = 307.09 ps after ``ck_div``, which flow/ks_ctrl.sdc writes as a lead of 218.05 ps at the master's code lines and ``c0``'s driver delay of 31.95 ps. The charge that the ``c0`` port takes on its edge (driver input and slave latch) is 2.07 fF, which replaces the 4 fF. The error does not fall steadily with the lead. A coarse carry up settled slowly, the line 1.4 ps long at a lead of 140 ps and 0.10 ps short at 247.5 ps. A coarse carry down turns six fine loads on, and a load switched on takes the fine node's level at that moment, so the line was 0.11 ps short at 180 ps, 0.29 and 0.35 ps long at 220 and 240 ps, and within 0.05 ps at 250 ps. With the cells unchanged, the check was then run again with these leads given, at the later leads that the deadline allows. It was stopped before its step carry down, and the remaining runs of the coarse and step carries down were made by hand from the same decks.
 
    ====================== ========== ========== ========== ========== ========== ========== ==========
    Lead at driver inputs  250 ps     270 ps     285 ps     300 ps     320 ps     345 ps     400 ps
@@ -184,11 +184,12 @@ Code deadline of the master
    coarse, up (line)      −0.089     −0.082                −0.124                           −0.029
    coarse, down (line)    +0.044     +0.013     +0.149     +0.517     +0.090     +0.003     +0.002
    step, up (line)        −0.082     −0.036                +0.020
+   step, down (line)      −0.007     −0.128     −0.113     −0.087                           −0.014
    ====================== ========== ========== ========== ========== ========== ========== ==========
 
-   The figures are the sampled edge's line delay less the new code's, in ps. A lead of 370 ps gave −0.006 ps on the coarse carry down, and one of 507 ps (the code 50 ps after ``ck_div``) −0.020 and −0.001 ps on the two coarse carries. Between leads of 270 and 320 ps the code reaches the master's lines 44 to 59 ps after the previous input edge left ``ck_master`` (244.60 ps after ``ck_div``), as that edge crosses the later part of segment 1, and the coarse carry down came out up to 0.52 ps long (segment 1 alone +0.24 ps), about a third of a code on the line. Arrivals between 237 and 287 ps after ``ck_div`` therefore miss the 0.1 ps, and the logic's own slow-corner arrivals (229.0 to 283.8 ps, bench ``flow`` below) lie among them. A deadline cannot exclude a band below it, so the SDC keeps 307.09 ps, which the bisection found, and the band stays open (signoff/pending, ``code_window_band``). The carry up, which switches its loads off, missed by less (0.12 ps), so the loads switched on are the likelier cause, with the stack charge of a newly selected mux input (First edge through a newly selected coarse input) a possible second. Either way it belongs to the segment. The runs measure the sampled edge alone. Tracking takes the majority of four samples, but the searches of calibration and re-search take one.
+   The figures are the sampled edge's line delay less the new code's, in ps. A lead of 370 ps gave −0.006 ps on the coarse carry down, and one of 507 ps (the code 50 ps after ``ck_div``) −0.020 and −0.001 ps on the two coarse carries. At leads of 270 to 300 ps the code reaches the master's lines while the previous input edge, which left ``ck_master`` 244.60 ps after ``ck_div``, crosses the later part of segment 1. The coarse carry down then came out up to 0.52 ps long (segment 1 alone +0.24 ps), about a third of a code on the line, and the step carry down 0.13 ps short. Arrivals of 257, 272 and 287 ps after ``ck_div`` each missed the 0.1 ps in at least one case, between arrivals of 237 ps (run on the coarse carry down alone) and 307 ps that met it, and the logic's own slow-corner arrivals (229.0 to 283.8 ps, bench ``flow`` below) lie in that band. A deadline cannot exclude a band below it, so the SDC keeps 307.09 ps, which the bisection found, and the band stays open (signoff/pending, ``code_window_band``). The carry up, which switches its loads off, missed by less (0.12 ps), so the loads switched on are the likelier cause, with the stack charge of a newly selected mux input (First edge through a newly selected coarse input) a possible second. Either way it belongs to the segment. The runs measure the sampled edge alone. Tracking takes the majority of four samples, but the searches of calibration and re-search take one.
 
-   Bench ``flow`` with this SDC (``signoff sim`` at 94da049) met every row: setup slack 23.3 ps at the slow corner, now on the code port ``coarse[3]``, and 161.8 ps at the fast corner. Bench ``loop`` at tt (``signoff sim`` at b5bde11, transistors) drove the code 308.3 ps after every ``ck_div`` edge (9 changes) and locked at 39.10 ns from the preset L 135, holding to its stop at 45.35 ns, with one line edge and one slave edge in each of 139 input cycles. Its code fell by one a window to a dither between L 130 and 131. The static error was −0.336 ps, the power 1.213 mW and the lock time 38.76 ns against the model's 33.75 ns (12.9%), in 1,665 s of CPU, against −0.126 ps, 1.215 mW and 33.76 ns in CI run E with the code 12 ps after ``ck_div``. The window more that it took to lock is not explained yet.
+   Bench ``flow`` with this SDC (``signoff sim`` at 94da049) met every row: setup slack 23.3 ps at the slow corner, now on the code port ``coarse[3]``, and 161.8 ps at the fast corner. Bench ``loop`` at tt (``signoff sim`` at b5bde11, transistors) drove the code 308.3 ps after every ``ck_div`` edge (9 changes) and locked at 39.10 ns from the preset L 135, holding to its stop at 45.35 ns, with one line edge and one slave edge in each of 139 input cycles. Its code fell by one a window to a dither between L 130 and 131. The static error was −0.336 ps, the power 1.213 mW and the lock time 38.76 ns against the model's 33.75 ns (12.9%), in 1,665 s of CPU, against −0.126 ps, 1.215 mW and 33.76 ns in CI run E with the code 12 ps after ``ck_div``. The window more that it took to lock is not explained yet. At ss_hot (``signoff sim`` at 185a515, transistors) the code came 308.7 ps after every ``ck_div`` edge (8 changes), 248.4 ps before the sampled edge, and the loop locked at 34.12 ns from the preset L 60 and held to 40.37 ns, with 123 input cycles each with one line and one slave edge, a static error of −0.273 ps, 1.084 mW and a lock time of 33.76 ns against the model's 28.75 ns (14.8%), in 1,549 s of CPU. The lock time, static error and agreement are those of CI run E, and the power lies within 0.001 mW of it. Neither loop crossed a carry, so neither tests the band.
 
 Master code registered from ck_buf
    The plan registers the master's code in the analog top from ``ck_buf`` when the deadline falls below about 360 ps, as the slave's code is latched, and keeps two input cycles at the ports. This was worked out on the figures above and not built. After the ``ck_div`` edge the next input edges reach ``ck_buf`` 232.74, 545.24 and 857.74 ps later. A register clocked by the first of them needs the ports about 230 ps after ``ck_div``, earlier than the 307.09 ps without it, and for any delay of its own under 54 ps it moves the code at the drivers inside the band of arrivals above (237 to 287 ps). A register clocked by the second changes the code after the sampled edge has left ``ck_master`` at 557.09 ps, and the one after that leaves ``ck_master`` at 869.59 ps, reaches the line's end a period later (1,182 ps) and is retimed half an input cycle after that, past the next ``ck_div`` edge at 1,250 ps. The first synchroniser flop then holds the old code's sample, and a decision every two ``ck_div`` cycles reads it. Ports held to 625 ps leave only the third edge or later. The register would keep the decision on the current code only with a decision every three ``ck_div`` cycles, which the design review found to take 432 input cycles to lock against the 384 allowed. The ports therefore take the code at 307.09 ps directly.

@@ -38,7 +38,7 @@ set_output_delay -clock ck_div -min 0 $status_ports
 # carry at the lock code gives the new code's delay within 0.1 ps at segment 1 and at
 # the line only if the master's code lines hold it 218.05 ps before that edge, and c0's
 # driver takes 31.95 ps from the port. Figures from make code-window (transistors).
-# Arrivals between 237 and 287 ps still leave that edge up to 0.52 ps off, which no
+# Arrivals from about 250 to 290 ps still leave that edge up to 0.52 ps off, which no
 # output delay can exclude (signoff/pending, code_window_band).
 set input_cycle 312.5
 set sampled_edge 557.09
