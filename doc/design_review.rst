@@ -69,7 +69,7 @@ Review of the plan
      - With nfin 2 the slave against the mean of four masters reaches 6.0 ps at 3 sigma at the top code.
      - Blocks ``slave_mismatch``.
      - nfin of at least 4 on every delay-path device.
-     - Built into every delay-path cell. Bench ``mismatch`` (24 seeds, four settings with the top code) gives 4.342 ps at 3 sigma, at the top code on the rising edge (schematic, tt, clean-clone CI runs of 36e9bc1 and a62b737).
+     - Built into every delay-path cell. Bench ``mismatch``, the segment bench at every corner (8 seeds, 40 draws of one segment, four settings with the top code), gives 4.149, 5.554 and 3.243 ps at tt, ss_hot and ff_cold, each at the top code's falling edge (schematic, ``signoff sim`` of a9675eb); 40 seeds at ss_hot give 6.743 ps (signoff/pending, ``mismatch_seeds``). The analog top over 24 seeds gave 4.342 ps at tt before (clean-clone CI runs of 36e9bc1 and a62b737).
 
 A minor point was also raised: the static-error terms of the plan summed to 2.75 ps, not 2.5 ps, and the budget was corrected.
 
@@ -295,6 +295,96 @@ The design as landed after the logic, the model and the corners was read from it
      - Static error across the rate range.
      - The offset comes from the drive of the coarse and step select nets, which a select stack disturbs through its gates as an edge passes (doc/design_notes.rst, Slave against the master across codes). The slave's code latch now drives its select lines through nfin-12 lvt stages off a lightly loaded storage node.
      - Bench ``mismatch``, nominal run at code 0, the 3.2 and 2.46 GHz lock codes and the top code: the slave less the mean master segment went from −0.05 to +1.41 ps to −0.41 to +0.51 ps (tt, schematic, clean-clone CI run of 36e9bc1). The master's code nets are still driven by the bench's sources and shared inverters, and the loop at a second rate was not run again.
+
+Review of the slave path, flow and integration set
+--------------------------------------------------
+
+The design after the calibrated loop's repairs was read again from its netlists, SDC, benches and run folders, with short decks of the master at ss_hot and the controller's mirror on the committed tables. Findings R54 to R58 come from a second reading of the plan's repairs to these; they stand in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R47
+     - Every local net carries 0.15 fF except the gate nodes of the sixteen fine loads and the half load, the slave's 58 latched code lines, the master's complement code lines and ``ck_buf``, so the loads do not follow ``cfac`` while the steps do.
+     - Every linearity figure and the slave's code timing are taken without the specified wire.
+     - A wire capacitor scaled by ``cfac`` and ``wire`` on every net that is not a port or a rail, 1 fF on ``ck_buf``; tables measured again.
+     - Not yet built: the netlist test that lists any internal net without a wire capacitor comes with the finer levels. The master's complement code lines are gone with the code drivers (R56).
+   * - R48
+     - A timing edge is the fine node's falling edge, and an ON load's gate node charges toward vdd less a threshold while the fine node is high, so sixteen loads against a step grow from the 156.25 ps pulse to the 312.5 ps one, and at 312.5 ps the step carries fold whatever radix a coarse carry takes.
+     - Blocks the calibrated rows at 1.6 GHz.
+     - Finer levels with a surplus over a step, each step carry learnt in logic at the operating rate.
+     - Not yet built: bench ``line``'s surplus row at both pulses comes with the finer levels. ``fine_load_tracking`` and the calibrated rows stand in signoff/pending with the figures of both pulses.
+   * - R49
+     - The SDC let the code ports settle 625 ps after ``ck_div``, the slave latch's budget, while the sample that a decision reads leaves ``ck_master`` about 557 ps after the ``ck_div`` edge at ss_hot and segment 1 needs its code 150 to 200 ps before. The transistor loop drove the code 12 ps after ``ck_div``.
+     - Breaks lock and calibration at ss_hot for a logic that meets its constraints.
+     - The code ports' deadline is the sampled edge less the master's measured lead less the code driver's delay: 557.09 − 250.0 = 307.09 ps after ``ck_div``, written in flow/ks_ctrl.sdc with its derivation beside it. Bench ``loop`` drives the code at that deadline.
+     - ``make code-window`` (whole analog top on transistors at ss_hot and 3.2 GHz, coarse and step carries both ways, leads by bisection to 5 ps) sets the lead; bench ``flow`` meets its rows with the new output delay (setup slack 23.3 ps at the slow corner on ``coarse[3]``, ``signoff sim`` of 94da049); bench ``loop`` at every corner drives the code 307.09 ps after ``ck_div`` through the code drivers and fails when a code change lies more than 5 ps from it (README, Closed loop). Arrivals between about 237 and 307 ps leave the sampled edge up to 0.52 ps off the new code (signoff/pending, ``code_window_band``).
+   * - R50
+     - One segment's delay deviations at ss_hot are 1.45 to 1.51 times those at tt under the same seeds, so the row, locked at tt alone, came to about 6.3 ps at ss_hot.
+     - ``slave_mismatch`` missed at ss_hot.
+     - The lock holds ``slave_mismatch`` at every corner, and bench ``mismatch`` is the specification's segment bench, affordable at all three.
+     - Bench ``mismatch`` at every corner: 4.149, 5.554 and 3.243 ps at tt, ss_hot and ff_cold (schematic, ``signoff sim`` of a9675eb; the CI figures are in the README). ``make mismatch-seeds`` runs 40 seeds at ss_hot: 6.743 ps at the top code's rising edge, a miss recorded in doc/mismatch_seeds.csv and signoff/pending (``mismatch_seeds``).
+   * - R51
+     - The strobe clocks data on both edges, but the static error was taken on rising edges alone, and ``segment_edge_skew`` at code 0 and the top code only.
+     - A falling strobe edge off centre by more than the rising one.
+     - Own rows ``static_error_fall`` (±4 ps) and ``strobe_duty_cycle`` (48 to 52 %, worst cycle at the strobe pin) in bench ``loop``; the edge skew judged at every code of the calibrated curves at both pulses.
+     - Bench ``loop`` at every corner (README, Closed loop), with tests of the measurement procedures in tests/bench/loop.test. Bench ``line`` at every corner: over every code the skew is 3.675, 5.378 and 2.298 ps at tt, ss_hot and ff_cold (schematic, ``signoff sim``), so ``segment_edge_skew`` misses at ss_hot and stands in signoff/pending.
+   * - R52
+     - Fault ``fine_load_old_sizing`` is caught by a table comparison; no model row moves past its limit.
+     - One of the four faults tests less than asked.
+     - A circuit slip whose table, through the model at one corner, fails a model row with its own limit, in a short check.
+     - Not yet built; it comes with the rest of the specification.
+   * - R53
+     - At ff_cold the reference run started two codes above lock, so about +0.49 ps of its static error was the start offset, and its agreement compared the model with a settling run on the model's own table.
+     - ff_cold's static error and agreement meant less than the rows say.
+     - The reference run starts at the settling run's lock code, and both static errors are taken over the lock code's dither window; the README says what the ff_cold agreement compares.
+     - Bench ``loop`` at ff_cold (README, Closed loop), with tests of the dither window in tests/bench/loop.test.
+
+Review of the plan's repairs
+----------------------------
+
+The plan's repairs for R47 to R53 were read once more against the measured figures before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R54
+     - A fine load that passes the full swing loses the pulse memory but tracks the steps worse over corners; no load tried held sixteen loads to a step within 0.25 fine steps over corners and pulses.
+     - Blocks the calibrated rows at step carries.
+     - Every carry is learnt where it is used, step carries too; sixteen loads and the half load exceed a step by 1 to 4 fine steps at every corner and pulse, and the logic skips the surplus codes.
+     - Not yet built: bench ``line``'s surplus row and every step carry judged with the radix learnt there come with the finer levels.
+   * - R55
+     - R47's 0.15 fF on a fine load's gate node weighs about two thirds of a fine step, so the half load cannot reach 0.475 to 0.525 of a load.
+     - The half-load allocation cannot be met.
+     - The half load's allocation becomes 0.35 to 0.65 of a load; one load's wire weight is measured at every corner before sizing.
+     - Not yet built: bench ``line``'s half-load row comes with the finer levels.
+   * - R56
+     - The code ports were flops straight to pins, loaded in the SDC with 4 fF, while ``c0`` drove sixteen ``ks_cmux`` selects in the master, about 35 fF, which adds about 110 ps at the slow corner.
+     - Breaks lock and calibration at ss_hot; the port load in the SDC is false.
+     - The master takes every code bit through a driver of its own at its entry that makes both polarities (``ks_codedrv_c0`` to ``ks_codedrv_c3``, ``ks_codedrv_step``, ``ks_codedrv_fine``, each sized for its bit's gates), and the SDC loads each code port with that driver's input and the slave latch's, 2.07 fF on ``c0``. The deadline of 307.09 ps lies below 360 ps, so a register of the master's code from ``ck_buf`` was worked out on the measured edges and not built: clocked by the first ``ck_buf`` edge after ``ck_div`` it moves the code inside the band of R49, and by a later one it misses the sampled edge (doc/design_notes.rst, Master code registered from ck_buf).
+     - ``make code-window``, bench ``flow`` and bench ``loop`` at every corner, as for R49.
+   * - R57
+     - At ss_hot and the top code both edges came to about 6.3 ps, and a signed mean plus 3 sigma under-reported the falling edge.
+     - ``slave_mismatch`` at ss_hot.
+     - The figure is the absolute mean plus 3 sigma of each edge and setting; a resize is one step, sized against ``segment_headroom`` and Tmin + 15 units at ff_cold together.
+     - Bench ``mismatch`` at every corner. The 8 seeds of CI meet 6 ps at every corner; over 40 seeds ss_hot misses. An nfin-6 first stage of units and steps was estimated (sigma × 0.83 and 0.78, 6.018 ps with its larger nominal offset, the edge balance 8 ps out at ss_hot) and not built (doc/design_notes.rst, Slave mismatch at ss_hot).
+   * - R58
+     - A segment bench at 24 seeds would cost about 2,000 s a corner, and identical segments driven alike no longer show R46's systematic offset.
+     - CI over its budget; R46 without a test.
+     - One segment's sigma pooled from all five segments of every seed (8 seeds, 40 draws), the slave less the mean of four at the root of 1.25 times it; a nominal run of the real slave path at the four settings for the mean.
+     - Bench ``mismatch`` at every corner, its CPU in the README; tests of the pooled sigma and the figure in tests/bench.
 
 Logic through the flow
 ----------------------
