@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop flow test cell-checks code-window signoff wire-margins tables supply-floor mismatch-seeds crossings plots startup clean
+.PHONY: all netlist rtl loop flow test cell-checks cell-check-fine-step cell-check-detector-sign code-window signoff wire-margins tables supply-floor mismatch-seeds crossings plots startup clean
 
 all: netlist rtl
 
@@ -29,8 +29,13 @@ signoff: all
 # short ngspice checks of single cells at tt, outside signoff, for the circuit faults
 CELL_CHECKS_DIR ?= build/checks
 
-cell-checks: all
+cell-checks: cell-check-fine-step cell-check-detector-sign
+
+# one check alone, as each circuit fault runs it
+cell-check-fine-step: all
 	tclsh benches/checks/fine_step.tcl $(CELL_CHECKS_DIR)/fine_step
+
+cell-check-detector-sign: all
 	tclsh benches/checks/detector_sign.tcl $(CELL_CHECKS_DIR)/detector_sign
 
 # the master's code window at ss_hot and 3.2 GHz, which sets the code deadline in flow/ks_ctrl.sdc

@@ -183,8 +183,8 @@ Each fault is a patch in tests/faults that `signoff` applies to a copy of the pr
 | Fault | Slip | Caught by | Figure under the fault (runs on copies at tt) |
 |---|---|---|---|
 | `logic_sync_edge` | second `pd_late` synchroniser flop on the rising edge of `ck_div` | row `logic_bench` | 144 of 289 checks fail |
-| `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-checks`, `fine_step` | sixteen loads 9.494 ps against 8.612 ps; in the model, dither at 2.8 GHz 0.331 against 0.279 ps and the 4 ps step relock 38.75 against 43.75 ns |
-| `detector_inputs_swapped` | the sampler's input pair swapped in `ks_sa` | `make cell-checks`, `detector_sign` | `pd_late` 0 with the line 3 ps late |
+| `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-check-fine-step` | sixteen loads 9.494 ps against 8.612 ps; in the model, dither at 2.8 GHz 0.331 against 0.279 ps and the 4 ps step relock 38.75 against 43.75 ns |
+| `detector_inputs_swapped` | the sampler's input pair swapped in `ks_sa` | `make cell-check-detector-sign` | `pd_late` 0 with the line 3 ps late |
 | layout | no layout is drawn on this kit | | pending (`fault_layout`) |
 
 The retiming flop clocked on the wrong edge is not caught by either check, since a sign check at a fixed offset does not see the half cycle of latency (signoff/pending, `retime_edge_fault`).
@@ -229,7 +229,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults, `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults (`make cell-check-fine-step` and `make cell-check-detector-sign` one each, as the faults run them), `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
