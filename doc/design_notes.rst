@@ -366,6 +366,8 @@ Run time of bench glitch
 
    Three changes were run on the fast run's first 3 ns (tt, the deck run by hand) and none was taken. The code, ``latch_open``, ``slave_hold`` and clock sources written as B sources on ``pwl(time)``, which set no breakpoints, cut the time points from 2,157 to 2,012 but took 8,625 iterations and rejected 24 points. ``.option bypass=1`` left the 8,495 iterations as they were, since the OSDI devices are not bypassed. Without the detector's sampler and reference the deck took 8,507, so no part of the front end holds the Newton loop back. ``signoff sim`` at ss_hot (8964660) and ff_cold (800f21c), whose glitch bench is that of 692b2c9, took 350 and 376 s and gave the figures of run E, so the bench stays at 320 to 380 s a corner. Four minutes would need about a quarter of its simulated time taken out, for instance the 1.6 GHz run or three of the fast run's ten ``ck_div`` periods, and each of these drops a case, so neither is done.
 
+   The Newton tolerances were tried on the same 3 ns of the fast run (tt, dd10675's deck run by hand, one at a time with four runs at once), against 8,495 iterations and 52.6 s with the defaults. ``vntol`` 1e-5 V with ``abstol`` 1e-10 A took 8,396 iterations and 51.0 s, ``vntol`` 1e-5 V alone 8,457 and 51.3 s, ``abstol`` 1e-10 A alone 8,455 and 51.3 s, ``reltol`` 2e-3 8,339 and 55.6 s and ``reltol`` 5e-3 8,101 and 56.4 s, every run with the same 2,157 time points and no point rejected. The strobe, ``tap1`` and ``ck_slave`` edges moved by at most 0.002 ps with the looser ``vntol`` and ``abstol`` and by up to 0.013 ps with the looser ``reltol``. About four iterations a point are what the devices' own switching takes, so the tolerances are left at ngspice's defaults.
+
 Maximum step of the settling run
    The settling run of the two-run form took a maximum step of 0.5 ps, set when the whole loop at ff_cold ran only at that step. Its sampler is the loop's, which at ff_cold runs through at 1 ps, so the settling run now takes the loop's step of the corner. Bench ``loop`` at ff_cold, run both ways beside each other (``signoff sim``, the committed tables of 7909204), fitted the bridges at 10.07 against 9.87 ps and the divider at 36.24 against 36.27 ps, locked at 52.82 ns in both, and gave the same reference run (L 202, static error 0.032 ps, 1.5248 mW). The settling runs took 129 s of CPU against 238 s, the bench 762 s against 879 s.
 
