@@ -159,6 +159,22 @@ proc code_monitor {radix} {
 }
 
 # closed loop: every analog block on transistors, the logic in Icarus
+# Every code change on the monitor at the ports must lie within 5 ps of the SDC's
+# deadline after its ck_div edge; a run whose code never moved fails.
+proc check_arrivals {time lcode div_edges deadline {run ""}} {
+    set arrivals [window::arrivals $time $lcode $div_edges]
+    if {[llength $arrivals] == 0} {
+        error "loop: the code never moved$run"
+    }
+    set earliest [tcl::mathfunc::min {*}$arrivals]
+    set latest [tcl::mathfunc::max {*}$arrivals]
+    puts [format "loop:%s %d code changes, %.1f to %.1f ps after the ck_div edge" $run [llength $arrivals] [expr {$earliest * 1e12}] [expr {$latest * 1e12}]]
+    if {abs($latest - $deadline) > 5e-12 || abs($earliest - $deadline) > 5e-12} {
+        error [format "loop:%s the code arrived %.1f to %.1f ps after ck_div, not at the SDC's %.1f ps" \
+                   $run [expr {$earliest * 1e12}] [expr {$latest * 1e12}] [expr {$deadline * 1e12}]]
+    }
+}
+
 proc transistor_deck {preset radix packed stop {boot 0}} {
     global root period clock_start loop_max_step names logic_order digital vdd code_delay
     set defines [expr {$boot ? "-DKS_BOOT_TRACK" : ""}]
@@ -320,18 +336,7 @@ if {!$two_run} {
     set end [lindex $time end]
     set window [expr {16 * $period}]
 
-    # code arrival after the ck_div edge, on the code monitor at the ports
-    set arrivals [window::arrivals $time [dict get $wave lcode] [measure::crossings $time [dict get $wave ck_div] $level rise]]
-    if {[llength $arrivals] == 0} {
-        error "loop: the code never moved"
-    }
-    set earliest [tcl::mathfunc::min {*}$arrivals]
-    set latest [tcl::mathfunc::max {*}$arrivals]
-    puts [format "loop: %d code changes, %.1f to %.1f ps after the ck_div edge" [llength $arrivals] [expr {$earliest * 1e12}] [expr {$latest * 1e12}]]
-    if {abs($latest - $code_deadline) > 5e-12 || abs($earliest - $code_deadline) > 5e-12} {
-        error [format "loop: the code arrived %.1f to %.1f ps after ck_div, not at the SDC's %.1f ps" \
-                   [expr {$earliest * 1e12}] [expr {$latest * 1e12}] [expr {$code_deadline * 1e12}]]
-    }
+    check_arrivals $time [dict get $wave lcode] [measure::crossings $time [dict get $wave ck_div] $level rise] $code_deadline
     puts [format "loop: the run ended at %.3f ns%s" [expr {$end * 1e9}] \
               [expr {$held ? ", one window after locked rose" : ([lindex [dict get $wave lost] end] > $level ? ", stopped by lock_lost" : "")}]]
     # of the attempt that ran through, so a collapsed first attempt does not count
@@ -498,6 +503,7 @@ if {!$two_run} {
     set line_edges [measure::crossings $time [dict get $wave ck_line] $level rise]
     set slave_edges [measure::crossings $time [dict get $wave slave_out] $level rise]
     set div_edges [measure::crossings $time [dict get $wave ck_div] $level rise]
+    check_arrivals $time [dict get $wave lcode] $div_edges $code_deadline " reference run,"
     set cycles [measure::one_edge_per_cycle ck_line $input_edges $line_edges [expr {$period / 2}] $settled $end]
     measure::one_edge_per_cycle slave_out $input_edges $slave_edges [expr {$period / 2}] $settled $end
     # the count: one ck_div edge every four input edges
