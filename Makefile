@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/kiel_strobe.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all netlist rtl loop flow test cell-checks cell-check-fine-step cell-check-detector-sign code-window signoff wire-margins tables supply-floor mismatch-seeds crossings plots startup clean
+.PHONY: all netlist rtl loop flow test cell-checks cell-check-fine-step cell-check-detector-sign fine-wire code-window signoff wire-margins tables supply-floor mismatch-seeds crossings plots startup clean
 
 all: netlist rtl
 
@@ -116,6 +116,10 @@ mismatch-seeds: all
 	status=0; signoff sim $(SIGNOFF_CONFIG) mismatch --corner ss_hot -D mismatch_part=extended --out $(MISMATCH_SEEDS_OUT) || status=$$?; \
 	tclsh flow/mismatch_seeds.tcl $(MISMATCH_SEEDS_OUT)/spec/mismatch/ss_hot/command.log $$status \
 	    "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches || echo ' with local changes')" doc/mismatch_seeds.csv
+
+# weight of 0.15 fF on one fine load's gate node at every corner and both pulses, outside CI
+fine-wire: all
+	tclsh benches/checks/fine_wire.tcl build/checks/fine_wire
 
 # shortest bench of every block at the sign-off corners and at the crossings of the
 # specification's ranges, two ngspice runs at once, judged in doc/crossings.rst; the
