@@ -281,213 +281,11 @@ L is C·U + x from COARSE, X and U. The modes, what each shows in STATUS and the
 Results
 -------
 
-Every figure below is that of the clean-clone CI run of revision 13c1fb9 (``.ci/run``, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it. Its committed tables were written at 7909204 (README, Results). The logic flow's rows (routed logic) come from that run too. Each says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The static errors and the duty cycle of the closed loop come from ``signoff sim`` of bench ``loop`` at 980dfbc at every corner, which repeated the CI run's lock times and agreement at every corner. The margin is the distance to the limit, negative where the row is missed. A stretch row gates nothing.
+Every figure below is that of the clean-clone CI run of revision 053268e (``.ci/run`` with an empty HOME, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it; doc/datasheet_rows.py wrote both tables from that run's folders. The committed tables in model/tables, which benches ``model``, ``loop``, ``supply`` and ``glitch`` take, were written at 7909204, and bench ``line`` of the same run found them 0.000 ps from its own table run at every corner and pulse. Each row says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus and the code driven at the SDC's deadline through the master's code drivers). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The margin is the distance to the nearer limit, negative where the row is missed. A stretch row gates nothing.
 
-.. list-table:: Rows of the specification
-   :header-rows: 1
-   :widths: 20 11 15 15 15 24
+.. include:: datasheet_rows.rst
 
-   * - Row
-     - Limit
-     - tt, margin
-     - ss_hot, margin
-     - ff_cold, margin
-     - Source
-   * - ``segment_min_delay``
-     - ≤ 70 ps
-     - 42.76, 27.24
-     - 57.07, 12.93
-     - 33.85, 36.15
-     - schematic, bench ``line``
-   * - ``segment_max_delay``
-     - ≥ 172 ps
-     - 299.30, 127.30
-     - 404.69, 232.69
-     - 231.44, 59.44
-     - schematic, bench ``line``
-   * - ``calibrated_monotonic``
-     - ≥ 0 ps
-     - −0.492, −0.492
-     - −1.502, −1.502
-     - −0.847, −0.847
-     - schematic, bench ``line``, not met
-   * - ``calibrated_max_step``
-     - ≤ 2 fine steps
-     - 2.614, −0.614
-     - 2.601, −0.601
-     - 2.296, −0.296
-     - schematic, bench ``line``, not met
-   * - ``lock_from_reset``
-     - ≤ 384 cycles
-     - 292, 92
-     - 268, 116
-     - 340, 44
-     - model
-   * - ``lock_from_reset_fast`` (stretch)
-     - ≤ 256 cycles
-     - 292, −36
-     - 268, −12
-     - 340, −84
-     - model, not met
-   * - ``relock_after_standby``
-     - ≤ 160 cycles
-     - 148, 12
-     - 148, 12
-     - 148, 12
-     - model
-   * - ``dither`` (stretch)
-     - ≤ 2 ps
-     - 0.767, 1.233
-     - 1.136, 0.864
-     - 0.449, 1.551
-     - model
-   * - ``random_jitter``
-     - ≤ 1 ps rms
-     - 0.230, 0.770
-     - 0.328, 0.672
-     - 0.188, 0.812
-     - model, an estimate from simulated sensitivities and device noise
-   * - ``lock_typical``
-     - ≥ 1
-     - 1, 0
-     -
-     -
-     - transistors, bench ``loop``
-   * - ``lock_every_corner``
-     - ≥ 1
-     - 1, 0
-     - 1, 0
-     - 1, 0
-     - transistors, bench ``loop``, at ff_cold in the reference run
-   * - ``static_error``
-     - ±4 ps
-     - −0.126, 3.874
-     - −0.260, 3.740
-     - +0.047, 3.953
-     - transistors, bench ``loop`` at 980dfbc, at ff_cold in the reference run
-   * - ``model_agreement``
-     - ≤ 20 %
-     - 0.0, 20.0
-     - 14.8, 5.2
-     - 6.5, 13.5
-     - transistors against the model, at ff_cold in the settling run
-   * - ``analog_power``
-     - ≤ 2 mW
-     - 1.215, 0.785
-     -
-     -
-     - transistors, bench ``loop``
-   * - ``slave_mismatch``
-     - ≤ 6 ps at 3σ
-     - 4.342, 1.658
-     -
-     -
-     - schematic, bench ``mismatch``, 24 seeds
-   * - ``supply_jitter``
-     - ≤ 8 ps
-     - 3.504, 4.496
-     - 4.229, 3.771
-     - 2.411, 5.589
-     - schematic, bench ``supply``
-   * - ``logic_bench``
-     - 0 failures
-     - 0, 0
-     -
-     -
-     - logic bench, RTL in Icarus and the model's plant tables
-   * - ``logic_bench_cases``
-     - ≥ 6 cases
-     - 29, 23
-     -
-     -
-     - logic bench
-   * - ``logic_setup_slow``
-     - ≥ 0 ps
-     - 31.7 ps
-     -
-     -
-     - routed logic
-   * - ``logic_hold_slow``
-     - ≥ 0 ps
-     - 62.6 ps
-     -
-     -
-     - routed logic
-   * - ``logic_setup_fast``
-     - ≥ 0 ps
-     - 253.6 ps
-     -
-     -
-     - routed logic
-   * - ``logic_hold_fast``
-     - ≥ 0 ps
-     - 28.6 ps
-     -
-     -
-     - routed logic
-   * - ``logic_route_violations``
-     - 0
-     - 0
-     -
-     -
-     - routed logic
-   * - ``logic_power`` (stretch)
-     - reported
-     - 1.392 mW at 800 MHz, typical corner
-     -
-     -
-     - routed logic
-
-The design also holds rows of its own.
-
-.. list-table:: Rows of the design
-   :header-rows: 1
-   :widths: 20 11 15 15 15 24
-
-   * - Row
-     - Limit
-     - tt, margin
-     - ss_hot, margin
-     - ff_cold, margin
-     - Source
-   * - ``segment_edge_skew``
-     - ≤ 4 ps
-     - 1.431, 2.569
-     - 3.679, 0.321
-     - 0.832, 3.168
-     - schematic, bench ``line``
-   * - ``static_error_fall``
-     - ±4 ps
-     - +1.691, 2.309
-     - +1.038, 2.962
-     - +1.882, 2.118
-     - transistors, bench ``loop`` at 980dfbc, at ff_cold in the reference run
-   * - ``strobe_duty_cycle``
-     - 48 to 52 %
-     - 50.76, 1.24
-     - 50.54, 1.46
-     - 50.73, 1.27
-     - transistors, bench ``loop`` at 980dfbc, the worst cycle, at ff_cold in the reference run
-   * - ``segment_headroom``
-     - ≥ 4 ps
-     - 23.13, 19.13
-     - 4.39, 0.39
-     - 34.86, 30.86
-     - schematic, bench ``line``
-   * - ``cal_ripple_error``
-     - ≤ 1 fine step
-     - 1.5, −0.5
-     - 0.5, 0.5
-     - 0.5, 0.5
-     - model, not met at tt
-   * - ``strobe_integrity``
-     - 0 edges
-     - 1, −1
-     - 1, −1
-     - 1, −1
-     - schematic, bench ``glitch``, not met
-
-At ff_cold the transistor loop drew 1.524 mW at 3.2 GHz in its reference run, at the settling run's lock code (bench ``loop`` at 980dfbc), against 1.215 mW at tt, which is the corner of the power row. With every wire load doubled the loops still lock at every corner, and the rows that then fail are listed in Wire-load margins.
+At ff_cold the transistor loop drew 1.523 mW at 3.2 GHz in its reference run, at the settling run's lock code, and 1.084 mW at ss_hot, against 1.213 mW at tt, which is the corner of the power row. With every wire load doubled the loops still lock at every corner, and the rows that then fail are listed in Wire-load margins.
 
 Plots
 -----
@@ -512,7 +310,7 @@ Plots
 
    Strobe phase noise by source at 3.2 GHz and tt, an estimate by the model from simulated sensitivities and device noise.
 
-The plots were drawn from the run folders of the clean-clone CI run of 36e9bc1, whose loop and model figures the run of a62b737 repeated (``make plots``).
+The lock transients and the phase noise were drawn from the run folders of the clean-clone CI run of 053268e by the scripts that ``make plots`` runs, and the tuning curves from the committed tables.
 
 Not yet met
 -----------
@@ -527,11 +325,14 @@ These items stand on the pending list of the sign-off. Each has its best figure 
      - What is missing
      - Best figure
    * - ``calibrated_monotonic``
-     - The calibrated curve folds at coarse carries, most at the 312.5 ps pulse, where sixteen fine loads exceed a step. The radix per carry and matched finer levels are not built yet.
-     - −0.492, −1.502 and −0.847 ps at tt, ss_hot and ff_cold. A carry centred at one fine step gave −0.063 to −0.162 ps but larger steps, so it was not taken.
+     - The calibrated curve folds at coarse carries, most at the 312.5 ps pulse, where sixteen fine loads exceed a step. The radix per carry and the finer levels with a surplus over a step are not built yet.
+     - −0.421, −1.502 and −0.847 ps at tt, ss_hot and ff_cold, each at the 312.5 ps pulse. A carry centred at one fine step gave −0.063 to −0.162 ps but larger steps, so it was not taken.
    * - ``calibrated_max_step``
      - The calibrated curve has steps above two fine steps at coarse carries, for the same cause.
-     - 2.296 fine steps at ff_cold, 2.601 at ss_hot, 2.614 at tt.
+     - 2.640 fine steps at tt and 2.296 at ff_cold (156.25 ps pulse), 2.601 at ss_hot (312.5 ps pulse).
+   * - ``segment_edge_skew``
+     - With fifteen loads and the half load switched in, the falling edge through a segment is the slower by more than 4 ps at ss_hot.
+     - 5.378 ps at ss_hot (C 15 x 63, 156.25 ps pulse), 3.675 ps at tt, 2.298 ps at ff_cold.
    * - ``cal_ripple_error``
      - At tt and 1.6 GHz the ripple moves the lock code across a carry, so refinement measures the next carry, whose radix differs by three codes.
      - 1.5 fine steps at tt, 0.5 at ss_hot and ff_cold.
@@ -541,20 +342,23 @@ These items stand on the pending list of the sign-off. Each has its best figure 
    * - ``lock_from_reset_fast`` (stretch)
      - Lock from reset exceeds the stretch target of 256 cycles.
      - 268 cycles at ss_hot, 340 at ff_cold.
+   * - Slave mismatch over 40 seeds
+     - The 8 seeds of CI meet 6 ps at every corner, but 40 seeds at ss_hot (``make mismatch-seeds``) do not.
+     - 6.896 ps at the top code's rising edge at ss_hot over 40 seeds (``make mismatch-seeds`` at 5b22ea6); 5.719 ps over the 8 seeds of CI.
+   * - Code window of the master
+     - Code arrivals between about 237 and 307 ps after ``ck_div`` leave the sampled line edge up to 0.52 ps off the new code's delay, against 0.1 ps, and the flow's slow-corner arrivals lie in that band.
+     - 0.52 ps at ss_hot (``make code-window``).
    * - Fine loads against a step
-     - Sixteen loads should lie within −0.25 to 0 fine steps of a step. Six sizings were tried.
-     - −0.41, +0.17 and +0.46 fine steps at the 156.25 ps pulse, and up to +1.95 at 312.5 ps.
+     - Sixteen loads should lie within −0.25 to 0 fine steps of a step. Six sizings were tried; the plan now asks for a surplus of 1 to 4 fine steps instead.
+     - −0.41, +0.17 and +0.44 fine steps at the 156.25 ps pulse, and up to +1.95 at 312.5 ps.
    * - Refinement during drift
      - A period step during refinement (about 14.7 µs at 3.2 GHz) puts δT/(4h) into U.
      - 1.8 fine steps for a 4 ps step at tt.
    * - Refinement across two carries
      - For a lock code with x from 64 − U to 31 the upper pair spans two step carries, so U reads high.
      - U 45 or 46 against about 42.6 codes at ff_cold, 2.0 and 3.2 GHz (model).
-   * - Loss of lock under ripple
-     - At ff_cold and 1.6 GHz, with the detector offset at +6 ps and the ripple at 90°, ``lock_lost`` rises after refinement moves U.
-     - Two relock cases of that phase fail before standby. Relock under ripple takes 340 cycles at tt and 276 at ss_hot.
    * - Wire loads doubled
-     - At ss_hot the headroom, the edge skew and the slave latch window fail with every wire load doubled.
+     - At ss_hot the headroom, the edge skew and the slave latch window fail with every wire load doubled (doc/wire_margins.rst, made at a62b737).
      - Headroom −5.69 ps, edge skew 6.63 ps, 29 bad strobe edges at ss_hot.
    * - Layout fault
      - No layout is drawn on this kit, so the layout fault has nothing to act on. The other three faults are caught.
@@ -566,11 +370,11 @@ These items stand on the pending list of the sign-off. Each has its best figure 
      - The analog top has no standby input, so standby freezes the codes while the lines and the detector keep running.
      -
    * - Logic flow
-     - The router counts no violation, but OpenROAD's ``check_drc`` lists 50 on the same routed design (30 before the padded placement). Logic power takes a fixed input activity, not the logic bench's.
-     - 50 ``check_drc`` violations; 1.392 mW.
+     - The router counts no violation, but OpenROAD's ``check_drc`` lists 50 on the same routed design. Logic power takes a fixed input activity, not the logic bench's.
+     - 50 ``check_drc`` violations; 1.396 mW.
    * - Corner crossings
      - When slow and cold the segment's edge skew at the top code exceeds 4 ps. The input buffer's rising branch spread exceeds 0.2 ps at three cases, and two hand decks stop (doc/crossings.rst).
      - 5.40 ps slow and cold; 0.224 to 0.237 ps.
    * - CPU time
      - The whole CI and benches ``line``, ``loop``, ``model``, ``mismatch`` and ``glitch`` take more CPU than the plan gives them.
-     - The CI run of 13c1fb9 took 246.3 CPU-minutes and 38 min 31 s against 200 and 45 (336.9 and 54 min 27 s for 6c2c998), bench ``line`` 4,398 s over its corners, bench ``mismatch`` 2,855 s at tt and bench ``flow`` 915 to 989 s alone.
+     - The CI run of 053268e took 244.3 CPU-minutes and 42 min 4 s on eight cores, against 200 and 45; bench ``line`` took 4,749 s and bench ``loop`` 4,019 s over their corners.

@@ -136,6 +136,22 @@ Edge skew inside the calibrated curve
    At ss_hot the row misses by 1.4 ps and stays open. The table's falling rows weigh the loads more than its rising rows (Fine-load sizings tried for edge balance), and a load that balances the edges tracked the steps worse, so the remedy waits for the finer levels.
 
 
+Wire weight of one fine load
+   The plan puts 0.15 fF of wire on each fine load's gate node (``c0`` to ``c15`` and ``ch`` in ``ks_fine``) and estimated it at about two thirds of a fine step. ``make fine-wire`` (benches/checks/fine_wire.tcl at 5b22ea6's cells, schematic) runs the table deck of bench ``line`` on one segment with load 0 switched in, as the cells are and with 0.15 fF scaled by ``cfac`` added on ``c0`` in a copy of the netlist, at every corner and both pulses. The rising edge is the one that the tables and the fine step use; the falling edge is the slower one of ``segment_edge_skew``.
+
+   =======  ==========  ===============================  ===============================
+   Corner   Pulse       Rising edge: load, wire          Falling edge: load, wire
+   =======  ==========  ===============================  ===============================
+   tt       312.5 ps    0.506, 0.053 ps (0.09)           0.707, 0.231 ps (0.32)
+   tt       156.25 ps   0.481, 0.053 ps (0.10)           0.705, 0.221 ps (0.31)
+   ss_hot   312.5 ps    0.741, 0.104 ps (0.13)           0.944, 0.404 ps (0.43)
+   ss_hot   156.25 ps   0.686, 0.102 ps (0.14)           0.933, 0.412 ps (0.44)
+   ff_cold  312.5 ps    0.407, 0.031 ps (0.07)           0.596, 0.124 ps (0.21)
+   ff_cold  156.25 ps   0.380, 0.040 ps (0.09)           0.586, 0.125 ps (0.21)
+   =======  ==========  ===============================  ===============================
+
+   Each wire figure is also given in the mean fine step of its own edge (sixteen loads over 16, bare). On the rising edge the wire weighs 0.07 to 0.14 of a fine step, well under the estimate; on the falling edge 0.21 to 0.44. Why the wire weighs three to four times more on the falling edge was not traced; the NMOS switch passes a low level fully and a high level only to vdd less a threshold, which is a candidate. Sixteen loads with their wire would then add about 16 × (0.221 − 0.053) = 2.7 ps to the falling less rising delay at tt and 16 × (0.412 − 0.102) = 5.0 ps at ss_hot, 156.25 ps pulse, on top of the 5.38 ps of ``segment_edge_skew`` there today. The loads' sizing for a surplus over a step has to take this skew with it; nothing is resized yet.
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -202,7 +218,7 @@ Code deadline of the master
 
    The figures are the sampled edge's line delay less the new code's, in ps. A lead of 370 ps gave −0.006 ps on the coarse carry down, and one of 507 ps (the code 50 ps after ``ck_div``) −0.020 and −0.001 ps on the two coarse carries. At leads of 270 to 300 ps the code reaches the master's lines while the previous input edge, which left ``ck_master`` 244.60 ps after ``ck_div``, crosses the later part of segment 1. The coarse carry down then came out up to 0.52 ps long (segment 1 alone +0.24 ps), about a third of a code on the line, and the step carry down 0.13 ps short. Arrivals of 257, 272 and 287 ps after ``ck_div`` each missed the 0.1 ps in at least one case, between arrivals of 237 ps (run on the coarse carry down alone) and 307 ps that met it, and the logic's own slow-corner arrivals (229.0 to 283.8 ps, bench ``flow`` below) lie in that band. A deadline cannot exclude a band below it, so the SDC keeps 307.09 ps, which the bisection found, and the band stays open (signoff/pending, ``code_window_band``). The carry up, which switches its loads off, missed by less (0.12 ps), so the loads switched on are the likelier cause, with the stack charge of a newly selected mux input (First edge through a newly selected coarse input) a possible second. Either way it belongs to the segment. The runs measure the sampled edge alone. Tracking takes the majority of four samples, but the searches of calibration and re-search take one.
 
-   Bench ``flow`` with this SDC (``signoff sim`` at 94da049) met every row: setup slack 23.3 ps at the slow corner, now on the code port ``coarse[3]``, and 161.8 ps at the fast corner. Bench ``loop`` at tt (``signoff sim`` at b5bde11, transistors) drove the code 308.3 ps after every ``ck_div`` edge (9 changes) and locked at 39.10 ns from the preset L 135, holding to its stop at 45.35 ns, with one line edge and one slave edge in each of 139 input cycles. Its code fell by one a window to a dither between L 130 and 131. The static error was −0.336 ps, the power 1.213 mW and the lock time 38.76 ns against the model's 33.75 ns (12.9%), in 1,665 s of CPU, against −0.126 ps, 1.215 mW and 33.76 ns in CI run E with the code 12 ps after ``ck_div``. The window more that it took to lock is not explained yet. At ss_hot (``signoff sim`` at 185a515, transistors) the code came 308.7 ps after every ``ck_div`` edge (8 changes), 248.4 ps before the sampled edge, and the loop locked at 34.12 ns from the preset L 60 and held to 40.37 ns, with 123 input cycles each with one line and one slave edge, a static error of −0.273 ps, 1.084 mW and a lock time of 33.76 ns against the model's 28.75 ns (14.8%), in 1,549 s of CPU. The lock time, static error and agreement are those of CI run E, and the power lies within 0.001 mW of it. Neither loop crossed a carry, so neither tests the band.
+   Bench ``flow`` with this SDC (``signoff sim`` at 94da049) met every row: setup slack 23.3 ps at the slow corner, now on the code port ``coarse[3]``, and 161.8 ps at the fast corner. Bench ``loop`` at tt (``signoff sim`` at b5bde11, transistors) drove the code 308.3 ps after every ``ck_div`` edge (9 changes) and locked at 39.10 ns from the preset L 135, holding to its stop at 45.35 ns, with one line edge and one slave edge in each of 139 input cycles. Its code fell by one a window to a dither between L 130 and 131. The static error was −0.336 ps, the power 1.213 mW and the lock time 38.76 ns against the model's 33.75 ns (12.9%), in 1,665 s of CPU, against −0.126 ps, 1.215 mW and 33.76 ns in CI run E with the code 12 ps after ``ck_div``. The window more that it took to lock is one code step more: on transistors the line at the preset L 135 was 4.95 ps longer than the period against 3.96 ps by the table, so the loop stepped five codes down to its dither between L 130 and 131, where run E, with the code 12 ps after ``ck_div`` and without the code drivers, stepped four to a dither between L 131 and 132. CI run F (053268e) gave the same lock time, static error and agreement at tt. Which of the two changes lengthened the line by about 1 ps at tt was not run apart. At ss_hot (``signoff sim`` at 185a515, transistors) the code came 308.7 ps after every ``ck_div`` edge (8 changes), 248.4 ps before the sampled edge, and the loop locked at 34.12 ns from the preset L 60 and held to 40.37 ns, with 123 input cycles each with one line and one slave edge, a static error of −0.273 ps, 1.084 mW and a lock time of 33.76 ns against the model's 28.75 ns (14.8%), in 1,549 s of CPU. The lock time, static error and agreement are those of CI run E, and the power lies within 0.001 mW of it. Neither loop crossed a carry, so neither tests the band.
 
 Master code registered from ck_buf
    The plan registers the master's code in the analog top from ``ck_buf`` when the deadline falls below about 360 ps, as the slave's code is latched, and keeps two input cycles at the ports. This was worked out on the figures above and not built. After the ``ck_div`` edge the next input edges reach ``ck_buf`` 232.74, 545.24 and 857.74 ps later. A register clocked by the first of them needs the ports about 230 ps after ``ck_div``, earlier than the 307.09 ps without it, and for any delay of its own under 54 ps it moves the code at the drivers inside the band of arrivals above (237 to 287 ps). A register clocked by the second changes the code after the sampled edge has left ``ck_master`` at 557.09 ps, and the one after that leaves ``ck_master`` at 869.59 ps, reaches the line's end a period later (1,182 ps) and is retimed half an input cycle after that, past the next ``ck_div`` edge at 1,250 ps. The first synchroniser flop then holds the old code's sample, and a decision every two ``ck_div`` cycles reads it. Ports held to 625 ps leave only the third edge or later. The register would keep the decision on the current code only with a decision every three ``ck_div`` cycles, which the design review found to take 432 input cycles to lock against the 384 allowed. The ports therefore take the code at 307.09 ps directly.
@@ -368,6 +384,22 @@ Run time of bench glitch
 
    The Newton tolerances were tried on the same 3 ns of the fast run (tt, dd10675's deck run by hand, one at a time with four runs at once), against 8,495 iterations and 52.6 s with the defaults. ``vntol`` 1e-5 V with ``abstol`` 1e-10 A took 8,396 iterations and 51.0 s, ``vntol`` 1e-5 V alone 8,457 and 51.3 s, ``abstol`` 1e-10 A alone 8,455 and 51.3 s, ``reltol`` 2e-3 8,339 and 55.6 s and ``reltol`` 5e-3 8,101 and 56.4 s, every run with the same 2,157 time points and no point rejected. The strobe, ``tap1`` and ``ck_slave`` edges moved by at most 0.002 ps with the looser ``vntol`` and ``abstol`` and by up to 0.013 ps with the looser ``reltol``. About four iterations a point are what the devices' own switching takes, so the tolerances are left at ngspice's defaults.
 
+CPU time of the whole CI
+   The budget is 200 CPU-minutes and 45 minutes on eight cores for the clean-clone ``.ci/run``, measured with ``/usr/bin/time``. Every run below had an empty HOME.
+
+   ========  ===========  ===========  ======================================================================================================================
+   Revision  Wall time    CPU-minutes  What changed before it
+   ========  ===========  ===========  ======================================================================================================================
+   36e9bc1   49 min 37 s  314.5        benches ``model`` and ``loop`` measured their own tables
+   a62b737   37 min 23 s  235.2        committed tables in ``model`` and ``loop``, ten reference cycles, collapses cured at their cause
+   6c2c998   54 min 27 s  336.9        bench ``flow`` and the faults added; up to nine processes at once
+   13c1fb9   38 min 31 s  246.3        the table deck's last load, the settling run's step, the flow's placement and routing settings
+   9e408b4   39 min 42 s  255.0        no bench changed; the flow's routing script sources the platform's own
+   053268e   42 min 4 s   244.3        bench ``mismatch`` as the segment bench at every corner, the code drivers, the code at the deadline, both strobe edges
+   ========  ===========  ===========  ======================================================================================================================
+
+   In the run of 053268e (run F) the benches took, over their three corners, ``line`` 4,749 s, ``loop`` 4,019 s, ``mismatch`` 1,316 s, ``model`` 1,272 s, ``glitch`` 1,222 s and ``supply`` 604 s, and the flow, the logic bench, the faults, ``make all`` and ``make test`` 1,474 s together. Bench ``mismatch`` at every corner took half the CPU of its 24 runs of the analog top at tt alone (2,624 s in the run of 9e408b4). The loop at tt took 1,742 s against 1,347 s in run E: its run is 5 ns longer (above, Code deadline of the master) and its analog top carries the code drivers. The glitch bench took 394 to 415 s a corner against 319 to 326 s in run E with the same decks, so the machine's load moves a deck's CPU by a fifth or more. What is left over 200 CPU-minutes lies in benches ``line`` and ``loop``, whose simulated time the calibrated curves at both pulses and the full loops at tt and ss_hot set (Run time of bench line, Maximum step of 2 ps), and in bench ``glitch``, whose every cycle serves a case (Run time of bench glitch). The Newton tolerances, tried on the glitch bench, saved nothing (Run time of bench glitch).
+
 Maximum step of the settling run
    The settling run of the two-run form took a maximum step of 0.5 ps, set when the whole loop at ff_cold ran only at that step. Its sampler is the loop's, which at ff_cold runs through at 1 ps, so the settling run now takes the loop's step of the corner. Bench ``loop`` at ff_cold, run both ways beside each other (``signoff sim``, the committed tables of 7909204), fitted the bridges at 10.07 against 9.87 ps and the divider at 36.24 against 36.27 ps, locked at 52.82 ns in both, and gave the same reference run (L 202, static error 0.032 ps, 1.5248 mW). The settling runs took 129 s of CPU against 238 s, the bench 762 s against 879 s.
 
@@ -509,7 +541,7 @@ Slave against the master across codes
    The inverter pairs of the previous entry, which were then needed for the window, also took the largest offset from 1.41 to 0.89 ps and the mean falling offset from 1.11 to 0.50 ps. The rising offsets span 0.17 to 0.70 ps against −0.05 to 0.74 ps before, and at the 3.2 GHz lock code the slave is 0.35 ps longer than before, which moves the loop's static error by about as much. Stronger complement drivers in the master removed up to another 0.3 ps at some settings and added as much at others, for 72 and 168 more transistors in every bench, and were not taken. What remains comes from the master's code nets, whose true bits the logic will drive in silicon through drivers that are not chosen yet, so it is not a fixed property of the analog top. The loop at a second rate, which runs the window as in tracking, was not run. The table above was made with the first code latch and the pairs; the offsets with the latch that drives its select lines itself are those of bench ``mismatch`` in the README.
 
 Slave mismatch at ss_hot
-   Over 40 seeds (``make mismatch-seeds`` at 7037079, 200 draws, schematic) one segment's sigma at ss_hot and the top code is 1.869 ps rising and 1.756 ps falling, so the slave less the mean master segment reaches 6.743 ps with its nominal offset (rising edge), against 6 ps. The eight seeds of CI (101 to 108) give 1.274 and 1.554 ps and a figure of 5.554 ps, the lowest of the five blocks of eight seeds in that run (1.274 to 2.566 ps rising).
+   Over 40 seeds (``make mismatch-seeds`` at 7037079, 200 draws, schematic) one segment's sigma at ss_hot and the top code is 1.869 ps rising and 1.756 ps falling, so the slave less the mean master segment reaches 6.743 ps with its nominal offset (rising edge), against 6 ps. The eight seeds of CI (101 to 108) give 1.274 and 1.554 ps and a figure of 5.554 ps, the lowest of the five blocks of eight seeds in that run (1.274 to 2.566 ps rising). With the master's code drivers the nominal offsets changed and the sigma did not: ``make mismatch-seeds`` at 5b22ea6 gives the same sigma at every setting, a nominal offset of −0.626 ps at the top code's rising edge and a figure of 6.896 ps there, and the eight seeds of CI give 5.719 ps (top code, falling; clean-clone CI run of 053268e).
 
    A wider first stage in the unit and in both step cells (nfin 6 in place of 4 on both devices) was estimated and not taken. The cells were changed in a copy of the cell netlist under build/, and a copy of bench ``mismatch`` (5a4cc54) ran with the settings code 0, C 1, C 15 and the top code, with the corner headers of ss_hot and ff_cold and outside ``signoff sim``. ngspice draws the same normal numbers for the same seed and instance order and scales each by its device's sigma, so the 40 seeds compare pair by pair with the run above. At ss_hot and the top code sigma fell to 1.546 ps rising (0.827 of before) and 1.361 ps falling (0.775), while the nominal offset went from −0.473 to −0.832 ps, so the figure becomes 6.018 ps rising and 5.063 ps falling, still over 6 ps on the rising edge.
 

@@ -15,51 +15,52 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of the clean-clone run of `.ci/run` of revision 13c1fb9 (CI run E below), which ended SIGNOFF OPEN with every failed item on the pending list. The committed tables in model/tables were written by bench `line` under `signoff sim` at 7909204, after the table deck's last load became the next segment's input stage (doc/design_notes.rst, Next segment of the table deck), and bench `line` of run E found them 0.000 ps from its own table run at every corner and pulse. Against CI runs B and C (a62b737 and 6c2c998) the loop, supply at tt and ss_hot, mismatch and flow figures came out the same; the line's figures, the ff_cold preset and the model's figures moved with the tables. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of CI run F, the clean-clone `.ci/run` of revision 053268e with an empty HOME, which ended SIGNOFF OPEN with every failed item on the pending list, the lock compared and the three faults caught. The committed tables in model/tables were written by bench `line` under `signoff sim` at 7909204, and bench `line` of run F found them 0.000 ps from its own table run at every corner and pulse. doc/datasheet.rst gives every row with its margin, written from run F's folders by doc/datasheet_rows.py. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, from the bench's run folders of CI run A, which gave the same loop figures at tt and ss_hot as run E: code L and line less period for every input cycle, shaded while `locked` is high, drawn by `doc/plots/lock_transient.py` from the bench's `cycles.csv` (`make plots`). tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the committed segment tables of the 156.25 ps low pulse at the three corners (schematic), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, drawn by `doc/plots/lock_transient.py` from the `cycles.csv` of bench `loop` in run F's folders: code L and line less period for every input cycle, shaded while `locked` is high. tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the committed segment tables of the 156.25 ps low pulse at the three corners (schematic), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. Since 5b22ea6 the reference run of the two-run form is held to the same deadline; `signoff sim` of bench `loop` at ff_cold at 5b22ea6 gave run F's figures. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 Both static errors are the delay from an edge of the slave branch (`ck_slave`) to the same edge of the slave output less a quarter period, untrimmed, averaged over the whole branch cycles between the rise of `locked` and the stop. The duty cycle is taken at the strobe pin, behind the output buffer and the 40 fF tree, as the high time over the time to the next rising edge, over the same cycles. The row takes the worst cycle, the one farthest from 50 %, and the bench prints the range and the mean beside it.
-
-The tt, ss_hot and ff_cold columns come from `signoff sim signoff/kiel_strobe.toml loop --corner CORNER` at 980dfbc, on transistors except where a line says otherwise. At tt every figure that this section gave before, from CI run E, came out the same. At ss_hot the rising static error is −0.260 ps against −0.273 ps in run E, because the input cycle cut by the stop no longer counts, and the other figures came out the same. The step run gave a line of 316.46 ps at the presets of tt and ss_hot, where this section gave 316.22 and 316.23 ps for the same presets.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
 | Preset, line by the table | L 135, U 46, 316.46 ps | L 60, U 45, 316.46 ps | L 206, U 43, 316.66 ps | |
-| `locked` held | 1: from 34.10 ns to the stop at 40.35 ns | 1: from 34.12 ns to the stop at 40.37 ns | 1: the settling run locked at 53.14 ns and held L 201 and 202; the reference run from L 201 moved down at 4.08 and 9.08 ns, with eleven `ck_div` edges for 41 input edges | 1 |
-| Lock time from the start of tracking; by the model | 33.76 ns; 33.75 ns | 33.76 ns; 28.75 ns | 52.82 ns in the settling run; 56.25 ns | |
-| Relock agreement with the model | 0.0 % | 14.8 % | 6.5 % (settling run) | 20 % |
-| Static error of the rising edge | −0.126 ps | −0.260 ps | +0.047 ps (reference run) | ±4 ps |
-| Static error of the falling edge | +1.691 ps | +1.038 ps | +1.882 ps (reference run) | ±4 ps |
-| Strobe duty cycle, worst cycle (range, mean) | 50.76 % (50.63 to 50.76 %, 50.71 %) | 50.54 % (50.41 to 50.54 %, 50.49 %) | 50.73 % (50.66 to 50.73 %, 50.71 %, reference run) | 48 to 52 % |
-| Narrowest strobe high and low pulse over the run, read from the waves | 158.12, 153.58 ps | 157.16, 154.33 ps | 158.09, 153.87 ps (reference run) | |
-| Analog power at 3.2 GHz | 1.215 mW | 1.083 mW | 1.524 mW (reference run) | 2 mW (tt) |
-| Input cycles checked, narrowest low pulse of the line | 123, 148.23 ps | 123, 149.37 ps | 36 in the reference run | one line and one slave edge a cycle |
-| Cycles of the static figures | 19 | 19 | 8 (reference run, L 201) | |
-| CPU | 1,367 s | 1,274 s | 789 s: settling runs 142 s, reference run 636 s | |
+| Code at the ports after the `ck_div` edge | 308.3 ps, 9 changes | 308.7 ps, 8 changes | 307.7 to 308.7 ps, 2 changes in the reference run (`signoff sim` of 5b22ea6) | within 5 ps of 307.09 ps |
+| `locked` held | 1: from 39.10 ns to the stop at 45.35 ns | 1: from 34.12 ns to the stop at 40.37 ns | 1: the settling run locked at 53.14 ns and held L 201 and 202; the reference run from L 201 moved to L 200 and back, with eleven `ck_div` edges for 41 input edges | 1 |
+| Lock time from the start of tracking; by the model | 38.76 ns; 33.75 ns | 33.76 ns; 28.75 ns | 52.82 ns in the settling run; 56.25 ns | |
+| Relock agreement with the model | 12.9 % | 14.8 % | 6.5 % (settling run) | 20 % |
+| Static error of the rising edge | −0.336 ps | −0.260 ps | +0.045 ps (reference run) | ±4 ps |
+| Static error of the falling edge | +1.393 ps | +1.038 ps | +1.883 ps (reference run) | ±4 ps |
+| Strobe duty cycle, worst cycle (range, mean) | 50.76 % (50.61 to 50.76 %, 50.69 %) | 50.54 % (50.41 to 50.54 %, 50.49 %) | 50.73 % (50.66 to 50.73 %, 50.71 %, reference run) | 48 to 52 % |
+| Narrowest strobe high and low pulse over the run, read from the waves | 157.91, 153.60 ps | 157.16, 154.34 ps | 158.09, 153.88 ps (reference run) | |
+| Analog power at 3.2 GHz | 1.213 mW | 1.084 mW | 1.523 mW (reference run) | 2 mW (tt) |
+| Input cycles checked, narrowest low pulse of the line | 139, 148.94 ps | 123, 149.34 ps | 36 in the reference run | one line and one slave edge a cycle |
+| Cycles of the static figures | 19 | 19 | 9 (reference run, L 201) | |
+| CPU | 1,742 s | 1,423 s | 854 s: settling runs 139 s, reference run 700 s | |
 
 At ff_cold the lock time and the agreement come from the settling run, and `locked`, the static errors, the duty cycle and the power from the reference run. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge. Its line is the behavioural plant that the model writes from the corner's table, so the agreement compares the model with a loop whose line is the model's own table and whose input buffer, branches and detector are on transistors. It tests the loop's decisions and the timing of the detector and the bridges, not the transistor line.
 
-The reference run starts at the settling run's lock code, which is the code of the held window whose mean line error lies nearest zero (L 201, beside L 202). Its static figures and power are taken over the cycles whose code lies within the codes that the settling run held, from the fourth input cycle after the first `ck_div` edge until the code leaves them. On transistors the line at L 201 is 1.32 to 1.35 ps longer than the period, so the loop moved down twice, to L 200 (+0.21 to +0.25 ps) and L 199 (−0.43 to −0.48 ps), and only the eight cycles at L 201 count. The transistor loop therefore locks one to two codes below the settling run (doc/design_notes.rst, Reference run from the settling run's lock code). Once the slave had taken L 200 and then L 199, the rising edge's error was −0.22 to −0.24 and −0.40 to −0.41 ps, and the falling edge's +1.49 to +1.53 and +1.26 to +1.29 ps, read from the waves of the same run.
+The reference run starts at the settling run's lock code, which is the code of the held window whose mean line error lies nearest zero (L 201, beside L 202). Its static figures and power are taken over the cycles whose code lies within the codes that the settling run held, from the fourth input cycle after the first `ck_div` edge until the code leaves them. On transistors the line at L 201 is 0.97 ps longer than the period, so the loop moved down to L 200 at 4.38 ns and back to L 201 later, and only the nine cycles at L 201 before the move count (doc/design_notes.rst, Reference run from the settling run's lock code).
+
+At tt the transistor line at the preset is 4.95 ps longer than the period, against 3.96 ps by the table, so the loop steps five codes down to its dither between L 130 and 131 where the model steps four, and `locked` rises one dither period later than the model's relock (doc/design_notes.rst, Code deadline of the master).
 
 ### Model (bench `model`)
 
-The phase-domain model (model/, doc/model.rst) runs on the segment tables of the 156.25 and 312.5 ps low pulses and on the device noise and supply sensitivity that the same bench measures at the corner (schematic). A rate below 2.4 GHz takes the 312.5 ps table. In CI run A the bench measured its own tables; in run B it took the committed ones, which are those same tables, and its figures were the same. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
+The phase-domain model (model/, doc/model.rst) runs on the committed segment tables of the 156.25 and 312.5 ps low pulses and on the device noise and supply sensitivity that the same bench measures at the corner (schematic). A rate below 2.4 GHz takes the 312.5 ps table. Random jitter is an estimate from simulated sensitivities and device noise, as ngspice's devices are silent in transient.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles | 268 cycles | 340 cycles | 384 (stretch 256) |
+| Lock from reset, worst over 1.6 to 3.2 GHz, start phases and a detector offset of ±6 ps on the line | 292 cycles (1.6 GHz) | 268 cycles (1.8 GHz) | 340 cycles (1.6 GHz) | 384 (stretch 256) |
 | Relock after standby with eight fine steps of drift | 148 cycles | 148 cycles | 148 cycles | 160 |
 | Dither on the strobe, peak to peak | 0.767 ps | 1.136 ps | 0.449 ps | 2 ps (stretch) |
 | Random jitter, 10 kHz to 1.6 GHz, an estimate | 0.230 ps | 0.328 ps | 0.188 ps | 1 ps rms |
@@ -67,16 +68,17 @@ The phase-domain model (model/, doc/model.rst) runs on the segment tables of the
 | Lock under that ripple, worst (reported) | 468 cycles | 452 cycles | 556 cycles | |
 | Relock under that ripple, worst (reported) | 340 cycles | 276 cycles | 324 cycles | |
 | Relock after a 4 ps period step at 3.2 GHz, noise off, from the first `ck_div` edge and from the start of tracking | 43.75 and 33.75 ns | 37.50 and 28.75 ns | 56.25 and 43.75 ns | |
+| CPU | 414 s | 349 s | 509 s | |
 
-At tt the ripple row is set at 1.6 GHz, where the ripple moves the lock code from x 6 to x 0 of C 9: refinement then takes the lower pair of carries and reads U 47 against 44 quiet, a different carry rather than a corrupted reading (signoff/pending, `cal_ripple_error`). At ff_cold and 1.6 GHz with the detector offset at +6 ps and the ripple at 90°, the tables of CI runs B and C let `lock_lost` rise after refinement moved U, so both relock cases of that phase failed; on the tables of 7909204, up to 0.18 ps away, every case relocks, the worst in 324 cycles, so that margin rests on hundredths of a picosecond in the table.
+At tt the ripple row is set at 1.6 GHz, where the ripple moves the lock code from x 6 to x 0 of C 9: refinement then takes the lower pair of carries and reads U 47 against 44 quiet, a different carry rather than a corrupted reading (signoff/pending, `cal_ripple_error`). At ff_cold, 1.6 GHz, a detector offset of +6 ps and the ripple at 90°, every case relocks, the worst in 324 cycles, but on tables up to 0.18 ps away `lock_lost` rose after refinement moved U, so that margin rests on hundredths of a picosecond in the table (doc/design_notes.rst, Refinement pair across two step carries).
 
 ![Strobe phase noise by source at tt, an estimate](doc/img/phase_noise_tt.png)
 
-The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the run folder of bench `model` of CI run A, whose figures run B repeated (doc/model.rst, Noise estimate). The loop's code wander has no spectrum in the model and is not drawn.
+The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the folder of bench `model` at tt in run F (doc/model.rst, Noise estimate). The loop's code wander has no spectrum in the model and is not drawn.
 
 ### Segment (bench `line`, schematic)
 
-One segment, driven by a like segment at code 0 and loaded by the next segment's input stage with what that stage carries inside a segment, gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, compares it with the committed one, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Table runs use a charge tolerance of 1e-16 C, and so do the carry runs except at tt, where they take the default (doc/design_notes.rst, Run time of bench line). The figures below are those of `signoff sim` of bench `line`, one corner at a time: tt at 38dc944, ss_hot and ff_cold at 692b2c9, whose decks at those corners are the present ones (doc/design_notes.rst, Run time of bench line). Each gave the committed tables to 0.000 ps. Figures as 156.25 ps / 312.5 ps, the row's figure in bold.
+One segment, driven by a like segment at code 0 and loaded by the next segment's input stage with what that stage carries inside a segment, gives the parts table, and the carries run on a chain of four, each output with the latch window's dummy gate as in the master. Every slot of a run carries a 312.5 ps low pulse after at least 312.5 ps of high time and then a 156.25 ps low pulse after 156.25 ps of high time, so each pulse sees the half periods of its own rate (1.6 and 3.2 GHz). The bench writes a table at each pulse, compares it with the committed one, measures the carries of both curves in the same runs, and prints each pulse's figures (names ending in `_156` and `_312`) and, under the row names, the worse of the two. The headroom belongs to the 3.2 GHz lock point and takes the 156.25 ps table alone. The calibrated curve uses the U that the controller's own search (the model's mirror of the RTL, tied to it by the conformance cases) finds at every coarse pair that calibration can use, with every carry and its neighbours measured. Table runs use a charge tolerance of 1e-16 C, and so do the carry runs except at tt, where they take the default (doc/design_notes.rst, Run time of bench line). Figures as 156.25 ps / 312.5 ps, the row's figure in bold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -93,10 +95,11 @@ One segment, driven by a like segment at code 0 and loaded by the next segment's
 | Measured carry less the table's sum of parts | 0.510 / 0.584 ps | 0.685 / 0.771 ps | 0.336 / 0.353 ps | |
 | Mux offset m | −0.099 / **−0.100** fine steps | **−0.156** / −0.122 fine steps | −0.064 / **−0.088** fine steps | within a third |
 | Tmin + 15 units | 228.54 / 228.82 ps | 310.07 / 310.35 ps | 175.87 / 175.93 ps | ≥ 157 ps at ff_cold |
+| CPU: bench; table run, carry run | 1,267 s; 340 s, 925 s | 1,496 s | 1,986 s | |
 
 The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. The units and steps of the two tables agree within 0.01 ps.
 
-The edge skew is taken at every code that the calibrated curve of any U found by the search passes, at both pulses. A measured code gives its own rising and falling delays, and any other code the table's sum of parts for each edge, moved by the measured codes at the same coarse code as the curve is. The bench prints the worst code with its pulse and source. At every corner the worst code has fifteen loads and the half load switched in, with the falling edge the slower, and at ss_hot it misses the row by 1.4 ps (signoff/pending). Judged at code 0 and the top code alone, as before, the skew was 1.431, 3.679 and 0.832 ps.
+The edge skew is taken at every code that the calibrated curve of any U found by the search passes, at both pulses. A measured code gives its own rising and falling delays, and any other code the table's sum of parts for each edge, moved by the measured codes at the same coarse code as the curve is. The bench prints the worst code with its pulse and source. At every corner the worst code has fifteen loads and the half load switched in, with the falling edge the slower, and at ss_hot it misses the row by 1.4 ps (signoff/pending, `segment_edge_skew`).
 
 ### Slave path under supply ripple (bench `supply`, schematic)
 
@@ -106,33 +109,34 @@ The input buffer, the branches with their loads, the master's first segment (whi
 |---|---|---|---|---|
 | Strobe jitter, peak to peak | 3.504 ps | **4.229** ps | 2.411 ps | 8 ps |
 | Mean delay, ck_in to strobe | 129.44 ps | 148.31 ps | 118.30 ps | |
-| Sensitivity of the path; of the slave segment and the output buffer | −0.167; −0.107 and −0.050 ps a mV | −0.200; −0.098 and −0.087 ps a mV | −0.113; −0.085 and −0.0235 ps a mV | |
 | Narrowest strobe high and low | 157.91, 153.70 ps | 157.27, 154.30 ps | 157.87, 153.49 ps | |
 | Lock code | L 131 | L 57 | L 201 | |
+| CPU | 191 s | 200 s | 213 s | |
 | Quiet floor, peak to peak (`make supply-floor` at 3d58416, doc/supply_floor.csv) | 0.194 ps | 0.268 ps | 0.145 ps | |
 
-The plan's estimate for ss_hot was 5.5 to 8.3 ps (R23); the path's sensitivity there is about 0.94 times the relative supply change (0.200 ps a mV on 148.3 ps at 0.7 V), so no path was shortened.
+The path's sensitivity at ss_hot is about 0.94 times the relative supply change (0.200 ps a mV on 148.3 ps at 0.7 V), within the plan's estimate of 5.5 to 8.3 ps there (R23), so no path was shortened.
 
 ### Slave against master (bench `mismatch`, schematic)
 
 The bench has two parts at every corner. Its random part is a segment bench, in which the four master segments and the slave segment run side by side, each driven by a branch driver of the input buffer through 1 fF and loaded as in the analog top. A master segment's output carries 1 fF, the next segment's input stage with its loads and the latch window's gate or its dummy, and the slave's output carries the output buffer into the 40 fF strobe tree. The code comes from ideal sources. For each of 8 fixed seeds (101 to 108) every device's threshold is drawn with `delvtrand` at 20 mV over the root of its nfin, so the five segments of a seed are five independent draws. The sigma of one segment is pooled over the 40 draws, each position about its own mean, and the slave less the mean of four master segments has the root of 1.25 times that sigma.
 
-Its mean part is a nominal run without mismatch of the real slave path (code latches held open, window cell, segment and output buffer) against the master line, with the input buffer, divider and branches of the analog top and the detector's wires and input stages. It compares the slave segment, from `ck_slave` to its output, with a quarter of the line, from `ck_master` to `ck_line`. Both parts run code 0, the 3.2 and 2.46 GHz lock codes of the corner's table and the top code, and each setting sends one low pulse of 156.25 ps once the code has settled with the line high. A setting without exactly one falling and one rising edge at every node that it measures fails the bench. The figure of an edge and setting is the size of its nominal offset plus 3 sigma, and `slave_3sigma_ps` is the worst of them.
+Its mean part is a nominal run without mismatch of the real slave path (code latches held open, window cell, segment and output buffer) against the master line with its code drivers, with the input buffer, divider and branches of the analog top and the detector's wires and input stages. It compares the slave segment, from `ck_slave` to its output, with a quarter of the line, from `ck_master` to `ck_line`. Both parts run code 0, the 3.2 and 2.46 GHz lock codes of the corner's table and the top code, and each setting sends one low pulse of 156.25 ps once the code has settled with the line high. A setting without exactly one falling and one rising edge at every node that it measures fails the bench. The figure of an edge and setting is the size of its nominal offset plus 3 sigma, and `slave_3sigma_ps` is the worst of them.
 
-Offsets are slave less mean master segment, in ps, from `signoff sim` of a9675eb at each corner.
+Offsets are slave less mean master segment, in ps.
 
 | Setting, edge | tt: offset, 3 sigma, figure | ss_hot: offset, 3 sigma, figure | ff_cold: offset, 3 sigma, figure |
 |---|---|---|---|
-| Code 0, rising | +0.505, 1.175, 1.680 | +0.882, 1.752, 2.635 | +0.520, 0.887, 1.407 |
-| Code 0, falling | −0.364, 1.205, 1.569 | −0.257, 1.772, 2.029 | −0.323, 0.862, 1.185 |
-| 3.2 GHz lock code, rising | +0.056, 2.109, 2.165 | +0.016, 2.695, 2.711 | −0.274, 2.154, 2.428 |
-| 3.2 GHz lock code, falling | −0.348, 2.032, 2.380 | −0.480, 2.500, 2.980 | −0.095, 1.601, 1.696 |
-| 2.46 GHz lock code, rising | +0.122, 2.457, 2.579 | +0.110, 3.824, 3.934 | +0.198, 1.972, 2.170 |
-| 2.46 GHz lock code, falling | −0.346, 1.962, 2.308 | −1.039, 3.108, 4.147 | −0.451, 1.708, 2.159 |
-| Top code (C 15 tap 7, 16 loads, half), rising | −0.330, 2.974, 3.304 | −0.473, 4.272, 4.745 | −0.185, 2.106, 2.291 |
-| Top code, falling | −0.407, 3.742, **4.149** | −0.342, 5.212, **5.554** | −0.580, 2.663, **3.243** |
+| Code 0, rising | −0.150, 1.175, 1.324 | −0.127, 1.752, 1.880 | +0.102, 0.887, 0.989 |
+| Code 0, falling | −0.180, 1.205, 1.385 | −0.113, 1.772, 1.885 | −0.190, 0.862, 1.052 |
+| 3.2 GHz lock code, rising | −0.581, 2.109, 2.690 | −0.512, 2.695, 3.207 | −0.385, 2.154, 2.539 |
+| 3.2 GHz lock code, falling | −0.131, 2.032, 2.163 | −0.058, 2.500, 2.558 | −0.231, 1.601, 1.832 |
+| 2.46 GHz lock code, rising | −0.147, 2.457, 2.605 | −0.623, 3.824, 4.447 | −0.061, 1.972, 2.033 |
+| 2.46 GHz lock code, falling | −0.336, 1.962, 2.299 | −0.697, 3.108, 3.804 | −0.271, 1.708, 1.979 |
+| Top code (C 15 tap 7, 16 loads, half), rising | −0.409, 2.974, 3.384 | −0.626, 4.272, 4.898 | −0.330, 2.106, 2.435 |
+| Top code, falling | −0.697, 3.742, **4.439** | −0.507, 5.212, **5.719** | −0.681, 2.663, **3.344** |
+| CPU | 436 s | 471 s | 409 s |
 
-The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.149 ps at tt, 5.554 ps at ss_hot and 3.243 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 7037079 gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.743 ps (top code, rising), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. First stages of nfin 6 in units and steps, estimated on the same 40 seeds and not taken, give 6.018 ps and an edge skew of 8 ps at ss_hot (doc/design_notes.rst, Slave mismatch at ss_hot). Before the slave's code latch drove its select lines through its own nfin-12 stages, the nominal offsets at tt were +0.30 / +0.74, −0.05 / +1.37, +0.74 / +0.93 and +0.58 / +1.41 ps (doc/design_notes.rst, Slave against the master across codes).
+The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.439 ps at tt, 5.719 ps at ss_hot and 3.344 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 5b22ea6, whose slave path and master are those of run F, gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.896 ps (top code, rising, with a nominal offset of −0.626 ps), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. First stages of nfin 6 in units and steps, estimated on the same 40 seeds and not taken, give 6.018 ps and an edge skew of 8 ps at ss_hot (doc/design_notes.rst, Slave mismatch at ss_hot).
 
 ### Strobe integrity (bench `glitch`, schematic)
 
@@ -144,33 +148,33 @@ The slave path with its code latch, the window cell, the divider and the master'
 | Stray or missing latch windows | 0 | 0 | 0 | |
 | Code arrivals after the `ck_div` edge that stay clean | 30.0 to 1002.6 ps | 30.0 to 994.9 ps | 30.0 to 986.5 ps | |
 | Bad edges from arrivals later than the logic allows (counted apart) | 1 | 1 | 1 | |
+| CPU: bench; fast run, slow run | 415 s; 314 s, 94 s | 394 s; 294 s, 92 s | 413 s; 310 s, 97 s | |
 
 Each bad edge is the first falling edge through a coarse mux input newly selected by a carry, 0.5 to 1.1 ps past the new code's steady delay (doc/design_notes.rst, First edge through a newly selected coarse input; signoff/pending, `strobe_integrity`). With `slave_hold` high the strobe stayed within 0.5 ps through both of refinement's excursions, and with `latch_open` high the slave took the new rate's code in the next input cycle, at every corner.
 
 ### Wire loads doubled
 
-The ASAP7 kit here carries no analog layout, so doc/wire_margins.rst stands in for it: every bench at every corner run again with every wire load doubled (`make wire-margins`, `wire=2`), each row's figure and margin at wire 1 and 2 side by side, with the causes of the rows that fail at wire 2.
+The ASAP7 kit here carries no analog layout, so doc/wire_margins.rst stands in for it: every bench at every corner run again with every wire load doubled (`make wire-margins`, `wire=2`), each row's figure and margin at wire 1 and 2 side by side, with the causes of the rows that fail at wire 2. The report was made at a62b737, before the code drivers, the segment bench of bench `mismatch` and the falling-edge rows, and has not been run again since.
 
-The report compares CI run B with the sign-off of f6b0214 at `wire=2`, where benches `supply`, `glitch` and `mismatch` measure their own table. The transistor loops lock at every corner with the static error within −1.40 to −0.08 ps, analog power rises to 1.40 mW at tt, supply jitter stays within 6.01 ps and the slave's mismatch within 4.77 ps at 3 sigma. At ss_hot the segment's headroom falls to −5.69 ps and its edge skew rises to 6.63 ps, the slave latch window at 3.2 GHz shrinks from 50 to about 10 ps so that the slave misses carries (29 bad strobe edges), and the model bench's noise estimate stops; the loop takes two windows more than the model at tt and ss_hot (agreement 22.9 and 29.6 %). None of these is mended yet (signoff/pending, `wire2_margins`).
+It compares the clean-clone run of a62b737 with the sign-off of f6b0214 at `wire=2`, where benches `supply`, `glitch` and `mismatch` measure their own table. The transistor loops lock at every corner with the static error within −1.40 to −0.08 ps, analog power rises to 1.40 mW at tt, supply jitter stays within 6.01 ps and the slave's mismatch within 4.77 ps at 3 sigma. At ss_hot the segment's headroom falls to −5.69 ps and its edge skew rises to 6.63 ps, the slave latch window at 3.2 GHz shrinks from 50 to about 10 ps so that the slave misses carries (29 bad strobe edges), and the model bench's noise estimate stops; the loop takes two windows more than the model at tt and ss_hot (agreement 22.9 and 29.6 %). None of these is mended yet (signoff/pending, `wire2_margins`).
 
 ### Logic
 
-`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 412 passed, 0 failed in CI run B (415 with the tests of f6b0214, run by `make test` alone).
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures in run F, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 616 passed, 0 failed in run F.
 
 ### Logic flow (bench `flow`)
 
-`flow/logic.tcl` runs `ks_ctrl` through the kit's stock OpenROAD flow (asap7 platform, one thread) with flow/config.mk and the SDC flow/ks_ctrl.sdc, then times the routed design in OpenSTA with one corner's Liberty loaded at a time. `ck_div` is constrained at 1,150 ps, 100 ps under its 1,250 ps at 3.2 GHz for the divider's duty-cycle error and jitter, with a 5% derate early and late. The code bits must be at the ports 307.09 ps after the `ck_div` edge, because a decision reads the sample of the input edge that leaves `ck_master` 557.09 ps after that edge at ss_hot and 3.2 GHz, and a coarse carry must reach the master's code drivers 250 ps before it (doc/design_notes.rst, Code deadline of the master). Each code port is loaded with the 2.07 fF of its code driver and slave latch. `latch_open` and `slave_hold` must be at the ports within two input cycles (625 ps), so they are settled before the slave latch opens in the fourth, marked input cycle. `pd_late`, `standby` and `rst_n` enter synchronisers and are bounded to one period with no hold check. Placement pads every cell by one site on each side, and global routing leaves half the tracks of M2 and M3 free, which took the bench from 1,131 to 915 s of CPU, each run alone; the flow's steps took 989 s in `signoff sim` of ea5aedf (Design notes, Run time of bench flow). The flow's own `make lvs` fails as installed and is not used.
+`flow/logic.tcl` runs `ks_ctrl` through the kit's stock OpenROAD flow (asap7 platform, one thread) with flow/config.mk and the SDC flow/ks_ctrl.sdc, then times the routed design in OpenSTA with one corner's Liberty loaded at a time. `ck_div` is constrained at 1,150 ps, 100 ps under its 1,250 ps at 3.2 GHz for the divider's duty-cycle error and jitter, with a 5% derate early and late. The code bits must be at the ports 307.09 ps after the `ck_div` edge, because a decision reads the sample of the input edge that leaves `ck_master` 557.09 ps after that edge at ss_hot and 3.2 GHz, and a coarse carry must reach the master's code drivers 250 ps before it (doc/design_notes.rst, Code deadline of the master). Each code port is loaded with the 2.07 fF of its code driver and slave latch. `latch_open` and `slave_hold` must be at the ports within two input cycles (625 ps), so they are settled before the slave latch opens in the fourth, marked input cycle. `pd_late`, `standby` and `rst_n` enter synchronisers and are bounded to one period with no hold check. Placement pads every cell by one site on each side, and global routing leaves half the tracks of M2 and M3 free (doc/design_notes.rst, Run time of bench flow). The flow's own `make lvs` fails as installed and is not used.
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
 | Setup slack | 23.3 ps | 161.8 ps | ≥ 0 |
 | Hold slack | 62.7 ps | 28.6 ps | ≥ 0 |
-| Latest code arrival after `ck_div` | 283.8 ps | 145.2 ps | 307.09 ps |
 | Detailed-route violations | 0 | | 0 |
 | Logic power at 800 MHz, typical corner (reported) | 1.396 mW | | |
 | Cells | 4,362 | | |
 
-The figures are those of `signoff sim` of 94da049, from the routed netlist, whose flow steps took 1,035 s of CPU. The worst setup path at the slow corner is now a code port (`coarse[3]`). With the SDC before the code deadline, `signoff sim` of ea5aedf gave 31.7 and 253.6 ps of setup slack, 62.6 and 28.6 ps of hold slack, 1.392 mW and 4,338 cells. CI run C, with the settings before the padding, gave 32.8 and 254.1 ps of setup slack, 56.2 and 25.1 ps of hold slack and 1.363 mW. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (30 with the settings before) (signoff/pending, `flow_check_drc`).
+The worst setup path at the slow corner is a code port (`coarse[3]`). The latest code arrival at the slow corner, 283.8 ps after `ck_div` against the 307.09 ps allowed, and 145.2 ps at the fast corner, come from `signoff sim` of bench `flow` at 94da049, whose flow and SDC are those of run F and which gave run F's slacks. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (signoff/pending, `flow_check_drc`).
 
 ### Crossings
 
@@ -178,12 +182,12 @@ The figures are those of `signoff sim` of 94da049, from the routed netlist, whos
 
 ### Faults
 
-Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`.
+Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`. In run F the three faults took 72 s together.
 
-| Fault | Slip | Caught by | Figure under the fault (runs on copies at tt) |
+| Fault | Slip | Caught by | Figure under the fault (runs on copies at tt, run F) |
 |---|---|---|---|
-| `logic_sync_edge` | second `pd_late` synchroniser flop on the rising edge of `ck_div` | row `logic_bench` | 144 of 289 checks fail |
-| `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-check-fine-step` | sixteen loads 9.494 ps against 8.612 ps; in the model, dither at 2.8 GHz 0.331 against 0.279 ps and the 4 ps step relock 38.75 against 43.75 ns |
+| `logic_sync_edge` | second `pd_late` synchroniser flop on the rising edge of `ck_div` | row `logic_bench` | 144 failed checks |
+| `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-check-fine-step` | sixteen loads 9.510 ps against 8.619 ps; in the model, dither at 2.8 GHz 0.322 against 0.286 ps and the 4 ps step relock 38.75 against 43.75 ns |
 | `detector_inputs_swapped` | the sampler's input pair swapped in `ks_sa` | `make cell-check-detector-sign` | `pd_late` 0 with the line 3 ps late |
 | layout | no layout is drawn on this kit | | pending (`fault_layout`) |
 
@@ -195,25 +199,23 @@ doc/datasheet.rst gathers the pins, registers, operating conditions and every ro
 
 ## CPU time
 
-One ngspice thread a run, every bench of the table running at once on this machine's eight cores. CI run E, the clean-clone `.ci/run` of 13c1fb9 with an empty HOME under `/usr/bin/time`, took **38 min 31 s** of wall time and **14,781 s of CPU (246.3 CPU-minutes)**, and ended SIGNOFF OPEN with every failed row on the pending list and the three faults caught; `make test` gave 514 passed, 0 failed. CI run C (6c2c998) took 54 min 27 s and 336.9 CPU-minutes for the same benches. The budget is 200 CPU-minutes and 45 minutes on eight cores: run E meets the wall time and misses the CPU by 46 minutes (signoff/pending, `ci_cpu`). At that CPU a 2-core machine needs at least 123 minutes, over the 120 that CI may take.
+One ngspice thread a run, with `signoff run` running up to eight benches and corners at once on this machine's eight cores. CI run F, the clean-clone `.ci/run` of 053268e with an empty HOME under `/usr/bin/time`, took **42 min 4 s** of wall time and **14,656 s of CPU (244.3 CPU-minutes**: 14,544 s user, 112 s system). The budget is 200 CPU-minutes and 45 minutes on eight cores: run F meets the wall time and misses the CPU by 44 minutes (signoff/pending, `ci_cpu`). At that CPU a 2-core machine needs at least 122 minutes, over the 120 that CI may take.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `line` | 1,238 s (run C 2,094 s); single runs 1,279 s at 692b2c9, 1,211 s at 38dc944 | 1,389 s (2,203 s); single run 1,447 s at 692b2c9 | 1,771 s (2,891 s); single runs 1,925 s at 692b2c9 |
-| `loop` | 1,347 s (1,641 s) | 1,251 s (1,516 s) | 767 s: settling runs 136 s, reference run 621 s (1,082 s) |
-| `model` | 470 s (585 s), 415 s by `signoff sim` of 689263b | 405 s (502 s), 366 s of 689263b | 554 s (661 s), 485 and 538 s of 800f21c, 554 s of 1f22d61 |
-| `mismatch` | 415 s in `signoff sim` of a9675eb: the nominal run and 8 seeds of the segment bench, two at once (run E 2,855 s for 24 runs of the analog top at tt alone) | 403 s (a9675eb) | 395 s (a9675eb) |
-| `glitch` | 326 s (372 s), 361 s by `signoff sim` of 692b2c9 | 319 s (358 s), 350 s of 8964660 | 323 s (370 s), 376 s of 800f21c |
-| `supply` | 188 s (263 s) | 174 s (234 s) | 203 s (258 s) |
-| `flow`, `logic`, faults, `make all` and `make test` | about 1,200 s together (run C about 1,500 s), the flow alone 915 to 989 s in single runs | | |
+| Bench | tt | ss_hot | ff_cold | All corners | Plan a corner |
+|---|---|---|---|---|---|
+| `line` | 1,267 s | 1,496 s | 1,986 s | 4,749 s | 600 s |
+| `loop` | 1,742 s | 1,423 s | 854 s | 4,019 s | 1,320 s |
+| `mismatch` | 436 s | 471 s | 409 s | 1,316 s | 480 s |
+| `model` | 414 s | 349 s | 509 s | 1,272 s | 480 s |
+| `glitch` | 415 s | 394 s | 413 s | 1,222 s | 240 s |
+| `supply` | 191 s | 200 s | 213 s | 604 s | 300 s |
+| `flow`, `logic`, faults, `make all` and `make test` | | | | 1,474 s | flow 1,080 s, logic 120 s and faults 300 s, once |
 
-Three changes took CPU out between runs C and E. The table and carry decks of bench `line` end in the next segment's input stage and its own loads instead of a whole held segment, which left the rows within the time grid's error and took the line at tt from 1,671 to 1,168 s in single runs (doc/design_notes.rst, Next segment of the table deck). The settling run of the two-run form takes the loop's step of 1 ps at ff_cold instead of 0.5 ps, with the same figures (Maximum step of the settling run). The flow pads its placement and holds back half the M2 and M3 tracks in global routing (Run time of bench flow). Run E also ran on a less loaded machine than run C: the decks that did not change took 10 to 30 % less CPU. Tried and not taken, each in doc/design_notes.rst: a maximum step of 2 ps in the loop (the line moved by 1 ps), 3 ps in bench `mismatch` (the step collapsed and the offsets moved by up to 0.17 ps), KLU in the table deck (3 % and rows moved by up to 0.067 ps), a lighter seed netlist for bench `mismatch` (neutral within 0.008 ps, but its own check cost what it saved) and five kicks a node in the noise estimate (it failed to span a node's transition at ss_hot). The single runs of bench `line` ran two at once on a loaded machine (load average 8 to 10), so they read high against run E. The pulses themselves take 91 to 97 % of the line's simulated time, and only the default charge tolerance in the carry runs at tt was taken, which cut those runs by about a tenth (doc/design_notes.rst, Run time of bench line). The plan gives `line` 10 minutes a corner, `loop` 22, `model` 8, `supply` 5, `glitch` 4, `mismatch` 20 and the flow 18; `line`, `loop` at tt, `model` at ff_cold, `mismatch` and `glitch` are still over.
-
-Since run E, bench `model` takes the same figures with less CPU (doc/design_notes.rst, Run time of bench model). Relock cases of both drift signs start from one run up to standby, the noise estimate's runs end at their last measured edge, the kick run holds its quiet cycles in the first two input cycles and kicks from the third, and the probe runs on one copy of the path. The `signoff sim` runs named in the table ran while the machine carried a load of 7 to 9 on its eight cores, as CI does. At ff_cold, 692b2c9 and 800f21c run beside each other took 626 and 538 s (14 % less), and two runs an hour apart took 579 and 485 s (16 % less), which would bring run E's 554 s to about 465 to 475 s, at the plan's 8 minutes rather than safely under them (signoff/pending, `model_cpu`). A later run of the same bench at 1f22d61 took 554 s with the machine less loaded, so a single reading says little. Bench `glitch` is unchanged, and the table gives its `signoff sim` runs of the same bench. Its CPU follows its simulated time, its transistors and the Newton iterations of each point, every input cycle it runs is a take or a steady sample that one of its cases needs, and 4 minutes would take about a quarter of its simulated time out (Run time of bench glitch).
+Each bench's figure is the CPU of its ngspice and model children, as it prints it (`cpu_s`); the last row is the rest of the run's CPU. The plan's budgets (the architecture's Verification section) add up to about 195 CPU-minutes with the build and tests. `line` (2,949 s over its budget), `glitch` (502 s), `loop` at tt and ss_hot (422 and 103 s) and `model` at ff_cold (29 s) are over it, so `line` alone holds more than the whole excess of 2,656 s over 200 CPU-minutes. The CPU of one deck moves by a tenth or more with the machine's load, and run F ran eight jobs at once for most of its length. What takes the time in each bench, and every change tried to cut it, is in doc/design_notes.rst (Run time of bench line, model, glitch, mismatch and flow; CPU time of the whole CI).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the matched finer levels; bench `glitch` finds one late first edge through a newly selected coarse input at each corner; bench `mismatch` over 40 seeds puts the slave's mismatch at 6.74 ps at ss_hot, over 6 ps, where the 8 seeds of CI give 5.55 ps; the whole CI and benches `line`, `loop`, `model` and `glitch` take more CPU than the plan gives them; the crossings find an edge skew over 4 ps when slow and cold and two hand decks that stop; the analog top has no standby input; and no layout is drawn on this kit, so the layout fault has nothing to act on.
+signoff/pending lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet; CI prints it before the sign-off. In short: the calibrated curve folds by up to 1.5 ps and has steps of up to 2.6 fine steps at its coarse carries, sixteen loads exceed a step at the 312.5 ps pulse, and the ripple row misses at tt, all of which wait for the radix per carry and the finer levels with a surplus over a step; the edge skew through a segment is 5.4 ps at ss_hot against 4 ps; bench `glitch` finds one late first edge through a newly selected coarse input at each corner; code arrivals between about 237 and 307 ps after `ck_div` leave the master's sampled edge up to 0.52 ps off its new code; bench `mismatch` over 40 seeds puts the slave's mismatch at 6.90 ps at ss_hot, over 6 ps, where the 8 seeds of CI give 5.72 ps; the whole CI and benches `line`, `loop`, `model` and `glitch` take more CPU than the plan gives them; the crossings find an edge skew over 4 ps when slow and cold and two hand decks that stop; the analog top has no standby input; and no layout is drawn on this kit, so the layout fault has nothing to act on.
 
 ## Tools
 
@@ -229,7 +231,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults (`make cell-check-fine-step` and `make cell-check-detector-sign` one each, as the faults run them), `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults (`make cell-check-fine-step` and `make cell-check-detector-sign` one each, as the faults run them), `make fine-wire` measures the weight of 0.15 fF of wire on one fine load's gate node at every corner and both pulses (doc/design_notes.rst, Wire weight of one fine load), `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. `python3 doc/datasheet_rows.py build/signoff/kiel_strobe REVISION doc/datasheet_rows.rst` writes the datasheet's two rows tables from the folders of a whole sign-off run. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
