@@ -110,18 +110,8 @@ proc top_code_sources {times} {
     return $lines
 }
 
-proc top_clock_source {times} {
-    global ramp vdd
-    set points "0 0 $ramp $vdd"
-    foreach fall [dict get $times falls] rise [dict get $times rises] {
-        append points " [expr {$fall - 10e-12}] $vdd [expr {$fall + 10e-12}] 0"
-        append points " [expr {$rise - 10e-12}] 0 [expr {$rise + 10e-12}] $vdd"
-    }
-    return "vck src 0 pwl($points)"
-}
-
 proc top_deck {name netlists times} {
-    global max_step env
+    global max_step env ramp vdd
     set deck [spice::preamble "slave against master, $name"]
     set includes {}
     foreach path $netlists {
@@ -130,7 +120,8 @@ proc top_deck {name netlists times} {
     set at [lsearch -exact $deck ".include \"$env(SIGNOFF_NETLIST)\""]
     set deck [lreplace $deck $at $at {*}$includes]
     lappend deck [spice::supply]
-    lappend deck [top_clock_source $times]
+    # the analog top's run ramps the supply first and takes edges of 20 ps
+    lappend deck [clock_source $times "0 0 $ramp $vdd" 10e-12]
     lappend deck "rsrc src ck_in 50"
     lappend deck {*}[top_code_sources $times]
 
@@ -197,13 +188,14 @@ proc top_windows {times} {
     return $windows
 }
 
-# source clock for the segment runs, high from the start, edges of 25 ps
-proc clock_source {times} {
+# source clock: the points before the first edge, then every fall and rise of the
+# schedule as a ramp of twice half_edge centred on its time
+proc clock_source {times start half_edge} {
     global vdd
-    set points "0 $vdd"
+    set points $start
     foreach fall [dict get $times falls] rise [dict get $times rises] {
-        append points " [expr {$fall - 12.5e-12}] $vdd [expr {$fall + 12.5e-12}] 0"
-        append points " [expr {$rise - 12.5e-12}] 0 [expr {$rise + 12.5e-12}] $vdd"
+        append points " [expr {$fall - $half_edge}] $vdd [expr {$fall + $half_edge}] 0"
+        append points " [expr {$rise - $half_edge}] 0 [expr {$rise + $half_edge}] $vdd"
     }
     return "vck src 0 pwl($points)"
 }
@@ -346,7 +338,8 @@ proc segment_deck {name seed netlist times} {
     lappend deck "vsup vdd 0 {vdd}"
 
     # source, input buffer and branch drivers
-    lappend deck [clock_source $times] "rsrc src ck_in 50"
+    # the segment runs start high and take edges of 25 ps
+    lappend deck [clock_source $times "0 $vdd" 12.5e-12] "rsrc src ck_in 50"
     lappend deck "xinbuf ck_in ck_buf vdd 0 ks_inbuf" "cbuf ck_buf 0 {1f*cfac*wire}"
     lappend deck "xbranch_a ck_buf master_1_in master_2_in master_3_in vdd 0 ks_branch"
     lappend deck "xbranch_b ck_buf master_4_in slave_in spare_in vdd 0 ks_branch"

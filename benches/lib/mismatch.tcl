@@ -1,6 +1,33 @@
 # threshold draws, and the slave against the mean master segment
 namespace eval mismatch {}
 
+# The one rising and one falling edge of a node inside a setting's window {from to},
+# the fall ahead of the rise; any other count, or an edge time that is no number, fails.
+proc mismatch::window_edges {edges node from to index} {
+    set result {}
+    foreach direction {rise fall} {
+        set inside {}
+        foreach t [dict get $edges $node $direction] {
+            if {![string is double -strict $t]} {
+                error "mismatch: $node has an edge time that is no number: $t"
+            }
+            if {$t >= $from && $t < $to} {
+                lappend inside $t
+            }
+        }
+        if {[llength $inside] != 1} {
+            error [format "mismatch: setting %d has %d %s edges at %s between %.3f and %.3f ns, not one" \
+                       $index [llength $inside] $direction $node [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        }
+        lappend result [lindex $inside 0]
+    }
+    lassign $result rise fall
+    if {$fall >= $rise} {
+        error "mismatch: setting $index rises ahead of its fall at $node"
+    }
+    return $result
+}
+
 # Every ASAP7 device of a netlist gets its own threshold offset, drawn by ngspice
 # when it expands the instance, with a sigma of sigma over the root of its fins.
 # Returns the text and the number of devices drawn.
@@ -65,25 +92,7 @@ proc mismatch::delays {edges windows} {
         }
         lassign $window from to
         foreach node $nodes {
-            foreach direction {rise fall} {
-                set inside {}
-                foreach t [dict get $edges $node $direction] {
-                    if {![string is double -strict $t]} {
-                        error "mismatch: $node has an edge time that is no number: $t"
-                    }
-                    if {$t >= $from && $t < $to} {
-                        lappend inside $t
-                    }
-                }
-                if {[llength $inside] != 1} {
-                    error [format "mismatch: setting %d has %d %s edges at %s between %.3f and %.3f ns, not one" \
-                               $index [llength $inside] $direction $node [expr {$from * 1e9}] [expr {$to * 1e9}]]
-                }
-                set at($node,$direction) [lindex $inside 0]
-            }
-            if {$at($node,fall) >= $at($node,rise)} {
-                error "mismatch: setting $index rises ahead of its fall at $node"
-            }
+            lassign [mismatch::window_edges $edges $node $from $to $index] at($node,rise) at($node,fall)
         }
         foreach {input output} {ck_master ck_line ck_slave slave_out} {
             foreach direction {rise fall} {
@@ -169,25 +178,7 @@ proc mismatch::segment_delays {edges windows pairs} {
         set row {}
         foreach pair $pairs {
             foreach node $pair {
-                foreach direction {rise fall} {
-                    set inside {}
-                    foreach t [dict get $edges $node $direction] {
-                        if {![string is double -strict $t]} {
-                            error "mismatch: $node has an edge time that is no number: $t"
-                        }
-                        if {$t >= $from && $t < $to} {
-                            lappend inside $t
-                        }
-                    }
-                    if {[llength $inside] != 1} {
-                        error [format "mismatch: setting %d has %d %s edges at %s between %.3f and %.3f ns, not one" \
-                                   $index [llength $inside] $direction $node [expr {$from * 1e9}] [expr {$to * 1e9}]]
-                    }
-                    set at($node,$direction) [lindex $inside 0]
-                }
-                if {$at($node,fall) >= $at($node,rise)} {
-                    error "mismatch: setting $index rises ahead of its fall at $node"
-                }
+                lassign [mismatch::window_edges $edges $node $from $to $index] at($node,rise) at($node,fall)
             }
             lassign $pair input output
             set delays {}
