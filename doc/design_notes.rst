@@ -136,21 +136,39 @@ Edge skew inside the calibrated curve
    At ss_hot the row misses by 1.4 ps and stays open. The table's falling rows weigh the loads more than its rising rows (Fine-load sizings tried for edge balance), and a load that balances the edges tracked the steps worse, so the remedy waits for the finer levels.
 
 
-Wire weight of one fine load
-   The plan puts 0.15 fF of wire on each fine load's gate node (``c0`` to ``c15`` and ``ch`` in ``ks_fine``) and estimated it at about two thirds of a fine step. ``make fine-wire`` (benches/checks/fine_wire.tcl at 5b22ea6's cells, schematic) runs the table deck of bench ``line`` on one segment with load 0 switched in, as the cells are and with 0.15 fF scaled by ``cfac`` added on ``c0`` in a copy of the netlist, at every corner and both pulses. The rising edge is the one that the tables and the fine step use; the falling edge is the slower one of ``segment_edge_skew``.
+Wire weight of the fine loads
+   The plan puts 0.15 fF of wire on each fine load's gate node (``c0`` to ``c15`` and ``ch`` in ``ks_fine``) and estimated it at about two thirds of a fine step. ``make fine-wire`` (benches/checks/fine_wire.tcl, cells of 5b22ea6, schematic) runs the table deck of bench ``line`` on one segment at every corner and both pulses, with the cells as they are, with 0.15 fF scaled by ``cfac`` on ``c0`` alone, and with it on all seventeen gate nodes, each in a copy of the netlist. The rising edge is the one that the tables and the fine step use; the falling edge is the slower one of ``segment_edge_skew``.
 
-   =======  ==========  ===============================  ===============================
-   Corner   Pulse       Rising edge: load, wire          Falling edge: load, wire
-   =======  ==========  ===============================  ===============================
-   tt       312.5 ps    0.506, 0.053 ps (0.09)           0.707, 0.231 ps (0.32)
-   tt       156.25 ps   0.481, 0.053 ps (0.10)           0.705, 0.221 ps (0.31)
-   ss_hot   312.5 ps    0.741, 0.104 ps (0.13)           0.944, 0.404 ps (0.43)
-   ss_hot   156.25 ps   0.686, 0.102 ps (0.14)           0.933, 0.412 ps (0.44)
-   ff_cold  312.5 ps    0.407, 0.031 ps (0.07)           0.596, 0.124 ps (0.21)
-   ff_cold  156.25 ps   0.380, 0.040 ps (0.09)           0.586, 0.125 ps (0.21)
-   =======  ==========  ===============================  ===============================
+   One load, load 0 switched in (delay added by the load, and by its wire, in ps; in brackets the wire over the mean fine step of the same edge):
 
-   Each wire figure is also given in the mean fine step of its own edge (sixteen loads over 16, bare). On the rising edge the wire weighs 0.07 to 0.14 of a fine step, well under the estimate; on the falling edge 0.21 to 0.44. Why the wire weighs three to four times more on the falling edge was not traced; the NMOS switch passes a low level fully and a high level only to vdd less a threshold, which is a candidate. Sixteen loads with their wire would then add about 16 × (0.221 − 0.053) = 2.7 ps to the falling less rising delay at tt and 16 × (0.412 − 0.102) = 5.0 ps at ss_hot, 156.25 ps pulse, on top of the 5.38 ps of ``segment_edge_skew`` there today. The loads' sizing for a surplus over a step has to take this skew with it; nothing is resized yet.
+   =======  ==========  ======================  ======================
+   Corner   Pulse       Rising: load, wire      Falling: load, wire
+   =======  ==========  ======================  ======================
+   tt       312.5 ps    0.506, 0.053 (0.09)     0.707, 0.231 (0.32)
+   tt       156.25 ps   0.481, 0.053 (0.10)     0.705, 0.221 (0.31)
+   ss_hot   312.5 ps    0.741, 0.104 (0.13)     0.944, 0.404 (0.43)
+   ss_hot   156.25 ps   0.686, 0.102 (0.14)     0.933, 0.412 (0.44)
+   ff_cold  312.5 ps    0.407, 0.031 (0.07)     0.596, 0.124 (0.21)
+   ff_cold  156.25 ps   0.380, 0.040 (0.09)     0.586, 0.125 (0.21)
+   =======  ==========  ======================  ======================
+
+   On the rising edge one load's wire weighs 0.07 to 0.14 of a fine step, well under the estimate, and on the falling edge 0.21 to 0.44. Why the falling edge takes three to four times more was not traced; the NMOS switch passes a low level fully and a high level only to vdd less a threshold, which is a candidate.
+
+   The fine level with the loads as drawn, bare and with all seventeen gate nodes wired (rising edge; surplus is sixteen loads and the half load less a mean step, in the fine steps of the same run; skew is the falling less the rising delay at C 0 with sixteen loads and the half load):
+
+   =======  ==========  ==================================  ==================================
+   Corner   Pulse       Bare: fine step, surplus, half,     Wired: fine step, surplus, half,
+                        skew                                skew
+   =======  ==========  ==================================  ==================================
+   tt       312.5 ps    0.584 ps, +1.37, 0.51, +1.694 ps    0.736 ps, +4.46, 0.48, +3.101 ps
+   tt       156.25 ps   0.539 ps, +0.11, 0.53, +2.593 ps    0.671 ps, +3.33, 0.51, +4.409 ps
+   ss_hot   312.5 ps    0.827 ps, +2.24, 0.50, +1.322 ps    1.112 ps, +5.85, 0.45, +3.767 ps
+   ss_hot   156.25 ps   0.745 ps, +0.70, 0.53, +2.738 ps    0.978 ps, +4.42, 0.49, +6.006 ps
+   ff_cold  312.5 ps    0.475 ps, +1.93, 0.52, +1.408 ps    0.560 ps, +4.12, 0.51, +2.130 ps
+   ff_cold  156.25 ps   0.446 ps, +0.98, 0.54, +2.037 ps    0.522 ps, +3.24, 0.53, +2.962 ps
+   =======  ==========  ==================================  ==================================
+
+   With its wire every load weighs 17 to 34 % more on the rising edge, more than one load's wire alone, so the surplus over a step rises from +0.11 to +2.24 fine steps to +3.24 to +5.85: inside the plan's 1 to 4 at tt and ff_cold's 156.25 ps pulse, and over it at ss_hot at both pulses (+5.85 and +4.42), at tt's 312.5 ps pulse (+4.46) and at ff_cold's (+4.12). The half load stays within 0.45 to 0.53 of a load. The falling less rising delay at C 0 grows by 0.7 to 3.3 ps, to 6.0 ps at ss_hot and 156.25 ps, where bench ``line`` finds its worst code at C 15 with the same loads (5.38 ps today), so ``segment_edge_skew`` would move further out. The loads' sizing for the surplus therefore has to take less load per gate node and the falling edge's share of the wire together; nothing is resized yet, and the passive crossings were not run with the wire.
 
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

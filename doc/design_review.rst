@@ -369,7 +369,7 @@ The plan's repairs for R47 to R53 were read once more against the measured figur
      - R47's 0.15 fF on a fine load's gate node weighs about two thirds of a fine step, so the half load cannot reach 0.475 to 0.525 of a load.
      - The half-load allocation cannot be met.
      - The half load's allocation becomes 0.35 to 0.65 of a load; one load's wire weight is measured at every corner before sizing.
-     - Not yet built: bench ``line``'s half-load row comes with the finer levels. One load's wire weight is measured at every corner and both pulses (``make fine-wire`` at 5b22ea6, schematic): 0.07 to 0.14 of a fine step on the rising edge that the tables use and 0.21 to 0.44 on the falling edge, so sixteen wired loads would add about 2.7 ps at tt and 5.0 ps at ss_hot to the edge skew (doc/design_notes.rst, Wire weight of one fine load).
+     - Not yet built: bench ``line``'s half-load row comes with the finer levels. One load's wire weight is measured at every corner and both pulses (``make fine-wire`` at 5b22ea6, schematic): 0.07 to 0.14 of a fine step on the rising edge that the tables use and 0.21 to 0.44 on the falling edge, and with all seventeen gate nodes wired and the loads as drawn the surplus of sixteen loads and the half load over a step is +3.24 to +5.85 fine steps, over 4 at ss_hot, and the edge skew at C 0 grows by 0.7 to 3.3 ps (doc/design_notes.rst, Wire weight of the fine loads).
    * - R56
      - The code ports were flops straight to pins, loaded in the SDC with 4 fF, while ``c0`` drove sixteen ``ks_cmux`` selects in the master, about 35 fF, which adds about 110 ps at the slow corner.
      - Breaks lock and calibration at ss_hot; the port load in the SDC is false.
