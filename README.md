@@ -231,7 +231,7 @@ Run the tests (the test command of CI):
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults (`make cell-check-fine-step` and `make cell-check-detector-sign` one each, as the faults run them), `make fine-wire` measures the weight of 0.15 fF of wire on one fine load's gate node at every corner and both pulses (doc/design_notes.rst, Wire weight of the fine loads), `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. `python3 doc/datasheet_rows.py build/signoff/kiel_strobe REVISION doc/datasheet_rows.rst` writes the datasheet's two rows tables from the folders of a whole sign-off run. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
+`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`). `make tables` rewrites model/tables (CORNER_156.csv and CORNER_312.csv, one a low pulse) from bench `line` at every corner, or with `TABLES_FROM=build/signoff/kiel_strobe TABLES_REVISION=REV` from the line folders of a whole sign-off run; bench `line` fails when its own tables differ from the committed ones by more than 0.1 ps. `make wire-margins WIRE1_REPORT=... WIRE1_REVISION=...` runs the whole sign-off again with every wire load doubled and writes doc/wire_margins.rst against the report of a normal run; `make supply-floor` records the supply bench's quiet floor in doc/supply_floor.csv, and `make mismatch-seeds` bench `mismatch` at ss_hot over 40 seeds in doc/mismatch_seeds.csv, about 30 CPU-minutes. `make flow` runs the logic's OpenROAD flow into build/flow, `make cell-checks` runs the short cell decks that catch the circuit faults (`make cell-check-fine-step` and `make cell-check-detector-sign` one each, as the faults run them), `make fine-wire` measures the weight of 0.15 fF of wire on one and on every fine load's gate node, with the surplus of the fine level over a step, at every corner and both pulses (doc/design_notes.rst, Wire weight of the fine loads), `make code-window` measures the master's code window at ss_hot that sets the code ports' deadline in flow/ks_ctrl.sdc (about 100 minutes of CPU for all four carries, two runs at once), `make crossings` writes doc/crossings.rst and `make startup` doc/startup.rst. `make plots` redraws the plots from the last `signoff sim` runs of `loop` and `model` and the tables. `python3 doc/datasheet_rows.py build/signoff/kiel_strobe REVISION doc/datasheet_rows.rst` writes the datasheet's two rows tables from the folders of a whole sign-off run. One bench at one corner: `signoff sim signoff/kiel_strobe.toml BENCH --corner CORNER`; the model alone: `cd model && python3 -m ks_model --help`.
 
 ## Layout
 
