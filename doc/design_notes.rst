@@ -170,6 +170,9 @@ Wire weight of the fine loads
 
    With its wire every load weighs 17 to 34 % more on the rising edge, more than one load's wire alone, so the surplus over a step rises from +0.11 to +2.24 fine steps to +3.24 to +5.85: inside the plan's 1 to 4 at tt and ff_cold's 156.25 ps pulse, and over it at ss_hot at both pulses (+5.85 and +4.42), at tt's 312.5 ps pulse (+4.46) and at ff_cold's (+4.12). The half load stays within 0.45 to 0.53 of a load. The falling less rising delay at C 0 grows by 0.7 to 3.3 ps, to 6.0 ps at ss_hot and 156.25 ps, where bench ``line`` finds its worst code at C 15 with the same loads (5.38 ps today), so ``segment_edge_skew`` would move further out. The loads' sizing for the surplus therefore has to take less load per gate node and the falling edge's share of the wire together; nothing is resized yet, and the passive crossings were not run with the wire.
 
+Surplus window against the step's spread
+   A surplus of 1 to 4 fine steps of sixteen loads and the half load (h, about 0.5 of a load) over a step S asks for S/f between 12.5 and 15.5 at every corner and pulse, where f is the fine step: a window whose ends stand in a ratio of 1.24. With every gate node wired and the loads as drawn (previous entry) S/f is 12.02 and 13.18 at tt (312.5 and 156.25 ps pulse), 10.60 and 12.07 at ss_hot and 12.39 and 13.29 at ff_cold, so its largest and smallest stand in a ratio of 1.25. Scaling every load by one factor moves all six alike and cannot bring them inside a window that is narrower than their own spread, before the passive crossings widen it further. At one pulse the ratio is smaller, 12.07 to 13.29 at 156.25 ps (1.10) and 10.60 to 12.39 at 312.5 ps (1.17); the difference between the pulses is the load's memory of the pulse. A load that loses that memory while keeping its tracking over corners is therefore what the surplus needs, as the architecture's Linearity section allows; a resize of the present NMOS-switched load alone is not enough. This is worked out from the figures of ``make fine-wire`` at 5b22ea6 and no sizing has been run on it.
+
 Detector, divider and latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
