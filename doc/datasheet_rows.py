@@ -27,11 +27,9 @@ SOURCES = {
     "logic": "logic bench, RTL in Icarus against the model's plant tables",
     "flow": "routed logic, bench ``flow``",
 }
-# what a row of bench loop takes at ff_cold, where the loop runs in the two-run form
-FF_COLD_LOOP = {
-    "model_agreement": "settling run",
-    "locked": "reference run",
-}
+# at ff_cold the loop runs in the two-run form: the agreement comes from the
+# settling run and every other row of bench loop from the reference run
+SETTLING_RUN_ROWS = {"model_agreement"}
 
 
 def rows():
@@ -72,8 +70,6 @@ def limit_text(spec):
         if low == -high:
             return f"±{high:g} {unit}".strip()
         return f"{low:g} to {high:g} {unit}".strip()
-    if spec.get("stretch") and high is None and low is None:
-        return "reported"
     if high is not None:
         return f"≤ {high:g} {unit}".strip()
     if low is not None:
@@ -132,7 +128,7 @@ def table(run, specs, title, out):
         name = f"``{spec['name']}``" + (" (stretch)" if spec.get("stretch") else "")
         source = SOURCES.get(bench, f"bench ``{bench}``")
         if bench == "loop" and "ff_cold" in corners:
-            part = FF_COLD_LOOP.get(spec["name"], FF_COLD_LOOP["locked"])
+            part = "settling run" if spec["name"] in SETTLING_RUN_ROWS else "reference run"
             source += f", at ff_cold in the {part}"
         if not met:
             source += ", not met"
