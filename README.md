@@ -211,7 +211,7 @@ One ngspice thread a run, with `signoff run` running up to eight benches and cor
 | `supply` | 191 s | 200 s | 213 s | 604 s | 300 s |
 | `flow`, `logic`, faults, `make all` and `make test` | | | | 1,474 s | flow 1,080 s, logic 120 s and faults 300 s, once |
 
-Each bench's figure is the CPU of its ngspice and model children, as it prints it (`cpu_s`); the last row is the rest of the run's CPU. The plan's budgets (the architecture's Verification section) add up to about 195 CPU-minutes with the build and tests. `line` (2,949 s over its budget), `glitch` (502 s), `loop` at tt and ss_hot (422 and 103 s) and `model` at ff_cold (29 s) are over it, so `line` alone holds more than the whole excess of 2,656 s over 200 CPU-minutes. The CPU of one deck moves by a tenth or more with the machine's load, and run F ran eight jobs at once for most of its length. What takes the time in each bench, and every change tried to cut it, is in doc/design_notes.rst (Run time of bench line, model, glitch, mismatch and flow; CPU time of the whole CI).
+Each bench's figure is the CPU of its ngspice and model children, as it prints it (`cpu_s`); the last row is the rest of the run's CPU. The plan's budgets (the architecture's Budgets section) add up to about 195 CPU-minutes with the build and tests. `line` (2,949 s over its budget), `glitch` (502 s), `loop` at tt and ss_hot (422 and 103 s) and `model` at ff_cold (29 s) are over it, so `line` alone holds more than the whole excess of 2,656 s over 200 CPU-minutes. The CPU of one deck moves by a tenth or more with the machine's load, and run F ran eight jobs at once for most of its length. What takes the time in each bench, and every change tried to cut it, is in doc/design_notes.rst (Run time of bench line, model, glitch, mismatch and flow; CPU time of the whole CI).
 
 ## Open items
 
