@@ -281,7 +281,7 @@ L is C·U + x from COARSE, X and U. The modes, what each shows in STATUS and the
 Results
 -------
 
-Every figure below is that of the clean-clone CI run of revision 053268e (``.ci/run`` with an empty HOME, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it; doc/datasheet_rows.py wrote both tables from that run's folders. The committed tables in model/tables, which benches ``model``, ``loop``, ``supply`` and ``glitch`` take, were written at 7909204, and bench ``line`` of the same run found them 0.000 ps from its own table run at every corner and pulse. Each row says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus and the code driven at the SDC's deadline through the master's code drivers). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The margin is the distance to the nearer limit, negative where the row is missed. A stretch row gates nothing.
+Every figure below is that of the clean-clone CI run of revision 445980f (``.ci/run`` with an empty HOME, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it; doc/datasheet_rows.py wrote both tables from that run's folders. The committed tables in model/tables, which benches ``model``, ``loop``, ``supply`` and ``glitch`` take, were written at 7909204, and bench ``line`` of the same run found them 0.000 ps from its own table run at every corner and pulse. Each row says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus and the code driven at the SDC's deadline through the master's code drivers). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The margin is the distance to the nearer limit, negative where the row is missed. A stretch row gates nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -310,7 +310,7 @@ Plots
 
    Strobe phase noise by source at 3.2 GHz and tt, an estimate by the model from simulated sensitivities and device noise.
 
-The lock transients and the phase noise were drawn from the run folders of the clean-clone CI run of 053268e by the scripts that ``make plots`` runs, and the tuning curves from the committed tables.
+The lock transients and the phase noise were drawn from the run folders of the clean-clone CI run of 445980f by the scripts that ``make plots`` runs, and the tuning curves from the committed tables.
 
 Not yet met
 -----------
@@ -377,4 +377,4 @@ These items stand on the pending list of the sign-off. Each has its best figure 
      - 5.40 ps slow and cold; 0.224 to 0.237 ps.
    * - CPU time
      - The whole CI and benches ``line``, ``loop``, ``model``, ``mismatch`` and ``glitch`` take more CPU than the plan gives them.
-     - The CI run of 053268e took 244.3 CPU-minutes and 42 min 4 s on eight cores, against 200 and 45; bench ``line`` took 4,749 s and bench ``loop`` 4,019 s over their corners.
+     - The CI run of 445980f took 232.5 CPU-minutes and 40 min 29 s on eight cores, against 200 and 45; bench ``line`` took 4,568 s and bench ``loop`` 3,846 s over their corners.

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_rows.py from the run folders of the clean-clone CI run of 053268e; do not edit.
+.. Written by doc/datasheet_rows.py from the run folders of the clean-clone CI run of 445980f; do not edit.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

@@ -417,6 +417,7 @@ CPU time of the whole CI
    13c1fb9   38 min 31 s  246.3        the table deck's last load, the settling run's step, the flow's placement and routing settings
    9e408b4   39 min 42 s  255.0        no bench changed; the flow's routing script sources the platform's own
    053268e   42 min 4 s   244.3        bench ``mismatch`` as the segment bench at every corner, the code drivers, the code at the deadline, both strobe edges
+   445980f   40 min 29 s  232.5        no deck changed; the figures of every bench came out the same to the last digit
    ========  ===========  ===========  ======================================================================================================================
 
    In the run of 053268e (run F) the benches took, over their three corners, ``line`` 4,749 s, ``loop`` 4,019 s, ``mismatch`` 1,316 s, ``model`` 1,272 s, ``glitch`` 1,222 s and ``supply`` 604 s, and the flow, the logic bench, the faults, ``make all`` and ``make test`` 1,474 s together. Bench ``mismatch`` at every corner took half the CPU of its 24 runs of the analog top at tt alone (2,624 s in the run of 9e408b4). The loop at tt took 1,742 s against 1,347 s in run E: its run is 5 ns longer (above, Code deadline of the master) and its analog top carries the code drivers. The glitch bench took 394 to 415 s a corner against 319 to 326 s in run E with the same decks, so the machine's load moves a deck's CPU by a fifth or more. What is left over 200 CPU-minutes lies in benches ``line`` and ``loop``, whose simulated time the calibrated curves at both pulses and the full loops at tt and ss_hot set (Run time of bench line, Maximum step of 2 ps), and in bench ``glitch``, whose every cycle serves a case (Run time of bench glitch). The Newton tolerances, tried on the glitch bench, saved nothing (Run time of bench glitch).

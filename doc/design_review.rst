@@ -69,7 +69,7 @@ Review of the plan
      - With nfin 2 the slave against the mean of four masters reaches 6.0 ps at 3 sigma at the top code.
      - Blocks ``slave_mismatch``.
      - nfin of at least 4 on every delay-path device.
-     - Built into every delay-path cell. Bench ``mismatch``, the segment bench at every corner (8 seeds, 40 draws of one segment, four settings with the top code), gives 4.439, 5.719 and 3.344 ps at tt, ss_hot and ff_cold, each at the top code's falling edge (schematic, clean-clone CI run of 053268e); 40 seeds at ss_hot give 6.896 ps (``make mismatch-seeds`` at 5b22ea6) (signoff/pending, ``mismatch_seeds``). The analog top over 24 seeds gave 4.342 ps at tt before (clean-clone CI runs of 36e9bc1 and a62b737).
+     - Built into every delay-path cell. Bench ``mismatch``, the segment bench at every corner (8 seeds, 40 draws of one segment, four settings with the top code), gives 4.439, 5.719 and 3.344 ps at tt, ss_hot and ff_cold, each at the top code's falling edge (schematic, clean-clone CI run of 445980f); 40 seeds at ss_hot give 6.896 ps (``make mismatch-seeds`` at 5b22ea6) (signoff/pending, ``mismatch_seeds``). The analog top over 24 seeds gave 4.342 ps at tt before (clean-clone CI runs of 36e9bc1 and a62b737).
 
 A minor point was also raised: the static-error terms of the plan summed to 2.75 ps, not 2.5 ps, and the budget was corrected.
 
@@ -269,7 +269,7 @@ The design as landed after the logic, the model and the corners was read from it
      - The clean-clone ``.ci/run`` took 255 CPU-minutes and 65 minutes on 8 cores, 2,554 s of it in ff_cold's reference run at a charge tolerance of 1e-16 C.
      - No landing on a 2-core machine.
      - The collapses that needed the finer tolerance were cured at their cause (bare load stages of the benches; the sampler's clock edge at ff_cold by a 1 ps step), the reference run boots into tracking and lasts ten ``ck_div`` cycles, the full loop boots into tracking as well, bench ``loop`` measures only the table rows it reads, bench ``supply`` runs one ripple period with its quiet floor in ``make supply-floor``, bench ``mismatch`` runs two seeds at once, and the transient decks use KLU. The table and carry decks end in the next segment's input stage instead of a held segment, the settling run takes the loop's step of the corner, and the flow pads its placement and holds back M2 and M3 tracks. A maximum step of 2 ps on the loop, a lighter seed netlist for bench ``mismatch`` and five kicks a node in the noise estimate were tried and not taken (doc/design_notes.rst).
-     - The CPU of ``.ci/run`` and of every bench at each corner, in the README, from the clean-clone CI run of 053268e (run F): 42 min 4 s and 244.3 CPU-minutes on eight cores, with bench ``mismatch`` as the segment bench at every corner (1,316 s over three corners against 2,624 s at tt alone before) and every fault in place. The wall time is met and the CPU stays over its 200 CPU-minutes, most of it in benches ``line`` (4,749 s) and ``loop`` (4,019 s) (signoff/pending, ``ci_cpu``; doc/design_notes.rst, CPU time of the whole CI).
+     - The CPU of ``.ci/run`` and of every bench at each corner, in the README, from the clean-clone CI run of 445980f: 40 min 29 s and 232.5 CPU-minutes on eight cores, with bench ``mismatch`` as the segment bench at every corner (1,282 s over three corners against 2,624 s at tt alone before) and every fault in place. The wall time is met and the CPU stays over its 200 CPU-minutes, most of it in benches ``line`` (4,568 s) and ``loop`` (3,846 s) (signoff/pending, ``ci_cpu``; doc/design_notes.rst, CPU time of the whole CI).
    * - R42
      - One radix for all fifteen carries holds only with coarse carries matched to ±0.1 fine steps and loads to ±1%.
      - Blocks the calibrated rows.
@@ -329,7 +329,7 @@ The design after the calibrated loop's repairs was read again from its netlists,
      - One segment's delay deviations at ss_hot are 1.45 to 1.51 times those at tt under the same seeds, so the row, locked at tt alone, came to about 6.3 ps at ss_hot.
      - ``slave_mismatch`` missed at ss_hot.
      - The lock holds ``slave_mismatch`` at every corner, and bench ``mismatch`` is the specification's segment bench, affordable at all three.
-     - Bench ``mismatch`` at every corner: 4.439, 5.719 and 3.344 ps at tt, ss_hot and ff_cold (schematic, clean-clone CI run of 053268e). ``make mismatch-seeds`` runs 40 seeds at ss_hot: 6.896 ps at the top code's rising edge (5b22ea6), a miss recorded in doc/mismatch_seeds.csv and signoff/pending (``mismatch_seeds``).
+     - Bench ``mismatch`` at every corner: 4.439, 5.719 and 3.344 ps at tt, ss_hot and ff_cold (schematic, clean-clone CI run of 445980f). ``make mismatch-seeds`` runs 40 seeds at ss_hot: 6.896 ps at the top code's rising edge (5b22ea6), a miss recorded in doc/mismatch_seeds.csv and signoff/pending (``mismatch_seeds``).
    * - R51
      - The strobe clocks data on both edges, but the static error was taken on rising edges alone, and ``segment_edge_skew`` at code 0 and the top code only.
      - A falling strobe edge off centre by more than the rising one.

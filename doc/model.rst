@@ -137,7 +137,7 @@ Tests
 Runs
 ----
 
-Bench ``model`` in the clean-clone CI run of revision 053268e (one ngspice thread, a maximum step of 1.5 ps) took the committed tables of both pulses from model/tables, measured the device noise, the node sensitivities and the supply sensitivity at each corner on the schematic cells of that revision, and ran the model on them with the controller mirror of the same revision as the RTL. The noise run takes the preset code of the model's step run, a segment near 79 ps.
+Bench ``model`` in the clean-clone CI run of revision 445980f (one ngspice thread, a maximum step of 1.5 ps) took the committed tables of both pulses from model/tables, measured the device noise, the node sensitivities and the supply sensitivity at each corner on the schematic cells of that revision, and ran the model on them with the controller mirror of the same revision as the RTL. The noise run takes the preset code of the model's step run, a segment near 79 ps.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,8 @@ Bench ``model`` in the clean-clone CI run of revision 053268e (one ngspice threa
      - 0, 0
      - 0, 0
    * - CPU of the bench, of the model alone
-     - 414 s, 22.0 s
-     - 349 s, 18.6 s
-     - 509 s, 19.6 s
+     - 443 s, 17.7 s
+     - 360 s, 18.4 s
+     - 527 s, 17.7 s
 
 A run of the bench at ff_cold under an earlier refinement rule gave 2.0 fine steps for ``cal_ripple_error_lsb``; that rule took the refinement's lower pair (C − 1 and C − 2) wherever x was below 16. At ff_cold sixteen loads were then 1.19 fine steps longer than a step, so every step carry inside the span from x1 to x2 adds about 2.3 codes to U. The ripple moved the lock code at 2.2 and 2.4 GHz from x = 16 to 13 to 15, the lower pair then spanned about x = 58 to 104, with two carries, instead of x = 16 to 58 with one, and U read 45 or 46 against 42 quiet and a carry of 42.1 to 42.7 codes in the table. At 3.0 GHz the lower pair's second edge fell at the fold at x = 96, where the quiet search stopped at 93 and the rippled one at 96. With the lower pair limited to x below 4, the model alone on the same tables and sensitivities gave 0.5 at all three corners and left every other figure of that run unchanged. In the run above tt gives 1.5, over the row's limit. It is set at 1.6 GHz on the 312.5 ps table, where the ripple moves the lock code from x 6 to x 0 of C 9, so refinement takes the lower pair (C 8 and C 7) and reads U 47 against 44 for the upper pair without ripple: it measures another carry, not a corrupted one. A lock code with x from 64 − U to 31 still puts two carries in the span, quiet or not. At ff_cold that is the case at 2.0 and 3.2 GHz, where both refinements give 45 or 46, and the row cannot show it because its reference is the quiet refinement.

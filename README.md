@@ -15,19 +15,19 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of CI run F, the clean-clone `.ci/run` of revision 053268e with an empty HOME, which ended SIGNOFF OPEN with every failed item on the pending list, the lock compared and the three faults caught. The committed tables in model/tables were written by bench `line` under `signoff sim` at 7909204, and bench `line` of run F found them 0.000 ps from its own table run at every corner and pulse. doc/datasheet.rst gives every row with its margin, written from run F's folders by doc/datasheet_rows.py. The open items are listed in signoff/pending, which CI prints.
+Every figure names the run that made it and says whether it comes from transistors (the closed loop, the whole analog top in bench `loop`), the schematic (one block simulated alone, with estimated wire loads) or the model (the phase-domain model in model/, on tables measured on the schematic). Unless a line says otherwise, the figures are those of CI run G, the clean-clone `.ci/run` of revision 445980f with an empty HOME, cloned beside the shared lock so that `signoff` compared it, which ended SIGNOFF OPEN with every failed item on the pending list, the lock compared and the three faults caught. The committed tables in model/tables were written by bench `line` under `signoff sim` at 7909204, and bench `line` of run G found them 0.000 ps from its own table run at every corner and pulse. doc/datasheet.rst gives every row with its margin, written from run G's folders by doc/datasheet_rows.py. The open items are listed in signoff/pending, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_transient_tt.png)
 ![Lock transient at ss_hot](doc/img/lock_transient_ss_hot.png)
 ![Lock transient at ff_cold](doc/img/lock_transient_ff_cold.png)
 
-The lock transients above are those of the loops below, drawn by `doc/plots/lock_transient.py` from the `cycles.csv` of bench `loop` in run F's folders: code L and line less period for every input cycle, shaded while `locked` is high. tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the committed segment tables of the 156.25 ps low pulse at the three corners (schematic), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
+The lock transients above are those of the loops below, drawn by `doc/plots/lock_transient.py` from the `cycles.csv` of bench `loop` in run G's folders: code L and line less period for every input cycle, shaded while `locked` is high. tt and ss_hot are on transistors; ff_cold is the settling run of the two-run form, with the line and divider behavioural. The tuning curves below are the committed segment tables of the 156.25 ps low pulse at the three corners (schematic), raw and with the U that the table's own search gives, drawn by `doc/plots/tuning_curves.py`.
 
 ![Segment tuning curves](doc/img/tuning_curves.png)
 
 ### Closed loop (bench `loop`)
 
-The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. Since 5b22ea6 the reference run of the two-run form is held to the same deadline; `signoff sim` of bench `loop` at ff_cold at 5b22ea6 gave run F's figures. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
+The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. The reference run of the two-run form is held to the same deadline. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
 Both static errors are the delay from an edge of the slave branch (`ck_slave`) to the same edge of the slave output less a quarter period, untrimmed, averaged over the whole branch cycles between the rise of `locked` and the stop. The duty cycle is taken at the strobe pin, behind the output buffer and the 40 fF tree, as the high time over the time to the next rising edge, over the same cycles. The row takes the worst cycle, the one farthest from 50 %, and the bench prints the range and the mean beside it.
 
@@ -35,7 +35,7 @@ Both static errors are the delay from an edge of the slave branch (`ck_slave`) t
 |---|---|---|---|---|
 | Form of the run | full loop, transistors | full loop, transistors | two-run form | |
 | Preset, line by the table | L 135, U 46, 316.46 ps | L 60, U 45, 316.46 ps | L 206, U 43, 316.66 ps | |
-| Code at the ports after the `ck_div` edge | 308.3 ps, 9 changes | 308.7 ps, 8 changes | 307.7 to 308.7 ps, 2 changes in the reference run (`signoff sim` of 5b22ea6) | within 5 ps of 307.09 ps |
+| Code at the ports after the `ck_div` edge | 308.3 ps, 9 changes | 308.7 ps, 8 changes | 307.7 to 308.7 ps, 2 changes in the reference run | within 5 ps of 307.09 ps |
 | `locked` held | 1: from 39.10 ns to the stop at 45.35 ns | 1: from 34.12 ns to the stop at 40.37 ns | 1: the settling run locked at 53.14 ns and held L 201 and 202; the reference run from L 201 moved to L 200 and back, with eleven `ck_div` edges for 41 input edges | 1 |
 | Lock time from the start of tracking; by the model | 38.76 ns; 33.75 ns | 33.76 ns; 28.75 ns | 52.82 ns in the settling run; 56.25 ns | |
 | Relock agreement with the model | 12.9 % | 14.8 % | 6.5 % (settling run) | 20 % |
@@ -46,7 +46,7 @@ Both static errors are the delay from an edge of the slave branch (`ck_slave`) t
 | Analog power at 3.2 GHz | 1.213 mW | 1.084 mW | 1.523 mW (reference run) | 2 mW (tt) |
 | Input cycles checked, narrowest low pulse of the line | 139, 148.94 ps | 123, 149.34 ps | 36 in the reference run | one line and one slave edge a cycle |
 | Cycles of the static figures | 19 | 19 | 9 (reference run, L 201) | |
-| CPU | 1,742 s | 1,423 s | 854 s: settling runs 139 s, reference run 700 s | |
+| CPU | 1,625 s | 1,401 s | 820 s: settling runs 136 s, reference run 674 s | |
 
 At ff_cold the lock time and the agreement come from the settling run, and `locked`, the static errors, the duty cycle and the power from the reference run. The settling run is not booted, so its time is compared with the model's time from the first `ck_div` edge. Its line is the behavioural plant that the model writes from the corner's table, so the agreement compares the model with a loop whose line is the model's own table and whose input buffer, branches and detector are on transistors. It tests the loop's decisions and the timing of the detector and the bridges, not the transistor line.
 
@@ -68,13 +68,13 @@ The phase-domain model (model/, doc/model.rst) runs on the committed segment tab
 | Lock under that ripple, worst (reported) | 468 cycles | 452 cycles | 556 cycles | |
 | Relock under that ripple, worst (reported) | 340 cycles | 276 cycles | 324 cycles | |
 | Relock after a 4 ps period step at 3.2 GHz, noise off, from the first `ck_div` edge and from the start of tracking | 43.75 and 33.75 ns | 37.50 and 28.75 ns | 56.25 and 43.75 ns | |
-| CPU | 414 s | 349 s | 509 s | |
+| CPU | 443 s | 360 s | 527 s | |
 
 At tt the ripple row is set at 1.6 GHz, where the ripple moves the lock code from x 6 to x 0 of C 9: refinement then takes the lower pair of carries and reads U 47 against 44 quiet, a different carry rather than a corrupted reading (signoff/pending, `cal_ripple_error`). At ff_cold, 1.6 GHz, a detector offset of +6 ps and the ripple at 90°, every case relocks, the worst in 324 cycles, but on tables up to 0.18 ps away `lock_lost` rose after refinement moved U, so that margin rests on hundredths of a picosecond in the table (doc/design_notes.rst, Refinement pair across two step carries).
 
 ![Strobe phase noise by source at tt, an estimate](doc/img/phase_noise_tt.png)
 
-The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the folder of bench `model` at tt in run F (doc/model.rst, Noise estimate). The loop's code wander has no spectrum in the model and is not drawn.
+The phase noise above is the model's estimate at tt from simulated sensitivities and device noise, by block and by thermal and flicker noise, drawn by `doc/plots/phase_noise.py` from the folder of bench `model` at tt in run G (doc/model.rst, Noise estimate). The loop's code wander has no spectrum in the model and is not drawn.
 
 ### Segment (bench `line`, schematic)
 
@@ -95,7 +95,7 @@ One segment, driven by a like segment at code 0 and loaded by the next segment's
 | Measured carry less the table's sum of parts | 0.510 / 0.584 ps | 0.685 / 0.771 ps | 0.336 / 0.353 ps | |
 | Mux offset m | −0.099 / **−0.100** fine steps | **−0.156** / −0.122 fine steps | −0.064 / **−0.088** fine steps | within a third |
 | Tmin + 15 units | 228.54 / 228.82 ps | 310.07 / 310.35 ps | 175.87 / 175.93 ps | ≥ 157 ps at ff_cold |
-| CPU: bench; table run, carry run | 1,267 s; 340 s, 925 s | 1,496 s | 1,986 s | |
+| CPU: bench; table run, carry run | 1,262 s; 374 s, 886 s | 1,429 s | 1,877 s | |
 
 The longer pulse leaves the fine loads charged further, so sixteen loads exceed a step by 0.9 to 1.9 fine steps at 1.6 GHz, and the calibrated curve folds by up to 1.5 ps at ss_hot there. The units and steps of the two tables agree within 0.01 ps.
 
@@ -111,7 +111,7 @@ The input buffer, the branches with their loads, the master's first segment (whi
 | Mean delay, ck_in to strobe | 129.44 ps | 148.31 ps | 118.30 ps | |
 | Narrowest strobe high and low | 157.91, 153.70 ps | 157.27, 154.30 ps | 157.87, 153.49 ps | |
 | Lock code | L 131 | L 57 | L 201 | |
-| CPU | 191 s | 200 s | 213 s | |
+| CPU | 203 s | 179 s | 208 s | |
 | Quiet floor, peak to peak (`make supply-floor` at 3d58416, doc/supply_floor.csv) | 0.194 ps | 0.268 ps | 0.145 ps | |
 
 The path's sensitivity at ss_hot is about 0.94 times the relative supply change (0.200 ps a mV on 148.3 ps at 0.7 V), within the plan's estimate of 5.5 to 8.3 ps there (R23), so no path was shortened.
@@ -134,9 +134,9 @@ Offsets are slave less mean master segment, in ps.
 | 2.46 GHz lock code, falling | −0.336, 1.962, 2.299 | −0.697, 3.108, 3.804 | −0.271, 1.708, 1.979 |
 | Top code (C 15 tap 7, 16 loads, half), rising | −0.409, 2.974, 3.384 | −0.626, 4.272, 4.898 | −0.330, 2.106, 2.435 |
 | Top code, falling | −0.697, 3.742, **4.439** | −0.507, 5.212, **5.719** | −0.681, 2.663, **3.344** |
-| CPU | 436 s | 471 s | 409 s |
+| CPU | 408 s | 452 s | 422 s |
 
-The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.439 ps at tt, 5.719 ps at ss_hot and 3.344 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 5b22ea6, whose slave path and master are those of run F, gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.896 ps (top code, rising, with a nominal offset of −0.626 ps), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. First stages of nfin 6 in units and steps, estimated on the same 40 seeds and not taken, give 6.018 ps and an edge skew of 8 ps at ss_hot (doc/design_notes.rst, Slave mismatch at ss_hot).
+The lock codes are C 2 tap 1 with three loads and the half load and C 4 tap 1 with one load at tt, C 1 tap 0 with six loads and C 2 tap 0 with fifteen at ss_hot, and C 4 tap 0 with fourteen loads and the half load and C 7 tap 0 with three loads and the half load at ff_cold. `slave_3sigma_ps` is 4.439 ps at tt, 5.719 ps at ss_hot and 3.344 ps at ff_cold, each at the top code's falling edge, against 6 ps. Forty draws leave a standard error of about 11 % on sigma. `make mismatch-seeds` runs the bench at ss_hot over 40 seeds (200 draws, seeds 101 to 140) outside CI and records its figures in doc/mismatch_seeds.csv. Its run at 5b22ea6, whose slave path and master are those of run G, gave one segment's sigma of 1.869 ps at the top code's rising edge and 1.756 ps at its falling edge, and `slave_3sigma_ps` of 6.896 ps (top code, rising, with a nominal offset of −0.626 ps), over the 6 ps of the specification (signoff/pending, `mismatch_seeds`). The five blocks of eight seeds in that run gave 1.274 to 2.566 ps for the rising edge, and seeds 101 to 108 of CI gave the lowest. First stages of nfin 6 in units and steps, estimated on the same 40 seeds and not taken, give 6.018 ps and an edge skew of 8 ps at ss_hot (doc/design_notes.rst, Slave mismatch at ss_hot).
 
 ### Strobe integrity (bench `glitch`, schematic)
 
@@ -148,7 +148,7 @@ The slave path with its code latch, the window cell, the divider and the master'
 | Stray or missing latch windows | 0 | 0 | 0 | |
 | Code arrivals after the `ck_div` edge that stay clean | 30.0 to 1002.6 ps | 30.0 to 994.9 ps | 30.0 to 986.5 ps | |
 | Bad edges from arrivals later than the logic allows (counted apart) | 1 | 1 | 1 | |
-| CPU: bench; fast run, slow run | 415 s; 314 s, 94 s | 394 s; 294 s, 92 s | 413 s; 310 s, 97 s | |
+| CPU: bench; fast run, slow run | 309 s; 222 s, 82 s | 304 s; 213 s, 84 s | 334 s; 235 s, 94 s | |
 
 Each bad edge is the first falling edge through a coarse mux input newly selected by a carry, 0.5 to 1.1 ps past the new code's steady delay (doc/design_notes.rst, First edge through a newly selected coarse input; signoff/pending, `strobe_integrity`). With `slave_hold` high the strobe stayed within 0.5 ps through both of refinement's excursions, and with `latch_open` high the slave took the new rate's code in the next input cycle, at every corner.
 
@@ -160,7 +160,7 @@ It compares the clean-clone run of a62b737 with the sign-off of f6b0214 at `wire
 
 ### Logic
 
-`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures in run F, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 616 passed, 0 failed in run F.
+`ks_ctrl` (rtl/, doc/control.rst with the register table) calibrates from reset, refines U after lock with the slave held, tracks, and re-searches after standby; `reacquire` arms the next standby exit for full acquisition and is cleared there. The logic bench (`benches/logic.tcl`, a `signoff` command bench) closes its loops around plant tables written by the model from the committed tables, with the slave code taken only through `latch_open` and `slave_hold`: 29 cases, 291 checks, 0 failures in run G, with a reset test that fails on any unknown output and a conformance case in which the RTL and the model take the same decisions. `make test` runs the measurement tests, the model's unit tests, the logic bench's self-test, the Icarus cases and the d_cosim smoke deck: 624 passed, 0 failed in run G.
 
 ### Logic flow (bench `flow`)
 
@@ -174,7 +174,7 @@ It compares the clean-clone run of a62b737 with the sign-off of f6b0214 at `wire
 | Logic power at 800 MHz, typical corner (reported) | 1.396 mW | | |
 | Cells | 4,362 | | |
 
-The worst setup path at the slow corner is a code port (`coarse[3]`). The latest code arrival at the slow corner, 283.8 ps after `ck_div` against the 307.09 ps allowed, and 145.2 ps at the fast corner, come from `signoff sim` of bench `flow` at 94da049, whose flow and SDC are those of run F and which gave run F's slacks. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (signoff/pending, `flow_check_drc`).
+The worst setup path at the slow corner is a code port (`coarse[3]`). The latest code arrival at the slow corner, 283.8 ps after `ck_div` against the 307.09 ps allowed, and 145.2 ps at the fast corner, come from `signoff sim` of bench `flow` at 94da049, whose flow and SDC are those of run G and which gave run G's slacks. The power takes an activity of 0.1 on every input and 0.5 on `pd_late`, not yet the logic bench's (signoff/pending, `logic_power_activity`). OpenROAD's `check_drc`, run apart on the same routed design, lists 50 violations that the router does not count (signoff/pending, `flow_check_drc`).
 
 ### Crossings
 
@@ -182,9 +182,9 @@ The worst setup path at the slow corner is a code port (`coarse[3]`). The latest
 
 ### Faults
 
-Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`. In run F the three faults took 72 s together.
+Each fault is a patch in tests/faults that `signoff` applies to a copy of the project, with the build it names; its first lines say that it is a deliberate test bug. A slip in a circuit is caught by `make cell-checks`, two short decks at tt outside the benches (benches/checks), because a fault aimed at a row reruns that row's bench at every corner. The `fine_step` check runs one segment with the table deck of bench `line` at four codes and holds the spans of sixteen loads, the half load and seven steps to model/tables/tt_156.csv within 0.1 ps; it then runs the model on the committed table and on one whose fine rows follow the measured step, and prints both. The `detector_sign` check runs the detector's front end with the line 3 ps late and 3 ps early and reads `pd_late`. In run G the three faults took 73 s together.
 
-| Fault | Slip | Caught by | Figure under the fault (runs on copies at tt, run F) |
+| Fault | Slip | Caught by | Figure under the fault (runs on copies at tt, run G) |
 |---|---|---|---|
 | `logic_sync_edge` | second `pd_late` synchroniser flop on the rising edge of `ck_div` | row `logic_bench` | 144 failed checks |
 | `fine_load_old_sizing` | the sixteen fine loads keep an earlier gate sizing (rvt nfin 7, lvt nfin 1 against nfin 5 and 2) | `make cell-check-fine-step` | sixteen loads 9.510 ps against 8.619 ps; in the model, dither at 2.8 GHz 0.322 against 0.286 ps and the 4 ps step relock 38.75 against 43.75 ns |
@@ -199,19 +199,19 @@ doc/datasheet.rst gathers the pins, registers, operating conditions and every ro
 
 ## CPU time
 
-One ngspice thread a run, with `signoff run` running up to eight benches and corners at once on this machine's eight cores. CI run F, the clean-clone `.ci/run` of 053268e with an empty HOME under `/usr/bin/time`, took **42 min 4 s** of wall time and **14,656 s of CPU (244.3 CPU-minutes**: 14,544 s user, 112 s system). The budget is 200 CPU-minutes and 45 minutes on eight cores: run F meets the wall time and misses the CPU by 44 minutes (signoff/pending, `ci_cpu`). At that CPU a 2-core machine needs at least 122 minutes, over the 120 that CI may take.
+One ngspice thread a run, with `signoff run` running up to eight benches and corners at once on this machine's eight cores. CI run G, the clean-clone `.ci/run` of 445980f with an empty HOME under `/usr/bin/time`, took **40 min 29 s** of wall time and **13,950 s of CPU (232.5 CPU-minutes**: 13,846 s user, 104 s system). The budget is 200 CPU-minutes and 45 minutes on eight cores: run G meets the wall time and misses the CPU by 32.5 minutes (signoff/pending, `ci_cpu`). At that CPU a 2-core machine needs at least 116 minutes, with the flow's 18 single-threaded minutes and the build to fit beside the benches, against the 120 that CI may take. CI run F, of 053268e with the same benches and figures, took 42 min 4 s and 244.3 CPU-minutes.
 
 | Bench | tt | ss_hot | ff_cold | All corners | Plan a corner |
 |---|---|---|---|---|---|
-| `line` | 1,267 s | 1,496 s | 1,986 s | 4,749 s | 600 s |
-| `loop` | 1,742 s | 1,423 s | 854 s | 4,019 s | 1,320 s |
-| `mismatch` | 436 s | 471 s | 409 s | 1,316 s | 480 s |
-| `model` | 414 s | 349 s | 509 s | 1,272 s | 480 s |
-| `glitch` | 415 s | 394 s | 413 s | 1,222 s | 240 s |
-| `supply` | 191 s | 200 s | 213 s | 604 s | 300 s |
-| `flow`, `logic`, faults, `make all` and `make test` | | | | 1,474 s | flow 1,080 s, logic 120 s and faults 300 s, once |
+| `line` | 1,262 s | 1,429 s | 1,877 s | 4,568 s | 600 s |
+| `loop` | 1,625 s | 1,401 s | 820 s | 3,846 s | 1,320 s |
+| `mismatch` | 408 s | 452 s | 422 s | 1,282 s | 480 s |
+| `model` | 443 s | 360 s | 527 s | 1,330 s | 480 s |
+| `glitch` | 309 s | 304 s | 334 s | 947 s | 240 s |
+| `supply` | 203 s | 179 s | 208 s | 590 s | 300 s |
+| `flow`, `logic`, faults, `make all` and `make test` | | | | 1,387 s | flow 1,080 s, logic 120 s and faults 300 s, once |
 
-Each bench's figure is the CPU of its ngspice and model children, as it prints it (`cpu_s`); the last row is the rest of the run's CPU. The plan's budgets (the architecture's Budgets section) add up to about 195 CPU-minutes with the build and tests. `line` (2,949 s over its budget), `glitch` (502 s), `loop` at tt and ss_hot (422 and 103 s) and `model` at ff_cold (29 s) are over it, so `line` alone holds more than the whole excess of 2,656 s over 200 CPU-minutes. The CPU of one deck moves by a tenth or more with the machine's load, and run F ran eight jobs at once for most of its length. What takes the time in each bench, and every change tried to cut it, is in doc/design_notes.rst (Run time of bench line, model, glitch, mismatch and flow; CPU time of the whole CI).
+Each bench's figure is the CPU of its ngspice and model children, as it prints it (`cpu_s`); the last row is the rest of the run's CPU. The plan's budgets (the architecture's Budgets section) add up to about 195 CPU-minutes with the build and tests. `line` (2,768 s over its budget), `glitch` (227 s), `loop` at tt and ss_hot (305 and 81 s) and `model` at ff_cold (47 s) are over it, so `line` alone holds more than the whole excess of 1,950 s over 200 CPU-minutes. The CPU of one deck moves by a tenth or more with the machine's load: the glitch bench took 947 s in run G and 1,222 s in run G, with the same decks and figures. What takes the time in each bench, and every change tried to cut it, is in doc/design_notes.rst (Run time of bench line, model, glitch, mismatch and flow; CPU time of the whole CI).
 
 ## Open items
 
