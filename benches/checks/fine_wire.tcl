@@ -96,14 +96,16 @@ foreach corner {tt ss_hot ff_cold} {
         set line "$label, fine level:"
         foreach variant {bare all} {
             set run [dict get $runs $variant]
-            set zero [delay $run zero $index 0]
-            set sixteen [expr {[delay $run sixteen $index 0] - $zero}]
-            set half [expr {[delay $run half $index 0] - $zero}]
-            set step [expr {([delay $run steps $index 0] - $zero) / 7.0}]
-            set fine [expr {$sixteen / 16.0}]
+            # the cell check's spans and figures, from the rising delays of its codes
+            set rising [dict create]
+            foreach {name code} {zero zero loads sixteen half half steps steps} {
+                dict set rising $name [delay $run $code $index 0]
+            }
+            set figures [cells::figures [cells::measured_spans $rising]]
             set skew [expr {[delay $run top $index 1] - [delay $run top $index 0]}]
             append line [format " %s: fine step %.3f ps, sixteen loads and the half load less a step %+.2f fine steps, half load %.2f of a load, top falling less rising %+.3f ps;" \
-                             $variant [expr {$fine * 1e12}] [expr {($sixteen + $half - $step) / $fine}] [expr {$half / $fine}] [expr {$skew * 1e12}]]
+                             $variant [expr {[dict get $figures fine_step] * 1e12}] \
+                             [expr {[dict get $figures loads_less_step] + [dict get $figures half]}] [dict get $figures half] [expr {$skew * 1e12}]]
         }
         puts [string trimright $line ";"]
     }
