@@ -33,13 +33,15 @@ SETTLING_RUN_ROWS = {"model_agreement"}
 
 
 def rows():
-    specs = []
+    """The rows of the locked limits file (the specification's) and of the project's own file."""
+    found = []
     for name in ("kiel_strobe.limits.toml", "kiel_strobe.toml"):
         with open(ROOT / "signoff" / name, "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
-    if not specs:
-        raise SystemExit("datasheet_rows: no [[spec]] rows")
-    return specs
+            found.append(tomllib.load(handle).get("spec", []))
+    locked, own = found
+    if not locked:
+        raise SystemExit("datasheet_rows: no [[spec]] rows in the limits file")
+    return locked, own
 
 
 def figures(run, bench, corner):
@@ -141,17 +143,15 @@ def table(run, specs, title, out):
 
 
 def main(run, revision, target):
-    specs = rows()
-    with open(ROOT / "signoff" / "kiel_strobe.limits.toml", "rb") as handle:
-        locked = {spec["name"] for spec in tomllib.load(handle).get("spec", [])}
+    locked, own = rows()
     out = [
         f".. Written by doc/datasheet_rows.py from the run folders of the clean-clone CI run of {revision}; do not edit.",
         "",
     ]
-    table(run, [s for s in specs if s["name"] in locked], "Rows of the specification", out)
+    table(run, locked, "Rows of the specification", out)
     out.append("The design also holds rows of its own.")
     out.append("")
-    table(run, [s for s in specs if s["name"] not in locked], "Rows of the design", out)
+    table(run, own, "Rows of the design", out)
     Path(target).write_text("\n".join(out))
 
 
