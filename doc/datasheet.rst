@@ -1,7 +1,7 @@
 kiel-strobe datasheet
 =====================
 
-kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy delayed by a quarter period (156 to 78 ps) into a 40 fF strobe tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels (a tapped coarse chain of fifteen units, seven steps and sixteen fine loads with a half-size one), and the logic calibrates the coarse/step carry so that the code the loop moves is linear.
+kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy into a 40 fF strobe tree, delayed by a quarter period (156 to 78 ps) plus the insertion delay of its input buffer, output buffer and tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels (a tapped coarse chain of fifteen units, seven steps and sixteen fine loads with a half-size one), and the logic calibrates the coarse/step carry so that the code the loop moves is linear.
 
 The design is pre-layout. Leaf cells are xschem schematics with SPICE above them, simulated with estimated wire loads, and the kit on this machine carries no analog layout. The control logic is SystemVerilog.
 
@@ -21,7 +21,7 @@ Block diagram
                                                                              ▲ rst_n, standby, register port
                                                                              ▼ locked, cal_fail, lock_lost
 
-The analog top ``ks_top`` (analog/spice) holds every block but the logic, and ``ks_ctrl`` (rtl/) is the logic. No top cell holds both in this revision, and the closed-loop bench joins them through ``d_cosim``.
+The input buffer is ``ks_inbuf`` with the three like branch drivers of ``ks_branch``, drawn above as two boxes: ``ck_buf`` is the net between them, which also clocks the divider, and the branch outputs ``ck_master``, ``ck_data`` and ``ck_slave`` are the input buffer's outputs to segment 1, the detector's data input and the slave. The analog top ``ks_top`` (analog/spice) holds every block but the logic, and ``ks_ctrl`` (rtl/) is the logic. No top cell holds both in this revision, and the closed-loop bench joins them through ``d_cosim``.
 
 Pins
 ----
@@ -44,7 +44,7 @@ Pins
      - out
      - 1
      - ``ks_top``
-     - ``ck_in`` delayed by a quarter period, into the strobe tree
+     - ``ck_in`` delayed by a quarter period plus the insertion delay of the input buffer with its slave branch, the output buffer and the strobe tree, which the static errors exclude. At 3.2 GHz the rising edge's mean delay from the ideal source that drives ``ck_in`` through 50 Ω is 129.44, 148.31 and 118.30 ps at tt, ss_hot and ff_cold, the quarter period of 78.13 ps included (bench ``supply`` of the clean-clone CI run of 445980f, schematic, with the slave at the 3.2 GHz lock code of the corner's table and 20 mV of 100 MHz ripple on the supply)
    * - ``ck_div``
      - out
      - 1
@@ -281,7 +281,7 @@ L is C·U + x from COARSE, X and U. The modes, what each shows in STATUS and the
 Results
 -------
 
-Every figure below is that of the clean-clone CI run of revision 445980f (``.ci/run`` with an empty HOME, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it; doc/datasheet_rows.py wrote both tables from that run's folders. The committed tables in model/tables, which benches ``model``, ``loop``, ``supply`` and ``glitch`` take, were written at 7909204, and bench ``line`` of the same run found them 0.000 ps from its own table run at every corner and pulse. Each row says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus and the code driven at the SDC's deadline through the master's code drivers). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The margin is the distance to the nearer limit, negative where the row is missed. A stretch row gates nothing.
+Every figure below is that of the clean-clone CI run of revision 445980f (``.ci/run`` with an empty HOME, ending SIGNOFF OPEN with every failed row on the pending list), as the README gives it; doc/datasheet_rows.py wrote both tables from that run's folders. The committed tables in model/tables, which benches ``model``, ``loop``, ``supply`` and ``glitch`` take, were written at 7909204, and bench ``line`` of the same run found them 0.000 ps from its own table run at every corner and pulse. Each row says whether it comes from the model (the phase-domain model on segment tables measured on the schematic), the schematic (a block simulated alone with estimated wire loads) or transistors (the closed loop, every analog block on transistors with the logic in Icarus and the code driven at the SDC's deadline through the master's code drivers). At ff_cold the closed loop takes the specification's two-run form: the lock time and agreement come from the settling run, with the line and divider behavioural, and ``locked``, the static errors, the duty cycle and the power from ten reference cycles on transistors, started at the settling run's lock code. The margin is the distance to the nearer limit, negative where the row is missed. A stretch row gates nothing. ``static_error`` and ``static_error_fall`` both run from the slave branch's output ``ck_slave``, the input buffer's output to the slave, to the slave segment's output, so the slave branch driver's delay is insertion delay and not static error, as are the output buffer's and the strobe tree's.
 
 .. include:: datasheet_rows.rst
 

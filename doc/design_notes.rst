@@ -515,6 +515,9 @@ Shared clock net
 
    With the branches matched, the slave segment is still slower than segment 1 at the same code: 73.48 against 72.03 ps at tt, 102.63 against 101.78 ps at ss_hot and 55.76 against 55.42 ps at ff_cold. Against the mean master segment the slave is 1.00, 1.54 and 0.46 ps long. The difference lies inside the slave path and stays open.
 
+Node of the static errors in the datasheet
+   The datasheet drew ``ks_inbuf`` and ``ks_branch`` as two boxes with ``ck_buf`` between them, gave ``static_error`` and ``static_error_fall`` without the node they start from, and gave the strobe pin as ``ck_in`` delayed by a quarter period. Read so, ``ck_buf`` looks like the input buffer's output, and a PHY that matched its data receivers to it would place the strobe later than the rows promise by the slave branch driver's delay. The input buffer ends in the branch drivers (architecture, Blocks), and bench ``loop`` measures both errors from ``ck_slave``, the input buffer's output that the slave sees, so no figure changes. The datasheet and the README now say that the input buffer is ``ks_inbuf`` with ``ks_branch``, that both static errors start at ``ck_slave``, and that the strobe lags ``ck_in`` by a quarter period plus the insertion delay of the input buffer with its slave branch, the output buffer and the strobe tree, with the mean delay from the source that bench ``supply`` measures.
+
 Detector bench driven as in the loop
    ``benches/detector.sp`` drove both inputs from ``ks_inbuf`` with bare load stages. Each side now leaves its own ``ks_branch``, whose other two outputs go into input stages with a unit and a mux behind them. The data branch carries the latch-window dummy, as in the top, and the line carries the dummy gate of the master's last segment. The sampler is unchanged, and the earlier bench with the new charge tolerance still gives +0.02 ps at tt. The offset moved by about +0.5 ps at every corner, because the data branch carries the window dummy and the line does not. With a window dummy on the line as well the bench gives +0.06 ps at tt. The offsets by bisection (schematic) are:
 

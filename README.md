@@ -1,6 +1,6 @@
 # kiel-strobe
 
-kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy delayed by a quarter period (156 to 78 ps) into a 40 fF strobe tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels: a coarse chain of fifteen like units tapped after C units through two levels of 4:1 selects, seven steps entered through tri-state inverters, and sixteen NMOS-switched gate loads plus a half-size one. The logic calibrates the coarse/step carry (U, half fine steps in one unit) from reset and refines it after lock, so the code L = C·U + x that the loop moves is linear.
+kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory interface, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the controller's forwarded clock at 1.6 to 3.2 GHz and returns a copy into a 40 fF strobe tree, delayed by a quarter period (156 to 78 ps) plus the insertion delay of its input buffer, output buffer and tree, to centre the strobe in the data eye. A master line of four identical segments is locked to one period by a bang-bang loop, and a fifth segment, the slave, takes the master's code. Each segment is a binary delay chain of three levels: a coarse chain of fifteen like units tapped after C units through two levels of 4:1 selects, seven steps entered through tri-state inverters, and sixteen NMOS-switched gate loads plus a half-size one. The logic calibrates the coarse/step carry (U, half fine steps in one unit) from reset and refines it after lock, so the code L = C·U + x that the loop moves is linear.
 
 ```
  ck_in ─50Ω─[ks_inbuf]─ck_buf─┬─[ks_branch]─ck_master─► [segment 1]─► [segment 2]─► [segment 3]─► [segment 4]─┐ ck_line
@@ -12,6 +12,8 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
                               │                                  ▲ code
                               └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half ─► [29 × ks_codedrv] ─► segments 1 to 4
 ```
+
+The input buffer is `ks_inbuf` with the three like branch drivers of `ks_branch`, drawn above as two boxes: `ck_buf` is the net between them, which also clocks the divider, and the branch outputs `ck_master`, `ck_data` and `ck_slave` are the input buffer's outputs to segment 1, the detector's data input and the slave. The strobe pin lags `ck_in` by a quarter period plus the insertion delay of the input buffer with its slave branch, the output buffer and the strobe tree; bench `supply` gives the whole delay from `ck_in` at 3.2 GHz (Slave path under supply ripple, below).
 
 ## Results
 
@@ -29,7 +31,7 @@ The lock transients above are those of the loops below, drawn by `doc/plots/lock
 
 The loop starts from a preset that the model's step run picks for a line 4 ps longer than the 312.5 ps period. The controller is booted into tracking before the first `ck_div` edge, so the run starts where a relock after a 4 ps period step enters tracking, and it stops one window after `locked` rises. The logic's code reaches the analog top's ports at the deadline of flow/ks_ctrl.sdc, 307.09 ps after the `ck_div` edge, and enters the master through its code drivers. The cosim wrapper delays it by that deadline less the bridges' 9.5 ps, and the bench fails if a code change on its monitor lies more than 5 ps from the deadline. The reference run of the two-run form is held to the same deadline. It fails if any input cycle lacks its line edge or its slave edge, and if any cycle of the slave branch, from one rising edge to the next, lacks exactly one rising and one falling edge at the slave output or at the strobe. At wire 1 it takes the committed segment table of the 156.25 ps pulse, as bench `model` does, which bench `line` holds to its own run; at another wire load it measures coarse rows 0 to 5 with steps 0 and 1, which hold the 3.2 GHz lock code and the rows of U at every corner. At a corner other than tt whose full loop would run past 50 ns by the model, it takes the specification's two-run form: a settling run with the line and divider behavioural (Icarus, from the corner's table, fitted at the corner) and the input buffer, branches and detector on transistors, then ten reference cycles of `ck_div` on transistors alone from the settling run's lock code. The transistor runs take a maximum step of 1.5 ps, and 1 ps at ff_cold, where a step of 1.5 ps collapses at the sampler's clock edge (doc/design_notes.rst).
 
-Both static errors are the delay from an edge of the slave branch (`ck_slave`) to the same edge of the slave output less a quarter period, untrimmed, averaged over the whole branch cycles between the rise of `locked` and the stop. The duty cycle is taken at the strobe pin, behind the output buffer and the 40 fF tree, as the high time over the time to the next rising edge, over the same cycles. The row takes the worst cycle, the one farthest from 50 %, and the bench prints the range and the mean beside it.
+Both static errors are the delay from an edge of the slave branch's output `ck_slave`, the input buffer's output to the slave, to the same edge of the slave segment's output less a quarter period, untrimmed, averaged over the whole branch cycles between the rise of `locked` and the stop. The slave branch driver's delay is therefore insertion delay and not static error, as are the output buffer's and the strobe tree's. The duty cycle is taken at the strobe pin, behind the output buffer and the 40 fF tree, as the high time over the time to the next rising edge, over the same cycles. The row takes the worst cycle, the one farthest from 50 %, and the bench prints the range and the mean beside it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
