@@ -13,7 +13,7 @@ kiel-strobe is a quarter-cycle strobe DLL for the PHY of a wide stacked-memory i
                               └─► [ks_tspc ÷2 ─ ks_tspc ÷2] ── ck_div ──► [ks_ctrl, SystemVerilog] ── coarse, step, fine, half ─► [29 × ks_codedrv] ─► segments 1 to 4
 ```
 
-The input buffer is `ks_inbuf` with the three like branch drivers of `ks_branch`, drawn above as two boxes: `ck_buf` is the net between them, which also clocks the divider, and the branch outputs `ck_master`, `ck_data` and `ck_slave` are the input buffer's outputs to segment 1, the detector's data input and the slave. The strobe pin lags `ck_in` by a quarter period plus the insertion delay of the input buffer with its slave branch, the output buffer and the strobe tree; bench `supply` gives the whole delay from `ck_in` at 3.2 GHz (Slave path under supply ripple, below).
+The input buffer is `ks_inbuf` with the three like branch drivers of `ks_branch`, drawn above as two boxes: `ck_buf` is the net between them, which also clocks the divider, and the branch outputs `ck_master`, `ck_data` and `ck_slave` are the input buffer's outputs to segment 1, the detector's data input and the slave. Bench `supply` gives the strobe's whole delay from `ck_in` at 3.2 GHz, insertion delay included (Slave path under supply ripple, below).
 
 ## Results
 
